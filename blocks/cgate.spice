@@ -1,0 +1,1 @@
+* cgate (first cut pending)

@@ -1,0 +1,1 @@
+* dac (first cut pending)

@@ -1,0 +1,1 @@
+* div8 (first cut pending)

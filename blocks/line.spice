@@ -1,0 +1,1 @@
+* line (first cut pending)

@@ -1,0 +1,1 @@
+* refbuf (first cut pending)

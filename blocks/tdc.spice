@@ -1,0 +1,1 @@
+* tdc (first cut pending)

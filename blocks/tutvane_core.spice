@@ -1,0 +1,1 @@
+* tutvane_core: the six blocks wired into the MDLL (filled in when the blocks land)

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Run one ngspice bench at one corner in a run folder of its own.
+
+The deck includes "header.spice" (models, temperature, vdd) and "design.spice"
+(the six leaf blocks, tutvane_core and the kit's standard cells), both written
+here. Under the sign-off command they come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST instead, so the figures are those of the circuit it judges.
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["refbuf", "line", "dac", "tdc", "div8", "cgate"]
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def prepare(deck, corner, folder, seed=None, params=()):
+    """Fill the run folder; returns the deck's path there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    signoff = "SIGNOFF_NETLIST" in os.environ
+
+    if signoff:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        header = corners.header(corner, seed)
+        leaves = "\n".join((ROOT / "blocks" / f"{name}.spice").read_text() for name in BLOCKS)
+    header += "".join(f".param {name}={value}\n" for name, value in params)
+
+    design = [leaves, (ROOT / "blocks" / "tutvane_core.spice").read_text(), f".include {pdk / STDCELLS}"]
+    (folder / "header.spice").write_text(header)
+    (folder / "design.spice").write_text("\n".join(design) + "\n")
+    shutil.copy(ROOT / "sim" / "spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    target = folder / Path(deck).name
+    shutil.copy(ROOT / deck if not Path(deck).is_absolute() else deck, target)
+    return target
+
+
+def simulate(deck, folder, minutes=60):
+    """ngspice in batch mode; returns (log text, CPU seconds). Any error line or exit code fails."""
+    start = time.process_time(), os.times()
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=minutes * 60)
+    after = os.times()
+    cpu = (after.children_user - start[1].children_user) + (after.children_system - start[1].children_system)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line
+           or "simulation(s) aborted" in line or "no such command" in line]
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"run.py: ngspice failed in {folder} (exit {done.returncode}): {(bad or [''])[0]}")
+    return log, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder (default build/runs/DECK_CORNER)")
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added to the header")
+    args = parser.parse_args()
+
+    name = Path(args.deck).stem
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name if "SIGNOFF_DIR" in os.environ else \
+        Path(args.out or ROOT / "build" / "runs" / f"{name}_{args.corner}")
+    params = [tuple(item.split("=", 1)) for item in args.param]
+    deck = prepare(args.deck, args.corner, folder, args.seed, params)
+    log, cpu = simulate(deck, folder)
+    sys.stdout.write(log)
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()
