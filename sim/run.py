@@ -22,8 +22,8 @@ BLOCKS = ["refbuf", "line", "dac", "tdc", "div8", "cgate"]
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def prepare(deck, corner, folder, seed=None, params=()):
-    """Fill the run folder; returns the deck's path there."""
+def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
+    """Fill the run folder; returns the deck's path there. stand_ins names blocks taken from model/."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     signoff = "SIGNOFF_NETLIST" in os.environ
@@ -33,7 +33,8 @@ def prepare(deck, corner, folder, seed=None, params=()):
         leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         header = corners.header(corner, seed)
-        leaves = "\n".join((ROOT / "blocks" / f"{name}.spice").read_text() for name in BLOCKS)
+        leaves = "\n".join((ROOT / ("model" if name in stand_ins else "blocks") / f"{name}.spice").read_text()
+                           for name in BLOCKS)
     header += "".join(f".param {name}={value}\n" for name, value in params)
 
     design = [leaves, (ROOT / "blocks" / "tutvane_core.spice").read_text(), f".include {pdk / STDCELLS}"]
@@ -72,13 +73,17 @@ def main():
     parser.add_argument("--out", help="run folder (default build/runs/DECK_CORNER)")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added to the header")
+    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/ (never under sign-off)")
     args = parser.parse_args()
 
     name = Path(args.deck).stem
     folder = Path(os.environ["SIGNOFF_DIR"]) / name if "SIGNOFF_DIR" in os.environ else \
         Path(args.out or ROOT / "build" / "runs" / f"{name}_{args.corner}")
     params = [tuple(item.split("=", 1)) for item in args.param]
-    deck = prepare(args.deck, args.corner, folder, args.seed, params)
+    stand_ins = [name for name in args.stand_in.split(",") if name]
+    if stand_ins and "SIGNOFF_NETLIST" in os.environ:
+        raise SystemExit("run.py: behavioural stand-ins never run under sign-off")
+    deck = prepare(args.deck, args.corner, folder, args.seed, params, stand_ins)
     log, cpu = simulate(deck, folder)
     sys.stdout.write(log)
     print(f"cpu_s = {cpu:.1f}")
