@@ -1,1 +1,113 @@
-* tdc (first cut pending)
+* tdc: eight-tap flash TDC with a trimmed centre flop
+
+* Tunable delay cell. Both slow transitions carry the rising start, so the
+* clear (falling start) runs through unstarved devices and resets the line fast.
+.subckt tdc_cell in out mid vtn vtp vdd vss
+* first stage, pull-down starved
+XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets mid, minimum
+XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch, minimum still passes five times I_t
+XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ control pair, each the size of the vtn diode, 2 I_t
+
+* second stage, pull-up starved
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets out, minimum
+XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x so it is on early as mid falls
+XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ control pair, each the size of the vtp diode, 2 I_t
+
+Cmid mid vss 0.5f $ wire
+.ends tdc_cell
+
+* Positive-edge TSPC flop with a static output inverter
+.subckt tdc_tspc d clk q vdd vss
+* stage one, follows d while clk is low
+XA1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, light load on the tap
+XA2 x clk a vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XA3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* stage two, precharged while clk is low
+XB1 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XB2 y x b vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1 $ stacked pair, widened for a short decision
+XB3 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+
+* stage three, holds while clk is low
+XC1 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XC2 qb clk c vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1 $ stacked pair
+XC3 c y vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+
+* output inverter
+XD1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives the bridge and a few fF of wire
+XD2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends tdc_tspc
+
+.subckt tdc start stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss
+* start line
+Xcell1 start tap1 mid1 vtn vtp vdd vss tdc_cell
+Xcell2 tap1 tap2 mid2 vtn vtp vdd vss tdc_cell
+Xcell3 tap2 tap3 mid3 vtn vtp vdd vss tdc_cell
+Xcell4 tap3 tap4 mid4 vtn vtp vdd vss tdc_cell
+Xcell5 tap4 tap5 mid5 vtn vtp vdd vss tdc_cell
+Xcell6 tap5 tap6 mid6 vtn vtp vdd vss tdc_cell
+Xcell7 tap6 tap7 mid7 vtn vtp vdd vss tdc_cell
+Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
+
+* trim load on the centre tap
+* PMOS gate capacitors with the gate on the tap and source and drain on the bit.
+* A high bit inverts the channel for the whole rising edge up to vdd - Vt, a low
+* bit leaves only overlap, so the idle load on the tap stays small.
+XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 $ LSB, about 1/15 of two taps
+XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
+XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4
+XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 $ MSB
+
+* stop delay, replica cells with heavy loads
+Xrep1 stop rep1 rmid1 vtn vtp vdd vss tdc_cell
+Xrep2 rep1 rep2 rmid2 vtn vtp vdd vss tdc_cell
+XL1 vss rmid1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets the stop delay
+XL2 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XL3 vss rmid2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XL4 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* clock buffer
+XK1 clk_b rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ sharpens the starved edge
+XK2 clk_b rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
+XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* sampling flops
+Xflop0 tap1 clk q0 vdd vss tdc_tspc
+Xflop1 tap2 clk q1 vdd vss tdc_tspc
+Xflop2 tap3 clk q2 vdd vss tdc_tspc
+Xflop3 tap4 clk q3 vdd vss tdc_tspc
+Xflop4 tap5 clk q4 vdd vss tdc_tspc
+Xflop5 tap6 clk q5 vdd vss tdc_tspc
+Xflop6 tap7 clk q6 vdd vss tdc_tspc
+Xflop7 tap8 clk q7 vdd vss tdc_tspc
+
+* window flop, undelayed start at the undelayed stop
+Xflop8 start stop q8 vdd vss tdc_tspc
+
+* wire
+Ctap1 tap1 vss 1f
+Ctap2 tap2 vss 1f
+Ctap3 tap3 vss 1f
+Ctap4 tap4 vss 1f
+Ctap5 tap5 vss 1f
+Ctap6 tap6 vss 1f
+Ctap7 tap7 vss 1f
+Ctap8 tap8 vss 1f
+Crep1 rep1 vss 1f
+Crep2 rep2 vss 1f
+Cclk clk vss 4f
+Cstart start vss 2f
+Cstop stop vss 2f
+Cq0 q0 vss 1f
+Cq1 q1 vss 1f
+Cq2 q2 vss 1f
+Cq3 q3 vss 1f
+Cq4 q4 vss 1f
+Cq5 q5 vss 1f
+Cq6 q6 vss 1f
+Cq7 q7 vss 1f
+Cq8 q8 vss 1f
+Cvtn vtn vss 5f
+Cvtp vtp vss 5f
+.ends tdc

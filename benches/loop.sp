@@ -1,0 +1,83 @@
+Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
+.include "header.spice"
+.include "design.spice"
+.include "build/cosim/tutvane_cosim.inc"
+
+* run settings
+.param cycles=72 ref_period=10n tmax=25p
+.param band=3 dac_preset=45
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* reference, 100 MHz through 50 ohm
+vref ref_source 0 pulse(0 {vdd} 2n 100p 100p {ref_period/2-100p} {ref_period})
+rref ref_source ref_in 50
+
+* core
+xcore ref_in dac0 dac1 dac2 dac3 dac4 dac5 dac6 band0 band1 band2
++ trim0 trim1 trim2 trim3 bias_en inj_en cal div_rst_n gate_en
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 clk_ref clk_div clk_out vdda vddd 0 tutvane_core
+cload clk_out 0 250f
+
+* logic input loads
+cl_clk_ref clk_ref 0 2f
+cl_clk_div clk_div 0 2f
+cl_q0 q0 0 2f
+cl_q1 q1 0 2f
+cl_q2 q2 0 2f
+cl_q3 q3 0 2f
+cl_q4 q4 0 2f
+cl_q5 q5 0 2f
+cl_q6 q6 0 2f
+cl_q7 q7 0 2f
+cl_q8 q8 0 2f
+
+* reset and register writes: band, then dac_preset, one reference cycle each
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+vwe we 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
+.func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
+vaddr0 addr0 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+vaddr1 addr1 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
+vaddr2 addr2 0 0
+vaddr3 addr3 0 0
+vwdata0 wdata0 0 pwl(0 0 25n 0 25.1n {bit(band, 0)} 35n {bit(band, 0)} 35.1n {bit(dac_preset, 0)})
+vwdata1 wdata1 0 pwl(0 0 25n 0 25.1n {bit(band, 1)} 35n {bit(band, 1)} 35.1n {bit(dac_preset, 1)})
+vwdata2 wdata2 0 pwl(0 0 25n 0 25.1n {bit(band, 2)} 35n {bit(band, 2)} 35.1n {bit(dac_preset, 2)})
+vwdata3 wdata3 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 3)})
+vwdata4 wdata4 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 4)})
+vwdata5 wdata5 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 5)})
+vwdata6 wdata6 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 6)})
+vwdata7 wdata7 0 0
+
+* logic
+* Vectors are listed most significant bit first: in[24:0] = {wdata, addr, we, q, clk_div, clk_ref, rst_n}
+* and out[27:0] = {rdata, locked, gate_en, div_rst_n, cal, inj_en, bias_en, trim, band, dac}.
+ato_logic [wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr3 addr2 addr1 addr0 we
++ q8 q7 q6 q5 q4 q3 q2 q1 q0 clk_div clk_ref rst_n]
++ [l_wdata7 l_wdata6 l_wdata5 l_wdata4 l_wdata3 l_wdata2 l_wdata1 l_wdata0 l_addr3 l_addr2 l_addr1
++ l_addr0 l_we l_q8 l_q7 l_q6 l_q5 l_q4 l_q3 l_q2 l_q1 l_q0 l_clk_div l_clk_ref l_rst_n] to_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+alogic [l_wdata7 l_wdata6 l_wdata5 l_wdata4 l_wdata3 l_wdata2 l_wdata1 l_wdata0 l_addr3 l_addr2
++ l_addr1 l_addr0 l_we l_q8 l_q7 l_q6 l_q5 l_q4 l_q3 l_q2 l_q1 l_q0 l_clk_div l_clk_ref l_rst_n]
++ [l_rdata7 l_rdata6 l_rdata5 l_rdata4 l_rdata3 l_rdata2 l_rdata1 l_rdata0 l_locked l_gate_en
++ l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1 l_trim0 l_band2 l_band1 l_band0
++ l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] tutvane_logic_cosim
+afrom_logic [l_locked l_gate_en l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1 l_trim0
++ l_band2 l_band1 l_band0 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0]
++ [locked gate_en div_rst_n cal inj_en bias_en trim3 trim2 trim1 trim0
++ band2 band1 band0 dac6 dac5 dac4 dac3 dac2 dac1 dac0] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+.option method=trap
+.tran 5p {cycles*ref_period} 0 {tmax}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda)
+quit
+.endc
+.end

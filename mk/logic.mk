@@ -1,0 +1,44 @@
+# Loop logic: lint, Icarus testbench and the d_cosim library for ngspice
+LOGIC_SOURCES := rtl/tutvane_pkg.sv rtl/tutvane_filter.sv rtl/tutvane_lock_detect.sv \
+                 rtl/tutvane_registers.sv rtl/tutvane_logic.sv
+COSIM_SOURCES := $(LOGIC_SOURCES) rtl/tutvane_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/tutvane_cosim.so
+COSIM_MODEL := $(COSIM_DIR)/tutvane_cosim.inc
+VERILATOR ?= verilator
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+.PHONY: cosim lint logic_smoke cosim_smoke
+
+cosim: $(COSIM_LIB) $(COSIM_MODEL)
+
+# vlnggen names its output after a .v source and gives ".so" for .sv sources, so we rename it.
+# MAKEFLAGS is dropped to keep Verilator's own make at two jobs under a parallel make.
+$(COSIM_LIB): $(COSIM_SOURCES) mk/logic.mk
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && env -u MAKEFLAGS -u MAKELEVEL ngspice vlnggen -- \
+	    --top-module tutvane_cosim -j 2 $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+# d_cosim opens the library by a path relative to ngspice's working directory, which is the
+# run folder, so decks include this model line with an absolute path through sourcepath.
+$(COSIM_MODEL): mk/logic.mk
+	mkdir -p $(COSIM_DIR)
+	printf '%s\n' '* d_cosim model of tutvane_logic (made by mk/logic.mk)' \
+	    '.model tutvane_logic_cosim d_cosim simulation="$(abspath $(COSIM_LIB))" delay=10p' > $@
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module tutvane_cosim $(COSIM_SOURCES)
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/lint.vvp $(COSIM_SOURCES)
+
+logic_smoke:
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/tutvane_logic_tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_tb.sv
+	$(VVP) -n build/logic/tutvane_logic_tb.vvp
+
+cosim_smoke: cosim
+	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER)

@@ -1,0 +1,28 @@
+* dac stand-in: code to square-law bias levels
+.subckt dac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdd vss
+
+* The line stand-in turns vbn and vbp back into current with the same square law, so
+* the stage current is (0.9 + 0.2 code/127) of its band centre and on only while en is high.
+.param vgate=0.4 vspan=0.3
+
+bcode code vss v = 1*u(v(d0,vss)-v(vdd,vss)/2) + 2*u(v(d1,vss)-v(vdd,vss)/2)
++ + 4*u(v(d2,vss)-v(vdd,vss)/2) + 8*u(v(d3,vss)-v(vdd,vss)/2) + 16*u(v(d4,vss)-v(vdd,vss)/2)
++ + 32*u(v(d5,vss)-v(vdd,vss)/2) + 64*u(v(d6,vss)-v(vdd,vss)/2)
+benable on vss v = u(v(en,vss)-v(vdd,vss)/2)
+
+* bias levels
+bn nraw vss v = v(on,vss) * (vgate + vspan*sqrt(0.9 + 0.2*v(code,vss)/127))
+bp praw vss v = v(vdd,vss) - v(on,vss) * (vgate + vspan*sqrt(0.9 + 0.2*v(code,vss)/127))
+
+* settling of the mirrors, about 1 ns
+rn nraw vbn 10k
+cn vbn vss 100f
+rp praw vbp 10k
+cp vbp vss 100f
+
+* TDC replica follows the line current
+rtn nraw vtn 10k
+ctn vtn vss 100f
+rtp praw vtp 10k
+ctp vtp vss 100f
+.ends dac

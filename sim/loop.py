@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Closed-loop run of benches/loop.sp at one corner, with its lock, jitter and power figures."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run import prepare, simulate  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+CPU_MINUTES = 60
+FET = re.compile(r"(^|__)[np]fet")
+
+
+def logical_lines(path, follow=True, seen=None):
+    """SPICE lines of a file (and its includes if follow), continuations joined, comments dropped."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen or not path.is_file():
+        return
+    seen.add(path)
+    line = ""
+    for raw in path.read_text(errors="replace").splitlines() + [""]:
+        text = raw.split("$ ")[0].rstrip()
+        if text.startswith("+"):
+            line += " " + text[1:]
+            continue
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            if follow:
+                included = Path(words[1].strip("\"'"))
+                yield from logical_lines(included if included.is_absolute() else path.parent / included, follow, seen)
+        elif words:
+            yield line
+        line = "" if text.lstrip().startswith("*") else text.strip()
+
+
+def instance_target(words):
+    """Subcircuit or model name of an X line: its last word that is not a parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else ""
+
+
+def count_mosfets(deck, design):
+    """MOSFET instances under the deck's top level, each X line of a kit fet counted once."""
+    bodies, top, current = {}, [], None
+    for path, follow in ((design, True), (deck, False)):
+        for line in logical_lines(path, follow):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = bodies.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("x"):
+                (top if current is None else current).append(instance_target(words))
+
+    memo = {}
+
+    def inside(name, trail=()):
+        if name in memo:
+            return memo[name]
+        if name in trail:
+            raise SystemExit(f"loop.py: subcircuit {name} instantiates itself")
+        memo[name] = sum(weight(target, trail + (name,)) for target in bodies.get(name, []))
+        return memo[name]
+
+    def weight(target, trail=()):
+        if FET.search(target):
+            return 1
+        return inside(target, trail) if target in bodies else 0
+
+    return sum(weight(target) for target in top)
+
+
+def set_params(deck, params):
+    """Give the deck's own .param defaults the run's values, since its cards follow the header."""
+    text = deck.read_text()
+    for name, value in params:
+        text = re.sub(rf"^(\.param\b.*?\b{re.escape(name)}\s*=\s*)\S+", rf"\g<1>{value}", text, flags=re.M | re.I)
+    deck.write_text(text)
+
+
+def supply_of(header):
+    found = re.search(r"^\.param\s+vdd\s*=\s*\{?\s*([0-9.eE+-]+)", header.read_text(), re.M)
+    if not found:
+        raise SystemExit(f"loop.py: no .param vdd in {header}")
+    return float(found[1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/")
+    parser.add_argument("--cycles", type=int, help="reference cycles simulated (deck default 72)")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the deck")
+    parser.add_argument("--out", help="run folder (default build/runs/loop/CORNER[_stand-ins])")
+    args = parser.parse_args()
+
+    stand_ins = [name for name in args.stand_in.split(",") if name]
+    if stand_ins and "SIGNOFF_NETLIST" in os.environ:
+        raise SystemExit("loop.py: behavioural stand-ins never run under sign-off")
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
+    else:
+        name = args.corner + "".join(f"_{block}" for block in stand_ins)
+        folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "loop" / name
+    params = [tuple(item.split("=", 1)) for item in args.param]
+    if args.cycles:
+        params.append(("cycles", str(args.cycles)))
+
+    deck = prepare(DECK, args.corner, folder, params=params, stand_ins=stand_ins)
+    set_params(deck, params)
+    (folder / "loop.dat").unlink(missing_ok=True)
+    mosfets = count_mosfets(deck, folder / "design.spice")
+    _, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
+
+    vdd = supply_of(folder / "header.spice")
+    measured = subprocess.run([sys.executable, str(ROOT / "sim" / "measure.py"), str(folder / "loop.dat"),
+                               "--vdd", str(vdd)], capture_output=True, text=True)
+    sys.stdout.write(measured.stdout)
+    sys.stderr.write(measured.stderr)
+    print(f"mosfets = {mosfets}")
+    print(f"cpu_s = {cpu:.1f}")
+    if measured.returncode != 0:
+        raise SystemExit(f"loop.py: measure.py failed on {folder / 'loop.dat'}")
+
+
+if __name__ == "__main__":
+    main()

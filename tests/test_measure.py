@@ -1,0 +1,352 @@
+# Known-answer tests of sim/measure.py on synthetic closed-loop tables.
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+import measure  # noqa: E402
+
+VDD = 1.8
+REF_PERIOD = 10e-9
+FIRST_REF_EDGE = 1e-9
+RAMP = 100e-12
+OUT_DELAY = 400e-12
+DAC_DELAY = 1e-9
+PS = 1e-12
+
+
+def ramps(changes, initial, end):
+    """Breakpoints of a signal that moves linearly over RAMP, centred on each change time."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time - RAMP / 2, level), (time + RAMP / 2, new)]
+            level = new
+    points.append((end, level))
+    return points
+
+
+def build_run(codes, locked, cycle_periods=None, current=None, end_inside_cycle=False):
+    """Columns of a run with one entry of codes and locked per reference cycle.
+
+    cycle_periods gives each cycle's eight output periods in ps (1250 each by default) and current
+    the breakpoints of i(vdda) as (time, amperes). The grid holds every breakpoint, so linear
+    interpolation of the table is exact.
+    """
+    count = len(codes)
+    rising = FIRST_REF_EDGE + REF_PERIOD * np.arange(count + 1)
+    falling = rising[:count] + REF_PERIOD / 2
+    end = falling[-1] + 2e-9 if end_inside_cycle else rising[-1] + 3e-9
+    if end_inside_cycle:
+        rising = rising[:count]
+
+    # clocks
+    ref = ramps([(time, VDD) for time in rising] + [(time, 0.0) for time in falling], 0.0, end)
+    cycle_periods = cycle_periods or [[1250.0] * 8] * (count + 1)
+    out_periods = np.concatenate([np.asarray(periods) * PS for periods in cycle_periods])
+    out_rising = rising[0] + OUT_DELAY + np.concatenate(([0.0], np.cumsum(out_periods)))
+    out_rising = out_rising[out_rising < end - RAMP]
+    out_falling = out_rising[:-1] + np.diff(out_rising) / 2
+    out = ramps([(time, VDD) for time in out_rising] + [(time, 0.0) for time in out_falling], 0.0, end)
+
+    # logic outputs, changed after the reference rising edge
+    changes = FIRST_REF_EDGE + REF_PERIOD * np.arange(count) + DAC_DELAY
+    bits = [ramps([(time, VDD * ((code >> bit) & 1)) for time, code in zip(changes, codes)],
+                  VDD * ((codes[0] >> bit) & 1), end) for bit in range(7)]
+    lock = ramps([(time, VDD * bool(flag)) for time, flag in zip(changes, locked)], VDD * bool(locked[0]), end)
+    supply = current or [(0.0, -5e-3), (end, -5e-3)]
+
+    # uneven grid plus every breakpoint
+    steps = np.resize(np.array([13, 71, 29, 150, 47, 96]) * PS, int(end / 60e-12))
+    grid = np.cumsum(steps)
+    signals = [ref, out, lock, supply, *bits]
+    grid = np.unique(np.concatenate([grid[grid < end], [0.0, end], *[[time for time, _ in s] for s in signals]]))
+
+    def sample(points):
+        times, values = zip(*points)
+        return np.interp(grid, times, values)
+
+    table = {"time": grid, "v(clk_out)": sample(out), "v(clk_ref)": sample(ref), "v(locked)": sample(lock),
+             "i(vdda)": sample(supply)}
+    table.update({f"v(dac{bit})": sample(points) for bit, points in enumerate(bits)})
+    return table
+
+
+def write_table(table, path, columns=None):
+    columns = columns or measure.COLUMNS
+    lines = ["".join(f" {name:<15}" for name in columns)]
+    for row in zip(*(table[name] for name in columns)):
+        lines.append("".join(f" {value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(capsys, *argv):
+    status = measure.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+# edges and periods
+
+def test_crossings_pick_one_direction():
+    time = [0.0, 1.0, 4.0, 5.0]
+    value = [0.0, 2.0, -1.0, 2.0]
+    assert measure.crossings(time, value, 0.5, rising=True) == pytest.approx([0.25, 4.5])
+    assert measure.crossings(time, value, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_crossings_of_uneven_square_wave():
+    table = build_run([0] * 3, [0] * 3)
+    rising = measure.crossings(table["time"], table["v(clk_ref)"], VDD / 2, rising=True)
+    falling = measure.crossings(table["time"], table["v(clk_ref)"], VDD / 2, rising=False)
+    assert rising == pytest.approx(FIRST_REF_EDGE + REF_PERIOD * np.arange(4), abs=1e-3 * PS)
+    assert falling == pytest.approx(FIRST_REF_EDGE + REF_PERIOD * (np.arange(3) + 0.5), abs=1e-3 * PS)
+
+
+def test_periods_are_successive_differences():
+    assert list(measure.periods([0.0, 1.0, 3.0, 6.0])) == [1.0, 2.0, 3.0]
+
+
+# code sequence
+
+def test_codes_sampled_at_falling_edge_lsb_first():
+    codes = [1, 64, 3, 96, 127, 0, 2]
+    locked = [0, 1, 0, 1, 1, 0, 1]
+    samples, found, lock = measure.sample_cycles(build_run(codes, locked), VDD)
+    assert list(found) == codes
+    assert list(lock) == [bool(flag) for flag in locked]
+    assert samples == pytest.approx(FIRST_REF_EDGE + REF_PERIOD * (np.arange(7) + 0.5), abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("supply", [1.0, 3.0])
+@pytest.mark.parametrize("share, expected", [(0.4, False), (0.6, True)])
+def test_logic_threshold_is_half_supply(supply, share, expected):
+    table = build_run([5] * 3, [0] * 3)
+    for name in measure.COLUMNS[1:-1]:
+        table[name] = table[name] * supply / VDD
+    table["v(locked)"] = np.full_like(table["time"], share * supply)
+    assert list(measure.sample_cycles(table, supply)[2]) == [expected] * 3
+
+
+# lock count
+
+def test_lock_held_over_whole_run():
+    assert measure.lock_cycles([50] * 20, [1] * 20) == 20
+
+
+def test_lock_tolerates_two_lsb_dither():
+    assert measure.lock_cycles([50, 52, 48, 51, 49] * 4, [1] * 20) == 20
+
+
+@pytest.mark.parametrize("offset", [3, -3])
+def test_lock_code_glitch_in_middle(offset):
+    codes = [50] * 20
+    codes[12] += offset
+    assert measure.lock_cycles(codes, [1] * 20) == 7
+
+
+def test_lock_flag_glitch_in_middle():
+    locked = [1] * 20
+    locked[12] = 0
+    assert measure.lock_cycles([50] * 20, locked) == 7
+
+
+@pytest.mark.parametrize("offset", [3, -3])
+def test_lock_code_glitch_at_end(offset):
+    codes = [50] * 20
+    codes[-1] += offset
+    assert measure.lock_cycles(codes, [1] * 20) == 0
+
+
+def test_lock_flag_dropped_at_end():
+    assert measure.lock_cycles([50] * 20, [1] * 19 + [0]) == 0
+
+
+def test_lock_median_ignores_unlocked_cycles():
+    assert measure.lock_cycles([80] * 12 + [50] * 10, [0] * 12 + [1] * 10) == 10
+
+
+# deterministic jitter and the last cycle
+
+LONG_FIRST = [1285.0] + [1245.0] * 7
+SHORT_LAST = [1255.0] * 7 + [1215.0]
+SHORT_FIRST = [1215.0] + [1255.0] * 7
+LONG_LAST = [1245.0] * 7 + [1285.0]
+UNLOCKED = [1400.0, 1100.0] + [1250.0] * 6
+
+
+def jitter_run(first_locked, last_locked, current=None):
+    """Two unlocked cycles, then four locked ones with the given first and last cycle periods."""
+    codes = [60, 55, 50, 51, 49, 50]
+    locked = [0, 0, 1, 1, 1, 1]
+    periods = [[1250.0] * 8, UNLOCKED, first_locked, [1250.0] * 8, [1250.0] * 8, last_locked, [1250.0] * 8]
+    return build_run(codes, locked, periods, current)
+
+
+@pytest.mark.parametrize("first_locked, last_locked, last_max, last_min", [
+    (LONG_FIRST, SHORT_LAST, 1255.0, 1215.0),
+    (SHORT_FIRST, LONG_LAST, 1285.0, 1245.0),
+])
+def test_spread_over_locked_window(first_locked, last_locked, last_max, last_min):
+    result = measure.measure(jitter_run(first_locked, last_locked), VDD)
+    assert result["lock_cycles"] == 4
+    assert result["dj_pp_ps"] == pytest.approx(70.0, abs=0.01)
+    assert list(result["periods_ps"]) == pytest.approx(last_locked, abs=0.01)
+    assert result["spread_ps"] == pytest.approx(last_max - last_min, abs=0.01)
+
+
+def test_window_starts_at_first_locked_cycle():
+    result = measure.measure(jitter_run([1250.0] * 8, [1250.0] * 8), VDD)
+    assert result["dj_pp_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+# power
+
+def test_power_is_trapezoid_mean_over_window():
+    time = [0.0, 1.0, 1.1, 1.2, 1.3, 3.0]
+    current = [-(1.0 + value) for value in time]
+    assert measure.average_power(time, current, 1.0, 0.5, 2.5) == pytest.approx(2.5)
+    assert measure.average_power(time, current, 2.0, 0.5, 2.5) == pytest.approx(5.0)
+
+
+def test_power_constant_supply_current():
+    result = measure.measure(jitter_run(LONG_FIRST, SHORT_LAST), VDD)
+    assert result["power_mw"] == pytest.approx(9.0, abs=1e-4)
+
+
+def test_power_window_bounds():
+    start = FIRST_REF_EDGE + 2 * REF_PERIOD
+    step = 0.5 * PS
+    end = FIRST_REF_EDGE + 6 * REF_PERIOD
+    current = [(0.0, -20e-3), (start - step, -20e-3), (start + step, -7e-3),
+               (start + REF_PERIOD - step, -7e-3), (start + REF_PERIOD + step, -5e-3),
+               (end - step, -5e-3), (end + step, -50e-3), (end + 3e-9, -50e-3)]
+    result = measure.measure(jitter_run(LONG_FIRST, SHORT_LAST, current), VDD)
+    assert result["power_mw"] == pytest.approx((7 + 3 * 5) / 4 * VDD, abs=1e-3)
+
+
+# command line
+
+def test_cli_prints_figures(tmp_path, capsys):
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD)
+    assert status == 0, err
+    found = figures(out)
+    assert found["lock_cycles"] == 4
+    assert found["dj_pp_ps"] == pytest.approx(70.0, abs=0.02)
+    assert found["power_mw"] == pytest.approx(9.0, abs=1e-3)
+    assert [found[f"period_{index}_ps"] for index in range(1, 9)] == pytest.approx(SHORT_LAST, abs=0.02)
+    assert found["spread_ps"] == pytest.approx(40.0, abs=0.02)
+    assert out.splitlines()[:3] == ["cycle 0 code 60 locked 0", "cycle 1 code 55 locked 0",
+                                    "cycle 2 code 50 locked 1"]
+
+
+def test_cli_without_lock_prints_no_jitter_or_power(tmp_path, capsys):
+    path = write_table(build_run([50] * 5, [1] * 4 + [0]), tmp_path / "loop.dat")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD)
+    assert status == 0
+    found = figures(out)
+    assert found["lock_cycles"] == 0
+    assert "dj_pp_ps" not in found and "power_mw" not in found
+    assert "lock is not held" in err
+
+
+def test_cli_exit_status(tmp_path):
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
+    good = subprocess.run([sys.executable, ROOT / "sim" / "measure.py", path, "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    bad = subprocess.run([sys.executable, ROOT / "sim" / "measure.py", tmp_path / "none.dat", "--vdd", "1.8"],
+                         capture_output=True, text=True)
+    assert good.returncode == 0 and "dj_pp_ps = 70.00" in good.stdout
+    assert bad.returncode != 0 and "no such file" in bad.stderr
+
+
+# inputs that must fail
+
+def edit_row(path, row, edit):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    lines[row] = "  ".join(edit(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def garble(fields):
+    fields[2] = "1.8000O000e+00"
+    return fields
+
+
+def shorten(fields):
+    return fields[:-1]
+
+
+def put_nan(fields):
+    fields[-1] = "nan"
+    return fields
+
+
+@pytest.mark.parametrize("edit, message", [
+    (garble, "not a number"),
+    (shorten, "fields"),
+    (put_nan, "NaN"),
+])
+def test_bad_row_fails(tmp_path, capsys, edit, message):
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
+    edit_row(path, 40, edit)
+    status, out, err = run_cli(capsys, path, "--vdd", VDD)
+    assert status != 0
+    assert message in err and ":41:" in err
+    assert "dj_pp_ps" not in out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    status, out, err = run_cli(capsys, tmp_path / "loop.dat", "--vdd", VDD)
+    assert status != 0 and "no such file" in err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    columns = [name for name in measure.COLUMNS if name != "v(dac3)"]
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat", columns)
+    status, out, err = run_cli(capsys, path, "--vdd", VDD)
+    assert status != 0 and "missing column v(dac3)" in err
+
+
+def test_missing_header_fails(tmp_path, capsys):
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD)
+    assert status != 0 and "header of column names" in err
+
+
+def test_no_reference_edges_fails(tmp_path, capsys):
+    table = build_run([50] * 4, [1] * 4)
+    table["v(clk_ref)"] = np.zeros_like(table["time"])
+    status, out, err = run_cli(capsys, write_table(table, tmp_path / "loop.dat"), "--vdd", VDD)
+    assert status != 0 and "no clk_ref edges" in err
+
+
+def test_too_few_output_edges_in_window_fails(tmp_path, capsys):
+    table = build_run([50] * 4, [0, 0, 0, 1], end_inside_cycle=True)
+    status, out, err = run_cli(capsys, write_table(table, tmp_path / "loop.dat"), "--vdd", VDD)
+    assert status != 0 and "at least 9" in err
+    assert "lock_cycles" not in out
+
+
+def test_wrong_ratio_fails(tmp_path, capsys):
+    path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD, "--ratio", 4)
+    assert status != 0 and "expected 4" in err
