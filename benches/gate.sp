@@ -37,6 +37,7 @@ set wr_vecnames
 run
 
 * supply power, four running periods of the first burst and two parked ones
+* The control block can't read .param values, so the period is repeated here.
 let period = 1.25e-9
 let run_from = 8*period
 let run_to = 12*period

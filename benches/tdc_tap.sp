@@ -1,8 +1,9 @@
 * tdc_tap: tap delay, stop path and trim step of the flash TDC
+* defaults, before the header so that --param overrides them
+.param it=40u code=8
 .include "header.spice"
 .include "design.spice"
 
-.param it=40u code=8
 .param bit0={vdd*(code-2*floor(code/2))}
 .param bit1={vdd*(floor(code/2)-2*floor(code/4))}
 .param bit2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -18,9 +19,9 @@ XDn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Itp vtp 0 {it}
 XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* start and stop, one edge each at the same time
-Vstart start_src 0 pwl(0 0 2n 0 2.08n {vdd})
-Vstop stop_src 0 pwl(0 0 2n 0 2.08n {vdd})
+* a stop alone clears the flops, then start and stop arrive together
+Vstart start_src 0 pwl(0 0 3n 0 3.08n {vdd})
+Vstop stop_src 0 pwl(0 0 0.5n 0 0.58n {vdd} 1.5n {vdd} 1.58n 0 3n 0 3.08n {vdd})
 Rstart start_src start_a 50
 Rstop stop_src stop_a 50
 Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
@@ -55,10 +56,10 @@ set wr_singlescale
 foreach trimcode 8 0 15
   alterparam code = $trimcode
   reset
-  tran 1p 5n
+  tran 1p 6n
   let half = v(half)[0]
   meas tran t_start when v(start)=half rise=1
-  meas tran t_stop when v(stop)=half rise=1
+  meas tran t_stop when v(stop)=half rise=2
   meas tran t1 when v(xtdc.tap1)=half rise=1
   meas tran t2 when v(xtdc.tap2)=half rise=1
   meas tran t3 when v(xtdc.tap3)=half rise=1
@@ -67,8 +68,8 @@ foreach trimcode 8 0 15
   meas tran t6 when v(xtdc.tap6)=half rise=1
   meas tran t7 when v(xtdc.tap7)=half rise=1
   meas tran t8 when v(xtdc.tap8)=half rise=1
-  meas tran t_clk when v(xtdc.clk)=half rise=1
-  meas tran t_q8 when v(q8)=half rise=1
+  meas tran t_clk when v(xtdc.clk)=half rise=2
+  meas tran t_q0 when v(q0)=half rise=1
   let cell5 = (t5 - t4) * 1e12
   echo "trim_code = $trimcode"
   print cell5
@@ -77,7 +78,8 @@ foreach trimcode 8 0 15
     let first_ps = (t1 - t_start) * 1e12
     let clk_ps = (t_clk - t_stop) * 1e12
     let clk_in_taps = (t_clk - t_stop - (t4 - t_start)) / (tap_ps * 1e-12)
-    print tap_ps first_ps clk_ps clk_in_taps
+    let q0_delay_ps = (t_q0 - t_stop) * 1e12
+    print tap_ps first_ps clk_ps clk_in_taps q0_delay_ps
     print (t2-t1)*1e12 (t3-t2)*1e12 (t4-t3)*1e12 (t6-t5)*1e12 (t7-t6)*1e12 (t8-t7)*1e12
   end
   if $trimcode = 0

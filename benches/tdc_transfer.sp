@@ -1,8 +1,9 @@
 * tdc_transfer: count of ones against start-to-stop time, and the offset of the centre flop
+* defaults, before the header so that --param overrides them
+.param it=40u code=8 step=25p
 .include "header.spice"
 .include "design.spice"
 
-.param it=40u code=8 step=25p
 .param period=10n conversions=41
 .param bit0={vdd*(code-2*floor(code/2))}
 .param bit1={vdd*(floor(code/2)-2*floor(code/4))}
@@ -62,87 +63,52 @@ let half = v(half)[0]
 let step = v(stepsize)[0]
 let period = v(periodsize)[0]
 
-* read every conversion 1 ns after the stop and again just before the next one
+* The count is read just before the next stop. A conversion whose outputs
+* differ or sit between the rails 1 ns after the stop is counted as late.
 let k = 0
-let mismatches = 0
+let late_conversions = 0
 let threshold = 0
 let last_q4 = 1
 while k < 41
   let error_ps = (20 - k) * step * 1e12
-  let t_read = 2.04n + k * period + 1n
-  let t_hold = 2.04n + k * period + period - 0.1n
+  let edge = k + 1
+  meas tran t_stop when v(stop)=half rise=$&edge
+  let t_read = t_stop + 1n
+  let t_hold = t_stop + period - 0.2n
   let count = 0
-  let held = 0
+  let early = 0
   let unsettled = 0
-  meas tran level find v(q0) at=$&t_read
-  meas tran level_late find v(q0) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q1) at=$&t_read
-  meas tran level_late find v(q1) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q2) at=$&t_read
-  meas tran level_late find v(q2) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q3) at=$&t_read
-  meas tran level_late find v(q3) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q4) at=$&t_read
-  meas tran level_late find v(q4) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  let bit4 = level gt half
-  meas tran level find v(q5) at=$&t_read
-  meas tran level_late find v(q5) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q6) at=$&t_read
-  meas tran level_late find v(q6) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran level find v(q7) at=$&t_read
-  meas tran level_late find v(q7) at=$&t_hold
-  let count = count + (level gt half)
-  let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
-  let held = held + (level_late gt half)
-  meas tran window find v(q8) at=$&t_read
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran level find v(q$bit) at=$&t_read
+    meas tran level_late find v(q$bit) at=$&t_hold
+    let early = early + (level gt half)
+    let count = count + (level_late gt half)
+    let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
+    if $bit eq 4
+      let bit4 = level_late gt half
+    end
+  end
+  meas tran window find v(q8) at=$&t_hold
   let window_bit = window gt half
-  if held ne count or unsettled gt 0
-    let mismatches = mismatches + 1
-    echo "conversion $&k unsettled = $&unsettled held = $&held"
+  if early ne count or unsettled gt 0
+    let late_conversions = late_conversions + 1
   end
   if last_q4 eq 1 and bit4 eq 0 and threshold eq 0
     let threshold = 1
     let offset_ps = error_ps + step * 1e12 / 2
-    let edge = k + 1
-    meas tran t_stop when v(stop)=half rise=$&edge
-    meas tran t_q4 when v(q4)=half fall=1
+    let from = t_stop - 0.1n
+    meas tran t_q4 when v(q4)=half fall=1 td=$&from
     let q4_delay_ps = (t_q4 - t_stop) * 1e12
   end
   let last_q4 = bit4
-  echo "conversion $&k error_ps = $&error_ps count = $&count q8 = $&window_bit"
+  echo "conversion $&k error_ps = $&error_ps count = $&count q8 = $&window_bit late = $&unsettled"
   let k = k + 1
 end
 
-* stop to output in the first conversion that clears q7
-meas tran t_q7 when v(q7)=half fall=1
-let edge = floor((t_q7 - 2n) / period) + 1
-meas tran t_stop when v(stop)=half rise=$&edge
-let q7_delay_ps = (t_q7 - t_stop) * 1e12
 meas tran i_tdc avg i(Vtdc) from=2n to=412n
 
 let supply_ua = -i_tdc * 1e6
 let power_uw = supply_ua * half * 2
-print offset_ps q4_delay_ps q7_delay_ps mismatches supply_ua power_uw
+print offset_ps q4_delay_ps late_conversions supply_ua power_uw
 .endc
 .end

@@ -8,10 +8,12 @@ Cclkb clkb vss 1f   $ wire
 
 * Both flops are C2MOS and take en on the falling edge of clk. Each slave is
 * transparent only while clk is low, so the second slave is the clock-gate latch
-* and open can change only while the NAND below is shut by clk.
+* and open can change only while the NAND below is shut by clk. TSPC flops are
+* avoided because their outputs glitch on both clock edges, and a glitch at the
+* latch while clk rises would be held for the whole high phase.
 
 * first flop, master
-XM1pd m1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum clocked inverter, 2:1 for the mobility
+XM1pd m1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum clocked inverter, p twice n
 XM1pc m1 clkb m1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM1nc m1 clk m1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM1nd m1n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -41,18 +43,18 @@ Copen open vss 1f   $ wire
 * gate
 XMgpc gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1   $ single pull-up against two in series
 XMgpo gate_b open vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
-XMgnc gate_b clk gaten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clk next to the output, it switches last
+XMgnc gate_b clk gaten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clk at the output node, open settles long before
 XMgno gaten open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Cgate gate_b vss 1f   $ wire
 
-* buffer, fanout of about three a stage into 250 fF
-XMb1p buf1 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1
+* buffer, fanout of about three a stage
+XMb1p buf1 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1   $ p/n ratios give equal rise and fall delay through the chain
 XMb1n buf1 gate_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
 Cbuf1 buf1 vss 1f   $ wire
-XMb2p buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=2.668 pd=18.98 ps=18.98 nf=1
-XMb2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 nf=1
+XMb2p buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 nf=1
+XMb2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 nf=1
 Cbuf2 buf2 vss 2f   $ wire
-XMb3p out buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 nf=1
+XMb3p out buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1   $ about 100 ps edges into 250 fF
 XMb3n out buf2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 Cout out vss 3f   $ wire
 .ends cgate

@@ -9,8 +9,8 @@ XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMb1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ diode, W/L 2 sets the current with the resistor
 XMb2 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4   $ four times XMb1
 XRb nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=9   $ about 9.6 kohm for 10 uA
-XMb3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=24   $ 24 DAC units
-XMb4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=24
+XMb3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=17   $ 17 DAC units
+XMb4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=17
 Cngate ngate vss 2f   $ wire
 Cpgate pgate vss 2f   $ wire
 
@@ -30,7 +30,7 @@ XMo5 vtp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * floor and binary sources
 * Each bit is steered against ngate (about 0.6 V), so the full-swing input alone decides the branch.
-XMfl vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=96   $ floor, 96 units
+XMfl vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=51   $ floor, 51 units
 XMu0 tail0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMk0 vbn ngate tail0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ W/L follows the weight so every tail sits at the same voltage
 XMj0 vss d0 tail0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -54,17 +54,17 @@ XMk6 vbn ngate tail6 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 XMj6 vss d6 tail6 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 
 * line bias
-XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ a tenth of the line's starve NMOS
-XMmn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of the line's starve PMOS
+XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1   $ a twentieth of the line's starve NMOS
+XMmn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ a twentieth of the line's starve PMOS
 Cvbn vbn vss 2f   $ wire
 Cvbp vbp vss 2f   $ wire
 
 * tap replica
-* I_t is 0.6 of the DAC current. Scale XMrp and XMrn together to change it.
-XMrp vtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
+* I_t equals the DAC current, set by the width of XMrp against XMdp. XMrn copies it 1:1 into the vtp diode.
+XMrp vtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMtn vtn vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ as the TDC's starve NMOS
-XMrn vtp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
+XMrn vtp vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMtp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ as the TDC's starve PMOS
 Cvtn vtn vss 2f   $ wire
 Cvtp vtp vss 2f   $ wire

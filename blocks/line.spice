@@ -12,15 +12,15 @@ Cb0 b0 vss 2f   $ wire
 
 * stage 1
 * The cross-coupled pair shares each side's starve devices, so it can never outrun the starved edge.
-XMa1ps a1p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ starve, twice minimum length for flicker
-XMa1p a1 a0 a1p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XMa1ps a1p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ starve, 3x the driver so band 7 runs lightly starved
+XMa1p a1 a0 a1p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1   $ driver, wide against the fixed wire and switch load
 XMa1n a1 a0 a1n vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XMa1ns a1n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XMa1ns a1n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ starve, 20x the DAC diode
 XMb1ps b1p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMb1p b1 b0 b1p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XMb1n b1 b0 b1n vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XMb1ns b1n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XMxa1p b1 a1 b1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ cross-coupling, half the main inverter
+XMxa1p b1 a1 b1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ cross-coupling, small beside the driver
 XMxa1n b1 a1 b1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMxb1p a1 b1 a1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMxb1n a1 b1 a1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -65,31 +65,31 @@ XMa4p a4 a3 a4p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.5
 XMa4n a4 a3 a4n vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XMa4ns a4n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XMb4ps b4p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-XMb4p b4 b3 b4p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-XMb4n b4 b3 b4n vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XMb4p out b3 b4p vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XMb4n out b3 b4n vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XMb4ns b4n vbn vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XMxa4p b4 a4 b4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMxa4n b4 a4 b4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMxb4p a4 b4 a4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMxb4n a4 b4 a4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMxa4p out a4 b4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMxa4n out a4 b4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMxb4p a4 out a4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMxb4n a4 out a4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 Ca4 a4 vss 2f   $ wire
-Cb4 b4 vss 2f   $ wire
+Cb4 out vss 2f   $ wire
 
 * output
-* out is side b's last node itself. The dummy gate on side a matches the multiplexer's ring input.
-Rout b4 out 1
+* out is side b's last node itself, which saves a buffer delay. The dummy gate on side a
+* stands in for the multiplexer's ring input.
 XMdp dummy a4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XMdn dummy a4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * band capacitors
 * Every stage output has a binary bank of MIM capacitors. A PMOS to vdd switches each one in while its band bit is low,
 * so band 7 leaves every capacitor floating.
-* Switch width follows the capacitor, so every bit has the same RC.
-XCa1_0 a1 a1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* Switch width follows the capacitor, so every bit has the same RC. The MIM bottom plate sits on the switch side.
+XCa1_0 a1 a1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ unit, 10 fF
 XMa1_0 a1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCa1_1 a1 a1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
+XCa1_1 a1 a1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6   $ 21 fF
 XMa1_1 a1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45   $ 42 fF
 XMa1_2 a1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XCb1_0 b1 b1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb1_0 b1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -127,10 +127,10 @@ XCa4_1 a4 a4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMa4_1 a4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XCa4_2 a4 a4_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 XMa4_2 a4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCb4_0 b4 b4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCb4_0 out b4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb4_0 b4_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCb4_1 b4 b4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
+XCb4_1 out b4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMb4_1 b4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb4_2 b4 b4_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+XCb4_2 out b4_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 XMb4_2 b4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends line

@@ -5,13 +5,13 @@
 .subckt tdc_cell in out mid vtn vtp vdd vss
 * first stage, pull-down starved
 XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets mid, minimum
-XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch, minimum still passes five times I_t
-XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ control pair, each the size of the vtn diode, 2 I_t
+XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch, minimum still passes three times the starve current
+XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ control pair, each the size of the vtn diode, so 2 I_t
 
 * second stage, pull-up starved
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets out, minimum
 XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x so it is on early as mid falls
-XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ control pair, each the size of the vtp diode, 2 I_t
+XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ control pair, each the size of the vtp diode, so 2 I_t
 
 Cmid mid vss 0.5f $ wire
 .ends tdc_cell
@@ -27,6 +27,11 @@ XA3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XB1 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
 XB2 y x b vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1 $ stacked pair, widened for a short decision
 XB3 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+
+* keeper
+* A late d can leave y half discharged with nothing driving it. The keeper
+* pulls y on down once qb starts to rise, so the flop always resolves.
+XE1 y qb b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, footed by the clocked device so it never fights the precharge
 
 * stage three, holds while clk is low
 XC1 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
@@ -58,17 +63,16 @@ XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4
 XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 $ MSB
 
-* stop delay, replica cells with heavy loads
-Xrep1 stop rep1 rmid1 vtn vtp vdd vss tdc_cell
-Xrep2 rep1 rep2 rmid2 vtn vtp vdd vss tdc_cell
-XL1 vss rmid1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ sets the stop delay
-XL2 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XL3 vss rmid2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XL4 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* stop delay
+* One replica cell with heavy gate loads stands in for five taps. It is starved
+* by the same vtn and vtp, so the stop delay follows I_t as the taps do.
+Xrep stop rep rep_mid vtn vtp vdd vss tdc_cell
+XL1 vss rep_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.95 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 16 fF, puts the q4 threshold at zero error with trim 8
+XL2 vss rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.95 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * clock buffer
-XK1 clk_b rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ sharpens the starved edge
-XK2 clk_b rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ sharpens the starved edge
+XK2 clk_b rep vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
 XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
@@ -94,8 +98,7 @@ Ctap5 tap5 vss 1f
 Ctap6 tap6 vss 1f
 Ctap7 tap7 vss 1f
 Ctap8 tap8 vss 1f
-Crep1 rep1 vss 1f
-Crep2 rep2 vss 1f
+Crep rep vss 1f
 Cclk clk vss 4f
 Cstart start vss 2f
 Cstop stop vss 2f

@@ -6,7 +6,7 @@
 * two flops on the rising edge, then a third on the falling edge so the gate only moves while clk is low
 abridge [clk en] [clkd end] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model flop d_dff(clk_delay=20p set_delay=20p reset_delay=20p)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=20p fall_delay=20p)
 async1 end clkd NULL NULL first NULL flop
 async2 first clkd NULL NULL second NULL flop
 aclkn clkd clkn inverter

@@ -2,7 +2,7 @@
 .subckt dac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdd vss
 
 * The line stand-in turns vbn and vbp back into current with the same square law, so
-* the stage current is (0.9 + 0.2 code/127) of its band centre and on only while en is high.
+* the stage current is (0.88 + 0.24 code/127) of its band centre and on only while en is high.
 .param vgate=0.4 vspan=0.3
 
 bcode code vss v = 1*u(v(d0,vss)-v(vdd,vss)/2) + 2*u(v(d1,vss)-v(vdd,vss)/2)
@@ -11,8 +11,8 @@ bcode code vss v = 1*u(v(d0,vss)-v(vdd,vss)/2) + 2*u(v(d1,vss)-v(vdd,vss)/2)
 benable on vss v = u(v(en,vss)-v(vdd,vss)/2)
 
 * bias levels
-bn nraw vss v = v(on,vss) * (vgate + vspan*sqrt(0.9 + 0.2*v(code,vss)/127))
-bp praw vss v = v(vdd,vss) - v(on,vss) * (vgate + vspan*sqrt(0.9 + 0.2*v(code,vss)/127))
+bn nraw vss v = v(on,vss) * (vgate + vspan*sqrt(0.88 + 0.24*v(code,vss)/127))
+bp praw vss v = v(vdd,vss) - v(on,vss) * (vgate + vspan*sqrt(0.88 + 0.24*v(code,vss)/127))
 
 * settling of the mirrors, about 1 ns
 rn nraw vbn 10k

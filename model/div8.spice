@@ -5,16 +5,18 @@ abridge [clk rst_n ref_sync] [ring run refd] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 areset run hold inverter
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
-.model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=10p fall_delay=10p)
 
 * After a restart the counter takes its 8th edge from the reference, because with the
 * window open the multiplexer holds the line and the ring itself shows no rising edge there.
+* The reference path lets go 20 ps late, so the clock does not dip as the ring takes over.
 arestart zero refd hold NULL restart NULL flop
 azero zero low
 .model low d_pulldown
 arun restart running inverter
 aring_path [ring running] ring_path and2
-aref_path [refd restart] ref_path and2
+aref_path [refd restart] ref_path hand_over
+.model hand_over d_and(rise_delay=1p fall_delay=20p)
 aclock [ring_path ref_path] counted or2
 .model or2 d_or(rise_delay=1p fall_delay=1p)
 

@@ -24,7 +24,7 @@ abridge [sel refb inj_en] [seld refd injd] bridge_in
 areflow refd reflow inverter
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
 aqualify reflow seld NULL NULL qualified NULL flop
-.model flop d_dff(clk_delay=5p set_delay=5p reset_delay=5p)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=5p fall_delay=5p)
 aseldelay seld sellate late
 .model late d_buffer(rise_delay=20p fall_delay=1p)
 ainject [sellate qualified injd] inject gate3

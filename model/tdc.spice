@@ -17,6 +17,7 @@ cstop ramp_stop vss 1p
 * sample and hold of the error in ns
 btrack vss error i = 1m * (v(ramp_start,vss) - v(ramp_stop,vss) - v(error,vss))
 + * (0.5 * (tanh(50*(v(ramp_stop,vss) - 0.6)) - tanh(50*(v(ramp_stop,vss) - 0.8))))
++ * high(v(stop,vss), v(vdd,vss))
 cerror error vss 10f
 rerror error vss 1g
 

@@ -120,7 +120,10 @@ def main(arguments):
     if arguments:
         path = arguments[0]
     elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "gate_wave.txt"
+        # A deck bench writes into the run folder itself, sim/run.py into a folder named after the deck
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        found = [path for path in (folder / "gate_wave.txt", folder / "gate" / "gate_wave.txt") if path.is_file()]
+        path = found[0] if found else folder / "gate_wave.txt"
     else:
         fail("no waveform named and SIGNOFF_DIR is not set")
     for name, value in measure(path).items():

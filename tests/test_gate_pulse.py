@@ -66,3 +66,18 @@ def test_command_prints_figures_and_fails_on_missing_file():
     assert "min_pulse_pct = 40" in good.stdout
     bad = subprocess.run([sys.executable, SCRIPT, CASES / "gate_pulse_missing.txt"], capture_output=True, text=True)
     assert bad.returncode != 0
+
+
+@pytest.mark.parametrize("inner", ["", "gate"])
+def test_finds_wave_in_signoff_folder(tmp_path, inner, monkeypatch, capsys):
+    (tmp_path / inner).mkdir(exist_ok=True)
+    (tmp_path / inner / "gate_wave.txt").write_text((CASES / "gate_pulse_known.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    gate_pulse.main([])
+    assert "min_pulse_pct = 40" in capsys.readouterr().out
+
+
+def test_empty_signoff_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="is missing"):
+        gate_pulse.main([])
