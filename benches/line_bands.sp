@@ -65,7 +65,6 @@ while b < 8
   while j < 3
     let code = codes[j]
     let rest = code
-    alter vc0 dc=$&rest
     let bit = 0
     while bit < 7
       let level = (rest - 2 * floor(rest / 2)) * 1.8
@@ -81,9 +80,10 @@ while b < 8
     meas tran t16 when v(ring)=0.9 rise=16
     meas tran il avg i(vline) from=t6 to=t16
     meas tran id avg i(vdac) from=t6 to=t16
+    meas tran vs avg v(vddl) from=t6 to=t16
     let fnow = 10e-6 / (t16 - t6)
-    let pl = -il * 1.8e3
-    let pd = -id * 1.8e3
+    let pl = -il * vs * 1e3
+    let pd = -id * vs * 1e3
     echo "band $&b code $&code: f_mhz = $&fnow line_mw = $&pl dac_mw = $&pd"
     set fvalue = $&fnow
     setplot $last
@@ -104,7 +104,8 @@ while b < 7
   let shared = f[low + 2] - f[high]
   let narrower = min(f[low + 2] - f[low], f[high + 2] - f[high])
   let share = 100 * shared / narrower
-  echo "bands $&b and 1+$&b: overlap $&share %"
+  let next = b + 1
+  echo "bands $&b and $&next: overlap $&share %"
   if share < overlap_pct
     let overlap_pct = share
   end

@@ -86,7 +86,7 @@ meas tran stop_up when v(tdc_stop)=0.9 rise=1 td=$&sel_up
 let open_ps = (sel_up - ring_down) * 1e12
 let close_ps = (sel_down - ring_up) * 1e12
 let margin_ps = (ring_next - sel_down) * 1e12
-let ring_early_ps = (ref_up - ring_up) * 1e12
+let ref_after_ring_ps = (ref_up - ring_up) * 1e12
 let mux_after_ref_ps = (mux_up - ref_up) * 1e12
 let mux_after_ring_ps = (mux_up - ring_up) * 1e12
 let start_path_ps = (start_up - ring_up) * 1e12
@@ -120,7 +120,7 @@ let div8_ua = -i_div8 * 1e6
 let line_ua = -i_line * 1e6
 
 echo "results"
-print ring_mhz open_ps close_ps margin_ps ring_early_ps mux_after_ref_ps mux_after_ring_ps
+print ring_mhz open_ps close_ps margin_ps ref_after_ring_ps mux_after_ref_ps mux_after_ring_ps
 print ring_to_mux_rise_ps ring_to_mux_fall_ps start_path_ps stop_path_ps start_stop_skew_ps cal_skew_ps
 print refbuf_ua div8_ua line_ua
 .endc
