@@ -67,7 +67,6 @@ Cclk_div clk_div 0 5f
 
 .control
 run
-wrdata probe.txt v(ring) v(mux_out) v(sel) v(vbn) v(vbp) v(clk_div)
 meas tran t1 when v(ring)=0.9 rise=20
 meas tran t2 when v(ring)=0.9 rise=30
 let f_mhz = 10 / (t2 - t1) / 1e6

@@ -21,12 +21,15 @@ Cq q vss 2f   $ wire
 .subckt div8 clk rst_n ref_sync sel clk_div vdd vss
 
 * ripple counter
-* A ripple chain never passes through 000 on the way to another state, so the decode below is glitch free.
+* The chain counts down and reaches 000 on the seventh rising edge. A ripple chain never passes
+* through 000 on the way to another state, so the decode below is glitch free.
 Xbit0 clk count0 hold vdd vss div8_toggle
 Xbit1 count0 count1 hold vdd vss div8_toggle
 Xbit2 count1 count2 hold vdd vss div8_toggle
 
 * low-phase latch of count0
+* seen follows count0 while clk is low and holds while clk is high, so the window opens on the
+* falling edge after the count reaches 000 and closes when count0 rises on the eighth edge.
 XMla1 la1 count0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1   $ stacked pull-up, one and a half times minimum
 XMla2 late clk la1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
 XMla3 late count0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

@@ -70,7 +70,7 @@ Cstart_b start_b vss 2f   $ wire
 Ctdc_start tdc_start vss 3f   $ wire
 
 * clear pulse
-* clear_b is low for about three gate delays after the reference falls.
+* clear_b is low for about 300 ps after the reference falls.
 XMc1 ref_d ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ long channel, pulse of about 300 ps
 XMc2 ref_d ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMc3 ref_dd ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -84,10 +84,10 @@ Cref_dd ref_dd vss 1f   $ wire
 Cclear_b clear_b vss 2f   $ wire
 
 * stop
-* The same three-high stack and output inverter as the start, so stop follows ref as start follows ring.
-XMt1 stop_b ref t1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1   $ narrower than the start stack, whose output carries more drain
-XMt2 t1 vdd t2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1
-XMt3 t2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1
+* Three-high stack and output inverter as in the start latch, so stop follows ref as start follows ring.
+XMt1 stop_b ref t1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 nf=1   $ narrower than the start stack, matched to its extra drain load
+XMt2 t1 vdd t2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 nf=1
+XMt3 t2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 nf=1
 XMt4 stop_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ drain load as the start gate's pull-ups
 XMt5 tdc_stop stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMt6 tdc_stop stop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
