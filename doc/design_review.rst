@@ -132,3 +132,42 @@ Cases from the second reading of the plan
      - misses a row
      - Measure bandwidth and peaking in the locked gear at stated small and large amplitudes.
      - Not built yet (model).
+
+Cases from the reading of the changed plan
+------------------------------------------
+
+The changed plan clears the TDC start on the reference's falling edge, holds the ring on the reference
+during the divider restart, and clocks the divider from the line output. It was read the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The line inverts, so while the multiplexer passes the low reference the ring sits high. Counting
+       the first ring edge after the restart started the ring from the reference's falling edge, about
+       4 ns off at 100 MHz, and the integral-only filter never locked in a cycle-level model.
+     - blocks
+     - div8 keeps its own restart latch. rst_n low sets it, and the first rising edge of the buffered
+       reference after release clears it and closes the window, so the ring restarts from the
+       reference's rising edge.
+     - ``make loop CORNER=tt`` from a 300 ps preset; ``doc/notes/div8_restart.md``.
+   * - C2
+     - The release of div_rst_n on clk_ref's falling edge raced the ring edge it had to precede, within
+       about 0.2 ns at tt.
+     - degrades margin
+     - Removed with C1. The release now has half a reference period before the edge that clears the
+       latch.
+     - As C1.
+   * - C3
+     - Band search accepts 64 ± 5 counts, up to about 850 ps of eight-period error, while lock entry pulls
+       in only about −500 to +300 ps, so a cold start could slip forever.
+     - blocks
+     - Preload the integrator from the kept count and recount with a tighter window before lock entry,
+       with ±800 ps cold starts in the model bench.
+     - Not built yet (band search, model).
