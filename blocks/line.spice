@@ -81,48 +81,48 @@ XCa1_0 a1 a1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMa1_0 a1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCa1_1 a1 a1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMa1_1 a1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMa1_2 a1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMa1_2 a1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCb1_0 b1 b1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb1_0 b1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCb1_1 b1 b1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMb1_1 b1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb1_2 b1 b1_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMb1_2 b1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCb1_2 b1 b1_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMb1_2 b1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCa2_0 a2 a2_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMa2_0 a2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCa2_1 a2 a2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMa2_1 a2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa2_2 a2 a2_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMa2_2 a2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCa2_2 a2 a2_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMa2_2 a2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCb2_0 b2 b2_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb2_0 b2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCb2_1 b2 b2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMb2_1 b2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb2_2 b2 b2_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMb2_2 b2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCb2_2 b2 b2_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMb2_2 b2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCa3_0 a3 a3_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMa3_0 a3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCa3_1 a3 a3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMa3_1 a3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa3_2 a3 a3_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMa3_2 a3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCa3_2 a3 a3_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMa3_2 a3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCb3_0 b3 b3_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb3_0 b3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCb3_1 b3 b3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMb3_1 b3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb3_2 b3 b3_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMb3_2 b3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCb3_2 b3 b3_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMb3_2 b3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCa4_0 a4 a4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMa4_0 a4_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCa4_1 a4 a4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMa4_1 a4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa4_2 a4 a4_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMa4_2 a4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCa4_2 a4 a4_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMa4_2 a4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XCb4_0 out b4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMb4_0 b4_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XCb4_1 out b4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
 XMb4_1 b4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb4_2 out b4_2 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XMb4_2 b4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCb4_2 out b4_2 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XMb4_2 b4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 .ends line

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Narrowest output pulse of the clock gate, from the gate bench's waveform table."""
-import math
 import os
 import statistics
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as measure_loop  # noqa: E402
 
 COLUMNS = ("time", "v(out)", "v(clk)", "v(en)", "v(vdd_gate)")
 
@@ -17,37 +19,10 @@ def fail(message):
 
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        fail(f"{path} is empty")
-    names = tuple(lines[0].split())
-    if names != COLUMNS:
-        fail(f"{path}: columns {' '.join(names)}, expected {' '.join(COLUMNS)}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            fail(f"{path}:{number}: {len(words)} values, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            fail(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            fail(f"{path}:{number}: not a finite number")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if len(time) < 2:
-        fail(f"{path}: fewer than two samples")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        fail(f"{path}: time does not increase")
-    return columns
+    try:
+        return measure_loop.read_table(path, COLUMNS)
+    except measure_loop.MeasureError as error:
+        fail(str(error))
 
 
 def crossings(time, signal, supply):

@@ -20,7 +20,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames), keyed by lower-case name."""
     path = Path(path)
     if not path.is_file():
@@ -33,7 +33,7 @@ def read_table(path):
     if names[0] != "time":
         raise MeasureError(f"{path}: first line is not a header of column names starting with time "
                            "(set wr_singlescale and wr_vecnames)")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}")
 
@@ -56,7 +56,7 @@ def read_table(path):
         raise MeasureError(f"{path}: {len(rows)} data rows, too short to measure")
 
     data = np.array(rows)
-    table = {name: data[:, names.index(name)] for name in COLUMNS}
+    table = {name: data[:, names.index(name)] for name in columns}
     if np.any(np.diff(table["time"]) < 0):
         raise MeasureError(f"{path}: time goes backwards")
     return table

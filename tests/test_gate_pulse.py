@@ -42,7 +42,7 @@ def test_narrowest_in_either_order(case, high, low):
 
 def test_missing_file_fails():
     assert not (CASES / "gate_pulse_missing.txt").exists()
-    with pytest.raises(SystemExit, match="is missing"):
+    with pytest.raises(SystemExit, match="no such file"):
         gate_pulse.measure(CASES / "gate_pulse_missing.txt")
 
 
@@ -79,5 +79,5 @@ def test_finds_wave_in_signoff_folder(tmp_path, inner, monkeypatch, capsys):
 
 def test_empty_signoff_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="is missing"):
+    with pytest.raises(SystemExit, match="no such file"):
         gate_pulse.main([])

@@ -1,0 +1,101 @@
+# Tutvane
+
+Tutvane is a multiplying delay-locked loop (MDLL) for SKY130. It makes the 800 MHz forwarded clock of a
+die-to-die link from a 100 MHz reference (N = 8), and 600 to 800 MHz from 75 to 100 MHz references, at
+1.8 V ± 5 % and −40 to 125 °C. A four-stage current-starved ring is reset by the clean reference edge on
+every eighth rising edge, so the ring's phase error never accumulates past one reference period. A flash
+TDC measures the ring's eight-period error at the multiplexer, and the logic turns it into a 7-bit DAC
+code that sets the ring's starving current. Eight switched-MIM bands give the coarse range.
+
+```
+ref_in ─►┌────────────┐ mux_out ┌──────────────┐ ring
+         │ refbuf     ├────────►│ line         ├─────┬──────────────┐
+         │ buffer+mux │◄────────┤ 4 stages     │     │              │
+         └─┬──┬───┬───┘  ring   │ 8 MIM bands  │     ▼              │
+           │  │   ▲ sel         └──────▲───────┘  ┌──────┐         │
+  tdc_stop │  │   └───────────────────────────────┤ div8 │◄────────┘
+           ▼  ▼ tdc_start              │ vbn vbp  └──┬───┘ clk_div
+         ┌──────────┐ q[8:0]   ┌───────┴──────┐      │
+         │ tdc      ├─────────►│ logic (SV)   │◄─────┘
+         │ 8 taps   │◄─────────┤ seq, PI, lock│─────► dac[6:0], band[2:0]
+         └──────────┘ trim[3:0]└──────┬───────┘
+                                      │ gate_en   ┌──────────┐
+     mux_out ────────────────────────────────────►│ cgate    ├──► clk_out (250 fF)
+                                                  └──────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names the run that made it. "Transistors" means the schematic netlists of the blocks with
+estimated wire loads; nothing here is extracted from a layout yet. Rows of the specification that are not
+met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+
+## Running it
+
+Two commands do all the set-up they need on a fresh machine with the tools below:
+
+```
+make loop CORNER=tt     # the closed MDLL on transistors, logic co-simulated
+make test               # the project's tests, then the whole sign-off
+```
+
+`make loop` builds the logic for ngspice's d_cosim with Verilator, runs `benches/loop.sp` at the corner,
+and prints the code sequence, the eight output periods and their spread, lock_cycles, dj_pp_ps, power_mw,
+the deck's MOSFET count and ngspice's CPU time. `make test` runs the tests under `tests/` and then
+`signoff run signoff/tutvane.toml`. Other benches have targets of their own (`make refstop`, `make gate`,
+`make line_bands`, `make tdc_transfer`, `make cosim_smoke`, `make logic_smoke`), each with `CORNER=`.
+
+The project needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, Python 3 with NumPy
+and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The sign-off command is
+the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+## Blocks
+
+Each analog block is one hand-written SPICE subcircuit under `blocks/` on the kit's nfet_01v8,
+pfet_01v8, cap_mim_m3_1 and res_high_po devices. `blocks/tutvane_core.spice` wires them together with
+the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logic's outputs enter.
+
+| Block | Ports (besides vdd, vss) | Function |
+|---|---|---|
+| refbuf | ref_in, ring, sel, inj_en, cal, mux_out, tdc_start, tdc_stop, clk_ref | reference buffer, qualified injection multiplexer, latched TDC start, calibration path |
+| line | in, out, vbn, vbp, band[2:0] | four pseudo-differential starved stages, inverting, eight MIM bands |
+| dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor, replica bias for the TDC |
+| tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell |
+| div8 | clk, rst_n, ref_sync, sel, clk_div | TSPC divide-by-8 on the ring, select window, restart on a reference edge |
+| cgate | clk, en, out | synchroniser on the output clock, glitch-free gate, buffer into 250 fF |
+
+The logic under `rtl/` is described in `rtl/README.md`. The behavioural stand-ins used to close the loop
+before the transistors were ready are in `model/`; they never enter a transistor deck.
+
+## How the loop works
+
+In lock, the reference edge and the ring's own eighth rising edge reach the multiplexer together. The
+divider opens the select window about two stage delays after the ring's falling edge that precedes the
+eighth rising edge, and closes it about 300 ps after that edge. A flop samples the reference as the
+window opens, and only a reference seen low may pass, so a reference that is high, stuck or missing
+leaves the ring to close the window and the ring never stalls.
+
+The TDC start is the ring's edge inside the window, latched in refbuf, and is cleared half way through the
+reference period by the reference's falling edge. The stop is the reference edge. A reference that comes
+before the ring's edge therefore meets a cleared start and reads all zeros (ring slow), and one that
+comes after the window reads all ones (ring fast).
+
+The logic captures the TDC word on clk_ref's falling edge and updates the DAC register on the next rising
+edge, so the latency is exactly two reference cycles. In acquisition the filter integrates the odd error
+2·count − 9. Once 16 consecutive codes sit at 4 or 5 it declares lock and switches to a bang-bang update on
+the fifth flop alone, whose threshold the trim puts at zero error.
+
+At lock entry the logic holds the divider in a restart state for one reference cycle. The multiplexer
+then passes the reference, and the first rising edge of the buffered reference after release closes the
+window, so the ring restarts from the reference's phase and the first real window encloses the next
+reference edge.
+
+## Documents
+
+- `doc/design_review.rst`: the review table, each failing case with its fix and covering run.
+- `doc/notes/`: one note per design failure, and the recorded attempts at missed limits.
+- `signoff/tutvane.toml`: cells and benches for the sign-off command. `signoff/tutvane.limits.toml` is an
+  unchanged copy of the locked limits.
