@@ -1,10 +1,11 @@
-* Line band table, ring closed through a multiplexer stand-in, schematic
+* Line band table, ring closed through refbuf with its loads, schematic
 .include "header.spice"
 .include "design.spice"
 .option method=trap
 
 Vline vddl 0 {vdd}
 Vdac vdda 0 {vdd}
+Vbuf vddb 0 {vdd}
 Vlogic vdd 0 {vdd}
 
 * band and code inputs through standard cells
@@ -31,28 +32,34 @@ Xb5 c5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
 Xb6 c6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
 Xbe cen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
+* reference held low, injection and calibration off
+Vref refsrc 0 0
+Rref refsrc ref_in 50
+
 Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
 Xline mux_out ring vbn vbp band0 band1 band2 vddl 0 line
+Xrefbuf ref_in ring 0 0 0 mux_out tdc_start tdc_stop clk_ref vddb 0 refbuf
+Xdiv8 ring vdd clk_ref window clk_div vdd 0 div8
+Xcgate mux_out 0 clk_out vdd 0 cgate
 
-* multiplexer stand-in
-* The ring path of the injection multiplexer with the reference side idle: a two-high
-* stack into an output inverter, as the multiplexer is drawn.
-XMm3 mux_b ring m3 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMm4 m3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMm5 mp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XMm8 mux_b ring mp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XMo1 mux_out mux_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-XMo2 mux_out mux_b 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-Cmux_b mux_b 0 6f   $ other gates and wire
-Cmux mux_out 0 20f  $ clock gate and wire
-Cring ring 0 13f    $ divider clock, start latch and wire
+* wire between blocks and the logic's inputs
+Cw_mux mux_out 0 8f
+Cw_ring ring 0 6f
+Cw_window window 0 3f
+Cw_start tdc_start 0 4f
+Cw_stop tdc_stop 0 4f
+Cw_clk_ref clk_ref 0 4f
+Cw_clk_div clk_div 0 2f
+Cout clk_out 0 250f
 
-.ic v(mux_out)=0 v(ring)=0
+.ic v(mux_out)=0
 
 .control
 let codes = vector(3)
 compose codes values 0 64 127
 let f = vector(24)
+let span = 40e-9
+let step = 20e-12
 let b = 0
 while b < 8
   let level0 = (b - 2 * floor(b / 2)) * 1.8
@@ -75,19 +82,25 @@ while b < 8
     end
     let n = 3 * b + j
     set last = $curplot
-    tran 15p 60n 0 15p
-    meas tran t6 when v(ring)=0.9 rise=6
-    meas tran t16 when v(ring)=0.9 rise=16
-    meas tran il avg i(vline) from=t6 to=t16
-    meas tran id avg i(vdac) from=t6 to=t16
-    meas tran vs avg v(vddl) from=t6 to=t16
-    let fnow = 10e-6 / (t16 - t6)
-    let pl = -il * vs * 1e3
-    let pd = -id * vs * 1e3
+    tran $&step $&span 0 $&step
+    meas tran t3 when v(ring)=0.9 rise=3
+    meas tran t9 when v(ring)=0.9 rise=9
+    meas tran il avg i(vline) from=t3 to=t9
+    meas tran id avg i(vdac) from=t3 to=t9
+    let fnow = 6e-6 / (t9 - t3)
+    let pl = -il * v(vddl)[0] * 1e3
+    let pd = -id * v(vdda)[0] * 1e3
     echo "band $&b code $&code: f_mhz = $&fnow line_mw = $&pl dac_mw = $&pd"
     set fvalue = $&fnow
     setplot $last
     let f[n] = $fvalue
+
+    * The slowest code of a band sets the run length and step for the rest of the band
+    * and for the next band, whose code 0 is faster still.
+    if j = 0
+      let span = 10.5e-6 / f[n]
+      let step = 20e-3 / f[n]
+    end
     let j = j + 1
   end
   let b = b + 1

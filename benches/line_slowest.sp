@@ -1,10 +1,11 @@
-* Ring bottom speed, band 0 at code 0, schematic
+* Ring bottom speed, band 0 at code 0, ring through refbuf, schematic
 .include "header.spice"
 .include "design.spice"
 .option method=trap
 
 Vline vddl 0 {vdd}
 Vdac vdda 0 {vdd}
+Vbuf vddb 0 {vdd}
 Vlogic vdd 0 {vdd}
 
 * band and code inputs through standard cells
@@ -31,41 +32,53 @@ Xb5 c5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
 Xb6 c6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
 Xbe cen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
+* reference held low, injection and calibration off
+Vref refsrc 0 0
+Rref refsrc ref_in 50
+
 Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
 Xline mux_out ring vbn vbp band0 band1 band2 vddl 0 line
+Xrefbuf ref_in ring 0 0 0 mux_out tdc_start tdc_stop clk_ref vddb 0 refbuf
+Xdiv8 ring vdd clk_ref window clk_div vdd 0 div8
+Xcgate mux_out 0 clk_out vdd 0 cgate
 
-* multiplexer stand-in
-* The ring path of the injection multiplexer with the reference side idle: a two-high
-* stack into an output inverter, as the multiplexer is drawn.
-XMm3 mux_b ring m3 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMm4 m3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XMm5 mp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XMm8 mux_b ring mp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-XMo1 mux_out mux_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-XMo2 mux_out mux_b 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-Cmux_b mux_b 0 6f   $ other gates and wire
-Cmux mux_out 0 20f  $ clock gate and wire
-Cring ring 0 13f    $ divider clock, start latch and wire
+* wire between blocks and the logic's inputs
+Cw_mux mux_out 0 8f
+Cw_ring ring 0 6f
+Cw_window window 0 3f
+Cw_start tdc_start 0 4f
+Cw_stop tdc_stop 0 4f
+Cw_clk_ref clk_ref 0 4f
+Cw_clk_div clk_div 0 2f
+Cout clk_out 0 250f
 
-.ic v(mux_out)=0 v(ring)=0
-.tran 10p 60n 0 10p
+.ic v(mux_out)=0
+.tran 15p 36n 0 25p
 
 .control
 run
-meas tran t6 when v(ring)=0.9 rise=6
-meas tran t16 when v(ring)=0.9 rise=16
-meas tran il avg i(vline) from=t6 to=t16
-meas tran id avg i(vdac) from=t6 to=t16
-meas tran vn avg v(vbn) from=t6 to=t16
-meas tran vp avg v(vbp) from=t6 to=t16
-meas tran vs avg v(vddl) from=t6 to=t16
-let f_mhz = 10e-6 / (t16 - t6)
-let line_mw = -il * vs * 1e3
-let dac_mw = -id * vs * 1e3
+meas tran t4 when v(ring)=0.9 rise=4
+meas tran t10 when v(ring)=0.9 rise=10
+meas tran il avg i(vline) from=t4 to=t10
+meas tran id avg i(vdac) from=t4 to=t10
+meas tran vn avg v(vbn) from=t4 to=t10
+meas tran vp avg v(vbp) from=t4 to=t10
+meas tran mux_ps trig v(ring) val=0.9 fall=6 targ v(mux_out) val=0.9 fall=6
+meas tran rise_ps trig v(ring) val=0.36 rise=6 targ v(ring) val=1.44 rise=6
+meas tran fall_ps trig v(ring) val=1.44 fall=6 targ v(ring) val=0.36 fall=6
+let f_mhz = 6e-6 / (t10 - t4)
+let line_mw = -il * v(vddl)[0] * 1e3
+let dac_mw = -id * v(vdda)[0] * 1e3
+let mux = mux_ps * 1e12
+let rise = rise_ps * 1e12
+let fall = fall_ps * 1e12
 echo "f_mhz = $&f_mhz"
 echo "line_mw = $&line_mw"
 echo "dac_mw = $&dac_mw"
 echo "vbn = $&vn"
 echo "vbp = $&vp"
+echo "mux_fall_ps = $&mux"
+echo "ring_rise_ps = $&rise"
+echo "ring_fall_ps = $&fall"
 .endc
 .end

@@ -5,7 +5,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
 
 * run settings
 .param cycles=72 ref_period=10n tmax=25p
-.param band=3 dac_preset=45
+.param band=5 dac_preset=35
 
 * supplies
 vdda vdda 0 {vdd}

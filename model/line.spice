@@ -4,7 +4,7 @@
 * Each stage charges its node at a current set by the bias levels and switches when its input
 * crosses mid-supply, so its delay is c_stage vdd/2 over that current. A pulse shorter than
 * about one stage delay turns back before mid-supply and dies, as in the starved inverters.
-.param i_centre=100u c_stage=15f vgate=0.4 vspan=0.3 band_step=1.17 band_centre=3
+.param i_centre=103u c_stage=15f vgate=0.4 vspan=0.3 band_step=1.17 band_centre=5
 .param gain=6 knee=0.1 sharp=20
 
 * drive currents

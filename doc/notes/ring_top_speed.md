@@ -1,8 +1,10 @@
 # Ring top speed and band table
 
+## Attempt 1
+
 The ring is the line closed through a transistor copy of the multiplexer's ring path (a two-high stack into a 6/3 um output inverter, 20 fF on mux_out and 13 fF on ring for the clock gate, divider and start latch). The DAC is the real block, and every band and code input comes through a sky130_fd_sc_hd__buf_2. All figures are schematic with estimated wire loads, so a drawn line will run at 0.45 to 0.8 of them.
 
-## Top and bottom speed
+### Top and bottom speed
 
 | Run (deck, corner) | Band | Code | f (MHz) | vbn (V) | Line (mW) | DAC (mW) |
 |---|---|---|---|---|---|---|
@@ -12,7 +14,7 @@ The ring is the line closed through a transistor copy of the multiplexer's ring 
 
 Band 7 at code 127 misses 800 MHz at ss_cold. The multiplexer path alone takes about 140 ps at tt and 170 ps at ss_cold, and with the DAC fully on the line is still lightly starved. At ss_cold the steering tails of the DAC run short of headroom (ngate plus a PMOS gate-source voltage is close to the 1.71 V supply), which takes about 10 % off the top current. A version of the DAC with most of its current in the unsteered floor reached 845 MHz at ss_cold, but its reach in each band was only about ±3 %.
 
-## Band table at tt
+### Band table at tt
 
 Deck line_bands, corner tt, schematic.
 
@@ -29,10 +31,53 @@ Deck line_bands, corner tt, schematic.
 
 The bench prints f_low_mhz = 361, f_high_mhz = 1136 and overlap_pct = 44 (bands 6 and 7). Overlaps of the other pairs run from 45 % to 79 %. The DAC draws 0.32 mW at code 0 and 0.40 mW at code 127.
 
-## Operating point at 800 MHz
+### Operating point at 800 MHz
 
 At tt, 800 MHz sits in band 5 near code 45, taken from a quadratic through the three measured codes of that band. The gain there is about 2.4 MHz per LSB, so one LSB moves the eight-period sum by about 29 ps (0.29 % of the period). I_t is about 33 uA at that code (dac_bias deck, tt). Band 4 tops out at 794 MHz, just short of 800.
 
-## Open points
+### Open points
 
 The DAC's reach is about ±19 % of the band centre in band 7 and more in the slow bands, against ±10 %. The frequency also bends over with code, since the gain at code 0 is about three times that at code 127. Both follow from the floor being only 29 % of the full-scale current. Meeting the reach and the ss_cold top speed together needs a steering reference with more headroom at cold, so that the floor can be raised again without losing the top current.
+
+## Attempt 2
+
+The ring is now closed through the real refbuf (sel, inj_en and cal low, ref_in held low through 50 ohm), with the real div8 on ring, the real cgate on mux_out and the wire loads of tutvane_core. The line is unchanged apart from the largest band capacitor (44 fF instead of 42 fF). The DAC was rebuilt with NMOS sinks and series switches summing into the vbp diode (see dac_steering_headroom.md), a floor of 120 units against 127 for the bits, and line diodes of a 13th of the starve devices.
+
+At ss_cold, band 7 and code 127, the old DAC gave 799 MHz through the real refbuf. With vbn and vbp forced to the rails the same ring reached 1061 MHz, and with vbp forced to 0.2 V at the old vbn it reached 886 MHz, so the starved PMOS side was the main loss. The multiplexer's ring path (ring to mux_out) takes 140 to 170 ps at ss_cold, which is a quarter of the half period and is not the bottleneck.
+
+| Run (deck, corner) | Band | Code | f (MHz) | Line (mW) | DAC (mW) | Note |
+|---|---|---|---|---|---|---|
+| ring_speed, ss_cold | 7 | 127 | 885 | 0.63 | 0.24 | mux 163 ps, ring rise 136 ps, fall 76 ps |
+| ring_speed, ss_hot | 7 | 127 | 949 | 0.73 | 0.38 | |
+| ring_speed, tt | 7 | 127 | 1177 | 0.98 | 0.39 | |
+| line_slowest, ff_hot | 0 | 0 | 541 | 1.67 | 0.36 | ring rise 268 ps, fall 223 ps |
+| line_slowest, tt | 0 | 0 | 346 | 1.02 | 0.22 | ring rise 450 ps, fall 319 ps |
+
+Rise and fall times are 20 to 80 %. All figures are schematic with estimated wire loads.
+
+### Band table at tt
+
+Deck line_bands, corner tt, schematic. The bench takes 55 CPU seconds.
+
+| Band | Code 0 (MHz) | Code 64 (MHz) | Code 127 (MHz) |
+|---|---|---|---|
+| 0 | 346 | 444 | 492 |
+| 1 | 377 | 483 | 536 |
+| 2 | 422 | 538 | 597 |
+| 3 | 476 | 601 | 663 |
+| 4 | 563 | 697 | 765 |
+| 5 | 655 | 804 | 877 |
+| 6 | 784 | 937 | 1011 |
+| 7 | 929 | 1080 | 1151 |
+
+The bench prints f_low_mhz = 346, f_high_mhz = 1151 and overlap_pct = 37 (bands 6 and 7). The other overlaps run from 42 % to 78 %.
+
+### Operating point at 800 MHz
+
+At tt, 800 MHz sits in band 5 near code 62, taken from a quadratic through the three measured codes. The gain there is about 1.8 MHz per LSB, so one LSB moves the eight-period sum by about 22 ps (0.22 % of the period). I_t is about 35 uA at that code (dac_bias deck, tt). The line draws 1.13 mW and the DAC 0.31 mW at band 5, code 64.
+
+### Open points
+
+The reach in band 5 is about ±14 % of the band centre, and the gain still bends over: the first 64 codes give twice the step of the last 63. A floor of 150 units gave about ±11 % and 18 % overlap between bands 6 and 7 at tt, but band 3 and band 4 then no longer overlapped once the largest capacitor was raised enough to bring band 0 at ff_hot near 540 MHz. With the corner spread of this bias (ff_hot over ss_cold is about 1.9 at a fixed band and code), a reach of ±10 % and the 880 and 540 MHz figures cannot all be met with equal binary capacitor steps.
+
+Because the band capacitors sit on every stage output, out included, the ring's edges are slow in band 0 (450 ps rise at tt). Moving the capacitors off a4 and out onto the first three stages should bring them close to the band 7 edges. The top speed at ss_cold has only 5 MHz of margin over 880 MHz.
