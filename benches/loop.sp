@@ -4,7 +4,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
 .include "build/cosim/tutvane_cosim.inc"
 
 * run settings
-.param cycles=72 ref_period=10n tmax=25p
+.param cycles=80 ref_period=10n tmax=25p
 .param band=5 dac_preset=35
 
 * supplies
@@ -16,8 +16,8 @@ vref ref_source 0 pulse(0 {vdd} 2n 100p 100p {ref_period/2-100p} {ref_period})
 rref ref_source ref_in 50
 
 * core
-xcore ref_in dac0 dac1 dac2 dac3 dac4 dac5 dac6 band0 band1 band2
-+ trim0 trim1 trim2 trim3 bias_en inj_en cal div_rst_n gate_en
+xcore ref_in dac0_n dac1_n dac2_n dac3_n dac4_n dac5_n dac6_n band0_n band1_n band2_n
++ trim0_n trim1_n trim2_n trim3_n bias_en_n inj_en_n cal_n div_rst_n_n gate_en_n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 clk_ref clk_div clk_out vdda vddd 0 tutvane_core
 cload clk_out 0 250f
 
@@ -64,11 +64,15 @@ alogic [l_wdata7 l_wdata6 l_wdata5 l_wdata4 l_wdata3 l_wdata2 l_wdata1 l_wdata0 
 + [l_rdata7 l_rdata6 l_rdata5 l_rdata4 l_rdata3 l_rdata2 l_rdata1 l_rdata0 l_locked l_gate_en
 + l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1 l_trim0 l_band2 l_band1 l_band0
 + l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] tutvane_logic_cosim
-afrom_logic [l_locked l_gate_en l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1 l_trim0
-+ l_band2 l_band1 l_band0 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0]
-+ [locked gate_en div_rst_n cal inj_en bias_en trim3 trim2 trim1 trim0
-+ band2 band1 band0 dac6 dac5 dac4 dac3 dac2 dac1 dac0] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* The core's inputs are active low (each meets an inverter), and a second bridge keeps the
+* true levels of lock and the DAC bits on nodes of their own for the output table.
+ato_core [l_gate_en l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1 l_trim0 l_band2
++ l_band1 l_band0 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0]
++ [gate_en_n div_rst_n_n cal_n inj_en_n bias_en_n trim3_n trim2_n trim1_n trim0_n band2_n
++ band1_n band0_n dac6_n dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n] to_core
+.model to_core dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
+aobserve [l_locked l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] [locked dac6 dac5 dac4 dac3 dac2 dac1 dac0] observe
+.model observe dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 .option method=trap
 .tran 5p {cycles*ref_period} 0 {tmax}

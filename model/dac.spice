@@ -20,9 +20,13 @@ cn vbn vss 100f
 rp praw vbp 10k
 cp vbp vss 100f
 
-* TDC replica follows the line current
-rtn nraw vtn 10k
+* TDC replica
+* Levels of the diode pair (nfet 2/0.5, pfet 4/0.5) at tt for I_t = 36.5 uA times the line's
+* current ratio, fitted as vgs = a + b sqrt(I_t in uA) between 33 and 40 uA.
+btn tnraw vss v = v(on,vss) * (0.6096 + 0.0483*sqrt(36.5*(0.88 + 0.24*v(code,vss)/127)))
+btp tpraw vss v = v(vdd,vss) - v(on,vss) * (0.937 + 0.0638*sqrt(36.5*(0.88 + 0.24*v(code,vss)/127)))
+rtn tnraw vtn 10k
 ctn vtn vss 100f
-rtp praw vtp 10k
+rtp tpraw vtp 10k
 ctp vtp vss 100f
 .ends dac

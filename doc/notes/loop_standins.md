@@ -6,7 +6,7 @@ The behavioural stand-ins in model/ close the loop around the real logic before 
 
 The first line stand-in switched its stage currents with a step function of the input. At the deck's 25 ps maximum step the ring period then stuck to a multiple of the time step, and codes 60 to 70 all gave 783.65 MHz. The solver only saw the switching at its own time points, so it never shortened a step around an edge. Every signal path in the stand-ins is now a tanh of the input (gain 6/V in the line stages, 20/V elsewhere) into an RC, which the truncation-error control can follow. Step functions are kept only on static controls (band, trim, DAC bits into a 1 ns RC).
 
-Note that the ring period still moves in steps of about 1 ps against the code at a 25 ps maximum step, against 1.2 MHz a code when `trtol=1` and `reltol=1e-4` are set. This is below the DAC step in eight periods, so the loop sees the right sign, but it adds to dj_pp_ps.
+Note that the ring period can still stick for a few codes at the default tolerances. In the same ring bench at a 25 ps maximum step, codes 63 and 64 gave the same frequency and code 65 jumped by 4 MHz, while `trtol=1` with `reltol=1e-4` gave even steps of 1.2 MHz a code. The loop still sees the right sign, but the stick adds to dj_pp_ps, and the same can happen on transistors.
 
 ## XSPICE default delays
 
