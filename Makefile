@@ -2,19 +2,23 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff clean
+.PHONY: all setup test pytest signoff clean
 
 all: loop
 
 include $(sort $(wildcard mk/*.mk))
 
-pytest:
+# Python packages the project imports
+setup:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
 	signoff run signoff/tutvane.toml -j $$(nproc)
 
-test: pytest signoff
+test: pytest lint logic_smoke cosim_smoke signoff
 
 clean:
 	rm -rf build

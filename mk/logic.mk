@@ -40,5 +40,14 @@ logic_smoke:
 	$(IVERILOG) -g2012 -o build/logic/tutvane_logic_tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_tb.sv
 	$(VVP) -n build/logic/tutvane_logic_tb.vvp
 
+# The deck prints its findings; the expected ones are checked here so that a wrong sign or latency fails.
 cosim_smoke: cosim
-	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER)
+	mkdir -p build/runs/logic
+	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER) \
+	    > build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -E '^(latency_cycles|dac_moves_down|dac_moves_up|lock_codes|dac_changes_off_edge) = ' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'latency_cycles = 2' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'dac_moves_down = 1' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'dac_moves_up = 1' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'lock_codes = 16' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'dac_changes_off_edge = 0' build/runs/logic/cosim_smoke_$(CORNER).log

@@ -1,5 +1,5 @@
 # Closed loop on transistors with the logic in d_cosim
 .PHONY: loop
 
-loop: cosim
+loop: setup cosim
 	$(PYTHON) sim/loop.py --corner $(CORNER)
