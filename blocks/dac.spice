@@ -30,8 +30,10 @@ XMo5 vtp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMo6 nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * unit reference
-XMr1 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ one pgate unit, about 0.6 uA
-XMr2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2   $ two units, so each NMOS unit carries half of XMr1
+* nref carries the gates of 247 sink units (about 1.8 pF). We run the reference 30 times the unit
+* current so the bias settles within about 80 ns of enable, and the per-unit ratio stays 1:2.
+XMr1 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=30   $ 30 pgate units, about 15 uA to charge the sink gates
+XMr2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=60   $ twice XMr1, so each NMOS unit carries half a pgate unit
 Cnref nref vss 2f   $ wire
 
 * floor and bits
