@@ -17,16 +17,17 @@ Vlow low 0 0
 * TDC code
 * Each change comes 1 ns after a reference rising edge (edge k at 5 ns + k * 10 ns), as the
 * TDC outputs do after their stop edge. Count 1 until stop 25, count 8 from stop 25 (ring fast),
-* count 1 from stop 33 (ring slow), count 5 from stop 41 (at the centre flop).
+* count 1 from stop 33 (ring slow), then 5 and 4 in turn from stop 41 (dithering about the centre flop).
 Vq0 q0 0 {vdd}
 Vq8 q8 0 {vdd}
 Vfast qfast 0 PWL(0 0 256n 0 256.05n {vdd} 336n {vdd} 336.05n 0)
 Vcentre qcentre 0 PWL(0 0 256n 0 256.05n {vdd} 336n {vdd} 336.05n 0 416n 0 416.05n {vdd})
+Bfour qfour 0 V = time < 416.05n ? v(qcentre) : (floor((time - 416.05n) / 10n) - 2 * floor((time - 416.05n) / 20n) < 0.5 ? {vdd} : 0)
 
 * Into the digital domain
 .model bridge_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p
 Aref [clk_ref rst_n low] [clk_ref_d rst_n_d low_d] bridge_in
-Aq [q8 qfast qfast qfast qcentre qcentre qcentre qcentre q0] [q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
+Aq [q8 qfast qfast qfast qfour qcentre qcentre qcentre q0] [q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
 
 * Logic, vectors written MSB first: in = {wdata, addr, we, q, clk_div, clk_ref, rst_n}
 Alogic [low_d low_d low_d low_d low_d low_d low_d low_d

@@ -1,4 +1,6 @@
-// Lock and loss-of-lock detection on the TDC count
+// Lock and loss-of-lock detection on the TDC count. Lock needs 16 consecutive codes at 4 or 5
+// that include both, so the run has crossed the trimmed fifth flop's threshold: count 4 alone
+// spans the whole trimmed cell, which can be a few taps wide.
 module tutvane_lock_detect
   import tutvane_pkg::*;
 (
@@ -14,13 +16,17 @@ module tutvane_lock_detect
 
   logic near;
   logic far;
+  logic seen_low;
+  logic seen_high;
+  logic crossed;
   logic [$clog2(LOCK_RUN)-1:0] near_run;
   logic [$clog2(UNLOCK_RUN)-1:0] far_run;
 
   assign near = (count == 4'd4) || (count == 4'd5);
   assign far = (count == 4'd0) || (count == 4'd8);
 
-  assign lock_found = acquiring && near && (near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1));
+  assign crossed = (seen_low || count == 4'd4) && (seen_high || count == 4'd5);
+  assign lock_found = acquiring && near && crossed && (near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1));
   assign lock_lost = locked && (rail || (far && (far_run == ($clog2(UNLOCK_RUN))'(UNLOCK_RUN - 1))));
 
   // Consecutive runs
@@ -28,8 +34,18 @@ module tutvane_lock_detect
     if (!rst_n) begin
       near_run <= '0;
       far_run <= '0;
+      seen_low <= 1'b0;
+      seen_high <= 1'b0;
     end else begin
-      near_run <= (acquiring && near && !lock_found) ? near_run + 1'b1 : '0;
+      if (acquiring && near && !lock_found) begin
+        if (near_run != ($clog2(LOCK_RUN))'(LOCK_RUN - 1)) near_run <= near_run + 1'b1;
+        seen_low <= seen_low || count == 4'd4;
+        seen_high <= seen_high || count == 4'd5;
+      end else begin
+        near_run <= '0;
+        seen_low <= 1'b0;
+        seen_high <= 1'b0;
+      end
       far_run <= (locked && far && !lock_lost) ? far_run + 1'b1 : '0;
     end
   end

@@ -4,7 +4,7 @@
 // register values (band search and offset trim are not in this version), then enters lock:
 // it restarts the divider for one reference cycle on falling edges, turns injection on and
 // preloads the integrator from dac_preset. The filter acquires with the eight-tap error, and
-// after 16 cycles at counts 4 and 5 it declares lock and drops to the bang-bang gear.
+// after 16 cycles at counts 4 and 5, both seen, it declares lock and drops to the bang-bang gear.
 module tutvane_logic
   import tutvane_pkg::*;
 (

@@ -147,8 +147,13 @@ module tutvane_logic_tb;
     repeat (60) @(posedge clk_ref);
     #1 check(dac == 7'd127 && integrator() == 2047, "high rail");
 
-    // Lock after 16 codes at 4 and 5
+    // No lock on a run of count 4 alone, which never crosses the centre flop
     write_register(ADDR_DAC_PRESET, 8'd64);
+    for (int cycle = 0; cycle < 24; cycle++) code_after_stop(4);
+    check(!locked, "no lock on count 4 alone");
+    code_after_stop(2);
+
+    // Lock after 16 codes at 4 and 5
     code_after_stop(4);
     edge_index = 0;
     for (int cycle = 0; cycle < 15; cycle++) code_after_stop(cycle % 2 ? 4 : 5);
