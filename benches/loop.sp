@@ -5,7 +5,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
 
 * run settings
 .param cycles=80 ref_period=10n tmax=25p
-.param band=5 dac_preset=35
+.param band=5 dac_preset=38
 
 * supplies
 vdda vdda 0 {vdd}

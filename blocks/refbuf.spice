@@ -30,14 +30,13 @@ Cstay stay vss 2f   $ wire
 Cpass pass vss 1f   $ wire
 
 * multiplexer
-* Two tri-state inverters into mux_b. The ring's enable devices sit on the rails, where their gates
-* are static outside the window, so the ring's edge sees the same path whatever the reference does.
-* The reference's enable devices sit next to mux_b, which keeps its data nodes off mux_b while it is off.
+* Two tri-state inverters share mux_b. The reference's enable devices are placed next to mux_b, which
+* cuts its data nodes off mux_b outside the window, and the ring's delay does not follow the reference level.
 XMm1 mux_b ring m1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1   $ two-high stack, fanout about 3 into the output inverter
 XMm2 m1 stay vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 nf=1   $ wider than XMm6, matches the ring's rising delay to the reference's
 XMm3 mux_b ring m3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMm4 m3 pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1   $ double width, stands in for the two parallel pull-ups of a NAND
-XMm5 mux_b pass m5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1   $ reference side as the ring side
+XMm4 m3 pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1   $ wide at no cost to the ring, its gate is static outside the window
+XMm5 mux_b pass m5 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1   $ sizes as the ring side
 XMm6 m5 ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
 XMm7 mux_b stay m7 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMm8 m7 ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -1,25 +1,36 @@
 # Closing the loop block by block
 
-The loop was first closed with every analog block replaced by its behavioural stand-in (model/) and the real logic in d_cosim. The stand-ins were then swapped for the transistor blocks one at a time, in the order the blocks could be run. Every run is `python3 sim/loop.py` at tt with the deck's defaults (80 reference cycles, band 5, dac_preset 35) unless the table says otherwise. Figures come from sim/measure.py, and CPU time is ngspice's own. Runs made before the deck went to 80 cycles used 72.
+The loop was first closed with every analog block replaced by its behavioural stand-in (model/) and the real logic in d_cosim. The stand-ins were then swapped for the transistor blocks one at a time, in the order the blocks could be run. Every run is `python3 sim/loop.py` at tt, with the band, preset and length given in the table. Figures come from sim/measure.py, CPU time is ngspice's own, and run folders are under build/runs/loop/.
 
 ## Results
 
-| Blocks on transistors | Run folder (build/runs/loop/) | Cycles, preset | Lock | Locked at cycle | lock_cycles | dj_pp_ps | spread_ps | CPU (s) | MOSFETs |
+| Blocks on transistors | Run folder | Band, preset, cycles | Locked at cycle | lock_cycles | dj_pp_ps | spread_ps | power_mw | CPU (s) | MOSFETs |
 |---|---|---|---|---|---|---|---|---|---|
-| none (stand-ins) | tt_refbuf_line_dac_tdc_div8_cgate | 72, 35 | yes | 42 | 30 | 32.2 | 4.1 | 75 | 38 |
-| none (stand-ins), 19 LSB error | tt_all_standins_p25 | 72, 25 | yes | 56 | 16 | 32.4 | 16.7 | 68 | 38 |
-| cgate | tt_refbuf_line_dac_tdc_div8 | 72, band 3, 45 | yes | 44 | 28 | 37.0 | 15.4 | 148 | 104 |
-| cgate, div8 | tt_refbuf_line_dac_tdc | 72, band 3, 45 | yes | 44 | 28 | 30.3 | 8.3 | 230 | 164 |
-| cgate, div8, refbuf | tt_line_dac_tdc | 72, band 3, 45 | no | | 0 | | | 142 | 223 |
-| cgate, div8, refbuf | tt_line_dac_tdc_p88 | 72, band 3, 88 | yes | 57 | 15 | 49.1 | 45.6 | 156 | 223 |
-| every block | tt | 72, 35 | no | | 0 | | | 190 | 513 |
+| none | tt_refbuf_line_dac_tdc_div8_cgate | 5, 35, 72 | 42 | 30 | 32.2 | 4.1 | | 75 | 38 |
+| none, 19 LSB preset error | tt_all_standins_p25 | 5, 25, 72 | 56 | 16 | 32.4 | 16.7 | | 68 | 38 |
+| cgate | tt_refbuf_line_dac_tdc_div8 | 3, 45, 72 | 44 | 28 | 37.0 | 15.4 | 1.01 | 148 | 104 |
+| cgate, div8 | tt_refbuf_line_dac_tdc | 3, 45, 72 | 44 | 28 | 30.3 | 8.3 | 1.09 | 230 | 164 |
+| cgate, div8, refbuf | tt_line_dac_tdc | 3, 45, 72 | never | 0 | | | | 142 | 223 |
+| cgate, div8, refbuf | tt_line_dac_tdc_p88 | 3, 88, 72 | 57 | 15 | 49.1 | 45.6 | 1.26 | 156 | 223 |
+| cgate, div8, refbuf, tdc | tt_line_dac_p80 | 5, 80, 80 | 55 | 25 | 62.0 | 53.6 | 1.34 | 260 | 357 |
+| every block | tt | 5, 35, 80 | 55, then lost | 0 | | 167 | | 302 | 475 |
 
-The first three rows with the cgate and div8 swaps still used buf_1 interface cells (76 devices). The interface is now 19 inv_1 cells (38 devices), which brings the whole loop to 475 MOSFETs with the present blocks. The stand-in figures carry no power, because the stand-ins draw nothing from vdda.
+Power is the mean vdda power over the locked window and covers only the blocks on transistors, because the stand-ins draw nothing from vdda. The cgate and div8 rows still had buf_1 interface cells (76 devices). The interface is now 19 inv_1 cells (38 devices), and the whole loop is 475 MOSFETs. The stand-in line was refitted from band 3 to band 5 between the rows, so presets differ between rows.
 
 ## What each swap showed
 
-The clock gate and the divider went in without a change to the loop. The divider's own restart latch releases on the first ref_sync edge after rst_n, as the stand-in does.
+The clock gate and the divider went in without a change to the loop. The divider releases its restart on the first ref_sync edge after rst_n, as the stand-in does, because the held ring shows no rising edge at the restarting reference edge.
 
-With the transistor refbuf the ring ran about 100 ps a period slower than with the stand-in multiplexer, since the line stand-in had been fitted around the stand-in's delay. From dac_preset 45 the first error was about 1 ns, the reference fell outside the window, and the loop hunted between the rails. From dac_preset 88 it locked, but the eight periods split into two groups, about 1270 ps while the reference is high and 1227 ps while it is low. The multiplexer is an AOI22, and its pull-up for the ring path (XMm8 and XMm7 under XMm5 and XMm6) has the reference-gated device XMm6 in parallel with XMm5. The ring's falling edge is therefore pulled up through one device while the reference is high and through two while it is low, which moves the ring delay by about 20 ps each half period. The refbuf needs a ring path whose drive does not depend on the reference, for example two tri-state inverters (ring enabled by stay, reference enabled by pass) in place of the AOI22.
+With the first transistor refbuf the ring ran about 100 ps a period slower than with the stand-in multiplexer, since the line stand-in had been fitted around the stand-in's delay. From dac_preset 45 the first error was about 1 ns, the reference fell outside the window, and the loop hunted between the rails. From dac_preset 88 it locked, but the eight periods split into two groups, about 1270 ps while the reference was high and 1227 ps while it was low. That multiplexer was an AOI22 whose ring pull-up had a reference-gated device in parallel, so the ring's drive changed with the reference level. The refbuf now uses two tri-state inverters, and the TDC row above still shows the old multiplexer (1274 and 1230 ps).
 
-With every block on transistors the DAC never came up. The beta multiplier starts (pgate 0.64 V, ngate 0.77 V), but the unit reference nref carries the gates of 247 sink units, about 1.8 pF, from a single 0.6 uA unit, so it needs about 2 us to settle. The bias step of the logic lasts 16 reference cycles (160 ns), so at lock entry vbn was still at 0 V, the ring barely ran and the code went to 127. A transient bench of the DAC alone (en rising at 20 ns) shows vbn at 0 V after 300 ns, while the same circuit with en high at the operating point gives vbn = 0.99 V. The DAC needs a stronger drive on nref (or a precharge of nref at enable) so that it settles within the bias step.
+The transistor TDC locked the loop with the same two-group spread. It needs vtn and vtp near the levels of its diode pair at 33 to 40 uA (0.87 to 0.92 V and 0.46 to 0.50 V at tt), and the DAC stand-in was changed to give them. With the earlier levels (0.70 V and 1.09 V) every tap stayed empty and the code ran to 127.
+
+With every block on transistors the first run (DAC before its start-up fix) never biased the line. The DAC's unit reference took about 2 us to charge 1.8 pF of sink gates, against a bias step of 160 ns, so vbn was still 0 V at lock entry. The DAC has since been fixed, and the second run (folder tt) acquired from code 35, overshot to 79 and declared lock at cycle 55. It then lost the phase.
+
+## Lock lost on transistors
+
+Two things combine. When the logic asserts gate_en at lock, the ring period steps from 1250 to 1257 ps at an unchanged code (53), and vbn moves from 1.003 to 1.017 V. The clock gate starts to switch, which changes the load on mux_out. The fine gear corrects about one code every four cycles, so the ring's eighth edge drifts about 55 ps later each cycle.
+
+That drift would be harmless if injection held, but the refbuf's injection flop is slow. pass rises about 250 ps after sel. At the locked phase sel rises about 290 ps before the ring's edge at the ring node, and the internal reference reaches the multiplexer 119 ps after ref_in, so pass is high only 0 to 45 ps before the reference edge arrives. Once the ring drifts 40 ps late, pass comes after the reference edge, the reference is no longer passed, the ring runs free and the window soon opens after the reference rises, which the qualification then refuses. The debug run (build/runs/loop/debug, tt, transistors) shows pass at +74 to +144 ps against the internal reference at +119 ps.
+
+The window must be open at the multiplexer well before the reference arrives. Either the refbuf makes pass within about 100 ps of sel (for example sel gated with a flop output that has already settled), or the divider opens the window earlier than 300 ps after the falling edge. The clock gate's effect on the ring should also be checked on the gate bench, because a 0.5 % step at lock is about 3 DAC steps.
