@@ -1,6 +1,6 @@
 * tdc_transfer: count of ones against start-to-stop time, and the offset of the centre flop
 * defaults, before the header so that --param overrides them
-.param it=40u code=8 step=25p
+.param it=35u code=8 step=25p
 .include "header.spice"
 .include "design.spice"
 
@@ -69,6 +69,8 @@ let k = 0
 let late_conversions = 0
 let threshold = 0
 let last_q4 = 1
+let last_bits = unitvec(8) * 0
+let thresholds = unitvec(8) * 9999
 while k < 41
   let error_ps = (20 - k) * step * 1e12
   let edge = k + 1
@@ -84,8 +86,13 @@ while k < 41
     let early = early + (level gt half)
     let count = count + (level_late gt half)
     let unsettled = unsettled + (abs(level - half) lt 0.8 * half)
+    let bit_now = level_late gt half
+    if last_bits[$bit] eq 1 and bit_now eq 0 and thresholds[$bit] eq 9999
+      let thresholds[$bit] = error_ps + step * 1e12 / 2
+    end
+    let last_bits[$bit] = bit_now
     if $bit eq 4
-      let bit4 = level_late gt half
+      let bit4 = bit_now
     end
   end
   meas tran window find v(q8) at=$&t_hold
@@ -110,5 +117,11 @@ meas tran i_tdc avg i(Vtdc) from=2n to=412n
 let supply_ua = -i_tdc * 1e6
 let power_uw = supply_ua * half * 2
 print offset_ps q4_delay_ps late_conversions supply_ua power_uw
+
+* thresholds outside the sweep stay at 9999
+foreach bit 0 1 2 3 4 5 6 7
+  let threshold_q$bit = thresholds[$bit]
+  print threshold_q$bit
+end
 .endc
 .end

@@ -13,7 +13,8 @@ The loop was first closed with every analog block replaced by its behavioural st
 | cgate, div8, refbuf | tt_line_dac_tdc | 3, 45, 72 | never | 0 | | | | 142 | 223 |
 | cgate, div8, refbuf | tt_line_dac_tdc_p88 | 3, 88, 72 | 57 | 15 | 49.1 | 45.6 | 1.26 | 156 | 223 |
 | cgate, div8, refbuf, tdc | tt_line_dac_p80 | 5, 80, 80 | 55 | 25 | 62.0 | 53.6 | 1.34 | 260 | 357 |
-| every block | tt | 5, 35, 80 | 55, then lost | 0 | | 167 | | 302 | 475 |
+| every block | tt (since replaced) | 5, 35, 80 | 55, then lost | 0 | | 167 | | 302 | 475 |
+| every block | tt | 5, 38, 80 | 52, then lost | 0 | | 9.0 | | 390 | 475 |
 
 Power is the mean vdda power over the locked window and covers only the blocks on transistors, because the stand-ins draw nothing from vdda. The cgate and div8 rows still had buf_1 interface cells (76 devices). The interface is now 19 inv_1 cells (38 devices), and the whole loop is 475 MOSFETs. The stand-in line was refitted from band 3 to band 5 between the rows, so presets differ between rows.
 
@@ -25,12 +26,12 @@ With the first transistor refbuf the ring ran about 100 ps a period slower than 
 
 The transistor TDC locked the loop with the same two-group spread. It needs vtn and vtp near the levels of its diode pair at 33 to 40 uA (0.87 to 0.92 V and 0.46 to 0.50 V at tt), and the DAC stand-in was changed to give them. With the earlier levels (0.70 V and 1.09 V) every tap stayed empty and the code ran to 127.
 
-With every block on transistors the first run (DAC before its start-up fix) never biased the line. The DAC's unit reference took about 2 us to charge 1.8 pF of sink gates, against a bias step of 160 ns, so vbn was still 0 V at lock entry. The DAC has since been fixed, and the second run (folder tt) acquired from code 35, overshot to 79 and declared lock at cycle 55. It then lost the phase.
+With every block on transistors the first run (DAC before its start-up fix) never biased the line. The DAC's unit reference took about 2 us to charge 1.8 pF of sink gates, against a bias step of 160 ns, so vbn was still 0 V at lock entry. The DAC has since been fixed. From code 35 the loop acquired, overshot to 79 and declared lock at cycle 55, then lost the phase. From code 38 (the deck's default, about 300 ps of first error at 20 ps a code) it overshot to 73, declared lock at cycle 52 and lost the phase in the same way. At the end the ring ran free at about 1237 ps with no injected period, and the code crept up by one every four cycles.
 
 ## Lock lost on transistors
 
-Two things combine. When the logic asserts gate_en at lock, the ring period steps from 1250 to 1257 ps at an unchanged code (53), and vbn moves from 1.003 to 1.017 V. The clock gate starts to switch, which changes the load on mux_out. The fine gear corrects about one code every four cycles, so the ring's eighth edge drifts about 55 ps later each cycle.
+Two things combine. About one cycle after lock is declared the ring period steps from 1250 to 1257 ps at an unchanged code (53), while vbn moves from 1.002 to 1.017 V. The step comes as the logic asserts gate_en and the clock gate starts to switch. Its load on mux_out changes, and the vbn shift suggests that switching couples into the line's bias, which has no decoupling of its own. The fine gear corrects about one code every four cycles, so the ring's eighth edge drifts about 55 ps later each cycle.
 
-That drift would be harmless if injection held, but the refbuf's injection flop is slow. pass rises about 250 ps after sel. At the locked phase sel rises about 290 ps before the ring's edge at the ring node, and the internal reference reaches the multiplexer 119 ps after ref_in, so pass is high only 0 to 45 ps before the reference edge arrives. Once the ring drifts 40 ps late, pass comes after the reference edge, the reference is no longer passed, the ring runs free and the window soon opens after the reference rises, which the qualification then refuses. The debug run (build/runs/loop/debug, tt, transistors) shows pass at +74 to +144 ps against the internal reference at +119 ps.
+That drift would be harmless if injection held, but the refbuf's injection flop is slow. pass rises about 262 ps after sel, and at the locked phase sel rises about 270 ps before the ring's edge at the ring node. The internal reference reaches the multiplexer 119 ps after ref_in, and pass arrives only 6 to 21 ps before it. Once the ring drifts 20 ps late, pass comes after the reference edge, the reference is no longer passed, and the ring runs free. A few cycles later the window opens after the reference has risen, which the qualification then refuses. The debug run (build/runs/loop/debug, the deck with more signals written, tt, transistors) shows, for example, sel at -127 ps, pass at +135 ps and the internal reference at +119 ps, all against ref_in.
 
-The window must be open at the multiplexer well before the reference arrives. Either the refbuf makes pass within about 100 ps of sel (for example sel gated with a flop output that has already settled), or the divider opens the window earlier than 300 ps after the falling edge. The clock gate's effect on the ring should also be checked on the gate bench, because a 0.5 % step at lock is about 3 DAC steps.
+The window must be open at the multiplexer well before the reference arrives. Either the refbuf makes pass within about 100 ps of sel (for example sel gated with a flop output that has already settled), or the divider opens the window earlier than 300 ps after the falling edge. The step at gate_en should also be checked on the line and gate benches, because 0.5 % at lock is about three DAC steps. A capacitor on vbn and vbp would show whether the bias shift is the cause.
