@@ -1,6 +1,6 @@
 * tdc_tap: tap delay, stop path and trim step of the flash TDC
 * defaults, before the header so that --param overrides them
-.param it=40u code=8
+.param it=35u code=8
 .include "header.spice"
 .include "design.spice"
 
@@ -53,7 +53,8 @@ Cq8 q8 0 5f
 .option method=trap
 .control
 set wr_singlescale
-foreach trimcode 8 0 15
+let cells = vector(16)
+foreach trimcode 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
   alterparam code = $trimcode
   reset
   tran 1p 6n
@@ -71,25 +72,27 @@ foreach trimcode 8 0 15
   meas tran t_clk when v(xtdc.clk)=half rise=2
   meas tran t_q0 when v(q0)=half rise=1
   let cell5 = (t5 - t4) * 1e12
-  echo "trim_code = $trimcode"
-  print cell5
+  let cells[$trimcode] = cell5
+  echo "trim_code = $trimcode cell5_ps = $&cell5"
   if $trimcode = 8
     let tap_ps = (t4 - t1 + t8 - t5) / 6 * 1e12
     let first_ps = (t1 - t_start) * 1e12
     let clk_ps = (t_clk - t_stop) * 1e12
     let clk_in_taps = (t_clk - t_stop - (t4 - t_start)) / (tap_ps * 1e-12)
     let q0_delay_ps = (t_q0 - t_stop) * 1e12
-    print tap_ps first_ps clk_ps clk_in_taps q0_delay_ps
-    print (t2-t1)*1e12 (t3-t2)*1e12 (t4-t3)*1e12 (t6-t5)*1e12 (t7-t6)*1e12 (t8-t7)*1e12
-  end
-  if $trimcode = 0
-    set cell5_code0 = "$&cell5"
-  end
-  if $trimcode = 15
-    let trim_range_ps = cell5 - $cell5_code0
-    let trim_lsb_ps = trim_range_ps / 15
-    print trim_range_ps trim_lsb_ps
+    let cell5_in_taps = cell5 / tap_ps
+    let cell6_ps = (t6 - t5) * 1e12
+    print tap_ps first_ps clk_ps clk_in_taps q0_delay_ps cell5_in_taps cell6_ps
+    print (t2-t1)*1e12 (t3-t2)*1e12 (t4-t3)*1e12 (t7-t6)*1e12 (t8-t7)*1e12
   end
 end
+
+* trim steps, code by code
+let trim_range_ps = cells[15] - cells[0]
+let trim_lsb_ps = trim_range_ps / 15
+let steps = cells[1,15] - cells[0,14]
+let smallest_step_ps = vecmin(steps)
+let largest_step_ps = vecmax(steps)
+print trim_range_ps trim_lsb_ps smallest_step_ps largest_step_ps
 .endc
 .end

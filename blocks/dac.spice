@@ -62,6 +62,12 @@ XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 p
 Cvbn vbn vss 2f   $ wire
 Cvbp vbp vss 2f   $ wire
 
+* bias decoupling
+* The line's starve gates see its switching through their gate-drain overlap, and the
+* diodes alone hold vbn and vbp only through about 1 mS, so each gets a MIM to its rail.
+XCdn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ about 0.8 pF
+XCdp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * tap replica
 XMrp vtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1   $ sets I_t against XMdp
 XMtn vtn vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ as the TDC's starve NMOS

@@ -16,6 +16,23 @@ XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 Cmid mid vss 0.5f $ wire
 .ends tdc_cell
 
+* Centre cell, the same as tdc_cell with a faster first stage. The extra first
+* stage current pays for the idle load of the trim devices on its output, so the
+* trimmed cell is close to one tap plus half the trim range at mid code.
+.subckt tdc_centre_cell in out mid vtn vtp vdd vss
+* first stage, pull-down starved
+XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets mid, minimum
+XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x for the wider tail
+XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8 $ 8 I_t, takes about 25 ps off the cell at 35 uA
+
+* second stage, pull-up starved
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets out, minimum
+XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as tdc_cell
+XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ 2 I_t as tdc_cell, so the trim step follows the taps
+
+Cmid mid vss 0.5f $ wire
+.ends tdc_centre_cell
+
 * Positive-edge TSPC flop with a static output inverter
 .subckt tdc_tspc d clk q vdd vss
 * stage one, follows d while clk is low
@@ -31,7 +48,7 @@ XB3 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1
 * keeper
 * A late d can leave y half discharged with nothing driving it. The keeper
 * pulls y on down once qb starts to rise, so the flop always resolves.
-XE1 y qb b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, footed by the clocked device so it never fights the precharge
+XE1 y qb b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ footed by the clocked device, so it never fights the precharge and can be strong
 
 * stage three, holds while clk is low
 XC1 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
@@ -49,7 +66,7 @@ Xcell1 start tap1 mid1 vtn vtp vdd vss tdc_cell
 Xcell2 tap1 tap2 mid2 vtn vtp vdd vss tdc_cell
 Xcell3 tap2 tap3 mid3 vtn vtp vdd vss tdc_cell
 Xcell4 tap3 tap4 mid4 vtn vtp vdd vss tdc_cell
-Xcell5 tap4 tap5 mid5 vtn vtp vdd vss tdc_cell
+Xcell5 tap4 tap5 mid5 vtn vtp vdd vss tdc_centre_cell
 Xcell6 tap5 tap6 mid6 vtn vtp vdd vss tdc_cell
 Xcell7 tap6 tap7 mid7 vtn vtp vdd vss tdc_cell
 Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
@@ -57,22 +74,25 @@ Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
 * trim load on the centre tap
 * PMOS gate capacitors with the gate on the tap and source and drain on the bit.
 * A high bit inverts the channel for the whole rising edge up to vdd - Vt, a low
-* bit leaves only overlap, so the idle load on the tap stays small.
-XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1 $ LSB, about 1/15 of two taps
-XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
-XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4
-XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8 $ MSB
+* bit leaves only overlap and depletion charge. The bits are weighted by length
+* at one width, which keeps the overlap part of the idle load to four devices.
+XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ LSB, about 7 ps at 35 uA
+XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.92 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ MSB, full range about one tap
 
 * stop delay
-* One replica cell with heavy gate loads stands in for five taps. It is starved
-* by the same vtn and vtp, so the stop delay follows I_t as the taps do.
+* One replica cell with gate loads stands in for the starved part of five taps
+* and tracks I_t as they do. The rest of the stop delay is a MIM load on the
+* first clock inverter, which is unstarved like the switching part of a tap.
 Xrep stop rep rep_mid vtn vtp vdd vss tdc_cell
-XL1 vss rep_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.95 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 16 fF, puts the q4 threshold at zero error with trim 8
-XL2 vss rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.95 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XL1 vss rep_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 6 fF, sets the q4 threshold at zero error with trim 8
+XL2 vss rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * clock buffer
-XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ sharpens the starved edge
-XK2 clk_b rep vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ small, so a 10 fF load gives about 100 ps
+XK2 clk_b rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCclk clk_b vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the unstarved part of the stop delay
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
 XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 

@@ -12,7 +12,12 @@ from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
+BANDS = ROOT / "benches" / "line_bands.sp"
 CPU_MINUTES = 60
+
+# The run starts with the eight ring periods this much longer than the reference period
+PRESET_ERROR = 300e-12
+BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
 FET = re.compile(r"(^|__)[np]fet")
 
 
@@ -77,6 +82,38 @@ def count_mosfets(deck, design):
     return sum(weight(target) for target in top)
 
 
+def band_table(text):
+    """{band: [(code, MHz), ...]} from the band bench's log."""
+    table = {}
+    for band, code, mhz in BAND_LINE.findall(text):
+        table.setdefault(int(band), []).append((int(code), float(mhz)))
+    if not table:
+        raise SystemExit("loop.py: the band bench printed no 'band B code C: f_mhz = F' line")
+    return {band: sorted(points) for band, points in table.items()}
+
+
+def code_for(points, mhz):
+    """DAC code giving mhz by piecewise-linear interpolation, or None outside the band's reach."""
+    for (code_a, f_a), (code_b, f_b) in zip(points, points[1:]):
+        if min(f_a, f_b) <= mhz <= max(f_a, f_b) and f_a != f_b:
+            return code_a + (mhz - f_a) / (f_b - f_a) * (code_b - code_a)
+    return None
+
+
+def choose_preset(table, reference_period, ratio=8):
+    """(band, preset code, estimated lock code): the band whose mid code lies nearest the target, among
+    those that reach both the target and the frequency with PRESET_ERROR of eight-period error."""
+    target = ratio / reference_period / 1e6
+    start = ratio / (reference_period + PRESET_ERROR) / 1e6
+    fits = [(abs(dict(points).get(64, points[len(points) // 2][1]) - target), band)
+            for band, points in table.items()
+            if code_for(points, target) is not None and code_for(points, start) is not None]
+    if not fits:
+        raise SystemExit(f"loop.py: no band reaches both {start:.1f} and {target:.1f} MHz")
+    band = min(fits)[1]
+    return band, round(code_for(table[band], start)), code_for(table[band], target)
+
+
 def set_params(deck, params):
     """Give the deck's own .param defaults the run's values, since its cards follow the header."""
     text = deck.read_text()
@@ -112,6 +149,16 @@ def main():
     params = [tuple(item.split("=", 1)) for item in args.param]
     if args.cycles:
         params.append(("cycles", str(args.cycles)))
+
+    if not any(name in ("band", "dac_preset") for name, _ in params):
+        bands = prepare(BANDS, args.corner, folder / "bands", stand_ins=stand_ins)
+        log, cpu_bands = simulate(bands, folder / "bands", minutes=CPU_MINUTES)
+        band, preset, lock_code = choose_preset(band_table(log), reference_period=10e-9)
+        print(f"preset_band = {band}")
+        print(f"preset_code = {preset}")
+        print(f"lock_code_estimate = {lock_code:.1f}")
+        print(f"bands_cpu_s = {cpu_bands:.1f}")
+        params += [("band", str(band)), ("dac_preset", str(preset))]
 
     deck = prepare(DECK, args.corner, folder, params=params, stand_ins=stand_ins)
     set_params(deck, params)
