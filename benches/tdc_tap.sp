@@ -70,7 +70,7 @@ foreach trimcode 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
   meas tran t7 when v(xtdc.tap7)=half rise=1
   meas tran t8 when v(xtdc.tap8)=half rise=1
   meas tran t_clk when v(xtdc.clk)=half rise=2
-  meas tran t_q0 when v(q0)=half rise=1
+  meas tran t_q0 when v(q0)=half rise=1 td=3n
   let cell5 = (t5 - t4) * 1e12
   let cells[$trimcode] = cell5
   echo "trim_code = $trimcode cell5_ps = $&cell5"
@@ -82,7 +82,8 @@ foreach trimcode 8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
     let q0_delay_ps = (t_q0 - t_stop) * 1e12
     let cell5_in_taps = cell5 / tap_ps
     let cell6_ps = (t6 - t5) * 1e12
-    print tap_ps first_ps clk_ps clk_in_taps q0_delay_ps cell5_in_taps cell6_ps
+    let clk_after_tap5_ps = (t_clk - t_stop - t5 + t_start) * 1e12
+    print tap_ps first_ps clk_ps clk_in_taps clk_after_tap5_ps q0_delay_ps cell5_in_taps cell6_ps
     print (t2-t1)*1e12 (t3-t2)*1e12 (t4-t3)*1e12 (t7-t6)*1e12 (t8-t7)*1e12
   end
 end

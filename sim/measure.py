@@ -13,6 +13,7 @@ LOCKED = "v(locked)"
 DAC_BITS = [f"v(dac{bit})" for bit in range(7)]
 SUPPLY_CURRENT = "i(vdda)"
 COLUMNS = ["time", CLOCK_OUT, CLOCK_REF, LOCKED, *DAC_BITS, SUPPLY_CURRENT]
+TDC_BITS = [f"v(q{bit})" for bit in range(8)]
 CODE_TOLERANCE = 2
 
 
@@ -20,8 +21,9 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns=COLUMNS):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames), keyed by lower-case name."""
+def read_table(path, columns=COLUMNS, optional=()):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames), keyed by lower-case name.
+    Optional columns are read where the header has them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -56,7 +58,7 @@ def read_table(path, columns=COLUMNS):
         raise MeasureError(f"{path}: {len(rows)} data rows, too short to measure")
 
     data = np.array(rows)
-    table = {name: data[:, names.index(name)] for name in columns}
+    table = {name: data[:, names.index(name)] for name in [*columns, *optional] if name in names}
     if np.any(np.diff(table["time"]) < 0):
         raise MeasureError(f"{path}: time goes backwards")
     return table
@@ -93,6 +95,17 @@ def sample_cycles(table, vdd):
         codes += (level > half).astype(int) << bit
     locked = np.interp(falling, table["time"], table[LOCKED]) > half
     return falling, codes, locked
+
+
+def sample_counts(table, vdd, falling):
+    """Ones among the TDC taps q0..q7 at each sample, or None where the table has no taps.
+
+    The taps settle within a nanosecond of the stop edge, so a falling-edge sample holds the count
+    of the stop that began the cycle, which the logic captures on that same edge."""
+    if not all(name in table for name in TDC_BITS):
+        return None
+    half = vdd / 2
+    return sum((np.interp(falling, table["time"], table[name]) > half).astype(int) for name in TDC_BITS)
 
 
 def lock_cycles(codes, locked, tolerance=CODE_TOLERANCE):
@@ -160,7 +173,8 @@ def measure(table, vdd, ratio=8, result=None):
         raise MeasureError("no clk_ref falling edges, no reference cycle to sample")
     out_edges = crossings(time, table[CLOCK_OUT], half, rising=True)
 
-    result.update(codes=codes, locked=locked, lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None,
+    result.update(codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
+                  lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None,
                   power_mw=None, periods_ps=None, spread_ps=None, notes=[])
     count = result["lock_cycles"]
 
@@ -198,8 +212,10 @@ def measure(table, vdd, ratio=8, result=None):
 
 
 def print_cycles(result):
+    counts = result.get("counts")
     for cycle, (code, locked) in enumerate(zip(result.get("codes", []), result.get("locked", []))):
-        print(f"cycle {cycle} code {code} locked {int(locked)}")
+        count = "" if counts is None else f"count {counts[cycle]} "
+        print(f"cycle {cycle} {count}code {code} locked {int(locked)}")
 
 
 def main(argv=None):
@@ -213,7 +229,7 @@ def main(argv=None):
     try:
         if args.vdd <= 0 or args.ratio < 1:
             raise MeasureError("--vdd and --ratio must be positive")
-        measure(read_table(args.table), args.vdd, args.ratio, result)
+        measure(read_table(args.table, optional=TDC_BITS), args.vdd, args.ratio, result)
     except MeasureError as problem:
         print_cycles(result)
         print(f"measure.py: {problem}", file=sys.stderr)

@@ -350,3 +350,47 @@ def test_wrong_ratio_fails(tmp_path, capsys):
     path = write_table(jitter_run(LONG_FIRST, SHORT_LAST), tmp_path / "loop.dat")
     status, out, err = run_cli(capsys, path, "--vdd", VDD, "--ratio", 4)
     assert status != 0 and "expected 4" in err
+
+
+# TDC count beside the code
+
+def with_taps(table, counts, taps=None):
+    """Thermometer taps q0..q7 holding each cycle's count from 1 ns after that cycle's rising edge."""
+    grid = table["time"]
+    edges = FIRST_REF_EDGE + REF_PERIOD * np.arange(len(counts)) + 1e-9
+    for bit in range(8):
+        level = np.zeros_like(grid)
+        for edge, count in zip(edges, counts):
+            on = (taps[bit] if taps else bit < count)
+            level = np.where(grid >= edge, VDD * on, level)
+        table[f"v(q{bit})"] = level
+    return table
+
+
+def test_counts_sampled_with_the_codes():
+    counts = [0, 8, 3, 5, 4, 1]
+    table = with_taps(build_run([10] * 6, [0] * 6), counts)
+    falling, _, _ = measure.sample_cycles(table, VDD)
+    assert list(measure.sample_counts(table, VDD, falling)) == counts
+
+
+def test_count_ignores_tap_order():
+    # A bubble (q2 clear under q3 set) still counts the ones
+    table = with_taps(build_run([10], [0]), [0], taps=[1, 1, 0, 1, 0, 0, 0, 0])
+    falling, _, _ = measure.sample_cycles(table, VDD)
+    assert list(measure.sample_counts(table, VDD, falling)) == [3]
+
+
+def test_counts_absent_without_taps():
+    table = build_run([10] * 3, [0] * 3)
+    falling, _, _ = measure.sample_cycles(table, VDD)
+    assert measure.sample_counts(table, VDD, falling) is None
+
+
+def test_cli_prints_count_beside_code(tmp_path, capsys):
+    table = with_taps(build_run([20, 21, 22], [0, 0, 0]), [7, 2, 5])
+    path = write_table(table, tmp_path / "loop.dat", measure.COLUMNS + measure.TDC_BITS)
+    status, out, _ = run_cli(capsys, path, "--vdd", VDD)
+    assert status == 0
+    assert "cycle 0 count 7 code 20 locked 0" in out.splitlines()
+    assert "cycle 2 count 5 code 22 locked 0" in out.splitlines()
