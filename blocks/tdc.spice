@@ -90,7 +90,7 @@ XL1 vss rep_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.
 XL2 vss rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * clock buffer
-XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ small, so a 10 fF load gives about 100 ps
+XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ small, so a 10 fF load gives about 120 ps
 XK2 clk_b rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XCclk clk_b vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the unstarved part of the stop delay
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF

@@ -19,7 +19,7 @@ We cut the trim load and made the centre cell faster to pay for what is left of 
 
 Weighting the bits by length keeps four device overlaps on the tap instead of fifteen. The extra current in the first stage of the centre cell takes about 25 ps off it without changing the trim step, which is set by the second stage. The second stage keeps 2 I_t, so the step still follows the taps.
 
-The stop delay had to lose about 135 ps to bring the q4 threshold back to zero. We took most of it out of the starved replica loads and put part back as a MIM load on the unstarved clock inverter. The stop path then follows I_t about as weakly as the start line does. Before the change its delay moved about 97 ps more than the start line between 20 uA and 80 uA, and with the MIM the difference was about 17 ps in a trial at tt. The block stays at 172 MOSFETs, because the MIM is not a MOSFET.
+The stop delay had to lose about 135 ps to bring the q4 threshold back to zero. Cutting only the starved replica loads would have left the stop path far more sensitive to I_t than the start line (in a trial at tt the clock then moved about 97 ps against tap 5 between 20 uA and 80 uA). We took the loads down further and put part of the delay back as a MIM load on the unstarved clock inverter. The clock now crosses mid-rail 39, 45 and 48 ps before tap 5 at 20, 35 and 80 uA (benches/tdc_tap.sp, tt, schematic). The block stays at 172 MOSFETs, because the MIM is not a MOSFET.
 
 ## Result
 
