@@ -81,7 +81,7 @@ aobserve [l_locked l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] [locked dac
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en)
 quit
 .endc
 .end

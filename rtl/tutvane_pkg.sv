@@ -16,7 +16,9 @@ package tutvane_pkg;
   // Presets
   localparam logic [2:0] BAND_PRESET = 3'd3;
   localparam logic [6:0] DAC_PRESET = 7'd64;
-  localparam logic [3:0] TRIM_PRESET = 4'd8;
+  // Typical-corner trim: it puts the centre flop's threshold where the ring's own edge and the
+  // injected reference edge leave the multiplexer together, about 14 ps below mid code.
+  localparam logic [3:0] TRIM_PRESET = 4'd6;
   localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
   localparam logic [3:0] KI_FINE_PRESET = 4'd4;
   localparam logic [3:0] KP_PRESET = 4'd0;

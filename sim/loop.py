@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run import prepare, simulate  # noqa: E402
 
@@ -93,11 +95,17 @@ def band_table(text):
 
 
 def code_for(points, mhz):
-    """DAC code giving mhz by piecewise-linear interpolation, or None outside the band's reach."""
-    for (code_a, f_a), (code_b, f_b) in zip(points, points[1:]):
-        if min(f_a, f_b) <= mhz <= max(f_a, f_b) and f_a != f_b:
-            return code_a + (mhz - f_a) / (f_b - f_a) * (code_b - code_a)
-    return None
+    """DAC code giving mhz, or None outside the band's reach. Three or more points take a quadratic
+    through them, because the ring's frequency bends over with the DAC current; two take a line."""
+    codes = np.array([code for code, _ in points], dtype=float)
+    freqs = np.array([f for _, f in points], dtype=float)
+    if not freqs.min() <= mhz <= freqs.max() or len(points) < 2:
+        return None
+    fit = np.polyfit(codes, freqs, 2 if len(points) >= 3 else 1)
+    fit[-1] -= mhz
+    roots = [root.real for root in np.atleast_1d(np.roots(fit))
+             if abs(root.imag) < 1e-9 and codes.min() - 1e-9 <= root.real <= codes.max() + 1e-9]
+    return min(roots) if roots else None
 
 
 def choose_preset(table, reference_period, ratio=8):

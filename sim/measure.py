@@ -14,6 +14,12 @@ DAC_BITS = [f"v(dac{bit})" for bit in range(7)]
 SUPPLY_CURRENT = "i(vdda)"
 COLUMNS = ["time", CLOCK_OUT, CLOCK_REF, LOCKED, *DAC_BITS, SUPPLY_CURRENT]
 TDC_BITS = [f"v(q{bit})" for bit in range(8)]
+RING = "v(xcore.ring)"
+INJECTION = "v(xcore.inj_en)"
+OPTIONAL = [*TDC_BITS, RING, INJECTION]
+
+# Free-running cycles measured before injection starts, the last one before it left out
+FREE_CYCLES = 4
 CODE_TOLERANCE = 2
 
 
@@ -108,6 +114,28 @@ def sample_counts(table, vdd, falling):
     return sum((np.interp(falling, table["time"], table[name]) > half).astype(int) for name in TDC_BITS)
 
 
+def start_error(table, vdd, ratio=8):
+    """Eight-period error of the free-running ring just before injection is enabled, in seconds
+    (positive when the ring is slow), or None where the table has no ring or injection column."""
+    if RING not in table or INJECTION not in table:
+        return None
+    half = vdd / 2
+    time = table["time"]
+    enabled = crossings(time, table[INJECTION], half, rising=True)
+    reference = crossings(time, table[CLOCK_REF], half, rising=True)
+    if len(enabled) == 0:
+        raise MeasureError("injection is never enabled, so there is no start error")
+    if len(reference) < 2:
+        raise MeasureError("fewer than two clk_ref rising edges")
+    period = float(np.mean(np.diff(reference)))
+    start, end = enabled[0] - (FREE_CYCLES + 1) * period, enabled[0] - period
+    ring = crossings(time, table[RING], half, rising=True)
+    ring = ring[(ring >= start) & (ring <= end)]
+    if start < time[0] or len(ring) < 2 * ratio:
+        raise MeasureError(f"{len(ring)} free-running ring edges before injection, at least {2 * ratio} needed")
+    return ratio * float(np.mean(np.diff(ring))) - period
+
+
 def lock_cycles(codes, locked, tolerance=CODE_TOLERANCE):
     """Reference cycles held in lock at the end of the run.
 
@@ -173,6 +201,8 @@ def measure(table, vdd, ratio=8, result=None):
         raise MeasureError("no clk_ref falling edges, no reference cycle to sample")
     out_edges = crossings(time, table[CLOCK_OUT], half, rising=True)
 
+    error = start_error(table, vdd, ratio)
+    result.update(start_error_ps=None if error is None else error * 1e12)
     result.update(codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
                   lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None,
                   power_mw=None, periods_ps=None, spread_ps=None, notes=[])
@@ -229,13 +259,15 @@ def main(argv=None):
     try:
         if args.vdd <= 0 or args.ratio < 1:
             raise MeasureError("--vdd and --ratio must be positive")
-        measure(read_table(args.table, optional=TDC_BITS), args.vdd, args.ratio, result)
+        measure(read_table(args.table, optional=OPTIONAL), args.vdd, args.ratio, result)
     except MeasureError as problem:
         print_cycles(result)
         print(f"measure.py: {problem}", file=sys.stderr)
         return 1
 
     print_cycles(result)
+    if result.get("start_error_ps") is not None:
+        print(f"start_error_ps = {result['start_error_ps']:.1f}")
     print(f"lock_cycles = {result['lock_cycles']}")
     if result["dj_pp_ps"] is not None:
         print(f"dj_pp_ps = {result['dj_pp_ps']:.2f}")

@@ -21,28 +21,31 @@ def test_band_table_without_lines_fails():
         loop.band_table("f_low_mhz = 400\n")
 
 
-def test_code_for_interpolates_each_segment():
-    points = [(0, 700.0), (64, 790.0), (127, 850.0)]
-    assert loop.code_for(points, 745.0) == pytest.approx(32.0)
-    assert loop.code_for(points, 820.0) == pytest.approx(64 + 31.5)
-    assert loop.code_for(points, 690.0) is None
-    assert loop.code_for(points, 851.0) is None
+def test_code_for_inverts_a_known_quadratic():
+    def curve(code):
+        return 700.0 + 2.0 * code - 0.004 * code * code
+    points = [(code, curve(code)) for code in (0, 64, 127)]
+    for code in (0.0, 20.0, 64.0, 101.5, 127.0):
+        assert loop.code_for(points, curve(code)) == pytest.approx(code, abs=1e-6)
+    assert loop.code_for(points, curve(0) - 1) is None
+    assert loop.code_for(points, curve(127) + 1) is None
 
 
-def test_code_for_falling_curve():
-    # A curve written high to low still interpolates
+def test_code_for_two_points_is_a_line():
+    assert loop.code_for([(0, 800.0), (127, 900.0)], 850.0) == pytest.approx(63.5)
+    # A curve written high to low still inverts
     assert loop.code_for([(0, 900.0), (127, 800.0)], 850.0) == pytest.approx(63.5)
 
 
 def test_choose_preset_starts_slow_by_the_error():
     table = loop.band_table((CASES / "band_log.txt").read_text())
     band, preset, lock_code = loop.choose_preset(table, reference_period=10e-9)
-    # Band 5 holds 800 MHz (64..127) and 776.7 MHz (0..64); band 6 starts above both
+    # Band 5 holds 800 MHz and 776.7 MHz; band 6 starts above both, band 4 ends below
     assert band == 5
-    assert lock_code == pytest.approx(64 + (800 - 790) / 60 * 63)
+    assert lock_code == pytest.approx(loop.code_for(table[5], 800.0))
     start = 8 / (10e-9 + 300e-12) / 1e6
-    assert preset == round((start - 700) / 90 * 64)
-    assert preset < lock_code
+    assert preset == round(loop.code_for(table[5], start))
+    assert 64 < lock_code < 127 and 0 < preset < lock_code
 
 
 def test_choose_preset_prefers_the_band_centred_on_the_target():

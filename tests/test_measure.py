@@ -394,3 +394,56 @@ def test_cli_prints_count_beside_code(tmp_path, capsys):
     assert status == 0
     assert "cycle 0 count 7 code 20 locked 0" in out.splitlines()
     assert "cycle 2 count 5 code 22 locked 0" in out.splitlines()
+
+
+# free-running error before injection
+
+def with_ring(table, ring_period, enable_at, later_period=None):
+    """A ring of the given period with ramped edges, and inj_en rising at enable_at; the grid is
+    refined to hold every breakpoint, so interpolation stays exact."""
+    end = table["time"][-1]
+    edges, time, period = [], 0.0, ring_period
+    while time < end:
+        edges.append(time)
+        if later_period and time >= enable_at:
+            period = later_period
+        time += period / 2
+    ring = ramps([(edge, VDD * (index % 2 == 0)) for index, edge in enumerate(edges[1:])], 0.0, end)
+    ring = [(RAMP / 2, 0.0)] + ring[1:] if ring[0][0] == 0.0 else ring
+    enable = ramps([(enable_at, VDD)], 0.0, end)
+    grid = np.unique(np.concatenate([table["time"], [t for t, _ in ring], [t for t, _ in enable]]))
+    refined = {name: np.interp(grid, table["time"], values) for name, values in table.items()}
+    refined["time"] = grid
+    refined[measure.RING] = np.interp(grid, *zip(*ring))
+    refined[measure.INJECTION] = np.interp(grid, *zip(*enable))
+    return refined
+
+
+@pytest.mark.parametrize("ring_period, expected", [(1287.5 * PS, 300.0), (1212.5 * PS, -300.0), (1250 * PS, 0.0)])
+def test_start_error_sign_and_size(ring_period, expected):
+    table = with_ring(build_run([30] * 12, [0] * 12), ring_period, FIRST_REF_EDGE + 9 * REF_PERIOD)
+    assert measure.start_error(table, VDD) * 1e12 == pytest.approx(expected, abs=2.0)
+
+
+def test_start_error_uses_only_cycles_before_injection():
+    # A ring that changes speed when injection starts is measured at its earlier speed
+    enable_at = FIRST_REF_EDGE + 9 * REF_PERIOD
+    table = with_ring(build_run([30] * 12, [0] * 12), 1300 * PS, enable_at, later_period=1200 * PS)
+    assert measure.start_error(table, VDD) * 1e12 == pytest.approx(8 * 1300 - 10000, abs=2.0)
+
+
+def test_start_error_absent_without_columns():
+    assert measure.start_error(build_run([30] * 3, [0] * 3), VDD) is None
+
+
+def test_start_error_without_injection_fails():
+    table = with_ring(build_run([30] * 12, [0] * 12), 1250 * PS, FIRST_REF_EDGE + 9 * REF_PERIOD)
+    table[measure.INJECTION] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="never enabled"):
+        measure.start_error(table, VDD)
+
+
+def test_start_error_too_early_fails():
+    table = with_ring(build_run([30] * 12, [0] * 12), 1250 * PS, FIRST_REF_EDGE + 2 * REF_PERIOD)
+    with pytest.raises(measure.MeasureError, match="free-running ring edges"):
+        measure.start_error(table, VDD)

@@ -51,7 +51,7 @@ Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is 
 | 0 | control | rw | [0] hold, [1] restart, [2] gate_off | 0 | hold freezes the integrator and DAC. A 1 written to restart returns to the bias step, and the bit reads 0. gate_off keeps `gate_en` low. |
 | 1 | band | rw | [2:0] | 3 | line band |
 | 2 | dac_preset | rw | [6:0] | 64 | DAC code before lock entry and integrator preload |
-| 3 | trim | rw | [3:0] | 8 | TDC centre-cell trim |
+| 3 | trim | rw | [3:0] | 6 | TDC centre-cell trim, typical-corner value |
 | 4 | ki_acq | rw | [3:0] | 10 | acquisition integral gain, 1/16 LSB |
 | 5 | ki_fine | rw | [3:0] | 4 | fine-lock integral gain, 1/16 LSB |
 | 6 | kp | rw | [3:0] | 0 | proportional gain, 1/16 LSB |
