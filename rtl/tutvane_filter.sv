@@ -5,7 +5,9 @@
 // two reference cycles: the code measured at stop k sets the DAC at rising edge k+1, the ring
 // runs on it during cycle k+1, and stop k+2 is the first to see the result.
 // Acquisition works on the odd error 2*count - 9 of the eight taps, fine lock on the sign of the
-// trimmed centre flop q[4] alone, so the loop dithers across the trimmed threshold.
+// trimmed centre flop q[4] alone, so the loop dithers across the trimmed threshold. When lock
+// is found the integrator is loaded with the mean DAC code of the 16-code lock run, because the
+// acquisition gear leaves a limit cycle of a few LSB and the fine gear is too slow to centre it.
 module tutvane_filter
   import tutvane_pkg::*;
 (
@@ -13,6 +15,8 @@ module tutvane_filter
     input  logic       rst_n,
     input  logic [8:0] q,
     input  logic       preload,
+    input  logic       run_start,
+    input  logic       lock_found,
     input  logic       run,
     input  logic       fine,
     input  logic       hold,
@@ -44,6 +48,7 @@ module tutvane_filter
   logic [6:0] output_low;
   logic [10:0] integrator_next;
   logic [6:0] dac_next;
+  logic [10:0] run_sum;
 
   // Capture on the falling edge
   always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -86,6 +91,13 @@ module tutvane_filter
 
   assign rail = (integrator == '0) || (integrator == INTEGRATOR_TOP);
 
+  // DAC codes of the current lock run; sixteen of them are the mean in 7.4 fixed point
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) run_sum <= '0;
+    else if (run_start) run_sum <= 11'(dac);
+    else run_sum <= run_sum + 11'(dac);
+  end
+
   // Integrator and DAC register
   // The preload sets the fraction to one half so that the first steps either way are equal.
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -95,6 +107,9 @@ module tutvane_filter
     end else if (preload) begin
       integrator <= {dac_preset, 4'b1000};
       dac <= dac_preset;
+    end else if (lock_found && !hold) begin
+      integrator <= run_sum + 11'(dac);
+      dac <= 7'((run_sum + 11'(dac) + 11'd8) >> FRACTION);
     end else if (run && !hold) begin
       integrator <= integrator_next;
       dac <= dac_next;

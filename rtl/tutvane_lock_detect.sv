@@ -1,6 +1,7 @@
-// Lock and loss-of-lock detection on the TDC count. Lock needs 16 consecutive codes at 4 or 5
-// that include both, so the run has crossed the trimmed fifth flop's threshold: count 4 alone
-// spans the whole trimmed cell, which can be a few taps wide.
+// Lock and loss-of-lock detection on the TDC count. Lock needs a run of exactly 16 consecutive
+// codes at 4 or 5 that include both, so the run has crossed the trimmed fifth flop's threshold.
+// A run of 16 that holds only one of them starts over. run_start marks the first code of a run,
+// so the filter can average the DAC codes of the run that found lock.
 module tutvane_lock_detect
   import tutvane_pkg::*;
 (
@@ -11,6 +12,7 @@ module tutvane_lock_detect
     input  logic [3:0] count,
     input  logic       rail,
     output logic       lock_found,
+    output logic       run_start,
     output logic       lock_lost
 );
 
@@ -26,6 +28,7 @@ module tutvane_lock_detect
   assign far = (count == 4'd0) || (count == 4'd8);
 
   assign crossed = (seen_low || count == 4'd4) && (seen_high || count == 4'd5);
+  assign run_start = acquiring && near && near_run == '0;
   assign lock_found = acquiring && near && crossed && (near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1));
   assign lock_lost = locked && (rail || (far && (far_run == ($clog2(UNLOCK_RUN))'(UNLOCK_RUN - 1))));
 
@@ -37,8 +40,8 @@ module tutvane_lock_detect
       seen_low <= 1'b0;
       seen_high <= 1'b0;
     end else begin
-      if (acquiring && near && !lock_found) begin
-        if (near_run != ($clog2(LOCK_RUN))'(LOCK_RUN - 1)) near_run <= near_run + 1'b1;
+      if (acquiring && near && !lock_found && near_run != ($clog2(LOCK_RUN))'(LOCK_RUN - 1)) begin
+        near_run <= near_run + 1'b1;
         seen_low <= seen_low || count == 4'd4;
         seen_high <= seen_high || count == 4'd5;
       end else begin

@@ -44,6 +44,7 @@ module tutvane_logic
   logic [3:0] count;
   logic rail;
   logic lock_found;
+  logic run_start;
   logic preload;
   logic run;
   logic acquiring;
@@ -172,6 +173,8 @@ module tutvane_logic
       .rst_n(reset_n),
       .q,
       .preload,
+      .run_start,
+      .lock_found,
       .run,
       .fine(in_lock),
       .hold,
@@ -193,6 +196,7 @@ module tutvane_logic
       .count,
       .rail,
       .lock_found,
+      .run_start,
       .lock_lost
   );
 

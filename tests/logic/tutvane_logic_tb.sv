@@ -78,6 +78,13 @@ module tutvane_logic_tb;
   int step_after;
   int integrator_then;
   int cycles_to_lock;
+  int run_total;
+
+  // DAC codes of the lock run, summed as the filter does: from the first code at 4 or 5 on
+  always @(posedge clk_ref) begin
+    if (dut.lock_detect.run_start) run_total = int'(dac);
+    else if (dut.acquiring) run_total += int'(dac);
+  end
 
   initial begin
     // Reset with no unknown output
@@ -162,6 +169,8 @@ module tutvane_logic_tb;
     cycles_to_lock = edge_index;
     $display("lock_codes = %0d", cycles_to_lock);
     check(cycles_to_lock == LOCK_RUN, "lock after exactly 16 codes");
+    check(integrator() == run_total, "integrator loaded with the sum of the run's 16 codes");
+    check(int'(dac) == (run_total + 8) / 16, "DAC at the run's mean code");
     check(gate_en, "gate_en follows lock");
 
     // Fine gear on the centre flop
