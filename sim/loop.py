@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,8 @@ CPU_MINUTES = 60
 
 # The run starts with the eight ring periods this much longer than the reference period
 PRESET_ERROR = 300e-12
+# A short run up to just past lock entry measures the free-running error at the preset
+FREE_RUN_CYCLES = 28
 BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
 FET = re.compile(r"(^|__)[np]fet")
 
@@ -122,6 +125,26 @@ def choose_preset(table, reference_period, ratio=8):
     return band, round(code_for(table[band], start)), code_for(table[band], target)
 
 
+def corrected_preset(preset, error, points, reference_period, ratio=8):
+    """Preset moved so that the free-running eight-period error becomes PRESET_ERROR, from the error
+    measured at the preset (s, positive when slow) and the slope of the band's curve there."""
+    codes = np.array([code for code, _ in points], dtype=float)
+    fit = np.polyfit(codes, [f for _, f in points], 2 if len(points) >= 3 else 1)
+    per_code = ratio / np.polyval(fit, preset) / 1e6 - ratio / np.polyval(fit, preset + 1) / 1e6
+    if per_code <= 0:
+        raise SystemExit(f"loop.py: the band's frequency does not rise with code near {preset}")
+    return int(min(127, max(0, round(preset + (error - PRESET_ERROR) / per_code))))
+
+
+def run_deck(folder, corner, params, stand_ins):
+    """Run the loop deck in folder; returns (deck path, ngspice CPU seconds, vdd)."""
+    deck = prepare(DECK, corner, folder, params=params, stand_ins=stand_ins)
+    set_params(deck, params)
+    (folder / "loop.dat").unlink(missing_ok=True)
+    _, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
+    return deck, cpu, supply_of(folder / "header.spice")
+
+
 def set_params(deck, params):
     """Give the deck's own .param defaults the run's values, since its cards follow the header."""
     text = deck.read_text()
@@ -161,20 +184,31 @@ def main():
     if not any(name in ("band", "dac_preset") for name, _ in params):
         bands = prepare(BANDS, args.corner, folder / "bands", stand_ins=stand_ins)
         log, cpu_bands = simulate(bands, folder / "bands", minutes=CPU_MINUTES)
-        band, preset, lock_code = choose_preset(band_table(log), reference_period=10e-9)
+        table = band_table(log)
+        band, preset, lock_code = choose_preset(table, reference_period=10e-9)
         print(f"preset_band = {band}")
-        print(f"preset_code = {preset}")
         print(f"lock_code_estimate = {lock_code:.1f}")
         print(f"bands_cpu_s = {cpu_bands:.1f}")
+
+        # The band bench and the loop differ by a few codes, so the preset is set from a short run
+        short = [*params, ("band", str(band)), ("dac_preset", str(preset)), ("cycles", str(FREE_RUN_CYCLES))]
+        _, cpu_free, vdd = run_deck(folder / "free", args.corner, short, stand_ins)
+        try:
+            found = measure.read_table(folder / "free" / "loop.dat", optional=measure.OPTIONAL)
+            error = measure.start_error(found, vdd)
+        except measure.MeasureError as problem:
+            raise SystemExit(f"loop.py: no start error from the short run: {problem}") from None
+        if error is None:
+            raise SystemExit("loop.py: the loop deck writes no ring or injection column")
+        print(f"free_run_error_ps = {error * 1e12:.1f} at code {preset}")
+        print(f"free_run_cpu_s = {cpu_free:.1f}")
+        preset = corrected_preset(preset, error, table[band], reference_period=10e-9)
+        print(f"preset_code = {preset}")
         params += [("band", str(band)), ("dac_preset", str(preset))]
 
-    deck = prepare(DECK, args.corner, folder, params=params, stand_ins=stand_ins)
-    set_params(deck, params)
-    (folder / "loop.dat").unlink(missing_ok=True)
+    deck, cpu, vdd = run_deck(folder, args.corner, params, stand_ins)
     mosfets = count_mosfets(deck, folder / "design.spice")
-    _, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
 
-    vdd = supply_of(folder / "header.spice")
     measured = subprocess.run([sys.executable, str(ROOT / "sim" / "measure.py"), str(folder / "loop.dat"),
                                "--vdd", str(vdd)], capture_output=True, text=True)
     sys.stdout.write(measured.stdout)

@@ -104,3 +104,29 @@ def test_supply_of_missing_vdd_fails(tmp_path):
         loop.supply_of(header)
     header.write_text(".temp 27\n.param vdd=1.71\n")
     assert loop.supply_of(header) == 1.71
+
+
+def test_corrected_preset_moves_toward_the_error():
+    def curve(code):
+        return 700.0 + 2.0 * code - 0.004 * code * code
+    points = [(code, curve(code)) for code in (0, 64, 127)]
+    per_code = 8 / curve(50) / 1e6 - 8 / curve(51) / 1e6
+    # Measured 121 ps slow at code 50: the preset must go 179 ps further slow, to lower codes
+    expected = round(50 + (121e-12 - 300e-12) / per_code)
+    assert loop.corrected_preset(50, 121e-12, points, 10e-9) == expected
+    assert expected < 50
+    # Measured 500 ps slow: move up, toward the target
+    assert loop.corrected_preset(50, 500e-12, points, 10e-9) > 50
+    # Already right: stays
+    assert loop.corrected_preset(50, 300e-12, points, 10e-9) == 50
+
+
+def test_corrected_preset_clamps_to_the_code_range():
+    points = [(0, 700.0), (64, 790.0), (127, 850.0)]
+    assert loop.corrected_preset(5, -3e-9, points, 10e-9) == 0
+    assert loop.corrected_preset(120, 3e-9, points, 10e-9) == 127
+
+
+def test_corrected_preset_rejects_a_falling_curve():
+    with pytest.raises(SystemExit, match="does not rise"):
+        loop.corrected_preset(50, 0.0, [(0, 900.0), (127, 800.0)], 10e-9)

@@ -160,6 +160,11 @@ module tutvane_logic_tb;
     check(!locked, "no lock on count 4 alone");
     code_after_stop(2);
 
+    // Nor on a run that crosses the centre flop only once
+    for (int cycle = 0; cycle < 20; cycle++) code_after_stop(cycle < 10 ? 4 : 5);
+    check(!locked, "no lock on a single crossing");
+    code_after_stop(2);
+
     // Lock after 16 codes at 4 and 5
     code_after_stop(4);
     edge_index = 0;
