@@ -166,8 +166,8 @@ module tutvane_logic
   assign in_lock = state == STATE_LOCKED;
   assign run = acquiring || in_lock;
 
-  // The first three updates after the restart are skipped, because the codes of stops before
-  // the ring restarts on a reference edge say nothing about its frequency.
+  // The updates of the settle step are skipped, because the codes of stops up to the ring's
+  // restart on a reference edge, and of the restart edge itself, say nothing about its frequency.
   tutvane_filter filter (
       .clk_ref,
       .rst_n(reset_n),

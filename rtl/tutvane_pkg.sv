@@ -25,7 +25,7 @@ package tutvane_pkg;
 
   // Sequencer timing in reference cycles
   localparam int BIAS_CYCLES = 16;
-  localparam int SETTLE_CYCLES = 2;
+  localparam int SETTLE_CYCLES = 3;
   localparam int LOCK_RUN = 16;
   localparam int UNLOCK_RUN = 4;
 

@@ -21,11 +21,11 @@ The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. It sequence
 | bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles |
 | calibrate | 2 | band and trim from their registers | 1 cycle |
 | entry | 3 | `inj_en` high, integrator preloaded from dac_preset, `div_rst_n` low | 1 cycle |
-| settle | 4 | filter frozen | 2 cycles |
+| settle | 4 | filter frozen | 3 cycles |
 | acquire | 5 | filter on the eight-tap error | 16 consecutive codes at count 4 or 5 |
 | locked | 6 | `locked` and `gate_en` high, bang-bang filter on `q[4]` | 4 consecutive codes at count 0 or 8, or the integrator at a rail |
 
-`div_rst_n` is a falling-edge flop, so it is asserted and released while the reference is low, and it stays low for exactly one reference cycle at lock entry. The settle step skips the filter updates that use codes from stops before the ring restarts on a reference edge. The first update uses the code of the third stop after `inj_en` rises. A loss of lock returns to acquisition with the integrator where it is. All analog-side outputs except `dac` and `div_rst_n` come from rising-edge flops fed by the next state.
+`div_rst_n` is a falling-edge flop, so it is asserted and released while the reference is low, and it stays low for exactly one reference cycle at lock entry. The settle step skips the filter updates that use codes from stops before the ring restarts on a reference edge, and the one of the restart edge itself, where the start is still held from the restart. The first update uses the code of the first stop that ends eight free ring periods after the restart. A loss of lock returns to acquisition with the integrator where it is. All analog-side outputs except `dac` and `div_rst_n` come from rising-edge flops fed by the next state.
 
 ## Filter
 
