@@ -41,6 +41,7 @@ logic_smoke:
 	$(VVP) -n build/logic/tutvane_logic_tb.vvp
 
 # The deck prints its findings; the expected ones are checked here so that a wrong sign or latency fails.
+# Lock comes 17 codes after the first code at the centre, as the run starts at its first crossing.
 cosim_smoke: cosim
 	mkdir -p build/runs/logic
 	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER) \
@@ -49,5 +50,5 @@ cosim_smoke: cosim
 	grep -qx 'latency_cycles = 2' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_down = 1' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_up = 1' build/runs/logic/cosim_smoke_$(CORNER).log
-	grep -qx 'lock_codes = 16' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'lock_codes = 17' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_changes_off_edge = 0' build/runs/logic/cosim_smoke_$(CORNER).log

@@ -169,11 +169,12 @@ module tutvane_logic_tb;
     code_after_stop(4);
     edge_index = 0;
     for (int cycle = 0; cycle < 15; cycle++) code_after_stop(cycle % 2 ? 4 : 5);
-    check(!locked, "no lock before 16 codes");
+    check(!locked, "no lock before 16 codes of a run");
     wait (locked === 1'b1);
     cycles_to_lock = edge_index;
     $display("lock_codes = %0d", cycles_to_lock);
-    check(cycles_to_lock == LOCK_RUN, "lock after exactly 16 codes");
+    // The run starts at the first crossing, the second code here
+    check(cycles_to_lock == LOCK_RUN + 1, "lock 16 codes after the first crossing");
     check(integrator() == run_total, "integrator loaded with the sum of the run's 16 codes");
     check(int'(dac) == (run_total + 8) / 16, "DAC at the run's mean code");
     check(gate_en, "gate_en follows lock");
