@@ -1,10 +1,15 @@
 * cgate: enable synchroniser, glitch-free clock gate and output buffer
 .subckt cgate clk en out vdd vss
 
-* local inverted clock
-XMckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ drives four clocked devices only
-XMckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* local clocks
+* The NAND below takes its clock from clkd, not from clk, because its input load on the ring's
+* multiplexer output changes when the gate opens, and that moved the ring period by about 7 ps.
+XMckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1   $ drives four clocked devices and the clkd inverter
+XMckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1
 Cclkb clkb vss 1f   $ wire
+XMcdp clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1   $ drives the NAND's clock pair
+XMcdn clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+Cclkd clkd vss 1f   $ wire
 
 * Both flops are C2MOS and take en on the falling edge of clk. Each slave is
 * transparent only while clk is low, so the second slave is the clock-gate latch
@@ -41,9 +46,9 @@ XM4nd openn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 Copen open vss 1f   $ wire
 
 * gate
-XMgpc gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1   $ single pull-up against two in series
+XMgpc gate_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1   $ single pull-up against two in series
 XMgpo gate_b open vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
-XMgnc gate_b clk gaten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clk at the output node, open settles long before
+XMgnc gate_b clkd gaten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clock at the output node, open settles long before
 XMgno gaten open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 Cgate gate_b vss 1f   $ wire
 
