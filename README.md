@@ -26,7 +26,23 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| Lock held at the end of the closed-loop run, tt | at least 16 cycles | LOCK_CYCLES cycles | `make loop CORNER=tt` | transistors |
+| Start error of the free-running ring at the preset, tt | 300 ps | START_ERROR ps slow | `make loop CORNER=tt` | transistors |
+| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | DJ_PP ps over the locked window, LAST_SPREAD ps in the last cycle | `make loop CORNER=tt` | transistors |
+| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | POWER mW | `make loop CORNER=tt` | transistors |
+| MOSFETs in the loop deck | 500 | 477 | `make loop CORNER=tt` | transistors |
+| ngspice CPU time of the loop, tt | 30 min | CPU_S s | `make loop CORNER=tt` | transistors |
+| Band 7 at code 127, ss_cold and ss_hot | at least 800 MHz | 885 and 949 MHz | `make ring_speed CORNER=...` | transistors |
+| Band 0 at code 0, ff_hot | at most 600 MHz | 541 MHz | `make line_slowest CORNER=ff_hot` | transistors |
+| Band union and smallest overlap, tt | 600 to 800 MHz, 15 % | 346 to 1151 MHz, 37 % | `make line_bands CORNER=tt` | transistors |
+| Narrowest output pulse, enable at 16 phases | at least 45 % | 47.8 % at tt | `make gate CORNER=tt` | transistors |
+| TDC tap, tt and ss_cold | 70 to 180 ps | 104 and 144 ps | `make tdc_tap` | transistors |
+| TDC centre threshold at trim code 8, tt | | +2.5 ps | `make tdc_offset` | transistors |
+| Ring keeps running after the reference stops high or low | clk_div edges after each stop | 5, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
+
+SIGNOFF_TABLE
 
 Every figure names the run that made it. "Transistors" means the schematic netlists of the blocks with
 estimated wire loads; nothing here is extracted from a layout yet. Rows of the specification that are not
@@ -45,7 +61,8 @@ make test               # the project's tests, then the whole sign-off
 and prints the code sequence, the eight output periods and their spread, lock_cycles, dj_pp_ps, power_mw,
 the deck's MOSFET count and ngspice's CPU time. `make test` runs the tests under `tests/` and then
 `signoff run signoff/tutvane.toml`. Other benches have targets of their own (`make refstop`, `make gate`,
-`make line_bands`, `make tdc_transfer`, `make cosim_smoke`, `make logic_smoke`), each with `CORNER=`.
+`make window`, `make line_bands`, `make ring_speed`, `make tdc_tap`, `make tdc_transfer`, `make tdc_window`,
+`make cosim_smoke`, `make logic_smoke`), each with `CORNER=`.
 
 The project needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, Python 3 with NumPy
 and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The sign-off command is
