@@ -4,7 +4,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
 .include "build/cosim/tutvane_cosim.inc"
 
 * run settings
-.param cycles=80 ref_period=10n tmax=25p
+.param cycles=96 ref_period=10n tmax=25p
 .param band=5 dac_preset=38
 
 * supplies

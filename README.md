@@ -102,13 +102,26 @@ comes after the window reads all ones (ring fast).
 
 The logic captures the TDC word on clk_ref's falling edge and updates the DAC register on the next rising
 edge, so the latency is exactly two reference cycles. In acquisition the filter integrates the odd error
-2·count − 9. Once 16 consecutive codes sit at 4 or 5 it declares lock and switches to a bang-bang update on
-the fifth flop alone, whose threshold the trim puts at zero error.
+2·count − 9. A lock run starts at the first crossing of the fifth flop's threshold (count 4 to 5 or
+back). After 16 codes at 4 or 5 with at least three crossings the logic declares lock, loads the
+integrator with the mean DAC code of those 16 cycles, and switches to a bang-bang update on the fifth
+flop alone, whose threshold the trim puts at zero error.
 
 At lock entry the logic holds the divider in a restart state for one reference cycle. The multiplexer
 then passes the reference, and the first rising edge of the buffered reference after release closes the
 window, so the ring restarts from the reference's phase and the first real window encloses the next
 reference edge.
+
+## The closed-loop run
+
+`sim/loop.py` first runs the band bench at the corner and picks the band whose middle code lies nearest
+800 MHz. A short run of the loop deck (28 reference cycles) then measures the free-running ring at the
+estimated preset, and the preset is moved so that the ring starts 300 ps slow over eight periods. The
+full run (96 reference cycles) resets the logic, writes the band and preset through the register port,
+and lets the sequencer bias the DAC, restart the divider and acquire. The run prints one line per
+reference cycle with the TDC count, the DAC code and the lock flag, so the two-cycle latency can be
+read off directly: a count captured at cycle k moves the code printed at cycle k+1, and the ring
+answers in the count of cycle k+2.
 
 ## Documents
 

@@ -29,4 +29,28 @@ is not built yet. It will calibrate with both TDC inputs on one reference edge, 
 multiplexer offset, or the reference and ring paths through the multiplexer have to be matched in
 refbuf.
 
-RESULT_TRIM6
+With trim 6 (build/runs/lead/loop_trim6, tt, transistors) the last cycle's spread fell to 11.9 ps and
+the steady dither to 26 ps, but dj_pp_ps over the locked window was still 93.5, because lock was
+declared while the code was still on its way to the locked value.
+
+## Attempt 3: lock hand-over
+
+Three things moved the start of lock closer to its steady state:
+
+- The settle step was one cycle short, so the first filter update used the code of the restart edge
+  itself (count 8, with the start still held from the restart) and stepped the wrong way.
+- Lock needed only one crossing of the centre flop, so it was declared while acquisition was still
+  creeping through count 4. The lock run now starts at the first crossing and needs three.
+- The fine gear started from wherever the integrator was, and at 1/4 LSB a cycle it took about ten
+  cycles to reach the dither point. The integrator is now loaded with the mean DAC code of the 16-code
+  lock run.
+
+Opening the clock gate at lock also slowed the ring by about 7 ps a period, which the fine gear then
+had to follow. cgate's NAND took its clock straight from mux_out, and its input load changed when the
+gate opened. It now takes a buffered copy (see blocks/cgate.spice).
+
+With all of these (build/runs/lead/loop_r2, tt, transistors, band 5, preset 41, free-running error
+293.7 ps slow) the loop locks at cycle 64 and holds lock for the remaining 26 cycles, with
+dj_pp_ps = 56.9 and a last-cycle spread of 7.7 ps. That meets the 60 ps limit at tt but not the 40 ps
+stretch. What is left is the bang-bang dither of one DAC step (about 22 ps of eight-period error) and
+the approach in the first locked cycles.
