@@ -25,8 +25,9 @@ Findings on the first plan
      - blocks
      - The start is latched in refbuf and held. The divider restart at lock entry holds the ring on the
        reference, so the first window encloses the next reference edge.
-     - ``make loop CORNER=tt`` from a 300 ps preset (row lock_transistors_tt). Model presets of
-       ±300 and ±1000 ps with a random divider phase are not built yet.
+     - ``make loop CORNER=tt`` from a ring 300 ps slow (row lock_transistors_tt) and
+       ``make tdc_window`` (counts 8 to 0, monotonic, for ring edges 900 ps early to 900 ps late).
+       Model presets of ±300 and ±1000 ps with a random divider phase are not built yet.
    * - 2
      - A reference stuck high passed through the window just after the ring's falling edge, the runt died
        in the starved stages, and the ring stalled.
@@ -56,18 +57,19 @@ Findings on the first plan
      - The filter treated the middle of code 4 as zero, so the loop rested up to a step off.
      - misses a row
      - Odd error 2·count − 9 about the trimmed fifth flop, bang-bang on that flop in lock.
-     - ``make logic_smoke`` (sign and gears). dj_pp_ps from ``make loop CORNER=tt``.
+     - ``make logic_smoke`` (sign and gears). dj_pp_ps from ``make loop CORNER=tt`` (row det_jitter).
    * - 7
      - A tap of this kit is 70 to 180 ps, so a centred multi-bit code breaks the jitter limit.
      - blocks
      - Bang-bang fine lock on the centre flop, flash taps for acquisition only.
-     - Tap delay at tt and ss_cold in ``doc/notes/tdc_tap_delay.md``. tdc_step is not built yet.
+     - Tap delay at tt and ss_cold in ``doc/notes/tdc_tap_delay.md``. The tdclin bench (tdc_step) is not
+       built yet.
    * - 8
      - The top band fell below 800 MHz at the ss corners.
      - blocks
      - One starved inverter a side, band 7 free of switched MIM, top speed measured at ss_cold first.
-     - Ring top speed at ss_cold in ``doc/notes/ring_top_speed.md``. The line bench at every corner is not
-       built yet.
+     - Ring top speed at ss_cold in ``doc/notes/ring_top_speed.md``, and the line bench (rows
+       band_low, band_high, band_overlap) at every corner in the sign-off run.
    * - 9
      - Loop gain spread 0.15 to 0.5 over corners gave 19.9 MHz and 3 dB peaking at one end and 1.9 MHz at
        the other.
@@ -86,7 +88,8 @@ Findings on the first plan
      - The benches as planned needed 5 to 13 CPU-hours.
      - degrades margin
      - A CPU table per bench, at most 500 MOSFETs in the loop.
-     - ``make loop`` prints the deck's MOSFET count and CPU time. CI wall time is stated when it lands.
+     - ``make loop`` prints the deck's MOSFET count (477) and ngspice's CPU time (about 450 s at tt for
+       96 reference cycles, plus about 3 minutes for the band bench and the short preset run).
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -106,7 +109,7 @@ Cases from the second reading of the plan
      - blocks
      - The start latch is cleared by a pulse on the reference's falling edge, half way through the
        reference period, so an early reference meets a cleared start.
-     - ``make refstop`` and ``make loop``; a TDC bench with out-of-window edges is not built yet.
+     - ``make tdc_window``: reference edges before the window read 1 and 0, after it 8.
    * - S2
      - Lock entry could not capture the frequency and phase error that band search leaves, and band
        search has no time-out.
@@ -171,3 +174,55 @@ during the divider restart, and clocks the divider from the line output. It was 
      - Preload the integrator from the kept count and recount with a tighter window before lock entry,
        with ±800 ps cold starts in the model bench.
      - Not built yet (band search, model).
+
+Faults met while closing the loop on transistors
+------------------------------------------------
+
+These were not found by reading the plan but by the closed-loop run at tt. Each has a note under
+``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The multiplexer's ring pull-up shared a device with the reference side, so the ring's delay
+       depended on the reference level and the eight periods split into two groups 40 ps apart.
+     - misses a row
+     - Tri-state multiplexer with the enable devices next to the output.
+     - ``make refbuf_levels`` (ref_level_skew_ps 0.13).
+   * - L2
+     - The DAC's unit reference took about 2 µs to charge 1.8 pF of sink gates, so the line had no bias
+       at lock entry.
+     - blocks
+     - Reference branch scaled up thirty times at the same unit current.
+     - ``benches/dac_startup.sp`` (57 to 78 ns at tt, ss_cold and ff_hot).
+   * - L3
+     - The injection flop let the reference through about 260 ps after the window opened, which left
+       20 ps of margin at the locked phase. The ring drifted out of injection after lock.
+     - blocks
+     - Faster flop stack and pass driver, window closed sooner in div8.
+     - ``make window`` (sel_to_pass_ps) and ``make loop``.
+   * - L4
+     - The window closed about 340 ps after the ring's own edge, so an early reference edge kept the
+       window open over the ring's next falling edge and half the correction was undone.
+     - misses a row
+     - div8's closing path widened, closing at about 285 ps.
+     - ``make window`` (close_ps) and ``make loop``.
+   * - L5
+     - Opening the clock gate at lock changed the load on mux_out and slowed the ring by 7 ps a period.
+     - degrades margin
+     - cgate's NAND takes a buffered clock.
+     - ``make loop`` (lock hand-over in ``doc/notes/loop_lock_offset.md``).
+   * - L6
+     - Lock was declared while acquisition crept through count 4, and the slow fine gear then had to
+       carry the code two to three LSB, which cost up to 100 ps of deterministic jitter.
+     - misses a row
+     - Lock run from the first crossing with three crossings, integrator loaded with the run's mean code,
+       settle step of three cycles.
+     - ``make logic_smoke`` and ``make loop`` (dj_pp_ps 56.9 at tt).
