@@ -58,7 +58,8 @@ Cout clk_out 0 250f
 let codes = vector(3)
 compose codes values 0 64 127
 let f = vector(24)
-let span = 40e-9
+* Long enough for nine edges of band 0 at code 0 at the slowest corner (under 200 MHz at ss_cold)
+let span = 80e-9
 let step = 20e-12
 let b = 0
 while b < 8

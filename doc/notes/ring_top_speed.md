@@ -81,3 +81,23 @@ At tt, 800 MHz sits in band 5 near code 62, taken from a quadratic through the t
 The reach in band 5 is about ±14 % of the band centre, and the gain still bends over: the first 64 codes give twice the step of the last 63. A floor of 150 units gave about ±11 % and 18 % overlap between bands 6 and 7 at tt, but band 3 and band 4 then no longer overlapped once the largest capacitor was raised enough to bring band 0 at ff_hot near 540 MHz. With the corner spread of this bias (ff_hot over ss_cold is about 1.9 at a fixed band and code), a reach of ±10 % and the 880 and 540 MHz figures cannot all be met with equal binary capacitor steps.
 
 Because the band capacitors sit on every stage output, out included, the ring's edges are slow in band 0 (450 ps rise at tt). Moving the capacitors off a4 and out onto the first three stages should bring them close to the band 7 edges. The top speed at ss_cold has only 5 MHz of margin over 880 MHz.
+
+## Overlap over corners
+
+The sign-off line bench (benches/line_bands.sp through `signoff run`, every corner, schematic with
+estimated wire loads) gives these figures for the attempt-2 line and DAC, with the multiplexer,
+divider and clock gate as they stand after the closed loop was brought up at tt.
+
+| Corner | f_low_mhz | f_high_mhz | overlap_pct | Worst pair |
+|---|---|---|---|---|
+| tt | 347 | 1163 | 39.9 | 6 and 7 |
+| ss_hot | 315 | 937 | −11.5 | 5 and 6 |
+| ff_cold | 354 | 1396 | 62.2 | |
+| ff_hot | 546 | 1415 | 25.9 | |
+
+At ss_hot bands 5 and 6 miss each other (band 5 ends at 692 MHz, band 6 starts at 704 MHz), and so do
+bands 6 and 7 (817 against 826 MHz). That leaves 692 to 704 MHz uncovered at ss_hot, inside the
+specified 600 to 800 MHz. The reach of a band is smaller at ss_hot (band 6 spans 704 to 817 MHz,
+about ±7 % of its centre, against about ±12 % for band 5 at tt). We have not yet simulated why. This
+is the first recorded attempt at band_overlap over the corners. A wider reach in the fast bands, or
+band steps that shrink toward band 7, is the next thing to try.
