@@ -28,21 +28,34 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Lock held at the end of the closed-loop run, tt | at least 16 cycles | LOCK_CYCLES cycles | `make loop CORNER=tt` | transistors |
-| Start error of the free-running ring at the preset, tt | 300 ps | START_ERROR ps slow | `make loop CORNER=tt` | transistors |
-| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | DJ_PP ps over the locked window, LAST_SPREAD ps in the last cycle | `make loop CORNER=tt` | transistors |
-| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | POWER mW | `make loop CORNER=tt` | transistors |
+| Lock held at the end of the closed-loop run, tt | at least 16 cycles | 32 cycles | `make loop CORNER=tt` | transistors |
+| Start error of the free-running ring at the preset, tt | 300 ps | 293.7 ps slow | `make loop CORNER=tt` | transistors |
+| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | 56.9 ps over the locked window, 10.3 ps in the last cycle | `make loop CORNER=tt` | transistors |
+| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | 2.85 mW | `make loop CORNER=tt` | transistors |
 | MOSFETs in the loop deck | 500 | 477 | `make loop CORNER=tt` | transistors |
-| ngspice CPU time of the loop, tt | 30 min | CPU_S s | `make loop CORNER=tt` | transistors |
-| Band 7 at code 127, ss_cold and ss_hot | at least 800 MHz | 885 and 949 MHz | `make ring_speed CORNER=...` | transistors |
-| Band 0 at code 0, ff_hot | at most 600 MHz | 541 MHz | `make line_slowest CORNER=ff_hot` | transistors |
-| Band union and smallest overlap, tt | 600 to 800 MHz, 15 % | 346 to 1151 MHz, 37 % | `make line_bands CORNER=tt` | transistors |
-| Narrowest output pulse, enable at 16 phases | at least 45 % | 47.8 % at tt | `make gate CORNER=tt` | transistors |
+| ngspice CPU time of the loop, tt | 30 min | 489 s | `make loop CORNER=tt` | transistors |
+| Narrowest output pulse, enable at 16 phases, tt | at least 45 % | 47.8 % | `make gate CORNER=tt` | transistors |
 | TDC tap, tt and ss_cold | 70 to 180 ps | 104 and 144 ps | `make tdc_tap` | transistors |
 | TDC centre threshold at trim code 8, tt | | +2.5 ps | `make tdc_offset` | transistors |
 | Ring keeps running after the reference stops high or low | clk_div edges after each stop | 5, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
 
-SIGNOFF_TABLE
+The sign-off run (`signoff run signoff/tutvane.toml`, every corner, transistors with estimated wire
+loads) gave these figures. ss_cold's band figures come from `make line_bands CORNER=ss_cold`, because
+its band bench stopped early in that run (the first transient was too short for band 0, since mended).
+
+| Corner | f_low_mhz (max 600) | f_high_mhz (min 800) | overlap_pct (min 15) | min_pulse_pct (min 45) | lock_cycles (min 16) | dj_pp_ps (max 60) | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 347 | 1163 | 39.9 | 47.8 | 32 | 56.9 | 2.85 |
+| ss_hot | 315 | 937 | −11.5 | 49.0 | 0 | | |
+| ss_cold | 197 | 874 | 39.7 | 46.2 | | | |
+| ff_cold | 354 | 1396 | 62.2 | 47.4 | 52 | 83.2 | 3.25 |
+| ff_hot | 546 | 1415 | 25.9 | 48.1 | 0 | | |
+
+The misses are on `signoff/pending` with their reasons: the band overlap at ss_hot, lock at ss_hot and
+ff_hot, and jitter at ff_cold. The model, the noise budget, the TDC mismatch bench, the band and trim
+searches, loss of reference, the logic bench and flow, and the TDC layout are not built yet. The typical
+corner's figures meet their rows, and the planted clock-gate fault (a latch that opens on the wrong
+phase) is caught by the gate bench.
 
 Every figure names the run that made it. "Transistors" means the schematic netlists of the blocks with
 estimated wire loads; nothing here is extracted from a layout yet. Rows of the specification that are not
