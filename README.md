@@ -28,12 +28,12 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Lock held at the end of the closed-loop run, tt | at least 16 cycles | 32 cycles | `make loop CORNER=tt` | transistors |
-| Start error of the free-running ring at the preset, tt | 300 ps | 293.7 ps slow | `make loop CORNER=tt` | transistors |
-| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | 56.9 ps over the locked window, 10.3 ps in the last cycle | `make loop CORNER=tt` | transistors |
-| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | 2.85 mW | `make loop CORNER=tt` | transistors |
+| Lock held at the end of the closed-loop run, tt | at least 16 cycles | 32 cycles | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
+| Start error of the free-running ring at the preset, tt | 300 ps | 293.7 ps slow | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
+| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | 56.9 ps over the locked window, 10.3 ps in the last cycle | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
+| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | 2.85 mW | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
 | MOSFETs in the loop deck | 500 | 477 | `make loop CORNER=tt` | transistors |
-| ngspice CPU time of the loop, tt | 30 min | 489 s | `make loop CORNER=tt` | transistors |
+| ngspice CPU time of the loop, tt | 30 min | 489 s | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
 | Narrowest output pulse, enable at 16 phases, tt | at least 45 % | 47.8 % | `make gate CORNER=tt` | transistors |
 | TDC tap, tt and ss_cold | 70 to 180 ps | 104 and 144 ps | `make tdc_tap` | transistors |
 | TDC centre threshold at trim code 8, tt | | +2.5 ps | `make tdc_offset` | transistors |
