@@ -37,7 +37,7 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 | Narrowest output pulse, enable at 16 phases, tt | at least 45 % | 47.8 % | `make gate CORNER=tt` | transistors |
 | TDC tap, tt and ss_cold | 70 to 180 ps | 104 and 144 ps | `make tdc_tap` | transistors |
 | TDC centre threshold at trim code 8, tt | | +2.5 ps | `make tdc_offset` | transistors |
-| Ring keeps running after the reference stops high or low | clk_div edges after each stop | 5, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
+| Ring keeps running after the reference stops high or low | clk_div edges after each stop | 6, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
 
 The sign-off run (`signoff run signoff/tutvane.toml`, every corner, transistors with estimated wire
 loads) gave these figures. ss_cold's band figures come from `make line_bands CORNER=ss_cold`, because
