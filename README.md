@@ -40,19 +40,18 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 | Ring keeps running after the reference stops high or low | clk_div edges after each stop | 6, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
 
 The sign-off run (`signoff run signoff/tutvane.toml`, every corner, transistors with estimated wire
-loads) gave these figures. ss_cold's band figures come from `make line_bands CORNER=ss_cold`, because
-its band bench stopped early in that run (the first transient was too short for band 0, since mended).
+loads) gave these figures, in a clean clone as CI runs it.
 
 | Corner | f_low_mhz (max 600) | f_high_mhz (min 800) | overlap_pct (min 15) | min_pulse_pct (min 45) | lock_cycles (min 16) | dj_pp_ps (max 60) | power_mw |
 |---|---|---|---|---|---|---|---|
 | tt | 347 | 1163 | 39.9 | 47.8 | 32 | 56.9 | 2.85 |
 | ss_hot | 315 | 937 | −11.5 | 49.0 | 0 | | |
-| ss_cold | 197 | 874 | 39.7 | 46.2 | | | |
+| ss_cold | 197 | 874 | 39.7 | 46.2 | 0 | | |
 | ff_cold | 354 | 1396 | 62.2 | 47.4 | 52 | 83.2 | 3.25 |
 | ff_hot | 546 | 1415 | 25.9 | 48.1 | 0 | | |
 
-The misses are on `signoff/pending` with their reasons: the band overlap at ss_hot, lock at ss_hot and
-ff_hot, and jitter at ff_cold. The model, the noise budget, the TDC mismatch bench, the band and trim
+The misses are on `signoff/pending` with their reasons: the band overlap at ss_hot, lock at ss_hot,
+ss_cold and ff_hot, and jitter at ff_cold. The model, the noise budget, the TDC mismatch bench, the band and trim
 searches, loss of reference, the logic bench and flow, and the TDC layout are not built yet. The typical
 corner's figures meet their rows, and the planted clock-gate fault (a latch that opens on the wrong
 phase) is caught by the gate bench.
