@@ -94,6 +94,7 @@ divider and clock gate as they stand after the closed loop was brought up at tt.
 | ss_hot | 315 | 937 | −11.5 | 5 and 6 |
 | ff_cold | 354 | 1396 | 62.2 | |
 | ff_hot | 546 | 1415 | 25.9 | |
+| ss_cold | 197 | 874 | 39.7 | 6 and 7 |
 
 At ss_hot bands 5 and 6 miss each other (band 5 ends at 692 MHz, band 6 starts at 704 MHz), and so do
 bands 6 and 7 (817 against 826 MHz). That leaves 692 to 704 MHz uncovered at ss_hot, inside the
