@@ -125,7 +125,7 @@ def choose_preset(table, reference_period, ratio=8):
     return band, round(code_for(table[band], start)), code_for(table[band], target)
 
 
-def corrected_preset(preset, error, points, reference_period, ratio=8):
+def corrected_preset(preset, error, points, ratio=8):
     """Preset moved so that the free-running eight-period error becomes PRESET_ERROR, from the error
     measured at the preset (s, positive when slow) and the slope of the band's curve there."""
     codes = np.array([code for code, _ in points], dtype=float)
@@ -202,7 +202,7 @@ def main():
             raise SystemExit("loop.py: the loop deck writes no ring or injection column")
         print(f"free_run_error_ps = {error * 1e12:.1f} at code {preset}")
         print(f"free_run_cpu_s = {cpu_free:.1f}")
-        preset = corrected_preset(preset, error, table[band], reference_period=10e-9)
+        preset = corrected_preset(preset, error, table[band])
         print(f"preset_code = {preset}")
         params += [("band", str(band)), ("dac_preset", str(preset))]
 

@@ -113,20 +113,20 @@ def test_corrected_preset_moves_toward_the_error():
     per_code = 8 / curve(50) / 1e6 - 8 / curve(51) / 1e6
     # Measured 121 ps slow at code 50: the preset must go 179 ps further slow, to lower codes
     expected = round(50 + (121e-12 - 300e-12) / per_code)
-    assert loop.corrected_preset(50, 121e-12, points, 10e-9) == expected
+    assert loop.corrected_preset(50, 121e-12, points) == expected
     assert expected < 50
     # Measured 500 ps slow: move up, toward the target
-    assert loop.corrected_preset(50, 500e-12, points, 10e-9) > 50
+    assert loop.corrected_preset(50, 500e-12, points) > 50
     # Already right: stays
-    assert loop.corrected_preset(50, 300e-12, points, 10e-9) == 50
+    assert loop.corrected_preset(50, 300e-12, points) == 50
 
 
 def test_corrected_preset_clamps_to_the_code_range():
     points = [(0, 700.0), (64, 790.0), (127, 850.0)]
-    assert loop.corrected_preset(5, -3e-9, points, 10e-9) == 0
-    assert loop.corrected_preset(120, 3e-9, points, 10e-9) == 127
+    assert loop.corrected_preset(5, -3e-9, points) == 0
+    assert loop.corrected_preset(120, 3e-9, points) == 127
 
 
 def test_corrected_preset_rejects_a_falling_curve():
     with pytest.raises(SystemExit, match="does not rise"):
-        loop.corrected_preset(50, 0.0, [(0, 900.0), (127, 800.0)], 10e-9)
+        loop.corrected_preset(50, 0.0, [(0, 900.0), (127, 800.0)])
