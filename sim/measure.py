@@ -201,12 +201,14 @@ def measure(table, vdd, ratio=8, result=None):
         raise MeasureError("no clk_ref falling edges, no reference cycle to sample")
     out_edges = crossings(time, table[CLOCK_OUT], half, rising=True)
 
-    error = start_error(table, vdd, ratio)
-    result.update(start_error_ps=None if error is None else error * 1e12)
     result.update(codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
                   lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None,
                   power_mw=None, periods_ps=None, spread_ps=None, notes=[])
     count = result["lock_cycles"]
+
+    # free-running error, after the code sequence so a failure here still leaves it printed
+    error = start_error(table, vdd, ratio)
+    result["start_error_ps"] = None if error is None else error * 1e12
 
     # last reference cycle
     try:
