@@ -6,12 +6,12 @@
 * first stage, pull-down starved
 XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets mid, minimum
 XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch, minimum still passes three times the starve current
-XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ control pair, each the size of the vtn diode, so 2 I_t
+XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 mult=2 $ control pair, each the size of the vtn diode, so 2 I_t
 
 * second stage, pull-up starved
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets out, minimum
 XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x so it is on early as mid falls
-XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ control pair, each the size of the vtp diode, so 2 I_t
+XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 mult=2 $ control pair, each the size of the vtp diode, so 2 I_t
 
 Cmid mid vss 0.5f $ wire
 .ends tdc_cell
@@ -23,12 +23,12 @@ Cmid mid vss 0.5f $ wire
 * first stage, pull-down starved
 XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets mid, minimum
 XN1 mid in tail_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x for the wider tail
-XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8 $ 8 I_t, takes about 25 ps off the cell at 35 uA
+XN3 tail_n vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8 mult=8 $ 8 I_t, takes about 25 ps off the cell at 35 uA
 
 * second stage, pull-up starved
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ only resets out, minimum
 XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as tdc_cell
-XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 $ 2 I_t as tdc_cell, so the trim step follows the taps
+XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 mult=2 $ 2 I_t as tdc_cell, so the trim step follows the taps
 
 Cmid mid vss 0.5f $ wire
 .ends tdc_centre_cell

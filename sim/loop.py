@@ -163,7 +163,7 @@ def supply_of(header):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/")
+    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/standins/")
     parser.add_argument("--cycles", type=int, help="reference cycles simulated (deck default 96)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the deck")
     parser.add_argument("--out", help="run folder (default build/runs/loop/CORNER[_stand-ins])")

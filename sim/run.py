@@ -23,7 +23,7 @@ STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
-    """Fill the run folder; returns the deck's path there. stand_ins names blocks taken from model/."""
+    """Fill the run folder; returns the deck's path there. stand_ins names blocks taken from model/standins/."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     signoff = "SIGNOFF_NETLIST" in os.environ
@@ -33,7 +33,7 @@ def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
         leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         header = corners.header(corner, seed)
-        leaves = "\n".join((ROOT / ("model" if name in stand_ins else "blocks") / f"{name}.spice").read_text()
+        leaves = "\n".join(((ROOT / "model" / "standins" if name in stand_ins else ROOT / "blocks") / f"{name}.spice").read_text()
                            for name in BLOCKS)
     header += "".join(f".param {name}={value}\n" for name, value in params)
 
@@ -73,7 +73,7 @@ def main():
     parser.add_argument("--out", help="run folder (default build/runs/DECK_CORNER)")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added to the header")
-    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/ (never under sign-off)")
+    parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/standins/ (never under sign-off)")
     args = parser.parse_args()
 
     name = Path(args.deck).stem

@@ -97,7 +97,7 @@ the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logi
 | cgate | clk, en, out | synchroniser on the output clock, glitch-free gate, buffer into 250 fF |
 
 The logic under `rtl/` is described in `rtl/README.md`. The behavioural stand-ins used to close the loop
-before the transistors were ready are in `model/`; they never enter a transistor deck.
+before the transistors were ready are in `model/standins/`; they never enter a transistor deck.
 
 ## How the loop works
 

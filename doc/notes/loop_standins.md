@@ -1,6 +1,6 @@
 # Stand-in timing in the closed loop
 
-The behavioural stand-ins in model/ close the loop around the real logic before the blocks are on transistors. Four faults in them stopped the loop from locking or made its figures wrong. Each was found with `python3 sim/loop.py --stand-in refbuf,line,dac,tdc,div8,cgate` at tt.
+The behavioural stand-ins in model/standins/ close the loop around the real logic before the blocks are on transistors. Four faults in them stopped the loop from locking or made its figures wrong. Each was found with `python3 sim/loop.py --stand-in refbuf,line,dac,tdc,div8,cgate` at tt.
 
 ## Ring period locked to the time grid
 
@@ -10,7 +10,7 @@ Note that the ring period can still stick for a few codes at the default toleran
 
 ## XSPICE default delays
 
-`d_dff` takes its output delay from `rise_delay` and `fall_delay`, which default to 1 ns, and not from `clk_delay`. The divider stand-in counted one ring period late and its window never met the reference. The bridges have the same default. Every XSPICE model in model/ and in the deck now sets its delays, at 1 to 20 ps.
+`d_dff` takes its output delay from `rise_delay` and `fall_delay`, which default to 1 ns, and not from `clk_delay`. The divider stand-in counted one ring period late and its window never met the reference. The bridges have the same default. Every XSPICE model in model/standins/ and in the deck now sets its delays, at 1 to 20 ps.
 
 ## Glitch on the divider restart
 

@@ -1,6 +1,6 @@
 # Closing the loop block by block
 
-The loop was first closed with every analog block replaced by its behavioural stand-in (model/) and the real logic in d_cosim. The stand-ins were then swapped for the transistor blocks one at a time, in the order the blocks could be run. Every run is `python3 sim/loop.py` at tt, with the band, preset and length given in the table. Figures come from sim/measure.py, CPU time is ngspice's own, and run folders are under build/runs/loop/.
+The loop was first closed with every analog block replaced by its behavioural stand-in (model/standins/) and the real logic in d_cosim. The stand-ins were then swapped for the transistor blocks one at a time, in the order the blocks could be run. Every run is `python3 sim/loop.py` at tt, with the band, preset and length given in the table. Figures come from sim/measure.py, CPU time is ngspice's own, and run folders are under build/runs/loop/.
 
 ## Results
 
