@@ -9,11 +9,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tutvane.limits.toml"
 
+# Crossings of the specification's ranges beyond its five corners, run outside sign-off
+CROSSINGS = {
+    "ff_hot_lowv": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ss_cold_lowrc": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+    "ss_hot_lowrc": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_cold_highrc": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_highrc": {"process": "ff", "vdd": 1.89, "temp": 125, "res": "high", "cap": "high"},
+}
+
 
 def corners():
     with open(LIMITS, "rb") as file:
         table = tomllib.load(file)
-    return {entry["name"]: entry for entry in table["corner"]}
+    found = {entry["name"]: entry for entry in table["corner"]}
+    found.update({name: dict(entry, name=name) for name, entry in CROSSINGS.items()})
+    return found
 
 
 def section(path, name):
