@@ -1,13 +1,44 @@
 #!/usr/bin/env python3
 """Block measurements at one corner, the real-number model's parameters and its runs."""
+import argparse
+import math
 import os
+import re
+import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+LINE_DECK = ROOT / "benches" / "model_line.sp"
+TDC_DECK = ROOT / "benches" / "model_tdc.sp"
+LOGIC_SOURCES = ["rtl/tutvane_pkg.sv", "rtl/tutvane_filter.sv", "rtl/tutvane_lock_detect.sv",
+                 "rtl/tutvane_registers.sv", "rtl/tutvane_logic.sv"]
+MODEL_SOURCES = ["model/tutvane_analog.sv", "model/tutvane_model_tb.sv"]
+RATIO = 8
+CODES = 128
+BANDS = 8
+
+# Reference period modulation (peak) for the transfer, and the frequencies it is taken at
+SMALL_PS = 20.0
+LARGE_PS = 50.0
+MODULATION_MHZ = [0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0]
+SETTLE_CYCLES = 64
+MEASURE_CYCLES = 400
+
+BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
+FIGURE_LINE = re.compile(r"^(\w+)(?: (\d+))? = (\S+)\s*$", re.M)
+
+
+class ModelError(SystemExit):
+    pass
 
 
 @dataclass
@@ -31,6 +62,377 @@ class Blocks:
     cpu_s: float = 0.0             # ngspice CPU time of the block benches
 
 
+# Line table
+
+def band_points(text):
+    """{band: {code: MHz}} from a model_line log."""
+    table = {}
+    for band, code, mhz in BAND_LINE.findall(text):
+        value = float(mhz)
+        if not math.isfinite(value) or value <= 0:
+            raise ModelError(f"model.py: bad frequency {mhz} for band {band} code {code}")
+        table.setdefault(int(band), {})[int(code)] = value
+    if sorted(table) != list(range(BANDS)) or any(64 not in points for points in table.values()):
+        raise ModelError("model.py: the line bench did not print code 64 of every band")
+    return table
+
+
+def band_curve(points):
+    """Frequency at every code from a band's measured points: a polynomial of degree up to three
+    through them, since the ring's frequency bends over smoothly with the DAC current."""
+    codes = np.array(sorted(points), dtype=float)
+    freqs = np.array([points[code] for code in sorted(points)])
+    degree = min(3, len(codes) - 1)
+    if degree < 1:
+        raise ModelError("model.py: a band needs two measured codes for its curve")
+    return np.polyval(np.polyfit(codes, freqs, degree), np.arange(CODES, dtype=float))
+
+
+def line_table(points):
+    """8 x 128 frequencies. A band measured at code 64 alone takes the shape of the nearest band
+    measured at more codes, scaled to its own code 64."""
+    shaped = [band for band in range(BANDS) if len(points[band]) >= 3]
+    if not shaped:
+        raise ModelError("model.py: no band was measured at three codes or more")
+    table = np.zeros((BANDS, CODES))
+    for band in range(BANDS):
+        if band in shaped:
+            table[band] = band_curve(points[band])
+        else:
+            nearest = min(shaped, key=lambda other: (abs(other - band), other))
+            shape = band_curve(points[nearest])
+            table[band] = shape * points[band][64] / shape[64]
+    if np.any(table <= 0) or np.any(np.diff(table, axis=1) <= 0):
+        raise ModelError("model.py: a band's frequency does not rise with the DAC code")
+    return table
+
+
+def eight_period_error_ps(mhz, ref_mhz):
+    """Eight ring periods minus the reference period, ps, positive when slow."""
+    return RATIO * 1e6 / np.asarray(mhz) - 1e6 / ref_mhz
+
+
+def lock_band(table, ref_mhz):
+    """Band the band search keeps: of those whose counts at codes 16 and 112 bracket the target,
+    the one that brackets it most evenly."""
+    target = RATIO * ref_mhz
+    fits = [(abs(table[band][16] + table[band][112] - 2 * target), band) for band in range(BANDS)
+            if table[band][16] <= target <= table[band][112]]
+    if not fits:
+        raise ModelError(f"model.py: no band brackets {target:.1f} MHz between codes 16 and 112")
+    return min(fits)[1]
+
+
+def code_for_error(curve, ref_mhz, error_ps):
+    """Fractional DAC code at which the band's eight-period error is error_ps."""
+    errors = eight_period_error_ps(curve, ref_mhz)
+    if not errors[-1] <= error_ps <= errors[0]:
+        raise ModelError(f"model.py: {error_ps:.0f} ps is outside the band's reach "
+                         f"({errors[-1]:.0f} to {errors[0]:.0f} ps)")
+    return float(np.interp(-error_ps, -errors, np.arange(CODES, dtype=float)))
+
+
+def dac_step_ps(curve, ref_mhz, code):
+    """Eight-period error per DAC LSB at a code, as a positive number."""
+    errors = eight_period_error_ps(curve, ref_mhz)
+    return float(-np.interp(code, np.arange(CODES - 1) + 0.5, np.diff(errors)))
+
+
+# TDC
+
+def tdc_figures(text):
+    """Thresholds, trim step, path offsets and calibration flip from a model_tdc log."""
+    found = {}
+    for name, index, value in FIGURE_LINE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"model.py: {name} = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise ModelError(f"model.py: {name} = {value}")
+        found[(name, int(index)) if index else name] = number
+    needed = ["tap_ps", "trim_step_ps", "tdc_zero_ps", "cal_skew_ps", "cal_flip_trim"]
+    missing = [name for name in needed if name not in found]
+    missing += [f"tdc_threshold_ps {flop}" for flop in range(8) if ("tdc_threshold_ps", flop) not in found]
+    if missing:
+        raise ModelError(f"model.py: the TDC bench did not print {', '.join(missing)}")
+    thresholds = [found[("tdc_threshold_ps", flop)] for flop in range(8)]
+    if any(later <= earlier for earlier, later in zip(thresholds, thresholds[1:])):
+        raise ModelError(f"model.py: TDC thresholds out of order: {thresholds}")
+    if found["trim_step_ps"] <= 0:
+        raise ModelError(f"model.py: trim step {found['trim_step_ps']} ps is not positive")
+    return dict(found, thresholds=thresholds)
+
+
+def tdc_parameters(figures):
+    """Model thresholds at trim 0. The crossings miss the flops' own decision point, so they are
+    shifted until the centre threshold sits half a trim step below the code at which calibration
+    turned q4 low on transistors, and the model's trim search then turns at the same code."""
+    flip = int(round(figures["cal_flip_trim"]))
+    turn = min(max(flip, 0), 16) - 0.5
+    aperture = figures["thresholds"][4] + figures["trim_step_ps"] * turn - figures["cal_skew_ps"]
+    return {
+        "thresholds": [value - aperture for value in figures["thresholds"]],
+        "trim_reference": 0.0,
+        "trim_step_ps": figures["trim_step_ps"],
+        "tdc_zero_ps": figures["tdc_zero_ps"],
+        "cal_skew_ps": figures["cal_skew_ps"],
+        "aperture_ps": aperture,
+        "flip": flip,
+    }
+
+
+# Benches
+
+def other_environment(corner_vdd, corner_temp):
+    """Opposite supply and temperature extremes, which the ramp case moves to."""
+    return (1.71 if corner_vdd > 1.8 else 1.89), (-40.0 if corner_temp >= 27 else 125.0)
+
+
+def header_values(header):
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*\{?\s*([0-9.eE+-]+)", header, re.M)
+    temp = re.search(r"^\.temp\s+([0-9.eE+-]+)", header, re.M)
+    if not vdd or not temp:
+        raise ModelError("model.py: the corner's header has no .param vdd or .temp line")
+    return float(vdd[1]), float(temp[1])
+
+
+def with_environment(header, vdd, temp):
+    header = re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", header, flags=re.M)
+    return re.sub(r"^\.temp\s+.*$", f".temp {temp}", header, flags=re.M)
+
+
+def run_deck(deck, corner, folder, params=(), environment=None):
+    """Run a bench in folder with .param defaults set; environment (vdd, temp) replaces the corner's."""
+    path = prepare(deck, corner, folder)
+    text = path.read_text()
+    for name, value in params:
+        text, count = re.subn(rf"^(\.param\b.*?\b{name}\s*=\s*)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        if count != 1:
+            raise ModelError(f"model.py: {deck.name} has no .param {name}")
+    path.write_text(text)
+    if environment:
+        header = folder / "header.spice"
+        header.write_text(with_environment(header.read_text(), *environment))
+    log, cpu = simulate(path, folder, minutes=20)
+    return log, cpu
+
+
+def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
+    """Line and TDC benches at the corner: the model's parameters and a summary for each reference."""
+    folder = Path(folder)
+    targets = [RATIO * ref for ref in ref_mhz_list]
+    line_log, cpu = run_deck(LINE_DECK, corner, folder / "line",
+                             [("target_low", min(targets)), ("target_high", max(targets)), ("fit", 1)])
+    points = band_points(line_log)
+    table = line_table(points)
+    header = (folder / "line" / "header.spice").read_text()
+    vdd, temp = header_values(header)
+    other = other_environment(vdd, temp)
+
+    # the ramp's far end, at code 64 in the band of the highest target and its neighbours
+    high_band = lock_band(table, max(ref_mhz_list))
+    first, last = max(0, high_band - 1), min(BANDS - 1, high_band + 1)
+    other_log, other_cpu = run_deck(LINE_DECK, corner, folder / "line_other",
+                                    [("fit", 0), ("band_first", first), ("band_last", last)], other)
+    other_points = band_points_partial(other_log)
+    ratio = np.ones((BANDS, CODES))
+    for band in range(BANDS):
+        nearest = min(other_points, key=lambda measured: (abs(measured - band), measured))
+        ratio[band] = other_points[nearest] / points[nearest][64]
+    cpu += other_cpu
+
+    summaries = {}
+    for ref in ref_mhz_list:
+        band = lock_band(table, ref)
+        code = code_for_error(table[band], ref, 0.0)
+        summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code)}
+
+    tdc_log, tdc_cpu = run_deck(TDC_DECK, corner, folder / "tdc", [("code", round(summaries[max(ref_mhz_list)]["lock_code"]))])
+    cpu += tdc_cpu
+    figures = tdc_figures(tdc_log)
+    tdc = tdc_parameters(figures)
+    return {"table": table, "ratio": ratio, "tdc": tdc, "figures": figures, "summaries": summaries,
+            "cpu_s": cpu, "environment": (vdd, temp), "other": other}
+
+
+def band_points_partial(text):
+    """{band: MHz at code 64} from a model_line log of some bands."""
+    found = {int(band): float(mhz) for band, code, mhz in BAND_LINE.findall(text) if int(code) == 64}
+    if not found:
+        raise ModelError("model.py: the line bench at the far supply and temperature printed no band")
+    return found
+
+
+def write_parameters(path, measured, source):
+    """The model's parameter file."""
+    tdc = measured["tdc"]
+    lines = [f"# Tutvane model parameters, {source} (made by sim/model.py from the block benches)"]
+    lines += [f"line_mhz {band} {code} {measured['table'][band][code]:.4f}"
+              for band in range(BANDS) for code in range(CODES)]
+    lines += [f"line_ratio {band} {code} {measured['ratio'][band][code]:.6f}"
+              for band in range(BANDS) for code in range(CODES)]
+    lines += [f"tdc_threshold_ps {flop} {value:.3f}" for flop, value in enumerate(tdc["thresholds"])]
+    lines += [f"trim_reference {tdc['trim_reference']:.1f}", f"trim_step_ps {tdc['trim_step_ps']:.3f}",
+              f"tdc_zero_ps {tdc['tdc_zero_ps']:.3f}", f"cal_skew_ps {tdc['cal_skew_ps']:.3f}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Model runs
+
+def compile_model(folder):
+    """Icarus build of the logic and the model; returns the vvp file."""
+    target = Path(folder) / "model.vvp"
+    sources = [str(ROOT / name) for name in LOGIC_SOURCES + MODEL_SOURCES]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"model.py: iverilog failed:\n{done.stdout}{done.stderr}")
+    return target
+
+
+def run_model(vvp, parameters, case, ref_mhz, log=None, **options):
+    """One case of the model; returns (printed text, CPU seconds)."""
+    arguments = [f"+params={parameters}", f"+case={case}", f"+ref_mhz={ref_mhz}"]
+    if log:
+        arguments.append(f"+log={log}")
+    arguments += [f"+{name}={value}" for name, value in options.items()]
+    start = os.times()
+    done = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True, timeout=600)
+    after = os.times()
+    cpu = after.children_user - start.children_user + after.children_system - start.children_system
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or not re.search(r"^fails = \d+$", text, re.M):
+        raise ModelError(f"model.py: model case {case} at {ref_mhz} MHz did not finish:\n{text[-2000:]}")
+    return text, cpu
+
+
+def model_fails(text):
+    return int(re.search(r"^fails = (\d+)$", text, re.M)[1])
+
+
+# Measurements
+
+def read_cycles(path):
+    """Rows of the model's per-cycle log: cycle, segment, stop_ps, period_ps, error_ps, dac, band,
+    trim, locked, gate_en."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"model.py: {path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 10:
+            raise ModelError(f"model.py: {path}:{number}: {len(fields)} fields, not 10")
+        try:
+            row = [float(value) for value in fields]
+        except ValueError:
+            raise ModelError(f"model.py: {path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ModelError(f"model.py: {path}:{number}: NaN or infinite value")
+        rows.append(row)
+    if not rows:
+        raise ModelError(f"model.py: {path}: no cycles")
+    return np.array(rows)
+
+
+def transfer(stop_ps, period_ps, error_ps, frequency_mhz):
+    """Complex gain at frequency_mhz from the reference period to the ring's eight periods.
+
+    The ring's eight periods in a cycle are the time from the injected edge that starts it to the
+    ring's own eighth edge, so they are the reference period plus the cycle's eight-period error.
+    Both are fitted with a sine, a cosine and a constant at the modulation frequency."""
+    stop = np.asarray(stop_ps, dtype=float)
+    reference = np.asarray(period_ps, dtype=float)
+    ring = reference + np.asarray(error_ps, dtype=float)
+    if len(stop) < 8:
+        raise ModelError("model.py: too few cycles for a transfer")
+    phase = 2 * np.pi * frequency_mhz * 1e-6 * stop
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    fit_reference = np.linalg.lstsq(basis, reference, rcond=None)[0]
+    fit_ring = np.linalg.lstsq(basis, ring, rcond=None)[0]
+    drive = complex(fit_reference[0], -fit_reference[1])
+    if abs(drive) < 1e-9:
+        raise ModelError(f"model.py: no reference modulation at {frequency_mhz} MHz")
+    return complex(fit_ring[0], -fit_ring[1]) / drive
+
+
+def bandwidth_mhz(frequencies, gains_db):
+    """-3 dB frequency: the first fall below -3 dB, interpolated on a log frequency axis."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if len(frequencies) != len(gains) or len(gains) < 2 or not np.all(np.isfinite(gains)):
+        raise ModelError("model.py: a transfer needs two or more finite gains")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ModelError("model.py: modulation frequencies must rise")
+    if gains[0] < -3:
+        raise ModelError(f"model.py: the gain is already {gains[0]:.2f} dB at {frequencies[0]} MHz")
+    below = np.flatnonzero(gains < -3)
+    if len(below) == 0:
+        raise ModelError(f"model.py: the gain stays above -3 dB up to {frequencies[-1]} MHz")
+    high = below[0]
+    low = high - 1
+    share = (gains[low] + 3) / (gains[low] - gains[high])
+    return float(np.exp(np.log(frequencies[low]) + share * np.log(frequencies[high] / frequencies[low])))
+
+
+def peaking_db(gains_db):
+    """Largest gain above 0 dB, or 0."""
+    gains = np.asarray(gains_db, dtype=float)
+    if len(gains) == 0 or not np.all(np.isfinite(gains)):
+        raise ModelError("model.py: no finite gains for the peaking")
+    return float(max(0.0, gains.max()))
+
+
+def worst_peaking(values):
+    if not values:
+        raise ModelError("model.py: no peaking to judge")
+    return max(values)
+
+
+def segment_gains(cycles, frequencies):
+    """Gain in dB of each modulation segment of a per-cycle log (segment k is frequencies[k-1])."""
+    gains = []
+    for index, frequency in enumerate(frequencies, start=1):
+        rows = cycles[cycles[:, 1] == index]
+        if len(rows) == 0:
+            raise ModelError(f"model.py: no cycles logged at {frequency} MHz")
+        gains.append(20 * math.log10(abs(transfer(rows[:, 2], rows[:, 3], rows[:, 4], frequency))))
+    return gains
+
+
+def lock_us(text):
+    found = re.search(r"^lock_us = (\S+)$", text, re.M)
+    if not found:
+        return None
+    value = float(found[1])
+    if not math.isfinite(value) or value < 0:
+        raise ModelError(f"model.py: lock_us = {found[1]}")
+    return value
+
+
+# Interfaces for the loop bench
+
+def _summary(measured, corner, ref_mhz, start_error_ps, trim):
+    band = measured["summaries"][ref_mhz]["band"]
+    curve = measured["table"][band]
+    code = measured["summaries"][ref_mhz]["lock_code"]
+    tdc = measured["tdc"]
+    return Blocks(
+        corner=corner, ref_mhz=ref_mhz, band=band, lock_code=code,
+        dac_step_ps=dac_step_ps(curve, ref_mhz, code), start_error_ps=start_error_ps,
+        start_code=int(round(code_for_error(curve, ref_mhz, start_error_ps))), trim=trim,
+        tdc_step_ps=measured["figures"]["tap_ps"],
+        tdc_offset_ps=tdc["thresholds"][4] + tdc["trim_step_ps"] * (trim - tdc["trim_reference"]),
+        trim_step_ps=tdc["trim_step_ps"], parameters={"measured": measured}, cpu_s=measured["cpu_s"])
+
+
+def search_trim(tdc):
+    """Trim code at which the calibration's centre flop turns, as the search reaches it."""
+    return int(min(max(tdc["flip"], 0), 15))
+
+
 def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0):
     """Run the short block benches at the corner and return a Blocks.
 
@@ -41,7 +443,13 @@ def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0
     ring start_error_ps slow over eight periods (a negative value asks for a fast ring).
     Raises SystemExit when a bench fails or a figure can't be read.
     """
-    raise NotImplementedError
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(folder or ROOT / "build" / "runs" / "model" / corner)
+    measured = characterise(corner, folder, (ref_mhz,))
+    blocks = _summary(measured, corner, ref_mhz, start_error_ps, search_trim(measured["tdc"]))
+    write_parameters(folder / "model_params.txt", measured, corner)
+    blocks.parameters["file"] = str(folder / "model_params.txt")
+    return blocks
 
 
 def step_response(blocks, step_ps=300.0, cycles=24, folder=None):
@@ -53,4 +461,94 @@ def step_response(blocks, step_ps=300.0, cycles=24, folder=None):
     list holds `cycles` values. Each value is the ring's own eighth rising edge minus the reference
     edge at the multiplexer. Raises SystemExit when the model fails to lock or to run.
     """
-    raise NotImplementedError
+    folder = Path(folder or Path(blocks.parameters.get("file", ROOT / "build" / "runs" / "model" / "x")).parent)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = blocks.parameters.get("file")
+    if not parameters or not Path(parameters).is_file():
+        raise ModelError("model.py: the Blocks carries no parameter file")
+    vvp = compile_model(folder)
+    log = folder / "step_cycles.txt"
+    text, _ = run_model(vvp, parameters, "step", blocks.ref_mhz, log, band=blocks.band,
+                        dac_preset=int(round(blocks.lock_code)), trim=blocks.trim, step_ps=step_ps)
+    if model_fails(text):
+        raise ModelError(f"model.py: the step case failed:\n{text[-2000:]}")
+    return step_errors(read_cycles(log), cycles)
+
+
+def step_errors(rows, cycles):
+    """Errors of the first `cycles` cycles of segment 1 (after the step)."""
+    after = rows[rows[:, 1] == 1]
+    if len(after) < cycles:
+        raise ModelError(f"model.py: {len(after)} cycles after the step, {cycles} asked for")
+    return [float(value) for value in after[:cycles, 4]]
+
+
+# The model bench
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ref-mhz", default="75 100", help="reference frequencies, MHz")
+    parser.add_argument("--out", help="run folder (default build/runs/model/CORNER)")
+    parser.add_argument("--params-only", metavar="FILE", help="write the parameter file and stop")
+    args = parser.parse_args()
+
+    references = [float(value) for value in args.ref_mhz.replace(",", " ").split()]
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    else:
+        folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "model" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+
+    measured = characterise(args.corner, folder, sorted(set(references) | {75.0, 100.0}))
+    parameters = folder / "model_params.txt"
+    write_parameters(parameters, measured, args.corner)
+    print(f"spice_cpu_s = {measured['cpu_s']:.1f}")
+    for ref, summary in sorted(measured["summaries"].items()):
+        print(f"band_{ref:.0f}mhz = {summary['band']}")
+        print(f"lock_code_{ref:.0f}mhz = {summary['lock_code']:.1f}")
+        print(f"dac_step_ps_{ref:.0f}mhz = {summary['dac_step_ps']:.2f}")
+    print(f"tdc_step_ps = {measured['figures']['tap_ps']:.1f}")
+    print(f"trim_step_ps = {measured['tdc']['trim_step_ps']:.2f}")
+    print(f"cal_flip_trim = {measured['tdc']['flip']}")
+    if args.params_only:
+        Path(args.params_only).write_text(parameters.read_text())
+        return
+
+    started = time.process_time()
+    vvp = compile_model(folder)
+    fails = 0
+    cpu = 0.0
+    trim = search_trim(measured["tdc"])
+    for ref in (75.0, 100.0):
+        blocks = _summary(measured, args.corner, ref, 300.0, trim)
+        text, used = run_model(vvp, parameters, "preset", ref, band=blocks.band, dac_preset=blocks.start_code,
+                               trim=trim)
+        cpu += used
+        fails += model_fails(text)
+        value = lock_us(text)
+        print(f"lock_us = {value:.3f}" if value is not None else f"lock_us = 99 (no lock at {ref:.0f} MHz)")
+
+    peaks = []
+    for ref in references:
+        blocks = _summary(measured, args.corner, ref, 0.0, trim)
+        for amplitude in (SMALL_PS, LARGE_PS):
+            log = folder / f"modulation_{ref:.0f}_{amplitude:.0f}.txt"
+            frequencies = [value for value in MODULATION_MHZ if value < ref / 2]
+            options = {f"fm{index}": value for index, value in enumerate(frequencies, start=1)}
+            text, used = run_model(vvp, parameters, "modulation", ref, log, band=blocks.band,
+                                   dac_preset=int(round(blocks.lock_code)), trim=trim, amplitude_ps=amplitude,
+                                   settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, **options)
+            cpu += used
+            fails += model_fails(text)
+            gains = segment_gains(read_cycles(log), frequencies)
+            print(f"gain_db_{ref:.0f}mhz_{amplitude:.0f}ps = " + " ".join(f"{gain:.2f}" for gain in gains))
+            print(f"bw_mhz = {bandwidth_mhz(frequencies, gains):.2f}")
+            peaks.append(peaking_db(gains))
+    print(f"peaking_db = {worst_peaking(peaks):.2f}")
+    print(f"fails = {fails}")
+    print(f"model_cpu_s = {cpu + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,168 @@
+* model_tdc: TDC thresholds, trim step and calibration flip, refbuf and tdc biased by the DAC at the lock code
+* defaults, before the header so that --param overrides them
+.param code=64
+.include "header.spice"
+.include "design.spice"
+.option method=trap
+
+* Two conversions in normal mode (trim 0, then 15) give the tap crossings and the path delays
+* into mux_out. Sixteen calibration conversions follow with the trim counting 0 to 15, and the
+* first that reads q4 low is the code at which the trim search turns.
+.param period=5n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
+.param c0={vdd*(code-2*floor(code/2))}
+.param c1={vdd*(floor(code/2)-2*floor(code/4))}
+.param c2={vdd*(floor(code/4)-2*floor(code/8))}
+.param c3={vdd*(floor(code/8)-2*floor(code/16))}
+.param c4={vdd*(floor(code/16)-2*floor(code/32))}
+.param c5={vdd*(floor(code/32)-2*floor(code/64))}
+.param c6={vdd*floor(code/64)}
+
+Vbuf vddb 0 {vdd}
+Vtdc vddt 0 {vdd}
+Vdac vdda 0 {vdd}
+Vlogic vdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* DAC at the lock code, enabled from the start so the operating point holds the bias
+Vc0 s0 0 {c0}
+Vc1 s1 0 {c1}
+Vc2 s2 0 {c2}
+Vc3 s3 0 {c3}
+Vc4 s4 0 {c4}
+Vc5 s5 0 {c5}
+Vc6 s6 0 {c6}
+Ven sen 0 {vdd}
+Xb0 s0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+Xb1 s1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+Xb2 s2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+Xb3 s3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+Xb4 s4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+Xb5 s5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+Xb6 s6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+Xbe sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
+Cvbn vbn 0 60f   $ line starve gates
+Cvbp vbp 0 120f
+
+* logic inputs through standard cells; cal rises before the third reference edge
+Vinj cinj 0 {vdd}
+Vcal ccal 0 pwl(0 0 {2*period} 0 {2*period+edge} {vdd})
+Xinj cinj 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+Xcal ccal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
+* trim: all bits high in the second conversion, then a binary count from the third on
+Vta ta 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0)
+Vt0 t0 ta pulse(0 {vdd} {3*period} {edge} {edge} {period-edge} {2*period})
+Vt1 t1 ta pulse(0 {vdd} {4*period} {edge} {edge} {2*period-edge} {4*period})
+Vt2 t2 ta pulse(0 {vdd} {6*period} {edge} {edge} {4*period-edge} {8*period})
+Vt3 t3 ta pulse(0 {vdd} {10*period} {edge} {edge} {8*period-edge} {16*period})
+Xt0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xt3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+
+* reference through 50 ohm, rising edges at period/2 + k * period
+Vref refsrc 0 pulse(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
+Rref refsrc ref_in 50
+Cpad ref_in 0 20f
+
+* emulated ring in the two normal conversions: three periods whose third rising edge is the
+* divider's eighth, a little after the reference edge so that the reference is injected
+Vring1 ring1 0 pulse(0 {vdd} {period/2+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
+Vring2 ringsrc ring1 pulse(0 {vdd} {1.5*period+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
+Rring ringsrc ring_a 50
+Xring ring_a 0 0 vdd vdd ring sky130_fd_sc_hd__buf_4
+
+* emulated window around the eighth edge
+Vsel1 sel1 0 pulse(0 {vdd} {period/2+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
+Vsel2 selsrc sel1 pulse(0 {vdd} {1.5*period+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
+Rsel selsrc sel_a 50
+Xsel sel_a 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+
+Xrefbuf ref_in ring sel inj_en cal mux_out tdc_start tdc_stop clk_ref vddb 0 refbuf
+Xtdc tdc_start tdc_stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vddt 0 tdc
+
+* loads: line input and clock gate on mux_out, logic inputs on the rest
+Cmux mux_out 0 30f
+Cclk_ref clk_ref 0 10f
+Cq0 q0 0 5f
+Cq1 q1 0 5f
+Cq2 q2 0 5f
+Cq3 q3 0 5f
+Cq4 q4 0 5f
+Cq5 q5 0 5f
+Cq6 q6 0 5f
+Cq7 q7 0 5f
+Cq8 q8 0 5f
+
+.control
+tran 1p 94n 0 20p
+let half = v(half)[0]
+
+* Flop i reads 1 when stop minus start exceeds (start to tap i) minus (stop to the flops' clock).
+let threshold = vector(16)
+let k = 0
+while k < 2
+  let edge = k + 1
+  meas tran t_start when v(tdc_start)=half rise=$&edge
+  meas tran t_stop when v(tdc_stop)=half rise=$&edge
+  meas tran t_clk when v(xtdc.clk)=half rise=$&edge
+  let tap = 1
+  while tap < 9
+    set node = xtdc.tap$&tap
+    meas tran t_tap when v($node)=half rise=$&edge
+    let threshold[8 * k + tap - 1] = (t_tap - t_start - t_clk + t_stop) * 1e12
+    let tap = tap + 1
+  end
+  let k = k + 1
+end
+let flop = 0
+while flop < 8
+  let value = threshold[flop]
+  echo "tdc_threshold_ps $&flop = $&value"
+  let flop = flop + 1
+end
+let tap_ps = (threshold[3] - threshold[0] + threshold[7] - threshold[4]) / 6
+let trim_step_ps = (threshold[12] - threshold[4]) / 15
+
+* path delays in the first conversion: a free ring edge and the injected reference edge into mux_out
+meas tran t_ring_free when v(ring)=half rise=1
+meas tran t_mux_free when v(mux_out)=half rise=1
+meas tran t_ring_eighth when v(ring)=half rise=3
+meas tran t_ref_in when v(ref_in)=half rise=1
+meas tran t_mux_injected when v(mux_out)=half rise=3
+meas tran t_start when v(tdc_start)=half rise=1
+meas tran t_stop when v(tdc_stop)=half rise=1
+let ring_to_mux_ps = (t_mux_free - t_ring_free) * 1e12
+let ref_to_mux_ps = (t_mux_injected - t_ref_in) * 1e12
+let tdc_zero_ps = (t_stop - t_ref_in - t_start + t_ring_eighth) * 1e12 - ref_to_mux_ps + ring_to_mux_ps
+
+* calibration: stop minus start on one reference edge, and q4 before each next edge
+meas tran t_start when v(tdc_start)=half rise=3
+meas tran t_stop when v(tdc_stop)=half rise=3
+let cal_skew_ps = (t_stop - t_start) * 1e12
+let flip = 16
+let trimcode = 0
+while trimcode < 16
+  let read_at = (2 + trimcode) * 5e-9 + 2.5e-9 + 4.5e-9
+  meas tran level find v(q4) at=$&read_at
+  let bit = 1
+  if level < half
+    let bit = 0
+    if flip = 16
+      let flip = trimcode
+    end
+  end
+  echo "cal_q4 trim $&trimcode = $&bit"
+  let trimcode = trimcode + 1
+end
+
+echo "tap_ps = $&tap_ps"
+echo "trim_step_ps = $&trim_step_ps"
+echo "ring_to_mux_ps = $&ring_to_mux_ps"
+echo "ref_to_mux_ps = $&ref_to_mux_ps"
+echo "tdc_zero_ps = $&tdc_zero_ps"
+echo "cal_skew_ps = $&cal_skew_ps"
+echo "cal_flip_trim = $&flip"
+.endc
+.end
