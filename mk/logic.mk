@@ -1,6 +1,8 @@
 # Loop logic: lint, Icarus testbench and the d_cosim library for ngspice
-LOGIC_SOURCES := rtl/tutvane_pkg.sv rtl/tutvane_filter.sv rtl/tutvane_lock_detect.sv \
-                 rtl/tutvane_registers.sv rtl/tutvane_logic.sv
+LOGIC_SOURCES := rtl/tutvane_pkg.sv rtl/tutvane_divided_count.sv rtl/tutvane_lor.sv \
+                 rtl/tutvane_band_search.sv rtl/tutvane_trim_search.sv rtl/tutvane_filter.sv \
+                 rtl/tutvane_lock_detect.sv rtl/tutvane_sequencer.sv rtl/tutvane_registers.sv \
+                 rtl/tutvane_logic.sv
 COSIM_SOURCES := $(LOGIC_SOURCES) rtl/tutvane_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/tutvane_cosim.so

@@ -1,20 +1,23 @@
-// Lock and loss-of-lock detection on the TDC count. A lock run starts at the first crossing of
-// the trimmed fifth flop's threshold (count 4 to 5 or back) and lock needs 16 codes at 4 or 5 from
-// there that cross it at least three times, so the acquisition gear is dithering about the
-// threshold rather than creeping through count 4. A run of 16 that crosses fewer times starts
-// over. run_start marks the run's first code, so the filter can average the run's DAC codes.
+// Lock and loss-of-lock detection. In acquisition a lock run starts at the first crossing of the
+// centre flop's threshold (count 4 to 5 or back) and needs 16 codes at 4 or 5 with three crossings,
+// so the gear dithers about the threshold rather than creeping through count 4. The fine gear has
+// settled when its code stayed on two adjacent values for 16 cycles while q[4] was seen both ways.
+// Four consecutive codes at count 0 or 8 mean the error has left the TDC's range.
 module tutvane_lock_detect
   import tutvane_pkg::*;
 (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       acquiring,
-    input  logic       locked,
+    input  logic       settling,
+    input  logic       watching,
     input  logic [3:0] count,
-    input  logic       rail,
+    input  logic       centre,
+    input  logic [6:0] dac,
     output logic       lock_found,
     output logic       run_start,
-    output logic       lock_lost
+    output logic       settled,
+    output logic       saturated
 );
 
   logic near;
@@ -27,6 +30,14 @@ module tutvane_lock_detect
   logic [1:0] crossings;
   logic [$clog2(LOCK_RUN)-1:0] near_run;
   logic [$clog2(UNLOCK_RUN)-1:0] far_run;
+  logic [$clog2(FINE_RUN)-1:0] fine_run;
+  logic [6:0] code_low;
+  logic [6:0] code_high;
+  logic [6:0] low_next;
+  logic [6:0] high_next;
+  logic seen_high;
+  logic seen_low;
+  logic narrow;
 
   assign near = acquiring && (count == 4'd4 || count == 4'd5);
   assign far = (count == 4'd0) || (count == 4'd8);
@@ -35,9 +46,9 @@ module tutvane_lock_detect
   assign crossed = crossings == 2'd3 || (crossings == 2'd2 && crossing);
   assign run_start = near && !armed && crossing;
   assign lock_found = near && armed && crossed && near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1);
-  assign lock_lost = locked && (rail || (far && (far_run == ($clog2(UNLOCK_RUN))'(UNLOCK_RUN - 1))));
+  assign saturated = watching && far && far_run == ($clog2(UNLOCK_RUN))'(UNLOCK_RUN - 1);
 
-  // Lock run
+  // Lock run in acquisition
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       count_before <= '0;
@@ -65,10 +76,41 @@ module tutvane_lock_detect
     end
   end
 
-  // Loss of lock
+  // Fine-gear settling
+  assign low_next = dac < code_low ? dac : code_low;
+  assign high_next = dac > code_high ? dac : code_high;
+  assign narrow = high_next - low_next <= 7'd1;
+  assign settled = settling && fine_run == ($clog2(FINE_RUN))'(FINE_RUN - 1) && narrow
+                   && (seen_high || centre) && (seen_low || !centre);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      fine_run <= '0;
+      code_low <= '0;
+      code_high <= '0;
+      seen_high <= 1'b0;
+      seen_low <= 1'b0;
+    end else if (!settling || fine_run == '0 || !narrow
+                 || fine_run == ($clog2(FINE_RUN))'(FINE_RUN - 1)) begin
+      // A new run starts from the present code
+      fine_run <= settling ? ($clog2(FINE_RUN))'(1) : '0;
+      code_low <= dac;
+      code_high <= dac;
+      seen_high <= centre;
+      seen_low <= !centre;
+    end else begin
+      fine_run <= fine_run + 1'b1;
+      code_low <= low_next;
+      code_high <= high_next;
+      seen_high <= seen_high || centre;
+      seen_low <= seen_low || !centre;
+    end
+  end
+
+  // Codes at full scale
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) far_run <= '0;
-    else far_run <= (locked && far && !lock_lost) ? far_run + 1'b1 : '0;
+    else far_run <= (watching && far && !saturated) ? far_run + 1'b1 : '0;
   end
 
 endmodule

@@ -1,10 +1,9 @@
 // Loop logic of the MDLL, clocked on the buffered reference clk_ref.
 //
-// After reset the sequencer enables the bias for 16 cycles, holds band and trim at their
-// register values (band search and offset trim are not in this version), then enters lock:
-// it restarts the divider for one reference cycle on falling edges, turns injection on and
-// preloads the integrator from dac_preset. The filter acquires with the eight-tap error, and
-// after 16 cycles at counts 4 and 5, both seen, it declares lock and drops to the bang-bang gear.
+// The sequencer biases the DAC, searches the band and the TDC trim, restarts the divider until the
+// eight-period error fits the select window, and hands over from the acquisition gear to the fine
+// gear before it opens the output gate. The band counter and the loss-of-reference detector run on
+// clk_div, and lor parks gate_en through its asynchronous reset while clk_ref is stopped.
 module tutvane_logic
   import tutvane_pkg::*;
 (
@@ -29,43 +28,93 @@ module tutvane_logic
 
   logic [1:0] reset_sync;
   logic reset_n;
+  logic [1:0] div_reset_sync;
+  logic div_reset_n;
+  logic gate_reset_n;
+
   state_t state;
   state_t state_next;
-  logic [3:0] cycles;
-  logic [3:0] cycles_next;
+  frame_t frame;
+
   logic hold;
   logic restart;
   logic gate_off;
+  logic skip_cal;
+  logic skip_entry;
   logic [6:0] dac_preset;
   logic [3:0] ki_acq;
   logic [3:0] ki_fine;
-  logic [3:0] kp;
+  logic [3:0] kp_acq;
+  logic [3:0] kp_fine;
+  logic [3:0] scale;
+  logic [6:0] hop_codes;
+
   logic [8:0] tdc_word;
   logic [3:0] count;
-  logic rail;
+  logic decide;
+  logic near_top;
+  logic near_bottom;
+  logic at_rail;
   logic lock_found;
   logic run_start;
+  logic settled;
+  logic saturated;
+  logic acquire_update;
+  logic fine;
   logic preload;
-  logic run;
+  logic preload_held;
+  logic search_clear;
+  logic hop_up;
+  logic hop_down;
+  logic fallback;
+  logic cal_fail;
+  logic lor;
+  logic lor_sync;
+  logic lor_acknowledge;
+
+  logic [7:0] divided_count;
+  logic band_enable;
+  logic [2:0] search_band;
+  logic [6:0] search_code;
+  logic band_done;
+  logic band_fail;
+  logic [2:0] other_band;
+  logic other_ok;
+  logic [6:0] other_preset;
+  logic [6:0] search_hop;
+  logic hop_valid;
+  logic [7:0] kept_low;
+  logic [7:0] kept_high;
+  logic [7:0] other_low;
+  logic [7:0] other_high;
+
+  logic trim_enable;
   logic acquiring;
-  logic in_lock;
-  logic lock_lost;
+  logic settling;
+  logic watching;
+  logic [3:0] trim_code;
+  logic trim_done;
+  logic trim_fail;
 
-  // clk_div is wired for the band counter and the loss-of-reference detector, which are not
-  // in this version, so it has no load yet.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic unused_clk_div;
-  assign unused_clk_div = clk_div;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic band_write;
+  logic [2:0] band_value;
 
-  // Reset synchroniser
-  // Assertion is asynchronous, release is on a rising edge of clk_ref.
+  // Reset synchronisers
+  // Assertion is asynchronous in both domains. The clk_div side is released only once the ring
+  // runs, which is after the bias step.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) reset_sync <= '0;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign reset_n = reset_sync[1];
+
+  always_ff @(posedge clk_div or negedge reset_n) begin
+    if (!reset_n) div_reset_sync <= '0;
+    else div_reset_sync <= {div_reset_sync[0], 1'b1};
+  end
+
+  assign div_reset_n = div_reset_sync[1];
 
   // Register block
   tutvane_registers registers (
@@ -76,128 +125,226 @@ module tutvane_logic
       .we,
       .state,
       .locked,
-      .rail,
+      .cal_fail,
+      .lor(lor_sync),
       .tdc_word,
       .dac,
+      .other_band,
+      .kept_low,
+      .kept_high,
+      .other_low,
+      .other_high,
+      .band_write,
+      .band_value,
+      .preset_write(band_enable || fallback),
+      .preset_value(band_enable ? search_code : other_preset),
+      .trim_write(trim_enable),
+      .trim_value(trim_code),
+      .hop_write(hop_valid),
+      .hop_value(search_hop),
       .hold,
       .restart,
       .gate_off,
+      .skip_cal,
+      .skip_entry,
       .band,
       .dac_preset,
       .trim,
       .ki_acq,
       .ki_fine,
-      .kp,
+      .kp_acq,
+      .kp_fine,
+      .scale,
+      .hop_codes,
       .rdata
   );
 
-  // Sequencer
+  // Band register writes from the search, the fallback and the hop
+  assign band_write = band_enable || fallback || hop_up || hop_down;
+
   always_comb begin
-    state_next = state;
-    cycles_next = '0;
-    case (state)
-      STATE_OFF: state_next = STATE_BIAS;
-      STATE_BIAS: begin
-        cycles_next = cycles + 1'b1;
-        if (cycles == 4'(BIAS_CYCLES - 1)) begin
-          state_next = STATE_CALIBRATE;
-          cycles_next = '0;
-        end
-      end
-      STATE_CALIBRATE: state_next = STATE_ENTRY;
-      STATE_ENTRY: state_next = STATE_SETTLE;
-      STATE_SETTLE: begin
-        cycles_next = cycles + 1'b1;
-        if (cycles == 4'(SETTLE_CYCLES - 1)) begin
-          state_next = STATE_ACQUIRE;
-          cycles_next = '0;
-        end
-      end
-      STATE_ACQUIRE: if (lock_found) state_next = STATE_LOCKED;
-      STATE_LOCKED: if (lock_lost) state_next = STATE_ACQUIRE;
-      default: state_next = STATE_OFF;
-    endcase
-    if (restart && state != STATE_OFF) begin
-      state_next = STATE_BIAS;
-      cycles_next = '0;
-    end
+    if (band_enable) band_value = search_band;
+    else if (fallback) band_value = other_band;
+    else if (hop_up) band_value = band + 3'd1;
+    else band_value = band - 3'd1;
   end
 
-  always_ff @(posedge clk_ref or negedge reset_n) begin
-    if (!reset_n) begin
-      state <= STATE_OFF;
-      cycles <= '0;
-    end else begin
-      state <= state_next;
-      cycles <= cycles_next;
-    end
-  end
+  // Sequencer
+  tutvane_sequencer sequencer (
+      .clk_ref,
+      .reset_n,
+      .restart,
+      .skip_cal,
+      .skip_entry,
+      .lor_sync,
+      .band_done,
+      .band_fail,
+      .other_ok,
+      .trim_done,
+      .trim_fail,
+      .count,
+      .lock_found,
+      .settled,
+      .saturated,
+      .decide,
+      .near_top,
+      .near_bottom,
+      .at_rail,
+      .band,
+      .hold,
+      .state,
+      .state_next,
+      .frame,
+      .acquire_update,
+      .fine,
+      .preload,
+      .preload_held,
+      .search_clear,
+      .hop_up,
+      .hop_down,
+      .fallback,
+      .cal_fail,
+      .lor_acknowledge
+  );
+
+  assign band_enable = state == STATE_BAND;
+  assign trim_enable = state == STATE_TRIM;
+
+  // Calibrations
+  tutvane_divided_count divided (
+      .clk_div,
+      .div_reset_n,
+      .clk_ref,
+      .reset_n,
+      .count(divided_count)
+  );
+
+  tutvane_band_search band_search (
+      .clk_ref,
+      .reset_n,
+      .enable(band_enable),
+      .clear(search_clear),
+      .divided_count,
+      .band_code(search_band),
+      .dac_code(search_code),
+      .done(band_done),
+      .fail(band_fail),
+      .other_band,
+      .other_ok,
+      .other_preset,
+      .hop_codes(search_hop),
+      .hop_valid,
+      .kept_low,
+      .kept_high,
+      .other_low,
+      .other_high
+  );
+
+  tutvane_trim_search trim_search (
+      .clk_ref,
+      .reset_n,
+      .enable(trim_enable),
+      .centre(tdc_word[4]),
+      .code(trim_code),
+      .done(trim_done),
+      .fail(trim_fail)
+  );
+
+  // Filter and lock detection
+  tutvane_filter filter (
+      .clk_ref,
+      .rst_n(reset_n),
+      .q,
+      .preload,
+      .preload_code(preload_held ? dac : dac_preset),
+      .run_start,
+      .lock_found,
+      .acquire_update,
+      .fine,
+      .hop_up,
+      .hop_down,
+      .hop_codes,
+      .hold,
+      .ki_acq,
+      .kp_acq,
+      .scale,
+      .ki_fine,
+      .kp_fine,
+      .tdc_word,
+      .count,
+      .decide,
+      .near_top,
+      .near_bottom,
+      .at_rail,
+      .dac
+  );
+
+  // Icarus reads state compares in port connections as unknown, so each is a named signal
+  assign acquiring = state == STATE_ACQUIRE;
+  assign settling = state == STATE_FINE;
+  assign watching = acquiring || settling || state == STATE_LOCKED;
+
+  tutvane_lock_detect lock_detect (
+      .clk_ref,
+      .rst_n(reset_n),
+      .acquiring,
+      .settling,
+      .watching,
+      .count,
+      .centre(tdc_word[4]),
+      .dac,
+      .lock_found,
+      .run_start,
+      .settled,
+      .saturated
+  );
+
+  // Loss of reference
+  tutvane_lor loss_of_reference (
+      .clk_ref,
+      .reset_n,
+      .clk_div,
+      .div_reset_n,
+      .free_running(!inj_en),
+      .acknowledge(lor_acknowledge),
+      .lor,
+      .lor_sync
+  );
 
   // Outputs to the analog side
-  // These come from flops so that the standard-cell buffers never see a decode glitch.
+  // These come from flops so that the standard-cell buffers never see a decode glitch. lor
+  // resets gate_en and locked directly, because clk_ref may have stopped.
+  assign gate_reset_n = reset_n && !lor;
+
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
       bias_en <= 1'b0;
       inj_en <= 1'b0;
+      cal <= 1'b0;
+    end else begin
+      bias_en <= state_next != STATE_OFF;
+      inj_en <= state_next == STATE_ENTRY || state_next == STATE_ACQUIRE
+                || state_next == STATE_FINE || state_next == STATE_LOCKED;
+      cal <= state_next == STATE_TRIM;
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge gate_reset_n) begin
+    if (!gate_reset_n) begin
       locked <= 1'b0;
       gate_en <= 1'b0;
     end else begin
-      bias_en <= state_next != STATE_OFF;
-      inj_en <= state_next == STATE_ENTRY || state_next == STATE_SETTLE
-                || state_next == STATE_ACQUIRE || state_next == STATE_LOCKED;
       locked <= state_next == STATE_LOCKED;
       gate_en <= state_next == STATE_LOCKED && !gate_off;
     end
   end
 
   // Divider restart on falling edges
-  // The divider is also held while the logic is in reset, so it starts from a known state.
+  // div_rst_n moves only while clk_ref is low, as the divider's restart latch needs. It is low
+  // in reset and in the hold cycle of every lock-entry frame.
   always_ff @(negedge clk_ref or negedge reset_n) begin
     if (!reset_n) div_rst_n <= 1'b0;
-    else div_rst_n <= state != STATE_OFF && state != STATE_ENTRY;
+    else div_rst_n <= state != STATE_OFF && !(state == STATE_ENTRY && frame == FRAME_HOLD);
   end
-
-  assign cal = 1'b0;
-
-  // Filter and lock detection
-  assign preload = state == STATE_OFF || state == STATE_BIAS || state == STATE_CALIBRATE
-                   || state == STATE_ENTRY;
-  assign acquiring = state == STATE_ACQUIRE;
-  assign in_lock = state == STATE_LOCKED;
-  assign run = acquiring || in_lock;
-
-  // The updates of the settle step are skipped, because the codes of stops up to the ring's
-  // restart on a reference edge, and of the restart edge itself, say nothing about its frequency.
-  tutvane_filter filter (
-      .clk_ref,
-      .rst_n(reset_n),
-      .q,
-      .preload,
-      .run_start,
-      .lock_found,
-      .run,
-      .fine(in_lock),
-      .hold,
-      .dac_preset,
-      .ki_acq,
-      .ki_fine,
-      .kp,
-      .tdc_word,
-      .count,
-      .rail,
-      .dac
-  );
-
-  tutvane_lock_detect lock_detect (
-      .clk_ref,
-      .rst_n(reset_n),
-      .acquiring,
-      .locked(in_lock),
-      .count,
-      .rail,
-      .lock_found,
-      .run_start,
-      .lock_lost
-  );
 
 endmodule

@@ -1,4 +1,4 @@
-// Register presets and sequencer states shared by the logic
+// Register map, presets, sequencer states and timing of the loop logic
 package tutvane_pkg;
 
   // Register addresses
@@ -12,31 +12,73 @@ package tutvane_pkg;
   localparam logic [3:0] ADDR_STATUS = 4'd7;
   localparam logic [3:0] ADDR_DAC = 4'd8;
   localparam logic [3:0] ADDR_TDC = 4'd9;
+  localparam logic [3:0] ADDR_SCALE_01 = 4'd10;
+  localparam logic [3:0] ADDR_SCALE_23 = 4'd11;
+  localparam logic [3:0] ADDR_SCALE_45 = 4'd12;
+  localparam logic [3:0] ADDR_SCALE_67 = 4'd13;
+  localparam logic [3:0] ADDR_HOP_CODES = 4'd14;
+  localparam logic [3:0] ADDR_COUNT = 4'd15;
+
+  // Control bits
+  localparam int CONTROL_HOLD = 0;
+  localparam int CONTROL_RESTART = 1;
+  localparam int CONTROL_GATE_OFF = 2;
+  localparam int CONTROL_SKIP_CAL = 3;
+  localparam int CONTROL_SKIP_ENTRY = 4;
 
   // Presets
   localparam logic [2:0] BAND_PRESET = 3'd3;
   localparam logic [6:0] DAC_PRESET = 7'd64;
-  // Typical-corner trim: it puts the centre flop's threshold where the ring's own edge and the
-  // injected reference edge leave the multiplexer together, about 14 ps below mid code.
+  // Typical-corner trim, for a start with skip_cal: it puts the centre flop's threshold where the
+  // ring's own edge and the injected reference edge leave the multiplexer together.
   localparam logic [3:0] TRIM_PRESET = 4'd6;
   localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
-  localparam logic [3:0] KI_FINE_PRESET = 4'd4;
+  localparam logic [3:0] KI_FINE_PRESET = 4'd8;
   localparam logic [3:0] KP_PRESET = 4'd0;
+  localparam logic [3:0] KP_FINE_PRESET = 4'd0;
+  localparam logic [3:0] SCALE_PRESET = 4'd8;
+  localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
   localparam int BIAS_CYCLES = 16;
-  localparam int SETTLE_CYCLES = 3;
   localparam int LOCK_RUN = 16;
+  localparam int FINE_RUN = 16;
   localparam int UNLOCK_RUN = 4;
+  localparam int LOCK_TIMEOUT = 256;
+  localparam int REFERENCE_BACK = 8;
+  localparam int HOP_HOLDOFF = 32;
+  localparam int RAIL_MARGIN = 4;
 
-  typedef enum logic [2:0] {
-    STATE_OFF = 3'd0,
-    STATE_BIAS = 3'd1,
-    STATE_CALIBRATE = 3'd2,
-    STATE_ENTRY = 3'd3,
-    STATE_SETTLE = 3'd4,
-    STATE_ACQUIRE = 3'd5,
-    STATE_LOCKED = 3'd6
+  // Band search
+  localparam int COUNT_WINDOW = 64;
+  localparam int COUNT_SETTLE = 8;
+  localparam int ALIVE_TIMEOUT = 64;
+  localparam logic [7:0] COUNT_TARGET = 8'd64;
+  localparam logic [6:0] CODE_MID = 7'd64;
+  localparam logic [6:0] CODE_LOW = 7'd16;
+  localparam logic [6:0] CODE_HIGH = 7'd112;
+
+  // Trim search
+  localparam int TRIM_SAMPLES = 16;
+
+  typedef enum logic [3:0] {
+    STATE_OFF = 4'd0,
+    STATE_BIAS = 4'd1,
+    STATE_BAND = 4'd2,
+    STATE_TRIM = 4'd3,
+    STATE_ENTRY = 4'd4,
+    STATE_ACQUIRE = 4'd5,
+    STATE_FINE = 4'd6,
+    STATE_LOCKED = 4'd7,
+    STATE_LOST = 4'd8,
+    STATE_FAIL = 4'd9
   } state_t;
+
+  // Lock-entry frame, one restart every three reference edges
+  typedef enum logic [1:0] {
+    FRAME_HOLD = 2'd0,
+    FRAME_RELEASE = 2'd1,
+    FRAME_WAIT = 2'd2
+  } frame_t;
 
 endpackage

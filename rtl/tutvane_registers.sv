@@ -9,77 +9,134 @@ module tutvane_registers
     input  logic       we,
     input  state_t     state,
     input  logic       locked,
-    input  logic       rail,
+    input  logic       cal_fail,
+    input  logic       lor,
     input  logic [8:0] tdc_word,
     input  logic [6:0] dac,
+    input  logic [2:0] other_band,
+    input  logic [7:0] kept_low,
+    input  logic [7:0] kept_high,
+    input  logic [7:0] other_low,
+    input  logic [7:0] other_high,
+    input  logic       band_write,
+    input  logic [2:0] band_value,
+    input  logic       preset_write,
+    input  logic [6:0] preset_value,
+    input  logic       trim_write,
+    input  logic [3:0] trim_value,
+    input  logic       hop_write,
+    input  logic [6:0] hop_value,
     output logic       hold,
     output logic       restart,
     output logic       gate_off,
+    output logic       skip_cal,
+    output logic       skip_entry,
     output logic [2:0] band,
     output logic [6:0] dac_preset,
     output logic [3:0] trim,
     output logic [3:0] ki_acq,
     output logic [3:0] ki_fine,
-    output logic [3:0] kp,
+    output logic [3:0] kp_acq,
+    output logic [3:0] kp_fine,
+    output logic [3:0] scale,
+    output logic [6:0] hop_codes,
     output logic [7:0] rdata
 );
 
+  logic [1:0] count_select;
+  logic [3:0] scales[8];
+  logic [7:0] control;
+  logic [7:0] count;
   logic [7:0] status;
   logic [7:0] taps;
 
-  // No register is eight bits wide
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic unused_wdata;
-  assign unused_wdata = wdata[7];
-  /* verilator lint_on UNUSEDSIGNAL */
-
   // Writable registers
   // Control bit 1 is a strobe that restarts the sequence; it is never stored and reads as 0.
+  // The sequencer's own writes to band, dac_preset, trim and hop_codes win over the bus.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       hold <= 1'b0;
       restart <= 1'b0;
       gate_off <= 1'b0;
+      skip_cal <= 1'b0;
+      skip_entry <= 1'b0;
+      count_select <= '0;
       band <= BAND_PRESET;
       dac_preset <= DAC_PRESET;
       trim <= TRIM_PRESET;
       ki_acq <= KI_ACQ_PRESET;
       ki_fine <= KI_FINE_PRESET;
-      kp <= KP_PRESET;
+      kp_acq <= KP_PRESET;
+      kp_fine <= KP_FINE_PRESET;
+      for (int index = 0; index < 8; index++) scales[index] <= SCALE_PRESET;
+      hop_codes <= HOP_CODES_PRESET;
     end else begin
-      restart <= we && (addr == ADDR_CONTROL) && wdata[1];
+      restart <= we && addr == ADDR_CONTROL && wdata[CONTROL_RESTART];
       if (we) begin
         case (addr)
-          ADDR_CONTROL: {gate_off, hold} <= {wdata[2], wdata[0]};
+          ADDR_CONTROL: begin
+            hold <= wdata[CONTROL_HOLD];
+            gate_off <= wdata[CONTROL_GATE_OFF];
+            skip_cal <= wdata[CONTROL_SKIP_CAL];
+            skip_entry <= wdata[CONTROL_SKIP_ENTRY];
+            count_select <= wdata[6:5];
+          end
           ADDR_BAND: band <= wdata[2:0];
           ADDR_DAC_PRESET: dac_preset <= wdata[6:0];
           ADDR_TRIM: trim <= wdata[3:0];
           ADDR_KI_ACQ: ki_acq <= wdata[3:0];
           ADDR_KI_FINE: ki_fine <= wdata[3:0];
-          ADDR_KP: kp <= wdata[3:0];
+          ADDR_KP: {kp_fine, kp_acq} <= wdata;
+          ADDR_SCALE_01: {scales[1], scales[0]} <= wdata;
+          ADDR_SCALE_23: {scales[3], scales[2]} <= wdata;
+          ADDR_SCALE_45: {scales[5], scales[4]} <= wdata;
+          ADDR_SCALE_67: {scales[7], scales[6]} <= wdata;
+          ADDR_HOP_CODES: hop_codes <= wdata[6:0];
           default: ;
         endcase
       end
+      if (band_write) band <= band_value;
+      if (preset_write) dac_preset <= preset_value;
+      if (trim_write) trim <= trim_value;
+      if (hop_write) hop_codes <= hop_value;
     end
   end
 
+  assign scale = scales[band];
+
   // Read back
-  assign status = {2'b00, rail, tdc_word[8], locked, state};
+  assign status = {tdc_word[8], lor, cal_fail, locked, state};
   assign taps = tdc_word[7:0];
+  assign control = {1'b0, count_select, skip_entry, skip_cal, gate_off, 1'b0, hold};
+
+  always_comb begin
+    case (count_select)
+      2'd0: count = kept_low;
+      2'd1: count = kept_high;
+      2'd2: count = other_low;
+      default: count = other_high;
+    endcase
+  end
 
   always_comb begin
     case (addr)
-      ADDR_CONTROL: rdata = {5'd0, gate_off, 1'b0, hold};
-      ADDR_BAND: rdata = {5'd0, band};
+      ADDR_CONTROL: rdata = control;
+      ADDR_BAND: rdata = {1'b0, other_band, 1'b0, band};
       ADDR_DAC_PRESET: rdata = {1'b0, dac_preset};
       ADDR_TRIM: rdata = {4'd0, trim};
       ADDR_KI_ACQ: rdata = {4'd0, ki_acq};
       ADDR_KI_FINE: rdata = {4'd0, ki_fine};
-      ADDR_KP: rdata = {4'd0, kp};
+      ADDR_KP: rdata = {kp_fine, kp_acq};
       ADDR_STATUS: rdata = status;
       ADDR_DAC: rdata = {1'b0, dac};
       ADDR_TDC: rdata = taps;
-      default: rdata = 8'd0;
+      ADDR_SCALE_01: rdata = {scales[1], scales[0]};
+      ADDR_SCALE_23: rdata = {scales[3], scales[2]};
+      ADDR_SCALE_45: rdata = {scales[5], scales[4]};
+      ADDR_SCALE_67: rdata = {scales[7], scales[6]};
+      ADDR_HOP_CODES: rdata = {1'b0, hop_codes};
+      ADDR_COUNT: rdata = count;
+      default: rdata = '0;
     endcase
   end
 

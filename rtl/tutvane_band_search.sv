@@ -1,0 +1,302 @@
+// Band search with the ring running free. A binary search at mid-code finds the fastest band that
+// is not fast, then that band and its neighbour are counted at codes 16 and 112, and the one whose
+// two counts bracket 64 most evenly is kept. The code at which each candidate would count 64 is
+// interpolated from its two counts, which gives the lock-entry preset and the band hop's code step.
+module tutvane_band_search
+  import tutvane_pkg::*;
+(
+    input  logic       clk_ref,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       clear,
+    input  logic [7:0] divided_count,
+    output logic [2:0] band_code,
+    output logic [6:0] dac_code,
+    output logic       done,
+    output logic       fail,
+    output logic [2:0] other_band,
+    output logic       other_ok,
+    output logic [6:0] other_preset,
+    output logic [6:0] hop_codes,
+    output logic       hop_valid,
+    output logic [7:0] kept_low,
+    output logic [7:0] kept_high,
+    output logic [7:0] other_low,
+    output logic [7:0] other_high
+);
+
+  typedef enum logic [2:0] {
+    PHASE_IDLE,
+    PHASE_ALIVE,
+    PHASE_SETTLE,
+    PHASE_WINDOW,
+    PHASE_SELECT,
+    PHASE_DIVIDE,
+    PHASE_DONE,
+    PHASE_FAIL
+  } phase_t;
+
+  typedef logic signed [9:0] code_t;
+
+  phase_t phase;
+  logic [2:0] step;
+  logic [6:0] cycles;
+  logic [7:0] start_count;
+  logic [7:0] window_count;
+  logic low_code;
+  logic [6:0] kept_clamped;
+  logic [2:0] search_band;
+  logic [2:0] kept_band;
+  logic [2:0] trial_band;
+  logic [2:0] neighbour;
+  code_t kept_code;
+  code_t other_code;
+  logic kept_slope;
+  logic other_slope;
+
+  // Divider state
+  logic dividing_other;
+  logic [3:0] iteration;
+  logic [14:0] dividend;
+  logic [7:0] divisor;
+  logic [7:0] remainder;
+  logic [13:0] quotient;
+  logic negative;
+  logic [8:0] remainder_shifted;
+  logic [7:0] remainder_next;
+  logic [14:0] quotient_next;
+  code_t interpolated;
+  code_t distance;
+
+  // Candidate checks
+  logic kept_brackets;
+  logic other_brackets;
+  logic [8:0] kept_balance;
+  logic [8:0] other_balance;
+  logic [7:0] divide_low;
+  logic [7:0] divide_high;
+  logic signed [9:0] slope;
+  logic signed [9:0] offset;
+  logic [8:0] offset_size;
+  logic [14:0] numerator;
+
+  assign window_count = divided_count - start_count;
+  assign low_code = step[0];
+  assign kept_clamped = kept_code < 0 ? 7'd0 : kept_code > 10'sd127 ? 7'd127 : kept_code[6:0];
+  assign neighbour = search_band == 3'd7 ? 3'd6 : search_band + 3'd1;
+
+  // Band and code of each count
+  // Steps 0 to 2 are the binary search at mid-code, 3 and 4 count the search's band at codes
+  // 16 and 112, and 5 and 6 count its neighbour.
+  always_comb begin
+    trial_band = search_band | (3'b100 >> step);
+    band_code = trial_band;
+    dac_code = CODE_MID;
+    if (step >= 3'd3) begin
+      band_code = step >= 3'd5 ? neighbour : search_band;
+      dac_code = low_code ? CODE_LOW : CODE_HIGH;
+    end
+    if (phase == PHASE_DIVIDE || phase == PHASE_DONE) begin
+      band_code = kept_band;
+      dac_code = kept_clamped;
+    end
+  end
+
+  // Choice between the two candidates
+  function automatic logic [8:0] balance(input logic [7:0] low, input logic [7:0] high);
+    logic signed [9:0] sum;
+    sum = signed'({2'b00, low}) + signed'({2'b00, high}) - 10'sd128;
+    return sum < 0 ? 9'(-sum) : 9'(sum);
+  endfunction
+
+  assign kept_brackets = kept_low <= COUNT_TARGET && kept_high >= COUNT_TARGET;
+  assign other_brackets = other_low <= COUNT_TARGET && other_high >= COUNT_TARGET;
+  assign kept_balance = balance(kept_low, kept_high);
+  assign other_balance = balance(other_low, other_high);
+
+  // Interpolation, x = 16 + 96 (64 - c16) / (c112 - c16)
+  assign divide_low = dividing_other ? other_low : kept_low;
+  assign divide_high = dividing_other ? other_high : kept_high;
+  assign slope = signed'({2'b00, divide_high}) - signed'({2'b00, divide_low});
+  assign offset = signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, divide_low});
+  assign offset_size = offset < 0 ? 9'(-offset) : 9'(offset);
+  assign numerator = 15'(offset_size) * 15'd96;
+
+  assign remainder_shifted = {remainder, dividend[14]};
+  assign remainder_next = remainder_shifted >= {1'b0, divisor} ? 8'(remainder_shifted - {1'b0, divisor})
+                                                                : remainder_shifted[7:0];
+  assign quotient_next = {quotient, remainder_shifted >= {1'b0, divisor}};
+  assign interpolated = negative ? 10'sd16 - code_t'(quotient_next > 15'd255 ? 15'd255 : quotient_next)
+                                 : 10'sd16 + code_t'(quotient_next > 15'd255 ? 15'd255 : quotient_next);
+
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      phase <= PHASE_IDLE;
+      step <= '0;
+      cycles <= '0;
+      start_count <= '0;
+      search_band <= '0;
+      kept_band <= '0;
+      other_band <= '0;
+      kept_low <= '0;
+      kept_high <= '0;
+      other_low <= '0;
+      other_high <= '0;
+      kept_code <= 10'sd64;
+      other_code <= 10'sd64;
+      kept_slope <= 1'b0;
+      other_slope <= 1'b0;
+      dividing_other <= 1'b0;
+      iteration <= '0;
+      dividend <= '0;
+      divisor <= '0;
+      remainder <= '0;
+      quotient <= '0;
+      negative <= 1'b0;
+    end else if (clear || !enable) begin
+      phase <= PHASE_IDLE;
+      step <= '0;
+      cycles <= '0;
+      search_band <= '0;
+      if (clear) begin
+        kept_band <= '0;
+        other_band <= '0;
+        kept_low <= '0;
+        kept_high <= '0;
+        other_low <= '0;
+        other_high <= '0;
+        kept_code <= 10'sd64;
+        other_code <= 10'sd64;
+        kept_slope <= 1'b0;
+        other_slope <= 1'b0;
+      end
+    end else if (enable) begin
+      case (phase)
+        PHASE_IDLE: begin
+          step <= '0;
+          search_band <= '0;
+          cycles <= '0;
+          start_count <= divided_count;
+          kept_low <= '0;
+          kept_high <= '0;
+          other_low <= '0;
+          other_high <= '0;
+          kept_slope <= 1'b0;
+          other_slope <= 1'b0;
+          phase <= PHASE_ALIVE;
+        end
+
+        // The divided count must move before anything is counted
+        PHASE_ALIVE: begin
+          cycles <= cycles + 7'd1;
+          if (divided_count != start_count) begin
+            cycles <= '0;
+            phase <= PHASE_SETTLE;
+          end else if (cycles == 7'(ALIVE_TIMEOUT - 1)) begin
+            phase <= PHASE_FAIL;
+          end
+        end
+
+        PHASE_SETTLE: begin
+          cycles <= cycles + 7'd1;
+          if (cycles == 7'(COUNT_SETTLE - 1)) begin
+            cycles <= '0;
+            start_count <= divided_count;
+            phase <= PHASE_WINDOW;
+          end
+        end
+
+        PHASE_WINDOW: begin
+          cycles <= cycles + 7'd1;
+          if (cycles == 7'(COUNT_WINDOW - 1)) begin
+            cycles <= '0;
+            step <= step + 3'd1;
+            if (step == 3'd6) phase <= PHASE_SELECT;
+            else phase <= PHASE_SETTLE;
+            case (step)
+              3'd0, 3'd1, 3'd2: if (window_count <= COUNT_TARGET) search_band <= trial_band;
+              3'd3: kept_low <= window_count;
+              3'd4: kept_high <= window_count;
+              3'd5: other_low <= window_count;
+              default: other_high <= window_count;
+            endcase
+          end
+        end
+
+        // Keep the band whose counts bracket 64 most evenly
+        PHASE_SELECT: begin
+          if (!kept_brackets && !other_brackets) begin
+            phase <= PHASE_FAIL;
+          end else begin
+            kept_band <= search_band;
+            other_band <= neighbour;
+            if (!kept_brackets || (other_brackets && other_balance < kept_balance)) begin
+              kept_band <= neighbour;
+              other_band <= search_band;
+              {kept_low, kept_high} <= {other_low, other_high};
+              {other_low, other_high} <= {kept_low, kept_high};
+            end
+            dividing_other <= 1'b0;
+            iteration <= '0;
+            phase <= PHASE_DIVIDE;
+          end
+        end
+
+        // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor
+        PHASE_DIVIDE: begin
+          if (iteration == 4'd0) begin
+            dividend <= numerator + 15'(slope[8:1]);
+            divisor <= slope[7:0];
+            negative <= offset < 0;
+            remainder <= '0;
+            quotient <= '0;
+            iteration <= 4'd1;
+          end else begin
+            dividend <= dividend << 1;
+            remainder <= remainder_next;
+            quotient <= quotient_next[13:0];
+            iteration <= iteration + 4'd1;
+          end
+
+          // A band whose count does not rise with the code gets mid-code and no hop step
+          if (iteration == 4'd0 && slope <= 0) begin
+            iteration <= '0;
+            if (dividing_other) begin
+              other_code <= 10'sd64;
+              other_slope <= 1'b0;
+              phase <= PHASE_DONE;
+            end else begin
+              kept_code <= 10'sd64;
+              kept_slope <= 1'b0;
+              dividing_other <= 1'b1;
+            end
+          end else if (iteration == 4'd15) begin
+            iteration <= '0;
+            if (dividing_other) begin
+              other_code <= interpolated;
+              other_slope <= 1'b1;
+              phase <= PHASE_DONE;
+            end else begin
+              kept_code <= interpolated;
+              kept_slope <= 1'b1;
+              dividing_other <= 1'b1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  assign done = phase == PHASE_DONE;
+  assign fail = phase == PHASE_FAIL;
+  assign other_ok = other_brackets;
+  assign other_preset = other_code < 0 ? 7'd0 : other_code > 10'sd127 ? 7'd127 : other_code[6:0];
+
+  // Hop step, the code distance between the candidates at the target
+  assign distance = kept_code > other_code ? kept_code - other_code : other_code - kept_code;
+  assign hop_codes = distance > 10'sd127 ? 7'd127 : distance[6:0];
+  assign hop_valid = done && kept_slope && other_slope;
+
+endmodule

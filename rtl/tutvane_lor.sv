@@ -1,0 +1,79 @@
+// Loss-of-reference detector. Every clk_ref edge toggles ref_toggle, and one clk_div flop samples
+// it, so a change between two samples means at least one reference edge in that divided period.
+// Empty samples are counted on the falling edge of clk_div, half a period after the sample, and the
+// second in a row (the third while the ring runs free) sets lor, which parks the output without
+// waiting for clk_ref. lor is cleared only by a sample with an edge after the sequencer has
+// acknowledged it, so the sequencer always sees it and closes its own gate first.
+module tutvane_lor (
+    input  logic clk_ref,
+    input  logic reset_n,
+    input  logic clk_div,
+    input  logic div_reset_n,
+    input  logic free_running,
+    input  logic acknowledge,
+    output logic lor,
+    output logic lor_sync
+);
+
+  logic ref_toggle;
+  logic sample;
+  logic sample_before;
+  logic seen;
+  logic [1:0] free_sync;
+  logic [1:0] acknowledge_sync;
+  logic [1:0] empty;
+  logic [1:0] empty_limit;
+  logic [1:0] lor_meta;
+
+  // Reference side
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) ref_toggle <= 1'b0;
+    else ref_toggle <= !ref_toggle;
+  end
+
+  // Sample on the rising edge of clk_div
+  // sample is the only flop that sees ref_toggle change, and nothing reads it for half a
+  // divided period, which lets it settle from metastability.
+  always_ff @(posedge clk_div or negedge div_reset_n) begin
+    if (!div_reset_n) begin
+      sample <= 1'b0;
+      sample_before <= 1'b0;
+      free_sync <= '0;
+      acknowledge_sync <= '0;
+    end else begin
+      sample <= ref_toggle;
+      sample_before <= sample;
+      free_sync <= {free_sync[0], free_running};
+      acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+    end
+  end
+
+  assign seen = sample ^ sample_before;
+
+  // While the ring runs free clk_div can be more than twice the reference, so one more empty
+  // sample is needed before lor.
+  assign empty_limit = free_sync[1] ? 2'd2 : 2'd1;
+
+  // Empty samples and lor on the falling edge
+  always_ff @(negedge clk_div or negedge div_reset_n) begin
+    if (!div_reset_n) begin
+      empty <= '0;
+      lor <= 1'b0;
+    end else if (seen) begin
+      empty <= '0;
+      if (acknowledge_sync[1]) lor <= 1'b0;
+    end else begin
+      if (empty != 2'd3) empty <= empty + 2'd1;
+      if (empty >= empty_limit) lor <= 1'b1;
+    end
+  end
+
+  // Into clk_ref for the sequencer and the status register
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) lor_meta <= '0;
+    else lor_meta <= {lor_meta[0], lor};
+  end
+
+  assign lor_sync = lor_meta[1];
+
+endmodule

@@ -1,0 +1,185 @@
+// Start-up and lock sequencer on clk_ref. It steps through bias, band search, trim search, lock
+// entry, acquisition and the fine gear to lock, and handles the time-out, loss of lock, the band
+// hop and loss of reference. Lock entry runs in frames of three cycles (hold, release, wait),
+// because the divider can only restart on the reference edge after a held one.
+module tutvane_sequencer
+  import tutvane_pkg::*;
+(
+    input  logic       clk_ref,
+    input  logic       reset_n,
+    input  logic       restart,
+    input  logic       skip_cal,
+    input  logic       skip_entry,
+    input  logic       lor_sync,
+    input  logic       band_done,
+    input  logic       band_fail,
+    input  logic       other_ok,
+    input  logic       trim_done,
+    input  logic       trim_fail,
+    input  logic [3:0] count,
+    input  logic       lock_found,
+    input  logic       settled,
+    input  logic       saturated,
+    input  logic       decide,
+    input  logic       near_top,
+    input  logic       near_bottom,
+    input  logic       at_rail,
+    input  logic [2:0] band,
+    input  logic       hold,
+    output state_t     state,
+    output state_t     state_next,
+    output frame_t     frame,
+    output logic       acquire_update,
+    output logic       fine,
+    output logic       preload,
+    output logic       preload_held,
+    output logic       search_clear,
+    output logic       hop_up,
+    output logic       hop_down,
+    output logic       fallback,
+    output logic       cal_fail,
+    output logic       lor_acknowledge
+);
+
+  logic [3:0] cycles;
+  logic [7:0] lock_timer;
+  logic [4:0] hop_holdoff;
+  logic measured;
+  logic fit;
+  logic fallback_used;
+  logic after_lock;
+  logic lock_group;
+  logic timed_out;
+  logic stuck;
+  logic lock_lost;
+
+  assign lock_group = state == STATE_ENTRY || state == STATE_ACQUIRE || state == STATE_FINE;
+  assign timed_out = lock_group && lock_timer == 8'(LOCK_TIMEOUT - 1);
+  assign fallback = timed_out && !skip_cal && !fallback_used && other_ok;
+
+  // Band hop on a fine decision edge, and a rail with no band left
+  assign hop_up = state == STATE_LOCKED && decide && !hold && near_top && band != 3'd7
+                  && hop_holdoff == '0;
+  assign hop_down = state == STATE_LOCKED && decide && !hold && near_bottom && band != 3'd0
+                    && hop_holdoff == '0;
+  assign stuck = at_rail && (near_top ? band == 3'd7 : band == 3'd0);
+  assign lock_lost = state == STATE_LOCKED && (saturated || stuck);
+
+  // Next state
+  always_comb begin
+    state_next = state;
+    case (state)
+      STATE_OFF: state_next = STATE_BIAS;
+      STATE_BIAS:
+      if (cycles == 4'(BIAS_CYCLES - 1)) begin
+        if (skip_cal) state_next = STATE_ENTRY;
+        else state_next = STATE_BAND;
+      end
+      STATE_BAND:
+      if (band_fail) state_next = STATE_FAIL;
+      else if (band_done) state_next = STATE_TRIM;
+      STATE_TRIM:
+      if (trim_fail) state_next = STATE_FAIL;
+      else if (trim_done) state_next = STATE_ENTRY;
+      STATE_ENTRY: if (frame == FRAME_WAIT && (fit || skip_entry)) state_next = STATE_ACQUIRE;
+      STATE_ACQUIRE:
+      if (saturated) state_next = STATE_ENTRY;
+      else if (lock_found) state_next = STATE_FINE;
+      STATE_FINE:
+      if (saturated) state_next = STATE_ENTRY;
+      else if (settled) state_next = STATE_LOCKED;
+      STATE_LOCKED:
+      if (lock_lost) begin
+        if (skip_cal) state_next = STATE_BIAS;
+        else state_next = STATE_BAND;
+      end
+      STATE_LOST:
+      if (!lor_sync && cycles == 4'(REFERENCE_BACK - 1)) begin
+        if (after_lock) state_next = STATE_ENTRY;
+        else state_next = STATE_BIAS;
+      end
+      STATE_FAIL: ;
+      default: state_next = STATE_OFF;
+    endcase
+    if (timed_out) begin
+      if (fallback) state_next = STATE_TRIM;
+      else state_next = STATE_FAIL;
+    end
+    if (lor_sync && state != STATE_OFF && state != STATE_LOST && state != STATE_FAIL)
+      state_next = STATE_LOST;
+    if (restart) state_next = STATE_BIAS;
+  end
+
+  // State and step counters
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= STATE_OFF;
+      cycles <= '0;
+      lock_timer <= '0;
+    end else begin
+      state <= state_next;
+      if (restart || state_next != state) cycles <= '0;
+      else if (state == STATE_BIAS) cycles <= cycles + 4'd1;
+      else if (state == STATE_LOST) cycles <= lor_sync ? '0 : cycles + 4'd1;
+      if (!lock_group) lock_timer <= '0;
+      else if (!timed_out) lock_timer <= lock_timer + 8'd1;
+    end
+  end
+
+  // Lock-entry frames
+  // The code captured in the hold cycle is the measurement edge of the frame before, so the
+  // first frame has none.
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      frame <= FRAME_HOLD;
+      measured <= 1'b0;
+      fit <= 1'b0;
+    end else if (state != STATE_ENTRY) begin
+      frame <= FRAME_HOLD;
+      measured <= 1'b0;
+      fit <= 1'b0;
+    end else begin
+      case (frame)
+        FRAME_HOLD: begin
+          frame <= FRAME_RELEASE;
+          fit <= measured && (count == 4'd4 || count == 4'd5);
+        end
+        FRAME_RELEASE: frame <= FRAME_WAIT;
+        default: begin
+          frame <= FRAME_HOLD;
+          measured <= 1'b1;
+        end
+      endcase
+    end
+  end
+
+  // Flags
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      fallback_used <= 1'b0;
+      after_lock <= 1'b0;
+      cal_fail <= 1'b0;
+      lor_acknowledge <= 1'b0;
+      hop_holdoff <= '0;
+    end else begin
+      if (state == STATE_BIAS || state == STATE_BAND) fallback_used <= 1'b0;
+      else if (fallback) fallback_used <= 1'b1;
+      if (state_next == STATE_LOST && state != STATE_LOST) after_lock <= state == STATE_LOCKED;
+      if (restart) cal_fail <= 1'b0;
+      else if (state_next == STATE_FAIL) cal_fail <= 1'b1;
+      lor_acknowledge <= state == STATE_LOST;
+      if (hop_up || hop_down) hop_holdoff <= 5'(HOP_HOLDOFF - 1);
+      else if (hop_holdoff != '0) hop_holdoff <= hop_holdoff - 5'd1;
+    end
+  end
+
+  // Filter and search controls
+  assign acquire_update = state == STATE_ACQUIRE
+                          || (state == STATE_ENTRY && frame == FRAME_HOLD && measured);
+  assign fine = state == STATE_FINE || state == STATE_LOCKED;
+  assign preload = state == STATE_OFF || state == STATE_BIAS || state == STATE_BAND
+                   || state == STATE_TRIM || state == STATE_LOST || state == STATE_FAIL;
+  assign preload_held = state == STATE_LOST;
+  assign search_clear = state == STATE_OFF || state == STATE_BIAS;
+
+endmodule

@@ -43,7 +43,7 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 
 1. A binary search over band[2:0] at DAC code 64, MSB first. A trial bit is kept when the count is 64 or less. The result k is the fastest band that is not fast at mid-code (band 0 if none).
 2. Band k and its neighbour k+1 (band 6 when k is 7) are each counted at codes 16 and 112.
-3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. Of the bracketing bands, the one with the smaller |c16 + c112 − 128| is kept, the lower band on a tie. With no bracketing band the search ends in cal_fail.
+3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. Of the bracketing bands, the one with the smaller |c16 + c112 − 128| is kept, band k on a tie. With no bracketing band the search ends in cal_fail.
 4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and |x_kept − x_other| to hop_codes, so the band hop uses the counted ratio.
 
 Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the interpolation 32 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
@@ -54,7 +54,7 @@ The count is made in the clk_div domain. An 8-bit counter on clk_div is copied i
 
 With `cal` high, refbuf sets the TDC start from the same reference edge as the stop, so every reference cycle gives one sample of the centre flop `q[4]` at zero error. The trim load on the centre tap is a set of PMOS gate capacitors, and a higher trim code loads the tap more and delays it. When `q[4]` reads mostly ones, the centre tap is early and the code must go up.
 
-The search is a 4-bit binary search, MSB first, starting at 8. Each trial discards the sample of the edge on which the trim changed and counts the ones in the next 16 samples. More than 8 ones keeps the bit, fewer clears it, and exactly 8 ends the search at the trial code. The result is written to the trim register. A search that ends at code 0 or 15 sets cal_fail, because the threshold lies at or beyond the end of the range. A trial takes 17 cycles and the search at most 68.
+The search is a 4-bit binary search, MSB first, starting at 8. Each trial discards the first two samples after the trim changes, because the trim register follows the search one edge later, and counts the ones in the next 16 samples. More than 8 ones keeps the bit, fewer clears it, and exactly 8 ends the search at the trial code. The result is written to the trim register. A search that ends at code 0 or 15 sets cal_fail, because the threshold lies at or beyond the end of the range. A trial takes 18 cycles and the search at most 72.
 
 The DAC stays at the band search's dac_preset during the trim, because the TDC taps take their bias from a replica of the DAC current and the threshold should be trimmed at the current that lock will use.
 
