@@ -55,30 +55,36 @@ module tutvane_band_search
   logic other_slope;
 
   // Divider state
-  logic dividing_other;
-  logic [3:0] iteration;
-  logic [14:0] dividend;
+  logic [1:0] division;
+  logic [4:0] iteration;
+  logic [15:0] dividend;
   logic [7:0] divisor;
   logic [7:0] remainder;
-  logic [13:0] quotient;
+  logic [14:0] quotient;
   logic negative;
   logic [8:0] remainder_shifted;
   logic [7:0] remainder_next;
-  logic [14:0] quotient_next;
+  logic [15:0] quotient_next;
   code_t interpolated;
   code_t distance;
+  code_t hop_target;
+  logic hop_measured;
 
   // Candidate checks
   logic kept_brackets;
   logic other_brackets;
   logic [8:0] kept_balance;
   logic [8:0] other_balance;
+  logic [7:0] lower_low;
+  logic [7:0] lower_high;
+  logic [7:0] upper_low;
+  logic [7:0] upper_high;
   logic [7:0] divide_low;
   logic [7:0] divide_high;
   logic signed [9:0] slope;
-  logic signed [9:0] offset;
-  logic [8:0] offset_size;
-  logic [14:0] numerator;
+  logic signed [9:0] lower_slope;
+  logic signed [17:0] numerator;
+  logic [15:0] numerator_size;
 
   assign window_count = divided_count - start_count;
   assign low_code = step[0];
@@ -114,20 +120,33 @@ module tutvane_band_search
   assign kept_balance = balance(kept_low, kept_high);
   assign other_balance = balance(other_low, other_high);
 
-  // Interpolation, x = 16 + 96 (64 - c16) / (c112 - c16)
-  assign divide_low = dividing_other ? other_low : kept_low;
-  assign divide_high = dividing_other ? other_high : kept_high;
+  // Interpolations
+  // Division 0 and 1 give the code at which the kept and the other band count 64,
+  // x = 16 + 96 (64 - c16) / (c112 - c16). Division 2 gives the code y of the upper band that
+  // matches the lower band's chord at the top rail, y = 16 + (96 (c16L - c16U) + 107 (c112L - c16L))
+  // / (c112U - c16U), and the hop step is 123 - y.
+  assign {lower_low, lower_high, upper_low, upper_high} = kept_band < other_band ?
+      {kept_low, kept_high, other_low, other_high} : {other_low, other_high, kept_low, kept_high};
+  assign divide_low = division == 2'd0 ? kept_low : division == 2'd1 ? other_low : upper_low;
+  assign divide_high = division == 2'd0 ? kept_high : division == 2'd1 ? other_high : upper_high;
   assign slope = signed'({2'b00, divide_high}) - signed'({2'b00, divide_low});
-  assign offset = signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, divide_low});
-  assign offset_size = offset < 0 ? 9'(-offset) : 9'(offset);
-  assign numerator = 15'(offset_size) * 15'd96;
+  assign lower_slope = signed'({2'b00, lower_high}) - signed'({2'b00, lower_low});
 
-  assign remainder_shifted = {remainder, dividend[14]};
+  always_comb begin
+    if (division == 2'd2)
+      numerator = 18'sd96 * (signed'({10'd0, lower_low}) - signed'({10'd0, upper_low}))
+                  + 18'sd107 * 18'(lower_slope);
+    else numerator = 18'sd96 * (signed'({10'd0, COUNT_TARGET}) - signed'({10'd0, divide_low}));
+  end
+
+  assign numerator_size = numerator < 0 ? 16'(-numerator) : 16'(numerator);
+
+  assign remainder_shifted = {remainder, dividend[15]};
   assign remainder_next = remainder_shifted >= {1'b0, divisor} ? 8'(remainder_shifted - {1'b0, divisor})
                                                                 : remainder_shifted[7:0];
   assign quotient_next = {quotient, remainder_shifted >= {1'b0, divisor}};
-  assign interpolated = negative ? 10'sd16 - code_t'(quotient_next > 15'd255 ? 15'd255 : quotient_next)
-                                 : 10'sd16 + code_t'(quotient_next > 15'd255 ? 15'd255 : quotient_next);
+  assign interpolated = negative ? 10'sd16 - code_t'(quotient_next > 16'd255 ? 16'd255 : quotient_next)
+                                 : 10'sd16 + code_t'(quotient_next > 16'd255 ? 16'd255 : quotient_next);
 
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
@@ -146,7 +165,9 @@ module tutvane_band_search
       other_code <= 10'sd64;
       kept_slope <= 1'b0;
       other_slope <= 1'b0;
-      dividing_other <= 1'b0;
+      hop_target <= 10'sd123;
+      hop_measured <= 1'b0;
+      division <= '0;
       iteration <= '0;
       dividend <= '0;
       divisor <= '0;
@@ -169,8 +190,9 @@ module tutvane_band_search
         other_code <= 10'sd64;
         kept_slope <= 1'b0;
         other_slope <= 1'b0;
+        hop_measured <= 1'b0;
       end
-    end else if (enable) begin
+    end else begin
       case (phase)
         PHASE_IDLE: begin
           step <= '0;
@@ -183,6 +205,7 @@ module tutvane_band_search
           other_high <= '0;
           kept_slope <= 1'b0;
           other_slope <= 1'b0;
+          hop_measured <= 1'b0;
           phase <= PHASE_ALIVE;
         end
 
@@ -236,51 +259,64 @@ module tutvane_band_search
               {kept_low, kept_high} <= {other_low, other_high};
               {other_low, other_high} <= {kept_low, kept_high};
             end
-            dividing_other <= 1'b0;
+            division <= '0;
             iteration <= '0;
             phase <= PHASE_DIVIDE;
           end
         end
 
-        // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor
+        // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor.
+        // A band whose count does not rise with the code gets mid-code and no hop step.
         PHASE_DIVIDE: begin
-          if (iteration == 4'd0) begin
-            dividend <= numerator + 15'(slope[8:1]);
+          if (iteration == '0) begin
+            dividend <= numerator_size + 16'(slope[8:1]);
             divisor <= slope[7:0];
-            negative <= offset < 0;
+            negative <= numerator < 0;
             remainder <= '0;
             quotient <= '0;
-            iteration <= 4'd1;
+            iteration <= 5'd1;
           end else begin
             dividend <= dividend << 1;
             remainder <= remainder_next;
-            quotient <= quotient_next[13:0];
-            iteration <= iteration + 4'd1;
+            quotient <= quotient_next[14:0];
+            iteration <= iteration + 5'd1;
           end
 
-          // A band whose count does not rise with the code gets mid-code and no hop step
-          if (iteration == 4'd0 && slope <= 0) begin
+          if (iteration == '0 && (slope <= 0 || (division == 2'd2 && lower_slope <= 0))) begin
             iteration <= '0;
-            if (dividing_other) begin
-              other_code <= 10'sd64;
-              other_slope <= 1'b0;
-              phase <= PHASE_DONE;
-            end else begin
-              kept_code <= 10'sd64;
-              kept_slope <= 1'b0;
-              dividing_other <= 1'b1;
-            end
-          end else if (iteration == 4'd15) begin
+            division <= division + 2'd1;
+            case (division)
+              2'd0: begin
+                kept_code <= 10'sd64;
+                kept_slope <= 1'b0;
+              end
+              2'd1: begin
+                other_code <= 10'sd64;
+                other_slope <= 1'b0;
+              end
+              default: begin
+                hop_measured <= 1'b0;
+                phase <= PHASE_DONE;
+              end
+            endcase
+          end else if (iteration == 5'd16) begin
             iteration <= '0;
-            if (dividing_other) begin
-              other_code <= interpolated;
-              other_slope <= 1'b1;
-              phase <= PHASE_DONE;
-            end else begin
-              kept_code <= interpolated;
-              kept_slope <= 1'b1;
-              dividing_other <= 1'b1;
-            end
+            division <= division + 2'd1;
+            case (division)
+              2'd0: begin
+                kept_code <= interpolated;
+                kept_slope <= 1'b1;
+              end
+              2'd1: begin
+                other_code <= interpolated;
+                other_slope <= 1'b1;
+              end
+              default: begin
+                hop_target <= interpolated;
+                hop_measured <= kept_slope && other_slope;
+                phase <= PHASE_DONE;
+              end
+            endcase
           end
         end
 
@@ -294,9 +330,9 @@ module tutvane_band_search
   assign other_ok = other_brackets;
   assign other_preset = other_code < 0 ? 7'd0 : other_code > 10'sd127 ? 7'd127 : other_code[6:0];
 
-  // Hop step, the code distance between the candidates at the target
-  assign distance = kept_code > other_code ? kept_code - other_code : other_code - kept_code;
-  assign hop_codes = distance > 10'sd127 ? 7'd127 : distance[6:0];
-  assign hop_valid = done && kept_slope && other_slope;
+  // Hop step
+  assign distance = 10'sd123 - hop_target;
+  assign hop_valid = done && hop_measured;
+  assign hop_codes = distance < 0 ? 7'd0 : distance > 10'sd127 ? 7'd127 : distance[6:0];
 
 endmodule

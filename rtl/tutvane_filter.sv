@@ -116,9 +116,12 @@ module tutvane_filter
     else dac_next = output_low;
   end
 
-  // Band hop, the integrator moved by hop_codes against the band's step
+  // Band hop
+  // A hop down moves the code by 7/8 of hop_codes, because the bands are about 1.14 apart and
+  // hop_codes is the step of a hop up.
   assign hop_sum = hop_up ? word_t'({3'b000, integrator}) - word_t'({hop_codes, 4'b0000})
-                          : word_t'({3'b000, integrator}) + word_t'({hop_codes, 4'b0000});
+                          : word_t'({3'b000, integrator}) + word_t'({hop_codes, 4'b0000})
+                            - word_t'({hop_codes, 1'b0});
 
   assign hop_low = hop_sum[10:0];
 

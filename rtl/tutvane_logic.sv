@@ -98,6 +98,7 @@ module tutvane_logic
 
   logic band_write;
   logic [2:0] band_value;
+  logic [6:0] held_code[3];
 
   // Reset synchronisers
   // Assertion is asynchronous in both domains. The clk_div side is released only once the ring
@@ -250,13 +251,29 @@ module tutvane_logic
       .fail(trim_fail)
   );
 
+  // Code held through a loss of reference
+  // The logic runs two edges on the returning reference before lor_sync arrives and a third
+  // before the lost state, and the filter may act on garbage codes there, so the preload takes
+  // the code from before those three edges.
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      held_code[0] <= DAC_PRESET;
+      held_code[1] <= DAC_PRESET;
+      held_code[2] <= DAC_PRESET;
+    end else if (state != STATE_LOST) begin
+      held_code[0] <= dac;
+      held_code[1] <= held_code[0];
+      held_code[2] <= held_code[1];
+    end
+  end
+
   // Filter and lock detection
   tutvane_filter filter (
       .clk_ref,
       .rst_n(reset_n),
       .q,
       .preload,
-      .preload_code(preload_held ? dac : dac_preset),
+      .preload_code(preload_held ? held_code[2] : dac_preset),
       .run_start,
       .lock_found,
       .acquire_update,

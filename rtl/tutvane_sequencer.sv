@@ -44,6 +44,8 @@ module tutvane_sequencer
   logic [3:0] cycles;
   logic [7:0] lock_timer;
   logic [4:0] hop_holdoff;
+  logic recentre;
+  logic hop_skip;
   logic measured;
   logic fit;
   logic fallback_used;
@@ -161,6 +163,8 @@ module tutvane_sequencer
       cal_fail <= 1'b0;
       lor_acknowledge <= 1'b0;
       hop_holdoff <= '0;
+      recentre <= 1'b0;
+      hop_skip <= 1'b0;
     end else begin
       if (state == STATE_BIAS || state == STATE_BAND) fallback_used <= 1'b0;
       else if (fallback) fallback_used <= 1'b1;
@@ -170,13 +174,21 @@ module tutvane_sequencer
       lor_acknowledge <= state == STATE_LOST;
       if (hop_up || hop_down) hop_holdoff <= 5'(HOP_HOLDOFF - 1);
       else if (hop_holdoff != '0) hop_holdoff <= hop_holdoff - 5'd1;
+
+      // After a hop the acquisition gear re-centres the code until the count is back at 4 or 5.
+      // The first edge after the hop is skipped, because its code was measured in the old band.
+      hop_skip <= hop_up || hop_down;
+      if (state != STATE_LOCKED) recentre <= 1'b0;
+      else if (hop_up || hop_down) recentre <= 1'b1;
+      else if (!hop_skip && (count == 4'd4 || count == 4'd5)) recentre <= 1'b0;
     end
   end
 
   // Filter and search controls
   assign acquire_update = state == STATE_ACQUIRE
-                          || (state == STATE_ENTRY && frame == FRAME_HOLD && measured);
-  assign fine = state == STATE_FINE || state == STATE_LOCKED;
+                          || (state == STATE_ENTRY && frame == FRAME_HOLD && measured)
+                          || (state == STATE_LOCKED && recentre && !hop_skip);
+  assign fine = state == STATE_FINE || (state == STATE_LOCKED && !recentre);
   assign preload = state == STATE_OFF || state == STATE_BIAS || state == STATE_BAND
                    || state == STATE_TRIM || state == STATE_LOST || state == STATE_FAIL;
   assign preload_held = state == STATE_LOST;

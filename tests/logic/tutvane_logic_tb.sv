@@ -1,12 +1,15 @@
-// Self-checking testbench of tutvane_logic: reset, sequence, filter sign, latency, saturation, lock
+// Self-checking testbench of tutvane_logic around a cycle-level behavioural plant
 `timescale 1ns / 1ps
 
 module tutvane_logic_tb;
   import tutvane_pkg::*;
 
-  localparam real PERIOD = 10.0;
+  // Plant modes
+  localparam int PLANT_FORCED = 0;
+  localparam int PLANT_FREQUENCY = 1;
+  localparam int PLANT_LINEAR = 2;
 
-  logic rst_n;
+  logic rst_n = 1'b0;
   logic clk_ref = 1'b0;
   logic clk_div = 1'b0;
   logic [8:0] q = '0;
@@ -24,25 +27,9 @@ module tutvane_logic_tb;
   logic locked;
   logic [7:0] rdata;
 
-  int failures = 0;
-  int edge_index = 0;
-  real div_rst_fall = -1.0;
-  real div_rst_rise = -1.0;
-  bit div_rst_on_low_ref = 1'b1;
-
   tutvane_logic dut (.*);
 
-  always #(PERIOD / 2) clk_ref = ~clk_ref;
-  always @(posedge clk_ref) edge_index++;
-
-  // The divided clock is not used yet, so a plain 100 MHz toggle will do
-  always #(PERIOD / 2) clk_div = ~clk_div;
-
-  always @(div_rst_n) begin
-    if (clk_ref !== 1'b0) div_rst_on_low_ref = 1'b0;
-    if (bias_en === 1'b1 && div_rst_n === 1'b0) div_rst_fall = $realtime;
-    if (bias_en === 1'b1 && div_rst_n === 1'b1 && div_rst_fall >= 0.0) div_rst_rise = $realtime;
-  end
+  int failures = 0;
 
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -51,14 +38,132 @@ module tutvane_logic_tb;
     end
   endtask
 
-  // The TDC outputs change shortly after its stop edge, the rising edge of clk_ref
-  task automatic code_after_stop(input int ones);
-    @(posedge clk_ref);
-    #1;
-    q[7:0] = 8'((1 << ones) - 1);
-    q[8] = ones > 0;
-  endtask
+  // Reference
+  real period_ns = 10.0;
+  bit ref_running = 1'b1;
+  real last_ref_rise = 0.0;
 
+  always begin
+    #(period_ns / 2.0);
+    if (ref_running) clk_ref = ~clk_ref;
+  end
+
+  always @(posedge clk_ref) last_ref_rise = $realtime;
+
+  // Plant
+  // The frequency plant sets the divided frequency against the reference as
+  // ratio = ratio_mid * 1.14^(band - 3) * (1 + 0.14 x - 0.02 x^2) with x = (code - 64) / 64,
+  // which is concave in the code like the line. The linear plant gives the eight-period error
+  // directly as delta (code - centre) + static_error, for the fine gear.
+  int plant_mode = PLANT_FORCED;
+  real ratio_mid = 1.0;
+  int broken_band = -1;
+  real delta_ps = 22.0;
+  real centre_code = 64.0;
+  real static_error_ps = 0.0;
+  real tap_ps = 100.0;
+  real window_ps = 330.0;
+  real trim_step_ps = 7.0;
+  real cal_offset_ps = 45.0;
+  real cal_noise_ps = 0.0;
+  int forced_count = 4;
+  bit ring_dead = 1'b0;
+  bit forced_garbage = 1'b1;
+
+  real phase_ps = 0.0;
+  bit injected_before = 1'b1;
+  bit held_before = 1'b0;
+  int stop_index = 0;
+  real div_shift_ns = 0.0;
+
+  function automatic real ratio_of(input int band_code, input int code);
+    real x;
+    x = (code - 64) / 64.0;
+    return ratio_mid * (1.14 ** (band_code - 3)) * (1.0 + 0.14 * x - 0.02 * x * x);
+  endfunction
+
+  function automatic real error_of(input int band_code, input int code);
+    if (plant_mode == PLANT_LINEAR) return delta_ps * (code - centre_code) + static_error_ps;
+    if (band_code == broken_band) return 2000.0;
+    return 1000.0 * period_ns * (1.0 - 1.0 / ratio_of(band_code, code));
+  endfunction
+
+  function automatic real centre_threshold_ps(input int trim_code);
+    return trim_code * trim_step_ps - cal_offset_ps;
+  endfunction
+
+  function automatic logic [8:0] word_of(input real phase, input int trim_code);
+    logic [8:0] word;
+    for (int tap = 0; tap < 8; tap++)
+      word[tap] = tap == 4 ? phase > centre_threshold_ps(trim_code) : phase > (tap - 4) * tap_ps;
+    word[8] = word[0];
+    return word;
+  endfunction
+
+  function automatic logic [8:0] forced_word(input int ones);
+    logic [8:0] word;
+    word[7:0] = 8'((1 << ones) - 1);
+    word[8] = ones > 0;
+    return word;
+  endfunction
+
+  // TDC, 1 ns after every stop. At the rising edge the band, code, trim and controls still
+  // hold the values of the cycle that this stop ends.
+  always @(posedge clk_ref) begin
+    logic [8:0] word;
+    bit held;
+    bit restart_edge;
+    bit injected;
+    real error;
+    stop_index++;
+    held = div_rst_n === 1'b0;
+    restart_edge = held_before && !held;
+    error = error_of(int'(band), int'(dac));
+    injected = 1'b0;
+    if (cal === 1'b1) begin
+      word = word_of(cal_noise_ps * ((stop_index % 2) ? 1.0 : -1.0), int'(trim));
+      injected = 1'b1;
+    end else if (held || restart_edge) begin
+      word = '1;
+      phase_ps = 0.0;
+      injected = 1'b1;
+    end else if (inj_en !== 1'b1) begin
+      phase_ps = phase_ps + error;
+      while (phase_ps > 500.0 * period_ns) phase_ps -= 1000.0 * period_ns;
+      while (phase_ps < -500.0 * period_ns) phase_ps += 1000.0 * period_ns;
+      word = word_of(phase_ps, int'(trim));
+    end else begin
+      phase_ps = (injected_before ? 0.0 : phase_ps) + error;
+      injected = phase_ps < window_ps && phase_ps > -window_ps;
+      word = word_of(phase_ps, int'(trim));
+    end
+    if (plant_mode == PLANT_FORCED) word = (held || restart_edge) && forced_garbage ? '1 : forced_word(forced_count);
+    injected_before = injected;
+    held_before = held;
+    q <= #1 word;
+  end
+
+  // Divided clock
+  // It runs while the line is biased and the divider is not held, phase-locked to the
+  // reference while injection runs, and at the ring's own rate otherwise.
+  function automatic real divided_period();
+    if (inj_en === 1'b1 && ref_running) return period_ns;
+    return period_ns - error_of(int'(band), int'(dac)) / 1000.0;
+  endfunction
+
+  always begin
+    wait (bias_en === 1'b1 && div_rst_n === 1'b1 && !ring_dead);
+    #(divided_period() / 2.0);
+    if (bias_en === 1'b1 && div_rst_n === 1'b1) clk_div = 1'b1;
+    #(divided_period() / 2.0);
+    clk_div = 1'b0;
+    if (div_shift_ns > 0.0) begin
+      #(div_shift_ns);
+      div_shift_ns = 0.0;
+    end
+  end
+
+  // Register access
   task automatic write_register(input logic [3:0] where, input logic [7:0] value);
     @(negedge clk_ref);
     addr = where;
@@ -68,156 +173,637 @@ module tutvane_logic_tb;
     we = 1'b0;
   endtask
 
-  function automatic int integrator();
-    return int'(dut.filter.integrator);
-  endfunction
+  task automatic read_register(input logic [3:0] where, output logic [7:0] value);
+    addr = where;
+    #1 value = rdata;
+  endtask
 
-  int dac_before;
-  int step_before;
-  int step_at_next;
-  int step_after;
-  int integrator_then;
-  int cycles_to_lock;
-  int run_total;
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk_ref);
+    #2;
+  endtask
 
-  // DAC codes of the lock run, summed as the filter does: from the first code at 4 or 5 on
-  always @(posedge clk_ref) begin
-    if (dut.lock_detect.run_start) run_total = int'(dac);
-    else if (dut.acquiring) run_total += int'(dac);
-  end
-
-  initial begin
-    // Reset with no unknown output
-    rst_n = 1'b0;
-    repeat (3) @(posedge clk_ref);
+  // Returns 2 ns after the edge that enters the wanted state, with the number of edges waited
+  task automatic wait_state(input state_t wanted, input int limit, output int taken);
+    taken = 0;
+    while (dut.state != wanted && taken < limit) begin
+      @(posedge clk_ref);
+      #1;
+      taken++;
+    end
     #1;
-    check(!$isunknown({dac, band, trim, bias_en, inj_en, cal, div_rst_n, gate_en, locked, rdata}),
-          "unknown output in reset");
-    check(!bias_en && !inj_en && !gate_en && !locked && !div_rst_n, "reset outputs");
+  endtask
 
-    // Presets
-    addr = ADDR_BAND;
-    #1 check(rdata == 8'(BAND_PRESET), "band preset");
-    addr = ADDR_DAC_PRESET;
-    #1 check(rdata == 8'(DAC_PRESET), "dac_preset preset");
-    addr = ADDR_KI_ACQ;
-    #1 check(rdata == 8'(KI_ACQ_PRESET), "ki_acq preset");
-    check(dac == DAC_PRESET && band == BAND_PRESET && trim == TRIM_PRESET, "preset outputs");
-
-    // Bias and lock entry
+  task automatic start(input real period, input logic [7:0] control);
+    rst_n = 1'b0;
+    ref_running = 1'b1;
+    period_ns = period;
+    phase_ps = 0.0;
+    injected_before = 1'b1;
+    held_before = 1'b0;
+    repeat (3) @(posedge clk_ref);
     @(negedge clk_ref);
     rst_n = 1'b1;
-    wait (bias_en === 1'b1);
-    edge_index = 0;
-    wait (inj_en === 1'b1);
-    $display("bias_cycles = %0d", edge_index);
-    check(edge_index == BIAS_CYCLES + 1, "bias step length");
-    wait (div_rst_rise >= 0.0);
-    $display("div_rst_low_ns = %0.1f", div_rst_rise - div_rst_fall);
-    check(div_rst_rise - div_rst_fall == PERIOD, "divider restart is one reference cycle");
-    check(div_rst_on_low_ref, "divider restart moves only while clk_ref is low");
-    check(!cal, "cal stays low");
 
-    // Acquisition, ring fast
-    wait (dut.state == STATE_ACQUIRE);
-    code_after_stop(8);
-    dac_before = dac;
-    repeat (4) @(posedge clk_ref);
-    #1;
-    $display("dac_fast = %0d -> %0d", dac_before, dac);
-    check(dac < dac_before, "ring fast moves the DAC down");
-
-    // Latency, code switched after stop k
-    code_after_stop(8);
-    @(posedge clk_ref);
-    #1 integrator_then = integrator();
-    code_after_stop(1);
-    step_before = integrator() - integrator_then;
+    // The write lands in the first cycle out of the reset synchroniser, inside the bias step
     @(negedge clk_ref);
-    check(integrator() - integrator_then == step_before, "no update on the falling edge");
-    integrator_then = integrator();
+    if (control != 8'h00) write_register(ADDR_CONTROL, control);
+  endtask
+
+  // Watchers
+  // Each records what a case then checks: the DAC codes in lock, the divider restarts in lock
+  // entry and any code update that comes at the wrong edge.
+  int codes_low = 999;
+  int codes_high = -1;
+  int locked_cycles = 0;
+  bit gate_before_lock = 1'b0;
+  bit lor_seen = 1'b0;
+
+  always @(posedge clk_ref) begin
+    if (locked === 1'b1) begin
+      locked_cycles++;
+      if (int'(dac) < codes_low) codes_low = int'(dac);
+      if (int'(dac) > codes_high) codes_high = int'(dac);
+    end
+    if (gate_en === 1'b1 && dut.state != STATE_LOCKED) gate_before_lock = 1'b1;
+  end
+
+  always @(posedge dut.lor) lor_seen = 1'b1;
+
+  task automatic clear_watch();
+    codes_low = 999;
+    codes_high = -1;
+    locked_cycles = 0;
+    gate_before_lock = 1'b0;
+    lor_seen = 1'b0;
+  endtask
+
+  // Locked spread of the linear plant, from the code of every locked cycle: the injected period
+  // carries 7/8 of the eight-period error and each of the other seven -1/8 of it.
+  real spread_high = -1.0e9;
+  real spread_low = 1.0e9;
+  real locked_error_low = 1.0e9;
+  real locked_error_high = -1.0e9;
+
+  always @(posedge clk_ref) begin
+    real error;
+    if (locked === 1'b1 && plant_mode == PLANT_LINEAR) begin
+      error = error_of(int'(band), int'(dac));
+      if (7.0 * error / 8.0 > spread_high) spread_high = 7.0 * error / 8.0;
+      if (-error / 8.0 > spread_high) spread_high = -error / 8.0;
+      if (7.0 * error / 8.0 < spread_low) spread_low = 7.0 * error / 8.0;
+      if (-error / 8.0 < spread_low) spread_low = -error / 8.0;
+      if (error < locked_error_low) locked_error_low = error;
+      if (error > locked_error_high) locked_error_high = error;
+    end
+  end
+
+  task automatic clear_spread();
+    spread_high = -1.0e9;
+    spread_low = 1.0e9;
+    locked_error_low = 1.0e9;
+    locked_error_high = -1.0e9;
+  endtask
+
+  // Cases
+  int taken;
+  logic [7:0] value;
+  int expected_band;
+  int lock_at;
+  int dac_before;
+  int integrator_before;
+  real lor_periods;
+  real lor_worst = 0.0;
+  real parked_at;
+
+  task automatic case_registers();
+    logic [7:0] patterns[16];
+    $display("case registers");
+    start(10.0, 8'h00);
+    read_register(ADDR_BAND, value);
+    check(value[2:0] == BAND_PRESET, "band preset");
+    read_register(ADDR_DAC_PRESET, value);
+    check(value == 8'(DAC_PRESET), "dac_preset preset");
+    read_register(ADDR_TRIM, value);
+    check(value == 8'(TRIM_PRESET), "trim preset");
+    read_register(ADDR_KI_ACQ, value);
+    check(value == 8'(KI_ACQ_PRESET), "ki_acq preset");
+    read_register(ADDR_KI_FINE, value);
+    check(value == 8'(KI_FINE_PRESET), "ki_fine preset");
+    read_register(ADDR_KP, value);
+    check(value == {KP_FINE_PRESET, KP_PRESET}, "kp preset");
+    read_register(ADDR_SCALE_45, value);
+    check(value == {SCALE_PRESET, SCALE_PRESET}, "scale preset");
+    read_register(ADDR_HOP_CODES, value);
+    check(value == 8'(HOP_CODES_PRESET), "hop_codes preset");
+
+    // Every writable register takes a pattern and reads it back, with skip_cal set so that
+    // no search writes over them
+    patterns[ADDR_CONTROL] = 8'h78;
+    patterns[ADDR_BAND] = 8'h05;
+    patterns[ADDR_DAC_PRESET] = 8'h5a;
+    patterns[ADDR_TRIM] = 8'h09;
+    patterns[ADDR_KI_ACQ] = 8'h0c;
+    patterns[ADDR_KI_FINE] = 8'h03;
+    patterns[ADDR_KP] = 8'h21;
+    patterns[ADDR_SCALE_01] = 8'h9a;
+    patterns[ADDR_SCALE_23] = 8'h7b;
+    patterns[ADDR_SCALE_45] = 8'h6c;
+    patterns[ADDR_SCALE_67] = 8'h5d;
+    patterns[ADDR_HOP_CODES] = 8'h3e;
+    foreach (patterns[index]) begin
+      if (index == ADDR_CONTROL || index == ADDR_BAND || index == ADDR_DAC_PRESET
+          || index == ADDR_TRIM || index == ADDR_KI_ACQ || index == ADDR_KI_FINE
+          || index == ADDR_KP || (index >= ADDR_SCALE_01 && index <= ADDR_HOP_CODES))
+        write_register(4'(index), patterns[index]);
+    end
+    foreach (patterns[index]) begin
+      if (index == ADDR_CONTROL || index == ADDR_BAND || index == ADDR_DAC_PRESET
+          || index == ADDR_TRIM || index == ADDR_KI_ACQ || index == ADDR_KI_FINE
+          || index == ADDR_KP || (index >= ADDR_SCALE_01 && index <= ADDR_HOP_CODES)) begin
+        read_register(4'(index), value);
+        check(value == patterns[index], $sformatf("register %0d reads back %02h", index, value));
+      end
+    end
+    check(band == 3'd5 && trim == 4'd9, "band and trim outputs follow their registers");
+    check(dut.scale == 4'h6, "band 5 takes its own gain mantissa");
+
+    // Writes to the read-only registers change nothing
+    write_register(ADDR_STATUS, 8'hff);
+    write_register(ADDR_DAC, 8'h11);
+    write_register(ADDR_TDC, 8'h22);
+    write_register(ADDR_COUNT, 8'h33);
+    read_register(ADDR_STATUS, value);
+    check(value[5] == 1'b0, "status is read-only");
+    foreach (patterns[index]) begin
+      if (index == ADDR_CONTROL || index == ADDR_BAND || index == ADDR_DAC_PRESET
+          || index == ADDR_TRIM || index == ADDR_KI_ACQ || index == ADDR_KI_FINE
+          || index == ADDR_KP || (index >= ADDR_SCALE_01 && index <= ADDR_HOP_CODES)) begin
+        read_register(4'(index), value);
+        check(value == patterns[index], $sformatf("register %0d kept after read-only writes", index));
+      end
+    end
+
+    // Restart strobe reads 0 and returns to the bias step
+    write_register(ADDR_CONTROL, 8'h0a);
+    read_register(ADDR_CONTROL, value);
+    check(value == 8'h08, "restart bit reads 0");
+    cycles(1);
+    check(dut.state == STATE_BIAS, "restart strobe returns to bias");
+  endtask
+
+  task automatic case_cold_start(input real period, input real ratio, input int band_wanted,
+                                 input string name);
+    int bias_cycles;
+    int band_cycles;
+    int trim_cycles;
+    logic [7:0] kept_low;
+    logic [7:0] kept_high;
+    $display("case cold start, %s", name);
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = ratio;
+    broken_band = -1;
+    cal_offset_ps = 45.0;
+    cal_noise_ps = 0.0;
+    clear_watch();
+    start(period, 8'h00);
+
+    wait_state(STATE_BIAS, 10, taken);
+    wait_state(STATE_BAND, 40, bias_cycles);
+    check(bias_cycles == BIAS_CYCLES, $sformatf("bias step of %0d cycles", bias_cycles));
+    check(!inj_en && !cal && bias_en, "injection off in band search");
+    wait_state(STATE_TRIM, 700, band_cycles);
+    $display("band_search_cycles = %0d", band_cycles);
+    check(band_cycles < 600, "band search ends");
+    check(int'(band) == band_wanted, $sformatf("band %0d kept, %0d wanted", band, band_wanted));
+    write_register(ADDR_CONTROL, 8'h00);
+    read_register(ADDR_COUNT, kept_low);
+    write_register(ADDR_CONTROL, 8'h20);
+    read_register(ADDR_COUNT, kept_high);
+    $display("kept_counts = %0d %0d, dac_preset = %0d", kept_low, kept_high, dut.dac_preset);
+    check(kept_low <= 8'd64 && kept_high >= 8'd64, "kept counts bracket 64");
+    check(error_of(int'(band), int'(dut.dac_preset)) < 250.0
+          && error_of(int'(band), int'(dut.dac_preset)) > -250.0,
+          "interpolated preset within 250 ps of the target");
+
+    wait_state(STATE_ENTRY, 100, trim_cycles);
+    $display("trim_cycles = %0d, trim = %0d", trim_cycles, trim);
+    check(int'(trim) == 6, "trim at the largest code with the centre flop early");
+    check(centre_threshold_ps(int'(trim)) <= 0.0
+          && centre_threshold_ps(int'(trim)) > -trim_step_ps, "trimmed threshold within a step");
+
+    wait_state(STATE_LOCKED, 300, lock_at);
+    $display("lock_cycles_from_entry = %0d", lock_at);
+    check(locked === 1'b1 && gate_en === 1'b1, "cold start locks");
+    check(!gate_before_lock, "gate opens only in lock");
+    cycles(100);
+    check(codes_high - codes_low <= 1, $sformatf("locked codes %0d to %0d", codes_low, codes_high));
+    check(locked === 1'b1 && !lor_seen, "lock held, no false loss of reference");
+  endtask
+
+  task automatic case_entry_cadence();
+    int restarts;
+    int dac_moves;
+    int cycle;
+    bit wrong_move;
+    $display("case lock-entry cadence");
+    plant_mode = PLANT_FORCED;
+    forced_count = 1;
+    forced_garbage = 1'b1;
+    start(10.0, 8'h08);
+    wait_state(STATE_ENTRY, 40, taken);
+
+    // Count 1 (ring slow) at every measurement and all ones at held and restart edges. Only
+    // the measurements may move the code, so it must only rise, once a frame.
+    restarts = 0;
+    dac_moves = 0;
+    wrong_move = 1'b0;
+    dac_before = int'(dac);
+    for (cycle = 0; cycle < 30; cycle++) begin
+      @(negedge clk_ref);
+      #1 if (div_rst_n === 1'b0) restarts++;
+      @(posedge clk_ref);
+      #2;
+      if (int'(dac) != dac_before) begin
+        dac_moves++;
+        if (int'(dac) < dac_before) wrong_move = 1'b1;
+        if (dut.frame != FRAME_RELEASE) wrong_move = 1'b1;
+      end
+      dac_before = int'(dac);
+    end
+    $display("entry_restarts = %0d in 30 cycles, dac_moves = %0d", restarts, dac_moves);
+    check(restarts == 10, "one divider hold every three cycles");
+    check(dac_moves == 9, "one update a frame, none in the first");
+    check(!wrong_move, "restart codes never move the DAC, updates only after a hold");
+    check(dut.state == STATE_ENTRY, "no exit on count 1");
+
+    // A measured count of 5 ends the entry after the restart in progress
+    forced_count = 5;
+    wait_state(STATE_ACQUIRE, 10, taken);
+    check(dut.state == STATE_ACQUIRE && taken <= 6, $sformatf("acquire %0d cycles after count 5", taken));
+    check(div_rst_n === 1'b1, "divider released in acquisition");
+  endtask
+
+  task automatic case_acquisition_gear();
+    int step_before;
+    int step_at_next;
+    int step_after;
+    $display("case acquisition sign and latency");
+    plant_mode = PLANT_FORCED;
+    forced_count = 5;
+    start(10.0, 8'h18);
+    wait_state(STATE_ACQUIRE, 40, taken);
+    check(dut.state == STATE_ACQUIRE, "skip_entry reaches acquisition");
+
+    // Ring fast moves the code down
+    forced_count = 7;
+    dac_before = int'(dac);
+    cycles(3);
+    check(int'(dac) < dac_before, "count 7 moves the DAC down");
+
+    // Latency, the count switched after stop k acts at rising edge k+1
     @(posedge clk_ref);
-    #1 step_at_next = integrator() - integrator_then;
-    integrator_then = integrator();
+    #2 integrator_before = int'(dut.filter.integrator);
+    forced_count = 2;
     @(posedge clk_ref);
-    #1 step_after = integrator() - integrator_then;
+    #2 step_before = int'(dut.filter.integrator) - integrator_before;
+    integrator_before = int'(dut.filter.integrator);
+    @(posedge clk_ref);
+    #2 step_at_next = int'(dut.filter.integrator) - integrator_before;
+    integrator_before = int'(dut.filter.integrator);
+    @(posedge clk_ref);
+    #2 step_after = int'(dut.filter.integrator) - integrator_before;
     $display("steps_sixteenths = %0d %0d %0d", step_before, step_at_next, step_after);
-    check(step_before == -int'(KI_ACQ_PRESET) * 7, "step for count 8");
-    check(step_at_next == int'(KI_ACQ_PRESET) * 7, "count from stop k acts at rising edge k+1");
-    check(step_after == int'(KI_ACQ_PRESET) * 7, "step for count 1");
+    check(step_before == -int'(KI_ACQ_PRESET) * 5, "step for count 7");
+    check(step_at_next == int'(KI_ACQ_PRESET) * 5, "count from stop k acts at rising edge k+1");
+    check(step_after == int'(KI_ACQ_PRESET) * 5, "step for count 2");
 
-    // Saturation at both rails
-    code_after_stop(8);
-    repeat (40) @(posedge clk_ref);
-    #1 check(dac == 7'd0 && integrator() == 0, "low rail");
-    code_after_stop(0);
-    repeat (60) @(posedge clk_ref);
-    #1 check(dac == 7'd127 && integrator() == 2047, "high rail");
+    // Per-band mantissa doubles the step
+    write_register(ADDR_SCALE_23, {4'd15, 4'd8});
+    cycles(1);
+    integrator_before = int'(dut.filter.integrator);
+    cycles(1);
+    check(int'(dut.filter.integrator) - integrator_before == (10 * 15 * 5 + 4) / 8,
+          "band 3 mantissa scales the acquisition step");
+    write_register(ADDR_SCALE_23, {4'd8, 4'd8});
 
-    // No lock on a run of count 4 alone, which never crosses the centre flop
-    write_register(ADDR_DAC_PRESET, 8'd64);
-    for (int cycle = 0; cycle < 24; cycle++) code_after_stop(4);
-    check(!locked, "no lock on count 4 alone");
-    code_after_stop(2);
+    // Saturation at both rails, with counts short of full scale so the entry does not restart
+    // and well inside the lock time-out
+    forced_count = 1;
+    cycles(45);
+    check(dac == 7'd127 && dut.filter.integrator == 11'h7ff, "high rail");
+    forced_count = 7;
+    cycles(50);
+    check(dac == 7'd0 && dut.filter.integrator == 11'h000, "low rail");
 
-    // Nor on a run that crosses the centre flop only once
-    for (int cycle = 0; cycle < 20; cycle++) code_after_stop(cycle < 10 ? 4 : 5);
-    check(!locked, "no lock on a single crossing");
-    code_after_stop(2);
+    // Hold freezes the code
+    forced_count = 1;
+    write_register(ADDR_CONTROL, 8'h19);
+    dac_before = int'(dac);
+    cycles(10);
+    check(int'(dac) == dac_before, "hold freezes the DAC");
+    write_register(ADDR_CONTROL, 8'h18);
 
-    // Lock after 16 codes at 4 and 5
-    code_after_stop(4);
-    edge_index = 0;
-    for (int cycle = 0; cycle < 15; cycle++) code_after_stop(cycle % 2 ? 4 : 5);
-    check(!locked, "no lock before 16 codes of a run");
-    wait (locked === 1'b1);
-    cycles_to_lock = edge_index;
-    $display("lock_codes = %0d", cycles_to_lock);
-    // The run starts at the first crossing, the second code here
-    check(cycles_to_lock == LOCK_RUN + 1, "lock 16 codes after the first crossing");
-    check(integrator() == run_total, "integrator loaded with the sum of the run's 16 codes");
-    check(int'(dac) == (run_total + 8) / 16, "DAC at the run's mean code");
-    check(gate_en, "gate_en follows lock");
+    // Four codes at full scale send the logic back to lock entry
+    forced_count = 8;
+    cycles(6);
+    check(dut.state == STATE_ENTRY, "saturated acquisition returns to lock entry");
+  endtask
 
-    // Fine gear on the centre flop
-    code_after_stop(5);
-    @(posedge clk_ref);
-    #1 integrator_then = integrator();
-    @(posedge clk_ref);
-    #1 check(integrator() - integrator_then == -int'(KI_FINE_PRESET), "fine gear, q[4] set moves down");
-    code_after_stop(4);
-    @(posedge clk_ref);
-    #1 integrator_then = integrator();
-    @(posedge clk_ref);
-    #1 check(integrator() - integrator_then == int'(KI_FINE_PRESET), "fine gear, q[4] clear moves up");
+  task automatic case_dither(input real delta, input real centre, input real error, input real period);
+    real bound;
+    real spread;
+    $display("case fine-gear dither, delta %0.0f ps, centre %0.2f, static error %0.1f ps", delta,
+             centre, error);
+    plant_mode = PLANT_LINEAR;
+    delta_ps = delta;
+    centre_code = centre;
+    static_error_ps = error;
+    cal_offset_ps = 0.0;
+    trim_step_ps = 7.0;
+    clear_watch();
+    clear_spread();
+    start(period, 8'h08);
+    write_register(ADDR_TRIM, 8'd0);
+    write_register(ADDR_DAC_PRESET, 8'(int'(centre) - 12));
+    wait_state(STATE_LOCKED, 400, taken);
+    check(locked === 1'b1, "linear plant locks");
+    check(!gate_before_lock, "gate opens only in lock");
+    cycles(200);
+    spread = spread_high - spread_low;
+    bound = 7.0 * delta / 8.0;
+    if ((locked_error_low + locked_error_high) / 2.0 + delta / 2.0 > bound)
+      bound = (locked_error_low + locked_error_high) / 2.0 + delta / 2.0;
+    if (-(locked_error_low + locked_error_high) / 2.0 + delta / 2.0 > bound)
+      bound = -(locked_error_low + locked_error_high) / 2.0 + delta / 2.0;
+    $display("locked_codes = %0d to %0d over %0d cycles, spread_ps = %0.1f, bound_ps = %0.1f",
+             codes_low, codes_high, locked_cycles, spread, bound);
+    check(codes_high - codes_low == 1, "two-code dither from the first locked cycle");
+    check(spread <= bound + 0.01, "locked spread within max(7 delta / 8, |e| + delta / 2)");
+  endtask
 
-    // Loss of lock after 4 codes at full scale
-    code_after_stop(8);
-    code_after_stop(8);
-    code_after_stop(8);
-    @(posedge clk_ref);
-    #1 check(locked, "lock held through 3 full-scale codes");
-    code_after_stop(4);
-    code_after_stop(8);
-    code_after_stop(8);
-    code_after_stop(8);
-    code_after_stop(8);
-    @(posedge clk_ref);
-    @(posedge clk_ref);
-    #1 check(!locked && !gate_en && dut.state == STATE_ACQUIRE, "lock lost after 4 full-scale codes");
+  task automatic case_preset_error(input real error, input real delta, input logic [7:0] control);
+    int preset;
+    $display("case preset %0.0f ps from lock, delta %0.0f ps, control %02h", error, delta, control);
+    plant_mode = PLANT_LINEAR;
+    delta_ps = delta;
+    centre_code = 60.4;
+    static_error_ps = 0.0;
+    cal_offset_ps = 0.0;
+    clear_watch();
+    start(10.0, control);
+    write_register(ADDR_TRIM, 8'd0);
+    preset = int'(centre_code + error / delta);
+    write_register(ADDR_DAC_PRESET, 8'(preset));
+    wait_state(STATE_ENTRY, 40, taken);
+    $display("start_error_ps = %0.0f", error_of(int'(band), preset));
+    wait_state(STATE_LOCKED, LOCK_TIMEOUT, lock_at);
+    $display("lock_cycles_from_entry = %0d", lock_at);
+    check(locked === 1'b1 && !gate_before_lock, "locks from the preset");
+    cycles(40);
+    check(codes_high - codes_low == 1, "two-code dither");
+  endtask
 
-    // Loss of lock at a rail
-    for (int cycle = 0; cycle < 20; cycle++) code_after_stop(cycle % 2 ? 4 : 5);
-    check(locked, "relock");
-    write_register(ADDR_KI_FINE, 8'd15);
-    for (int cycle = 0; cycle < 200 && locked; cycle++) code_after_stop(5);
-    check(!locked, "lock lost at the low rail");
+  task automatic case_dead_ring();
+    $display("case ring that does not start");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    ring_dead = 1'b1;
+    start(10.0, 8'h00);
+    wait_state(STATE_BAND, 40, taken);
+    wait_state(STATE_FAIL, ALIVE_TIMEOUT + 10, taken);
+    $display("dead_ring_cycles = %0d", taken);
+    check(dut.state == STATE_FAIL && taken <= ALIVE_TIMEOUT + 2, "band search times out with no divided edges");
+    ring_dead = 1'b0;
+  endtask
 
-    // Restart strobe returns to the bias step
+  task automatic case_cal_fail_band();
+    $display("case band that cannot reach the target");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.45;
+    clear_watch();
+    start(10.0, 8'h00);
+    wait_state(STATE_FAIL, 800, taken);
+    read_register(ADDR_STATUS, value);
+    check(dut.state == STATE_FAIL && value[5] && value[3:0] == 4'(STATE_FAIL), "cal_fail after band search");
+    check(!inj_en && !gate_en, "output closed on cal_fail");
+
+    // A ring 2.4 times the reference, free-running in fail, must not look like a lost reference
+    ratio_mid = 2.4 / (1.14 ** (int'(band) - 3)) / (1.0 + 0.14 * (int'(dac) - 64) / 64.0
+                - 0.02 * ((int'(dac) - 64) / 64.0) ** 2);
+    cycles(100);
+    check(!lor_seen, "no loss of reference with clk_div at 2.4 times the reference");
+
+    // Restart clears cal_fail
     write_register(ADDR_CONTROL, 8'h02);
-    @(posedge clk_ref);
-    #1 check(dut.state == STATE_BIAS && !inj_en && bias_en, "restart strobe");
+    cycles(1);
+    check(dut.state == STATE_BIAS && !dut.cal_fail, "restart clears cal_fail");
+  endtask
 
+  task automatic case_cal_fail_trim();
+    $display("case trim that cannot centre");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    cal_offset_ps = 130.0;
+    start(10.0, 8'h00);
+    wait_state(STATE_FAIL, 800, taken);
+    check(dut.state == STATE_FAIL && dut.cal_fail && int'(trim) == 15, "cal_fail at trim 15");
+    cal_offset_ps = 45.0;
+  endtask
+
+  task automatic case_trim_half();
+    $display("case trim search stops at half ones");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    cal_offset_ps = 35.0;
+    cal_noise_ps = 2.0;
+    start(10.0, 8'h00);
+    wait_state(STATE_ENTRY, 800, taken);
+    check(int'(trim) == 5, $sformatf("trim stops at 5 with 8 ones of 16, got %0d", trim));
+    cal_noise_ps = 0.0;
+    cal_offset_ps = 45.0;
+  endtask
+
+  task automatic case_fallback();
+    $display("case lock time-out and fallback to the other band");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    broken_band = -1;
+    clear_watch();
+    start(10.0, 8'h00);
+    wait_state(STATE_ENTRY, 800, taken);
+    check(int'(band) == 3 && dut.other_ok, "both candidates bracket");
+
+    // Band 3 turns 2 ns fast whatever its code, so its lock entry never fits the window
+    broken_band = 3;
+    wait_state(STATE_TRIM, LOCK_TIMEOUT + 10, taken);
+    $display("timeout_cycles = %0d", taken);
+    check(taken == LOCK_TIMEOUT, "time-out after 256 cycles");
+    check(int'(band) == 4, "fallback to band 4");
+    wait_state(STATE_LOCKED, 400, taken);
+    check(locked === 1'b1 && int'(band) == 4, "locks in the other band");
+
+    // With both bands broken the second time-out is cal_fail
+    broken_band = -1;
+    write_register(ADDR_CONTROL, 8'h02);
+    wait_state(STATE_ENTRY, 800, taken);
+    broken_band = 3;
+    wait_state(STATE_TRIM, LOCK_TIMEOUT + 10, taken);
+    broken_band = 4;
+    wait_state(STATE_FAIL, LOCK_TIMEOUT + 200, taken);
+    check(dut.state == STATE_FAIL && dut.cal_fail, "cal_fail after both candidates time out");
+    broken_band = -1;
+  endtask
+
+  task automatic case_hop();
+    int band_before;
+    bit gate_dropped;
+    int hops;
+    $display("case band hop in lock");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    clear_watch();
+    start(10.0, 8'h00);
+    wait_state(STATE_LOCKED, 1200, taken);
+    check(locked === 1'b1, "locked before the drift");
+    read_register(ADDR_HOP_CODES, value);
+    $display("hop_codes = %0d", value);
+    band_before = int'(band);
+    gate_dropped = 1'b0;
+    hops = 0;
+
+    // The ring slows by 0.02 % a cycle, as a hot lock cooling down would
+    for (int cycle = 0; cycle < 900 && hops == 0; cycle++) begin
+      @(posedge clk_ref);
+      ratio_mid = ratio_mid * 0.9998;
+      #2;
+      if (gate_en !== 1'b1) gate_dropped = 1'b1;
+      if (int'(band) != band_before) hops++;
+    end
+    check(hops == 1 && int'(band) == band_before + 1, "one hop to the next band up");
+    dac_before = int'(dac);
+    for (int cycle = 0; cycle < 60; cycle++) begin
+      @(posedge clk_ref);
+      #2 if (gate_en !== 1'b1) gate_dropped = 1'b1;
+    end
+    check(!gate_dropped && locked === 1'b1, "output kept through the hop");
+    check(int'(dac) < 100, "code moved away from the rail");
+
+    // A sudden jump out of range is a loss of lock and restarts the band search
+    ratio_mid = ratio_mid * 0.7;
+    wait_state(STATE_BAND, 20, taken);
+    check(dut.state == STATE_BAND && !gate_en, $sformatf("loss of lock after %0d cycles", taken));
+    ratio_mid = 0.985;
+  endtask
+
+  task automatic stop_reference(input bit high, input real shift_ns, output real periods);
+    real free_period;
+    // Move the divided clock against the reference, then stop the reference on the wanted level
+    @(posedge clk_div);
+    div_shift_ns = shift_ns;
+    cycles(3);
+    if (high) @(posedge clk_ref);
+    else @(negedge clk_ref);
+    #0.1 ref_running = 1'b0;
+    free_period = divided_period();
+    wait (gate_en === 1'b0);
+    parked_at = $realtime;
+    periods = (parked_at - last_ref_rise) / free_period;
+  endtask
+
+  task automatic restart_reference();
+    @(negedge clk_div);
+    #0.3 ref_running = 1'b1;
+  endtask
+
+  task automatic case_loss_of_reference(input real period);
+    $display("case loss of reference at 16 phases of clk_div, %0.1f ns", period);
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    clear_watch();
+    start(period, 8'h00);
+    wait_state(STATE_LOCKED, 1200, taken);
+    for (int phase = 0; phase < 32; phase++) begin
+      wait_state(STATE_LOCKED, 400, taken);
+      check(locked === 1'b1, "locked before the stop");
+      cycles(4);
+      dac_before = int'(dac);
+      stop_reference(phase % 2, (phase / 2) * period / 16.0, lor_periods);
+      if (lor_periods > lor_worst) lor_worst = lor_periods;
+      check(lor_periods >= 2.0 && lor_periods <= 3.51,
+            $sformatf("gate_en low %0.2f divided periods after the last edge", lor_periods));
+      #(3.0 * period);
+      check(gate_en === 1'b0 && locked === 1'b0, "output parked while the reference is away");
+      restart_reference();
+      wait_state(STATE_LOST, 10, taken);
+      read_register(ADDR_STATUS, value);
+      check(value[6] && value[3:0] == 4'(STATE_LOST), "lor in status");
+      wait_state(STATE_ENTRY, 40, taken);
+      check(dut.state == STATE_ENTRY, "a loss in lock resumes at lock entry");
+      check(int'(dut.filter.integrator) == dac_before * 16 + 8, "integrator preloaded from the held code");
+      check(gate_en === 1'b0, "gate stays closed until relock");
+    end
+    wait_state(STATE_LOCKED, 400, taken);
+    check(locked === 1'b1 && gate_en === 1'b1, "relock after the last loss");
+  endtask
+
+  task automatic case_loss_in_calibration();
+    $display("case loss of reference during band search");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    start(10.0, 8'h00);
+    wait_state(STATE_BAND, 40, taken);
+    cycles(150);
+    @(negedge clk_ref);
+    ref_running = 1'b0;
+    #(60.0);
+    restart_reference();
+    wait_state(STATE_LOST, 10, taken);
+    check(dut.state == STATE_LOST, "loss seen in band search");
+    wait_state(STATE_BIAS, 40, taken);
+    check(dut.state == STATE_BIAS && dut.kept_low == 8'd0, "restart from bias with the counts cleared");
+    wait_state(STATE_LOCKED, 1200, taken);
+    check(locked === 1'b1 && int'(band) == 3, "locks after the restart");
+  endtask
+
+  task automatic case_gate_off();
+    $display("case gate_off");
+    write_register(ADDR_CONTROL, 8'h04);
+    cycles(2);
+    check(locked === 1'b1 && gate_en === 1'b0, "gate_off closes the gate in lock");
+    write_register(ADDR_CONTROL, 8'h00);
+    cycles(2);
+    check(gate_en === 1'b1, "gate reopens");
+  endtask
+
+  initial begin
+    case_registers();
+    case_cold_start(10.0, 0.985, 3, "100 MHz, both candidates bracket");
+    case_gate_off();
+    case_cold_start(13.333, 0.90, 4, "75 MHz, the neighbour brackets");
+    case_entry_cadence();
+    case_acquisition_gear();
+    case_dither(22.0, 50.37, 6.0, 10.0);
+    case_dither(22.0, 70.81, -9.0, 10.0);
+    case_dither(31.0, 50.62, 4.0, 10.0);
+    case_dither(31.0, 41.15, -12.0, 13.333);
+    case_preset_error(300.0, 22.0, 8'h08);
+    case_preset_error(-300.0, 22.0, 8'h08);
+    case_preset_error(1000.0, 22.0, 8'h08);
+    case_preset_error(-1000.0, 31.0, 8'h08);
+    case_preset_error(250.0, 22.0, 8'h18);
+    case_preset_error(-250.0, 31.0, 8'h18);
+    case_cal_fail_band();
+    case_dead_ring();
+    case_cal_fail_trim();
+    case_trim_half();
+    case_fallback();
+    case_hop();
+    case_loss_of_reference(10.0);
+    case_loss_of_reference(13.333);
+    case_loss_in_calibration();
+
+    $display("lor_periods = %0.2f", lor_worst);
     $display("fails = %0d", failures);
     if (failures != 0) $fatal(1, "tutvane_logic_tb: %0d failures", failures);
     $finish;
@@ -225,7 +811,8 @@ module tutvane_logic_tb;
 
   // Watchdog by cycle count
   initial begin
-    repeat (2000) @(posedge clk_ref);
+    repeat (400000) @(posedge clk_div or posedge clk_ref);
+    $display("fails = %0d", failures + 1);
     $fatal(1, "tutvane_logic_tb: watchdog");
   end
 
