@@ -14,24 +14,30 @@ Cref clk_ref 0 5f
 Vrst rst_n 0 PWL(0 0 32n 0 32.05n {vdd})
 Vlow low 0 0
 
+* Register write in the bias step: control = 0x18 (skip_cal, skip_entry), taken at edge 6 (65 ns)
+Vwe we 0 PWL(0 0 61n 0 61.05n {vdd} 70n {vdd} 70.05n 0)
+Vskip skip 0 PWL(0 0 61n 0 61.05n {vdd} 70n {vdd} 70.05n 0)
+
 * TDC code
 * Each change comes 1 ns after a reference rising edge (edge k at 5 ns + k * 10 ns), as the
-* TDC outputs do after their stop edge. Count 1 until stop 25, count 8 from stop 25 (ring fast),
-* count 1 from stop 33 (ring slow), then 5 and 4 in turn from stop 41 (dithering about the centre flop).
+* TDC outputs do after their stop edge. Count 1 until stop 25, count 7 from stop 25 (ring fast,
+* short of full scale so acquisition does not restart), count 1 from stop 33 (ring slow), then
+* two codes of 5 and two of 4 in turn from stop 41, so that the fine gear, which decides on every
+* second edge, sees both signs.
 Vq0 q0 0 {vdd}
 Vq8 q8 0 {vdd}
 Vfast qfast 0 PWL(0 0 256n 0 256.05n {vdd} 336n {vdd} 336.05n 0)
 Vcentre qcentre 0 PWL(0 0 256n 0 256.05n {vdd} 336n {vdd} 336.05n 0 416n 0 416.05n {vdd})
-Bfour qfour 0 V = time < 416.05n ? v(qcentre) : (floor((time - 416.05n) / 10n) - 2 * floor((time - 416.05n) / 20n) < 0.5 ? {vdd} : 0)
+Bfour qfour 0 V = time < 416.05n ? v(qcentre) : (floor((time - 416.05n) / 20n) - 2 * floor((time - 416.05n) / 40n) < 0.5 ? {vdd} : 0)
 
 * Into the digital domain
 .model bridge_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p
-Aref [clk_ref rst_n low] [clk_ref_d rst_n_d low_d] bridge_in
-Aq [q8 qfast qfast qfast qfour qcentre qcentre qcentre q0] [q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
+Aref [clk_ref rst_n low we skip] [clk_ref_d rst_n_d low_d we_d skip_d] bridge_in
+Aq [q8 low qfast qfast qfour qcentre qcentre qcentre q0] [q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
 
 * Logic, vectors written MSB first: in = {wdata, addr, we, q, clk_div, clk_ref, rst_n}
-Alogic [low_d low_d low_d low_d low_d low_d low_d low_d
-+ low_d low_d low_d low_d low_d
+Alogic [low_d low_d low_d skip_d skip_d low_d low_d low_d
++ low_d low_d low_d low_d we_d
 + q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d
 + low_d clk_ref_d rst_n_d]
 + [rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
@@ -50,7 +56,7 @@ Vss vss 0 0
 Cdivrst div_rst_n 0 5f
 
 .control
-tran 100p 720n 0 10p
+tran 100p 1020n 0 10p
 let half = 0.5 * v(vdd)[0]
 meas tran div_rst_fall when v(div_rst_n)=half fall=1 td=100n
 meas tran div_rst_rise when v(div_rst_n)=half rise=1 td=100n
@@ -63,7 +69,7 @@ let code = (v(d0) gt high) + 2 * (v(d1) gt high) + 4 * (v(d2) gt high) + 8 * (v(
 let lock = v(locked) gt high
 
 * DAC code 2 ns after each rising edge, and again 2 ns after the falling edge
-let edges = 70
+let edges = 100
 let dac = vector(edges + 1)
 let locked_at = vector(edges + 1)
 let off_edge_changes = 0
@@ -84,6 +90,7 @@ end
 * Figures
 * Stop 33 is the first to carry count 1. Its code reaches the DAC at rising edge 34, the ring
 * runs on it during cycle 34, and stop 35 sees it, so the latency is the rise edge minus 33, plus 1.
+* Lock comes after the acquisition run of 16 codes and the fine gear's 16 settled cycles.
 let first_rise = 0
 let k = 34
 while k <= 41

@@ -11,7 +11,7 @@ VERILATOR ?= verilator
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: cosim lint logic_smoke cosim_smoke
+.PHONY: cosim lint logic_smoke logic_reset logic_synth logic_fault cosim_smoke
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 
@@ -42,8 +42,31 @@ logic_smoke:
 	$(IVERILOG) -g2012 -o build/logic/tutvane_logic_tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_tb.sv
 	$(VVP) -n build/logic/tutvane_logic_tb.vvp
 
+logic_reset:
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/tutvane_logic_reset_tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_reset_tb.sv
+	$(VVP) -n build/logic/tutvane_logic_reset_tb.vvp
+
+# The testbench on a copy with the planted filter-sign fault. It passes only when the testbench
+# runs and counts failures, so a copy that does not build is no catch.
+logic_fault:
+	rm -rf build/logic/fault
+	mkdir -p build/logic/fault
+	cp -r rtl tests build/logic/fault/
+	cd build/logic/fault && patch -p1 --quiet < tests/faults/filter_sign.patch
+	cd build/logic/fault && $(IVERILOG) -g2012 -o tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_tb.sv
+	cd build/logic/fault && { $(VVP) -n tb.vvp > tb.log 2>&1; test $$? -ne 0; }
+	grep -E '^fails = [1-9][0-9]*$$' build/logic/fault/tb.log
+
+# Generic synthesis, which must infer no latch
+logic_synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_SOURCES); synth -top tutvane_logic; select -assert-none t:\$$_DLATCH_* t:\$$_SR_* t:\$$dlatch t:\$$sr; stat" > /dev/null
+	grep -E '^ +[0-9]+ cells$$' build/logic/synth.log | tail -1
+
 # The deck prints its findings; the expected ones are checked here so that a wrong sign or latency fails.
-# Lock comes 17 codes after the first code at the centre, as the run starts at its first crossing.
+# Lock comes 34 codes after the first code at the centre: the acquisition run from its first crossing,
+# then 16 cycles of the fine gear on two adjacent codes.
 cosim_smoke: cosim
 	mkdir -p build/runs/logic
 	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER) \
@@ -52,5 +75,5 @@ cosim_smoke: cosim
 	grep -qx 'latency_cycles = 2' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_down = 1' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_up = 1' build/runs/logic/cosim_smoke_$(CORNER).log
-	grep -qx 'lock_codes = 17' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'lock_codes = 34' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_changes_off_edge = 0' build/runs/logic/cosim_smoke_$(CORNER).log

@@ -44,9 +44,10 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 1. A binary search over band[2:0] at DAC code 64, MSB first. A trial bit is kept when the count is 64 or less. The result k is the fastest band that is not fast at mid-code (band 0 if none).
 2. Band k and its neighbour k+1 (band 6 when k is 7) are each counted at codes 16 and 112.
 3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. Of the bracketing bands, the one with the smaller |c16 + c112 − 128| is kept, band k on a tie. With no bracketing band the search ends in cal_fail.
-4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and |x_kept − x_other| to hop_codes, so the band hop uses the counted ratio.
+4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and the other band's x is kept for the fallback.
+5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
 
-Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the interpolation 32 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
+Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the three divisions 51 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
 
 The count is made in the clk_div domain. An 8-bit counter on clk_div is copied into a Gray-coded register, which crosses into clk_ref through two flops a bit. The search takes the converted value at the start and at the end of the window and subtracts them modulo 256. Only one bit of the Gray code changes per divided edge, so a sample taken during a change is either the old or the new value, and the count is off by one at most. Both samples see the same synchroniser delay, so the window is still 64 cycles long.
 
@@ -80,21 +81,23 @@ The fine gear updates on every second rising edge, starting with the second edge
 
 ### Locked
 
-In lock the fine gear keeps running, and loss of lock is armed. Loss of lock is four consecutive codes at count 0 or 8, or the integrator at a rail with no band to hop to, and it starts the band search again (lock entry when skip_cal is set).
+In lock the fine gear keeps running, and loss of lock is armed. Loss of lock is four consecutive codes at count 0 or 8, or the integrator at a rail with no band to hop to, and it starts the band search again (the bias step and lock entry from dac_preset when skip_cal is set).
 
-When the integrator comes within 4 codes of a rail on a decision edge, the logic hops to the neighbouring band in the same update: one band up and the integrator down by hop_codes near the top rail, and the reverse near the bottom. Injection and the gate stay on. The hop takes the place of that edge's decision, and no second hop is made within 32 cycles.
+When the integrator comes within 4 codes of a rail on a decision edge, the logic hops to the neighbouring band in the same update: one band up and the integrator down by hop_codes near the top rail, or one band down and the integrator up by 7/8 of hop_codes near the bottom rail, because adjacent bands are about 1.14 apart. Injection and the gate stay on. The hop takes the place of that edge's decision, and no second hop is made within 32 cycles.
+
+The code map is concave, so the chords through two counts misjudge the step by several codes (8 codes, about 175 ps, for the concave plant of the testbench). After a hop the acquisition gear therefore re-centres the code until the count is back at 4 or 5, skipping the first edge, whose code was measured in the old band, and the fine gear then takes over again.
 
 ### Loss of reference
 
-Every rising edge of clk_ref toggles a flop. One clk_div flop samples the toggle on each rising edge of clk_div, and a second keeps its previous sample, so the two differ when at least one reference edge came in the last divided period. This is a sticky flag that sampling clears, with no asynchronous clear that could lose an edge. On the falling edge of clk_div a counter of empty samples is updated, and the second empty sample in a row sets lor. The lor flop resets the `gate_en` and `locked` flops asynchronously, so the output is parked without any clk_ref edge.
+Every rising edge of clk_ref advances a 3-bit Gray count. One rank of clk_div flops samples it on each rising edge of clk_div, and a second keeps the previous sample, so the two differ when at least one reference edge came in the last divided period. This is a sticky flag that sampling clears, with no asynchronous clear that could lose an edge, and up to seven edges in one divided period are told apart from none (a single toggle would read two edges as none whenever the ring runs slower than the reference). On the falling edge of clk_div a counter of empty samples is updated, and the second empty sample in a row sets lor. The lor flop resets the `gate_en` and `locked` flops asynchronously, so the output is parked without any clk_ref edge.
 
 The last reference edge is sampled within one divided period, and lor is set on the falling edge two periods after that sample. The output is therefore gated 2.5 to 3.5 divided periods after the last reference edge, plus cgate's synchroniser on the output clock (two or three ring periods, about 0.3 of a divided period), against a limit of 4.
 
-The sampling flop can go metastable when a reference edge meets a clk_div edge. Nothing reads it until the falling edge half a divided period later, which is ample time to resolve at these rates. Whichever way it resolves, the edge is counted in this sample or the next one, which is the same as an edge that just missed the sample, so metastability costs nothing beyond the 3.5-period worst case.
+A sampling flop can go metastable when a reference edge meets a clk_div edge. Only one bit of the Gray count changes per edge, so at most one flop is caught, and nothing reads it until the falling edge half a divided period later, which is ample time to resolve at these rates (5 ns at 100 MHz). Whichever way it resolves, the edge is counted in this sample or the next one, which is the same as an edge that just missed the sample, so metastability costs nothing beyond the 3.5-period worst case.
 
 While injection is off (bias, band search, trim, lost and fail) the ring runs free and clk_div can be up to 2.4 times the reference, which could give two empty samples with the reference present. In these states lor needs three empty samples instead. The gate is closed in all of them, so the slower detection costs nothing. clk_div also pauses while the divider is held during lock entry, which only delays the next sample.
 
-lor crosses into clk_ref through two flops, for the status register and the sequencer. The sequencer goes to lost, forces its own `gate_en` low and acknowledges through two clk_div flops. lor is cleared on the first sample that sees a reference edge after the acknowledgement, so the output cannot open again before the sequencer has closed its own gate. Once lor has been low for 8 reference cycles, a loss before lock restarts from the bias step with the search results cleared, and a loss in lock resumes at lock entry with the integrator preloaded from the held DAC code.
+lor crosses into clk_ref through two flops, for the status register and the sequencer. The sequencer goes to lost, forces its own `gate_en` low and acknowledges through two clk_div flops. lor is cleared on the first sample that sees a reference edge after the acknowledgement, so the output cannot open again before the sequencer has closed its own gate. Once lor has been low for 8 reference cycles, a loss before lock restarts from the bias step with the search results cleared, and a loss in lock resumes at lock entry with the integrator preloaded from the held DAC code. The logic runs three edges on the returning reference before it reaches the lost state, and the fine gear may act on garbage codes there, so the preload takes the DAC code from before those three edges.
 
 ## Filter
 
@@ -104,7 +107,7 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 
 | Gear | Error | Integral step per update | Proportional term | Updates |
 |---|---|---|---|---|
-| entry, acquire | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge in acquire |
+| entry, acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge otherwise |
 | fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
 
 Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition step is rounded to 1/16 LSB.
@@ -131,7 +134,87 @@ Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is 
 | 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 8, 8 | |
 | 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 8, 8 | |
 | 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 8, 8 | |
-| 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop |
+| 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop up, 7/8 of it for a hop down |
 | 15 | count | ro | [7:0] | | band-search count picked by count_select: 0 kept band at code 16, 1 kept band at 112, 2 other band at 16, 3 other band at 112 |
 
 The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window.
+
+## Co-simulation
+
+`make cosim` runs ngspice's vlnggen script on the sources with Verilator and makes `build/cosim/tutvane_cosim.so`. vlnggen names the library after a `.v` source and names it `.so` when every source is `.sv`, so the make rule renames it. The same rule writes `build/cosim/tutvane_cosim.inc`, which holds the `.model` line with the absolute path of the library. d_cosim opens the library relative to ngspice's working directory (the run folder), and sim/run.py puts the project root on ngspice's sourcepath, so a deck reaches the model by including that file by its path from the root.
+
+The wrapper has one input and one output vector because vlnggen reorders ports. d_cosim maps the first node in each list to the most significant bit, so the lists are written MSB first.
+
+| Vector | Bits | Signal |
+|---|---|---|
+| in | [0] | rst_n |
+| in | [1] | clk_ref |
+| in | [2] | clk_div |
+| in | [11:3] | q[8:0] |
+| in | [12] | we |
+| in | [16:13] | addr[3:0] |
+| in | [24:17] | wdata[7:0] |
+| out | [6:0] | dac[6:0] |
+| out | [9:7] | band[2:0] |
+| out | [13:10] | trim[3:0] |
+| out | [14] | bias_en |
+| out | [15] | inj_en |
+| out | [16] | cal |
+| out | [17] | div_rst_n |
+| out | [18] | gate_en |
+| out | [19] | locked |
+| out | [27:20] | rdata[7:0] |
+
+A deck instantiates it like this, with digital nodes on both sides of adc_bridge and dac_bridge models whose delays are set to a few picoseconds (the XSPICE default is 1 ns):
+
+```
+.include "build/cosim/tutvane_cosim.inc"
+Alogic [wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ad3 ad2 ad1 ad0 we
++ q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d clk_div_d clk_ref_d rst_n_d]
++ [rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 locked_d gate_en_d div_rst_n_d cal_d inj_en_d bias_en_d
++ trim3_d trim2_d trim1_d trim0_d band2_d band1_d band0_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ tutvane_logic_cosim
+```
+
+The model's output delay is 10 ps. Verilator is two-state, so an unknown input bit keeps its previous value.
+
+## Checks
+
+| Target | What it does |
+|---|---|
+| `make lint` | `verilator --lint-only -Wall` and an Icarus compile of every source |
+| `make logic_synth` | generic Yosys synthesis (read_slang), which fails on any latch |
+| `make logic_smoke` | Icarus testbench tests/logic/tutvane_logic_tb.sv around a behavioural plant, non-zero exit on any failure |
+| `make logic_reset` | Icarus reset test tests/logic/tutvane_logic_reset_tb.sv, prints `x_outputs` and fails on any unknown output bit |
+| `make logic_fault` | the testbench on a copy with tests/faults/filter_sign.patch applied, which must report failures |
+| `make cosim_smoke` | benches/cosim_smoke.sp at one corner in build/runs/logic/ |
+
+The testbench's plant works cycle by cycle. In its frequency mode the divided clock runs at ratio_mid · 1.14^(band − 3) · (1 + 0.14x − 0.02x²) times the reference, with x = (code − 64)/64, which is concave in the code as the line is. In its linear mode the eight-period error is δ·(code − c0) + e, for the fine gear. The TDC reads the error against taps of 100 ps with the centre threshold at trim · 7 ps minus an offset, all ones on held and restart edges, and the phase accumulates whenever the error leaves a window of ±330 ps. Its cases and what they show:
+
+| Case | Checks |
+|---|---|
+| registers | presets, every writable register read back, read-only registers unchanged by writes, restart strobe |
+| cold start at 100 and 75 MHz | 16-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
+| lock-entry cadence | one divider hold in three cycles, one update a frame and none in the first, restart codes never used, exit on a measured count of 5 |
+| acquisition gear | sign, two-cycle latency, per-band mantissa, both rails, hold, return to entry after four saturated codes |
+| fine-gear dither | δ = 22 and 31 ps, static errors from −12 to +6 ps, 100 and 75 MHz: exactly two adjacent codes from the first locked cycle, spread within max(7δ/8, \|e\| + δ/2) |
+| presets | ±300 and ±1000 ps through lock entry, ±250 ps with skip_entry |
+| cal_fail | no band brackets the target, a ring that never starts, a trim beyond code 15, and no false loss of reference with clk_div at 2.4 times the reference |
+| trim at half ones | the search stops where the centre flop reads 8 ones in 16 |
+| fallback | lock time-out after 256 cycles, the other candidate locks, and both failing end in cal_fail |
+| band hop | a ring slowing by 0.02 % a cycle hops one band up with the gate open, then a jump out of range is a loss of lock |
+| loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
+
+The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 6.9 s):
+
+| Figure | Value |
+|---|---|
+| latency_cycles | 2 |
+| dac_moves_down | 1 |
+| dac_moves_up | 1 |
+| dac_step_lsb | 3.125 |
+| lock_codes | 34 |
+| dac_changes_off_edge | 0 |
+| div_rst_low_ns | 9.97 |
+
+In lock the deck's code alternates between 77 and 78, each held for two cycles, as the fine gear decides on every second edge.
