@@ -655,6 +655,23 @@ module tutvane_logic_tb;
     broken_band = -1;
   endtask
 
+  // Code of the band at which the plant's ratio equals a given ratio, by bisection
+  function automatic real code_at(input int band_code, input real ratio);
+    real low;
+    real high;
+    real middle;
+    real x;
+    low = -200.0;
+    high = 400.0;
+    repeat (60) begin
+      middle = (low + high) / 2.0;
+      x = (middle - 64.0) / 64.0;
+      if (ratio_mid * (1.14 ** (band_code - 3)) * (1.0 + 0.14 * x - 0.02 * x * x) < ratio) low = middle;
+      else high = middle;
+    end
+    return low;
+  endfunction
+
   task automatic case_hop();
     int band_before;
     bit gate_dropped;
@@ -668,6 +685,9 @@ module tutvane_logic_tb;
     check(locked === 1'b1, "locked before the drift");
     read_register(ADDR_HOP_CODES, value);
     $display("hop_codes = %0d", value);
+    $display("plant_hop_up_from_123 = %0.1f, plant_hop_down_from_4 = %0.1f, plant_target_distance = %0.1f",
+             123.0 - code_at(4, ratio_of(3, 123)), code_at(2, ratio_of(3, 4)) - 4.0,
+             code_at(3, 1.0) - code_at(4, 1.0));
     band_before = int'(band);
     gate_dropped = 1'b0;
     hops = 0;
