@@ -3,7 +3,10 @@
 .param target_low=600 target_high=800 fit=1 band_first=0 band_last=7
 .include "header.spice"
 .include "design.spice"
-.option method=trap
+
+* The ring's period moves by up to 2 % with the time step at the default reltol, against 0.15 % a
+* DAC code, and settles to 0.01 % at 1e-4, where 25 steps a period are enough.
+.option method=trap reltol=1e-4
 
 Vline vddl 0 {vdd}
 Vdac vdda 0 {vdd}
@@ -99,7 +102,7 @@ while b < 8
 end
 let searched = jobs
 let span = 50e-9
-let step = 25e-12
+let step = 40e-12
 let j = 0
 while j < jobs
   let b = job_band[j]
@@ -124,7 +127,7 @@ while j < jobs
   * the span and step of the code before them serve.
   if j > searched - 0.5 & code = 0
     let span = 10.5e-6 / (0.6 * f64[b])
-    let step = 20e-3 / f64[b]
+    let step = 40e-3 / f64[b]
   end
   set last = $curplot
   tran $&step $&span 0 $&step
@@ -135,7 +138,7 @@ while j < jobs
   set fvalue = $&fnow
   setplot $last
   let span = 10.5e-6 / $fvalue
-  let step = 20e-3 / $fvalue
+  let step = 40e-3 / $fvalue
   if code = 64
     let f64[b] = $fvalue
   end

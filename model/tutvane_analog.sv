@@ -412,6 +412,53 @@ module tutvane_analog (
     cycle_count++;
   endtask
 
+  // Plant inversions for the testbenches
+  // Band that the band search keeps: its frequencies at codes 16 and 112 bracket the target most evenly.
+  function automatic int band_for(input real target_mhz);
+    int kept;
+    real balance;
+    real best;
+    kept = -1;
+    best = NEVER;
+    for (int band_index = 0; band_index < 8; band_index++) begin
+      if (frequency_mhz(3'(band_index), 7'd16) <= target_mhz && frequency_mhz(3'(band_index), 7'd112) >= target_mhz) begin
+        balance = frequency_mhz(3'(band_index), 7'd16) + frequency_mhz(3'(band_index), 7'd112) - 2.0 * target_mhz;
+        if (balance < 0.0) balance = -balance;
+        if (balance < best) begin
+          best = balance;
+          kept = band_index;
+        end
+      end
+    end
+    return kept;
+  endfunction
+
+  function automatic real error_at(input int band_index, input int code_index);
+    return 8.0 * ring_period_ps(3'(band_index), 7'(code_index)) - ref_period_ps;
+  endfunction
+
+  // Code whose eight-period error at the present reference is nearest error_ps
+  function automatic int code_for_error(input int band_index, input real error_ps);
+    int best;
+    real distance;
+    best = 0;
+    for (int code_index = 1; code_index < 128; code_index++) begin
+      distance = error_at(band_index, code_index) - error_ps;
+      if ((distance < 0.0 ? -distance : distance) <
+          (error_at(band_index, best) - error_ps < 0.0 ? error_ps - error_at(band_index, best) : error_at(band_index, best) - error_ps))
+        best = code_index;
+    end
+    return best;
+  endfunction
+
+  // First trim code at which calibration reads the centre flop low
+  function automatic int trim_turn();
+    for (int code_index = 0; code_index < 16; code_index++)
+      if (tdc_threshold_ps[4] + trim_step_ps * (real'(code_index) - trim_reference) >= cal_skew_ps)
+        return code_index;
+    return 16;
+  endfunction
+
   // Event loop
   function automatic real earliest();
     real first;

@@ -59,6 +59,7 @@ module tutvane_model_tb;
   );
 
   int fails = 0;
+  int trace_fail = 1;
   string case_name;
   string parameter_file;
   string log_name;
@@ -71,21 +72,34 @@ module tutvane_model_tb;
     if (!condition) begin
       fails++;
       $display("FAIL %0.3f us: %s", $realtime * 1.0e-6, message);
+      if (trace_fail) $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b",
+                               rdata[3:0], band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
     end
   endtask
 
-  // Output pulses: none narrower than 45 % of the output period
+  // Output pulses: none narrower than 45 % of the output period, or than one line stage while the
+  // reference fails
+  real min_pulse_pct = 45.0;
   real out_edge_ps = 0.0;
   real narrowest_pct = 100.0;
   int narrow_pulses = 0;
+  // A reset stops the ring with the gate's flops as they were, so clk_out can hold its level and
+  // show a short first pulse when the ring restarts. Pulses are judged from lock entry on, and the
+  // leftover ones are counted apart.
+  logic pulse_check = 1'b1;
+  int leftover_pulses = 0;
+  always @(posedge inj_en) pulse_check = 1'b1;
   always @(clk_out) begin
     real width_pct;
     width_pct = 100.0 * ($realtime - out_edge_ps) / output_period_ps;
-    if (out_edge_ps > 0.0 && width_pct < narrowest_pct) narrowest_pct = width_pct;
-    if (out_edge_ps > 0.0 && width_pct < 45.0) begin
-      narrow_pulses++;
-      if (narrow_pulses <= 5) check(1'b0, $sformatf("clk_out pulse of %.1f %% of the period", width_pct));
+    if (out_edge_ps > 0.0 && width_pct < min_pulse_pct) begin
+      if (!pulse_check) leftover_pulses++;
+      else begin
+        narrow_pulses++;
+        if (narrow_pulses <= 5) check(1'b0, $sformatf("clk_out pulse of %.1f %% of the period", width_pct));
+      end
     end
+    if (pulse_check && out_edge_ps > 0.0 && width_pct < narrowest_pct) narrowest_pct = width_pct;
     out_edge_ps = $realtime;
   end
 
@@ -98,7 +112,8 @@ module tutvane_model_tb;
                 locked, gate_en);
   end
 
-  // Register port, written on clk_ref's falling edge and taken on the rising edge
+  // Register port: written on clk_ref's falling edge and taken on the rising edge; status is
+  // on the read port between writes.
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk_ref);
     addr = address;
@@ -106,7 +121,12 @@ module tutvane_model_tb;
     we = 1'b1;
     @(negedge clk_ref);
     we = 1'b0;
+    addr = tutvane_pkg::ADDR_STATUS;
   endtask
+
+  function automatic logic cal_fail();
+    return addr == tutvane_pkg::ADDR_STATUS && rdata[5];
+  endfunction
 
   task automatic wait_cycles(input int cycles);
     repeat (cycles) @(posedge clk_ref);
@@ -121,38 +141,320 @@ module tutvane_model_tb;
     if (locked) lock_at_us = $realtime * 1.0e-6;
   endtask
 
-  task automatic start_logic(input int preset_band, input int preset_code, input int preset_trim);
-    rst_n = 1'b0;
-    #(3.0 * model.ref_period_ps);
-    rst_n = 1'b1;
-    wait_cycles(3);
-    if (preset_band >= 0) write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
-    if (preset_code >= 0) write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
-    if (preset_trim >= 0) write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
-  endtask
-
-  // Cases
+  // Presets from the command line; a preset band starts with skip_cal
   int preset_band = -1;
   int preset_code = -1;
   int preset_trim = -1;
+  int skip_entry = 0;
+  int expect_trim = -1;
+
+  task automatic start_logic(input logic presets);
+    pulse_check = 1'b0;
+    rst_n = 1'b0;
+    addr = tutvane_pkg::ADDR_STATUS;
+    #(3.0 * model.ref_period_ps);
+    rst_n = 1'b1;
+    wait_cycles(3);
+    if (presets) begin
+      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08));
+      write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
+      write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
+      write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
+    end
+  endtask
+
+  // Lock, checked for 64 cycles: the eight-period error stays inside a few DAC steps and the
+  // gate opens only with lock.
+  real lock_error_ps = 60.0;
+  task automatic check_locked(input string where);
+    real worst;
+    worst = 0.0;
+    repeat (64) begin
+      @(model.cycle_count);
+      if (model.cycle_error_ps > worst) worst = model.cycle_error_ps;
+      if (-model.cycle_error_ps > worst) worst = -model.cycle_error_ps;
+      check(locked && gate_en, $sformatf("%s: lock or gate lost", where));
+    end
+    check(worst <= lock_error_ps, $sformatf("%s: eight-period error up to %.1f ps in lock", where, worst));
+  endtask
+
+  always @(posedge gate_en) check(locked, "gate_en rose without lock");
 
   task automatic lock_from_preset(output real lock_us);
     real entry_us;
     real lock_at_us;
-    start_logic(preset_band, preset_code, preset_trim);
+    start_logic(1'b1);
     wait (inj_en);
     entry_us = $realtime * 1.0e-6;
     wait_lock(20.0, lock_at_us);
     lock_us = lock_at_us < 0.0 ? -1.0 : lock_at_us - entry_us;
+    check(lock_us >= 0.0, "no lock within 20 us of lock entry");
+  endtask
+
+  // Cold start: bias, band search, trim search, lock entry and lock
+  task automatic cold_start(output real lock_at_us);
+    real start_us;
+    real target_mhz;
+    int kept;
+    start_logic(1'b0);
+    start_us = $realtime * 1.0e-6;
+    wait_lock(40.0, lock_at_us);
+    check(lock_at_us >= 0.0, "cold start: no lock within 40 us");
+    check(!cal_fail(), "cold start: cal_fail");
+    if (lock_at_us < 0.0) return;
+    lock_at_us -= start_us;
+    kept = int'(band);
+    target_mhz = 8.0 * ref_mhz;
+    check(model.line_mhz[kept*128] < target_mhz && target_mhz < model.line_mhz[kept*128+127],
+          $sformatf("cold start: band %0d does not reach %.1f MHz", kept, target_mhz));
+    if (expect_trim >= 0)
+      check(int'(trim) >= expect_trim - 1 && int'(trim) <= expect_trim,
+            $sformatf("cold start: trim %0d, the centre flop turns at %0d", trim, expect_trim));
+    check_locked("cold start");
+  endtask
+
+  task automatic case_cold();
+    real lock_at_us;
+    cold_start(lock_at_us);
+    if (lock_at_us >= 0.0) $display("cold_us = %.3f", lock_at_us);
+    $display("cold_band = %0d", band);
+    $display("cold_trim = %0d", trim);
   endtask
 
   task automatic case_preset();
     real lock_us;
     lock_from_preset(lock_us);
-    check(lock_us >= 0.0, "no lock within 20 us of lock entry");
     if (lock_us >= 0.0) $display("lock_us = %.3f", lock_us);
-    wait_cycles(64);
-    check(locked, "lock lost within 64 cycles");
+    check_locked("preset");
+  endtask
+
+  // Loss of lock: the reference jumps by 5 %, beyond what the fine gear follows
+  task automatic case_relock();
+    real lock_at_us;
+    real lost_us;
+    cold_start(lock_at_us);
+    if (lock_at_us < 0.0) return;
+    @(negedge clk_ref);
+    model.ref_period_ps = model.ref_period_ps / 1.05;
+    output_period_ps = model.ref_period_ps / 8.0;
+    lost_us = $realtime * 1.0e-6;
+    wait_cycles(16);
+    check(!locked && !gate_en, "relock: lock still held 16 cycles after a 5 % step");
+    wait_lock(40.0, lock_at_us);
+    check(lock_at_us >= 0.0, "relock: no lock within 40 us");
+    check(!cal_fail(), "relock: cal_fail");
+    if (lock_at_us >= 0.0) begin
+      $display("relock_us = %.3f", lock_at_us - lost_us);
+      check_locked("relock");
+    end
+  endtask
+
+  // Loss of reference at 16 phases of clk_div: the output parks low and the ring keeps running
+  real div_rise_ps = 0.0;
+  real div_period_ps = 0.0;
+  always @(posedge clk_div) begin
+    div_period_ps = $realtime - div_rise_ps;
+    div_rise_ps = $realtime;
+  end
+  real out_fall_ps = 0.0;
+  always @(negedge clk_out) out_fall_ps = $realtime;
+  int divided_edges = 0;
+  always @(posedge clk_div) divided_edges++;
+
+  int lor_level = -1;
+  real lor_result = 0.0;
+  task automatic case_lor();
+    int level;
+    real lock_at_us;
+    real stop_ps;
+    real divided_ps;
+    real periods;
+    real worst;
+    int edges_before;
+    real lock_us;
+    level = lor_level;
+    if (level < 0 && !$value$plusargs("level=%d", level)) level = 0;
+    lock_from_preset(lock_us);
+    if (lock_us < 0.0) return;
+    wait_cycles(32);
+
+    // A reference cut short inside the window is injected as it comes, so the output can carry
+    // one short period before it parks. Only a runt, narrower than a line stage, fails here.
+    min_pulse_pct = 10.0;
+    worst = 0.0;
+    for (int phase = 0; phase < 16; phase++) begin
+      @(posedge clk_div);
+      divided_ps = div_period_ps;
+      stop_ps = $realtime + (real'(phase) + 0.5) / 16.0 * divided_ps;
+      model.ref_stop_level = level[0];
+      model.ref_stop_ps = stop_ps;
+      #(stop_ps - $realtime + 20.0 * divided_ps);
+      edges_before = divided_edges;
+      #(10.0 * divided_ps);
+      check(divided_edges - edges_before >= 8, $sformatf("lor phase %0d: clk_div stopped with the reference", phase));
+      check(!clk_out && $realtime - out_fall_ps > 10.0 * divided_ps,
+            $sformatf("lor phase %0d: clk_out not parked low", phase));
+      periods = (out_fall_ps - model.ref_last_edge_ps) / divided_ps;
+      $display("lor_event %0d %.1f %0d %.3f %.3f %.3f", level, ref_mhz, phase, model.ref_last_edge_ps, out_fall_ps,
+               divided_ps);
+      if (periods > worst) worst = periods;
+      check(periods >= 1.0 && periods <= 4.0,
+            $sformatf("lor phase %0d: output parked %.2f divided periods after the last reference edge",
+                      phase, periods));
+      model.ref_resume_ps = $realtime + 100.0;
+      wait_lock(20.0, lock_at_us);
+      check(lock_at_us >= 0.0, $sformatf("lor phase %0d: no relock within 20 us", phase));
+      if (lock_at_us < 0.0) break;
+      wait_cycles(16);
+    end
+    lor_result = worst;
+  endtask
+
+  // Supply and temperature ramp from the corner to the far extreme, in lock
+  task automatic case_ramp();
+    real lock_at_us;
+    real ramp_us;
+    int steps;
+    int hops;
+    logic [2:0] band_before;
+    if (!$value$plusargs("ramp_us=%f", ramp_us)) ramp_us = 40.0;
+    cold_start(lock_at_us);
+    if (lock_at_us < 0.0) return;
+    hops = 0;
+    band_before = band;
+    steps = int'(ramp_us * 10.0);
+    for (int index = 1; index <= steps; index++) begin
+      #(100000.0);
+      model.environment = real'(index) / real'(steps);
+      check(locked && gate_en, "ramp: lock or gate lost");
+      if (band != band_before) hops++;
+      band_before = band;
+    end
+    check_locked("ramp end");
+    $display("ramp_hops = %0d", hops);
+  endtask
+
+  // Logic bench: every case below in one run, each from reset
+
+  // Fixed-seed generator for the divider phase at lock entry
+  int unsigned random_state = 32'd20261;
+  function automatic int next_random(input int range);
+    random_state = random_state * 32'd1103515245 + 32'd12345;
+    return int'((random_state >> 16) % range);
+  endfunction
+
+  task automatic set_reference(input real mhz);
+    ref_mhz = mhz;
+    model.ref_period_ps = 1.0e6 / mhz;
+    output_period_ps = model.ref_period_ps / 8.0;
+    model.ref_step_ps = 0.0;
+    model.mod_amplitude_ps = 0.0;
+    model.environment = 0.0;
+    min_pulse_pct = 45.0;
+  endtask
+
+  // Presets early and late, the divider at a random count when lock entry starts
+  task automatic case_preset_error(input real error_ps);
+    int phase;
+    real lock_us;
+    preset_band = model.band_for(8.0 * ref_mhz);
+    preset_code = model.code_for_error(preset_band, error_ps);
+    preset_trim = model.trim_turn() - 1;
+    check(model.error_at(preset_band, preset_code) - error_ps < 60.0
+          && error_ps - model.error_at(preset_band, preset_code) < 60.0,
+          $sformatf("preset %.0f ps: band %0d reaches only %.0f ps", error_ps, preset_band,
+                    model.error_at(preset_band, preset_code)));
+    phase = next_random(8);
+    fork
+      begin
+        wait (inj_en);
+        model.edges = phase;
+      end
+    join_none
+    lock_from_preset(lock_us);
+    $display("preset %.0f ps, divider at %0d: lock_us = %.3f", error_ps, phase, lock_us);
+    if (lock_us >= 0.0) check_locked($sformatf("preset %.0f ps", error_ps));
+  endtask
+
+  // Calibration that can't succeed: no band reaches the target, or the trim can't centre
+  task automatic expect_cal_fail(input string what);
+    real limit;
+    limit = $realtime + 40.0e6;
+    start_logic(1'b0);
+    while ($realtime < limit && !cal_fail()) #(1000.0);
+    check(cal_fail(), $sformatf("%s: no cal_fail within 40 us", what));
+    check(!locked && !gate_en, $sformatf("%s: locked or gate open", what));
+    $display("%s: cal_fail = %0d", what, cal_fail());
+  endtask
+
+  task automatic case_band_unreachable();
+    real saved[1024];
+    for (int entry = 0; entry < 1024; entry++) begin
+      saved[entry] = model.line_mhz[entry];
+      model.line_mhz[entry] = 0.6 * saved[entry];
+    end
+    expect_cal_fail("no band reaches the target");
+    for (int entry = 0; entry < 1024; entry++) model.line_mhz[entry] = saved[entry];
+  endtask
+
+  task automatic case_trim_unreachable();
+    real saved;
+    saved = model.cal_skew_ps;
+    model.cal_skew_ps = saved + 300.0;
+    expect_cal_fail("trim can't centre");
+    model.cal_skew_ps = saved;
+  endtask
+
+  // Loss of reference in the band search or the trim search, for 2 us
+  task automatic case_lor_calibration(input int state_code, input string what);
+    real lock_at_us;
+    real limit;
+    start_logic(1'b0);
+    limit = $realtime + 20.0e6;
+    while ($realtime < limit && rdata[3:0] != 4'(state_code)) @(posedge clk_ref);
+    check(rdata[3:0] == 4'(state_code), $sformatf("lor in %s: state never reached", what));
+    if (rdata[3:0] != 4'(state_code)) return;
+    wait_cycles(20);
+    model.ref_stop_level = 1'b0;
+    model.ref_stop_ps = $realtime + 100.0;
+    #(2.0e6);
+    check(!clk_out, $sformatf("lor in %s: clk_out high", what));
+    model.ref_resume_ps = $realtime + 100.0;
+    wait_lock(40.0, lock_at_us);
+    check(lock_at_us >= 0.0, $sformatf("lor in %s: no lock within 40 us of the reference's return", what));
+    check(!cal_fail(), $sformatf("lor in %s: cal_fail", what));
+    if (lock_at_us >= 0.0) check_locked($sformatf("lor in %s", what));
+  endtask
+
+  task automatic run_logic_bench();
+    real values[4];
+    values = '{-1000.0, -300.0, 300.0, 1000.0};
+    foreach (values[index]) begin
+      set_reference(100.0);
+      case_preset_error(values[index]);
+    end
+    set_reference(100.0);
+    case_band_unreachable();
+    set_reference(100.0);
+    case_trim_unreachable();
+    set_reference(100.0);
+    case_lor_calibration(2, "band search");
+    set_reference(100.0);
+    case_lor_calibration(3, "trim search");
+    for (int index = 0; index < 2; index++) begin
+      set_reference(index == 0 ? 75.0 : 100.0);
+      case_cold();
+      for (int level = 0; level < 2; level++) begin
+        set_reference(index == 0 ? 75.0 : 100.0);
+        preset_band = model.band_for(8.0 * ref_mhz);
+        preset_code = model.code_for_error(preset_band, 0.0);
+        preset_trim = model.trim_turn() - 1;
+        lor_level = level;
+        case_lor();
+      end
+    end
+    set_reference(100.0);
+    case_relock();
   endtask
 
   task automatic case_step();
@@ -160,7 +462,7 @@ module tutvane_model_tb;
     real lock_us;
     if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 300.0;
     lock_from_preset(lock_us);
-    check(lock_us >= 0.0, "no lock within 20 us of lock entry");
+    if (lock_us < 0.0) return;
     wait_cycles(48);
     @(negedge clk_ref);
     segment = 1;
@@ -173,16 +475,18 @@ module tutvane_model_tb;
     real amplitude_ps;
     real lock_us;
     real frequency_mhz;
-    string list;
-    int position;
     int settle;
     int measure;
     if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = 10.0;
     if (!$value$plusargs("settle=%d", settle)) settle = 64;
     if (!$value$plusargs("measure=%d", measure)) measure = 400;
     lock_from_preset(lock_us);
-    check(lock_us >= 0.0, "no lock within 20 us of lock entry");
+    if (lock_us < 0.0) return;
     wait_cycles(64);
+
+    // The injected period carries the eight-period error, which the modulation drives well past
+    // the lock dither, so only a runt fails here.
+    min_pulse_pct = 10.0;
     for (int index = 1; index <= 32; index++) begin
       if (!$value$plusargs($sformatf("fm%0d=%%f", index), frequency_mhz)) break;
       @(negedge clk_ref);
@@ -204,6 +508,9 @@ module tutvane_model_tb;
     void'($value$plusargs("band=%d", preset_band));
     void'($value$plusargs("dac_preset=%d", preset_code));
     void'($value$plusargs("trim=%d", preset_trim));
+    void'($value$plusargs("skip_entry=%d", skip_entry));
+    void'($value$plusargs("expect_trim=%d", expect_trim));
+    void'($value$plusargs("lock_error_ps=%f", lock_error_ps));
     if ($value$plusargs("log=%s", log_name)) begin
       log_file = $fopen(log_name, "w");
       if (log_file == 0) $fatal(1, "can't write %s", log_name);
@@ -212,12 +519,18 @@ module tutvane_model_tb;
     model.ref_period_ps = 1.0e6 / ref_mhz;
     output_period_ps = model.ref_period_ps / 8.0;
 
-    if (case_name == "preset") case_preset();
+    if (case_name == "cold") case_cold();
+    else if (case_name == "preset") case_preset();
+    else if (case_name == "relock") case_relock();
+    else if (case_name == "lor") case_lor();
+    else if (case_name == "ramp") case_ramp();
+    else if (case_name == "logic") run_logic_bench();
     else if (case_name == "step") case_step();
     else if (case_name == "modulation") case_modulation();
     else $fatal(1, "unknown case %s", case_name);
 
     $display("narrowest_pulse_pct = %.1f", narrowest_pct);
+    $display("leftover_pulses = %0d", leftover_pulses);
     $display("fails = %0d", fails);
     if (log_file != 0) $fclose(log_file);
     $finish;

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block measurements at one corner, the real-number model's parameters and its runs."""
 import argparse
+import fcntl
 import math
 import os
 import re
@@ -19,8 +20,6 @@ from run import prepare, simulate  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LINE_DECK = ROOT / "benches" / "model_line.sp"
 TDC_DECK = ROOT / "benches" / "model_tdc.sp"
-LOGIC_SOURCES = ["rtl/tutvane_pkg.sv", "rtl/tutvane_filter.sv", "rtl/tutvane_lock_detect.sv",
-                 "rtl/tutvane_registers.sv", "rtl/tutvane_logic.sv"]
 MODEL_SOURCES = ["model/tutvane_analog.sv", "model/tutvane_model_tb.sv"]
 RATIO = 8
 CODES = 128
@@ -29,9 +28,11 @@ BANDS = 8
 # Reference period modulation (peak) for the transfer, and the frequencies it is taken at
 SMALL_PS = 20.0
 LARGE_PS = 50.0
-MODULATION_MHZ = [0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0]
-SETTLE_CYCLES = 64
-MEASURE_CYCLES = 400
+MODULATION_MHZ = [0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 13.0, 17.0]
+SETTLE_CYCLES = 48
+MEASURE_CYCLES = 256
+RAMP_US = 20.0
+NO_LOCK_US = 99
 
 BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
 FIGURE_LINE = re.compile(r"^(\w+)(?: (\d+))? = (\S+)\s*$", re.M)
@@ -267,7 +268,7 @@ def band_points_partial(text):
 def write_parameters(path, measured, source):
     """The model's parameter file."""
     tdc = measured["tdc"]
-    lines = [f"# Tutvane model parameters, {source} (made by sim/model.py from the block benches)"]
+    lines = [f"# Tutvane model parameters, {source}, made by sim/model.py from the block benches"]
     lines += [f"line_mhz {band} {code} {measured['table'][band][code]:.4f}"
               for band in range(BANDS) for code in range(CODES)]
     lines += [f"line_ratio {band} {code} {measured['ratio'][band][code]:.6f}"
@@ -280,24 +281,38 @@ def write_parameters(path, measured, source):
 
 # Model runs
 
-def compile_model(folder):
-    """Icarus build of the logic and the model; returns the vvp file."""
-    target = Path(folder) / "model.vvp"
-    sources = [str(ROOT / name) for name in LOGIC_SOURCES + MODEL_SOURCES]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources], capture_output=True, text=True)
+def logic_sources():
+    """The logic's file list, from LOGIC_SOURCES in mk/logic.mk."""
+    text = (ROOT / "mk" / "logic.mk").read_text().replace("\\\n", " ")
+    found = re.search(r"^LOGIC_SOURCES\s*:?=\s*(.+)$", text, re.M)
+    if not found or not found[1].split():
+        raise ModelError("model.py: no LOGIC_SOURCES in mk/logic.mk")
+    return found[1].split()
+
+
+def model_binary():
+    """The Verilated model, brought up to date by make under a lock, since corners run in parallel."""
+    lock = ROOT / "build" / "model.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        done = subprocess.run(["make", "-s", "model_build"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise ModelError(f"model.py: iverilog failed:\n{done.stdout}{done.stderr}")
-    return target
+        raise ModelError(f"model.py: make model_build failed:\n{done.stdout}{done.stderr}")
+    binary = ROOT / "build" / "model" / "obj_dir" / "tutvane_model"
+    if not binary.is_file():
+        raise ModelError(f"model.py: {binary} was not built")
+    return binary
 
 
-def run_model(vvp, parameters, case, ref_mhz, log=None, **options):
+def run_model(binary, parameters, case, ref_mhz, log=None, **options):
     """One case of the model; returns (printed text, CPU seconds)."""
     arguments = [f"+params={parameters}", f"+case={case}", f"+ref_mhz={ref_mhz}"]
     if log:
         arguments.append(f"+log={log}")
     arguments += [f"+{name}={value}" for name, value in options.items()]
     start = os.times()
-    done = subprocess.run(["vvp", "-n", str(vvp), *arguments], capture_output=True, text=True, timeout=600)
+    done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, timeout=600)
     after = os.times()
     cpu = after.children_user - start.children_user + after.children_system - start.children_system
     text = done.stdout + done.stderr
@@ -359,22 +374,25 @@ def transfer(stop_ps, period_ps, error_ps, frequency_mhz):
 
 
 def bandwidth_mhz(frequencies, gains_db):
-    """-3 dB frequency: the first fall below -3 dB, interpolated on a log frequency axis."""
+    """-3 dB frequency: the first fall below -3 dB, interpolated on a log frequency axis.
+
+    Returns (MHz, note). A gain already below -3 dB at the lowest frequency gives that frequency,
+    and one that never falls gives the highest, each with a note that it is a bound."""
     frequencies = np.asarray(frequencies, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
     if len(frequencies) != len(gains) or len(gains) < 2 or not np.all(np.isfinite(gains)):
         raise ModelError("model.py: a transfer needs two or more finite gains")
-    if np.any(np.diff(frequencies) <= 0):
-        raise ModelError("model.py: modulation frequencies must rise")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ModelError("model.py: modulation frequencies must be positive and rise")
     if gains[0] < -3:
-        raise ModelError(f"model.py: the gain is already {gains[0]:.2f} dB at {frequencies[0]} MHz")
+        return float(frequencies[0]), f"below -3 dB already at {frequencies[0]:g} MHz"
     below = np.flatnonzero(gains < -3)
     if len(below) == 0:
-        raise ModelError(f"model.py: the gain stays above -3 dB up to {frequencies[-1]} MHz")
+        return float(frequencies[-1]), f"above -3 dB up to {frequencies[-1]:g} MHz"
     high = below[0]
     low = high - 1
     share = (gains[low] + 3) / (gains[low] - gains[high])
-    return float(np.exp(np.log(frequencies[low]) + share * np.log(frequencies[high] / frequencies[low])))
+    return float(np.exp(np.log(frequencies[low]) + share * np.log(frequencies[high] / frequencies[low]))), ""
 
 
 def peaking_db(gains_db):
@@ -410,6 +428,30 @@ def lock_us(text):
     if not math.isfinite(value) or value < 0:
         raise ModelError(f"model.py: lock_us = {found[1]}")
     return value
+
+
+LOR_EVENT = re.compile(r"^lor_event (.*)$", re.M)
+
+
+def lor_periods(text):
+    """Longest time from the last reference edge to the output's last falling edge, in divided
+    periods, over the lor_event lines (level, ref MHz, phase, last edge ps, park ps, period ps)."""
+    worst = None
+    for line in LOR_EVENT.findall(text):
+        fields = line.split()
+        if len(fields) != 6:
+            raise ModelError(f"model.py: lor_event line {line!r} has {len(fields)} fields, not 6")
+        try:
+            last_edge, parked, period = (float(value) for value in fields[3:])
+        except ValueError:
+            raise ModelError(f"model.py: not a number in lor_event {line!r}") from None
+        if not all(math.isfinite(value) for value in (last_edge, parked, period)) or period <= 0:
+            raise ModelError(f"model.py: bad lor_event {line!r}")
+        periods = (parked - last_edge) / period
+        worst = periods if worst is None else max(worst, periods)
+    if worst is None:
+        raise ModelError("model.py: no loss-of-reference event was printed")
+    return worst
 
 
 # Interfaces for the loop bench
@@ -466,9 +508,8 @@ def step_response(blocks, step_ps=300.0, cycles=24, folder=None):
     parameters = blocks.parameters.get("file")
     if not parameters or not Path(parameters).is_file():
         raise ModelError("model.py: the Blocks carries no parameter file")
-    vvp = compile_model(folder)
     log = folder / "step_cycles.txt"
-    text, _ = run_model(vvp, parameters, "step", blocks.ref_mhz, log, band=blocks.band,
+    text, _ = run_model(model_binary(), parameters, "step", blocks.ref_mhz, log, band=blocks.band,
                         dac_preset=int(round(blocks.lock_code)), trim=blocks.trim, step_ps=step_ps)
     if model_fails(text):
         raise ModelError(f"model.py: the step case failed:\n{text[-2000:]}")
@@ -491,7 +532,12 @@ def main():
     parser.add_argument("--ref-mhz", default="75 100", help="reference frequencies, MHz")
     parser.add_argument("--out", help="run folder (default build/runs/model/CORNER)")
     parser.add_argument("--params-only", metavar="FILE", help="write the parameter file and stop")
+    parser.add_argument("--logic-bench", action="store_true",
+                        help="the logic bench on the committed tt parameters and the logic's reset test")
     args = parser.parse_args()
+    if args.logic_bench:
+        logic_bench()
+        return
 
     references = [float(value) for value in args.ref_mhz.replace(",", " ").split()]
     if "SIGNOFF_DIR" in os.environ:
@@ -502,7 +548,10 @@ def main():
 
     measured = characterise(args.corner, folder, sorted(set(references) | {75.0, 100.0}))
     parameters = folder / "model_params.txt"
-    write_parameters(parameters, measured, args.corner)
+    source = f"corner {args.corner}"
+    if args.params_only:
+        source += f" (make model_params writes {args.params_only})"
+    write_parameters(parameters, measured, source)
     print(f"spice_cpu_s = {measured['cpu_s']:.1f}")
     for ref, summary in sorted(measured["summaries"].items()):
         print(f"band_{ref:.0f}mhz = {summary['band']}")
@@ -516,18 +565,26 @@ def main():
         return
 
     started = time.process_time()
-    vvp = compile_model(folder)
-    fails = 0
-    cpu = 0.0
     trim = search_trim(measured["tdc"])
+    runs = Runs(model_binary(), parameters, folder)
     for ref in (75.0, 100.0):
         blocks = _summary(measured, args.corner, ref, 300.0, trim)
-        text, used = run_model(vvp, parameters, "preset", ref, band=blocks.band, dac_preset=blocks.start_code,
-                               trim=trim)
-        cpu += used
-        fails += model_fails(text)
+        text = runs.case("preset", ref, band=blocks.band, dac_preset=blocks.start_code, trim=trim)
         value = lock_us(text)
-        print(f"lock_us = {value:.3f}" if value is not None else f"lock_us = 99 (no lock at {ref:.0f} MHz)")
+        print(f"lock_us = {value:.3f}" if value is not None else f"lock_us = {NO_LOCK_US} (no lock at {ref:.0f} MHz)")
+    for ref in (75.0, 100.0):
+        text = runs.case("cold", ref, expect_trim=measured["tdc"]["flip"])
+        runs.echo(text, ("cold_us", "cold_band", "cold_trim"), ref)
+        for level in (0, 1):
+            blocks = _summary(measured, args.corner, ref, 0.0, trim)
+            text = runs.case("lor", ref, level=level, band=blocks.band, dac_preset=int(round(blocks.lock_code)),
+                             trim=trim)
+            print(f"lor_periods_{ref:.0f}mhz_stop_{'high' if level else 'low'} = {lor_periods(text):.2f}")
+    ramp_ref = max(references)
+    text = runs.case("relock", ramp_ref, expect_trim=measured["tdc"]["flip"])
+    runs.echo(text, ("relock_us",), ramp_ref)
+    text = runs.case("ramp", ramp_ref, expect_trim=measured["tdc"]["flip"], ramp_us=RAMP_US)
+    runs.echo(text, ("ramp_hops",), ramp_ref)
 
     peaks = []
     for ref in references:
@@ -536,18 +593,92 @@ def main():
             log = folder / f"modulation_{ref:.0f}_{amplitude:.0f}.txt"
             frequencies = [value for value in MODULATION_MHZ if value < ref / 2]
             options = {f"fm{index}": value for index, value in enumerate(frequencies, start=1)}
-            text, used = run_model(vvp, parameters, "modulation", ref, log, band=blocks.band,
-                                   dac_preset=int(round(blocks.lock_code)), trim=trim, amplitude_ps=amplitude,
-                                   settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, **options)
-            cpu += used
-            fails += model_fails(text)
+            runs.case("modulation", ref, log, band=blocks.band, dac_preset=int(round(blocks.lock_code)), trim=trim,
+                      amplitude_ps=amplitude, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, **options)
             gains = segment_gains(read_cycles(log), frequencies)
             print(f"gain_db_{ref:.0f}mhz_{amplitude:.0f}ps = " + " ".join(f"{gain:.2f}" for gain in gains))
-            print(f"bw_mhz = {bandwidth_mhz(frequencies, gains):.2f}")
+            value, note = bandwidth_mhz(frequencies, gains)
+            if note:
+                print(f"note: bw at {ref:.0f} MHz and {amplitude:.0f} ps is a bound, {note}")
+            print(f"bw_mhz = {value:.2f}")
             peaks.append(peaking_db(gains))
     print(f"peaking_db = {worst_peaking(peaks):.2f}")
-    print(f"fails = {fails}")
-    print(f"model_cpu_s = {cpu + time.process_time() - started:.1f}")
+
+    for band, scale in proposed_scales(measured).items():
+        print(f"scale_band_{band} = {scale}")
+    for ref, summary in sorted(measured["summaries"].items()):
+        print(f"loop_gain_{ref:.0f}mhz = {acquisition_gain(summary['dac_step_ps'], measured['figures']['tap_ps']):.3f}")
+    print(f"fails = {runs.fails}")
+    print(f"model_cpu_s = {runs.cpu + time.process_time() - started:.1f}")
+
+
+def logic_bench():
+    """make logic_reset, then every case of the logic bench in one run around the model."""
+    reset = subprocess.run(["make", "-s", "logic_reset"], cwd=ROOT, capture_output=True, text=True)
+    found = re.search(r"^x_outputs = (\d+)$", reset.stdout, re.M)
+    if reset.returncode != 0 and not found:
+        raise ModelError(f"model.py: make logic_reset failed:\n{reset.stdout[-2000:]}{reset.stderr[-2000:]}")
+    if not found:
+        raise ModelError("model.py: make logic_reset printed no x_outputs")
+    text, cpu = run_model(model_binary(), ROOT / "model" / "tutvane_tt.params", "logic", 100.0)
+    for line in text.splitlines():
+        if line.startswith("FAIL"):
+            print(f"note: {line}")
+    print(f"lor_periods = {lor_periods(text):.2f}")
+    print(f"x_outputs = {found[1]}")
+    print(f"fails = {model_fails(text)}")
+    print(f"model_cpu_s = {cpu:.1f}")
+
+
+class Runs:
+    """Model cases of one bench run, with their failures and CPU time added up."""
+
+    def __init__(self, binary, parameters, folder):
+        self.binary, self.parameters, self.folder = binary, parameters, folder
+        self.fails = 0
+        self.cpu = 0.0
+
+    def case(self, name, ref, log=None, **options):
+        text, cpu = run_model(self.binary, self.parameters, name, ref, log, **options)
+        self.cpu += cpu
+        self.fails += model_fails(text)
+        for line in text.splitlines():
+            if line.startswith("FAIL"):
+                print(f"note: {name} at {ref:.0f} MHz: {line}")
+        return text
+
+    @staticmethod
+    def echo(text, names, ref, suffix=""):
+        for name in names:
+            found = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if found:
+                print(f"{name}_{ref:.0f}mhz{suffix} = {found[1]}")
+
+
+# Gains
+
+KI_ACQ = 10      # the logic's acquisition gain preset, 1/16 LSB per unit of error at unity scale
+SCALE_UNITY = 8
+TARGET_GAIN = 0.2
+
+
+def acquisition_gain(dac_step, tap, ki=KI_ACQ, scale=SCALE_UNITY):
+    """Loop gain per reference cycle in the acquisition gear. One unit of the odd error 2*count - 9
+    is half a tap, and it moves the code by ki * scale / 128 LSB."""
+    return ki * scale / 128.0 * dac_step / (tap / 2.0)
+
+
+def proposed_scales(measured):
+    """Per-band gain mantissa that puts the acquisition gain nearest 0.2 at the band's code 64."""
+    scales = {}
+    tap = measured["figures"]["tap_ps"]
+    for band in range(BANDS):
+        curve = measured["table"][band]
+        ref = curve[64] / RATIO
+        step = dac_step_ps(curve, ref, 64)
+        best = min(range(1, 16), key=lambda scale: abs(acquisition_gain(step, tap, scale=scale) - TARGET_GAIN))
+        scales[band] = best
+    return scales
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+# Real-number model around the logic: build, model bench, parameter set and logic bench
+REF_MHZ ?= 75 100
+MODEL_DIR := build/model
+MODEL_BIN := $(MODEL_DIR)/obj_dir/tutvane_model
+MODEL_SOURCES := model/tutvane_analog.sv model/tutvane_model_tb.sv
+MODEL_PARAMS := model/tutvane_tt.params
+
+.PHONY: model model_build model_params logic_bench
+
+model_build: $(MODEL_BIN)
+
+# The logic's sources carry no timescale, which the model's delays need, so that warning is off.
+$(MODEL_BIN): $(LOGIC_SOURCES) $(MODEL_SOURCES) mk/model.mk
+	mkdir -p $(MODEL_DIR)
+	cd $(MODEL_DIR) && env -u MAKEFLAGS -u MAKELEVEL $(VERILATOR) --binary --timing -j 2 -Wno-fatal \
+	    -Wno-TIMESCALEMOD -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND --top-module tutvane_model_tb -o tutvane_model \
+	    $(abspath $(LOGIC_SOURCES) $(MODEL_SOURCES)) > verilator.log 2>&1 || { cat verilator.log; exit 1; }
+
+model: setup model_build
+	$(PYTHON) sim/model.py --corner $(CORNER) --ref-mhz "$(REF_MHZ)"
+
+# The logic bench's parameter set, from the block benches at tt; the file says how it was made.
+model_params: setup
+	$(PYTHON) sim/model.py --corner tt --params-only $(MODEL_PARAMS)
+
+logic_bench: model_build
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +case=logic > $(MODEL_DIR)/logic_bench.log 2>&1; \
+	    status=$$?; grep -E '^(FAIL|lor_periods|fails) ' $(MODEL_DIR)/logic_bench.log; test $$status -eq 0
+	grep -qx 'fails = 0' $(MODEL_DIR)/logic_bench.log
+
+signoff: model_build
