@@ -101,7 +101,7 @@ while b < 8
   let b = b + 1
 end
 let searched = jobs
-let span = 50e-9
+let span = 40e-9
 let step = 40e-12
 let j = 0
 while j < jobs
@@ -123,21 +123,22 @@ while j < jobs
     let bit = bit + 1
   end
 
-  * Code 0 is the slowest of a band and opens it with a long span. Later codes are faster, so
-  * the span and step of the code before them serve.
+  * Seven ring periods at the band's own speed, the last four measured. Code 0 is the slowest of
+  * a band and opens it with a long span; later codes are faster, so the span of the code before
+  * them serves.
   if j > searched - 0.5 & code = 0
-    let span = 10.5e-6 / (0.6 * f64[b])
+    let span = 7.5e-6 / (0.6 * f64[b])
     let step = 40e-3 / f64[b]
   end
   set last = $curplot
   tran $&step $&span 0 $&step
-  meas tran t3 when v(ring)=0.9 rise=3
-  meas tran t9 when v(ring)=0.9 rise=9
-  let fnow = 6e-6 / (t9 - t3)
+  meas tran t_first when v(ring)=0.9 rise=3
+  meas tran t_last when v(ring)=0.9 rise=7
+  let fnow = 4e-6 / (t_last - t_first)
   echo "band $&b code $&code: f_mhz = $&fnow"
   set fvalue = $&fnow
   setplot $last
-  let span = 10.5e-6 / $fvalue
+  let span = 7.5e-6 / $fvalue
   let step = 40e-3 / $fvalue
   if code = 64
     let f64[b] = $fvalue

@@ -124,6 +124,11 @@ def lock_band(table, ref_mhz):
     return min(fits)[1]
 
 
+def nearest_band(table, ref_mhz):
+    """Band whose code 64 is nearest the target."""
+    return int(np.argmin(np.abs(np.asarray(table)[:, 64] - RATIO * ref_mhz)))
+
+
 def code_for_error(curve, ref_mhz, error_ps):
     """Fractional DAC code at which the band's eight-period error is error_ps."""
     errors = eight_period_error_ps(curve, ref_mhz)
@@ -232,7 +237,7 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
     other = other_environment(vdd, temp)
 
     # the ramp's far end, at code 64 in the band of the highest target and its neighbours
-    high_band = lock_band(table, max(ref_mhz_list))
+    high_band = nearest_band(table, max(ref_mhz_list))
     first, last = max(0, high_band - 1), min(BANDS - 1, high_band + 1)
     other_log, other_cpu = run_deck(LINE_DECK, corner, folder / "line_other",
                                     [("fit", 0), ("band_first", first), ("band_last", last)], other)
@@ -243,13 +248,19 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
         ratio[band] = other_points[nearest] / points[nearest][64]
     cpu += other_cpu
 
+    # A reference that no band holds is kept with its reason, so the bench still prints failing figures.
     summaries = {}
     for ref in ref_mhz_list:
-        band = lock_band(table, ref)
-        code = code_for_error(table[band], ref, 0.0)
-        summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code)}
+        try:
+            band = lock_band(table, ref)
+            code = code_for_error(table[band], ref, 0.0)
+            summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code)}
+        except ModelError as problem:
+            summaries[ref] = {"band": nearest_band(table, ref), "lock_code": 64.0, "dac_step_ps": math.nan,
+                              "problem": str(problem)}
 
-    tdc_log, tdc_cpu = run_deck(TDC_DECK, corner, folder / "tdc", [("code", round(summaries[max(ref_mhz_list)]["lock_code"]))])
+    tdc_code = round(summaries[max(ref_mhz_list)]["lock_code"])
+    tdc_log, tdc_cpu = run_deck(TDC_DECK, corner, folder / "tdc", [("code", tdc_code)])
     cpu += tdc_cpu
     figures = tdc_figures(tdc_log)
     tdc = tdc_parameters(figures)
@@ -457,9 +468,12 @@ def lor_periods(text):
 # Interfaces for the loop bench
 
 def _summary(measured, corner, ref_mhz, start_error_ps, trim):
-    band = measured["summaries"][ref_mhz]["band"]
+    summary = measured["summaries"][ref_mhz]
+    if "problem" in summary:
+        raise ModelError(summary["problem"])
+    band = summary["band"]
     curve = measured["table"][band]
-    code = measured["summaries"][ref_mhz]["lock_code"]
+    code = summary["lock_code"]
     tdc = measured["tdc"]
     return Blocks(
         corner=corner, ref_mhz=ref_mhz, band=band, lock_code=code,
@@ -554,6 +568,9 @@ def main():
     write_parameters(parameters, measured, source)
     print(f"spice_cpu_s = {measured['cpu_s']:.1f}")
     for ref, summary in sorted(measured["summaries"].items()):
+        if "problem" in summary:
+            print(f"note: {summary['problem']}")
+            continue
         print(f"band_{ref:.0f}mhz = {summary['band']}")
         print(f"lock_code_{ref:.0f}mhz = {summary['lock_code']:.1f}")
         print(f"dac_step_ps_{ref:.0f}mhz = {summary['dac_step_ps']:.2f}")
@@ -567,35 +584,58 @@ def main():
     started = time.process_time()
     trim = search_trim(measured["tdc"])
     runs = Runs(model_binary(), parameters, folder)
+    presets = {}
+    for ref in sorted(set(references) | {75.0, 100.0}):
+        try:
+            presets[ref] = _summary(measured, args.corner, ref, 300.0, trim)
+        except ModelError as problem:
+            print(f"note: no preset at {ref:.0f} MHz: {problem}")
+            runs.fails += 1
+
     for ref in (75.0, 100.0):
-        blocks = _summary(measured, args.corner, ref, 300.0, trim)
-        text = runs.case("preset", ref, band=blocks.band, dac_preset=blocks.start_code, trim=trim)
-        value = lock_us(text)
+        value = None
+        if ref in presets:
+            text = runs.case("preset", ref, band=presets[ref].band, dac_preset=presets[ref].start_code, trim=trim)
+            value = lock_us(text)
         print(f"lock_us = {value:.3f}" if value is not None else f"lock_us = {NO_LOCK_US} (no lock at {ref:.0f} MHz)")
     for ref in (75.0, 100.0):
         text = runs.case("cold", ref, expect_trim=measured["tdc"]["flip"])
         runs.echo(text, ("cold_us", "cold_band", "cold_trim"), ref)
+        if ref not in presets:
+            continue
         for level in (0, 1):
-            blocks = _summary(measured, args.corner, ref, 0.0, trim)
-            text = runs.case("lor", ref, level=level, band=blocks.band, dac_preset=int(round(blocks.lock_code)),
-                             trim=trim)
-            print(f"lor_periods_{ref:.0f}mhz_stop_{'high' if level else 'low'} = {lor_periods(text):.2f}")
+            text = runs.case("lor", ref, level=level, band=presets[ref].band,
+                             dac_preset=int(round(presets[ref].lock_code)), trim=trim)
+            try:
+                print(f"lor_periods_{ref:.0f}mhz_stop_{'high' if level else 'low'} = {lor_periods(text):.2f}")
+            except ModelError as problem:
+                print(f"note: {problem}")
     ramp_ref = max(references)
     text = runs.case("relock", ramp_ref, expect_trim=measured["tdc"]["flip"])
     runs.echo(text, ("relock_us",), ramp_ref)
     text = runs.case("ramp", ramp_ref, expect_trim=measured["tdc"]["flip"], ramp_us=RAMP_US)
     runs.echo(text, ("ramp_hops",), ramp_ref)
 
+    # A transfer that can't be measured prints a bandwidth of 0 and a peaking of 99, which fail.
     peaks = []
     for ref in references:
-        blocks = _summary(measured, args.corner, ref, 0.0, trim)
         for amplitude in (SMALL_PS, LARGE_PS):
-            log = folder / f"modulation_{ref:.0f}_{amplitude:.0f}.txt"
-            frequencies = [value for value in MODULATION_MHZ if value < ref / 2]
-            options = {f"fm{index}": value for index, value in enumerate(frequencies, start=1)}
-            runs.case("modulation", ref, log, band=blocks.band, dac_preset=int(round(blocks.lock_code)), trim=trim,
-                      amplitude_ps=amplitude, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, **options)
-            gains = segment_gains(read_cycles(log), frequencies)
+            try:
+                if ref not in presets:
+                    raise ModelError(f"model.py: no lock band at {ref:.0f} MHz")
+                blocks = presets[ref]
+                log = folder / f"modulation_{ref:.0f}_{amplitude:.0f}.txt"
+                log.unlink(missing_ok=True)
+                frequencies = [value for value in MODULATION_MHZ if value < ref / 2]
+                options = {f"fm{index}": value for index, value in enumerate(frequencies, start=1)}
+                runs.case("modulation", ref, log, band=blocks.band, dac_preset=int(round(blocks.lock_code)),
+                          trim=trim, amplitude_ps=amplitude, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, **options)
+                gains = segment_gains(read_cycles(log), frequencies)
+            except ModelError as problem:
+                print(f"note: no transfer at {ref:.0f} MHz and {amplitude:.0f} ps: {problem}")
+                print("bw_mhz = 0")
+                peaks.append(99.0)
+                continue
             print(f"gain_db_{ref:.0f}mhz_{amplitude:.0f}ps = " + " ".join(f"{gain:.2f}" for gain in gains))
             value, note = bandwidth_mhz(frequencies, gains)
             if note:
@@ -607,7 +647,9 @@ def main():
     for band, scale in proposed_scales(measured).items():
         print(f"scale_band_{band} = {scale}")
     for ref, summary in sorted(measured["summaries"].items()):
-        print(f"loop_gain_{ref:.0f}mhz = {acquisition_gain(summary['dac_step_ps'], measured['figures']['tap_ps']):.3f}")
+        if "problem" not in summary:
+            gain = acquisition_gain(summary["dac_step_ps"], measured["figures"]["tap_ps"])
+            print(f"loop_gain_{ref:.0f}mhz = {gain:.3f}")
     print(f"fails = {runs.fails}")
     print(f"model_cpu_s = {runs.cpu + time.process_time() - started:.1f}")
 
@@ -624,9 +666,15 @@ def logic_bench():
     for line in text.splitlines():
         if line.startswith("FAIL"):
             print(f"note: {line}")
-    print(f"lor_periods = {lor_periods(text):.2f}")
-    print(f"x_outputs = {found[1]}")
     print(f"fails = {model_fails(text)}")
+    print(f"x_outputs = {found[1]}")
+
+    # With no loss-of-reference run to measure, 0 is printed, which fails the row.
+    try:
+        print(f"lor_periods = {lor_periods(text):.2f}")
+    except ModelError as problem:
+        print(f"note: {problem}")
+        print("lor_periods = 0")
     print(f"model_cpu_s = {cpu:.1f}")
 
 
