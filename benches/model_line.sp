@@ -1,4 +1,4 @@
-* model_line: ring frequency at code 64 in every band, then more codes in the bands around the targets
+* model_line: ring frequency at code 64 in every band, then more codes in the bands nearest the targets
 * defaults, before the header so that --param overrides them
 .param target_low=600 target_high=800 fit=1 band_first=0 band_last=7
 .include "header.spice"
@@ -85,8 +85,8 @@ set band_last = $&setting_last
 setplot $main
 
 * Jobs are a band and a code. A fit run measures code 64 in every band and then codes 0, 32, 96
-* and 127 in the bands nearest the two targets, and 0 and 127 in their neighbours. Otherwise the
-* run measures code 64 from band_first to band_last.
+* and 127 in the bands nearest the two targets. Otherwise the run measures code 64 from band_first
+* to band_last.
 let job_band = vector(40)
 let job_code = vector(40)
 let f64 = vector(8)
@@ -144,7 +144,7 @@ while j < jobs
     let f64[b] = $fvalue
   end
 
-  * bands nearest the targets at code 64, and their neighbours
+  * bands nearest the targets at code 64
   if $fit_run > 0.5 & j = 7
     let low = 0
     let high = 0
@@ -158,24 +158,16 @@ while j < jobs
       end
       let b = b + 1
     end
-    let first = max(0, min(low, high) - 1)
-    let final = min(7, max(low, high) + 1)
-    echo "fit bands $&first to $&final"
-    let b = first
-    while b < final + 0.5
-      let job_band[jobs] = b
-      let job_code[jobs] = 0
-      let jobs = jobs + 1
+    echo "fit bands $&low and $&high"
+    let b = 0
+    while b < 8
       if b = low | b = high
-        foreach extra 32 96
+        foreach extra 0 32 96 127
           let job_band[jobs] = b
           let job_code[jobs] = $extra
           let jobs = jobs + 1
         end
       end
-      let job_band[jobs] = b
-      let job_code[jobs] = 127
-      let jobs = jobs + 1
       let b = b + 1
     end
   end

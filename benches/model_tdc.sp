@@ -96,7 +96,7 @@ Cq7 q7 0 5f
 Cq8 q8 0 5f
 
 .control
-tran 1p 94n 0 40p
+tran 1p 94n 0 20p
 let half = v(half)[0]
 
 * Flop i reads 1 when stop minus start exceeds (start to tap i) minus (stop to the flops' clock).

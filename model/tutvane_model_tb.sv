@@ -104,10 +104,20 @@ module tutvane_model_tb;
   end
 
   // Per-cycle log for the measurements in sim/model.py
+  // A cycle belongs to the segment in force when its stop came, not when it is logged.
   int segment = 0;
+  int segment_before = 0;
+  real segment_from_ps = 0.0;
+  task automatic start_segment(input int index);
+    segment_before = segment;
+    segment = index;
+    segment_from_ps = $realtime;
+  endtask
+
   always @(model.cycle_count) begin
     if (log_file != 0)
-      $fdisplay(log_file, "%0d %0d %.3f %.3f %.3f %0d %0d %0d %0d %0d", model.cycle_count, segment,
+      $fdisplay(log_file, "%0d %0d %.3f %.3f %.3f %0d %0d %0d %0d %0d", model.cycle_count,
+                model.cycle_stop_ps > segment_from_ps ? segment : segment_before,
                 model.cycle_stop_ps, model.cycle_period_ps, model.cycle_error_ps, dac, band, trim,
                 locked, gate_en);
   end
@@ -148,6 +158,18 @@ module tutvane_model_tb;
   int skip_entry = 0;
   int expect_trim = -1;
 
+  // Gain registers from the command line (+ki_acq, +ki_fine, +kp, +scale_01 to +scale_67)
+  task automatic write_gains();
+    int value;
+    if ($value$plusargs("ki_acq=%d", value)) write_register(tutvane_pkg::ADDR_KI_ACQ, 8'(value));
+    if ($value$plusargs("ki_fine=%d", value)) write_register(tutvane_pkg::ADDR_KI_FINE, 8'(value));
+    if ($value$plusargs("kp=%d", value)) write_register(tutvane_pkg::ADDR_KP, 8'(value));
+    if ($value$plusargs("scale_01=%d", value)) write_register(tutvane_pkg::ADDR_SCALE_01, 8'(value));
+    if ($value$plusargs("scale_23=%d", value)) write_register(tutvane_pkg::ADDR_SCALE_23, 8'(value));
+    if ($value$plusargs("scale_45=%d", value)) write_register(tutvane_pkg::ADDR_SCALE_45, 8'(value));
+    if ($value$plusargs("scale_67=%d", value)) write_register(tutvane_pkg::ADDR_SCALE_67, 8'(value));
+  endtask
+
   task automatic start_logic(input logic presets);
     pulse_check = 1'b0;
     rst_n = 1'b0;
@@ -155,6 +177,7 @@ module tutvane_model_tb;
     #(3.0 * model.ref_period_ps);
     rst_n = 1'b1;
     wait_cycles(3);
+    write_gains();
     if (presets) begin
       write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08));
       write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
@@ -465,7 +488,7 @@ module tutvane_model_tb;
     if (lock_us < 0.0) return;
     wait_cycles(48);
     @(negedge clk_ref);
-    segment = 1;
+    start_segment(1);
     model.ref_step_ps = step_ps;
     wait_cycles(48);
     check(locked, "lock lost after the phase step");
@@ -490,12 +513,12 @@ module tutvane_model_tb;
     for (int index = 1; index <= 32; index++) begin
       if (!$value$plusargs($sformatf("fm%0d=%%f", index), frequency_mhz)) break;
       @(negedge clk_ref);
-      segment = 0;
+      start_segment(0);
       model.mod_amplitude_ps = amplitude_ps;
       model.mod_frequency_mhz = frequency_mhz;
       wait_cycles(settle);
       @(negedge clk_ref);
-      segment = index;
+      start_segment(index);
       wait_cycles(measure);
     end
     check(locked, "lock lost during the modulation");

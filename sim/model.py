@@ -26,8 +26,8 @@ CODES = 128
 BANDS = 8
 
 # Reference period modulation (peak) for the transfer, and the frequencies it is taken at
-SMALL_PS = 20.0
-LARGE_PS = 50.0
+SMALL_PS = 40.0
+LARGE_PS = 60.0
 MODULATION_MHZ = [0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 13.0, 17.0]
 SETTLE_CYCLES = 48
 MEASURE_CYCLES = 256
@@ -485,8 +485,9 @@ def _summary(measured, corner, ref_mhz, start_error_ps, trim):
 
 
 def search_trim(tdc):
-    """Trim code at which the calibration's centre flop turns, as the search reaches it."""
-    return int(min(max(tdc["flip"], 0), 15))
+    """Trim code that the logic's search ends at: the last code at which calibration still reads
+    q4 mostly high, one below the turn."""
+    return int(min(max(tdc["flip"] - 1, 0), 15))
 
 
 def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0):
@@ -494,13 +495,16 @@ def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0
 
     corner defaults to $SIGNOFF_CORNER (else tt); under sign-off the benches use $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST through sim/run.py's prepare. folder is the run folder (default
-    build/runs/model/CORNER). The line is measured at the band that holds 8 x ref_mhz and its
+    build/runs/model/CORNER, or $SIGNOFF_DIR/model under sign-off). The line is measured at the band that holds 8 x ref_mhz and its
     neighbours only, the TDC at that band's lock current. start_code is the DAC code that makes the
     ring start_error_ps slow over eight periods (a negative value asks for a fast ring).
     Raises SystemExit when a bench fails or a figure can't be read.
     """
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(folder or ROOT / "build" / "runs" / "model" / corner)
+    if folder is None:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "model" if "SIGNOFF_DIR" in os.environ else \
+            ROOT / "build" / "runs" / "model" / corner
+    folder = Path(folder)
     measured = characterise(corner, folder, (ref_mhz,))
     blocks = _summary(measured, corner, ref_mhz, start_error_ps, search_trim(measured["tdc"]))
     write_parameters(folder / "model_params.txt", measured, corner)

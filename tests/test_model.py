@@ -84,7 +84,7 @@ def test_tdc_thresholds_shift_to_the_calibration_flip():
     assert tdc["aperture_ps"] == pytest.approx(0 + 8 * 8.5 - 10)
     assert tdc["thresholds"][4] + 8 * 8.5 == pytest.approx(10.0)
     assert tdc["thresholds"][0] == pytest.approx(-400 - 58)
-    assert model.search_trim(tdc) == 9
+    assert model.search_trim(tdc) == 8
 
 
 def test_tdc_log_without_the_flip_fails():
