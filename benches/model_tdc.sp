@@ -5,6 +5,7 @@
 .include "design.spice"
 .option method=trap
 
+* The first reference period only clears the start latch, whose state at power-up is unknown.
 * Two conversions in normal mode (trim 0, then 15) give the tap crossings and the path delays
 * into mux_out. Sixteen calibration conversions follow with the trim counting 0 to 15, and the
 * first that reads q4 low is the code at which the trim search turns.
@@ -44,18 +45,18 @@ Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
 Cvbn vbn 0 60f   $ line starve gates
 Cvbp vbp 0 120f
 
-* logic inputs through standard cells; cal rises before the third reference edge
+* logic inputs through standard cells; cal rises before the fourth reference edge
 Vinj cinj 0 {vdd}
-Vcal ccal 0 pwl(0 0 {2*period} 0 {2*period+edge} {vdd})
+Vcal ccal 0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd})
 Xinj cinj 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 Xcal ccal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
-* trim: all bits high in the second conversion, then a binary count from the third on
-Vta ta 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0)
-Vt0 t0 ta pulse(0 {vdd} {3*period} {edge} {edge} {period-edge} {2*period})
-Vt1 t1 ta pulse(0 {vdd} {4*period} {edge} {edge} {2*period-edge} {4*period})
-Vt2 t2 ta pulse(0 {vdd} {6*period} {edge} {edge} {4*period-edge} {8*period})
-Vt3 t3 ta pulse(0 {vdd} {10*period} {edge} {edge} {8*period-edge} {16*period})
+* trim: all bits high in the second conversion, then a binary count from the first calibration on
+Vta ta 0 pwl(0 0 {2*period} 0 {2*period+edge} {vdd} {3*period} {vdd} {3*period+edge} 0)
+Vt0 t0 ta pulse(0 {vdd} {4*period} {edge} {edge} {period-edge} {2*period})
+Vt1 t1 ta pulse(0 {vdd} {5*period} {edge} {edge} {2*period-edge} {4*period})
+Vt2 t2 ta pulse(0 {vdd} {7*period} {edge} {edge} {4*period-edge} {8*period})
+Vt3 t3 ta pulse(0 {vdd} {11*period} {edge} {edge} {8*period-edge} {16*period})
 Xt0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
@@ -68,14 +69,14 @@ Cpad ref_in 0 20f
 
 * emulated ring in the two normal conversions: three periods whose third rising edge is the
 * divider's eighth, a little after the reference edge so that the reference is injected
-Vring1 ring1 0 pulse(0 {vdd} {period/2+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
-Vring2 ringsrc ring1 pulse(0 {vdd} {1.5*period+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
+Vring1 ring1 0 pulse(0 {vdd} {1.5*period+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
+Vring2 ringsrc ring1 pulse(0 {vdd} {2.5*period+late-2*ring_period-edge/2} {edge} {edge} {ring_period/2-edge} {ring_period} 3)
 Rring ringsrc ring_a 50
 Xring ring_a 0 0 vdd vdd ring sky130_fd_sc_hd__buf_4
 
 * emulated window around the eighth edge
-Vsel1 sel1 0 pulse(0 {vdd} {period/2+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
-Vsel2 selsrc sel1 pulse(0 {vdd} {1.5*period+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
+Vsel1 sel1 0 pulse(0 {vdd} {1.5*period+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
+Vsel2 selsrc sel1 pulse(0 {vdd} {2.5*period+late-ring_period/2+lead-edge/2} {edge} {edge} {ring_period/2-lead+trail-edge} {period} 1)
 Rsel selsrc sel_a 50
 Xsel sel_a 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
@@ -96,21 +97,22 @@ Cq7 q7 0 5f
 Cq8 q8 0 5f
 
 .control
-tran 1p 94n 0 20p
+tran 1p 99n 0 20p
 let half = v(half)[0]
 
 * Flop i reads 1 when stop minus start exceeds (start to tap i) minus (stop to the flops' clock).
+* Each edge is searched from 1.5 ns before its reference edge.
 let threshold = vector(16)
 let k = 0
 while k < 2
-  let edge = k + 1
-  meas tran t_start when v(tdc_start)=half rise=$&edge
-  meas tran t_stop when v(tdc_stop)=half rise=$&edge
-  meas tran t_clk when v(xtdc.clk)=half rise=$&edge
+  let from = (k + 1.5) * 5e-9 - 1.5e-9
+  meas tran t_start when v(tdc_start)=half rise=1 td=$&from
+  meas tran t_stop when v(tdc_stop)=half rise=1 td=$&from
+  meas tran t_clk when v(xtdc.clk)=half rise=1 td=$&from
   let tap = 1
   while tap < 9
     set node = xtdc.tap$&tap
-    meas tran t_tap when v($node)=half rise=$&edge
+    meas tran t_tap when v($node)=half rise=1 td=$&from
     let threshold[8 * k + tap - 1] = (t_tap - t_start - t_clk + t_stop) * 1e12
     let tap = tap + 1
   end
@@ -125,26 +127,26 @@ end
 let tap_ps = (threshold[3] - threshold[0] + threshold[7] - threshold[4]) / 6
 let trim_step_ps = (threshold[12] - threshold[4]) / 15
 
-* path delays in the first conversion: a free ring edge and the injected reference edge into mux_out
-meas tran t_ring_free when v(ring)=half rise=1
-meas tran t_mux_free when v(mux_out)=half rise=1
-meas tran t_ring_eighth when v(ring)=half rise=3
-meas tran t_ref_in when v(ref_in)=half rise=1
-meas tran t_mux_injected when v(mux_out)=half rise=3
-meas tran t_start when v(tdc_start)=half rise=1
-meas tran t_stop when v(tdc_stop)=half rise=1
+* path delays in the first normal conversion: a free ring edge and the injected reference edge into mux_out
+meas tran t_ring_free when v(ring)=half rise=1 td=6e-9
+meas tran t_mux_free when v(mux_out)=half rise=1 td=6e-9
+meas tran t_ring_eighth when v(ring)=half rise=1 td=7e-9
+meas tran t_ref_in when v(ref_in)=half rise=1 td=7e-9
+meas tran t_mux_injected when v(mux_out)=half rise=1 td=7e-9
+meas tran t_start when v(tdc_start)=half rise=1 td=6e-9
+meas tran t_stop when v(tdc_stop)=half rise=1 td=6e-9
 let ring_to_mux_ps = (t_mux_free - t_ring_free) * 1e12
 let ref_to_mux_ps = (t_mux_injected - t_ref_in) * 1e12
 let tdc_zero_ps = (t_stop - t_ref_in - t_start + t_ring_eighth) * 1e12 - ref_to_mux_ps + ring_to_mux_ps
 
 * calibration: stop minus start on one reference edge, and q4 before each next edge
-meas tran t_start when v(tdc_start)=half rise=3
-meas tran t_stop when v(tdc_stop)=half rise=3
+meas tran t_start when v(tdc_start)=half rise=1 td=16e-9
+meas tran t_stop when v(tdc_stop)=half rise=1 td=16e-9
 let cal_skew_ps = (t_stop - t_start) * 1e12
 let flip = 16
 let trimcode = 0
 while trimcode < 16
-  let read_at = (2 + trimcode) * 5e-9 + 2.5e-9 + 4.5e-9
+  let read_at = (3 + trimcode) * 5e-9 + 2.5e-9 + 4.5e-9
   meas tran level find v(q4) at=$&read_at
   let bit = 1
   if level < half
