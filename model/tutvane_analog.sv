@@ -1,14 +1,12 @@
 `timescale 1ps / 1fs
 
-// Real-number model of the MDLL's analog side (refbuf, line, dac, tdc, div8, cgate) around the logic.
-//
-// Times are in ps at the multiplexer output, where the reference edge and the ring's own edge meet.
-// The line and the multiplexer's ring path are one inverting delay of half a ring period, set by the
-// band and DAC code and dropping any pulse narrower than one stage. The divider counts the line's
-// rising edges and opens the select window around every eighth; a reference seen low as the window
-// opens drives the multiplexer until the window closes. The TDC compares the latched ring edge with
-// the reference edge against measured flop thresholds, and the clock gate passes mux_out to clk_out
-// through two falling-edge flops. One process steps from event to event in time order.
+// Real-number model of the MDLL's analog side, stepping from event to event in time order. Times
+// are in ps at the multiplexer output, where the reference edge and the ring's own edge meet. The
+// line is one inverting delay of half a ring period that drops pulses narrower than a stage, the
+// divider opens the select window around every eighth line edge, and a reference seen low as the
+// window opens drives the multiplexer until it closes. The TDC reads the latched ring edge against
+// the reference edge with measured thresholds, and the clock gate follows mux_out through two
+// falling-edge flops.
 module tutvane_analog (
     input  logic [6:0] dac,
     input  logic [2:0] band,

@@ -524,6 +524,23 @@ module tutvane_model_tb;
     check(locked, "lock lost during the modulation");
   endtask
 
+  task automatic finish_run();
+    $display("narrowest_pulse_pct = %.1f", narrowest_pct);
+    $display("leftover_pulses = %0d", leftover_pulses);
+    $display("fails = %0d", fails);
+    if (log_file != 0) $fclose(log_file);
+    $finish;
+  endtask
+
+  // A case that waits on a clock that never comes ends here, as a failure.
+  initial begin
+    real limit_us;
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 3000.0;
+    #(limit_us * 1.0e6);
+    check(1'b0, $sformatf("case %s still running after %.0f us", case_name, limit_us));
+    finish_run();
+  end
+
   initial begin
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
@@ -552,11 +569,7 @@ module tutvane_model_tb;
     else if (case_name == "modulation") case_modulation();
     else $fatal(1, "unknown case %s", case_name);
 
-    $display("narrowest_pulse_pct = %.1f", narrowest_pct);
-    $display("leftover_pulses = %0d", leftover_pulses);
-    $display("fails = %0d", fails);
-    if (log_file != 0) $fclose(log_file);
-    $finish;
+    finish_run();
   end
 
 endmodule
