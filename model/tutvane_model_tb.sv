@@ -339,6 +339,7 @@ module tutvane_model_tb;
     real ramp_us;
     int steps;
     int hops;
+    logic lost;
     logic [2:0] band_before;
     if (!$value$plusargs("ramp_us=%f", ramp_us)) ramp_us = 40.0;
     cold_start(lock_at_us);
@@ -346,14 +347,17 @@ module tutvane_model_tb;
     hops = 0;
     band_before = band;
     steps = int'(ramp_us * 10.0);
+    lost = 1'b0;
     for (int index = 1; index <= steps; index++) begin
       #(100000.0);
       model.environment = real'(index) / real'(steps);
-      check(locked && gate_en, "ramp: lock or gate lost");
+      if (!lost) check(locked && gate_en, $sformatf("ramp: lock or gate lost at %.2f of the ramp, band %0d",
+                                                    model.environment, band));
+      lost = lost || !(locked && gate_en);
       if (band != band_before) hops++;
       band_before = band;
     end
-    check_locked("ramp end");
+    if (!lost) check_locked("ramp end");
     $display("ramp_hops = %0d", hops);
   endtask
 
