@@ -23,9 +23,12 @@ model: setup model_build
 model_params: setup
 	$(PYTHON) sim/model.py --corner tt --params-only $(MODEL_PARAMS)
 
+# Self-checking: the target fails unless every check passed and the reset test found no unknown output.
 logic_bench: model_build
-	$(MODEL_BIN) +params=$(MODEL_PARAMS) +case=logic > $(MODEL_DIR)/logic_bench.log 2>&1; \
-	    status=$$?; grep -E '^(FAIL|lor_periods|fails) ' $(MODEL_DIR)/logic_bench.log; test $$status -eq 0
+	mkdir -p $(MODEL_DIR)
+	$(PYTHON) sim/model.py --logic-bench > $(MODEL_DIR)/logic_bench.log
+	grep -E '^(note|fails|x_outputs|lor_periods)' $(MODEL_DIR)/logic_bench.log
 	grep -qx 'fails = 0' $(MODEL_DIR)/logic_bench.log
+	grep -qx 'x_outputs = 0' $(MODEL_DIR)/logic_bench.log
 
 signoff: model_build

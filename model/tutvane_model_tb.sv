@@ -251,14 +251,15 @@ module tutvane_model_tb;
     check_locked("preset");
   endtask
 
-  // Loss of lock: the reference jumps by 5 %, beyond what the fine gear follows
+  // Loss of lock: the reference slows by 5 %, beyond what the fine gear follows, and stays inside
+  // the 75 to 100 MHz range
   task automatic case_relock();
     real lock_at_us;
     real lost_us;
     cold_start(lock_at_us);
     if (lock_at_us < 0.0) return;
     @(negedge clk_ref);
-    model.ref_period_ps = model.ref_period_ps / 1.05;
+    model.ref_period_ps = model.ref_period_ps * 1.05;
     output_period_ps = model.ref_period_ps / 8.0;
     lost_us = $realtime * 1.0e-6;
     wait_cycles(16);

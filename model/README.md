@@ -85,7 +85,7 @@ printed is judged. peaking_db is the largest gain above 0 dB over all four sweep
 | preset | band, DAC code for 300 ps slow, and the trim the search would reach, with skip_cal | lock within 20 us of lock entry; prints lock_us |
 | cold | reset, bias, band search, trim search, lock entry, lock | lock within 40 us, no cal_fail, the kept band reaches the target, the trim at the calibration's turn or one below, 64 locked cycles with the error within 60 ps |
 | lor | the reference stops high or low at 16 phases of clk_div, then returns | clk_div keeps running, clk_out parked low 1 to 4 divided periods after the last reference edge, relock within 20 us |
-| relock | cold start, then the reference 5 % faster | lock lost, then regained within 40 us |
+| relock | cold start, then the reference 5 % slower | lock lost, then regained within 40 us |
 | ramp | cold start, then supply and temperature ramped to the far extreme over 20 us | lock and gate held throughout, lock at the end |
 | modulation | lock, then the reference period modulated | lock held |
 | step | lock, then every later reference edge 300 ps late | lock held |
