@@ -59,7 +59,6 @@ module tutvane_model_tb;
   );
 
   int fails = 0;
-  int trace_fail = 1;
   string case_name;
   string parameter_file;
   string log_name;
@@ -72,7 +71,7 @@ module tutvane_model_tb;
     if (!condition) begin
       fails++;
       $display("FAIL %0.3f us: %s", $realtime * 1.0e-6, message);
-      if (trace_fail) $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b",
+      $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b",
                                rdata[3:0], band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
     end
   endtask
@@ -286,14 +285,12 @@ module tutvane_model_tb;
   always @(posedge clk_div) divided_edges++;
 
   int lor_level = -1;
-  real lor_result = 0.0;
   task automatic case_lor();
     int level;
     real lock_at_us;
     real stop_ps;
     real divided_ps;
     real periods;
-    real worst;
     int edges_before;
     real lock_us;
     level = lor_level;
@@ -305,7 +302,6 @@ module tutvane_model_tb;
     // A reference cut short inside the window is injected as it comes, so the output can carry
     // one short period before it parks. Only a runt, narrower than a line stage, fails here.
     min_pulse_pct = 10.0;
-    worst = 0.0;
     for (int phase = 0; phase < 16; phase++) begin
       @(posedge clk_div);
       divided_ps = div_period_ps;
@@ -321,7 +317,6 @@ module tutvane_model_tb;
       periods = (out_fall_ps - model.ref_last_edge_ps) / divided_ps;
       $display("lor_event %0d %.1f %0d %.3f %.3f %.3f", level, ref_mhz, phase, model.ref_last_edge_ps, out_fall_ps,
                divided_ps);
-      if (periods > worst) worst = periods;
       check(periods >= 1.0 && periods <= 4.0,
             $sformatf("lor phase %0d: output parked %.2f divided periods after the last reference edge",
                       phase, periods));
@@ -331,7 +326,6 @@ module tutvane_model_tb;
       if (lock_at_us < 0.0) break;
       wait_cycles(16);
     end
-    lor_result = worst;
   endtask
 
   // Supply and temperature ramp from the corner to the far extreme, in lock

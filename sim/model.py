@@ -14,13 +14,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import corner as corners  # noqa: E402
 from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE_DECK = ROOT / "benches" / "model_line.sp"
 TDC_DECK = ROOT / "benches" / "model_tdc.sp"
-MODEL_SOURCES = ["model/tutvane_analog.sv", "model/tutvane_model_tb.sv"]
 RATIO = 8
 CODES = 128
 BANDS = 8
