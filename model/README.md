@@ -43,9 +43,9 @@ they take the corner's header and netlist, and outside it the header from sim/co
 |---|---|---|
 | line_mhz, band and code | band 5 at code 64: 825.7 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
 | line_ratio | 0.933 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
-| tdc_threshold_ps | 105.5 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
-| trim_step_ps | 7.51 ps | the same deck, trim 0 against 15 |
-| cal_skew_ps, tdc_zero_ps | 9.6 and −2.0 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
+| tdc_threshold_ps | 105.2 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
+| trim_step_ps | 7.60 ps | the same deck, trim 0 against 15 |
+| cal_skew_ps, tdc_zero_ps | 9.6 and −7.1 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
 | trim turn | code 9, so the search ends at 8 | the same deck: 16 calibration conversions, trim 0 to 15 |
 
 A band measured at code 64 alone takes the shape of the nearest band measured at more codes, and
@@ -75,7 +75,7 @@ The fine gear is bang-bang, so the gain depends on the amplitude. We measure it 
 and A = 60 ps (large), in lock at 75 and 100 MHz, at f_m from 0.5 to 17 MHz. Below about one and a
 half DAC steps the noiseless loop answers with its own two-code limit cycle, and at tt the peaking
 read at 20 and 30 ps moved between 0 and 2 dB when the trim moved by one code, while at 40 and 60 ps
-it stayed within 0.7 dB (build/runs/model/tt, model). bw_mhz is the first fall below −3 dB, interpolated on a log frequency axis, and every value
+it stayed within 0.7 dB (model, on the tt block benches). bw_mhz is the first fall below −3 dB, interpolated on a log frequency axis, and every value
 printed is judged. peaking_db is the largest gain above 0 dB over all four sweeps.
 
 ## Cases
@@ -101,24 +101,37 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-`make model CORNER=tt` (python3 sim/model.py --corner tt, run folder build/runs/model/tt2, model on the
-block benches at tt) gave these figures.
+Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/C` (the same as
+`make model CORNER=C`), model on the schematic blocks' benches at that corner. bw_mhz is given at
+40 and 60 ps for 75 MHz, then for 100 MHz.
 
-| Figure | 75 MHz | 100 MHz | Limit |
-|---|---|---|---|
-| lock_us, preset band, 300 ps slow | 0.667 | 0.551 | 2 |
-| bw_mhz at 40 ps | 4.59 | 4.34 | 2 to 10 |
-| bw_mhz at 60 ps | 2.98 | 2.85 | 2 to 10 |
-| peaking_db, worst of four | 0.10 | | 1.5 |
-| cold start to lock, us | 9.29 | 7.06 | |
-| band and trim kept | 3 and 8 | 5 and 8 | |
-| lor_periods, stop low and high | 3.23, 3.65 | 3.27, 3.67 | 1 to 4 |
-| relock after a 5 % step, us | | 6.65 | |
-| DAC step at lock, ps of eight-period error | 35.4 | 24.3 | |
-| acquisition gain at the preset scale | 0.420 | 0.288 | 0.13 to 0.29 |
-| fails | 0 | | 0 |
+| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | Failed assertions |
+|---|---|---|---|---|---|---|
+| tt | 0.667, 0.561 | 4.64, 2.94, 4.31, 2.81 | 0.51 | 3.65 | 0 | |
+| ss_hot | 0.947, 0.791 | 1.61, 1.15, 1.63, 1.13 | 0.11 | 3.66 | 0 | |
+| ss_cold | 0.627, 0.581 | 6.80, 5.10, 3.87, 2.64 | 0.68 | 3.66 | 0 | |
+| ff_cold | 0.574, 0.461 | 6.82, 5.09, 6.37, 4.37 | 1.38 | 3.65 | 2 | no relock after a loss of reference at 75 MHz |
+| ff_hot | 0.614, 0.511 | 4.87, 3.45, 4.39, 2.93 | 0.31 | 3.67 | 1 | lock lost at the second band hop of the ramp |
 
-The block benches took 235 s of ngspice CPU on a loaded machine and the model 1.1 s.
+loop_bandwidth misses at ss_hot and model_checks at ff_cold and ff_hot. The causes are in
+doc/notes/model_loop_gain.md and doc/notes/model_band_hop.md. Lock time, peaking and loss of
+reference hold at every corner.
+
+| Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) |
+|---|---|---|---|---|---|
+| tt | 35.4, 24.3 | 105.2 | 7.60 | 8 | 9.32, 7.04 |
+| ss_hot | 13.1, 9.75 | 135.7 | 7.07 | 12 | 9.23, 7.07 |
+| ss_cold | 58.9, 22.5 | 160.7 | 11.05 | 5 | 9.25, 7.03 |
+| ff_cold | 58.5, 39.3 | 83.2 | 7.53 | 6 | 9.21, 6.95 |
+| ff_hot | 39.2, 25.5 | 77.4 | 5.40 | 10 | 9.56, 7.02 |
+
+The block benches took 233 to 303 s of ngspice CPU a corner on a machine running five other
+simulations, and the model cases 1.0 to 1.4 s.
+
+`make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
+lor_periods = 3.65. With the planted filter-sign fault it prints fails = 18, and with the DAC
+reference resistor at half its size the model bench at tt finds no band that brackets 600 or
+800 MHz, ends every cold start in cal_fail and prints bw_mhz = 0 (fails = 10).
 
 ## Running
 
@@ -126,7 +139,7 @@ The block benches took 235 s of ngspice CPU on a loaded machine and the model 1.
 |---|---|
 | `make model CORNER=tt REF_MHZ="75 100"` | block benches, parameter file, every case, figures (build/runs/model/CORNER) |
 | `make model_params` | block benches at tt into model/tutvane_tt.params |
-| `make logic_bench` | the logic case on model/tutvane_tt.params; fails when a check fails |
+| `make logic_bench` | the logic case on model/tutvane_tt.params and the logic's reset test; fails when a check fails |
 | `make model_build` | the Verilated model, which sign-off uses |
 
 The sign-off benches are `model` (`python3 sim/model.py`, every corner) and `logic`

@@ -17,8 +17,10 @@ over the corners, and both gears scale with it.
 
 With ki_acq 10, every band's scale at 8 and ki_fine 8, loop_bandwidth misses at ss_hot (1.13 to
 1.63 MHz against 2 MHz), and the acquisition gain is outside 0.13 to 0.29 at eight of the ten
-points. At ff_cold and 75 MHz the gain of 0.88 with two cycles of latency keeps lock entry from
-converging after a loss of reference, the entry time-out runs out and the logic ends in cal_fail.
+points. At ff_cold and 75 MHz, after a loss of reference, the acquisition gear with a gain of 0.88
+and two cycles of latency settles into a limit cycle of eight reference cycles (code 52 to 55,
+eight-period error −99 to +71 ps, counts 3 to 6), no lock run forms, the entry time-out runs out
+and the logic ends in cal_fail. The lock from the preset happens to form a run first.
 peaking_db stays at or below 1.38 dB everywhere.
 
 The per-band scale that puts the acquisition gain at 0.2 differs by up to five times between
