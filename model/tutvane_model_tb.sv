@@ -71,20 +71,19 @@ module tutvane_model_tb;
     if (!condition) begin
       fails++;
       $display("FAIL %0.3f us: %s", $realtime * 1.0e-6, message);
-      $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b",
-                               rdata[3:0], band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
+      $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b", rdata[3:0],
+               band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
     end
   endtask
 
-  // Output pulses: none narrower than 45 % of the output period, or than one line stage while the
-  // reference fails
+  // Output pulses
+  // A reset stops the ring with the gate's flops as they were, so clk_out can hold its level and
+  // show a short first pulse when the ring restarts. Pulses are judged from lock entry on, and the
+  // leftover ones are counted apart.
   real min_pulse_pct = 45.0;
   real out_edge_ps = 0.0;
   real narrowest_pct = 100.0;
   int narrow_pulses = 0;
-  // A reset stops the ring with the gate's flops as they were, so clk_out can hold its level and
-  // show a short first pulse when the ring restarts. Pulses are judged from lock entry on, and the
-  // leftover ones are counted apart.
   logic pulse_check = 1'b1;
   int leftover_pulses = 0;
   always @(posedge inj_en) pulse_check = 1'b1;
@@ -121,8 +120,8 @@ module tutvane_model_tb;
                 locked, gate_en);
   end
 
-  // Register port: written on clk_ref's falling edge and taken on the rising edge; status is
-  // on the read port between writes.
+  // Register port
+  // Writes go out on clk_ref's falling edge, and the status register sits on the read port between them.
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk_ref);
     addr = address;

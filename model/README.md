@@ -6,9 +6,9 @@ edge, TDC conversion and clock-gate edge is computed in time order, so the ring'
 each reference cycle come out one by one, as they do on transistors. The line's frequency, the DAC
 step, the TDC thresholds, trim step and offsets are measured by short block benches at the corner,
 and the rest are timing constants taken from the block notes. `tutvane_analog.sv` holds the blocks,
-and `tutvane_model_tb.sv` holds the cases and their assertions. Both build in Verilator (the benches
-use it) and in Icarus, and the two gave the same logic bench output, cycle for cycle, with the same
-parameters.
+and `tutvane_model_tb.sv` holds the cases and their assertions. Both build in Verilator, which the
+benches use, and in Icarus. On one parameter set the two printed the same logic bench results, lock
+times included.
 
 ## Equations
 
@@ -51,11 +51,11 @@ they take the corner's header and netlist, and outside it the header from sim/co
 A band measured at code 64 alone takes the shape of the nearest band measured at more codes, and
 the two fitted bands' curves are polynomials of degree three through their five codes. The ratio at
 the far extreme is taken at code 64 and applied to every code of the band, and bands outside the
-three measured there take the nearest measured ratio. The tap crossings
-miss the flops' own decision point by about 50 ps, so the thresholds are shifted until the model's
-calibration turns at the same trim code as the transistors'.
+three measured there take the nearest measured ratio. The tap crossings miss the flops' own
+decision point by about 50 ps, so the thresholds are shifted until the model's calibration turns at
+the same trim code as the transistors'.
 
-The ring period moves by up to 2 % with the time step at ngspice's default reltol, against 0.15 % for
+The ring period moves by up to 2.6 % with the time step at ngspice's default reltol, against 0.15 % for
 one DAC code, so model_line.sp runs at reltol 1e-4 (see doc/notes/model_line_accuracy.md).
 
 The logic bench runs on `model/tutvane_tt.params`, which `make model_params` makes from the same
@@ -75,8 +75,9 @@ The fine gear is bang-bang, so the gain depends on the amplitude. We measure it 
 and A = 60 ps (large), in lock at 75 and 100 MHz, at f_m from 0.5 to 17 MHz. Below about one and a
 half DAC steps the noiseless loop answers with its own two-code limit cycle, and at tt the peaking
 read at 20 and 30 ps moved between 0 and 2 dB when the trim moved by one code, while at 40 and 60 ps
-it stayed within 0.7 dB (model, on the tt block benches). bw_mhz is the first fall below −3 dB, interpolated on a log frequency axis, and every value
-printed is judged. peaking_db is the largest gain above 0 dB over all four sweeps.
+it stayed within 0.7 dB (model, on the tt block benches). bw_mhz is the first fall below −3 dB,
+interpolated on a log frequency axis, and every value printed is judged. peaking_db is the largest
+gain above 0 dB over all four sweeps.
 
 ## Cases
 
@@ -125,13 +126,14 @@ reference hold at every corner.
 | ff_cold | 58.5, 39.3 | 83.2 | 7.53 | 6 | 9.21, 6.95 |
 | ff_hot | 39.2, 25.5 | 77.4 | 5.40 | 10 | 9.56, 7.02 |
 
-The block benches took 233 to 303 s of ngspice CPU a corner on a machine running five other
+The block benches took 233 to 290 s of ngspice CPU a corner on a machine running five other
 simulations, and the model cases 1.0 to 1.4 s.
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
-lor_periods = 3.65. With the planted filter-sign fault it prints fails = 18, and with the DAC
-reference resistor at half its size the model bench at tt finds no band that brackets 600 or
-800 MHz, ends every cold start in cal_fail and prints bw_mhz = 0 (fails = 10).
+lor_periods = 3.65. On a copy with tests/faults/filter_sign.patch it prints fails = 18. On a copy
+with tests/faults/dac_resistor_half.patch the model bench at tt finds band 0 spanning only 542 to
+590 MHz and no band that brackets 600 or 800 MHz, ends every cold start in cal_fail and prints
+bw_mhz = 0 for every sweep (fails = 10).
 
 ## Running
 
