@@ -83,6 +83,13 @@ module tutvane_band_search
   logic [7:0] divide_high;
   logic signed [9:0] slope;
   logic signed [9:0] lower_slope;
+  logic signed [9:0] difference;
+  logic signed [9:0] difference_held;
+  logic signed [9:0] chord_held;
+  logic [7:0] slope_held;
+  logic flat;
+  logic signed [17:0] difference_scaled;
+  logic signed [17:0] chord_scaled;
   logic signed [17:0] numerator;
   logic [15:0] numerator_size;
 
@@ -132,13 +139,10 @@ module tutvane_band_search
   assign slope = signed'({2'b00, divide_high}) - signed'({2'b00, divide_low});
   assign lower_slope = signed'({2'b00, lower_high}) - signed'({2'b00, lower_low});
 
-  always_comb begin
-    if (division == 2'd2)
-      numerator = 18'sd96 * (signed'({10'd0, lower_low}) - signed'({10'd0, upper_low}))
-                  + 18'sd107 * 18'(lower_slope);
-    else numerator = 18'sd96 * (signed'({10'd0, COUNT_TARGET}) - signed'({10'd0, divide_low}));
-  end
-
+  // The numerator is built over five cycles, because the constant products, their sum, its
+  // magnitude and the rounding do not fit in one cycle at the slow corner.
+  assign difference = division == 2'd2 ? signed'({2'b00, lower_low}) - signed'({2'b00, upper_low})
+                                       : signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, divide_low});
   assign numerator_size = numerator < 0 ? 16'(-numerator) : 16'(numerator);
 
   assign remainder_shifted = {remainder, dividend[15]};
@@ -174,6 +178,13 @@ module tutvane_band_search
       remainder <= '0;
       quotient <= '0;
       negative <= 1'b0;
+      difference_held <= '0;
+      chord_held <= '0;
+      slope_held <= '0;
+      flat <= 1'b0;
+      difference_scaled <= '0;
+      chord_scaled <= '0;
+      numerator <= '0;
     end else if (clear || !enable) begin
       phase <= PHASE_IDLE;
       step <= '0;
@@ -268,21 +279,37 @@ module tutvane_band_search
         // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor.
         // A band whose count does not rise with the code gets mid-code and no hop step.
         PHASE_DIVIDE: begin
-          if (iteration == '0) begin
-            dividend <= numerator_size + 16'(slope[8:1]);
-            divisor <= slope[7:0];
-            negative <= numerator < 0;
-            remainder <= '0;
-            quotient <= '0;
-            iteration <= 5'd1;
-          end else begin
-            dividend <= dividend << 1;
-            remainder <= remainder_next;
-            quotient <= quotient_next[14:0];
-            iteration <= iteration + 5'd1;
-          end
+          iteration <= iteration + 5'd1;
+          case (iteration)
+            5'd0: begin
+              difference_held <= difference;
+              chord_held <= division == 2'd2 ? lower_slope : '0;
+              slope_held <= slope[7:0];
+              flat <= slope <= 0 || (division == 2'd2 && lower_slope <= 0);
+            end
+            5'd1: begin
+              difference_scaled <= 18'sd96 * 18'(difference_held);
+              chord_scaled <= 18'sd107 * 18'(chord_held);
+            end
+            5'd2: numerator <= difference_scaled + chord_scaled;
+            5'd3: begin
+              dividend <= numerator_size;
+              negative <= numerator < 0;
+            end
+            5'd4: begin
+              dividend <= dividend + 16'(slope_held[7:1]);
+              divisor <= slope_held;
+              remainder <= '0;
+              quotient <= '0;
+            end
+            default: begin
+              dividend <= dividend << 1;
+              remainder <= remainder_next;
+              quotient <= quotient_next[14:0];
+            end
+          endcase
 
-          if (iteration == '0 && (slope <= 0 || (division == 2'd2 && lower_slope <= 0))) begin
+          if (iteration == 5'd1 && flat) begin
             iteration <= '0;
             division <= division + 2'd1;
             case (division)
@@ -299,7 +326,7 @@ module tutvane_band_search
                 phase <= PHASE_DONE;
               end
             endcase
-          end else if (iteration == 5'd16) begin
+          end else if (iteration == 5'd20) begin
             iteration <= '0;
             division <= division + 2'd1;
             case (division)

@@ -3,8 +3,9 @@
 // We capture the TDC word on the falling edge of clk_ref and update the integrator and the DAC
 // register on the next rising edge, so the code measured at stop k sets the DAC at rising edge k+1
 // and stop k+2 is the first to see it. Acquisition integrates the odd error 2*count - 9 with a
-// per-band gain. The fine gear decides on the sign of the trimmed centre flop q[4] on every second
-// edge only, so each decision judges the code in force and the code dithers between two values.
+// per-band gain, and the fine gear decides on the sign of the trimmed centre flop q[4] on every
+// second edge, so each decision judges the code in force. Every possible update is prepared from the
+// integrator during the cycle, and the captured count only selects one in the half cycle after it.
 module tutvane_filter
   import tutvane_pkg::*;
 (
@@ -37,97 +38,146 @@ module tutvane_filter
 
   // Integrator is 7.4 fixed point, steps are in 1/16 LSB
   localparam int FRACTION = 4;
-  localparam int WIDTH = 14;
   localparam logic [10:0] INTEGRATOR_TOP = '1;
 
-  typedef logic signed [WIDTH-1:0] word_t;
+  typedef logic signed [12:0] word_t;
 
   logic [10:0] integrator;
+  logic [3:0] ones;
+  logic centre;
   logic decide_phase;
-  logic signed [5:0] error_acquire;
-  logic signed [5:0] error_sign;
   logic [7:0] ki_scaled;
   logic [7:0] kp_scaled;
-  word_t integral_step;
-  word_t proportional_term;
-  word_t integral_sum;
-  word_t output_sum;
-  word_t output_code;
-  word_t hop_sum;
-  logic [10:0] integral_low;
-  logic [6:0] output_low;
-  logic [10:0] hop_low;
+  logic [7:0] integral_size[5];
+  logic [7:0] proportional_size[5];
+  logic [8:0] total_size[5];
+  logic [10:0] acquire_integrator[9];
+  logic [6:0] acquire_dac[9];
+  logic [10:0] fine_integrator[2];
+  logic [6:0] fine_dac[2];
   logic [10:0] integrator_next;
-  logic [10:0] integrator_hop;
   logic [6:0] dac_next;
+  word_t hop_sum;
+  logic [10:0] hop_low;
+  logic [10:0] integrator_hop;
   logic [10:0] run_sum;
+  logic [10:0] run_mean;
 
   // Capture on the falling edge
+  // The ones are counted ahead of the flops, in the half cycle after the TDC's outputs settle,
+  // so that the half cycle after the capture only selects a prepared update.
+  always_comb begin
+    ones = '0;
+    for (int tap = 0; tap < 8; tap++) ones = ones + 4'(q[tap]);
+  end
+
   always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) tdc_word <= '0;
-    else tdc_word <= q;
-  end
-
-  // Ones count, so a bubble costs one step at most
-  always_comb begin
-    count = '0;
-    for (int tap = 0; tap < 8; tap++) count = count + 4'(tdc_word[tap]);
-  end
-
-  // Errors of the two gears
-  assign error_acquire = signed'({2'b00, count}) * 6'sd2 - 6'sd9;
-  assign error_sign = tdc_word[4] ? 6'sd1 : -6'sd1;
-
-  // Step sizes
-  // The acquisition gains carry the band's mantissa (8 is unity) and are rounded to 1/16 LSB.
-  assign ki_scaled = ki_acq * scale;
-  assign kp_scaled = kp_acq * scale;
-
-  always_comb begin
-    if (fine) begin
-      integral_step = word_t'(signed'({1'b0, ki_fine})) * word_t'(error_sign);
-      proportional_term = word_t'(signed'({1'b0, kp_fine})) * word_t'(error_sign);
+    if (!rst_n) begin
+      tdc_word <= '0;
+      count <= '0;
     end else begin
-      integral_step = (word_t'(signed'({1'b0, ki_scaled})) * word_t'(error_acquire) + 4) >>> 3;
-      proportional_term = (word_t'(signed'({1'b0, kp_scaled})) * word_t'(error_acquire) + 4) >>> 3;
+      tdc_word <= q;
+      count <= ones;
     end
   end
 
-  // Integral path, saturating at both rails
-  assign integral_sum = word_t'({3'b000, integrator}) - integral_step;
-
-  assign integral_low = integral_sum[10:0];
-
-  always_comb begin
-    if (integral_sum < 0) integrator_next = '0;
-    else if (integral_sum > word_t'({3'b000, INTEGRATOR_TOP})) integrator_next = INTEGRATOR_TOP;
-    else integrator_next = integral_low;
+  // Acquisition step sizes
+  // For |e| = 1, 3, 5, 7 and 9, the integral and proportional steps are
+  // (k * scale * |e| + 4) / 8 in 1/16 LSB, rounded half away from zero. They sit two register
+  // stages behind the gain registers and follow a write or a band change within three cycles.
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      ki_scaled <= '0;
+      kp_scaled <= '0;
+      for (int size = 0; size < 5; size++) begin
+        integral_size[size] <= '0;
+        proportional_size[size] <= '0;
+        total_size[size] <= '0;
+      end
+    end else begin
+      ki_scaled <= ki_acq * scale;
+      kp_scaled <= kp_acq * scale;
+      for (int size = 0; size < 5; size++) begin
+        integral_size[size] <= 8'((12'(ki_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
+        proportional_size[size] <= 8'((12'(kp_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
+        total_size[size] <= 9'(integral_size[size]) + 9'(proportional_size[size]);
+      end
+    end
   end
 
-  // Proportional path on the output only
-  assign output_sum = word_t'({3'b000, integrator_next}) - proportional_term;
-  assign output_code = output_sum >>> FRACTION;
+  // One prepared update: the integrator moved by a step, saturating at the rails, and the DAC code
+  // moved by the step and the proportional term. A downward step can only leave the integrator
+  // at the low rail and an upward one only at the high rail.
+  function automatic logic [17:0] prepared(input logic [10:0] start, input logic [8:0] step,
+                                           input logic [8:0] total, input logic down);
+    word_t moved;
+    word_t output_sum;
+    logic [10:0] next;
+    logic [6:0] code;
+    moved = down ? word_t'({2'b00, start}) - word_t'({4'b0000, step})
+                 : word_t'({2'b00, start}) + word_t'({4'b0000, step});
+    output_sum = down ? word_t'({2'b00, start}) - word_t'({4'b0000, total})
+                      : word_t'({2'b00, start}) + word_t'({4'b0000, total});
+    output_sum = output_sum >>> FRACTION;
+    if (moved < 0) begin
+      next = '0;
+      code = '0;
+    end else if (moved > word_t'({2'b00, INTEGRATOR_TOP})) begin
+      next = INTEGRATOR_TOP;
+      code = 7'd127;
+    end else begin
+      next = 11'(moved);
+      if (output_sum < 0) code = '0;
+      else if (output_sum > word_t'(127)) code = 7'd127;
+      else code = 7'(output_sum);
+    end
+    return {next, code};
+  endfunction
 
-  assign output_low = output_code[6:0];
+  // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast
+  always_comb begin
+    for (int level = 0; level < 9; level++) begin
+      if (level >= 5)
+        {acquire_integrator[level], acquire_dac[level]} = prepared(
+            integrator, 9'(integral_size[level-5]), total_size[level-5], 1'b1);
+      else
+        {acquire_integrator[level], acquire_dac[level]} = prepared(
+            integrator, 9'(integral_size[4-level]), total_size[4-level], 1'b0);
+    end
+  end
+
+  // Updates for both signs of the centre flop
+  always_comb begin
+    {fine_integrator[1], fine_dac[1]} = prepared(integrator, 9'(ki_fine), 9'(ki_fine) + 9'(kp_fine),
+                                                 1'b1);
+    {fine_integrator[0], fine_dac[0]} = prepared(integrator, 9'(ki_fine), 9'(ki_fine) + 9'(kp_fine),
+                                                 1'b0);
+  end
+
+  // Selection by the captured code
+  assign centre = tdc_word[4];
 
   always_comb begin
-    if (output_code < 0) dac_next = '0;
-    else if (output_code > word_t'(127)) dac_next = 7'd127;
-    else dac_next = output_low;
+    if (fine) begin
+      integrator_next = fine_integrator[centre];
+      dac_next = fine_dac[centre];
+    end else begin
+      integrator_next = acquire_integrator[count];
+      dac_next = acquire_dac[count];
+    end
   end
 
   // Band hop
   // A hop down moves the code by 7/8 of hop_codes, because the bands are about 1.14 apart and
   // hop_codes is the step of a hop up.
-  assign hop_sum = hop_up ? word_t'({3'b000, integrator}) - word_t'({hop_codes, 4'b0000})
-                          : word_t'({3'b000, integrator}) + word_t'({hop_codes, 4'b0000})
-                            - word_t'({hop_codes, 1'b0});
-
+  assign hop_sum = hop_up ? word_t'({2'b00, integrator}) - word_t'({2'b00, hop_codes, 4'b0000})
+                          : word_t'({2'b00, integrator}) + word_t'({2'b00, hop_codes, 4'b0000})
+                            - word_t'({5'b00000, hop_codes, 1'b0});
   assign hop_low = hop_sum[10:0];
 
   always_comb begin
     if (hop_sum < 0) integrator_hop = '0;
-    else if (hop_sum > word_t'({3'b000, INTEGRATOR_TOP})) integrator_hop = INTEGRATOR_TOP;
+    else if (hop_sum > word_t'({2'b00, INTEGRATOR_TOP})) integrator_hop = INTEGRATOR_TOP;
     else integrator_hop = hop_low;
   end
 
@@ -151,6 +201,8 @@ module tutvane_filter
     else run_sum <= run_sum + 11'(dac);
   end
 
+  assign run_mean = run_sum + 11'(dac);
+
   // Integrator and DAC register
   // The preload sets the fraction to one half so that the first steps either way are equal.
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -162,8 +214,8 @@ module tutvane_filter
       dac <= preload_code;
     end else if (!hold) begin
       if (lock_found) begin
-        integrator <= run_sum + 11'(dac);
-        dac <= 7'((run_sum + 11'(dac) + 11'd8) >> FRACTION);
+        integrator <= run_mean;
+        dac <= 7'((run_mean + 11'd8) >> FRACTION);
       end else if (hop_up || hop_down) begin
         integrator <= integrator_hop;
         dac <= integrator_hop[10:FRACTION];

@@ -23,7 +23,7 @@ module tutvane_lock_detect
   logic near;
   logic far;
   logic near_before;
-  logic [3:0] count_before;
+  logic parity_before;
   logic armed;
   logic crossing;
   logic crossed;
@@ -42,7 +42,8 @@ module tutvane_lock_detect
   assign near = acquiring && (count == 4'd4 || count == 4'd5);
   assign far = (count == 4'd0) || (count == 4'd8);
 
-  assign crossing = near && near_before && count != count_before;
+  // Between counts 4 and 5 only the lowest bit changes
+  assign crossing = near && near_before && count[0] != parity_before;
   assign crossed = crossings == 2'd3 || (crossings == 2'd2 && crossing);
   assign run_start = near && !armed && crossing;
   assign lock_found = near && armed && crossed && near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1);
@@ -51,13 +52,13 @@ module tutvane_lock_detect
   // Lock run in acquisition
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      count_before <= '0;
+      parity_before <= 1'b0;
       near_before <= 1'b0;
       armed <= 1'b0;
       near_run <= '0;
       crossings <= '0;
     end else begin
-      count_before <= count;
+      parity_before <= count[0];
       near_before <= near;
       if (!near || lock_found || (armed && near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1))) begin
         armed <= 1'b0;

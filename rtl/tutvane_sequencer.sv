@@ -41,11 +41,15 @@ module tutvane_sequencer
     output logic       lor_acknowledge
 );
 
-  logic [3:0] cycles;
+  logic [3:0] bias_cycles;
+  logic [3:0] back_cycles;
   logic [7:0] lock_timer;
   logic [4:0] hop_holdoff;
   logic recentre;
   logic hop_skip;
+  logic lock_found_seen;
+  logic settled_seen;
+  logic saturated_seen;
   logic measured;
   logic fit;
   logic fallback_used;
@@ -65,7 +69,22 @@ module tutvane_sequencer
   assign hop_down = state == STATE_LOCKED && decide && !hold && near_bottom && band != 3'd0
                     && hop_holdoff == '0;
   assign stuck = at_rail && (near_top ? band == 3'd7 : band == 3'd0);
-  assign lock_lost = state == STATE_LOCKED && (saturated || stuck);
+  assign lock_lost = state == STATE_LOCKED && (saturated_seen || stuck);
+
+  // Events of the captured code
+  // They act on the state one edge late, so that no state, and no output flop fed by the next
+  // state, depends on the code within the half cycle after its capture.
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      lock_found_seen <= 1'b0;
+      settled_seen <= 1'b0;
+      saturated_seen <= 1'b0;
+    end else begin
+      lock_found_seen <= lock_found;
+      settled_seen <= settled;
+      saturated_seen <= saturated;
+    end
+  end
 
   // Next state
   always_comb begin
@@ -73,7 +92,7 @@ module tutvane_sequencer
     case (state)
       STATE_OFF: state_next = STATE_BIAS;
       STATE_BIAS:
-      if (cycles == 4'(BIAS_CYCLES - 1)) begin
+      if (bias_cycles == 4'(BIAS_CYCLES - 1)) begin
         if (skip_cal) state_next = STATE_ENTRY;
         else state_next = STATE_BAND;
       end
@@ -85,18 +104,18 @@ module tutvane_sequencer
       else if (trim_done) state_next = STATE_ENTRY;
       STATE_ENTRY: if (frame == FRAME_WAIT && (fit || skip_entry)) state_next = STATE_ACQUIRE;
       STATE_ACQUIRE:
-      if (saturated) state_next = STATE_ENTRY;
-      else if (lock_found) state_next = STATE_FINE;
+      if (saturated_seen) state_next = STATE_ENTRY;
+      else if (lock_found_seen) state_next = STATE_FINE;
       STATE_FINE:
-      if (saturated) state_next = STATE_ENTRY;
-      else if (settled) state_next = STATE_LOCKED;
+      if (saturated_seen) state_next = STATE_ENTRY;
+      else if (settled_seen) state_next = STATE_LOCKED;
       STATE_LOCKED:
       if (lock_lost) begin
         if (skip_cal) state_next = STATE_BIAS;
         else state_next = STATE_BAND;
       end
       STATE_LOST:
-      if (!lor_sync && cycles == 4'(REFERENCE_BACK - 1)) begin
+      if (!lor_sync && back_cycles == 4'(REFERENCE_BACK - 1)) begin
         if (after_lock) state_next = STATE_ENTRY;
         else state_next = STATE_BIAS;
       end
@@ -113,16 +132,20 @@ module tutvane_sequencer
   end
 
   // State and step counters
+  // The counters start from the present state rather than the next one, which keeps the captured
+  // TDC code out of their paths.
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
       state <= STATE_OFF;
-      cycles <= '0;
+      bias_cycles <= '0;
+      back_cycles <= '0;
       lock_timer <= '0;
     end else begin
       state <= state_next;
-      if (restart || state_next != state) cycles <= '0;
-      else if (state == STATE_BIAS) cycles <= cycles + 4'd1;
-      else if (state == STATE_LOST) cycles <= lor_sync ? '0 : cycles + 4'd1;
+      if (restart || state != STATE_BIAS) bias_cycles <= '0;
+      else bias_cycles <= bias_cycles + 4'd1;
+      if (state != STATE_LOST || lor_sync) back_cycles <= '0;
+      else back_cycles <= back_cycles + 4'd1;
       if (!lock_group) lock_timer <= '0;
       else if (!timed_out) lock_timer <= lock_timer + 8'd1;
     end
@@ -185,7 +208,9 @@ module tutvane_sequencer
   end
 
   // Filter and search controls
-  assign acquire_update = state == STATE_ACQUIRE
+  // The filter loads the lock run's mean on the edge of lock_found itself and holds it over the
+  // next edge, on which the state moves to fine.
+  assign acquire_update = (state == STATE_ACQUIRE && !lock_found_seen)
                           || (state == STATE_ENTRY && frame == FRAME_HOLD && measured)
                           || (state == STATE_LOCKED && recentre && !hop_skip);
   assign fine = state == STATE_FINE || (state == STATE_LOCKED && !recentre);

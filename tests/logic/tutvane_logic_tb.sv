@@ -478,9 +478,9 @@ module tutvane_logic_tb;
     check(step_at_next == int'(KI_ACQ_PRESET) * 5, "count from stop k acts at rising edge k+1");
     check(step_after == int'(KI_ACQ_PRESET) * 5, "step for count 2");
 
-    // Per-band mantissa doubles the step
+    // Band 3's mantissa of 15 scales the step by 15/8, three cycles after the write
     write_register(ADDR_SCALE_23, {4'd15, 4'd8});
-    cycles(1);
+    cycles(3);
     integrator_before = int'(dut.filter.integrator);
     cycles(1);
     check(int'(dut.filter.integrator) - integrator_before == (10 * 15 * 5 + 4) / 8,
@@ -725,6 +725,7 @@ module tutvane_logic_tb;
     if (high) @(posedge clk_ref);
     else @(negedge clk_ref);
     #0.1 ref_running = 1'b0;
+    dac_before = int'(dac);
     free_period = divided_period();
     wait (gate_en === 1'b0);
     parked_at = $realtime;
@@ -747,7 +748,6 @@ module tutvane_logic_tb;
       wait_state(STATE_LOCKED, 400, taken);
       check(locked === 1'b1, "locked before the stop");
       cycles(4);
-      dac_before = int'(dac);
       stop_reference(phase % 2, (phase / 2) * period / 16.0, lor_periods);
       if (lor_periods > lor_worst) lor_worst = lor_periods;
       check(lor_periods >= 2.0 && lor_periods <= 3.51,

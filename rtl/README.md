@@ -47,7 +47,7 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and the other band's x is kept for the fallback.
 5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
 
-Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the three divisions 51 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
+Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the three divisions 63 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
 
 The count is made in the clk_div domain. An 8-bit counter on clk_div is copied into a Gray-coded register, which crosses into clk_ref through two flops a bit. The search takes the converted value at the start and at the end of the window and subtracts them modulo 256. Only one bit of the Gray code changes per divided edge, so a sample taken during a change is either the old or the new value, and the count is off by one at most. Both samples see the same synchroniser delay, so the window is still 64 cycles long.
 
@@ -75,9 +75,11 @@ The measurement edge is the first edge of the next frame's hold cycle, and `div_
 
 ### Fine gear and lock
 
-In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. The integrator is then loaded with the mean DAC code of the run and the logic moves to fine, still with the gate closed.
+In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. On the edge that completes the run the integrator is loaded with the mean DAC code of the run, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed.
 
 The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine. A larger kp_fine can widen the dither to three codes (kp_fine = 4 with ki_fine above 9, for example), and the lock detector then refuses to declare lock. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
+
+The events that come from the captured code (the end of a lock run, a settled fine gear, four saturated codes) act on the state one edge after they are seen, so no state transition depends on the code within the half cycle after its capture (see Timing).
 
 ### Locked
 
@@ -110,9 +112,15 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 | entry, acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge otherwise |
 | fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
 
-Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition step is rounded to 1/16 LSB.
+Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles.
 
 The presets give a loop gain of about 0.2 a cycle at tt. With a tap of about 100 ps, one unit of e is about 50 ps, and a DAC step moves the eight-period error by about 16 ps, so ki_acq = 10 at unity scale gives 10/16 · 16 ps / 50 ps = 0.2.
+
+## Timing
+
+The capture on the falling edge leaves half a reference period (5 ns at 100 MHz) for everything that the captured code decides, so that path is kept to a selection. The ones are counted ahead of the capture flops, in the half period between the TDC's outputs settling after the stop and the falling edge, and the count is captured along with the word. During each cycle the filter prepares the next integrator and DAC code for all nine counts and both signs of `q[4]`, from step sizes that sit in registers, and the captured count only picks one. The lock events reach the sequencer through flops. The band search builds its numerator and its rounding over five cycles before the division.
+
+A generic synthesis with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), followed by OpenROAD's repair_design and repair_timing on wire-load estimates without placement, met a 10 ns clk_ref and a 5.6 ns clk_div with the TDC inputs given 1.5 ns after clk_ref's rising edge. This is a check of the structure only, and the slack belongs to the full flow.
 
 ## Registers
 
@@ -205,7 +213,7 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | band hop | a ring slowing by 0.02 % a cycle hops one band up with the gate open, then a jump out of range is a loss of lock |
 | loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
 
-The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 6.9 s):
+The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 7.5 s):
 
 | Figure | Value |
 |---|---|
@@ -213,8 +221,8 @@ The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step
 | dac_moves_down | 1 |
 | dac_moves_up | 1 |
 | dac_step_lsb | 3.125 |
-| lock_codes | 34 |
+| lock_codes | 36 |
 | dac_changes_off_edge | 0 |
 | div_rst_low_ns | 9.97 |
 
-In lock the deck's code alternates between 77 and 78, each held for two cycles, as the fine gear decides on every second edge.
+The deck's TDC pattern does not follow the code, so in lock the code stays at 77 while the integrator moves by half a step on every second edge.
