@@ -11,7 +11,7 @@ VERILATOR ?= verilator
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: cosim lint logic_smoke logic_reset logic_synth logic_fault cosim_smoke
+.PHONY: cosim lint logic_smoke logic_reset logic_synth logic_timing logic_fault cosim_smoke
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 
@@ -57,6 +57,18 @@ logic_fault:
 	cd build/logic/fault && $(IVERILOG) -g2012 -o tb.vvp $(LOGIC_SOURCES) tests/logic/tutvane_logic_tb.sv
 	cd build/logic/fault && { $(VVP) -n tb.vvp > tb.log 2>&1; test $$? -ne 0; }
 	grep -E '^fails = [1-9][0-9]*$$' build/logic/fault/tb.log
+
+# Slow-corner timing of the structure: cells from ABC, then OpenROAD's repair without placement.
+# This is a look at the logic depth only; the slack rows belong to the full flow.
+SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+logic_timing:
+	mkdir -p build/logic/timing
+	yosys -q -l build/logic/timing/yosys.log -p "read_slang $(LOGIC_SOURCES); synth -top tutvane_logic -flatten; \
+	    dfflibmap -liberty $(SLOW_LIB); abc -liberty $(SLOW_LIB) -D 4500; opt_clean; \
+	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    write_verilog -noattr build/logic/timing/netlist.v" > /dev/null
+	openroad -exit tests/logic/tutvane_logic_timing.tcl > build/logic/timing/openroad.log 2>&1
+	grep -E '^worst_slack_ns = ' build/logic/timing/openroad.log
 
 # Generic synthesis, which must infer no latch
 logic_synth:

@@ -120,7 +120,7 @@ The presets give a loop gain of about 0.2 a cycle at tt. With a tap of about 100
 
 The capture on the falling edge leaves half a reference period (5 ns at 100 MHz) for everything that the captured code decides, so that path is kept to a selection. The ones are counted ahead of the capture flops, in the half period between the TDC's outputs settling after the stop and the falling edge, and the count is captured along with the word. During each cycle the filter prepares the next integrator and DAC code for all nine counts and both signs of `q[4]`, from step sizes that sit in registers, and the captured count only picks one. The lock events reach the sequencer through flops. The band search builds its numerator and its rounding over five cycles before the division.
 
-A generic synthesis with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), followed by OpenROAD's repair_design and repair_timing on wire-load estimates without placement, met a 10 ns clk_ref and a 5.6 ns clk_div with the TDC inputs given 1.5 ns after clk_ref's rising edge. This is a check of the structure only, and the slack belongs to the full flow.
+`make logic_timing` synthesises the logic with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), lets OpenROAD's repair_design and repair_timing size it on wire-load estimates without placement, and prints the worst slack against a 10 ns clk_ref and a 5.6 ns clk_div, with the TDC inputs given 1.5 ns after clk_ref's rising edge. It printed worst_slack_ns = 0.041. This is a look at the logic depth only, and the slack rows belong to the full flow. Before these changes the same synthesis left about 21 ns of logic in the half period (unsized cells, OpenSTA).
 
 ## Registers
 
@@ -192,6 +192,7 @@ The model's output delay is 10 ps. Verilator is two-state, so an unknown input b
 |---|---|
 | `make lint` | `verilator --lint-only -Wall` and an Icarus compile of every source |
 | `make logic_synth` | generic Yosys synthesis (read_slang), which fails on any latch |
+| `make logic_timing` | slow-corner synthesis and OpenROAD repair without placement, prints the worst slack |
 | `make logic_smoke` | Icarus testbench tests/logic/tutvane_logic_tb.sv around a behavioural plant, non-zero exit on any failure |
 | `make logic_reset` | Icarus reset test tests/logic/tutvane_logic_reset_tb.sv, prints `x_outputs` and fails on any unknown output bit |
 | `make logic_fault` | the testbench on a copy with tests/faults/filter_sign.patch applied, which must report failures |
