@@ -73,7 +73,7 @@ We restart once every three reference edges. Each lock-entry frame is three cycl
 
 The measurement edge is the first edge of the next frame's hold cycle, and `div_rst_n` falls at the same falling edge that captures its code. The filter updates once per frame, on the rising edge that ends the hold cycle, with the acquisition gains. The new code then runs for a whole cycle before the next restart, so every measurement sees the code set by the frame before. The first frame has no measurement. When a measured count is 4 or 5, the frame in progress finishes its restart and the logic goes to acquire, whose first update uses the code of the first edge after that restart. With skip_entry set, the logic goes to acquire after the first frame, so the divider is still restarted once on a reference edge.
 
-The cadence was checked once on transistors: benches/loop.sp at tt (schematic, band 5, dac_preset 38, 96 cycles, run folder build/runs/logic/loop_entry_tt), copied with one more register write of control = 0x08 so that the logic skips its searches, with the logic of this branch in d_cosim. Lock entry began at edge 19. The held edges (20, 23, 26, 29) and the restart edges (21, 24, 27, 30) read all ones, the measurement edges read counts of 2, 3, 3 and 4, and the code moved once a frame (38, 41, 43, 45, 46). After the count of 4 the logic acquired, and it declared lock at edge 85 with the code on 51 and 52. The run took 1109 s of ngspice CPU time on a loaded machine.
+The cadence was checked once on transistors: benches/loop.sp at tt (schematic, band 5, dac_preset 38, 96 cycles, run folder build/runs/logic/loop_entry_tt), copied with one more register write of control = 0x08 so that the logic skips its searches, with the logic of this branch in d_cosim. Lock entry began at edge 19. The held edges (20, 23, 26, 29) and the restart edges (21, 24, 27, 30) read all ones, the measurement edges read counts of 2, 3, 3 and 4, and the code moved once a frame (38, 41, 43, 45, 46). After the count of 4 the logic acquired, and it declared lock at edge 85 after 16 cycles on codes 51 and 52. Once the gate opened the code settled on 52 and 53 to the end of the run. The run took 1109 s of ngspice CPU time on a loaded machine.
 
 ### Fine gear and lock
 
