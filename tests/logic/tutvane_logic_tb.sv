@@ -542,6 +542,35 @@ module tutvane_logic_tb;
     check(spread <= bound + 0.01, "locked spread within max(7 delta / 8, |e| + delta / 2)");
   endtask
 
+  // Every ki_fine with kp_fine at 0 and 1 keeps the dither on two codes
+  task automatic case_fine_gains();
+    int widest;
+    $display("case fine gains, ki_fine 1 to 15 with kp_fine 0 and 1");
+    plant_mode = PLANT_LINEAR;
+    delta_ps = 31.0;
+    static_error_ps = 3.0;
+    cal_offset_ps = 0.0;
+    widest = 0;
+    for (int proportional = 0; proportional < 2; proportional++) begin
+      for (int integral = 1; integral < 16; integral++) begin
+        centre_code = 50.13 + 0.053 * integral + 0.31 * proportional;
+        clear_watch();
+        start(10.0, 8'h18);
+        write_register(ADDR_TRIM, 8'd0);
+        write_register(ADDR_DAC_PRESET, 8'd48);
+        write_register(ADDR_KI_FINE, 8'(integral));
+        write_register(ADDR_KP, 8'(proportional << 4));
+        wait_state(STATE_LOCKED, 300, taken);
+        cycles(64);
+        check(locked === 1'b1, $sformatf("lock with ki_fine %0d, kp_fine %0d", integral, proportional));
+        if (codes_high - codes_low > widest) widest = codes_high - codes_low;
+        check(codes_high - codes_low == 1,
+              $sformatf("two codes with ki_fine %0d, kp_fine %0d", integral, proportional));
+      end
+    end
+    $display("widest_locked_swing = %0d", widest);
+  endtask
+
   task automatic case_preset_error(input real error, input real delta, input logic [7:0] control);
     int preset;
     $display("case preset %0.0f ps from lock, delta %0.0f ps, control %02h", error, delta, control);
@@ -807,6 +836,7 @@ module tutvane_logic_tb;
     case_dither(22.0, 70.81, -9.0, 10.0);
     case_dither(31.0, 50.62, 4.0, 10.0);
     case_dither(31.0, 41.15, -12.0, 13.333);
+    case_fine_gains();
     case_preset_error(300.0, 22.0, 8'h08);
     case_preset_error(-300.0, 22.0, 8'h08);
     case_preset_error(1000.0, 22.0, 8'h08);

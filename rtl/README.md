@@ -79,7 +79,7 @@ The cadence was checked once on transistors: benches/loop.sp at tt (schematic, b
 
 In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. On the edge that completes the run the integrator is loaded with the mean DAC code of the run, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed.
 
-The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine. A larger kp_fine can widen the dither to three codes (kp_fine = 4 with ki_fine above 9, for example), and the lock detector then refuses to declare lock. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
+The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
 
 The events that come from the captured code (the end of a lock run, a settled fine gear, four saturated codes) act on the state one edge after they are seen, so no state transition depends on the code within the half cycle after its capture (see Timing).
 
@@ -116,7 +116,7 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 
 Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles.
 
-The presets give a loop gain of about 0.2 a cycle at tt. With a tap of about 100 ps, one unit of e is about 50 ps, and a DAC step moves the eight-period error by about 16 ps, so ki_acq = 10 at unity scale gives 10/16 · 16 ps / 50 ps = 0.2.
+The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. With the first loop's figures at tt (a tap of 104 ps and a step of 22 ps), the presets give 10/16 · 22/52 = 0.26, inside 0.13 to 0.29. The values for each band, corner and reference frequency come from the model.
 
 ## Timing
 
@@ -209,6 +209,7 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | lock-entry cadence | one divider hold in three cycles, one update a frame and none in the first, restart codes never used, exit on a measured count of 5 |
 | acquisition gear | sign, two-cycle latency, per-band mantissa, both rails, hold, return to entry after four saturated codes |
 | fine-gear dither | δ = 22 and 31 ps, static errors from −12 to +6 ps, 100 and 75 MHz: exactly two adjacent codes from the first locked cycle, spread within max(7δ/8, \|e\| + δ/2) |
+| fine gains | every ki_fine from 1 to 15 with kp_fine 0 and 1 locks on two adjacent codes |
 | presets | ±300 and ±1000 ps through lock entry, ±250 ps with skip_entry |
 | cal_fail | no band brackets the target, a ring that never starts, a trim beyond code 15, and no false loss of reference with clk_div at 2.4 times the reference |
 | trim at half ones | the search stops where the centre flop reads 8 ones in 16 |
