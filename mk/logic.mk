@@ -11,7 +11,7 @@ VERILATOR ?= verilator
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: cosim lint logic_smoke logic_reset logic_synth logic_fault cosim_smoke
+.PHONY: cosim lint logic_smoke logic_reset logic_synth logic_timing logic_fault cosim_smoke
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 
@@ -58,6 +58,18 @@ logic_fault:
 	cd build/logic/fault && { $(VVP) -n tb.vvp > tb.log 2>&1; test $$? -ne 0; }
 	grep -E '^fails = [1-9][0-9]*$$' build/logic/fault/tb.log
 
+# Slow-corner timing of the structure: cells from ABC, then OpenROAD's repair without placement.
+# This is a look at the logic depth only; the slack rows belong to the full flow.
+SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+logic_timing:
+	mkdir -p build/logic/timing
+	yosys -q -l build/logic/timing/yosys.log -p "read_slang $(LOGIC_SOURCES); synth -top tutvane_logic -flatten; \
+	    dfflibmap -liberty $(SLOW_LIB); abc -liberty $(SLOW_LIB) -D 4500; opt_clean; \
+	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    write_verilog -noattr build/logic/timing/netlist.v" > /dev/null
+	openroad -exit tests/logic/tutvane_logic_timing.tcl > build/logic/timing/openroad.log 2>&1
+	grep -E '^worst_slack_ns = ' build/logic/timing/openroad.log
+
 # Generic synthesis, which must infer no latch
 logic_synth:
 	mkdir -p build/logic
@@ -65,8 +77,8 @@ logic_synth:
 	grep -E '^ +[0-9]+ cells$$' build/logic/synth.log | tail -1
 
 # The deck prints its findings; the expected ones are checked here so that a wrong sign or latency fails.
-# Lock comes 34 codes after the first code at the centre: the acquisition run from its first crossing,
-# then 16 cycles of the fine gear on two adjacent codes.
+# Lock comes 36 codes after the first code at the centre: the acquisition run from its first crossing,
+# then 16 cycles of the fine gear on two adjacent codes, each event acting one edge late.
 cosim_smoke: cosim
 	mkdir -p build/runs/logic
 	$(PYTHON) sim/run.py benches/cosim_smoke.sp --corner $(CORNER) --out build/runs/logic/cosim_smoke_$(CORNER) \
@@ -75,5 +87,5 @@ cosim_smoke: cosim
 	grep -qx 'latency_cycles = 2' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_down = 1' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_up = 1' build/runs/logic/cosim_smoke_$(CORNER).log
-	grep -qx 'lock_codes = 34' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'lock_codes = 36' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_changes_off_edge = 0' build/runs/logic/cosim_smoke_$(CORNER).log

@@ -478,9 +478,9 @@ module tutvane_logic_tb;
     check(step_at_next == int'(KI_ACQ_PRESET) * 5, "count from stop k acts at rising edge k+1");
     check(step_after == int'(KI_ACQ_PRESET) * 5, "step for count 2");
 
-    // Per-band mantissa doubles the step
+    // Band 3's mantissa of 15 scales the step by 15/8, three cycles after the write
     write_register(ADDR_SCALE_23, {4'd15, 4'd8});
-    cycles(1);
+    cycles(3);
     integrator_before = int'(dut.filter.integrator);
     cycles(1);
     check(int'(dut.filter.integrator) - integrator_before == (10 * 15 * 5 + 4) / 8,
@@ -540,6 +540,35 @@ module tutvane_logic_tb;
              codes_low, codes_high, locked_cycles, spread, bound);
     check(codes_high - codes_low == 1, "two-code dither from the first locked cycle");
     check(spread <= bound + 0.01, "locked spread within max(7 delta / 8, |e| + delta / 2)");
+  endtask
+
+  // Every ki_fine with kp_fine at 0 and 1 keeps the dither on two codes
+  task automatic case_fine_gains();
+    int widest;
+    $display("case fine gains, ki_fine 1 to 15 with kp_fine 0 and 1");
+    plant_mode = PLANT_LINEAR;
+    delta_ps = 31.0;
+    static_error_ps = 3.0;
+    cal_offset_ps = 0.0;
+    widest = 0;
+    for (int proportional = 0; proportional < 2; proportional++) begin
+      for (int integral = 1; integral < 16; integral++) begin
+        centre_code = 50.13 + 0.053 * integral + 0.31 * proportional;
+        clear_watch();
+        start(10.0, 8'h18);
+        write_register(ADDR_TRIM, 8'd0);
+        write_register(ADDR_DAC_PRESET, 8'd48);
+        write_register(ADDR_KI_FINE, 8'(integral));
+        write_register(ADDR_KP, 8'(proportional << 4));
+        wait_state(STATE_LOCKED, 300, taken);
+        cycles(64);
+        check(locked === 1'b1, $sformatf("lock with ki_fine %0d, kp_fine %0d", integral, proportional));
+        if (codes_high - codes_low > widest) widest = codes_high - codes_low;
+        check(codes_high - codes_low == 1,
+              $sformatf("two codes with ki_fine %0d, kp_fine %0d", integral, proportional));
+      end
+    end
+    $display("widest_locked_swing = %0d", widest);
   endtask
 
   task automatic case_preset_error(input real error, input real delta, input logic [7:0] control);
@@ -725,6 +754,7 @@ module tutvane_logic_tb;
     if (high) @(posedge clk_ref);
     else @(negedge clk_ref);
     #0.1 ref_running = 1'b0;
+    dac_before = int'(dac);
     free_period = divided_period();
     wait (gate_en === 1'b0);
     parked_at = $realtime;
@@ -747,7 +777,6 @@ module tutvane_logic_tb;
       wait_state(STATE_LOCKED, 400, taken);
       check(locked === 1'b1, "locked before the stop");
       cycles(4);
-      dac_before = int'(dac);
       stop_reference(phase % 2, (phase / 2) * period / 16.0, lor_periods);
       if (lor_periods > lor_worst) lor_worst = lor_periods;
       check(lor_periods >= 2.0 && lor_periods <= 3.51,
@@ -807,6 +836,7 @@ module tutvane_logic_tb;
     case_dither(22.0, 70.81, -9.0, 10.0);
     case_dither(31.0, 50.62, 4.0, 10.0);
     case_dither(31.0, 41.15, -12.0, 13.333);
+    case_fine_gains();
     case_preset_error(300.0, 22.0, 8'h08);
     case_preset_error(-300.0, 22.0, 8'h08);
     case_preset_error(1000.0, 22.0, 8'h08);
