@@ -58,8 +58,8 @@ Cout clk_out 0 250f
 let codes = vector(3)
 compose codes values 0 64 127
 let f = vector(24)
-* Long enough for nine edges of band 0 at code 0 at the slowest corner (under 200 MHz at ss_cold)
-let span = 80e-9
+* Long enough for seven edges of band 0 at code 0 at the slowest corner (about 250 MHz at ss_cold)
+let span = 50e-9
 let step = 20e-12
 let b = 0
 while b < 8
@@ -84,11 +84,11 @@ while b < 8
     let n = 3 * b + j
     set last = $curplot
     tran $&step $&span 0 $&step
-    meas tran t3 when v(ring)=0.9 rise=3
-    meas tran t9 when v(ring)=0.9 rise=9
-    meas tran il avg i(vline) from=t3 to=t9
-    meas tran id avg i(vdac) from=t3 to=t9
-    let fnow = 6e-6 / (t9 - t3)
+    meas tran t2 when v(ring)=0.9 rise=2
+    meas tran t7 when v(ring)=0.9 rise=7
+    meas tran il avg i(vline) from=t2 to=t7
+    meas tran id avg i(vdac) from=t2 to=t7
+    let fnow = 5e-6 / (t7 - t2)
     let pl = -il * v(vddl)[0] * 1e3
     let pd = -id * v(vdda)[0] * 1e3
     echo "band $&b code $&code: f_mhz = $&fnow line_mw = $&pl dac_mw = $&pd"
@@ -96,11 +96,11 @@ while b < 8
     setplot $last
     let f[n] = $fvalue
 
-    * The slowest code of a band sets the run length and step for the rest of the band
-    * and for the next band, whose code 0 is faster still.
+    * The slowest code of a band sets the run length and a step of 50 a cycle for the rest
+    * of the band and for the next band, whose code 0 is faster still.
     if j = 0
-      let span = 10.5e-6 / f[n]
-      let step = 20e-3 / f[n]
+      let span = 8e-6 / f[n]
+      let step = 20e-9 / f[n]
     end
     let j = j + 1
   end
