@@ -638,7 +638,7 @@ def main():
                 print("bw_mhz = 0")
                 peaks.append(99.0)
                 continue
-            print(f"gain_db_{ref:.0f}mhz_{amplitude:.0f}ps = " + " ".join(f"{gain:.2f}" for gain in gains))
+            print(f"gains at {ref:.0f} MHz and {amplitude:.0f} ps, dB: " + " ".join(f"{gain:.2f}" for gain in gains))
             value, note = bandwidth_mhz(frequencies, gains)
             if note:
                 print(f"note: bw at {ref:.0f} MHz and {amplitude:.0f} ps is a bound, {note}")
