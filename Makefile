@@ -18,7 +18,7 @@ pytest: setup
 signoff: cosim
 	signoff run signoff/tutvane.toml -j $$(nproc)
 
-test: pytest lint logic_smoke cosim_smoke signoff
+test: pytest lint logic_smoke logic_reset logic_synth cosim_smoke signoff
 
 clean:
 	rm -rf build
