@@ -41,8 +41,8 @@ they take the corner's header and netlist, and outside it the header from sim/co
 
 | Parameter | tt | Bench |
 |---|---|---|
-| line_mhz, band and code | band 5 at code 64: 825.7 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
-| line_ratio | 0.933 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
+| line_mhz, band and code | band 5 at code 64: 852.3 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
+| line_ratio | 1.122 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
 | tdc_threshold_ps | 105.2 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
 | trim_step_ps | 7.60 ps | the same deck, trim 0 against 15 |
 | cal_skew_ps, tdc_zero_ps | 9.6 and −7.1 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
@@ -103,37 +103,37 @@ clk_out, in divided periods measured while the reference is away.
 ## Results
 
 Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/C` (the same as
-`make model CORNER=C`), model on the schematic blocks' benches at that corner. bw_mhz is given at
-40 and 60 ps for 75 MHz, then for 100 MHz.
+`make model CORNER=C`), model on the schematic blocks' benches at that corner, with the line's
+tracking reference resistor. bw_mhz is given at 40 and 60 ps for 75 MHz, then for 100 MHz.
 
 | Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | Failed assertions |
 |---|---|---|---|---|---|---|
-| tt | 0.667, 0.561 | 4.64, 2.94, 4.31, 2.81 | 0.51 | 3.65 | 0 | |
-| ss_hot | 0.947, 0.791 | 1.61, 1.15, 1.63, 1.13 | 0.11 | 3.66 | 0 | |
-| ss_cold | 0.627, 0.581 | 6.80, 5.10, 3.87, 2.64 | 0.68 | 3.66 | 0 | |
-| ff_cold | 0.574, 0.461 | 6.82, 5.09, 6.37, 4.37 | 1.38 | 3.65 | 2 | no relock after a loss of reference at 75 MHz |
-| ff_hot | 0.614, 0.511 | 4.87, 3.45, 4.39, 2.93 | 0.31 | 3.67 | 1 | lock lost at the second band hop of the ramp |
+| tt | 0.667, 0.571 | 4.61, 3.54, 4.72, 3.10 | 0.55 | 3.67 | 0 | |
+| ss_hot | 0.747, 0.571 | 3.82, 2.57, 4.44, 3.14 | 0.71 | 3.67 | 5 | output pulses of 42.8 to 43.9 % after a band hop in the ramp |
+| ss_cold | 0.721, 0.831 | 4.59, 2.92, 1.66, 1.18 | 0.58 | 3.67 | 0 | |
+| ff_cold | 0.601, 0.531 | 6.13, 4.54, 4.07, 2.77 | 0.96 | 3.67 | 2 | no relock after a loss of reference at 75 MHz; lock lost in the ramp |
+| ff_hot | 0.694, 0.581 | 3.95, 2.72, 3.34, 2.28 | 0.19 | 3.67 | 1 | lock lost at a band hop in the ramp |
 
-loop_bandwidth misses at ss_hot and model_checks at ff_cold and ff_hot. The causes are in
-doc/notes/model_loop_gain.md and doc/notes/model_band_hop.md. Lock time, peaking and loss of
-reference hold at every corner.
+loop_bandwidth misses at ss_cold and 100 MHz, and model_checks at ss_hot, ff_cold and ff_hot. The
+causes are in doc/notes/model_loop_gain.md and doc/notes/model_band_hop.md. Lock time, peaking and
+loss of reference hold at every corner.
 
 | Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) |
 |---|---|---|---|---|---|
-| tt | 35.4, 24.3 | 105.2 | 7.60 | 8 | 9.32, 7.04 |
-| ss_hot | 13.1, 9.75 | 135.7 | 7.07 | 12 | 9.23, 7.07 |
-| ss_cold | 58.9, 22.5 | 160.7 | 11.05 | 5 | 9.25, 7.03 |
-| ff_cold | 58.5, 39.3 | 83.2 | 7.53 | 6 | 9.21, 6.95 |
-| ff_hot | 39.2, 25.5 | 77.4 | 5.40 | 10 | 9.56, 7.02 |
+| tt | 39.9, 26.8 | 105.2 | 7.60 | 8 | 9.48, 7.18 |
+| ss_hot | 29.4, 26.5 | 147.0 | 9.77 | 11 | 9.51, 7.08 |
+| ss_cold | 34.9, 10.0 | 145.3 | 8.37 | 5 | 9.59, 7.04 |
+| ff_cold | 52.3, 23.7 | 76.6 | 5.62 | 4 | 9.75, 7.16 |
+| ff_hot | 30.7, 19.4 | 77.6 | 5.46 | 10 | 9.83, 7.17 |
 
-The block benches took 233 to 290 s of ngspice CPU a corner on a machine running five other
-simulations, and the model cases 1.0 to 1.4 s.
+The block benches took 385 to 485 s of ngspice CPU a corner with seven other simulations running on
+the machine (233 to 290 s with about five), and the model cases 1.2 to 1.6 s.
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
-lor_periods = 3.65. On a copy with tests/faults/filter_sign.patch it prints fails = 18. On a copy
-with tests/faults/dac_resistor_half.patch the model bench at tt finds band 0 spanning only 542 to
-590 MHz and no band that brackets 600 or 800 MHz, ends every cold start in cal_fail and prints
-bw_mhz = 0 for every sweep (fails = 10).
+lor_periods = 3.67. On a copy with tests/faults/filter_sign.patch it prints fails = 18. On a copy
+with tests/faults/dac_resistor_half.patch the model bench at tt prints bw_mhz = 3.12, 2.06, 2.01
+and 1.35, because the band search then keeps band 4 for 100 MHz, where the lock code of 85 gives a
+DAC step of 11.9 ps.
 
 ## Running
 

@@ -1,22 +1,33 @@
-# Second band hop lands off target
+# Band hops that land off target
 
 ## Cause
 
-The ramp case at ff_hot (`python3 sim/model.py --corner ff_hot`, run folder build/runs/model/ff_hot,
-model) locks in band 2 at 1.89 V and 125 °C and ramps to 1.71 V and −40 °C over 20 us. At a fixed
-band and code the ring slows by about 27 % on the way (the far end's bench gives 0.72 to 0.73 of
-the corner's frequency at code 64), so the code reaches the top rail twice. The first hop, band 2 to 3
-at code 123, moves the code to 65 and lands within 1 ps. The second, band 3 to 4, moves it by the
-same 58 codes, and the ring comes out 1465 ps fast over eight periods. The TDC saturates, the
-acquisition gear can't follow, and lock is lost at 0.47 of the ramp.
+The ramp case locks at the corner and ramps supply and temperature to the opposite extremes over
+20 us (`python3 sim/model.py --corner C`, run folder build/runs/model/C, model). When the integrator
+nears a rail the logic hops to the neighbouring band and moves the code by a step interpolated from
+the band search's counts. The model shows three ways for that step to miss.
 
-The hop step comes from the chords of the two bands that the band search counted (here 2 and 3),
-and every later hop reuses it. Band 4 was never counted, and its curve is not the same distance
-from band 3 at the rail. In the model band 4 is measured at code 64 only and takes band 2's shape
-and band 3's far-end ratio, so the size of the miss is approximate, but the reused step is not.
+| Run | Hop | Eight-period error after the hop | Result |
+|---|---|---|---|
+| ff_hot, before the line's tracking reference resistor | band 3 to 4 at code 123, second hop | −1465 ps | lock lost at 0.47 of the ramp |
+| ff_hot, with it | band 3 to 4 at code 123, to code 55 | −409 to −494 ps | lock lost at 0.85 of the ramp |
+| ff_cold, with it | fifth band change of the ramp, band 4 | | lock lost at 0.81 of the ramp |
+| ss_hot, with it | band 6 at code 4 to band 5 at code 89 | +95 ps | lock held, five output pulses of 42.8 to 43.9 % |
+
+The step comes from the chords of the two bands that the band search counted, and a hop to a band
+that was not counted reuses it. In the first ff_hot run band 4 was never counted, and the second
+hop of the ramp moved the code by the 2-to-3 step. The chords also miss the bend of the code map at
+the rail, and each count over 64 reference cycles is 1.6 % of the frequency, about 160 ps of
+eight-period error at 100 MHz. With about 83 ps of a 95 ps error in the injected period, the ss_hot
+hop keeps lock but breaks the 45 % pulse width for the 20 cycles the acquisition gear takes to
+re-centre. After a miss of 400 ps or more the TDC saturates and the logic declares loss of lock.
+
+In the model, bands that were measured at code 64 alone take the shape of the nearest fitted band
+and the far-end ratio of the nearest measured one, so the size of each miss is approximate.
 
 ## Status
 
-Not fixed; the fix is in the logic. Counting the new neighbour before a second hop, or allowing a
-hop only between the counted pair and searching again otherwise, would avoid it. The ramp at tt
-needs no hop and the one at ss_cold needs one, and both hold lock.
+Not fixed; the fix is in the logic. A hop inside the 45 % pulse limit needs its step to within
+about 60 ps. Counting the band it moves to, at the rail, just before the hop, or counts over a
+window about three times longer with the chord's bend taken out, would give that. A hop to a band
+that was never counted should search again instead.

@@ -2,8 +2,9 @@
 
 The model bench (`python3 sim/model.py --corner C --out build/runs/model/C`, model on the block benches
 at each corner, schematic blocks) measures the DAC step at the lock code and the transfer of the
-locked bang-bang gear at 40 and 60 ps of reference period modulation. The DAC step moves six times
-over the corners, and both gears scale with it.
+locked bang-bang gear at 40 and 60 ps of reference period modulation. Both gears scale with the DAC
+step. Attempts 1 and 2 ran before the line's tracking reference resistor was merged, when the DAC
+step moved six times over the corners.
 
 | Corner | DAC step at 75 / 100 MHz (ps) | TDC tap (ps) | Acquisition gain at unity scale | bw_mhz at 40 / 60 ps, 75 MHz | at 100 MHz |
 |---|---|---|---|---|---|
@@ -42,3 +43,34 @@ Every row then holds at those corners. The band search already counts the kept b
 and 112, and the DAC step follows from that chord, δ ≈ (c112 − c16)·T_ref/6144 in eight-period
 error. Setting scale ≈ 135/δ and ki_fine ≈ 190/δ (δ in ps, clamped to 1 to 15) from the counts
 would give these values at every corner. That is a change to the logic and is not made here.
+
+## Attempt 3: the line's tracking reference resistor
+
+With the DAC's reference resistor partly an NMOS in triode (merged from the line's work), the same
+bench at every corner gives:
+
+| Corner | DAC step at 75 / 100 MHz (ps) | TDC tap (ps) | Acquisition gain at unity scale | bw_mhz at 40 / 60 ps, 75 MHz | at 100 MHz |
+|---|---|---|---|---|---|
+| tt | 39.9 / 26.8 | 105.2 | 0.473 / 0.318 | 4.61 / 3.54 | 4.72 / 3.10 |
+| ss_hot | 29.4 / 26.5 | 147.0 | 0.250 / 0.225 | 3.82 / 2.57 | 4.44 / 3.14 |
+| ss_cold | 34.9 / 10.0 | 145.3 | 0.300 / 0.086 | 4.59 / 2.92 | 1.66 / 1.18 |
+| ff_cold | 52.3 / 23.7 | 76.6 | 0.854 / 0.387 | 6.13 / 4.54 | 4.07 / 2.77 |
+| ff_hot | 30.7 / 19.4 | 77.6 | 0.495 / 0.313 | 3.95 / 2.72 | 3.34 / 2.28 |
+
+The spread at ss_hot is gone, and loop_bandwidth now misses only at ss_cold and 100 MHz. There the
+band search keeps band 6, whose counts at codes 16 and 112 (679 and 807 MHz) bracket 800 MHz more
+evenly than band 7's (798 and 949 MHz), but the lock code is then 103.5, on the flat top of the
+band, where one code moves the eight periods by only 10 ps. ff_cold at 75 MHz still fails to relock
+after a loss of reference, with an acquisition gain of 0.85 at its lock code of 33.
+
+At each band's code 64, the scale that gives a gain of 0.2 now moves by less than two between
+corners, and these values keep 0.13 to 0.29 there at every corner:
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Scale for 0.2 at tt, ss_hot, ss_cold, ff_cold, ff_hot | 4 5 4 3 3 | 4 5 5 3 3 | 5 6 5 4 4 | 5 7 6 4 5 | 7 8 7 5 5 | 8 9 8 6 6 | 10 12 11 7 7 | 11 14 13 8 8 |
+| Proposed scale | 4 | 4 | 5 | 5 | 6 | 7 | 9 | 10 |
+
+The lock code, though, lands anywhere in the band, and the code map is concave, so the step at the
+lock code differs from code 64 by up to about 2.5 times (ff_cold at code 33, ss_cold at 103.5).
+Scaling both gears from the kept band's counted chord, as in attempt 2, covers that as well.
