@@ -81,54 +81,61 @@ XMdp dummy a4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMdn dummy a4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * band capacitors
-* A PMOS to vdd switches each capacitor in while its band bit is low, so band 7 leaves every
-* capacitor floating. Switch width follows the capacitor to keep the same RC on every bit.
-XCa1_0 a1 a1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ unit, 10 fF
-XMa1_0 a1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCa1_1 a1 a1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6   $ 21 fF
-XMa1_1 a1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55   $ 44 fF
-XMa1_2 a1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCb1_0 b1 b1_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMb1_0 b1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCb1_1 b1 b1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMb1_1 b1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb1_2 b1 b1_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMb1_2 b1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCa2_0 a2 a2_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMa2_0 a2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCa2_1 a2 a2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMa2_1 a2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa2_2 a2 a2_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMa2_2 a2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCb2_0 b2 b2_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMb2_0 b2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCb2_1 b2 b2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMb2_1 b2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb2_2 b2 b2_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMb2_2 b2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCa3_0 a3 a3_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMa3_0 a3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCa3_1 a3 a3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMa3_1 a3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa3_2 a3 a3_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMa3_2 a3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCb3_0 b3 b3_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMb3_0 b3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCb3_1 b3 b3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMb3_1 b3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb3_2 b3 b3_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMb3_2 b3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCa4_0 a4 a4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMa4_0 a4_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCa4_1 a4 a4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMa4_1 a4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCa4_2 a4 a4_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMa4_2 a4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XCb4_0 out b4_0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMb4_0 b4_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XCb4_1 out b4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=4.6
-XMb4_1 b4_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCb4_2 out b4_2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XMb4_2 b4_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* Stages 1 to 3 carry the band capacitors and stage 4 none, so the ring output keeps sharp edges in
+* every band. A PMOS to vdd switches each capacitor in while its band bit is low, so band 7 leaves
+* every capacitor floating. Switches take about 1 um per 15 fF, which keeps their RC near 30 ps and
+* their junctions small on the floating plates of band 7.
+* Binary steps alone make the ratio between adjacent bands grow toward band 7. Two more capacitors
+* hang behind a switch in series with a band2 switch: one on stage 2 is in only for bands 0 and 1
+* (band1 and band2 low), one on stage 3 only for bands 0 and 2 (band0 and band2 low).
+
+* capacitors on stage 1
+XCa1_0 a1 a1_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25   $ 11.5 fF
+XMa1_0 a1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCa1_1 a1 a1_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31   $ 24 fF
+XMa1_1 a1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCa1_2 a1 a1_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95   $ 52 fF
+XMa1_2 a1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1
+XCb1_0 b1 b1_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XMb1_0 b1_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCb1_1 b1 b1_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+XMb1_1 b1_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCb1_2 b1 b1_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+XMb1_2 b1_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1
+
+* capacitors on stage 2
+XCa2_0 a2 a2_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XMa2_0 a2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCa2_1 a2 a2_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+XMa2_1 a2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCa2_2 a2 a2_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+XMa2_2 a2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1   $ also carries the 38 fF behind it
+XCa2_12 a2 a2_12 sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21   $ 38 fF, bands 0 and 1
+XMa2_12 a2_12 band1 a2_2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
+XCb2_0 b2 b2_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XMb2_0 b2_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCb2_1 b2 b2_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+XMb2_1 b2_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCb2_2 b2 b2_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+XMb2_2 b2_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XCb2_12 b2 b2_12 sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
+XMb2_12 b2_12 band1 b2_2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
+
+* capacitors on stage 3
+XCa3_0 a3 a3_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XMa3_0 a3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCa3_1 a3 a3_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+XMa3_1 a3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCa3_2 a3 a3_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+XMa3_2 a3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 nf=1   $ also carries the 26 fF behind it
+XCa3_02 a3 a3_02 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46   $ 26 fF, bands 0 and 2
+XMa3_02 a3_02 band0 a3_2 vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1
+XCb3_0 b3 b3_0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XMb3_0 b3_0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XCb3_1 b3 b3_1 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+XMb3_1 b3_1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+XCb3_2 b3 b3_2 sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+XMb3_2 b3_2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 nf=1
+XCb3_02 b3 b3_02 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMb3_02 b3_02 band0 b3_2 vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1
 .ends line
