@@ -1,7 +1,20 @@
-* Ring top speed, band 7 at code 127, ring through refbuf, schematic
+* Ring speed at one band and code (band 7, code 127 unless given), ring through refbuf, schematic
+* defaults, before the header so that --param overrides them
+.param band=7 code=127 span=20n
 .include "header.spice"
 .include "design.spice"
 .option method=trap
+
+.param k0={vdd*(band-2*floor(band/2))}
+.param k1={vdd*(floor(band/2)-2*floor(band/4))}
+.param k2={vdd*floor(band/4)}
+.param c0={vdd*(code-2*floor(code/2))}
+.param c1={vdd*(floor(code/2)-2*floor(code/4))}
+.param c2={vdd*(floor(code/4)-2*floor(code/8))}
+.param c3={vdd*(floor(code/8)-2*floor(code/16))}
+.param c4={vdd*(floor(code/16)-2*floor(code/32))}
+.param c5={vdd*(floor(code/32)-2*floor(code/64))}
+.param c6={vdd*floor(code/64)}
 
 Vline vddl 0 {vdd}
 Vdac vdda 0 {vdd}
@@ -9,16 +22,16 @@ Vbuf vddb 0 {vdd}
 Vlogic vdd 0 {vdd}
 
 * band and code inputs through standard cells
-Vk0 k0 0 {vdd}
-Vk1 k1 0 {vdd}
-Vk2 k2 0 {vdd}
-Vc0 c0 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc2 c2 0 {vdd}
-Vc3 c3 0 {vdd}
-Vc4 c4 0 {vdd}
-Vc5 c5 0 {vdd}
-Vc6 c6 0 {vdd}
+Vk0 k0 0 {k0}
+Vk1 k1 0 {k1}
+Vk2 k2 0 {k2}
+Vc0 c0 0 {c0}
+Vc1 c1 0 {c1}
+Vc2 c2 0 {c2}
+Vc3 c3 0 {c3}
+Vc4 c4 0 {c4}
+Vc5 c5 0 {c5}
+Vc6 c6 0 {c6}
 Ven cen 0 {vdd}
 Xk0 k0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 Xk1 k1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
@@ -53,7 +66,7 @@ Cw_clk_div clk_div 0 2f
 Cout clk_out 0 250f
 
 .ic v(mux_out)=0
-.tran 15p 20n 0 15p
+.tran 10p {span} 0 10p
 
 .control
 run

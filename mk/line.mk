@@ -2,17 +2,31 @@
 CORNER ?= tt
 LINE_RUNS = build/runs/line
 DAC_RUNS = build/runs/dac
+CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 
-.PHONY: line_bands ring_speed line_slowest dac_bias
+.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup line_crossings
 
 line_bands:
 	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --out $(LINE_RUNS)/line_bands_$(CORNER)
 
+# BAND and CODE pick another point than band 7 at code 127
 ring_speed:
-	python3 sim/run.py benches/ring_speed.sp --corner $(CORNER) --out $(LINE_RUNS)/ring_speed_$(CORNER)
+	python3 sim/run.py benches/ring_speed.sp --corner $(CORNER) $(if $(BAND),--param band=$(BAND)) \
+		$(if $(CODE),--param code=$(CODE)) --out $(LINE_RUNS)/ring_speed_$(CORNER)
 
 line_slowest:
 	python3 sim/run.py benches/line_slowest.sp --corner $(CORNER) --out $(LINE_RUNS)/line_slowest_$(CORNER)
 
 dac_bias:
 	python3 sim/run.py benches/dac_bias.sp --corner $(CORNER) --out $(DAC_RUNS)/dac_bias_$(CORNER)
+
+dac_startup:
+	python3 sim/run.py benches/dac_startup.sp --corner $(CORNER) --out $(DAC_RUNS)/dac_startup_$(CORNER)
+
+# Short benches of the line and DAC at the crossings beyond the five corners, one log a run
+line_crossings: $(foreach c,$(CROSSINGS),$(foreach b,ring_speed line_slowest dac_bias dac_startup,$(LINE_RUNS)/crossings/$(b)_$(c).log))
+
+$(LINE_RUNS)/crossings/%.log:
+	mkdir -p $(dir $@)
+	python3 sim/run.py benches/$(shell echo $* | sed -E 's/_(ff|ss)_.*//').sp \
+		--corner $(shell echo $* | sed -E 's/.*_((ff|ss)_.*)/\1/') --out $(basename $@) > $@
