@@ -8,7 +8,7 @@ XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * beta multiplier
 XMb1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ diode, W/L 2 sets the current with the resistor
 XMb2 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4 mult=4   $ four times XMb1
-* A third of the reference resistor is poly and the rest is an NMOS in triode with its gate on vdd.
+* A quarter of the reference resistor is poly and the rest an NMOS in triode with its gate on vdd.
 * The current then falls with mobility and supply as the line's drivers do, so the starve devices
 * keep their share of the stage delay at 125 C. A poly resistor alone raises the current when hot.
 XRb nsrc ntrack vss sky130_fd_pr__res_high_po w=0.35 l=1.6   $ fixed part

@@ -6,18 +6,18 @@ The unit reference node nref carries the gates of 247 sink units (floor and bits
 
 ## Fix
 
-The reference branch is scaled up, with XMr1 at 30 pgate units and the nref diode XMr2 at 60 NMOS units. The ratio of two NMOS units per pgate unit is kept, so every sink carries the same current as before. The dac_bias deck at tt gives the same vbn, vbp, vtn, vtp and mirrored currents to within 0.001 % at every code, and the supply current rises by 14.9 uA. The block still has 40 MOSFET instance lines.
+The reference branch is scaled up, with XMr1 at 30 pgate units and the nref diode XMr2 at 60 NMOS units. The ratio of two NMOS units per pgate unit is kept, so every sink carries the same current as before. The dac_bias deck at tt gives the same vbn, vbp, vtn, vtp and mirrored currents to within 0.001 % at every code, and the supply current rises by 14.9 uA. The block kept its 40 MOSFET instance lines.
 
 Larger references were tried and are slower, because the extra pgate units load the beta multiplier and its own settling then dominates (75 ns at 40 units, 86 ns at 60 units, tt).
 
 ## Results
 
-The dac_startup deck drives code 62 and raises en at 20 ns through standard-cell buffers, with the line's starve gates and the TDC's control pairs as loads. Settling is the time after en rises until vbn, vbp, vtn and vtp stay within 1 % of their values at 600 ns (schematic).
+The dac_startup deck drives code 62 and raises en at 20 ns through standard-cell buffers, with the line's starve gates and the TDC's control pairs as loads. Settling is the time after en rises until vbn, vbp, vtn and vtp stay within 1 % of their values at 600 ns (schematic). The figures are for the DAC with the triode NMOS in its reference resistor (see line_reach_at_ss_hot.md).
 
-| Corner | settle_ns | vbn (V) | vbp (V) | vtn (V) | vtp (V) |
-|---|---|---|---|---|---|
-| tt | 56.7 | 1.021 | 0.456 | 0.892 | 0.497 |
-| ss_cold | 77.5 | 0.988 | 0.348 | 0.877 | 0.374 |
-| ff_hot | 59.3 | 1.087 | 0.568 | 0.936 | 0.636 |
+| Corner | settle_ns | Multiplier (ns) | vbn (V) | vbp (V) | vtn (V) | vtp (V) |
+|---|---|---|---|---|---|---|
+| tt | 93.4 | 45.9 | 1.038 | 0.433 | 0.903 | 0.483 |
+| ss_cold | 119.0 | 49.8 | 1.029 | 0.288 | 0.905 | 0.338 |
+| ff_hot | 77.4 | 43.7 | 1.031 | 0.644 | 0.896 | 0.682 |
 
-The beta multiplier itself (pgate within 1 %) settles in 48 ns at tt, 54 ns at ss_cold and 42 ns at ff_hot, starting from the off state. With en low the outputs sit at vbn = vtn = 0 V and vbp = vtp = vdd, as before.
+The multiplier column is the time until pgate stays within 1 %. After it, nref charges the sink gates, the sinks pull vbp down across its 0.8 pF, and XMmp then charges vbn across its own, so the two bias capacitors take most of the time. The DAC as it stood before the resistor change gives 97.4 ns at tt in the same deck, so the change did not slow it. Every case stays inside the 160 ns of the bias step at a 100 MHz reference. With en low the outputs sit at vbn = vtn = 0 V and vbp = vtp = vdd, as before.

@@ -82,7 +82,7 @@ The reach in band 5 is about ±14 % of the band centre, and the gain still bends
 
 Because the band capacitors sit on every stage output, out included, the ring's edges are slow in band 0 (450 ps rise at tt). Moving the capacitors off a4 and out onto the first three stages should bring them close to the band 7 edges. The top speed at ss_cold has only 5 MHz of margin over 880 MHz.
 
-## Overlap over corners
+## Band overlap, attempt 1
 
 The sign-off line bench (benches/line_bands.sp through `signoff run`, every corner, schematic with
 estimated wire loads) gives these figures for the attempt-2 line and DAC, with the multiplexer,
@@ -99,6 +99,69 @@ divider and clock gate as they stand after the closed loop was brought up at tt.
 At ss_hot bands 5 and 6 miss each other (band 5 ends at 692 MHz, band 6 starts at 704 MHz), and so do
 bands 6 and 7 (817 against 826 MHz). That leaves 692 to 704 MHz uncovered at ss_hot, inside the
 specified 600 to 800 MHz. The reach of a band is smaller at ss_hot (band 6 spans 704 to 817 MHz,
-about ±7 % of its centre, against about ±12 % for band 5 at tt). We have not yet simulated why. This
-is the first recorded attempt at band_overlap over the corners. A wider reach in the fast bands, or
-band steps that shrink toward band 7, is the next thing to try.
+about ±7 % of its centre, against about ±12 % for band 5 at tt). This is the first recorded attempt at
+band_overlap over the corners. The cause of the small reach is in line_reach_at_ss_hot.md.
+
+## Band overlap, attempt 2
+
+Three quarters of the DAC's reference resistance is now an NMOS in triode, so the line current falls when hot
+(line_reach_at_ss_hot.md). The band capacitors sit on stages 1 to 3 with two series-switched
+capacitors for the slow bands (line_band_spacing.md), and the line bench takes fifty steps a period
+(line_bench_step.md). Refbuf, div8 and cgate are unchanged.
+
+### Band table
+
+Line bench (benches/line_bands.sp through sim/run.py, and `signoff sim signoff/tutvane.toml line` at
+each corner), schematic with estimated wire loads. Frequencies in MHz at codes 0, 64 and 127.
+
+| Band | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 367, 464, 515 | 263, 326, 360 | 251, 320, 354 | 499, 657, 736 | 463, 592, 658 |
+| 1 | 413, 519, 573 | 298, 369, 407 | 286, 364, 402 | 560, 727, 812 | 517, 657, 727 |
+| 2 | 471, 590, 650 | 342, 422, 462 | 328, 417, 461 | 633, 819, 913 | 582, 735, 810 |
+| 3 | 545, 669, 729 | 400, 484, 527 | 388, 484, 527 | 724, 919, 1010 | 666, 825, 900 |
+| 4 | 649, 790, 856 | 479, 575, 623 | 474, 583, 635 | 859, 1076, 1176 | 776, 951, 1033 |
+| 5 | 745, 893, 962 | 557, 660, 710 | 555, 674, 728 | 973, 1198, 1302 | 877, 1059, 1143 |
+| 6 | 859, 1007, 1076 | 654, 758, 808 | 657, 779, 835 | 1104, 1326, 1428 | 996, 1177, 1260 |
+| 7 | 978, 1123, 1191 | 758, 858, 906 | 762, 882, 937 | 1241, 1457, 1557 | 1123, 1302, 1382 |
+
+| Corner | f_low_mhz (max 600) | f_high_mhz (min 800) | overlap_pct (min 15) | Worst pair |
+|---|---|---|---|---|
+| tt | 367 | 1191 | 43.7 | 3 and 4 |
+| ss_hot | 263 | 906 | 34.1 | 6 and 7 |
+| ss_cold | 251 | 937 | 38.1 | 3 and 4 |
+| ff_cold | 499 | 1557 | 52.9 | 3 and 4 |
+| ff_hot | 463 | 1382 | 52.9 | 6 and 7 |
+
+Band 7 at code 127 reaches 937 MHz at ss_cold and 906 MHz at ss_hot, above the 880 MHz kept for
+margin. Band 0 at code 0 is 463 MHz at ff_hot and 499 MHz at ff_cold, which is now the fastest corner
+at the bottom because the bias current rises when cold. The smallest reach at ss_hot is ±8.9 % of
+the centre, in band 7.
+
+### Operating point at 800 MHz
+
+The band is the one whose frequencies at codes 16 and 112 bracket 800 MHz most evenly, as the band
+search picks it. The code, the gain and the step are taken from a quadratic through the three
+measured codes of that band. The step is the change of the sum of eight periods for one LSB. I_t is
+the tap replica current of the dac_bias deck at that code, and the tap is from the tdc_tap deck at
+that current (`--param it=`).
+
+| Corner | Band | Code | Reach of the band | Gain (MHz per LSB) | Step (ps) | I_t (uA) | TDC tap (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 71 | ±13.8 % | 1.50 | 18.8 | 38 | 103 |
+| ss_hot | 7 | 23 | ±8.9 % | 1.67 | 20.9 | 21 | 150 |
+| ss_cold | 6 | 81 | ±11.9 % | 1.12 | 14.0 | 31 | 148 |
+| ff_cold | 2 | 56 | ±18.1 % | 2.38 | 29.8 | 47 | 77 |
+| ff_hot | 3 | 51 | ±15.0 % | 2.10 | 26.2 | 41 | |
+
+The step stays under the 31 ps that the jitter budget allows at every corner. It depends on where
+800 MHz falls in a band, because the gain at code 16 is about three times that at code 112. At ff_cold
+a band whose 800 MHz code lies near 40 would give about 34 ps. With `make tdc_tap`, which drives the
+taps from a fixed 35 uA, the tap is 104 ps at tt and 144 ps at ss_cold, as before.
+
+At ss_hot the spans between codes 16 and 112 of bands 6 and 7 overlap by 13 MHz, and those of bands 3
+and 4 by 13 MHz. That is about one count of the band search's 64-cycle counter at a 100 MHz reference.
+
+At tt and 800 MHz (band 4, code 64) the line draws 1.23 mW and the DAC 0.37 mW. The line bench took
+247 CPU seconds at tt on a loaded machine, where the previous bench took 263 in the same conditions.
+The line has 76 MOSFETs and the DAC 41, so the loop deck drops from 477 to 476.
