@@ -53,7 +53,7 @@ Cw_clk_div clk_div 0 2f
 Cout clk_out 0 250f
 
 .ic v(mux_out)=0
-.tran 15p 36n 0 25p
+.tran 15p 50n 0 25p
 
 .control
 run

@@ -18,6 +18,8 @@ The capacitors moved to the nodes of stages 1 to 3, so the ring output (stage 4)
 | band1 and band2 | 38 fF | a2, b2 | 0, 1 | 2.5 um PMOS, gate band1, into the band2 switch |
 | band0 and band2 | 26 fF | a3, b3 | 0, 2 | 1.7 um PMOS, gate band0, into the band2 switch |
 
+With no capacitor on stage 4, band 0 at code 0 at tt has ring rise and fall times (20 to 80 %) of 153 and 120 ps, against 450 and 319 ps before (line_slowest deck, tt, schematic).
+
 The switches take about 1 um per 15 fF instead of 1 um per 10 fF. Their RC stays near 30 ps, well under a stage delay, and their drain junctions load the floating plates less in band 7, which sets the top speed.
 
 The centre of each band is the mean of its frequencies at codes 0 and 127. The table gives the ratio of each band's centre to the one below (line bench, schematic with wire loads, DAC of line_reach_at_ss_hot.md).
