@@ -149,7 +149,8 @@ module tutvane_model_tb;
     if (locked) lock_at_us = $realtime * 1.0e-6;
   endtask
 
-  // Presets from the command line; a preset band starts with skip_cal
+  // Presets from the command line; a preset band starts with skip_cal, and gain_count sets the gains
+  // from the band's own slope as a cold start would
   int preset_band = -1;
   int preset_code = -1;
   int preset_trim = -1;
@@ -177,7 +178,7 @@ module tutvane_model_tb;
     wait_cycles(3);
     write_gains();
     if (presets) begin
-      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08));
+      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h98 : 8'h88));
       write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
       write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
       write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
@@ -226,6 +227,7 @@ module tutvane_model_tb;
     lock_at_us -= start_us;
     kept = int'(band);
     target_mhz = 8.0 * ref_mhz;
+    show_gains();
     check(model.line_mhz[kept*128] < target_mhz && target_mhz < model.line_mhz[kept*128+127],
           $sformatf("cold start: band %0d does not reach %.1f MHz", kept, target_mhz));
     if (expect_trim >= 0)
@@ -242,11 +244,24 @@ module tutvane_model_tb;
     $display("cold_trim = %0d", trim);
   endtask
 
+  // Gains that the logic set, and the acquisition gain they give at the locked code: the code
+  // moves by ki_acq * scale / 128 for one unit of 2 count - 9, which is half a mean tap.
+  task automatic show_gains();
+    real step_ps;
+    real tap_ps;
+    step_ps = model.error_at(int'(band), int'(dac)) - model.error_at(int'(band), int'(dac) + 1);
+    tap_ps = (model.tdc_threshold_ps[7] - model.tdc_threshold_ps[0]) / 7.0;
+    $display("gains: band %0d code %0d ki_fine %0d ki_acq %0d scale %0d, dac_step_ps = %.1f, tap_ps = %.1f",
+             band, dac, logic_core.ki_fine, logic_core.ki_acq, logic_core.scale, step_ps, tap_ps);
+    $display("acquisition_gain = %.3f", 2.0 * logic_core.ki_acq * logic_core.scale / 128.0 * step_ps / tap_ps);
+  endtask
+
   task automatic case_preset();
     real lock_us;
     lock_from_preset(lock_us);
     if (lock_us >= 0.0) $display("lock_us = %.3f", lock_us);
     check_locked("preset");
+    show_gains();
   endtask
 
   // Loss of lock: the reference slows by 5 %, beyond what the fine gear follows, and stays inside
@@ -374,11 +389,42 @@ module tutvane_model_tb;
     min_pulse_pct = 45.0;
   endtask
 
+  // Band that the logic's search keeps: of the bands whose codes 16 and 112 bracket the target,
+  // one whose lock code is not on the flat top (above code 96 on the chord), and of those the one
+  // that brackets most evenly
+  function automatic int kept_band_for(input real target_mhz);
+    int kept;
+    logic kept_top;
+    real low;
+    real high;
+    real balance;
+    real best;
+    logic top;
+    kept = -1;
+    kept_top = 1'b1;
+    best = 1.0e30;
+    for (int band_index = 0; band_index < 8; band_index++) begin
+      low = model.frequency_mhz(3'(band_index), 7'd16);
+      high = model.frequency_mhz(3'(band_index), 7'd112);
+      if (low <= target_mhz && high >= target_mhz) begin
+        top = 6.0 * (target_mhz - low) > 5.0 * (high - low);
+        balance = low + high - 2.0 * target_mhz;
+        if (balance < 0.0) balance = -balance;
+        if ((kept_top && !top) || (top == kept_top && balance < best)) begin
+          best = balance;
+          kept = band_index;
+          kept_top = top;
+        end
+      end
+    end
+    return kept;
+  endfunction
+
   // Presets early and late, the divider at a random count when lock entry starts
   task automatic case_preset_error(input real error_ps);
     int phase;
     real lock_us;
-    preset_band = model.band_for(8.0 * ref_mhz);
+    preset_band = kept_band_for(8.0 * ref_mhz);
     preset_code = model.code_for_error(preset_band, error_ps);
     preset_trim = model.trim_turn() - 1;
     check(model.error_at(preset_band, preset_code) - error_ps < 60.0
@@ -467,7 +513,7 @@ module tutvane_model_tb;
       case_cold();
       for (int level = 0; level < 2; level++) begin
         set_reference(index == 0 ? 75.0 : 100.0);
-        preset_band = model.band_for(8.0 * ref_mhz);
+        preset_band = kept_band_for(8.0 * ref_mhz);
         preset_code = model.code_for_error(preset_band, 0.0);
         preset_trim = model.trim_turn() - 1;
         lor_level = level;

@@ -1,7 +1,8 @@
 // Band search with the ring running free. A binary search at mid-code finds the fastest band that
 // is not fast, then that band and its neighbour are counted at codes 16 and 112, and the one whose
-// two counts bracket 64 most evenly is kept. The code at which each candidate would count 64 is
-// interpolated from its two counts, which gives the lock-entry preset and the band hop's code step.
+// two counts bracket 64 most evenly is kept, unless its lock code falls on the flat top of the band.
+// The kept band is then counted 32 codes either side of its lock code, which refines the lock-entry
+// preset and gives the relative slope that both gears' gains are set from.
 module tutvane_band_search
   import tutvane_pkg::*;
 (
@@ -9,6 +10,9 @@ module tutvane_band_search
     input  logic       reset_n,
     input  logic       enable,
     input  logic       clear,
+    input  logic       slope_only,
+    input  logic [2:0] preset_band,
+    input  logic [6:0] preset_code,
     input  logic [7:0] divided_count,
     output logic [2:0] band_code,
     output logic [6:0] dac_code,
@@ -19,6 +23,9 @@ module tutvane_band_search
     output logic [6:0] other_preset,
     output logic [6:0] hop_codes,
     output logic       hop_valid,
+    output logic       gain_write,
+    output logic [3:0] fine_gain,
+    output logic [3:0] scale_gain,
     output logic [7:0] kept_low,
     output logic [7:0] kept_high,
     output logic [7:0] other_low,
@@ -36,15 +43,32 @@ module tutvane_band_search
     PHASE_FAIL
   } phase_t;
 
+  // Divisions, in the order they run
+  localparam logic [2:0] DIVIDE_KEPT = 3'd0;
+  localparam logic [2:0] DIVIDE_OTHER = 3'd1;
+  localparam logic [2:0] DIVIDE_HOP = 3'd2;
+  localparam logic [2:0] DIVIDE_PRESET = 3'd3;
+  localparam logic [2:0] DIVIDE_FINE = 3'd4;
+  localparam logic [2:0] DIVIDE_SCALE = 3'd5;
+
+  // Counts: 0 to 2 the binary search, 3 and 4 the search's band at 16 and 112, 5 and 6 its
+  // neighbour, 7 and 8 the kept band either side of its lock code
+  localparam logic [3:0] STEP_KEPT_LOW = 4'd3;
+  localparam logic [3:0] STEP_OTHER_HIGH = 4'd6;
+  localparam logic [3:0] STEP_SLOPE_LOW = 4'd7;
+  localparam logic [3:0] STEP_SLOPE_HIGH = 4'd8;
+
   typedef logic signed [9:0] code_t;
 
   phase_t phase;
-  logic [2:0] step;
+  logic [3:0] step;
   logic [6:0] cycles;
   logic [7:0] start_count;
   logic [7:0] window_count;
+  logic window_end;
   logic low_code;
   logic [6:0] kept_clamped;
+  logic [6:0] slope_from;
   logic [2:0] search_band;
   logic [2:0] kept_band;
   logic [2:0] trial_band;
@@ -53,9 +77,11 @@ module tutvane_band_search
   code_t other_code;
   logic kept_slope;
   logic other_slope;
+  logic [7:0] slope_low;
+  logic [7:0] slope_high;
 
   // Divider state
-  logic [1:0] division;
+  logic [2:0] division;
   logic [4:0] iteration;
   logic [15:0] dividend;
   logic [7:0] divisor;
@@ -65,6 +91,9 @@ module tutvane_band_search
   logic [8:0] remainder_shifted;
   logic [7:0] remainder_next;
   logic [15:0] quotient_next;
+  logic [7:0] quotient_clamped;
+  code_t base;
+  code_t base_held;
   code_t interpolated;
   code_t distance;
   code_t hop_target;
@@ -73,20 +102,21 @@ module tutvane_band_search
   // Candidate checks
   logic kept_brackets;
   logic other_brackets;
+  logic kept_flat;
+  logic other_flat;
+  logic take_other;
   logic [8:0] kept_balance;
   logic [8:0] other_balance;
   logic [7:0] lower_low;
   logic [7:0] lower_high;
   logic [7:0] upper_low;
   logic [7:0] upper_high;
-  logic [7:0] divide_low;
-  logic [7:0] divide_high;
-  logic signed [9:0] slope;
+  logic signed [9:0] divider_input;
   logic signed [9:0] lower_slope;
   logic signed [9:0] difference;
   logic signed [9:0] difference_held;
   logic signed [9:0] chord_held;
-  logic [7:0] slope_held;
+  logic [7:0] divisor_held;
   logic flat;
   logic signed [17:0] difference_scaled;
   logic signed [17:0] chord_scaled;
@@ -94,24 +124,34 @@ module tutvane_band_search
   logic [15:0] numerator_size;
 
   assign window_count = divided_count - start_count;
+  assign window_end = cycles == (step >= STEP_SLOPE_LOW ? 7'(SLOPE_WINDOW - 1) : 7'(COUNT_WINDOW - 1));
   assign low_code = step[0];
   assign kept_clamped = kept_code < 0 ? 7'd0 : kept_code > 10'sd127 ? 7'd127 : kept_code[6:0];
   assign neighbour = search_band == 3'd7 ? 3'd6 : search_band + 3'd1;
 
+  // Slope span, 64 codes wide and kept inside 0 to 127
+  assign slope_from = kept_clamped <= SLOPE_HALF_SPAN ? 7'd0
+                      : kept_clamped - SLOPE_HALF_SPAN > SLOPE_LOW_LIMIT ? SLOPE_LOW_LIMIT
+                      : kept_clamped - SLOPE_HALF_SPAN;
+
   // Band and code of each count
-  // Steps 0 to 2 are the binary search at mid-code, 3 and 4 count the search's band at codes
-  // 16 and 112, and 5 and 6 count its neighbour.
   always_comb begin
     trial_band = search_band | (3'b100 >> step);
     band_code = trial_band;
     dac_code = CODE_MID;
-    if (step >= 3'd3) begin
-      band_code = step >= 3'd5 ? neighbour : search_band;
+    if (step >= STEP_KEPT_LOW) begin
+      band_code = step >= 4'd5 ? neighbour : search_band;
       dac_code = low_code ? CODE_LOW : CODE_HIGH;
     end
-    if (phase == PHASE_DIVIDE || phase == PHASE_DONE) begin
+    if (phase == PHASE_IDLE && slope_only) begin
+      band_code = preset_band;
+      dac_code = preset_code;
+    end else if (step >= STEP_SLOPE_LOW || slope_only || phase == PHASE_DIVIDE || phase == PHASE_DONE) begin
       band_code = kept_band;
       dac_code = kept_clamped;
+      if (step == STEP_SLOPE_LOW && phase != PHASE_DIVIDE && phase != PHASE_DONE) dac_code = slope_from;
+      if (step == STEP_SLOPE_HIGH && phase != PHASE_DIVIDE && phase != PHASE_DONE)
+        dac_code = slope_from + 7'd64;
     end
   end
 
@@ -122,35 +162,83 @@ module tutvane_band_search
     return sum < 0 ? 9'(-sum) : 9'(sum);
   endfunction
 
+  // A lock code above 96 sits where one code moves the ring least: 16 + 96 (64 - c16) / (c112 - c16)
+  // > 96 is 6 (64 - c16) > 5 (c112 - c16).
+  function automatic logic on_top(input logic [7:0] low, input logic [7:0] high);
+    logic signed [11:0] below;
+    logic signed [11:0] rise;
+    below = signed'({4'b0000, COUNT_TARGET}) - signed'({4'b0000, low});
+    rise = signed'({4'b0000, high}) - signed'({4'b0000, low});
+    return 12'sd6 * below > 12'sd5 * rise;
+  endfunction
+
   assign kept_brackets = kept_low <= COUNT_TARGET && kept_high >= COUNT_TARGET;
   assign other_brackets = other_low <= COUNT_TARGET && other_high >= COUNT_TARGET;
   assign kept_balance = balance(kept_low, kept_high);
   assign other_balance = balance(other_low, other_high);
+  assign kept_flat = on_top(kept_low, kept_high);
+  assign other_flat = on_top(other_low, other_high);
+  assign take_other = !kept_brackets
+                      || (other_brackets && ((kept_flat && !other_flat)
+                          || (kept_flat == other_flat && other_balance < kept_balance)));
 
-  // Interpolations
-  // Division 0 and 1 give the code at which the kept and the other band count 64,
-  // x = 16 + 96 (64 - c16) / (c112 - c16). Division 2 gives the code y of the upper band that
-  // matches the lower band's chord at the top rail, y = 16 + (96 (c16L - c16U) + 107 (c112L - c16L))
-  // / (c112U - c16U), and the hop step is 123 - y.
+  // Divisions
+  // 0 and 1 give the code at which the kept and the other band count 64,
+  // x = 16 + 96 (64 - c16) / (c112 - c16). 2 gives the code y of the upper band that matches the
+  // lower band's chord at the top rail, y = 16 + (96 (c16L - c16U) + 107 (c112L - c16L)) /
+  // (c112U - c16U), and the hop step is 123 - y. 3 refines the kept code from the slope counts,
+  // x = from + 64 (128 - c_from) / (c_to - c_from). 4 and 5 give the fine gain and the kept band's
+  // mantissa, each a constant over c_to - c_from, rounded.
   assign {lower_low, lower_high, upper_low, upper_high} = kept_band < other_band ?
       {kept_low, kept_high, other_low, other_high} : {other_low, other_high, kept_low, kept_high};
-  assign divide_low = division == 2'd0 ? kept_low : division == 2'd1 ? other_low : upper_low;
-  assign divide_high = division == 2'd0 ? kept_high : division == 2'd1 ? other_high : upper_high;
-  assign slope = signed'({2'b00, divide_high}) - signed'({2'b00, divide_low});
   assign lower_slope = signed'({2'b00, lower_high}) - signed'({2'b00, lower_low});
+
+  always_comb begin
+    case (division)
+      DIVIDE_KEPT: begin
+        divider_input = signed'({2'b00, kept_high}) - signed'({2'b00, kept_low});
+        difference = signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, kept_low});
+        base = 10'sd16;
+      end
+      DIVIDE_OTHER: begin
+        divider_input = signed'({2'b00, other_high}) - signed'({2'b00, other_low});
+        difference = signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, other_low});
+        base = 10'sd16;
+      end
+      DIVIDE_HOP: begin
+        divider_input = signed'({2'b00, upper_high}) - signed'({2'b00, upper_low});
+        difference = signed'({2'b00, lower_low}) - signed'({2'b00, upper_low});
+        base = 10'sd16;
+      end
+      DIVIDE_PRESET: begin
+        divider_input = signed'({2'b00, slope_high}) - signed'({2'b00, slope_low});
+        difference = signed'({2'b00, SLOPE_TARGET}) - signed'({2'b00, slope_low});
+        base = signed'({3'b000, slope_from});
+      end
+      DIVIDE_FINE: begin
+        divider_input = signed'({2'b00, slope_high}) - signed'({2'b00, slope_low});
+        difference = signed'(FINE_NUMERATOR);
+        base = '0;
+      end
+      default: begin
+        divider_input = signed'({2'b00, slope_high}) - signed'({2'b00, slope_low});
+        difference = signed'(SCALE_NUMERATORS[10*kept_band+:10]);
+        base = '0;
+      end
+    endcase
+  end
 
   // The numerator is built over five cycles, because the constant products, their sum, its
   // magnitude and the rounding do not fit in one cycle at the slow corner.
-  assign difference = division == 2'd2 ? signed'({2'b00, lower_low}) - signed'({2'b00, upper_low})
-                                       : signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, divide_low});
   assign numerator_size = numerator < 0 ? 16'(-numerator) : 16'(numerator);
 
   assign remainder_shifted = {remainder, dividend[15]};
   assign remainder_next = remainder_shifted >= {1'b0, divisor} ? 8'(remainder_shifted - {1'b0, divisor})
                                                                 : remainder_shifted[7:0];
   assign quotient_next = {quotient, remainder_shifted >= {1'b0, divisor}};
-  assign interpolated = negative ? 10'sd16 - code_t'(quotient_next > 16'd255 ? 16'd255 : quotient_next)
-                                 : 10'sd16 + code_t'(quotient_next > 16'd255 ? 16'd255 : quotient_next);
+  assign quotient_clamped = quotient_next > 16'd255 ? 8'd255 : quotient_next[7:0];
+  assign interpolated = negative ? base_held - code_t'({2'b00, quotient_clamped})
+                                 : base_held + code_t'({2'b00, quotient_clamped});
 
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
@@ -165,12 +253,17 @@ module tutvane_band_search
       kept_high <= '0;
       other_low <= '0;
       other_high <= '0;
+      slope_low <= '0;
+      slope_high <= '0;
       kept_code <= 10'sd64;
       other_code <= 10'sd64;
       kept_slope <= 1'b0;
       other_slope <= 1'b0;
       hop_target <= 10'sd123;
       hop_measured <= 1'b0;
+      gain_write <= 1'b0;
+      fine_gain <= KI_FINE_PRESET;
+      scale_gain <= SCALE_PRESETS[3:0];
       division <= '0;
       iteration <= '0;
       dividend <= '0;
@@ -178,9 +271,10 @@ module tutvane_band_search
       remainder <= '0;
       quotient <= '0;
       negative <= 1'b0;
+      base_held <= '0;
       difference_held <= '0;
       chord_held <= '0;
-      slope_held <= '0;
+      divisor_held <= '0;
       flat <= 1'b0;
       difference_scaled <= '0;
       chord_scaled <= '0;
@@ -190,6 +284,7 @@ module tutvane_band_search
       step <= '0;
       cycles <= '0;
       search_band <= '0;
+      gain_write <= 1'b0;
       if (clear) begin
         kept_band <= '0;
         other_band <= '0;
@@ -197,6 +292,8 @@ module tutvane_band_search
         kept_high <= '0;
         other_low <= '0;
         other_high <= '0;
+        slope_low <= '0;
+        slope_high <= '0;
         kept_code <= 10'sd64;
         other_code <= 10'sd64;
         kept_slope <= 1'b0;
@@ -204,18 +301,26 @@ module tutvane_band_search
         hop_measured <= 1'b0;
       end
     end else begin
+      gain_write <= 1'b0;
       case (phase)
         PHASE_IDLE: begin
-          step <= '0;
+          step <= slope_only ? STEP_SLOPE_LOW : '0;
           search_band <= '0;
           cycles <= '0;
           start_count <= divided_count;
-          kept_low <= '0;
-          kept_high <= '0;
-          other_low <= '0;
-          other_high <= '0;
-          kept_slope <= 1'b0;
-          other_slope <= 1'b0;
+          if (slope_only) begin
+            kept_band <= preset_band;
+            kept_code <= code_t'({3'b000, preset_code});
+          end else begin
+            kept_low <= '0;
+            kept_high <= '0;
+            other_low <= '0;
+            other_high <= '0;
+            kept_slope <= 1'b0;
+            other_slope <= 1'b0;
+          end
+          slope_low <= '0;
+          slope_high <= '0;
           hop_measured <= 1'b0;
           phase <= PHASE_ALIVE;
         end
@@ -242,53 +347,69 @@ module tutvane_band_search
 
         PHASE_WINDOW: begin
           cycles <= cycles + 7'd1;
-          if (cycles == 7'(COUNT_WINDOW - 1)) begin
+          if (window_end) begin
             cycles <= '0;
-            step <= step + 3'd1;
-            if (step == 3'd6) phase <= PHASE_SELECT;
-            else phase <= PHASE_SETTLE;
+            step <= step + 4'd1;
+            phase <= PHASE_SETTLE;
             case (step)
-              3'd0, 3'd1, 3'd2: if (window_count <= COUNT_TARGET) search_band <= trial_band;
-              3'd3: kept_low <= window_count;
-              3'd4: kept_high <= window_count;
-              3'd5: other_low <= window_count;
-              default: other_high <= window_count;
+              4'd0, 4'd1, 4'd2: if (window_count <= COUNT_TARGET) search_band <= trial_band;
+              4'd3: kept_low <= window_count;
+              4'd4: kept_high <= window_count;
+              4'd5: other_low <= window_count;
+              STEP_OTHER_HIGH: begin
+                other_high <= window_count;
+                step <= step;
+                phase <= PHASE_SELECT;
+              end
+              STEP_SLOPE_LOW: slope_low <= window_count;
+              default: begin
+                slope_high <= window_count;
+                division <= slope_only ? DIVIDE_FINE : DIVIDE_PRESET;
+                iteration <= '0;
+                phase <= PHASE_DIVIDE;
+              end
             endcase
           end
         end
 
-        // Keep the band whose counts bracket 64 most evenly
+        // Keep the band whose counts bracket 64 most evenly, and not on its flat top
         PHASE_SELECT: begin
           if (!kept_brackets && !other_brackets) begin
             phase <= PHASE_FAIL;
           end else begin
             kept_band <= search_band;
             other_band <= neighbour;
-            if (!kept_brackets || (other_brackets && other_balance < kept_balance)) begin
+            if (take_other) begin
               kept_band <= neighbour;
               other_band <= search_band;
               {kept_low, kept_high} <= {other_low, other_high};
               {other_low, other_high} <= {kept_low, kept_high};
             end
-            division <= '0;
+            division <= DIVIDE_KEPT;
             iteration <= '0;
             phase <= PHASE_DIVIDE;
           end
         end
 
         // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor.
-        // A band whose count does not rise with the code gets mid-code and no hop step.
+        // A count that does not rise with the code leaves the value it would set as it was.
         PHASE_DIVIDE: begin
           iteration <= iteration + 5'd1;
           case (iteration)
             5'd0: begin
               difference_held <= difference;
-              chord_held <= division == 2'd2 ? lower_slope : '0;
-              slope_held <= slope[7:0];
-              flat <= slope <= 0 || (division == 2'd2 && lower_slope <= 0);
+              chord_held <= division == DIVIDE_HOP ? lower_slope : '0;
+              divisor_held <= divider_input[7:0];
+              base_held <= base;
+              flat <= divider_input <= 0 || divider_input > 10'sd255
+                      || (division == DIVIDE_HOP && lower_slope <= 0);
             end
             5'd1: begin
-              difference_scaled <= 18'sd96 * 18'(difference_held);
+              case (division)
+                DIVIDE_PRESET: difference_scaled <= 18'sd64 * 18'(difference_held);
+                DIVIDE_FINE, DIVIDE_SCALE: difference_scaled <= 18'(difference_held);
+                default: difference_scaled <= 18'sd96 * 18'(difference_held);
+              endcase
               chord_scaled <= 18'sd107 * 18'(chord_held);
             end
             5'd2: numerator <= difference_scaled + chord_scaled;
@@ -297,8 +418,8 @@ module tutvane_band_search
               negative <= numerator < 0;
             end
             5'd4: begin
-              dividend <= dividend + 16'(slope_held[7:1]);
-              divisor <= slope_held;
+              dividend <= dividend + 16'(divisor_held[7:1]);
+              divisor <= divisor_held;
               remainder <= '0;
               quotient <= '0;
             end
@@ -309,38 +430,35 @@ module tutvane_band_search
             end
           endcase
 
-          if (iteration == 5'd1 && flat) begin
+          if ((iteration == 5'd1 && flat) || iteration == 5'd20) begin
             iteration <= '0;
-            division <= division + 2'd1;
+            division <= division + 3'd1;
             case (division)
-              2'd0: begin
-                kept_code <= 10'sd64;
-                kept_slope <= 1'b0;
+              DIVIDE_KEPT: begin
+                kept_code <= flat ? 10'sd64 : interpolated;
+                kept_slope <= !flat;
               end
-              2'd1: begin
-                other_code <= 10'sd64;
-                other_slope <= 1'b0;
+              DIVIDE_OTHER: begin
+                other_code <= flat ? 10'sd64 : interpolated;
+                other_slope <= !flat;
+              end
+              DIVIDE_HOP: begin
+                if (!flat) hop_target <= interpolated;
+                hop_measured <= !flat && kept_slope && other_slope;
+                step <= STEP_SLOPE_LOW;
+                cycles <= '0;
+                phase <= PHASE_SETTLE;
+              end
+              DIVIDE_PRESET: if (!flat) kept_code <= interpolated;
+              DIVIDE_FINE: begin
+                fine_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
+                             : quotient_clamped[3:0];
+                if (flat) fine_gain <= KI_FINE_PRESET;
               end
               default: begin
-                hop_measured <= 1'b0;
-                phase <= PHASE_DONE;
-              end
-            endcase
-          end else if (iteration == 5'd20) begin
-            iteration <= '0;
-            division <= division + 2'd1;
-            case (division)
-              2'd0: begin
-                kept_code <= interpolated;
-                kept_slope <= 1'b1;
-              end
-              2'd1: begin
-                other_code <= interpolated;
-                other_slope <= 1'b1;
-              end
-              default: begin
-                hop_target <= interpolated;
-                hop_measured <= kept_slope && other_slope;
+                scale_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
+                              : quotient_clamped[3:0];
+                gain_write <= !flat;
                 phase <= PHASE_DONE;
               end
             endcase

@@ -41,6 +41,7 @@ module tutvane_logic
   logic gate_off;
   logic skip_cal;
   logic skip_entry;
+  logic gain_count;
   logic [6:0] dac_preset;
   logic [3:0] ki_acq;
   logic [3:0] ki_fine;
@@ -83,6 +84,9 @@ module tutvane_logic
   logic [6:0] other_preset;
   logic [6:0] search_hop;
   logic hop_valid;
+  logic gain_write;
+  logic [3:0] fine_gain;
+  logic [3:0] scale_gain;
   logic [7:0] kept_low;
   logic [7:0] kept_high;
   logic [7:0] other_low;
@@ -143,11 +147,15 @@ module tutvane_logic
       .trim_value(trim_code),
       .hop_write(hop_valid),
       .hop_value(search_hop),
+      .gain_write,
+      .fine_value(fine_gain),
+      .scale_value(scale_gain),
       .hold,
       .restart,
       .gate_off,
       .skip_cal,
       .skip_entry,
+      .gain_count,
       .band,
       .dac_preset,
       .trim,
@@ -177,6 +185,7 @@ module tutvane_logic
       .restart,
       .skip_cal,
       .skip_entry,
+      .gain_count,
       .lor_sync,
       .band_done,
       .band_fail,
@@ -225,6 +234,9 @@ module tutvane_logic
       .reset_n,
       .enable(band_enable),
       .clear(search_clear),
+      .slope_only(skip_cal),
+      .preset_band(band),
+      .preset_code(dac_preset),
       .divided_count,
       .band_code(search_band),
       .dac_code(search_code),
@@ -235,6 +247,9 @@ module tutvane_logic
       .other_preset,
       .hop_codes(search_hop),
       .hop_valid,
+      .gain_write,
+      .fine_gain,
+      .scale_gain,
       .kept_low,
       .kept_high,
       .other_low,

@@ -25,6 +25,7 @@ package tutvane_pkg;
   localparam int CONTROL_GATE_OFF = 2;
   localparam int CONTROL_SKIP_CAL = 3;
   localparam int CONTROL_SKIP_ENTRY = 4;
+  localparam int CONTROL_GAIN_COUNT = 7;
 
   // Presets
   localparam logic [2:0] BAND_PRESET = 3'd3;
@@ -32,11 +33,14 @@ package tutvane_pkg;
   // Typical-corner trim, for a start with skip_cal: it puts the centre flop's threshold where the
   // ring's own edge and the injected reference edge leave the multiplexer together.
   localparam logic [3:0] TRIM_PRESET = 4'd6;
-  localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
+  localparam logic [3:0] KI_ACQ_PRESET = 4'd5;
   localparam logic [3:0] KI_FINE_PRESET = 4'd8;
   localparam logic [3:0] KP_PRESET = 4'd0;
   localparam logic [3:0] KP_FINE_PRESET = 4'd0;
-  localparam logic [3:0] SCALE_PRESET = 4'd8;
+  // The tap follows the lock current, which is proportional to the band's capacitance at a given
+  // frequency, so the acquisition mantissa rises by the band ratio of about 1.14 from band to band.
+  // Packed with band 0 in the lowest nibble.
+  localparam logic [31:0] SCALE_PRESETS = {4'd11, 4'd10, 4'd8, 4'd7, 4'd6, 4'd6, 4'd5, 4'd4};
   localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
@@ -57,6 +61,16 @@ package tutvane_pkg;
   localparam logic [6:0] CODE_MID = 7'd64;
   localparam logic [6:0] CODE_LOW = 7'd16;
   localparam logic [6:0] CODE_HIGH = 7'd112;
+
+  // Slope of the kept band, counted 32 codes either side of its lock code over 128 cycles. The
+  // gains are set for a count difference of 26.5, which is a relative slope of 3.24e-3 a code.
+  localparam int SLOPE_WINDOW = 128;
+  localparam logic [7:0] SLOPE_TARGET = 8'd128;
+  localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;
+  localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
+  localparam logic [9:0] FINE_NUMERATOR = 10'd212;
+  localparam logic [79:0] SCALE_NUMERATORS = {10'd291, 10'd255, 10'd224, 10'd196, 10'd172, 10'd151,
+                                               10'd132, 10'd116};
 
   // Trim search
   localparam int TRIM_SAMPLES = 16;

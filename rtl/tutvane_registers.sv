@@ -26,11 +26,15 @@ module tutvane_registers
     input  logic [3:0] trim_value,
     input  logic       hop_write,
     input  logic [6:0] hop_value,
+    input  logic       gain_write,
+    input  logic [3:0] fine_value,
+    input  logic [3:0] scale_value,
     output logic       hold,
     output logic       restart,
     output logic       gate_off,
     output logic       skip_cal,
     output logic       skip_entry,
+    output logic       gain_count,
     output logic [2:0] band,
     output logic [6:0] dac_preset,
     output logic [3:0] trim,
@@ -52,7 +56,7 @@ module tutvane_registers
 
   // Writable registers
   // Control bit 1 is a strobe that restarts the sequence; it is never stored and reads as 0.
-  // The sequencer's own writes to band, dac_preset, trim and hop_codes win over the bus.
+  // The sequencer's own writes to band, dac_preset, trim, hop_codes and the gains win over the bus.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       hold <= 1'b0;
@@ -60,6 +64,7 @@ module tutvane_registers
       gate_off <= 1'b0;
       skip_cal <= 1'b0;
       skip_entry <= 1'b0;
+      gain_count <= 1'b0;
       count_select <= '0;
       band <= BAND_PRESET;
       dac_preset <= DAC_PRESET;
@@ -68,7 +73,7 @@ module tutvane_registers
       ki_fine <= KI_FINE_PRESET;
       kp_acq <= KP_PRESET;
       kp_fine <= KP_FINE_PRESET;
-      for (int index = 0; index < 8; index++) scales[index] <= SCALE_PRESET;
+      for (int index = 0; index < 8; index++) scales[index] <= SCALE_PRESETS[4*index+:4];
       hop_codes <= HOP_CODES_PRESET;
     end else begin
       restart <= we && addr == ADDR_CONTROL && wdata[CONTROL_RESTART];
@@ -79,6 +84,7 @@ module tutvane_registers
             gate_off <= wdata[CONTROL_GATE_OFF];
             skip_cal <= wdata[CONTROL_SKIP_CAL];
             skip_entry <= wdata[CONTROL_SKIP_ENTRY];
+            gain_count <= wdata[CONTROL_GAIN_COUNT];
             count_select <= wdata[6:5];
           end
           ADDR_BAND: band <= wdata[2:0];
@@ -99,6 +105,10 @@ module tutvane_registers
       if (preset_write) dac_preset <= preset_value;
       if (trim_write) trim <= trim_value;
       if (hop_write) hop_codes <= hop_value;
+      if (gain_write) begin
+        ki_fine <= fine_value;
+        scales[band] <= scale_value;
+      end
     end
   end
 
@@ -107,7 +117,7 @@ module tutvane_registers
   // Read back
   assign status = {tdc_word[8], lor, cal_fail, locked, state};
   assign taps = tdc_word[7:0];
-  assign control = {1'b0, count_select, skip_entry, skip_cal, gate_off, 1'b0, hold};
+  assign control = {gain_count, count_select, skip_entry, skip_cal, gate_off, 1'b0, hold};
 
   always_comb begin
     case (count_select)

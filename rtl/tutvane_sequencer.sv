@@ -10,6 +10,7 @@ module tutvane_sequencer
     input  logic       restart,
     input  logic       skip_cal,
     input  logic       skip_entry,
+    input  logic       gain_count,
     input  logic       lor_sync,
     input  logic       band_done,
     input  logic       band_fail,
@@ -93,12 +94,15 @@ module tutvane_sequencer
       STATE_OFF: state_next = STATE_BIAS;
       STATE_BIAS:
       if (bias_cycles == 4'(BIAS_CYCLES - 1)) begin
-        if (skip_cal) state_next = STATE_ENTRY;
+        if (skip_cal && !gain_count) state_next = STATE_ENTRY;
         else state_next = STATE_BAND;
       end
       STATE_BAND:
       if (band_fail) state_next = STATE_FAIL;
-      else if (band_done) state_next = STATE_TRIM;
+      else if (band_done) begin
+        if (skip_cal) state_next = STATE_ENTRY;
+        else state_next = STATE_TRIM;
+      end
       STATE_TRIM:
       if (trim_fail) state_next = STATE_FAIL;
       else if (trim_done) state_next = STATE_ENTRY;

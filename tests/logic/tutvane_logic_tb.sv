@@ -276,6 +276,33 @@ module tutvane_logic_tb;
   real lor_worst = 0.0;
   real parked_at;
 
+  // Gains written by the search: each is a constant over the slope count, rounded and clamped to
+  // 1..15, and the slope count must match the plant's own within two, since each of its two counts
+  // can be off by one.
+  task automatic check_gains(input string where);
+    int from;
+    int counted;
+    int fine_expected;
+    int scale_expected;
+    real plant_counts;
+    real step_ps;
+    real gain;
+    from = int'(dut.band_search.slope_from);
+    counted = int'(dut.band_search.slope_high) - int'(dut.band_search.slope_low);
+    plant_counts = 128.0 * (ratio_of(int'(band), from + 64) - ratio_of(int'(band), from));
+    fine_expected = (int'(FINE_NUMERATOR) + counted / 2) / counted;
+    scale_expected = (int'(SCALE_NUMERATORS[10*band+:10]) + counted / 2) / counted;
+    if (fine_expected > 15) fine_expected = 15;
+    if (scale_expected > 15) scale_expected = 15;
+    step_ps = error_of(int'(band), int'(dut.dac_preset)) - error_of(int'(band), int'(dut.dac_preset) + 1);
+    gain = 2.0 * int'(dut.ki_acq) * int'(dut.scale) / 128.0 * (step_ps < 0.0 ? -step_ps : step_ps) / tap_ps;
+    $display("%s: slope from code %0d, counts %0d (plant %0.1f), ki_fine %0d, scale %0d, acquisition gain %0.3f",
+             where, from, counted, plant_counts, dut.ki_fine, dut.scale, gain);
+    check(counted > plant_counts - 2.0 && counted < plant_counts + 2.0, "slope count matches the plant");
+    check(int'(dut.ki_fine) == fine_expected, "ki_fine from the slope count");
+    check(int'(dut.scale) == scale_expected, "kept band's mantissa from the slope count");
+  endtask
+
   task automatic case_registers();
     logic [7:0] patterns[16];
     $display("case registers");
@@ -293,7 +320,7 @@ module tutvane_logic_tb;
     read_register(ADDR_KP, value);
     check(value == {KP_FINE_PRESET, KP_PRESET}, "kp preset");
     read_register(ADDR_SCALE_45, value);
-    check(value == {SCALE_PRESET, SCALE_PRESET}, "scale preset");
+    check(value == SCALE_PRESETS[23:16], "scale preset");
     read_register(ADDR_HOP_CODES, value);
     check(value == 8'(HOP_CODES_PRESET), "hop_codes preset");
 
@@ -372,9 +399,9 @@ module tutvane_logic_tb;
     wait_state(STATE_BAND, 40, bias_cycles);
     check(bias_cycles == BIAS_CYCLES, $sformatf("bias step of %0d cycles", bias_cycles));
     check(!inj_en && !cal && bias_en, "injection off in band search");
-    wait_state(STATE_TRIM, 700, band_cycles);
+    wait_state(STATE_TRIM, 1200, band_cycles);
     $display("band_search_cycles = %0d", band_cycles);
-    check(band_cycles < 600, "band search ends");
+    check(band_cycles < 1000, "band search ends");
     check(int'(band) == band_wanted, $sformatf("band %0d kept, %0d wanted", band, band_wanted));
     write_register(ADDR_CONTROL, 8'h00);
     read_register(ADDR_COUNT, kept_low);
@@ -385,6 +412,8 @@ module tutvane_logic_tb;
     check(error_of(int'(band), int'(dut.dac_preset)) < 250.0
           && error_of(int'(band), int'(dut.dac_preset)) > -250.0,
           "interpolated preset within 250 ps of the target");
+
+    check_gains("cold start");
 
     wait_state(STATE_ENTRY, 100, trim_cycles);
     $display("trim_cycles = %0d, trim = %0d", trim_cycles, trim);
@@ -452,6 +481,8 @@ module tutvane_logic_tb;
     plant_mode = PLANT_FORCED;
     forced_count = 5;
     start(10.0, 8'h18);
+    write_register(ADDR_KI_ACQ, 8'd10);
+    write_register(ADDR_SCALE_23, 8'h88);
     wait_state(STATE_ACQUIRE, 40, taken);
     check(dut.state == STATE_ACQUIRE, "skip_entry reaches acquisition");
 
@@ -474,9 +505,9 @@ module tutvane_logic_tb;
     @(posedge clk_ref);
     #2 step_after = int'(dut.filter.integrator) - integrator_before;
     $display("steps_sixteenths = %0d %0d %0d", step_before, step_at_next, step_after);
-    check(step_before == -int'(KI_ACQ_PRESET) * 5, "step for count 7");
-    check(step_at_next == int'(KI_ACQ_PRESET) * 5, "count from stop k acts at rising edge k+1");
-    check(step_after == int'(KI_ACQ_PRESET) * 5, "step for count 2");
+    check(step_before == -10 * 5, "step for count 7");
+    check(step_at_next == 10 * 5, "count from stop k acts at rising edge k+1");
+    check(step_after == 10 * 5, "step for count 2");
 
     // Band 3's mantissa of 15 scales the step by 15/8, three cycles after the write
     write_register(ADDR_SCALE_23, {4'd15, 4'd8});
@@ -485,7 +516,7 @@ module tutvane_logic_tb;
     cycles(1);
     check(int'(dut.filter.integrator) - integrator_before == (10 * 15 * 5 + 4) / 8,
           "band 3 mantissa scales the acquisition step");
-    write_register(ADDR_SCALE_23, {4'd8, 4'd8});
+    write_register(ADDR_SCALE_23, 8'h88);
 
     // Saturation at both rails, with counts short of full scale so the entry does not restart
     // and well inside the lock time-out
@@ -593,6 +624,32 @@ module tutvane_logic_tb;
     check(codes_high - codes_low == 1, "two-code dither");
   endtask
 
+  // skip_cal with gain_count: the preset band is counted for its slope, and band, dac_preset and
+  // trim stay as written
+  task automatic case_gain_count();
+    int band_cycles;
+    $display("case skip_cal with gain_count");
+    plant_mode = PLANT_FREQUENCY;
+    ratio_mid = 0.985;
+    broken_band = -1;
+    cal_offset_ps = 45.0;
+    clear_watch();
+    start(10.0, 8'h88);
+    write_register(ADDR_BAND, 8'd3);
+    write_register(ADDR_DAC_PRESET, 8'(int'(code_at(3, 1.0)) - 10));
+    write_register(ADDR_TRIM, 8'd6);
+    wait_state(STATE_BAND, 40, taken);
+    check(dut.state == STATE_BAND, "gain count runs in the band state");
+    wait_state(STATE_ENTRY, 400, band_cycles);
+    $display("gain_count_cycles = %0d", band_cycles);
+    check(dut.state == STATE_ENTRY && band_cycles < 360, "gain count ends in lock entry, with no trim search");
+    check(int'(band) == 3 && int'(dut.dac_preset) == int'(code_at(3, 1.0)) - 10 && int'(trim) == 6,
+          "band, dac_preset and trim kept as written");
+    check_gains("gain count");
+    wait_state(STATE_LOCKED, 300, taken);
+    check(locked === 1'b1 && !gate_before_lock, "locks after the gain count");
+  endtask
+
   task automatic case_dead_ring();
     $display("case ring that does not start");
     plant_mode = PLANT_FREQUENCY;
@@ -612,7 +669,7 @@ module tutvane_logic_tb;
     ratio_mid = 0.45;
     clear_watch();
     start(10.0, 8'h00);
-    wait_state(STATE_FAIL, 800, taken);
+    wait_state(STATE_FAIL, 1400, taken);
     read_register(ADDR_STATUS, value);
     check(dut.state == STATE_FAIL && value[5] && value[3:0] == 4'(STATE_FAIL), "cal_fail after band search");
     check(!inj_en && !gate_en, "output closed on cal_fail");
@@ -635,7 +692,7 @@ module tutvane_logic_tb;
     ratio_mid = 0.985;
     cal_offset_ps = 130.0;
     start(10.0, 8'h00);
-    wait_state(STATE_FAIL, 800, taken);
+    wait_state(STATE_FAIL, 1400, taken);
     check(dut.state == STATE_FAIL && dut.cal_fail && int'(trim) == 15, "cal_fail at trim 15");
     cal_offset_ps = 45.0;
   endtask
@@ -647,7 +704,7 @@ module tutvane_logic_tb;
     cal_offset_ps = 35.0;
     cal_noise_ps = 2.0;
     start(10.0, 8'h00);
-    wait_state(STATE_ENTRY, 800, taken);
+    wait_state(STATE_ENTRY, 1400, taken);
     check(int'(trim) == 5, $sformatf("trim stops at 5 with 8 ones of 16, got %0d", trim));
     cal_noise_ps = 0.0;
     cal_offset_ps = 45.0;
@@ -660,7 +717,7 @@ module tutvane_logic_tb;
     broken_band = -1;
     clear_watch();
     start(10.0, 8'h00);
-    wait_state(STATE_ENTRY, 800, taken);
+    wait_state(STATE_ENTRY, 1400, taken);
     check(int'(band) == 3 && dut.other_ok, "both candidates bracket");
 
     // Band 3 turns 2 ns fast whatever its code, so its lock entry never fits the window
@@ -675,7 +732,7 @@ module tutvane_logic_tb;
     // With both bands broken the second time-out is cal_fail
     broken_band = -1;
     write_register(ADDR_CONTROL, 8'h02);
-    wait_state(STATE_ENTRY, 800, taken);
+    wait_state(STATE_ENTRY, 1400, taken);
     broken_band = 3;
     wait_state(STATE_TRIM, LOCK_TIMEOUT + 10, taken);
     broken_band = 4;
@@ -710,7 +767,7 @@ module tutvane_logic_tb;
     ratio_mid = 0.985;
     clear_watch();
     start(10.0, 8'h00);
-    wait_state(STATE_LOCKED, 1200, taken);
+    wait_state(STATE_LOCKED, 1800, taken);
     check(locked === 1'b1, "locked before the drift");
     read_register(ADDR_HOP_CODES, value);
     $display("hop_codes = %0d", value);
@@ -772,7 +829,7 @@ module tutvane_logic_tb;
     ratio_mid = 0.985;
     clear_watch();
     start(period, 8'h00);
-    wait_state(STATE_LOCKED, 1200, taken);
+    wait_state(STATE_LOCKED, 1800, taken);
     for (int phase = 0; phase < 32; phase++) begin
       wait_state(STATE_LOCKED, 400, taken);
       check(locked === 1'b1, "locked before the stop");
@@ -811,7 +868,7 @@ module tutvane_logic_tb;
     check(dut.state == STATE_LOST, "loss seen in band search");
     wait_state(STATE_BIAS, 40, taken);
     check(dut.state == STATE_BIAS && dut.kept_low == 8'd0, "restart from bias with the counts cleared");
-    wait_state(STATE_LOCKED, 1200, taken);
+    wait_state(STATE_LOCKED, 1800, taken);
     check(locked === 1'b1 && int'(band) == 3, "locks after the restart");
   endtask
 
@@ -843,6 +900,7 @@ module tutvane_logic_tb;
     case_preset_error(-1000.0, 31.0, 8'h08);
     case_preset_error(250.0, 22.0, 8'h18);
     case_preset_error(-250.0, 31.0, 8'h18);
+    case_gain_count();
     case_cal_fail_band();
     case_dead_ring();
     case_cal_fail_trim();
