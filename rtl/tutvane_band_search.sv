@@ -14,6 +14,9 @@ module tutvane_band_search
     input  logic [2:0] preset_band,
     input  logic [6:0] preset_code,
     input  logic [7:0] divided_count,
+    input  logic       hop_count,
+    output logic       hop_counted,
+    output logic signed [7:0] hop_shift,
     output logic [2:0] band_code,
     output logic [6:0] dac_code,
     output logic       done,
@@ -50,6 +53,7 @@ module tutvane_band_search
   localparam logic [2:0] DIVIDE_PRESET = 3'd3;
   localparam logic [2:0] DIVIDE_FINE = 3'd4;
   localparam logic [2:0] DIVIDE_SCALE = 3'd5;
+  localparam logic [2:0] DIVIDE_SHIFT = 3'd6;
 
   // Counts: 0 to 2 the binary search, 3 and 4 the search's band at 16 and 112, 5 and 6 its
   // neighbour, 7 and 8 the kept band either side of its lock code
@@ -122,6 +126,21 @@ module tutvane_band_search
   logic signed [17:0] chord_scaled;
   logic signed [17:0] numerator;
   logic [15:0] numerator_size;
+  logic dividing;
+  logic divided;
+
+  // Count during a hop
+  typedef enum logic [1:0] {
+    HOP_IDLE,
+    HOP_SETTLE,
+    HOP_WINDOW,
+    HOP_DIVIDE
+  } hop_phase_t;
+
+  hop_phase_t hop_phase;
+  logic [6:0] hop_cycles;
+  logic [7:0] hop_start;
+  logic [7:0] hop_window;
 
   assign window_count = divided_count - start_count;
   assign window_end = cycles == (step >= STEP_SLOPE_LOW ? 7'(SLOPE_WINDOW - 1) : 7'(COUNT_WINDOW - 1));
@@ -220,16 +239,20 @@ module tutvane_band_search
         difference = signed'(FINE_NUMERATOR);
         base = '0;
       end
-      default: begin
+      DIVIDE_SCALE: begin
         divider_input = signed'({2'b00, slope_high}) - signed'({2'b00, slope_low});
         difference = signed'(SCALE_NUMERATORS[10*kept_band+:10]);
+        base = '0;
+      end
+      default: begin
+        divider_input = slope_high > slope_low ? signed'({2'b00, slope_high}) - signed'({2'b00, slope_low})
+                                               : signed'({2'b00, SLOPE_DEFAULT});
+        difference = signed'({2'b00, COUNT_TARGET}) - signed'({2'b00, hop_window});
         base = '0;
       end
     endcase
   end
 
-  // The numerator is built over five cycles, because the constant products, their sum, its
-  // magnitude and the rounding do not fit in one cycle at the slow corner.
   assign numerator_size = numerator < 0 ? 16'(-numerator) : 16'(numerator);
 
   assign remainder_shifted = {remainder, dividend[15]};
@@ -240,6 +263,73 @@ module tutvane_band_search
   assign interpolated = negative ? base_held - code_t'({2'b00, quotient_clamped})
                                  : base_held + code_t'({2'b00, quotient_clamped});
 
+  // Divider
+  // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor. The
+  // numerator is built over five cycles, because the constant products, their sum, its magnitude
+  // and the rounding do not fit in one cycle at the slow corner. A divisor that is not positive
+  // ends the division at once with flat set.
+  assign dividing = (enable && !clear && phase == PHASE_DIVIDE) || hop_phase == HOP_DIVIDE;
+  assign divided = dividing && ((iteration == 5'd1 && flat) || iteration == 5'd20);
+
+  always_ff @(posedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      iteration <= '0;
+      dividend <= '0;
+      divisor <= '0;
+      remainder <= '0;
+      quotient <= '0;
+      negative <= 1'b0;
+      base_held <= '0;
+      difference_held <= '0;
+      chord_held <= '0;
+      divisor_held <= '0;
+      flat <= 1'b0;
+      difference_scaled <= '0;
+      chord_scaled <= '0;
+      numerator <= '0;
+    end else if (!dividing || divided) begin
+      iteration <= '0;
+    end else begin
+      iteration <= iteration + 5'd1;
+      case (iteration)
+        5'd0: begin
+          difference_held <= difference;
+          chord_held <= division == DIVIDE_HOP ? lower_slope : '0;
+          divisor_held <= divider_input[7:0];
+          base_held <= base;
+          flat <= divider_input <= 0 || divider_input > 10'sd255
+                  || (division == DIVIDE_HOP && lower_slope <= 0);
+        end
+        5'd1: begin
+          case (division)
+            DIVIDE_PRESET: difference_scaled <= 18'sd64 * 18'(difference_held);
+            DIVIDE_FINE, DIVIDE_SCALE: difference_scaled <= 18'(difference_held);
+            DIVIDE_SHIFT: difference_scaled <= 18'sd128 * 18'(difference_held);
+            default: difference_scaled <= 18'sd96 * 18'(difference_held);
+          endcase
+          chord_scaled <= 18'sd107 * 18'(chord_held);
+        end
+        5'd2: numerator <= difference_scaled + chord_scaled;
+        5'd3: begin
+          dividend <= numerator_size;
+          negative <= numerator < 0;
+        end
+        5'd4: begin
+          dividend <= dividend + 16'(divisor_held[7:1]);
+          divisor <= divisor_held;
+          remainder <= '0;
+          quotient <= '0;
+        end
+        default: begin
+          dividend <= dividend << 1;
+          remainder <= remainder_next;
+          quotient <= quotient_next[14:0];
+        end
+      endcase
+    end
+  end
+
+  // Search
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
       phase <= PHASE_IDLE;
@@ -265,208 +355,197 @@ module tutvane_band_search
       fine_gain <= KI_FINE_PRESET;
       scale_gain <= SCALE_PRESETS[3:0];
       division <= '0;
-      iteration <= '0;
-      dividend <= '0;
-      divisor <= '0;
-      remainder <= '0;
-      quotient <= '0;
-      negative <= 1'b0;
-      base_held <= '0;
-      difference_held <= '0;
-      chord_held <= '0;
-      divisor_held <= '0;
-      flat <= 1'b0;
-      difference_scaled <= '0;
-      chord_scaled <= '0;
-      numerator <= '0;
-    end else if (clear || !enable) begin
-      phase <= PHASE_IDLE;
-      step <= '0;
-      cycles <= '0;
-      search_band <= '0;
-      gain_write <= 1'b0;
-      if (clear) begin
-        kept_band <= '0;
-        other_band <= '0;
-        kept_low <= '0;
-        kept_high <= '0;
-        other_low <= '0;
-        other_high <= '0;
-        slope_low <= '0;
-        slope_high <= '0;
-        kept_code <= 10'sd64;
-        other_code <= 10'sd64;
-        kept_slope <= 1'b0;
-        other_slope <= 1'b0;
-        hop_measured <= 1'b0;
-      end
+      hop_phase <= HOP_IDLE;
+      hop_cycles <= '0;
+      hop_start <= '0;
+      hop_window <= '0;
+      hop_counted <= 1'b0;
+      hop_shift <= '0;
     end else begin
       gain_write <= 1'b0;
-      case (phase)
-        PHASE_IDLE: begin
-          step <= slope_only ? STEP_SLOPE_LOW : '0;
-          search_band <= '0;
-          cycles <= '0;
-          start_count <= divided_count;
-          if (slope_only) begin
-            kept_band <= preset_band;
-            kept_code <= code_t'({3'b000, preset_code});
-          end else begin
-            kept_low <= '0;
-            kept_high <= '0;
-            other_low <= '0;
-            other_high <= '0;
-            kept_slope <= 1'b0;
-            other_slope <= 1'b0;
+      hop_counted <= 1'b0;
+
+      // Count during a hop, 64 cycles after two to settle, and the code shift that brings the
+      // count to 64 on the kept band's slope, 128 (64 - c) / (c_to - c_from) codes
+      case (hop_phase)
+        HOP_IDLE: begin
+          hop_cycles <= '0;
+          if (hop_count) hop_phase <= HOP_SETTLE;
+        end
+        HOP_SETTLE: begin
+          hop_cycles <= hop_cycles + 7'd1;
+          if (hop_cycles == 7'd1) begin
+            hop_cycles <= '0;
+            hop_start <= divided_count;
+            hop_phase <= HOP_WINDOW;
           end
+        end
+        HOP_WINDOW: begin
+          hop_cycles <= hop_cycles + 7'd1;
+          if (hop_cycles == 7'(COUNT_WINDOW - 1)) begin
+            hop_window <= divided_count - hop_start;
+            division <= DIVIDE_SHIFT;
+            hop_phase <= HOP_DIVIDE;
+          end
+        end
+        default: begin
+          if (divided) begin
+            hop_shift <= flat ? 8'sd0 : interpolated > 10'sd127 ? 8'sd127
+                         : interpolated < -10'sd127 ? -8'sd127 : 8'(interpolated);
+            hop_counted <= 1'b1;
+            hop_phase <= HOP_IDLE;
+          end
+        end
+      endcase
+      if (clear) hop_phase <= HOP_IDLE;
+
+      if (clear || !enable) begin
+        phase <= PHASE_IDLE;
+        step <= '0;
+        cycles <= '0;
+        search_band <= '0;
+        if (clear) begin
+          kept_band <= '0;
+          other_band <= '0;
+          kept_low <= '0;
+          kept_high <= '0;
+          other_low <= '0;
+          other_high <= '0;
           slope_low <= '0;
           slope_high <= '0;
+          kept_code <= 10'sd64;
+          other_code <= 10'sd64;
+          kept_slope <= 1'b0;
+          other_slope <= 1'b0;
           hop_measured <= 1'b0;
-          phase <= PHASE_ALIVE;
         end
-
-        // The divided count must move before anything is counted
-        PHASE_ALIVE: begin
-          cycles <= cycles + 7'd1;
-          if (divided_count != start_count) begin
-            cycles <= '0;
-            phase <= PHASE_SETTLE;
-          end else if (cycles == 7'(ALIVE_TIMEOUT - 1)) begin
-            phase <= PHASE_FAIL;
-          end
-        end
-
-        PHASE_SETTLE: begin
-          cycles <= cycles + 7'd1;
-          if (cycles == 7'(COUNT_SETTLE - 1)) begin
+      end else begin
+        case (phase)
+          PHASE_IDLE: begin
+            step <= slope_only ? STEP_SLOPE_LOW : '0;
+            search_band <= '0;
             cycles <= '0;
             start_count <= divided_count;
-            phase <= PHASE_WINDOW;
-          end
-        end
-
-        PHASE_WINDOW: begin
-          cycles <= cycles + 7'd1;
-          if (window_end) begin
-            cycles <= '0;
-            step <= step + 4'd1;
-            phase <= PHASE_SETTLE;
-            case (step)
-              4'd0, 4'd1, 4'd2: if (window_count <= COUNT_TARGET) search_band <= trial_band;
-              4'd3: kept_low <= window_count;
-              4'd4: kept_high <= window_count;
-              4'd5: other_low <= window_count;
-              STEP_OTHER_HIGH: begin
-                other_high <= window_count;
-                step <= step;
-                phase <= PHASE_SELECT;
-              end
-              STEP_SLOPE_LOW: slope_low <= window_count;
-              default: begin
-                slope_high <= window_count;
-                division <= slope_only ? DIVIDE_FINE : DIVIDE_PRESET;
-                iteration <= '0;
-                phase <= PHASE_DIVIDE;
-              end
-            endcase
-          end
-        end
-
-        // Keep the band whose counts bracket 64 most evenly, and not on its flat top
-        PHASE_SELECT: begin
-          if (!kept_brackets && !other_brackets) begin
-            phase <= PHASE_FAIL;
-          end else begin
-            kept_band <= search_band;
-            other_band <= neighbour;
-            if (take_other) begin
-              kept_band <= neighbour;
-              other_band <= search_band;
-              {kept_low, kept_high} <= {other_low, other_high};
-              {other_low, other_high} <= {kept_low, kept_high};
+            if (slope_only) begin
+              kept_band <= preset_band;
+              kept_code <= code_t'({3'b000, preset_code});
+            end else begin
+              kept_low <= '0;
+              kept_high <= '0;
+              other_low <= '0;
+              other_high <= '0;
+              kept_slope <= 1'b0;
+              other_slope <= 1'b0;
             end
-            division <= DIVIDE_KEPT;
-            iteration <= '0;
-            phase <= PHASE_DIVIDE;
+            slope_low <= '0;
+            slope_high <= '0;
+            hop_measured <= 1'b0;
+            phase <= PHASE_ALIVE;
           end
-        end
 
-        // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor.
-        // A count that does not rise with the code leaves the value it would set as it was.
-        PHASE_DIVIDE: begin
-          iteration <= iteration + 5'd1;
-          case (iteration)
-            5'd0: begin
-              difference_held <= difference;
-              chord_held <= division == DIVIDE_HOP ? lower_slope : '0;
-              divisor_held <= divider_input[7:0];
-              base_held <= base;
-              flat <= divider_input <= 0 || divider_input > 10'sd255
-                      || (division == DIVIDE_HOP && lower_slope <= 0);
+          // The divided count must move before anything is counted
+          PHASE_ALIVE: begin
+            cycles <= cycles + 7'd1;
+            if (divided_count != start_count) begin
+              cycles <= '0;
+              phase <= PHASE_SETTLE;
+            end else if (cycles == 7'(ALIVE_TIMEOUT - 1)) begin
+              phase <= PHASE_FAIL;
             end
-            5'd1: begin
-              case (division)
-                DIVIDE_PRESET: difference_scaled <= 18'sd64 * 18'(difference_held);
-                DIVIDE_FINE, DIVIDE_SCALE: difference_scaled <= 18'(difference_held);
-                default: difference_scaled <= 18'sd96 * 18'(difference_held);
+          end
+
+          PHASE_SETTLE: begin
+            cycles <= cycles + 7'd1;
+            if (cycles == 7'(COUNT_SETTLE - 1)) begin
+              cycles <= '0;
+              start_count <= divided_count;
+              phase <= PHASE_WINDOW;
+            end
+          end
+
+          PHASE_WINDOW: begin
+            cycles <= cycles + 7'd1;
+            if (window_end) begin
+              cycles <= '0;
+              step <= step + 4'd1;
+              phase <= PHASE_SETTLE;
+              case (step)
+                4'd0, 4'd1, 4'd2: if (window_count <= COUNT_TARGET) search_band <= trial_band;
+                4'd3: kept_low <= window_count;
+                4'd4: kept_high <= window_count;
+                4'd5: other_low <= window_count;
+                STEP_OTHER_HIGH: begin
+                  other_high <= window_count;
+                  step <= step;
+                  phase <= PHASE_SELECT;
+                end
+                STEP_SLOPE_LOW: slope_low <= window_count;
+                default: begin
+                  slope_high <= window_count;
+                  division <= slope_only ? DIVIDE_FINE : DIVIDE_PRESET;
+                  phase <= PHASE_DIVIDE;
+                end
               endcase
-              chord_scaled <= 18'sd107 * 18'(chord_held);
             end
-            5'd2: numerator <= difference_scaled + chord_scaled;
-            5'd3: begin
-              dividend <= numerator_size;
-              negative <= numerator < 0;
-            end
-            5'd4: begin
-              dividend <= dividend + 16'(divisor_held[7:1]);
-              divisor <= divisor_held;
-              remainder <= '0;
-              quotient <= '0;
-            end
-            default: begin
-              dividend <= dividend << 1;
-              remainder <= remainder_next;
-              quotient <= quotient_next[14:0];
-            end
-          endcase
-
-          if ((iteration == 5'd1 && flat) || iteration == 5'd20) begin
-            iteration <= '0;
-            division <= division + 3'd1;
-            case (division)
-              DIVIDE_KEPT: begin
-                kept_code <= flat ? 10'sd64 : interpolated;
-                kept_slope <= !flat;
-              end
-              DIVIDE_OTHER: begin
-                other_code <= flat ? 10'sd64 : interpolated;
-                other_slope <= !flat;
-              end
-              DIVIDE_HOP: begin
-                if (!flat) hop_target <= interpolated;
-                hop_measured <= !flat && kept_slope && other_slope;
-                step <= STEP_SLOPE_LOW;
-                cycles <= '0;
-                phase <= PHASE_SETTLE;
-              end
-              DIVIDE_PRESET: if (!flat) kept_code <= interpolated;
-              DIVIDE_FINE: begin
-                fine_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
-                             : quotient_clamped[3:0];
-                if (flat) fine_gain <= KI_FINE_PRESET;
-              end
-              default: begin
-                scale_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
-                              : quotient_clamped[3:0];
-                gain_write <= !flat;
-                phase <= PHASE_DONE;
-              end
-            endcase
           end
-        end
 
-        default: ;
-      endcase
+          // Keep the band whose counts bracket 64 most evenly, and not on its flat top
+          PHASE_SELECT: begin
+            if (!kept_brackets && !other_brackets) begin
+              phase <= PHASE_FAIL;
+            end else begin
+              kept_band <= search_band;
+              other_band <= neighbour;
+              if (take_other) begin
+                kept_band <= neighbour;
+                other_band <= search_band;
+                {kept_low, kept_high} <= {other_low, other_high};
+                {other_low, other_high} <= {kept_low, kept_high};
+              end
+              division <= DIVIDE_KEPT;
+              phase <= PHASE_DIVIDE;
+            end
+          end
+
+          // A count that does not rise with the code leaves the value it would set as it was
+          PHASE_DIVIDE: begin
+            if (divided) begin
+              division <= division + 3'd1;
+              case (division)
+                DIVIDE_KEPT: begin
+                  kept_code <= flat ? 10'sd64 : interpolated;
+                  kept_slope <= !flat;
+                end
+                DIVIDE_OTHER: begin
+                  other_code <= flat ? 10'sd64 : interpolated;
+                  other_slope <= !flat;
+                end
+                DIVIDE_HOP: begin
+                  if (!flat) hop_target <= interpolated;
+                  hop_measured <= !flat && kept_slope && other_slope;
+                  step <= STEP_SLOPE_LOW;
+                  cycles <= '0;
+                  phase <= PHASE_SETTLE;
+                end
+                DIVIDE_PRESET: if (!flat) kept_code <= interpolated;
+                DIVIDE_FINE: begin
+                  fine_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
+                               : quotient_clamped[3:0];
+                  if (flat) fine_gain <= KI_FINE_PRESET;
+                end
+                default: begin
+                  scale_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
+                                : quotient_clamped[3:0];
+                  gain_write <= !flat;
+                  phase <= PHASE_DONE;
+                end
+              endcase
+            end
+          end
+
+          default: ;
+        endcase
+      end
     end
   end
 

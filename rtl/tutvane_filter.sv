@@ -17,6 +17,11 @@ module tutvane_filter
     input  logic       run_start,
     input  logic       lock_found,
     input  logic       acquire_update,
+    input  logic       deadbeat,
+    input  logic       walk,
+    input  logic       walk_end,
+    input  logic       shift_apply,
+    input  logic signed [7:0] shift,
     input  logic       fine,
     input  logic       hop_up,
     input  logic       hop_down,
@@ -51,6 +56,11 @@ module tutvane_filter
   logic [7:0] integral_size[5];
   logic [7:0] proportional_size[5];
   logic [8:0] total_size[5];
+  logic [8:0] deadbeat_size[5];
+  logic [8:0] walk_size[5];
+  logic [8:0] walk_total[5];
+  logic [8:0] step_size[5];
+  logic [8:0] step_total[5];
   logic [10:0] acquire_integrator[9];
   logic [6:0] acquire_dac[9];
   logic [10:0] fine_integrator[2];
@@ -93,6 +103,9 @@ module tutvane_filter
         integral_size[size] <= '0;
         proportional_size[size] <= '0;
         total_size[size] <= '0;
+        deadbeat_size[size] <= '0;
+        walk_size[size] <= '0;
+        walk_total[size] <= '0;
       end
     end else begin
       ki_scaled <= ki_acq * scale;
@@ -101,6 +114,30 @@ module tutvane_filter
         integral_size[size] <= 8'((12'(ki_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         proportional_size[size] <= 8'((12'(kp_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         total_size[size] <= 9'(integral_size[size]) + 9'(proportional_size[size]);
+        deadbeat_size[size] <= 9'({integral_size[size], 2'b00} + 10'(integral_size[size]));
+        walk_size[size] <= 9'((integral_size[size] + 8'd2) >> 2);
+        walk_total[size] <= 9'((integral_size[size] + 8'd2) >> 2) + 9'({integral_size[size], 1'b0})
+                            + 9'(integral_size[size] >> 1);
+      end
+    end
+  end
+
+  // Gears of the hop
+  // With the ring running free the TDC reads phase rather than the eight-period error. The first
+  // reading after the band change is one cycle of the new error, which a step of five times the
+  // acquisition step, a loop gain of one, removes. The walk then pulls the phase back to zero with
+  // a proportional term of 2.5 and an integral of a quarter of the acquisition step.
+  always_comb begin
+    for (int size = 0; size < 5; size++) begin
+      if (deadbeat) begin
+        step_size[size] = deadbeat_size[size];
+        step_total[size] = deadbeat_size[size];
+      end else if (walk) begin
+        step_size[size] = walk_size[size];
+        step_total[size] = walk_total[size];
+      end else begin
+        step_size[size] = 9'(integral_size[size]);
+        step_total[size] = total_size[size];
       end
     end
   end
@@ -139,10 +176,10 @@ module tutvane_filter
     for (int level = 0; level < 9; level++) begin
       if (level >= 5)
         {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, 9'(integral_size[level-5]), total_size[level-5], 1'b1);
+            integrator, step_size[level-5], step_total[level-5], 1'b1);
       else
         {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, 9'(integral_size[4-level]), total_size[4-level], 1'b0);
+            integrator, step_size[4-level], step_total[4-level], 1'b0);
     end
   end
 
@@ -170,9 +207,10 @@ module tutvane_filter
   // Band hop
   // A hop down moves the code by 7/8 of hop_codes, because the bands are about 1.14 apart and
   // hop_codes is the step of a hop up.
-  assign hop_sum = hop_up ? word_t'({2'b00, integrator}) - word_t'({2'b00, hop_codes, 4'b0000})
-                          : word_t'({2'b00, integrator}) + word_t'({2'b00, hop_codes, 4'b0000})
-                            - word_t'({5'b00000, hop_codes, 1'b0});
+  assign hop_sum = shift_apply ? word_t'({2'b00, integrator}) + word_t'(signed'({shift, 4'b0000}))
+                  : hop_up ? word_t'({2'b00, integrator}) - word_t'({2'b00, hop_codes, 4'b0000})
+                  : word_t'({2'b00, integrator}) + word_t'({2'b00, hop_codes, 4'b0000})
+                    - word_t'({5'b00000, hop_codes, 1'b0});
   assign hop_low = hop_sum[10:0];
 
   always_comb begin
@@ -216,10 +254,12 @@ module tutvane_filter
       if (lock_found) begin
         integrator <= run_mean;
         dac <= 7'((run_mean + 11'd8) >> FRACTION);
-      end else if (hop_up || hop_down) begin
+      end else if (hop_up || hop_down || shift_apply) begin
         integrator <= integrator_hop;
         dac <= integrator_hop[10:FRACTION];
-      end else if (acquire_update || decide) begin
+      end else if (walk_end) begin
+        dac <= integrator[10:FRACTION];
+      end else if (acquire_update || deadbeat || walk || decide) begin
         integrator <= integrator_next;
         dac <= dac_next;
       end

@@ -61,6 +61,13 @@ module tutvane_logic
   logic settled;
   logic saturated;
   logic acquire_update;
+  logic deadbeat;
+  logic walk;
+  logic walk_end;
+  logic hop_count;
+  logic hop_counted;
+  logic signed [7:0] hop_shift;
+  logic hopping;
   logic fine;
   logic preload;
   logic preload_held;
@@ -206,6 +213,11 @@ module tutvane_logic
       .state_next,
       .frame,
       .acquire_update,
+      .deadbeat,
+      .walk,
+      .walk_end,
+      .hop_counted,
+      .hop_count,
       .fine,
       .preload,
       .preload_held,
@@ -238,6 +250,9 @@ module tutvane_logic
       .preset_band(band),
       .preset_code(dac_preset),
       .divided_count,
+      .hop_count,
+      .hop_counted,
+      .hop_shift,
       .band_code(search_band),
       .dac_code(search_code),
       .done(band_done),
@@ -292,6 +307,11 @@ module tutvane_logic
       .run_start,
       .lock_found,
       .acquire_update,
+      .deadbeat,
+      .walk,
+      .walk_end,
+      .shift_apply(hop_counted),
+      .shift(hop_shift),
       .fine,
       .hop_up,
       .hop_down,
@@ -315,6 +335,7 @@ module tutvane_logic
   assign acquiring = state == STATE_ACQUIRE;
   assign settling = state == STATE_FINE;
   assign watching = acquiring || settling || state == STATE_LOCKED;
+  assign hopping = state == STATE_HOP;
 
   tutvane_lock_detect lock_detect (
       .clk_ref,
@@ -337,7 +358,7 @@ module tutvane_logic
       .reset_n,
       .clk_div,
       .div_reset_n,
-      .free_running(!inj_en),
+      .free_running(!inj_en && !hopping),
       .acknowledge(lor_acknowledge),
       .lor,
       .lor_sync
@@ -366,8 +387,8 @@ module tutvane_logic
       locked <= 1'b0;
       gate_en <= 1'b0;
     end else begin
-      locked <= state_next == STATE_LOCKED;
-      gate_en <= state_next == STATE_LOCKED && !gate_off;
+      locked <= state_next == STATE_LOCKED || state_next == STATE_HOP;
+      gate_en <= (state_next == STATE_LOCKED || state_next == STATE_HOP) && !gate_off;
     end
   end
 

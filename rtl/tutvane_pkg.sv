@@ -51,6 +51,7 @@ package tutvane_pkg;
   localparam int LOCK_TIMEOUT = 256;
   localparam int REFERENCE_BACK = 8;
   localparam int HOP_HOLDOFF = 32;
+  localparam int HOP_TIMEOUT = 256;
   localparam int RAIL_MARGIN = 4;
 
   // Band search
@@ -69,6 +70,7 @@ package tutvane_pkg;
   localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;
   localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
   localparam logic [9:0] FINE_NUMERATOR = 10'd212;
+  localparam logic [7:0] SLOPE_DEFAULT = 8'd26;
   localparam logic [79:0] SCALE_NUMERATORS = {10'd291, 10'd255, 10'd224, 10'd196, 10'd172, 10'd151,
                                                10'd132, 10'd116};
 
@@ -85,7 +87,8 @@ package tutvane_pkg;
     STATE_FINE = 4'd6,
     STATE_LOCKED = 4'd7,
     STATE_LOST = 4'd8,
-    STATE_FAIL = 4'd9
+    STATE_FAIL = 4'd9,
+    STATE_HOP = 4'd10
   } state_t;
 
   // Lock-entry frame, one restart every three reference edges

@@ -31,6 +31,11 @@ module tutvane_sequencer
     output state_t     state_next,
     output frame_t     frame,
     output logic       acquire_update,
+    output logic       deadbeat,
+    output logic       walk,
+    output logic       walk_end,
+    input  logic       hop_counted,
+    output logic       hop_count,
     output logic       fine,
     output logic       preload,
     output logic       preload_held,
@@ -46,6 +51,12 @@ module tutvane_sequencer
   logic [3:0] back_cycles;
   logic [7:0] lock_timer;
   logic [4:0] hop_holdoff;
+  logic [7:0] hop_cycles;
+  logic [3:0] count_before;
+  logic phase_crossed;
+  logic hop_lost;
+  logic hop_saturated;
+  logic counting;
   logic recentre;
   logic hop_skip;
   logic lock_found_seen;
@@ -71,6 +82,24 @@ module tutvane_sequencer
                     && hop_holdoff == '0;
   assign stuck = at_rail && (near_top ? band == 3'd7 : band == 3'd0);
   assign lock_lost = state == STATE_LOCKED && (saturated_seen || stuck);
+
+  // Hop with the ring running free
+  // Injection is off from the hop edge, so the TDC reads the phase that the new band's error
+  // builds up. The first edge still sees the last injected cycle, the second the first free one,
+  // and from the third the walk runs until the phase crosses zero from late to early (count 3 or
+  // 4, then 5 or 6). Injection resumes two and a half cycles after the crossing, so the ring edge
+  // is then early and the injected period is lengthened, never cut short.
+  assign phase_crossed = hop_cycles >= 8'd3 && (count == 4'd5 || count == 4'd6)
+                         && (count_before == 4'd3 || count_before == 4'd4);
+  // A first free reading at full scale means the phase moved by more than the TDC's range in one
+  // cycle, and the direction can't be told from saturated codes, so the divided clock is counted
+  // for 64 cycles instead and the code shifted by the kept band's slope.
+  assign hop_saturated = count == 4'd0 || count == 4'd8;
+  assign hop_lost = state == STATE_HOP && hop_cycles == 8'(HOP_TIMEOUT - 1);
+  assign walk_end = state == STATE_HOP && phase_crossed && !counting && !hold;
+  assign deadbeat = state == STATE_HOP && hop_cycles == 8'd1 && !hop_saturated;
+  assign hop_count = state == STATE_HOP && hop_cycles == 8'd1 && hop_saturated;
+  assign walk = state == STATE_HOP && hop_cycles >= 8'd2 && !counting && !hop_counted && !phase_crossed;
 
   // Events of the captured code
   // They act on the state one edge late, so that no state, and no output flop fed by the next
@@ -117,7 +146,12 @@ module tutvane_sequencer
       if (lock_lost) begin
         if (skip_cal) state_next = STATE_BIAS;
         else state_next = STATE_BAND;
-      end
+      end else if (hop_up || hop_down) state_next = STATE_HOP;
+      STATE_HOP:
+      if (hop_lost) begin
+        if (skip_cal) state_next = STATE_BIAS;
+        else state_next = STATE_BAND;
+      end else if (walk_end) state_next = STATE_LOCKED;
       STATE_LOST:
       if (!lor_sync && back_cycles == 4'(REFERENCE_BACK - 1)) begin
         if (after_lock) state_next = STATE_ENTRY;
@@ -190,23 +224,32 @@ module tutvane_sequencer
       cal_fail <= 1'b0;
       lor_acknowledge <= 1'b0;
       hop_holdoff <= '0;
+      hop_cycles <= '0;
+      counting <= 1'b0;
+      count_before <= '0;
       recentre <= 1'b0;
       hop_skip <= 1'b0;
     end else begin
       if (state == STATE_BIAS || state == STATE_BAND) fallback_used <= 1'b0;
       else if (fallback) fallback_used <= 1'b1;
-      if (state_next == STATE_LOST && state != STATE_LOST) after_lock <= state == STATE_LOCKED;
+      if (state_next == STATE_LOST && state != STATE_LOST)
+        after_lock <= state == STATE_LOCKED || state == STATE_HOP;
       if (restart) cal_fail <= 1'b0;
       else if (state_next == STATE_FAIL) cal_fail <= 1'b1;
       lor_acknowledge <= state == STATE_LOST;
+      count_before <= count;
+      if (state != STATE_HOP) hop_cycles <= '0;
+      else hop_cycles <= hop_cycles + 8'd1;
+      if (state != STATE_HOP || hop_counted) counting <= 1'b0;
+      else if (hop_count) counting <= 1'b1;
       if (hop_up || hop_down) hop_holdoff <= 5'(HOP_HOLDOFF - 1);
       else if (hop_holdoff != '0) hop_holdoff <= hop_holdoff - 5'd1;
 
-      // After a hop the acquisition gear re-centres the code until the count is back at 4 or 5.
-      // The first edge after the hop is skipped, because its code was measured in the old band.
-      hop_skip <= hop_up || hop_down;
-      if (state != STATE_LOCKED) recentre <= 1'b0;
-      else if (hop_up || hop_down) recentre <= 1'b1;
+      // Once injection resumes the acquisition gear re-centres the code until the count is back at
+      // 4 or 5. The first edge is skipped, because its code was measured with the ring free.
+      hop_skip <= walk_end;
+      if (state != STATE_LOCKED && state != STATE_HOP) recentre <= 1'b0;
+      else if (walk_end) recentre <= 1'b1;
       else if (!hop_skip && (count == 4'd4 || count == 4'd5)) recentre <= 1'b0;
     end
   end
