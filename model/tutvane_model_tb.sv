@@ -342,6 +342,61 @@ module tutvane_model_tb;
     end
   endtask
 
+  // Band hops in lock: the ring runs free from the band change until injection resumes. Each hop
+  // prints the free cycles, the largest phase, the largest change of the eight periods from one
+  // cycle to the next (each output period moves by an eighth of it), the phase when injection
+  // resumed and the largest eight-period error in the 16 cycles after.
+  int hop_free = -1;
+  int hop_after = -1;
+  real hop_phase_peak = 0.0;
+  real hop_step_peak = 0.0;
+  real hop_phase_last = 0.0;
+  real hop_phase_resumed = 0.0;
+  real hop_error_peak = 0.0;
+  logic [2:0] hop_from = '0;
+  logic [2:0] hop_band = '0;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  always @(model.cycle_count) begin
+    if (locked && hop_free < 0 && hop_after < 0 && band != hop_band && !inj_en) begin
+      hop_free = 0;
+      hop_from = hop_band;
+      hop_phase_peak = 0.0;
+      hop_step_peak = 0.0;
+      hop_phase_last = 0.0;
+    end
+    if (hop_free >= 0) begin
+      if (!inj_en) begin
+        real step;
+        hop_free++;
+        if (magnitude(model.cycle_error_ps) > hop_phase_peak) hop_phase_peak = magnitude(model.cycle_error_ps);
+        step = model.cycle_error_ps - hop_phase_last;
+        if (step > model.ref_period_ps / 2.0) step -= model.ref_period_ps;
+        if (step < -model.ref_period_ps / 2.0) step += model.ref_period_ps;
+        if (magnitude(step) > hop_step_peak) hop_step_peak = magnitude(step);
+        hop_phase_last = model.cycle_error_ps;
+      end else begin
+        hop_phase_resumed = hop_phase_last;
+        hop_free = -hop_free - 2;
+        hop_after = 0;
+        hop_error_peak = 0.0;
+      end
+    end else if (hop_after >= 0) begin
+      if (magnitude(model.cycle_error_ps) > hop_error_peak) hop_error_peak = magnitude(model.cycle_error_ps);
+      hop_after++;
+      if (hop_after == 16) begin
+        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, eight periods change up to %.0f ps, phase %.0f ps when injection resumed, error up to %.0f ps after",
+                 hop_from, band, -hop_free - 2, hop_phase_peak, hop_step_peak, hop_phase_resumed, hop_error_peak);
+        hop_after = -1;
+        hop_free = -1;
+      end
+    end
+    if (hop_free < 0 && hop_after < 0) hop_band = band;
+  end
+
   // Supply and temperature ramp from the corner to the far extreme, in lock
   task automatic case_ramp();
     real lock_at_us;

@@ -59,6 +59,7 @@ module tutvane_filter
   logic [8:0] deadbeat_size[5];
   logic [8:0] walk_size[5];
   logic [8:0] walk_total[5];
+  logic [8:0] walk_far[2];
   logic [8:0] step_size[5];
   logic [8:0] step_total[5];
   logic [10:0] acquire_integrator[9];
@@ -99,6 +100,8 @@ module tutvane_filter
     if (!rst_n) begin
       ki_scaled <= '0;
       kp_scaled <= '0;
+      walk_far[0] <= '0;
+      walk_far[1] <= '0;
       for (int size = 0; size < 5; size++) begin
         integral_size[size] <= '0;
         proportional_size[size] <= '0;
@@ -108,6 +111,10 @@ module tutvane_filter
         walk_total[size] <= '0;
       end
     end else begin
+      walk_far[0] <= 9'((integral_size[3] + 8'd2) >> 2) + 9'({integral_size[3], 1'b0})
+                     + 9'(integral_size[3] >> 1);
+      walk_far[1] <= 9'((integral_size[4] + 8'd2) >> 2) + 9'({integral_size[4], 1'b0})
+                     + 9'(integral_size[4] >> 1);
       ki_scaled <= ki_acq * scale;
       kp_scaled <= kp_acq * scale;
       for (int size = 0; size < 5; size++) begin
@@ -116,7 +123,7 @@ module tutvane_filter
         total_size[size] <= 9'(integral_size[size]) + 9'(proportional_size[size]);
         deadbeat_size[size] <= 9'({integral_size[size], 2'b00} + 10'(integral_size[size]));
         walk_size[size] <= 9'((integral_size[size] + 8'd2) >> 2);
-        walk_total[size] <= 9'((integral_size[size] + 8'd2) >> 2) + 9'({integral_size[size], 1'b0})
+        walk_total[size] <= 9'((integral_size[size] + 8'd2) >> 2) + 9'(integral_size[size])
                             + 9'(integral_size[size] >> 1);
       end
     end
@@ -126,7 +133,8 @@ module tutvane_filter
   // With the ring running free the TDC reads phase rather than the eight-period error. The first
   // reading after the band change is one cycle of the new error, which a step of five times the
   // acquisition step, a loop gain of one, removes. The walk then pulls the phase back to zero with
-  // a proportional term of 2.5 and an integral of a quarter of the acquisition step.
+  // a proportional term of 1.5 acquisition steps, 2.5 while the TDC is at full scale, and an
+  // integral of a quarter of the acquisition step.
   always_comb begin
     for (int size = 0; size < 5; size++) begin
       if (deadbeat) begin
@@ -174,7 +182,13 @@ module tutvane_filter
   // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast
   always_comb begin
     for (int level = 0; level < 9; level++) begin
-      if (level >= 5)
+      if (walk && level == 8)
+        {acquire_integrator[level], acquire_dac[level]} = prepared(
+            integrator, step_size[3], walk_far[0], 1'b1);
+      else if (walk && level == 0)
+        {acquire_integrator[level], acquire_dac[level]} = prepared(
+            integrator, step_size[4], walk_far[1], 1'b0);
+      else if (level >= 5)
         {acquire_integrator[level], acquire_dac[level]} = prepared(
             integrator, step_size[level-5], step_total[level-5], 1'b1);
       else
@@ -221,7 +235,7 @@ module tutvane_filter
 
   // Rails
   assign near_top = integrator[10:FRACTION] >= 7'(127 - RAIL_MARGIN);
-  assign near_bottom = integrator[10:FRACTION] <= 7'(RAIL_MARGIN);
+  assign near_bottom = integrator[10:FRACTION] <= 7'(RAIL_BOTTOM);
   assign at_rail = (integrator == '0) || (integrator == INTEGRATOR_TOP);
 
   // Fine decisions on every second edge, the first one on the second edge of the fine gear

@@ -56,6 +56,8 @@ module tutvane_sequencer
   logic phase_crossed;
   logic hop_lost;
   logic hop_saturated;
+  logic [3:0] early_run;
+  logic [3:0] in_range;
   logic counting;
   logic recentre;
   logic hop_skip;
@@ -87,10 +89,12 @@ module tutvane_sequencer
   // Injection is off from the hop edge, so the TDC reads the phase that the new band's error
   // builds up. The first edge still sees the last injected cycle, the second the first free one,
   // and from the third the walk runs until the phase crosses zero from late to early (count 3 or
-  // 4, then 5 or 6). Injection resumes two and a half cycles after the crossing, so the ring edge
-  // is then early and the injected period is lengthened, never cut short.
-  assign phase_crossed = hop_cycles >= 8'd3 && (count == 4'd5 || count == 4'd6)
-                         && (count_before == 4'd3 || count_before == 4'd4);
+  // 4, then 5 or 6), or has stayed within a tap early of it (count 5) for eight edges, which a
+  // drifting ring can hold the walk at. Injection resumes two and a half cycles later, so the ring
+  // edge is then early and the injected period is lengthened, never cut short.
+  assign phase_crossed = hop_cycles >= 8'd3 && in_range == 4'd15
+                         && (((count == 4'd5 || count == 4'd6) && (count_before == 4'd3 || count_before == 4'd4))
+                             || early_run == 4'd7);
   // A first free reading at full scale means the phase moved by more than the TDC's range in one
   // cycle, and the direction can't be told from saturated codes, so the divided clock is counted
   // for 64 cycles instead and the code shifted by the kept band's slope.
@@ -226,6 +230,8 @@ module tutvane_sequencer
       hop_holdoff <= '0;
       hop_cycles <= '0;
       counting <= 1'b0;
+      early_run <= '0;
+      in_range <= '0;
       count_before <= '0;
       recentre <= 1'b0;
       hop_skip <= 1'b0;
@@ -240,6 +246,10 @@ module tutvane_sequencer
       count_before <= count;
       if (state != STATE_HOP) hop_cycles <= '0;
       else hop_cycles <= hop_cycles + 8'd1;
+      if (state != STATE_HOP || counting || count == 4'd0 || count == 4'd8) in_range <= '0;
+      else if (in_range != 4'd15) in_range <= in_range + 4'd1;
+      if (state != STATE_HOP || count != 4'd5) early_run <= '0;
+      else if (early_run != 4'd7) early_run <= early_run + 4'd1;
       if (state != STATE_HOP || hop_counted) counting <= 1'b0;
       else if (hop_count) counting <= 1'b1;
       if (hop_up || hop_down) hop_holdoff <= 5'(HOP_HOLDOFF - 1);
