@@ -758,10 +758,25 @@ module tutvane_logic_tb;
     return low;
   endfunction
 
+  // Watch one hop: injection off from the band change, the gate open throughout, injection back
+  // within the hop time-out
+  task automatic watch_hop(input int limit, output int free_cycles, output bit gate_dropped);
+    free_cycles = 0;
+    gate_dropped = 1'b0;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge clk_ref);
+      #2;
+      if (gate_en !== 1'b1 || locked !== 1'b1) gate_dropped = 1'b1;
+      if (inj_en !== 1'b1) free_cycles++;
+      if (dut.state == STATE_LOCKED && free_cycles > 0) break;
+    end
+  endtask
+
   task automatic case_hop();
     int band_before;
     bit gate_dropped;
     int hops;
+    int free_cycles;
     $display("case band hop in lock");
     plant_mode = PLANT_FREQUENCY;
     ratio_mid = 0.985;
@@ -787,13 +802,30 @@ module tutvane_logic_tb;
       if (int'(band) != band_before) hops++;
     end
     check(hops == 1 && int'(band) == band_before + 1, "one hop to the next band up");
-    dac_before = int'(dac);
-    for (int cycle = 0; cycle < 60; cycle++) begin
-      @(posedge clk_ref);
-      #2 if (gate_en !== 1'b1) gate_dropped = 1'b1;
-    end
-    check(!gate_dropped && locked === 1'b1, "output kept through the hop");
+    check(dut.state == STATE_HOP && inj_en === 1'b0, "the ring runs free from the band change");
+    watch_hop(HOP_TIMEOUT, free_cycles, gate_dropped);
+    $display("hop_free_cycles = %0d", free_cycles);
+    check(dut.state == STATE_LOCKED && inj_en === 1'b1, "injection back after the hop");
+    check(!gate_dropped, "output kept through the hop");
     check(int'(dac) < 100, "code moved away from the rail");
+    cycles(60);
+    check(locked === 1'b1 && gate_en === 1'b1, "lock held after the hop");
+
+    // A hop step far off lands beyond the TDC's range, so the hop counts the divided clock
+    write_register(ADDR_HOP_CODES, 8'd20);
+    band_before = int'(band);
+    hops = 0;
+    for (int cycle = 0; cycle < 1500 && hops == 0; cycle++) begin
+      @(posedge clk_ref);
+      ratio_mid = ratio_mid * 0.9998;
+      #2 if (int'(band) != band_before) hops++;
+    end
+    check(hops == 1 && dut.state == STATE_HOP, "second hop up");
+    watch_hop(HOP_TIMEOUT, free_cycles, gate_dropped);
+    $display("counted_hop_free_cycles = %0d", free_cycles);
+    check(free_cycles > COUNT_WINDOW, "a hop beyond the TDC's range counts the divided clock");
+    check(dut.state == STATE_LOCKED && inj_en === 1'b1 && !gate_dropped,
+          "counted hop resumes injection with the output kept");
 
     // A sudden jump out of range is a loss of lock and restarts the band search
     ratio_mid = ratio_mid * 0.7;
