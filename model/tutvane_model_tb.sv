@@ -343,9 +343,9 @@ module tutvane_model_tb;
   endtask
 
   // Band hops in lock: the ring runs free from the band change until injection resumes. Each hop
-  // prints the free cycles, the largest phase, the largest change of the eight periods from one
-  // cycle to the next (each output period moves by an eighth of it), the phase when injection
-  // resumed and the largest eight-period error in the 16 cycles after.
+  // prints the free cycles, the largest phase, the largest eight-period error while free (each
+  // output period is then off by an eighth of it, and all eight are equal), the phase when
+  // injection resumed and the largest eight-period error in the 16 cycles after.
   int hop_free = -1;
   int hop_after = -1;
   real hop_phase_peak = 0.0;
@@ -373,9 +373,7 @@ module tutvane_model_tb;
         real step;
         hop_free++;
         if (magnitude(model.cycle_error_ps) > hop_phase_peak) hop_phase_peak = magnitude(model.cycle_error_ps);
-        step = model.cycle_error_ps - hop_phase_last;
-        if (step > model.ref_period_ps / 2.0) step -= model.ref_period_ps;
-        if (step < -model.ref_period_ps / 2.0) step += model.ref_period_ps;
+        step = model.eighth_ps - model.eighth_before_ps - model.ref_period_ps;
         if (magnitude(step) > hop_step_peak) hop_step_peak = magnitude(step);
         hop_phase_last = model.cycle_error_ps;
       end else begin
@@ -388,7 +386,7 @@ module tutvane_model_tb;
       if (magnitude(model.cycle_error_ps) > hop_error_peak) hop_error_peak = magnitude(model.cycle_error_ps);
       hop_after++;
       if (hop_after == 16) begin
-        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, eight periods change up to %.0f ps, phase %.0f ps when injection resumed, error up to %.0f ps after",
+        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, free error up to %.0f ps, phase %.0f ps when injection resumed, error up to %.0f ps after",
                  hop_from, band, -hop_free - 2, hop_phase_peak, hop_step_peak, hop_phase_resumed, hop_error_peak);
         hop_after = -1;
         hop_free = -1;

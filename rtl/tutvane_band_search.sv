@@ -109,6 +109,9 @@ module tutvane_band_search
   logic kept_flat;
   logic other_flat;
   logic take_other;
+  logic take_other_held;
+  logic bracket_held;
+  logic select_ready;
   logic [8:0] kept_balance;
   logic [8:0] other_balance;
   logic [7:0] lower_low;
@@ -125,6 +128,7 @@ module tutvane_band_search
   logic signed [17:0] difference_scaled;
   logic signed [17:0] chord_scaled;
   logic signed [17:0] numerator;
+  logic numerator_carry;
   logic [15:0] numerator_size;
   logic dividing;
   logic divided;
@@ -265,11 +269,11 @@ module tutvane_band_search
 
   // Divider
   // Restoring division, one quotient bit a cycle, numerator rounded by half the divisor. The
-  // numerator is built over five cycles, because the constant products, their sum, its magnitude
-  // and the rounding do not fit in one cycle at the slow corner. A divisor that is not positive
+  // numerator is built over six cycles, because the constant products, their sum in two halves, its
+  // magnitude and the rounding do not fit in one cycle at the slow corner. A divisor that is not positive
   // ends the division at once with flat set.
   assign dividing = (enable && !clear && phase == PHASE_DIVIDE) || hop_phase == HOP_DIVIDE;
-  assign divided = dividing && ((iteration == 5'd1 && flat) || iteration == 5'd20);
+  assign divided = dividing && ((iteration == 5'd1 && flat) || iteration == 5'd21);
 
   always_ff @(posedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
@@ -287,6 +291,7 @@ module tutvane_band_search
       difference_scaled <= '0;
       chord_scaled <= '0;
       numerator <= '0;
+      numerator_carry <= 1'b0;
     end else if (!dividing || divided) begin
       iteration <= '0;
     end else begin
@@ -304,17 +309,17 @@ module tutvane_band_search
           case (division)
             DIVIDE_PRESET: difference_scaled <= 18'sd64 * 18'(difference_held);
             DIVIDE_FINE, DIVIDE_SCALE: difference_scaled <= 18'(difference_held);
-            DIVIDE_SHIFT: difference_scaled <= 18'sd128 * 18'(difference_held);
             default: difference_scaled <= 18'sd96 * 18'(difference_held);
           endcase
           chord_scaled <= 18'sd107 * 18'(chord_held);
         end
-        5'd2: numerator <= difference_scaled + chord_scaled;
-        5'd3: begin
+        5'd2: {numerator_carry, numerator[8:0]} <= {1'b0, difference_scaled[8:0]} + {1'b0, chord_scaled[8:0]};
+        5'd3: numerator[17:9] <= difference_scaled[17:9] + chord_scaled[17:9] + 9'(numerator_carry);
+        5'd4: begin
           dividend <= numerator_size;
           negative <= numerator < 0;
         end
-        5'd4: begin
+        5'd5: begin
           dividend <= dividend + 16'(divisor_held[7:1]);
           divisor <= divisor_held;
           remainder <= '0;
@@ -361,12 +366,20 @@ module tutvane_band_search
       hop_window <= '0;
       hop_counted <= 1'b0;
       hop_shift <= '0;
+      take_other_held <= 1'b0;
+      bracket_held <= 1'b0;
+      select_ready <= 1'b0;
     end else begin
       gain_write <= 1'b0;
       hop_counted <= 1'b0;
+      take_other_held <= take_other;
+      bracket_held <= kept_brackets || other_brackets;
+      if (phase != PHASE_SELECT) select_ready <= 1'b0;
 
-      // Count during a hop, 64 cycles after two to settle, and the code shift that brings the
-      // count to 64 on the kept band's slope, 128 (64 - c) / (c_to - c_from) codes
+      // Count during a hop, 64 cycles after two to settle, and a code shift of three quarters of
+      // what would bring the count to 64 on the kept band's slope, 96 (64 - c) / (c_to - c_from)
+      // codes. The slope of the band hopped to can be a third steeper, and a shift too far would
+      // swing the ring's period the other way.
       case (hop_phase)
         HOP_IDLE: begin
           hop_cycles <= '0;
@@ -489,14 +502,16 @@ module tutvane_band_search
             end
           end
 
-          // Keep the band whose counts bracket 64 most evenly, and not on its flat top
+          // Keep the band whose counts bracket 64 most evenly, and not on its flat top. The
+          // choice is made a cycle after the last count, from registered comparisons.
           PHASE_SELECT: begin
-            if (!kept_brackets && !other_brackets) begin
+            select_ready <= 1'b1;
+            if (select_ready && !bracket_held) begin
               phase <= PHASE_FAIL;
-            end else begin
+            end else if (select_ready) begin
               kept_band <= search_band;
               other_band <= neighbour;
-              if (take_other) begin
+              if (take_other_held) begin
                 kept_band <= neighbour;
                 other_band <= search_band;
                 {kept_low, kept_high} <= {other_low, other_high};

@@ -60,15 +60,22 @@ module tutvane_filter
   logic [8:0] walk_size[5];
   logic [8:0] walk_total[5];
   logic [8:0] walk_far[2];
-  logic [8:0] step_size[5];
-  logic [8:0] step_total[5];
   logic [10:0] acquire_integrator[9];
   logic [6:0] acquire_dac[9];
+  logic [10:0] deadbeat_integrator[9];
+  logic [6:0] deadbeat_dac[9];
+  logic [10:0] walk_integrator[9];
+  logic [6:0] walk_dac[9];
+  logic [10:0] gear_integrator[9];
+  logic [6:0] gear_dac[9];
   logic [10:0] fine_integrator[2];
   logic [6:0] fine_dac[2];
   logic [10:0] integrator_next;
   logic [6:0] dac_next;
   word_t hop_sum;
+  word_t hop_offset;
+  word_t hop_up_offset;
+  word_t hop_down_offset;
   logic [10:0] hop_low;
   logic [10:0] integrator_hop;
   logic [10:0] run_sum;
@@ -134,21 +141,8 @@ module tutvane_filter
   // reading after the band change is one cycle of the new error, which a step of five times the
   // acquisition step, a loop gain of one, removes. The walk then pulls the phase back to zero with
   // a proportional term of 1.5 acquisition steps, 2.5 while the TDC is at full scale, and an
-  // integral of a quarter of the acquisition step.
-  always_comb begin
-    for (int size = 0; size < 5; size++) begin
-      if (deadbeat) begin
-        step_size[size] = deadbeat_size[size];
-        step_total[size] = deadbeat_size[size];
-      end else if (walk) begin
-        step_size[size] = walk_size[size];
-        step_total[size] = walk_total[size];
-      end else begin
-        step_size[size] = 9'(integral_size[size]);
-        step_total[size] = total_size[size];
-      end
-    end
-  end
+  // integral of a quarter of the acquisition step. The sizes of both sit beside the acquisition
+  // sizes, in registers.
 
   // One prepared update: the integrator moved by a step, saturating at the rails, and the DAC code
   // moved by the step and the proportional term. A downward step can only leave the integrator
@@ -179,21 +173,41 @@ module tutvane_filter
     return {next, code};
   endfunction
 
-  // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast
+  // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast. Each gear has
+  // its own set, so that the gear only picks a set after the adders.
   always_comb begin
     for (int level = 0; level < 9; level++) begin
-      if (walk && level == 8)
+      if (level >= 5) begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, step_size[3], walk_far[0], 1'b1);
-      else if (walk && level == 0)
+            integrator, 9'(integral_size[level-5]), total_size[level-5], 1'b1);
+        {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
+            integrator, deadbeat_size[level-5], deadbeat_size[level-5], 1'b1);
+        {walk_integrator[level], walk_dac[level]} = prepared(
+            integrator, walk_size[level-5], level == 8 ? walk_far[0] : walk_total[level-5], 1'b1);
+      end else begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, step_size[4], walk_far[1], 1'b0);
-      else if (level >= 5)
-        {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, step_size[level-5], step_total[level-5], 1'b1);
-      else
-        {acquire_integrator[level], acquire_dac[level]} = prepared(
-            integrator, step_size[4-level], step_total[4-level], 1'b0);
+            integrator, 9'(integral_size[4-level]), total_size[4-level], 1'b0);
+        {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
+            integrator, deadbeat_size[4-level], deadbeat_size[4-level], 1'b0);
+        {walk_integrator[level], walk_dac[level]} = prepared(
+            integrator, walk_size[4-level], level == 0 ? walk_far[1] : walk_total[4-level], 1'b0);
+      end
+    end
+  end
+
+  // The gear picks its set before the captured count picks the level
+  always_comb begin
+    for (int level = 0; level < 9; level++) begin
+      if (deadbeat) begin
+        gear_integrator[level] = deadbeat_integrator[level];
+        gear_dac[level] = deadbeat_dac[level];
+      end else if (walk) begin
+        gear_integrator[level] = walk_integrator[level];
+        gear_dac[level] = walk_dac[level];
+      end else begin
+        gear_integrator[level] = acquire_integrator[level];
+        gear_dac[level] = acquire_dac[level];
+      end
     end
   end
 
@@ -213,18 +227,27 @@ module tutvane_filter
       integrator_next = fine_integrator[centre];
       dac_next = fine_dac[centre];
     end else begin
-      integrator_next = acquire_integrator[count];
-      dac_next = acquire_dac[count];
+      integrator_next = gear_integrator[count];
+      dac_next = gear_dac[count];
     end
   end
 
   // Band hop
   // A hop down moves the code by 7/8 of hop_codes, because the bands are about 1.14 apart and
   // hop_codes is the step of a hop up.
-  assign hop_sum = shift_apply ? word_t'({2'b00, integrator}) + word_t'(signed'({shift, 4'b0000}))
-                  : hop_up ? word_t'({2'b00, integrator}) - word_t'({2'b00, hop_codes, 4'b0000})
-                  : word_t'({2'b00, integrator}) + word_t'({2'b00, hop_codes, 4'b0000})
-                    - word_t'({5'b00000, hop_codes, 1'b0});
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      hop_up_offset <= '0;
+      hop_down_offset <= '0;
+    end else begin
+      hop_up_offset <= -word_t'({2'b00, hop_codes, 4'b0000});
+      hop_down_offset <= word_t'({2'b00, hop_codes, 4'b0000}) - word_t'({5'b00000, hop_codes, 1'b0});
+    end
+  end
+
+  assign hop_offset = shift_apply ? word_t'(signed'({shift, 4'b0000}))
+                      : hop_up ? hop_up_offset : hop_down_offset;
+  assign hop_sum = word_t'({2'b00, integrator}) + hop_offset;
   assign hop_low = hop_sum[10:0];
 
   always_comb begin

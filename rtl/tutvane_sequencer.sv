@@ -58,6 +58,7 @@ module tutvane_sequencer
   logic hop_saturated;
   logic [3:0] early_run;
   logic [3:0] in_range;
+  logic crossed_seen;
   logic counting;
   logic recentre;
   logic hop_skip;
@@ -90,20 +91,24 @@ module tutvane_sequencer
   // builds up. The first edge still sees the last injected cycle, the second the first free one,
   // and from the third the walk runs until the phase crosses zero from late to early (count 3 or
   // 4, then 5 or 6), or has stayed within a tap early of it (count 5) for eight edges, which a
-  // drifting ring can hold the walk at. Injection resumes two and a half cycles later, so the ring
-  // edge is then early and the injected period is lengthened, never cut short.
+  // drifting ring can hold the walk at. The crossing acts one edge late, like the lock events, and
+  // injection resumes three and a half cycles after it, so the ring edge is then early and the
+  // injected period is lengthened, never cut short.
   assign phase_crossed = hop_cycles >= 8'd3 && in_range == 4'd15
                          && (((count == 4'd5 || count == 4'd6) && (count_before == 4'd3 || count_before == 4'd4))
                              || early_run == 4'd7);
   // A first free reading at full scale means the phase moved by more than the TDC's range in one
-  // cycle, and the direction can't be told from saturated codes, so the divided clock is counted
-  // for 64 cycles instead and the code shifted by the kept band's slope.
+  // cycle. Its direction is still right, so the deadbeat step is taken, but later codes can't be
+  // read once the phase folds, so the divided clock is then counted for 64 cycles and the code
+  // shifted by the kept band's slope.
   assign hop_saturated = count == 4'd0 || count == 4'd8;
   assign hop_lost = state == STATE_HOP && hop_cycles == 8'(HOP_TIMEOUT - 1);
-  assign walk_end = state == STATE_HOP && phase_crossed && !counting && !hold;
-  assign deadbeat = state == STATE_HOP && hop_cycles == 8'd1 && !hop_saturated;
-  assign hop_count = state == STATE_HOP && hop_cycles == 8'd1 && hop_saturated;
-  assign walk = state == STATE_HOP && hop_cycles >= 8'd2 && !counting && !hop_counted && !phase_crossed;
+  assign walk_end = state == STATE_HOP && crossed_seen && !counting && !hold;
+  // deadbeat and walk pick the filter's step sizes, so they must not depend on the captured code,
+  // and walk_end, which does, takes over from walk in the filter.
+  assign deadbeat = state == STATE_HOP && hop_cycles == 8'd1;
+  assign hop_count = deadbeat && hop_saturated;
+  assign walk = state == STATE_HOP && hop_cycles >= 8'd2 && !counting && !hop_counted;
 
   // Events of the captured code
   // They act on the state one edge late, so that no state, and no output flop fed by the next
@@ -232,6 +237,7 @@ module tutvane_sequencer
       counting <= 1'b0;
       early_run <= '0;
       in_range <= '0;
+      crossed_seen <= 1'b0;
       count_before <= '0;
       recentre <= 1'b0;
       hop_skip <= 1'b0;
@@ -246,6 +252,7 @@ module tutvane_sequencer
       count_before <= count;
       if (state != STATE_HOP) hop_cycles <= '0;
       else hop_cycles <= hop_cycles + 8'd1;
+      crossed_seen <= state == STATE_HOP && phase_crossed && !crossed_seen;
       if (state != STATE_HOP || counting || count == 4'd0 || count == 4'd8) in_range <= '0;
       else if (in_range != 4'd15) in_range <= in_range + 4'd1;
       if (state != STATE_HOP || count != 4'd5) early_run <= '0;
