@@ -155,6 +155,7 @@ module tutvane_model_tb;
   int preset_code = -1;
   int preset_trim = -1;
   int skip_entry = 0;
+  int gain_count = 1;
   int expect_trim = -1;
 
   // Gain registers from the command line (+ki_acq, +ki_fine, +kp, +scale_01 to +scale_67)
@@ -178,7 +179,7 @@ module tutvane_model_tb;
     wait_cycles(3);
     write_gains();
     if (presets) begin
-      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h98 : 8'h88));
+      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08) | (gain_count ? 8'h80 : 8'h00));
       write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
       write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
       write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
@@ -646,6 +647,7 @@ module tutvane_model_tb;
     void'($value$plusargs("dac_preset=%d", preset_code));
     void'($value$plusargs("trim=%d", preset_trim));
     void'($value$plusargs("skip_entry=%d", skip_entry));
+    void'($value$plusargs("gain_count=%d", gain_count));
     void'($value$plusargs("expect_trim=%d", expect_trim));
     void'($value$plusargs("lock_error_ps=%f", lock_error_ps));
     if ($value$plusargs("log=%s", log_name)) begin

@@ -1,7 +1,8 @@
 // Lock and loss-of-lock detection. In acquisition a lock run starts at the first crossing of the
 // centre flop's threshold (count 4 to 5 or back) and needs 16 codes at 4 or 5 with three crossings,
 // so the gear dithers about the threshold rather than creeping through count 4. The fine gear has
-// settled when its code stayed on two adjacent values for 16 cycles while q[4] was seen both ways.
+// settled when its code stayed on two adjacent values (three when its step exceeds half a code) for
+// 16 cycles while q[4] was seen both ways.
 // Four consecutive codes at count 0 or 8 mean the error has left the TDC's range.
 module tutvane_lock_detect
   import tutvane_pkg::*;
@@ -14,6 +15,7 @@ module tutvane_lock_detect
     input  logic [3:0] count,
     input  logic       centre,
     input  logic [6:0] dac,
+    input  logic       wide_dither,
     output logic       lock_found,
     output logic       run_start,
     output logic       settled,
@@ -80,7 +82,10 @@ module tutvane_lock_detect
   // Fine-gear settling
   assign low_next = dac < code_low ? dac : code_low;
   assign high_next = dac > code_high ? dac : code_high;
-  assign narrow = high_next - low_next <= 7'd1;
+  // A fine step above half a code can dither over three codes, because the code changes a little
+  // into the cycle it is judged on. The gains make such steps only where a code is small, so the
+  // dither in time stays as it is with two codes and a larger code.
+  assign narrow = high_next - low_next <= (wide_dither ? 7'd2 : 7'd1);
   assign settled = settling && fine_run == ($clog2(FINE_RUN))'(FINE_RUN - 1) && narrow
                    && (seen_high || centre) && (seen_low || !centre);
 

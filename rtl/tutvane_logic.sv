@@ -346,6 +346,7 @@ module tutvane_logic
       .count,
       .centre(tdc_word[4]),
       .dac,
+      .wide_dither(ki_fine > 4'd8),
       .lock_found,
       .run_start,
       .settled,

@@ -52,7 +52,7 @@ package tutvane_pkg;
   localparam int REFERENCE_BACK = 8;
   localparam int HOP_HOLDOFF = 32;
   localparam int HOP_TIMEOUT = 256;
-  localparam int RAIL_MARGIN = 4;
+  localparam int RAIL_MARGIN = 16;
   // The DAC step grows toward code 0, where the ring's current is least, so a band is left well
   // before the bottom rail.
   localparam int RAIL_BOTTOM = 8;
