@@ -33,14 +33,14 @@ package tutvane_pkg;
   // Typical-corner trim, for a start with skip_cal: it puts the centre flop's threshold where the
   // ring's own edge and the injected reference edge leave the multiplexer together.
   localparam logic [3:0] TRIM_PRESET = 4'd6;
-  localparam logic [3:0] KI_ACQ_PRESET = 4'd5;
+  localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
   localparam logic [3:0] KI_FINE_PRESET = 4'd8;
   localparam logic [3:0] KP_PRESET = 4'd0;
   localparam logic [3:0] KP_FINE_PRESET = 4'd0;
   // The tap follows the lock current, which is proportional to the band's capacitance at a given
   // frequency, so the acquisition mantissa rises by the band ratio of about 1.14 from band to band.
   // Packed with band 0 in the lowest nibble.
-  localparam logic [31:0] SCALE_PRESETS = {4'd11, 4'd10, 4'd8, 4'd7, 4'd6, 4'd6, 4'd5, 4'd4};
+  localparam logic [31:0] SCALE_PRESETS = {4'd5, 4'd5, 4'd4, 4'd4, 4'd3, 4'd3, 4'd2, 4'd2};
   localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
@@ -74,8 +74,8 @@ package tutvane_pkg;
   localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
   localparam logic [9:0] FINE_NUMERATOR = 10'd212;
   localparam logic [7:0] SLOPE_DEFAULT = 8'd26;
-  localparam logic [79:0] SCALE_NUMERATORS = {10'd291, 10'd255, 10'd224, 10'd196, 10'd172, 10'd151,
-                                               10'd132, 10'd116};
+  localparam logic [79:0] SCALE_NUMERATORS = {10'd145, 10'd127, 10'd112, 10'd98, 10'd86, 10'd75,
+                                               10'd66, 10'd58};
 
   // Trim search
   localparam int TRIM_SAMPLES = 16;
