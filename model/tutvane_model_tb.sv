@@ -475,10 +475,30 @@ module tutvane_model_tb;
   endfunction
 
   // Presets early and late, the divider at a random count when lock entry starts
+  // A preset far from lock can lie beyond the kept band's reach. The neighbour that holds both the
+  // target and the preset is then used, since lock entry must start from the error asked for.
+  function automatic int band_for_preset(input real error_ps);
+    int kept;
+    int code;
+    kept = kept_band_for(8.0 * ref_mhz);
+    for (int offset = 0; offset < 3; offset++) begin
+      for (int side = 0; side < 2; side++) begin
+        int candidate;
+        candidate = side == 0 ? kept - offset : kept + offset;
+        if (candidate < 0 || candidate > 7) continue;
+        code = model.code_for_error(candidate, error_ps);
+        if (model.error_at(candidate, 0) > 0.0 && model.error_at(candidate, 127) < 0.0
+            && model.error_at(candidate, code) - error_ps < 60.0 && error_ps - model.error_at(candidate, code) < 60.0)
+          return candidate;
+      end
+    end
+    return kept;
+  endfunction
+
   task automatic case_preset_error(input real error_ps);
     int phase;
     real lock_us;
-    preset_band = kept_band_for(8.0 * ref_mhz);
+    preset_band = band_for_preset(error_ps);
     preset_code = model.code_for_error(preset_band, error_ps);
     preset_trim = model.trim_turn() - 1;
     check(model.error_at(preset_band, preset_code) - error_ps < 60.0

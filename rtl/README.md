@@ -1,16 +1,16 @@
 # Loop logic
 
-The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. After reset it biases the DAC, searches the band by counting divided edges, trims the TDC's centre flop on the calibration path, restarts the divider until the eight-period error fits the select window, and then acquires and locks. Two small parts run on clk_div instead: the counter that the band search reads, and the loss-of-reference detector, which must act while clk_ref is stopped.
+The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. After reset it biases the DAC, searches the band by counting divided edges, measures the kept band's slope and sets both gears' gains from it, trims the TDC's centre flop on the calibration path, restarts the divider until the eight-period error fits the select window, and then acquires and locks. In lock it follows supply and temperature with the fine gear, and moves to the neighbouring band near a rail with the ring running free. Two small parts run on clk_div instead: the counter that the band search reads, and the loss-of-reference detector, which must act while clk_ref is stopped.
 
 | File | Contents |
 |---|---|
 | tutvane_pkg.sv | register addresses, presets, sequencer states and timing |
 | tutvane_logic.sv | top level, reset synchronisers, analog-side output flops |
 | tutvane_sequencer.sv | sequencer, lock-entry frames, time-outs, band hop |
-| tutvane_band_search.sv | band search and the code interpolation |
+| tutvane_band_search.sv | band search, code interpolation, slope counts and gains, count during a hop |
 | tutvane_divided_count.sv | clk_div edge counter and its Gray-coded crossing into clk_ref |
 | tutvane_trim_search.sv | trim search on the centre flop |
-| tutvane_filter.sv | TDC capture, ones count, PI filter in two gears, DAC register |
+| tutvane_filter.sv | TDC capture, ones count, PI filter in its gears, DAC register |
 | tutvane_lock_detect.sv | lock run, fine-gear settling, saturation and loss of lock |
 | tutvane_lor.sv | loss-of-reference detector on clk_div |
 | tutvane_registers.sv | register block |
@@ -25,15 +25,16 @@ The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. After reset
 | State | Code | Outputs | Exit |
 |---|---|---|---|
 | off | 0 | everything off, `div_rst_n` low | next cycle |
-| bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles, then band search, or lock entry when skip_cal is set |
-| band | 2 | injection off, band and DAC code as the search sets them | band kept, else cal_fail |
+| bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles, then band search, or lock entry when skip_cal is set without gain_count |
+| band | 2 | injection off, band and DAC code as the search sets them | band kept (lock entry with skip_cal), else cal_fail |
 | trim | 3 | `cal` high, injection off, DAC at dac_preset | trim found, else cal_fail |
 | entry | 4 | `inj_en` high, `div_rst_n` low one cycle in three | a measured count of 4 or 5 |
 | acquire | 5 | filter on the eight-tap error | 16 codes at count 4 or 5 with three crossings of `q[4]` |
 | fine | 6 | bang-bang filter on `q[4]`, gate still closed | 16 cycles with the code on two adjacent values and `q[4]` seen both ways |
-| locked | 7 | `locked` and `gate_en` high | loss of lock, then band search again |
+| locked | 7 | `locked` and `gate_en` high | loss of lock, then band search again, or a band hop |
 | lost | 8 | injection and gate off, DAC held | reference back for 8 cycles |
 | fail | 9 | injection and gate off, cal_fail set | restart or reset |
+| hop | 10 | injection off, `locked` and `gate_en` high | phase back at zero, then locked, or a time-out of 256 cycles, which is a loss of lock |
 
 Entry, acquire and fine share one time-out of 256 cycles, counted from the first lock-entry frame. At the time-out the logic moves to the other band candidate (band, dac_preset and a new trim search) if that candidate also bracketed the target, and otherwise sets cal_fail. Four consecutive codes at count 0 or 8 in acquire or fine send the logic back to lock entry without resetting the time-out.
 
@@ -43,11 +44,15 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 
 1. A binary search over band[2:0] at DAC code 64, MSB first. A trial bit is kept when the count is 64 or less. The result k is the fastest band that is not fast at mid-code (band 0 if none).
 2. Band k and its neighbour k+1 (band 6 when k is 7) are each counted at codes 16 and 112.
-3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. Of the bracketing bands, the one with the smaller |c16 + c112 − 128| is kept, band k on a tie. With no bracketing band the search ends in cal_fail.
-4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and the other band's x is kept for the fallback.
+3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. A bracketing band whose lock code lies above 96 on its chord, 6·(64 − c16) > 5·(c112 − c16), sits where one code moves the ring least, and it is kept only when the other candidate is as high. Otherwise the one with the smaller |c16 + c112 − 128| is kept, band k on a tie. With no bracketing band the search ends in cal_fail. The comparisons are registered and the choice is made a cycle after the last count.
+4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The other band's x is kept for the fallback.
 5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
+6. The kept band is counted over 128 cycles at x − 32 and x + 32 (the span is moved to stay within 0..127). The code where these two counts reach 128 on their chord is written to dac_preset, which takes out most of the concave map's error in x.
+7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc and the kept band's mantissa 58·1.14^band/Δc, each rounded and clamped to 1..15, so that a Δc of 26.5 leaves the presets. doc/notes/logic_loop_gain.md gives the reasons.
 
-Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the three divisions 63 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
+Every count waits 8 cycles after the band or code changes and then takes its window, so the seven 64-cycle counts take 504 cycles, the two slope counts 272 and the six divisions about 130, some 910 cycles in all. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four candidate counts stay readable at address 15.
+
+With skip_cal and gain_count (control bit 7) set, the bias step goes to the band state for the slope counts alone: the band in the band register is counted either side of dac_preset, the gains are written, and band, dac_preset and trim are left as they were. It takes about 350 cycles, and lock entry follows.
 
 The count is made in the clk_div domain. An 8-bit counter on clk_div is copied into a Gray-coded register, which crosses into clk_ref through two flops a bit. The search takes the converted value at the start and at the end of the window and subtracts them modulo 256. Only one bit of the Gray code changes per divided edge, so a sample taken during a change is either the old or the new value, and the count is off by one at most. Both samples see the same synchroniser delay, so the window is still 64 cycles long.
 
@@ -87,9 +92,19 @@ The events that come from the captured code (the end of a lock run, a settled fi
 
 In lock the fine gear keeps running, and loss of lock is armed. Loss of lock is four consecutive codes at count 0 or 8, or the integrator at a rail with no band to hop to, and it starts the band search again (the bias step and lock entry from dac_preset when skip_cal is set).
 
-When the integrator comes within 4 codes of a rail on a decision edge, the logic hops to the neighbouring band in the same update: one band up and the integrator down by hop_codes near the top rail, or one band down and the integrator up by 7/8 of hop_codes near the bottom rail, because adjacent bands are about 1.14 apart. Injection and the gate stay on. The hop takes the place of that edge's decision, and no second hop is made within 32 cycles.
+When the integrator comes within 16 codes of the top rail or 8 of the bottom one on a decision edge, the logic hops to the neighbouring band: one band up and the integrator down by hop_codes near the top, or one band down and the integrator up by 7/8 of hop_codes near the bottom, because adjacent bands are about 1.14 apart. The bottom margin is the smaller because the DAC step is largest there. No second hop is made within 32 cycles.
 
-The code map is concave, so the chords through two counts misjudge the step by several codes (8 codes, about 175 ps, for the concave plant of the testbench). After a hop the acquisition gear therefore re-centres the code until the count is back at 4 or 5, skipping the first edge, whose code was measured in the old band, and the fine gear then takes over again.
+No step predicted from counts lands inside the jitter budget at every corner (doc/notes/logic_band_hop.md), so the hop is made with the ring running free. Injection goes off with the band change and `locked` and `gate_en` stay high. All eight periods of a free cycle are equal, each off by an eighth of the remaining error, and the TDC now reads phase:
+
+| Edge after the band change | Action |
+|---|---|
+| first | none, its code was captured with injection on |
+| second | deadbeat: the reading is one cycle of the landing error, and five acquisition steps take it off |
+| second, reading 0 or 8 | the same step in the direction read, then a 64-cycle count of the divided clock, and a shift of three quarters of the code change it asks for on the kept band's slope |
+| third on | walk: 1.5 acquisition steps of proportional term on the phase (2.5 at count 0 or 8) and a quarter step of integral |
+| end of the walk | injection back on with the code at the integrator, then the acquisition gear re-centres and the fine gear takes over |
+
+The walk ends once the phase has stayed inside the TDC's range for 15 edges and then crosses zero from late to early (count 3 or 4, then 5 or 6), or has stayed at count 5 for 8 edges, which a ring that drifts can hold it at. The crossing acts one edge late, like the lock events, and injection resumes about three and a half cycles after it, so the ring edge is early and the injected period is lengthened, never cut short. A hop still running after 256 cycles is a loss of lock. While the hop runs, loss of reference keeps its two-sample rule, because the ring runs near the reference rate.
 
 ### Loss of reference
 
@@ -113,41 +128,43 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 |---|---|---|---|---|
 | entry, acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge otherwise |
 | fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
+| hop, deadbeat | phase, 2·count − 9 | 5 · ki_acq · scale · e / 128 | none | second edge of a hop |
+| hop, walk | phase, 2·count − 9 | ki_acq · scale · e / 512 | 1.5 (2.5 at count 0 or 8) · ki_acq · scale · e / 128 | every edge |
 
-Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles.
+Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles. Each gear has its own set of prepared updates.
 
-The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. With the first loop's figures at tt (a tap of 104 ps and a step of 22 ps), the presets give 10/16 · 22/52 = 0.26, inside 0.13 to 0.29. The values for each band, corner and reference frequency come from the model.
+The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. The band search sets the kept band's scale so that this is about 0.2 at every corner: δ is the slope it counts times the reference period, and the reference period over the tap is about 180/1.14^band in the model at every corner. In the model the cold start gave 0.175 to 0.257 at both references and every corner (doc/notes/logic_loop_gain.md). The fine gear's bandwidth follows ki_fine · δ / T_ref, which the search holds by setting ki_fine from the same slope. With a fine step above half a code the code can dither over three values, because the DAC changes 300 ps into the cycle that the next decision judges, so the fine gear counts as settled on three adjacent codes when ki_fine is above 8.
 
 ## Timing
 
 The capture on the falling edge leaves half a reference period (5 ns at 100 MHz) for everything that the captured code decides, so that path is kept to a selection. The ones are counted ahead of the capture flops, in the half period between the TDC's outputs settling after the stop and the falling edge, and the count is captured along with the word. During each cycle the filter prepares the next integrator and DAC code for all nine counts and both signs of `q[4]`, from step sizes that sit in registers, and the captured count only picks one. The lock events reach the sequencer through flops. The band search builds its numerator and its rounding over five cycles before the division.
 
-`make logic_timing` synthesises the logic with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), lets OpenROAD's repair_design and repair_timing size it on wire-load estimates without placement, and prints the worst slack against a 10 ns clk_ref and a 5.6 ns clk_div, with the TDC inputs given 1.5 ns after clk_ref's rising edge. It printed worst_slack_ns = 0.041. This is a look at the logic depth only, and the slack rows belong to the full flow. Before these changes the same synthesis left about 21 ns of logic in the half period (unsized cells, OpenSTA).
+`make logic_timing` synthesises the logic with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), lets OpenROAD's repair_design and repair_timing size it on wire-load estimates without placement, and prints the worst slack against a 10 ns clk_ref and a 5.6 ns clk_div, with the TDC inputs given 1.5 ns after clk_ref's rising edge. It printed worst_slack_ns = 0.014. The hop's gears pick their update set before the count does, the hop's crossing acts one edge late, and the band search sums its numerator in two halves and chooses its band a cycle after the last count, each to keep that figure positive. This is a look at the logic depth only, and the slack rows belong to the full flow. Before these changes the same synthesis left about 21 ns of logic in the half period (unsized cells, OpenSTA).
 
 ## Registers
 
-Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is combinational from `addr`. Unused bits read 0. The searches and the band hop write the band, dac_preset, trim and hop_codes registers themselves, and a write from the sequencer wins over a bus write in the same cycle.
+Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is combinational from `addr`. Unused bits read 0. The searches and the band hop write the band, dac_preset, trim, hop_codes, ki_fine and scale registers themselves, and a write from the sequencer wins over a bus write in the same cycle.
 
 | Address | Name | Access | Bits | Preset | Function |
 |---|---|---|---|---|---|
-| 0 | control | rw | [0] hold, [1] restart, [2] gate_off, [3] skip_cal, [4] skip_entry, [6:5] count_select | 0 | hold freezes the integrator and DAC. A 1 written to restart returns to the bias step, clears cal_fail and reads 0. gate_off keeps `gate_en` low. skip_cal skips band and trim search and uses band, dac_preset and trim as written. skip_entry makes lock entry a single restart. count_select picks the count read at address 15. |
+| 0 | control | rw | [0] hold, [1] restart, [2] gate_off, [3] skip_cal, [4] skip_entry, [6:5] count_select, [7] gain_count | 0 | hold freezes the integrator and DAC. A 1 written to restart returns to the bias step, clears cal_fail and reads 0. gate_off keeps `gate_en` low. skip_cal skips band and trim search and uses band, dac_preset and trim as written. skip_entry makes lock entry a single restart. count_select picks the count read at address 15. gain_count, with skip_cal, counts the written band's slope before lock entry and sets ki_fine and its mantissa from it. |
 | 1 | band | rw | [2:0] band, [6:4] other candidate (ro) | 3 | line band |
 | 2 | dac_preset | rw | [6:0] | 64 | DAC code in bias and trim, and the integrator preload at lock entry |
 | 3 | trim | rw | [3:0] | 6 | TDC centre-cell trim |
 | 4 | ki_acq | rw | [3:0] | 10 | acquisition integral gain, 1/16 LSB per unit of e at unity scale |
-| 5 | ki_fine | rw | [3:0] | 8 | fine integral gain, 1/16 LSB per decision |
+| 5 | ki_fine | rw | [3:0] | 8 | fine integral gain, 1/16 LSB per decision, written by the search |
 | 6 | kp | rw | [3:0] acquisition, [7:4] fine | 0, 0 | proportional gains, 1/16 LSB |
-| 7 | status | ro | [3:0] state, [4] locked, [5] cal_fail, [6] lor, [7] `q[8]` | | sequencer state and flags |
+| 7 | status | ro | [3:0] state, [4] locked, [5] cal_fail, [6] lor, [7] `q[8]` | | sequencer state (10 during a hop) and flags |
 | 8 | dac | ro | [6:0] | | DAC code |
 | 9 | tdc | ro | [7:0] | | last captured `q[7:0]` |
-| 10 | scale_01 | rw | [3:0] band 0, [7:4] band 1 | 8, 8 | acquisition gain mantissa per band, 8 is unity |
-| 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 8, 8 | |
-| 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 8, 8 | |
-| 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 8, 8 | |
+| 10 | scale_01 | rw | [3:0] band 0, [7:4] band 1 | 2, 2 | acquisition gain mantissa per band, 8 is unity; the search writes the kept band's |
+| 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 3, 3 | |
+| 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 4, 4 | |
+| 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 5, 5 | |
 | 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop up, 7/8 of it for a hop down |
 | 15 | count | ro | [7:0] | | band-search count picked by count_select: 0 kept band at code 16, 1 kept band at 112, 2 other band at 16, 3 other band at 112 |
 
-The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window.
+The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window. It then runs with the gain presets. Adding gain_count (0x88 or 0x98) gives it the gains of a cold start for about 350 more cycles before lock entry, which the model's preset cases use.
 
 ## Co-simulation
 
@@ -205,16 +222,17 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | Case | Checks |
 |---|---|
 | registers | presets, every writable register read back, read-only registers unchanged by writes, restart strobe |
-| cold start at 100 and 75 MHz | 16-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
+| cold start at 100 and 75 MHz | 16-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, slope count within two of the plant's and ki_fine and the mantissa from it, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
 | lock-entry cadence | one divider hold in three cycles, one update a frame and none in the first, restart codes never used, exit on a measured count of 5 |
 | acquisition gear | sign, two-cycle latency, per-band mantissa, both rails, hold, return to entry after four saturated codes |
 | fine-gear dither | δ = 22 and 31 ps, static errors from −12 to +6 ps, 100 and 75 MHz: exactly two adjacent codes from the first locked cycle, spread within max(7δ/8, \|e\| + δ/2) |
 | fine gains | every ki_fine from 1 to 15 with kp_fine 0 and 1 locks on two adjacent codes |
 | presets | ±300 and ±1000 ps through lock entry, ±250 ps with skip_entry |
+| gain count | skip_cal with gain_count: the band state for the slope counts alone, no trim search, band, dac_preset and trim kept, gains from the count, lock |
 | cal_fail | no band brackets the target, a ring that never starts, a trim beyond code 15, and no false loss of reference with clk_div at 2.4 times the reference |
 | trim at half ones | the search stops where the centre flop reads 8 ones in 16 |
 | fallback | lock time-out after 256 cycles, the other candidate locks, and both failing end in cal_fail |
-| band hop | a ring slowing by 0.02 % a cycle hops one band up with the gate open, then a jump out of range is a loss of lock |
+| band hop | a ring slowing by 0.02 % a cycle hops one band up, runs free with the gate open and `locked` high and comes back to injection; a hop step written 42 codes short runs the count and comes back too; then a jump out of range is a loss of lock |
 | loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
 
 The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 7.5 s):

@@ -1,19 +1,48 @@
-# Band hop step on a concave code map
+# Band hop with the ring running free
 
 ## Cause
 
-The first band hop moved the code by the distance between the two band-search candidates at the target count of 64. Near the rails, where a hop happens, the code map is flatter or steeper than at the target, so the same frequency step needs a different number of codes. The testbench's plant has a divided frequency proportional to 1 + 0.14x − 0.02x² in each band, with bands 1.14 apart, and its hop case prints the exact steps (`make logic_smoke`, case band hop):
-
-| Step on the plant | Codes |
-|---|---|
-| distance between the bands at the target | 52.5 |
-| hop up from code 123 | 69.9 |
-| hop down from code 4 | 46.8 |
-| hop_codes from the chords at the top rail (hop up) | 62 |
-| 7/8 of hop_codes (hop down) | 54 |
-
-The distance at the target misses the hop up by 17 codes, about 370 ps of eight-period error at 22 ps a code, which is beyond the select window. Even the chords through the two counted codes miss by 8 codes, about 175 ps. The fine gear moves a quarter of a code per cycle and would need about 30 cycles to follow, with the output open.
+The first band hop moved the code by a step predicted from the band search's counts, with injection
+kept on, so the whole error of the prediction went into the next injected period. On the
+testbench's concave plant the chords through two counts missed the step by 8 codes, about 175 ps
+(`make logic_smoke`, case band hop). In the model on the block benches of every corner (`python3
+sim/model.py --corner C`) the same rule landed 95 to 500 ps off, and a hop into a band that was
+never counted reused the other pair's step. Landing inside about 60 ps needs the frequency ratio of
+the two bands at the rail to within about 0.6 %. A 64-cycle count resolves 1.6 %, and even 512-cycle
+counts of both bands at three codes left 100 to 150 ps for the counted pair (a script on the model's
+band tables), so no prediction from band search counts lands inside the jitter budget at every
+corner, and bands that were never counted are further off.
 
 ## Fix
 
-The hop step is now taken from the chords at the top rail, and a hop down uses 7/8 of it, because the bands are about 1.14 apart. After a hop the acquisition gear re-centres the code until the count is back at 4 or 5 and then hands back to the fine gear, with the gate left open. In the same case the code landed 175 ps off after the hop and was back at count 5 four cycles later, with the output open throughout.
+The hop no longer depends on the prediction landing. On the band change the logic turns injection
+off (state 10, hop) and keeps `locked` and `gate_en` high. The ring then runs free: all eight
+periods of a cycle are equal and each is off by an eighth of the landing error, and the TDC reads
+the phase that the error builds up instead of the error itself.
+
+| Edge after the band change | Action |
+|---|---|
+| 1 | none, the code was captured with injection on |
+| 2 | deadbeat: the first free reading is one cycle of the landing error, and five acquisition steps take it off |
+| 2, reading at 0 or 8 | the same step in the direction the reading gives, then a 64-cycle count of the divided clock and a code shift of three quarters of what it asks for on the kept band's slope, because saturated codes can't be read once the phase folds |
+| 3 on | walk: a proportional term of 1.5 acquisition steps (2.5 at full scale) on the phase and a quarter step of integral, until the phase has stayed inside the TDC's range for 15 edges and then crosses zero from late to early, or has stayed at count 5 for 8 edges |
+| crossing plus one | injection back on, code at the integrator, acquisition gear re-centres |
+
+Injection resumes about three and a half cycles after the crossing, so the ring edge is then a
+little early and the first injected period is lengthened rather than cut short. The hop gives up
+after 256 cycles, which is a loss of lock. Hops are made 16 codes from the top rail and 8 from the
+bottom one, where the DAC step is largest.
+
+The count, the deadbeat and the walk each prepare their own updates for every count, and the gear
+only picks a set before the captured count picks a level, so the half-cycle path is a selection as
+before.
+
+While this was built the code shift from the count was added to the integrator as an unsigned
+value, so a shift down moved the code up to the rail (model, tt, ramp case). It is now
+sign-extended.
+
+## Result
+
+In the testbench's hop case the ring runs free for 20 cycles and a hop step written 42 codes short
+runs the count and comes back after 132 (`make logic_smoke`). The model's figures by corner are in
+doc/notes/model_band_hop.md.

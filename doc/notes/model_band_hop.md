@@ -25,9 +25,68 @@ re-centre. After a miss of 400 ps or more the TDC saturates and the logic declar
 In the model, bands that were measured at code 64 alone take the shape of the nearest fitted band
 and the far-end ratio of the nearest measured one, so the size of each miss is approximate.
 
+## Attempt 4: the ring runs free through the hop
+
+A hop inside the budget needs the two bands' frequency ratio at the rail to about 0.6 %, which no
+count of a practical length gives for every pair (doc/notes/logic_band_hop.md). So the logic now
+turns injection off with the band change and keeps the gate open. The eight periods of a free
+cycle are all equal, the TDC reads the phase, a deadbeat step or a 64-cycle count of the divided
+clock corrects the frequency, and a proportional-integral walk brings the phase back before
+injection resumes on a crossing from late to early. On the block parameters from before the line's
+weighted capacitors (model cases of sim/model.py on the parameter files it wrote then, run folder
+build/runs/logic/dev) every 100 MHz ramp passed, but the walk resumed injection with the phase still
+moving: at tt the hop from band 5 to 4 resumed at −202 ps and the error reached 641 ps in the
+cycles after.
+
+## Attempt 5: a frequency detector in the walk
+
+Inside the TDC's range the change of the count from one edge to the next was taken as the
+frequency error and half of it removed each edge, and outside the range the walk drove the code
+by its proportional term alone. Without integral action outside the range the walk could not
+follow the ramp, and with a small integral added there it still lost lock at 0.32 of the ramp at
+ss_hot and 0.46 at ss_cold, and at the end of the ramp at tt (the same parameter files, 100 MHz).
+This was dropped.
+
+## Attempt 6: a settled walk
+
+The walk's proportional term is 1.5 acquisition steps inside the TDC's range and 2.5 at full scale,
+with a quarter step of integral, and injection resumes only after the phase has stayed inside the
+range for 15 edges, or has stayed a tap early for 8. A saturated first reading takes the deadbeat
+step in the direction read before the count, and the count's shift is three quarters of what it
+asks for, because the band hopped to can be a third steeper than the kept band. Hops are made 16
+codes from the top rail and 8 from the bottom one. Two more variants were tried in the same runs
+and dropped: a 32-cycle count (lock lost in the ff_cold ramp on both parameter sets) and a beat
+measurement that timed one turn of the phase instead of counting (a short output pulse of 44.7 %
+at ff_cold).
+
+With the line's weighted band capacitors, from the ramp case of the model bench at 100 MHz
+(`build/model/obj_dir/tutvane_model +params=build/runs/logic/model/C/model_params.txt +case=ramp
++ref_mhz=100 +ramp_us=20`, parameters from `python3 sim/model.py --corner C --out
+build/runs/logic/model/C`), the hops were:
+
+| Corner | Hop | Free cycles | Largest error while free (ps) | Phase when injection resumed (ps) | Largest error in the 16 cycles after (ps) |
+|---|---|---|---|---|---|
+| ss_hot | band 7 to 6 | 24 | 44 | −48 | 84 |
+| ss_hot | band 6 to 5 | 27 | 165 | −69 | 164 |
+| ff_cold | band 2 to 3 | 132 | 440 | −41 | 37 |
+| ff_cold | band 3 to 4 | 115 | 868 | −45 | 37 |
+
+tt, ss_cold and ff_hot made no hop in their ramps. No output pulse fell below 45 % (the narrowest
+was 45.7 % at ff_cold) and lock and the gate were held through every ramp, so model_checks holds
+at every corner.
+
 ## Status
 
-Not fixed; the fix is in the logic. A hop inside the 45 % pulse limit needs its step to within
-about 60 ps. Counting the band it moves to, at the rail, just before the hop, or counts over a
-window about three times longer with the chord's bend taken out, would give that. A hop to a band
-that was never counted should search again instead.
+The hops keep the output on and pass every model check, but they do not land inside the jitter
+budget. While the ring runs free each output period is off by an eighth of the largest error in
+the table, up to 108 ps at ff_cold, where the hop from band 3 to 4 goes to a band the search never
+counted and its predicted step is 35 codes short. The first injected period after a hop is up to
+69 ps long, and the re-centring that follows reaches 164 ps at ss_hot. The ramps at 75 MHz, which
+the model bench does not run (same command with +ref_mhz=75), hold lock everywhere but miss the
+60 ps error limit at the end of the ramp at tt (67.3 ps) and ss_cold (61.5 ps), where the code has
+drifted into the steep end of its band without a hop, and the hop at ss_hot resumes injection 198
+ps early, with 242 ps of error after.
+
+What would close this is a hop in steps that the fine gear can follow, which is a line change: a
+band switch whose capacitor fades in over a few microseconds, or band steps small enough that a
+predicted code lands within a few picoseconds. The free-running hop would then not be needed.

@@ -74,3 +74,48 @@ corners, and these values keep 0.13 to 0.29 there at every corner:
 The lock code, though, lands anywhere in the band, and the code map is concave, so the step at the
 lock code differs from code 64 by up to about 2.5 times (ff_cold at code 33, ss_cold at 103.5).
 Scaling both gears from the kept band's counted chord, as in attempt 2, covers that as well.
+
+## Attempt 4: gains from the kept band's own slope
+
+The band search now counts the kept band 32 codes either side of its lock code, over 128 cycles,
+and sets ki_fine and the kept band's mantissa from the count difference, which is about 8192 times
+the band's relative slope a code (doc/notes/logic_loop_gain.md). The mantissa presets rise by 1.14
+a band, because the tap follows the lock current. A band whose lock code lies above 96 on its chord
+is kept only when the other candidate is as high, and the fine gear may settle on three codes when
+its step passes half a code. The model's preset, loss-of-reference and modulation cases now start
+with gain_count, so that they run with the gains a cold start would set.
+
+On the block parameters from before the line's weighted band capacitors (model cases of
+sim/model.py on the parameter files it wrote then, run folder build/runs/logic/dev/C):
+
+| Corner | bw_mhz (75 MHz: 40, 60 ps; 100 MHz: 40, 60 ps) | peaking_db | lock_us 75, 100 MHz | fails |
+|---|---|---|---|---|
+| tt | 7.92, 4.60, 6.33, 3.86 | 0.49 | 0.934, 0.681 | 0 |
+| ss_hot | 5.22, 3.22, 5.68, 3.64 | 0.75 | 0.801, 0.571 | 0 |
+| ss_cold | 6.07, 3.89, 3.53, 7.99 | 23.01 | 0.841, 0.691 | 0 |
+| ff_cold | 4.08, 3.15, 5.31, 3.61 | 0.63 | 0.894, 0.851 | 0 |
+| ff_hot | 5.29, 3.53, 5.22, 3.63 | 0.30 | 0.987, 0.691 | 0 |
+
+The 23 dB at ss_cold is at 0.5 MHz and 60 ps at 100 MHz. sim/model.py still picks the band for the
+preset cases by the even bracket alone, so there the preset band was band 6 with its lock code at
+103.5, which the logic's own search no longer keeps, and the modulation pushed the code past the
+hop threshold at 111, so a hop fell inside the measurement. With the line's weighted capacitors
+both pick the same band at every corner.
+
+With the line's weighted band capacitors (`python3 sim/model.py --corner C --out
+build/runs/logic/model/C`, model on the schematic blocks' benches at that corner):
+
+| Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Acquisition gain, 75 and 100 MHz | bw_mhz (75 MHz: 40, 60 ps; 100 MHz: 40, 60 ps) | peaking_db | lock_us 75, 100 MHz | fails |
+|---|---|---|---|---|---|---|---|
+| tt | 26.7, 17.2 | 102.3 | 0.205, 0.208 | 6.18, 3.52, 5.52, 3.33 | 0.58 | 0.934, 0.791 | 0 |
+| ss_hot | 17.7, 24.6 | 146.4 | 0.193, 0.214 | 4.69, 3.16, 6.22, 4.35 | 0.48 | 0.867, 0.591 | 0 |
+| ss_cold | 21.5, 12.8 | 148.0 | 0.178, 0.175 | 3.75, 2.82, 4.51, 2.99 | 0.12 | 0.961, 0.701 | 0 |
+| ff_cold | 53.3, 28.7 | 77.5 | 0.209, 0.230 | 3.13, 3.14, 6.47, 4.31 | 0.63 | 0.947, 0.741 | 0 |
+| ff_hot | 31.1, 25.6 | 78.9 | 0.185, 0.257 | 5.86, 3.45, 5.96, 4.06 | 0.92 | 0.987, 0.681 | 0 |
+
+The acquisition gains are from the cold start's `gains` line (`build/model/obj_dir/tutvane_model
++params=build/runs/logic/model/C/model_params.txt +case=cold +ref_mhz=F`), at the locked code
+with the mean tap. Every printed bandwidth is inside 2 to 10 MHz, peaking stays below 1 dB, lock
+from the preset takes under 1 µs and the acquisition gain is inside 0.13 to 0.29 at every corner
+and reference. The smallest margin is ss_cold at 60 ps (2.82 MHz at 75 MHz), where ki_fine is held
+at 15 by its four bits and a code moves the ring by 12.8 ps.
