@@ -32,7 +32,8 @@ The logic's outputs reach the blocks 300 ps after the clock edge that moved them
 for the flop and the interface cell. A reset while locked turns the bias off, which stops the ring
 with the clock gate's flops as they were. clk_out then holds its level, and its first pulse when the
 ring restarts can be short (37.5 % of the period in the logic bench). The testbench judges output
-pulses from lock entry on and counts these leftovers apart (`leftover_pulses`).
+pulses from lock entry on and counts these leftovers apart (`leftover_pulses`). The logic can't
+park the output in reset while reset also turns the DAC off (doc/notes/model_reset_output.md).
 
 ## Parameters and their benches
 
@@ -83,11 +84,11 @@ gain above 0 dB over all four sweeps.
 
 | Case | What runs | Assertions |
 |---|---|---|
-| preset | band, DAC code for 300 ps slow, and the trim the search would reach, with skip_cal | lock within 20 us of lock entry; prints lock_us |
+| preset | band, DAC code for 300 ps slow, and the trim the search would reach, with skip_cal and gain_count, so that the logic counts the band's slope and sets the gains as a cold start would (+gain_count=0 runs on the presets) | lock within 20 us of lock entry; prints lock_us and the gains |
 | cold | reset, bias, band search, trim search, lock entry, lock | lock within 40 us, no cal_fail, the kept band reaches the target, the trim at the calibration's turn or one below, 64 locked cycles with the error within 60 ps |
 | lor | the reference stops high or low at 16 phases of clk_div, then returns | clk_div keeps running, clk_out parked low 1 to 4 divided periods after the last reference edge, relock within 20 us |
 | relock | cold start, then the reference 5 % slower | lock lost, then regained within 40 us |
-| ramp | cold start, then supply and temperature ramped to the far extreme over 20 us | lock and gate held throughout, lock at the end |
+| ramp | cold start, then supply and temperature ramped to the far extreme over 20 us | lock and gate held throughout, lock at the end; prints a line for each band hop |
 | modulation | lock, then the reference period modulated | lock held |
 | step | lock, then every later reference edge 300 ps late | lock held |
 | logic | the logic bench: presets 1000 and 300 ps early and late with the divider at a random count (fixed seed) at lock entry, a band that can't reach the target, a trim that can't centre, loss of reference in the band search and in the trim search, cold start and loss of reference stopping high and low at 75 and 100 MHz, relock | as above, and cal_fail where calibration can't succeed |
@@ -102,38 +103,47 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/C` (the same as
-`make model CORNER=C`), model on the schematic blocks' benches at that corner, with the line's
-tracking reference resistor. bw_mhz is given at 40 and 60 ps for 75 MHz, then for 100 MHz.
+Each row is one run of `python3 sim/model.py --corner C --out build/runs/logic/model/C` (the same
+as `make model CORNER=C` with another run folder), model on the schematic blocks' benches at that
+corner, with the line's weighted band capacitors. bw_mhz is given at 40 and 60 ps for 75 MHz, then
+for 100 MHz.
 
-| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | Failed assertions |
-|---|---|---|---|---|---|---|
-| tt | 0.667, 0.571 | 4.61, 3.54, 4.72, 3.10 | 0.55 | 3.67 | 0 | |
-| ss_hot | 0.747, 0.571 | 3.82, 2.57, 4.44, 3.14 | 0.71 | 3.67 | 5 | output pulses of 42.8 to 43.9 % after a band hop in the ramp |
-| ss_cold | 0.721, 0.831 | 4.59, 2.92, 1.66, 1.18 | 0.58 | 3.67 | 0 | |
-| ff_cold | 0.601, 0.531 | 6.13, 4.54, 4.07, 2.77 | 0.96 | 3.67 | 2 | no relock after a loss of reference at 75 MHz; lock lost in the ramp |
-| ff_hot | 0.694, 0.581 | 3.95, 2.72, 3.34, 2.28 | 0.19 | 3.67 | 1 | lock lost at a band hop in the ramp |
-
-loop_bandwidth misses at ss_cold and 100 MHz, and model_checks at ss_hot, ff_cold and ff_hot. The
-causes are in doc/notes/model_loop_gain.md and doc/notes/model_band_hop.md. Lock time, peaking and
-loss of reference hold at every corner.
-
-| Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) |
+| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails |
 |---|---|---|---|---|---|
-| tt | 39.9, 26.8 | 105.2 | 7.60 | 8 | 9.48, 7.18 |
-| ss_hot | 29.4, 26.5 | 147.0 | 9.77 | 11 | 9.51, 7.08 |
-| ss_cold | 34.9, 10.0 | 145.3 | 8.37 | 5 | 9.59, 7.04 |
-| ff_cold | 52.3, 23.7 | 76.6 | 5.62 | 4 | 9.75, 7.16 |
-| ff_hot | 30.7, 19.4 | 77.6 | 5.46 | 10 | 9.83, 7.17 |
+| tt | 0.934, 0.791 | 6.18, 3.52, 5.52, 3.33 | 0.58 | 3.66 | 0 |
+| ss_hot | 0.867, 0.591 | 4.69, 3.16, 6.22, 4.35 | 0.48 | 3.66 | 0 |
+| ss_cold | 0.961, 0.701 | 3.75, 2.82, 4.51, 2.99 | 0.12 | 3.67 | 0 |
+| ff_cold | 0.947, 0.741 | 3.13, 3.14, 6.47, 4.31 | 0.63 | 3.67 | 0 |
+| ff_hot | 0.987, 0.681 | 5.86, 3.45, 5.96, 4.06 | 0.92 | 3.66 | 0 |
 
-The block benches took 385 to 485 s of ngspice CPU a corner with seven other simulations running on
-the machine (233 to 290 s with about five), and the model cases 1.2 to 1.6 s.
+Every row of the model holds at every corner. The gains come from the kept band's counted slope
+(doc/notes/model_loop_gain.md), and the band hops in the ramp run with the ring free
+(doc/notes/model_band_hop.md, which also gives what they still miss).
+
+| Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) | Hops in the ramp |
+|---|---|---|---|---|---|---|
+| tt | 26.7, 17.2 | 102.3 | 6.52 | 7 | 14.16, 10.50 | 0 |
+| ss_hot | 17.7, 24.6 | 146.4 | 9.62 | 11 | 13.92, 10.53 | 2 |
+| ss_cold | 21.5, 12.8 | 148.0 | 8.72 | 5 | 14.11, 10.49 | 0 |
+| ff_cold | 53.3, 28.7 | 77.5 | 5.77 | 4 | 14.48, 10.54 | 2 |
+| ff_hot | 31.1, 25.6 | 78.9 | 5.87 | 11 | 14.43, 10.57 | 0 |
+
+The cold start now includes the slope counts, about 3.5 us more than before. The block benches
+took 226 to 251 s of ngspice CPU a corner, and the model cases 1.5 to 1.6 s.
+
+sim/model.py picks the preset band for the preset, loss-of-reference and modulation cases by the
+even bracket alone, while the logic's search no longer keeps a band whose lock code lies above 96
+on its chord. With the line's weighted capacitors the two agree at every corner and reference.
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
-lor_periods = 3.67. On a copy with tests/faults/filter_sign.patch it prints fails = 18. On a copy
-with tests/faults/dac_resistor_half.patch the model bench at tt prints bw_mhz = 3.12, 2.06, 2.01
-and 1.35, because the band search then keeps band 4 for 100 MHz, where the lock code of 85 gives a
-DAC step of 11.9 ps.
+lor_periods = 3.66. A preset 1000 ps early lies beyond band 4's reach at tt, so the logic bench
+takes the neighbouring band that holds both the target and the preset. On a copy with
+tests/faults/filter_sign.patch it prints fails = 18.
+
+On a copy with tests/faults/dac_resistor_half.patch the model bench at tt (`python3 sim/model.py
+--corner tt`, run folder build/runs/logic/fault_dac_tt) now prints bw_mhz = 5.10, 3.65, 5.34 and
+3.51 and fails = 0. The DAC step at the lock code moves from 17.2 to 20.3 ps at 100 MHz, and the
+gains follow it, so this fault no longer moves loop_bandwidth and is not caught.
 
 ## Running
 
