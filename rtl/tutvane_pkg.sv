@@ -34,13 +34,14 @@ package tutvane_pkg;
   // ring's own edge and the injected reference edge leave the multiplexer together.
   localparam logic [3:0] TRIM_PRESET = 4'd6;
   localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
-  localparam logic [3:0] KI_FINE_PRESET = 4'd8;
+  localparam logic [3:0] KI_FINE_PRESET = 4'd15;
   localparam logic [3:0] KP_PRESET = 4'd0;
   localparam logic [3:0] KP_FINE_PRESET = 4'd0;
+  // The gain presets are what the band search sets at the typical corner, for a start with skip_cal.
   // The tap follows the lock current, which is proportional to the band's capacitance at a given
   // frequency, so the acquisition mantissa rises by the band ratio of about 1.14 from band to band.
   // Packed with band 0 in the lowest nibble.
-  localparam logic [31:0] SCALE_PRESETS = {4'd5, 4'd5, 4'd4, 4'd4, 4'd3, 4'd3, 4'd2, 4'd2};
+  localparam logic [31:0] SCALE_PRESETS = {4'd12, 4'd11, 4'd9, 4'd8, 4'd7, 4'd6, 4'd6, 4'd5};
   localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
@@ -66,8 +67,10 @@ package tutvane_pkg;
   localparam logic [6:0] CODE_LOW = 7'd16;
   localparam logic [6:0] CODE_HIGH = 7'd112;
 
-  // Slope of the kept band, counted 32 codes either side of its lock code over 128 cycles. The
-  // gains are set for a count difference of 26.5, which is a relative slope of 3.24e-3 a code.
+  // Slope of the kept band, counted 32 codes either side of its lock code over 128 cycles. The count
+  // difference is about 8192 times the band's relative slope a code, and ki_fine and the kept band's
+  // mantissa are each a numerator below over it. The presets above are their values at a
+  // difference of about 12, the typical corner's.
   localparam int SLOPE_WINDOW = 128;
   localparam logic [7:0] SLOPE_TARGET = 8'd128;
   localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;

@@ -48,7 +48,7 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The other band's x is kept for the fallback.
 5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
 6. The kept band is counted over 128 cycles at x − 32 and x + 32 (the span is moved to stay within 0..127). The code where these two counts reach 128 on their chord is written to dac_preset, which takes out most of the concave map's error in x.
-7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc and the kept band's mantissa 58·1.14^band/Δc, each rounded and clamped to 1..15, so that a Δc of 26.5 leaves the presets. doc/notes/logic_loop_gain.md gives the reasons.
+7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc and the kept band's mantissa 58·1.14^band/Δc, each rounded and clamped to 1..15. The presets are the values at tt, a Δc of about 12. doc/notes/logic_loop_gain.md gives the reasons.
 
 Every count waits 8 cycles after the band or code changes and then takes its window, so the seven 64-cycle counts take 504 cycles, the two slope counts 272 and the six divisions about 130, some 910 cycles in all. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four candidate counts stay readable at address 15.
 
@@ -84,7 +84,7 @@ The cadence was checked once on transistors: benches/loop.sp at tt (schematic, b
 
 In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. On the edge that completes the run the integrator is loaded with the mean DAC code of the run, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed.
 
-The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
+The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. On the model, a step above half a code can also dither over three codes, because the DAC changes 300 ps into the cycle that the next decision judges, so with ki_fine above 8 three adjacent codes count as settled (the band search only sets such steps where a code is small). Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values (three with ki_fine above 8) and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
 
 The events that come from the captured code (the end of a lock run, a settled fine gear, four saturated codes) act on the state one edge after they are seen, so no state transition depends on the code within the half cycle after its capture (see Timing).
 
@@ -152,15 +152,15 @@ Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is 
 | 2 | dac_preset | rw | [6:0] | 64 | DAC code in bias and trim, and the integrator preload at lock entry |
 | 3 | trim | rw | [3:0] | 6 | TDC centre-cell trim |
 | 4 | ki_acq | rw | [3:0] | 10 | acquisition integral gain, 1/16 LSB per unit of e at unity scale |
-| 5 | ki_fine | rw | [3:0] | 8 | fine integral gain, 1/16 LSB per decision, written by the search |
+| 5 | ki_fine | rw | [3:0] | 15 | fine integral gain, 1/16 LSB per decision, written by the search |
 | 6 | kp | rw | [3:0] acquisition, [7:4] fine | 0, 0 | proportional gains, 1/16 LSB |
 | 7 | status | ro | [3:0] state, [4] locked, [5] cal_fail, [6] lor, [7] `q[8]` | | sequencer state (10 during a hop) and flags |
 | 8 | dac | ro | [6:0] | | DAC code |
 | 9 | tdc | ro | [7:0] | | last captured `q[7:0]` |
-| 10 | scale_01 | rw | [3:0] band 0, [7:4] band 1 | 2, 2 | acquisition gain mantissa per band, 8 is unity; the search writes the kept band's |
-| 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 3, 3 | |
-| 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 4, 4 | |
-| 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 5, 5 | |
+| 10 | scale_01 | rw | [3:0] band 0, [7:4] band 1 | 5, 6 | acquisition gain mantissa per band, 8 is unity; the search writes the kept band's |
+| 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 6, 7 | |
+| 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 8, 9 | |
+| 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 11, 12 | |
 | 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop up, 7/8 of it for a hop down |
 | 15 | count | ro | [7:0] | | band-search count picked by count_select: 0 kept band at code 16, 1 kept band at 112, 2 other band at 16, 3 other band at 112 |
 
@@ -235,16 +235,16 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | band hop | a ring slowing by 0.02 % a cycle hops one band up, runs free with the gate open and `locked` high and comes back to injection; a hop step written 42 codes short runs the count and comes back too; then a jump out of range is a loss of lock |
 | loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
 
-The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 7.5 s):
+The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 6.8 s):
 
 | Figure | Value |
 |---|---|
 | latency_cycles | 2 |
 | dac_moves_down | 1 |
 | dac_moves_up | 1 |
-| dac_step_lsb | 3.125 |
+| dac_step_lsb | 2.75 |
 | lock_codes | 36 |
 | dac_changes_off_edge | 0 |
 | div_rst_low_ns | 9.97 |
 
-The deck's TDC pattern does not follow the code, so in lock the code stays at 77 while the integrator moves by half a step on every second edge.
+The deck's TDC pattern does not follow the code, so in lock the code steps between 74 and 75 on every second edge, a step of 15/16 of a code with the ki_fine preset.
