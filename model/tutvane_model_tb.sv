@@ -179,7 +179,8 @@ module tutvane_model_tb;
     wait_cycles(3);
     write_gains();
     if (presets) begin
-      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08) | (gain_count ? 8'h80 : 8'h00));
+      write_register(tutvane_pkg::ADDR_CONTROL,
+                     8'(skip_entry ? 8'h18 : 8'h08) | (gain_count ? 8'h80 : 8'h00));
       write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
       write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
       write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
@@ -387,8 +388,10 @@ module tutvane_model_tb;
       if (magnitude(model.cycle_error_ps) > hop_error_peak) hop_error_peak = magnitude(model.cycle_error_ps);
       hop_after++;
       if (hop_after == 16) begin
-        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, free error up to %.0f ps, phase %.0f ps when injection resumed, error up to %.0f ps after",
-                 hop_from, band, -hop_free - 2, hop_phase_peak, hop_step_peak, hop_phase_resumed, hop_error_peak);
+        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, free error up to %.0f ps, ",
+                 hop_from, band, -hop_free - 2, hop_phase_peak, hop_step_peak,
+                 "phase %.0f ps when injection resumed, error up to %.0f ps after", hop_phase_resumed,
+                 hop_error_peak);
         hop_after = -1;
         hop_free = -1;
       end

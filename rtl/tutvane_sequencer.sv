@@ -95,15 +95,19 @@ module tutvane_sequencer
   // injection resumes three and a half cycles after it, so the ring edge is then early and the
   // injected period is lengthened, never cut short.
   assign phase_crossed = hop_cycles >= 8'd3 && in_range == 4'd15
-                         && (((count == 4'd5 || count == 4'd6) && (count_before == 4'd3 || count_before == 4'd4))
+                         && (((count == 4'd5 || count == 4'd6)
+                              && (count_before == 4'd3 || count_before == 4'd4))
                              || early_run == 4'd7);
+
   // A first free reading at full scale means the phase moved by more than the TDC's range in one
   // cycle. Its direction is still right, so the deadbeat step is taken, but later codes can't be
   // read once the phase folds, so the divided clock is then counted for 64 cycles and the code
   // shifted by the kept band's slope.
   assign hop_saturated = count == 4'd0 || count == 4'd8;
   assign hop_lost = state == STATE_HOP && hop_cycles == 8'(HOP_TIMEOUT - 1);
+
   assign walk_end = state == STATE_HOP && crossed_seen && !counting && !hold;
+
   // deadbeat and walk pick the filter's step sizes, so they must not depend on the captured code,
   // and walk_end, which does, takes over from walk in the filter.
   assign deadbeat = state == STATE_HOP && hop_cycles == 8'd1;

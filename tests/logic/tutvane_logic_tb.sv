@@ -295,9 +295,10 @@ module tutvane_logic_tb;
     if (fine_expected > 15) fine_expected = 15;
     if (scale_expected > 15) scale_expected = 15;
     step_ps = error_of(int'(band), int'(dut.dac_preset)) - error_of(int'(band), int'(dut.dac_preset) + 1);
-    gain = 2.0 * int'(dut.ki_acq) * int'(dut.scale) / 128.0 * (step_ps < 0.0 ? -step_ps : step_ps) / tap_ps;
-    $display("%s: slope from code %0d, counts %0d (plant %0.1f), ki_fine %0d, scale %0d, acquisition gain %0.3f",
-             where, from, counted, plant_counts, dut.ki_fine, dut.scale, gain);
+    if (step_ps < 0.0) step_ps = -step_ps;
+    gain = 2.0 * int'(dut.ki_acq) * int'(dut.scale) / 128.0 * step_ps / tap_ps;
+    $display("%s: slope from code %0d, counts %0d (plant %0.1f), ki_fine %0d, scale %0d, ", where, from,
+             counted, plant_counts, dut.ki_fine, dut.scale, "acquisition gain %0.3f", gain);
     check(counted > plant_counts - 2.0 && counted < plant_counts + 2.0, "slope count matches the plant");
     check(int'(dut.ki_fine) == fine_expected, "ki_fine from the slope count");
     check(int'(dut.scale) == scale_expected, "kept band's mantissa from the slope count");
