@@ -155,6 +155,8 @@ module tutvane_logic
       .hop_write(hop_valid),
       .hop_value(search_hop),
       .gain_write,
+      .band_up(hop_up),
+      .band_down(hop_down),
       .fine_value(fine_gain),
       .scale_value(scale_gain),
       .hold,

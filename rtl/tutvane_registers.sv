@@ -27,6 +27,8 @@ module tutvane_registers
     input  logic       hop_write,
     input  logic [6:0] hop_value,
     input  logic       gain_write,
+    input  logic       band_up,
+    input  logic       band_down,
     input  logic [3:0] fine_value,
     input  logic [3:0] scale_value,
     output logic       hold,
@@ -49,6 +51,8 @@ module tutvane_registers
 
   logic [1:0] count_select;
   logic [3:0] scales[8];
+  logic [3:0] carried_up;
+  logic [3:0] carried_down;
   logic [7:0] control;
   logic [7:0] count;
   logic [7:0] status;
@@ -109,10 +113,17 @@ module tutvane_registers
         ki_fine <= fine_value;
         scales[band] <= scale_value;
       end
+
+      // A hop carries the kept band's mantissa over by the band ratio of about 1.14, so the band
+      // moved to keeps the corner's correction that the search found rather than its preset.
+      if (band_up) scales[band+3'd1] <= carried_up;
+      if (band_down) scales[band-3'd1] <= carried_down;
     end
   end
 
   assign scale = scales[band];
+  assign carried_up = scale > 4'd13 ? 4'd15 : scale + ((scale + 4'd4) >> 3);
+  assign carried_down = scale < 4'd2 ? 4'd1 : scale - ((scale + 4'd4) >> 3);
 
   // Read back
   assign status = {tdc_word[8], lor, cal_fail, locked, state};

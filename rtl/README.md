@@ -92,7 +92,7 @@ The events that come from the captured code (the end of a lock run, a settled fi
 
 In lock the fine gear keeps running, and loss of lock is armed. Loss of lock is four consecutive codes at count 0 or 8, or the integrator at a rail with no band to hop to, and it starts the band search again (the bias step and lock entry from dac_preset when skip_cal is set).
 
-When the integrator comes within 16 codes of the top rail or 8 of the bottom one on a decision edge, the logic hops to the neighbouring band: one band up and the integrator down by hop_codes near the top, or one band down and the integrator up by 7/8 of hop_codes near the bottom, because adjacent bands are about 1.14 apart. The bottom margin is the smaller because the DAC step is largest there. No second hop is made within 32 cycles.
+When the integrator comes within 16 codes of the top rail or 8 of the bottom one on a decision edge, the logic hops to the neighbouring band: one band up and the integrator down by hop_codes near the top, or one band down and the integrator up by 7/8 of hop_codes near the bottom, because adjacent bands are about 1.14 apart. The bottom margin is the smaller because the DAC step is largest there. No second hop is made within 32 cycles. The hop also writes the new band's mantissa as the old one's times 9/8 going up or 7/8 going down, so that the correction the search found for the corner follows the band (with the typical corner's preset instead, the hop's gears ran 2.7 times too fast at ff_cold and the walk never settled).
 
 No step predicted from counts lands inside the jitter budget at every corner (doc/notes/logic_band_hop.md), so the hop is made with the ring running free. Injection goes off with the band change and `locked` and `gate_en` stay high. All eight periods of a free cycle are equal, each off by an eighth of the remaining error, and the TDC now reads phase:
 

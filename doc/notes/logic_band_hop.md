@@ -28,6 +28,11 @@ the phase that the error builds up instead of the error itself.
 | 3 on | walk: a proportional term of 1.5 acquisition steps (2.5 at full scale) on the phase and a quarter step of integral, until the phase has stayed inside the TDC's range for 15 edges and then crosses zero from late to early, or has stayed at count 5 for 8 edges |
 | crossing plus one | injection back on, code at the integrator, acquisition gear re-centres |
 
+The hop writes the new band's acquisition mantissa as the old band's times 9/8 going up or 7/8 going
+down. With the typical corner's preset there instead, the hop's gears at ff_cold ran 2.7 times
+too fast and the walk kept the phase swinging by ±600 ps without settling (model, ff_cold, ramp
+case at 100 MHz).
+
 Injection resumes about three and a half cycles after the crossing, so the ring edge is then a
 little early and the first injected period is lengthened rather than cut short. The hop gives up
 after 256 cycles, which is a loss of lock. Hops are made 16 codes from the top rail and 8 from the
