@@ -129,7 +129,8 @@ Every row of the model holds at every corner. The gains come from the kept band'
 | ff_hot | 31.1, 25.6 | 78.9 | 5.87 | 11 | 14.43, 10.57 | 0 |
 
 The cold start now includes the slope counts, about 3.5 us more than before. The block benches
-took 226 to 251 s of ngspice CPU a corner, and the model cases 1.5 to 1.6 s.
+took 228 to 300 s of ngspice CPU a corner with other simulations running on the machine, and the
+model cases 1.3 to 1.6 s.
 
 sim/model.py picks the preset band for the preset, loss-of-reference and modulation cases by the
 even bracket alone, while the logic's search no longer keeps a band whose lock code lies above 96

@@ -54,8 +54,9 @@ with a quarter step of integral, and injection resumes only after the phase has 
 range for 15 edges, or has stayed a tap early for 8. A saturated first reading takes the deadbeat
 step in the direction read before the count, and the count's shift is three quarters of what it
 asks for, because the band hopped to can be a third steeper than the kept band. Hops are made 16
-codes from the top rail and 8 from the bottom one. Two more variants were tried in the same runs
-and dropped: a 32-cycle count (lock lost in the ff_cold ramp on both parameter sets) and a beat
+codes from the top rail and 8 from the bottom one, and the hop carries the kept band's acquisition
+mantissa to the new band by the band ratio. Two more variants were tried in the same runs and
+dropped: a 32-cycle count (lock lost in the ff_cold ramp on both parameter sets) and a beat
 measurement that timed one turn of the phase instead of counting (a short output pulse of 44.7 %
 at ff_cold).
 
@@ -66,10 +67,10 @@ build/runs/logic/model/C`), the hops were:
 
 | Corner | Hop | Free cycles | Largest error while free (ps) | Phase when injection resumed (ps) | Largest error in the 16 cycles after (ps) |
 |---|---|---|---|---|---|
-| ss_hot | band 7 to 6 | 24 | 44 | −48 | 84 |
-| ss_hot | band 6 to 5 | 27 | 165 | −69 | 164 |
-| ff_cold | band 2 to 3 | 132 | 440 | −41 | 37 |
-| ff_cold | band 3 to 4 | 115 | 868 | −45 | 37 |
+| ss_hot | band 7 to 6 | 22 | 44 | −54 | 90 |
+| ss_hot | band 6 to 5 | 22 | 165 | −68 | 152 |
+| ff_cold | band 2 to 3 | 125 | 446 | −25 | 23 |
+| ff_cold | band 3 to 4 | 132 | 868 | −55 | 32 |
 
 tt, ss_cold and ff_hot made no hop in their ramps. No output pulse fell below 45 % (the narrowest
 was 45.7 % at ff_cold) and lock and the gate were held through every ramp, so model_checks holds
@@ -81,11 +82,10 @@ The hops keep the output on and pass every model check, but they do not land ins
 budget. While the ring runs free each output period is off by an eighth of the largest error in
 the table, up to 108 ps at ff_cold, where the hop from band 3 to 4 goes to a band the search never
 counted and its predicted step is 35 codes short. The first injected period after a hop is up to
-69 ps long, and the re-centring that follows reaches 164 ps at ss_hot. The ramps at 75 MHz, which
+68 ps long, and the re-centring that follows reaches 152 ps at ss_hot. The ramps at 75 MHz, which
 the model bench does not run (same command with +ref_mhz=75), hold lock everywhere but miss the
 60 ps error limit at the end of the ramp at tt (67.3 ps) and ss_cold (61.5 ps), where the code has
-drifted into the steep end of its band without a hop, and the hop at ss_hot resumes injection 198
-ps early, with 242 ps of error after.
+drifted into the steep end of its band without a hop.
 
 What would close this is a hop in steps that the fine gear can follow, which is a line change: a
 band switch whose capacitor fades in over a few microseconds, or band steps small enough that a
