@@ -149,11 +149,13 @@ module tutvane_model_tb;
     if (locked) lock_at_us = $realtime * 1.0e-6;
   endtask
 
-  // Presets from the command line; a preset band starts with skip_cal
+  // Presets from the command line; a preset band starts with skip_cal, and gain_count sets the gains
+  // from the band's own slope as a cold start would
   int preset_band = -1;
   int preset_code = -1;
   int preset_trim = -1;
   int skip_entry = 0;
+  int gain_count = 1;
   int expect_trim = -1;
 
   // Gain registers from the command line (+ki_acq, +ki_fine, +kp, +scale_01 to +scale_67)
@@ -177,7 +179,8 @@ module tutvane_model_tb;
     wait_cycles(3);
     write_gains();
     if (presets) begin
-      write_register(tutvane_pkg::ADDR_CONTROL, 8'(skip_entry ? 8'h18 : 8'h08));
+      write_register(tutvane_pkg::ADDR_CONTROL,
+                     8'(skip_entry ? 8'h18 : 8'h08) | (gain_count ? 8'h80 : 8'h00));
       write_register(tutvane_pkg::ADDR_BAND, 8'(preset_band));
       write_register(tutvane_pkg::ADDR_DAC_PRESET, 8'(preset_code));
       write_register(tutvane_pkg::ADDR_TRIM, 8'(preset_trim));
@@ -226,6 +229,7 @@ module tutvane_model_tb;
     lock_at_us -= start_us;
     kept = int'(band);
     target_mhz = 8.0 * ref_mhz;
+    show_gains();
     check(model.line_mhz[kept*128] < target_mhz && target_mhz < model.line_mhz[kept*128+127],
           $sformatf("cold start: band %0d does not reach %.1f MHz", kept, target_mhz));
     if (expect_trim >= 0)
@@ -242,11 +246,24 @@ module tutvane_model_tb;
     $display("cold_trim = %0d", trim);
   endtask
 
+  // Gains that the logic set, and the acquisition gain they give at the locked code: the code
+  // moves by ki_acq * scale / 128 for one unit of 2 count - 9, which is half a mean tap.
+  task automatic show_gains();
+    real step_ps;
+    real tap_ps;
+    step_ps = model.error_at(int'(band), int'(dac)) - model.error_at(int'(band), int'(dac) + 1);
+    tap_ps = (model.tdc_threshold_ps[7] - model.tdc_threshold_ps[0]) / 7.0;
+    $display("gains: band %0d code %0d ki_fine %0d ki_acq %0d scale %0d, dac_step_ps = %.1f, tap_ps = %.1f",
+             band, dac, logic_core.ki_fine, logic_core.ki_acq, logic_core.scale, step_ps, tap_ps);
+    $display("acquisition_gain = %.3f", 2.0 * logic_core.ki_acq * logic_core.scale / 128.0 * step_ps / tap_ps);
+  endtask
+
   task automatic case_preset();
     real lock_us;
     lock_from_preset(lock_us);
     if (lock_us >= 0.0) $display("lock_us = %.3f", lock_us);
     check_locked("preset");
+    show_gains();
   endtask
 
   // Loss of lock: the reference slows by 5 %, beyond what the fine gear follows, and stays inside
@@ -327,6 +344,61 @@ module tutvane_model_tb;
     end
   endtask
 
+  // Band hops in lock: the ring runs free from the band change until injection resumes. Each hop
+  // prints the free cycles, the largest phase, the largest eight-period error while free (each
+  // output period is then off by an eighth of it, and all eight are equal), the phase when
+  // injection resumed and the largest eight-period error in the 16 cycles after.
+  int hop_free = -1;
+  int hop_after = -1;
+  real hop_phase_peak = 0.0;
+  real hop_step_peak = 0.0;
+  real hop_phase_last = 0.0;
+  real hop_phase_resumed = 0.0;
+  real hop_error_peak = 0.0;
+  logic [2:0] hop_from = '0;
+  logic [2:0] hop_band = '0;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  always @(model.cycle_count) begin
+    if (locked && hop_free < 0 && hop_after < 0 && band != hop_band && !inj_en) begin
+      hop_free = 0;
+      hop_from = hop_band;
+      hop_phase_peak = 0.0;
+      hop_step_peak = 0.0;
+      hop_phase_last = 0.0;
+    end
+    if (hop_free >= 0) begin
+      if (!inj_en) begin
+        real step;
+        hop_free++;
+        if (magnitude(model.cycle_error_ps) > hop_phase_peak) hop_phase_peak = magnitude(model.cycle_error_ps);
+        step = model.eighth_ps - model.eighth_before_ps - model.ref_period_ps;
+        if (magnitude(step) > hop_step_peak) hop_step_peak = magnitude(step);
+        hop_phase_last = model.cycle_error_ps;
+      end else begin
+        hop_phase_resumed = hop_phase_last;
+        hop_free = -hop_free - 2;
+        hop_after = 0;
+        hop_error_peak = 0.0;
+      end
+    end else if (hop_after >= 0) begin
+      if (magnitude(model.cycle_error_ps) > hop_error_peak) hop_error_peak = magnitude(model.cycle_error_ps);
+      hop_after++;
+      if (hop_after == 16) begin
+        $display("hop band %0d to %0d: %0d free cycles, phase up to %.0f ps, free error up to %.0f ps, ",
+                 hop_from, band, -hop_free - 2, hop_phase_peak, hop_step_peak,
+                 "phase %.0f ps when injection resumed, error up to %.0f ps after", hop_phase_resumed,
+                 hop_error_peak);
+        hop_after = -1;
+        hop_free = -1;
+      end
+    end
+    if (hop_free < 0 && hop_after < 0) hop_band = band;
+  end
+
   // Supply and temperature ramp from the corner to the far extreme, in lock
   task automatic case_ramp();
     real lock_at_us;
@@ -374,11 +446,62 @@ module tutvane_model_tb;
     min_pulse_pct = 45.0;
   endtask
 
+  // Band that the logic's search keeps: of the bands whose codes 16 and 112 bracket the target,
+  // one whose lock code is not on the flat top (above code 96 on the chord), and of those the one
+  // that brackets most evenly
+  function automatic int kept_band_for(input real target_mhz);
+    int kept;
+    logic kept_top;
+    real low;
+    real high;
+    real balance;
+    real best;
+    logic top;
+    kept = -1;
+    kept_top = 1'b1;
+    best = 1.0e30;
+    for (int band_index = 0; band_index < 8; band_index++) begin
+      low = model.frequency_mhz(3'(band_index), 7'd16);
+      high = model.frequency_mhz(3'(band_index), 7'd112);
+      if (low <= target_mhz && high >= target_mhz) begin
+        top = 6.0 * (target_mhz - low) > 5.0 * (high - low);
+        balance = low + high - 2.0 * target_mhz;
+        if (balance < 0.0) balance = -balance;
+        if ((kept_top && !top) || (top == kept_top && balance < best)) begin
+          best = balance;
+          kept = band_index;
+          kept_top = top;
+        end
+      end
+    end
+    return kept;
+  endfunction
+
   // Presets early and late, the divider at a random count when lock entry starts
+  // A preset far from lock can lie beyond the kept band's reach. The neighbour that holds both the
+  // target and the preset is then used, since lock entry must start from the error asked for.
+  function automatic int band_for_preset(input real error_ps);
+    int kept;
+    int code;
+    kept = kept_band_for(8.0 * ref_mhz);
+    for (int offset = 0; offset < 3; offset++) begin
+      for (int side = 0; side < 2; side++) begin
+        int candidate;
+        candidate = side == 0 ? kept - offset : kept + offset;
+        if (candidate < 0 || candidate > 7) continue;
+        code = model.code_for_error(candidate, error_ps);
+        if (model.error_at(candidate, 0) > 0.0 && model.error_at(candidate, 127) < 0.0
+            && model.error_at(candidate, code) - error_ps < 60.0 && error_ps - model.error_at(candidate, code) < 60.0)
+          return candidate;
+      end
+    end
+    return kept;
+  endfunction
+
   task automatic case_preset_error(input real error_ps);
     int phase;
     real lock_us;
-    preset_band = model.band_for(8.0 * ref_mhz);
+    preset_band = band_for_preset(error_ps);
     preset_code = model.code_for_error(preset_band, error_ps);
     preset_trim = model.trim_turn() - 1;
     check(model.error_at(preset_band, preset_code) - error_ps < 60.0
@@ -467,7 +590,7 @@ module tutvane_model_tb;
       case_cold();
       for (int level = 0; level < 2; level++) begin
         set_reference(index == 0 ? 75.0 : 100.0);
-        preset_band = model.band_for(8.0 * ref_mhz);
+        preset_band = kept_band_for(8.0 * ref_mhz);
         preset_code = model.code_for_error(preset_band, 0.0);
         preset_trim = model.trim_turn() - 1;
         lor_level = level;
@@ -547,6 +670,7 @@ module tutvane_model_tb;
     void'($value$plusargs("dac_preset=%d", preset_code));
     void'($value$plusargs("trim=%d", preset_trim));
     void'($value$plusargs("skip_entry=%d", skip_entry));
+    void'($value$plusargs("gain_count=%d", gain_count));
     void'($value$plusargs("expect_trim=%d", expect_trim));
     void'($value$plusargs("lock_error_ps=%f", lock_error_ps));
     if ($value$plusargs("log=%s", log_name)) begin

@@ -17,6 +17,11 @@ module tutvane_filter
     input  logic       run_start,
     input  logic       lock_found,
     input  logic       acquire_update,
+    input  logic       deadbeat,
+    input  logic       walk,
+    input  logic       walk_end,
+    input  logic       shift_apply,
+    input  logic signed [7:0] shift,
     input  logic       fine,
     input  logic       hop_up,
     input  logic       hop_down,
@@ -51,13 +56,26 @@ module tutvane_filter
   logic [7:0] integral_size[5];
   logic [7:0] proportional_size[5];
   logic [8:0] total_size[5];
+  logic [8:0] deadbeat_size[5];
+  logic [8:0] walk_size[5];
+  logic [8:0] walk_total[5];
+  logic [8:0] walk_far[2];
   logic [10:0] acquire_integrator[9];
   logic [6:0] acquire_dac[9];
+  logic [10:0] deadbeat_integrator[9];
+  logic [6:0] deadbeat_dac[9];
+  logic [10:0] walk_integrator[9];
+  logic [6:0] walk_dac[9];
+  logic [10:0] gear_integrator[9];
+  logic [6:0] gear_dac[9];
   logic [10:0] fine_integrator[2];
   logic [6:0] fine_dac[2];
   logic [10:0] integrator_next;
   logic [6:0] dac_next;
   word_t hop_sum;
+  word_t hop_offset;
+  word_t hop_up_offset;
+  word_t hop_down_offset;
   logic [10:0] hop_low;
   logic [10:0] integrator_hop;
   logic [10:0] run_sum;
@@ -89,21 +107,42 @@ module tutvane_filter
     if (!rst_n) begin
       ki_scaled <= '0;
       kp_scaled <= '0;
+      walk_far[0] <= '0;
+      walk_far[1] <= '0;
       for (int size = 0; size < 5; size++) begin
         integral_size[size] <= '0;
         proportional_size[size] <= '0;
         total_size[size] <= '0;
+        deadbeat_size[size] <= '0;
+        walk_size[size] <= '0;
+        walk_total[size] <= '0;
       end
     end else begin
+      walk_far[0] <= 9'((integral_size[3] + 8'd2) >> 2) + 9'({integral_size[3], 1'b0})
+                     + 9'(integral_size[3] >> 1);
+      walk_far[1] <= 9'((integral_size[4] + 8'd2) >> 2) + 9'({integral_size[4], 1'b0})
+                     + 9'(integral_size[4] >> 1);
       ki_scaled <= ki_acq * scale;
       kp_scaled <= kp_acq * scale;
       for (int size = 0; size < 5; size++) begin
         integral_size[size] <= 8'((12'(ki_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         proportional_size[size] <= 8'((12'(kp_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         total_size[size] <= 9'(integral_size[size]) + 9'(proportional_size[size]);
+        deadbeat_size[size] <= 9'({integral_size[size], 2'b00} + 10'(integral_size[size]));
+        walk_size[size] <= 9'((integral_size[size] + 8'd2) >> 2);
+        walk_total[size] <= 9'((integral_size[size] + 8'd2) >> 2) + 9'(integral_size[size])
+                            + 9'(integral_size[size] >> 1);
       end
     end
   end
+
+  // Gears of the hop
+  // With the ring running free the TDC reads phase rather than the eight-period error. The first
+  // reading after the band change is one cycle of the new error, which a step of five times the
+  // acquisition step, a loop gain of one, removes. The walk then pulls the phase back to zero with
+  // a proportional term of 1.5 acquisition steps, 2.5 while the TDC is at full scale, and an
+  // integral of a quarter of the acquisition step. The sizes of both sit beside the acquisition
+  // sizes, in registers.
 
   // One prepared update: the integrator moved by a step, saturating at the rails, and the DAC code
   // moved by the step and the proportional term. A downward step can only leave the integrator
@@ -134,15 +173,41 @@ module tutvane_filter
     return {next, code};
   endfunction
 
-  // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast
+  // Updates for every count, e = 2 count - 9; counts 5 to 8 mean the ring is fast. Each gear has
+  // its own set, so that the gear only picks a set after the adders.
   always_comb begin
     for (int level = 0; level < 9; level++) begin
-      if (level >= 5)
+      if (level >= 5) begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
             integrator, 9'(integral_size[level-5]), total_size[level-5], 1'b1);
-      else
+        {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
+            integrator, deadbeat_size[level-5], deadbeat_size[level-5], 1'b1);
+        {walk_integrator[level], walk_dac[level]} = prepared(
+            integrator, walk_size[level-5], level == 8 ? walk_far[0] : walk_total[level-5], 1'b1);
+      end else begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
             integrator, 9'(integral_size[4-level]), total_size[4-level], 1'b0);
+        {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
+            integrator, deadbeat_size[4-level], deadbeat_size[4-level], 1'b0);
+        {walk_integrator[level], walk_dac[level]} = prepared(
+            integrator, walk_size[4-level], level == 0 ? walk_far[1] : walk_total[4-level], 1'b0);
+      end
+    end
+  end
+
+  // The gear picks its set before the captured count picks the level
+  always_comb begin
+    for (int level = 0; level < 9; level++) begin
+      if (deadbeat) begin
+        gear_integrator[level] = deadbeat_integrator[level];
+        gear_dac[level] = deadbeat_dac[level];
+      end else if (walk) begin
+        gear_integrator[level] = walk_integrator[level];
+        gear_dac[level] = walk_dac[level];
+      end else begin
+        gear_integrator[level] = acquire_integrator[level];
+        gear_dac[level] = acquire_dac[level];
+      end
     end
   end
 
@@ -162,17 +227,27 @@ module tutvane_filter
       integrator_next = fine_integrator[centre];
       dac_next = fine_dac[centre];
     end else begin
-      integrator_next = acquire_integrator[count];
-      dac_next = acquire_dac[count];
+      integrator_next = gear_integrator[count];
+      dac_next = gear_dac[count];
     end
   end
 
   // Band hop
   // A hop down moves the code by 7/8 of hop_codes, because the bands are about 1.14 apart and
   // hop_codes is the step of a hop up.
-  assign hop_sum = hop_up ? word_t'({2'b00, integrator}) - word_t'({2'b00, hop_codes, 4'b0000})
-                          : word_t'({2'b00, integrator}) + word_t'({2'b00, hop_codes, 4'b0000})
-                            - word_t'({5'b00000, hop_codes, 1'b0});
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      hop_up_offset <= '0;
+      hop_down_offset <= '0;
+    end else begin
+      hop_up_offset <= -word_t'({2'b00, hop_codes, 4'b0000});
+      hop_down_offset <= word_t'({2'b00, hop_codes, 4'b0000}) - word_t'({5'b00000, hop_codes, 1'b0});
+    end
+  end
+
+  assign hop_offset = shift_apply ? word_t'(signed'({shift, 4'b0000}))
+                      : hop_up ? hop_up_offset : hop_down_offset;
+  assign hop_sum = word_t'({2'b00, integrator}) + hop_offset;
   assign hop_low = hop_sum[10:0];
 
   always_comb begin
@@ -183,7 +258,7 @@ module tutvane_filter
 
   // Rails
   assign near_top = integrator[10:FRACTION] >= 7'(127 - RAIL_MARGIN);
-  assign near_bottom = integrator[10:FRACTION] <= 7'(RAIL_MARGIN);
+  assign near_bottom = integrator[10:FRACTION] <= 7'(RAIL_BOTTOM);
   assign at_rail = (integrator == '0) || (integrator == INTEGRATOR_TOP);
 
   // Fine decisions on every second edge, the first one on the second edge of the fine gear
@@ -216,10 +291,12 @@ module tutvane_filter
       if (lock_found) begin
         integrator <= run_mean;
         dac <= 7'((run_mean + 11'd8) >> FRACTION);
-      end else if (hop_up || hop_down) begin
+      end else if (hop_up || hop_down || shift_apply) begin
         integrator <= integrator_hop;
         dac <= integrator_hop[10:FRACTION];
-      end else if (acquire_update || decide) begin
+      end else if (walk_end) begin
+        dac <= integrator[10:FRACTION];
+      end else if (acquire_update || deadbeat || walk || decide) begin
         integrator <= integrator_next;
         dac <= dac_next;
       end

@@ -41,6 +41,7 @@ module tutvane_logic
   logic gate_off;
   logic skip_cal;
   logic skip_entry;
+  logic gain_count;
   logic [6:0] dac_preset;
   logic [3:0] ki_acq;
   logic [3:0] ki_fine;
@@ -60,6 +61,13 @@ module tutvane_logic
   logic settled;
   logic saturated;
   logic acquire_update;
+  logic deadbeat;
+  logic walk;
+  logic walk_end;
+  logic hop_count;
+  logic hop_counted;
+  logic signed [7:0] hop_shift;
+  logic hopping;
   logic fine;
   logic preload;
   logic preload_held;
@@ -83,6 +91,9 @@ module tutvane_logic
   logic [6:0] other_preset;
   logic [6:0] search_hop;
   logic hop_valid;
+  logic gain_write;
+  logic [3:0] fine_gain;
+  logic [3:0] scale_gain;
   logic [7:0] kept_low;
   logic [7:0] kept_high;
   logic [7:0] other_low;
@@ -143,11 +154,17 @@ module tutvane_logic
       .trim_value(trim_code),
       .hop_write(hop_valid),
       .hop_value(search_hop),
+      .gain_write,
+      .band_up(hop_up),
+      .band_down(hop_down),
+      .fine_value(fine_gain),
+      .scale_value(scale_gain),
       .hold,
       .restart,
       .gate_off,
       .skip_cal,
       .skip_entry,
+      .gain_count,
       .band,
       .dac_preset,
       .trim,
@@ -177,6 +194,7 @@ module tutvane_logic
       .restart,
       .skip_cal,
       .skip_entry,
+      .gain_count,
       .lor_sync,
       .band_done,
       .band_fail,
@@ -197,6 +215,11 @@ module tutvane_logic
       .state_next,
       .frame,
       .acquire_update,
+      .deadbeat,
+      .walk,
+      .walk_end,
+      .hop_counted,
+      .hop_count,
       .fine,
       .preload,
       .preload_held,
@@ -225,7 +248,13 @@ module tutvane_logic
       .reset_n,
       .enable(band_enable),
       .clear(search_clear),
+      .slope_only(skip_cal),
+      .preset_band(band),
+      .preset_code(dac_preset),
       .divided_count,
+      .hop_count,
+      .hop_counted,
+      .hop_shift,
       .band_code(search_band),
       .dac_code(search_code),
       .done(band_done),
@@ -235,6 +264,9 @@ module tutvane_logic
       .other_preset,
       .hop_codes(search_hop),
       .hop_valid,
+      .gain_write,
+      .fine_gain,
+      .scale_gain,
       .kept_low,
       .kept_high,
       .other_low,
@@ -277,6 +309,11 @@ module tutvane_logic
       .run_start,
       .lock_found,
       .acquire_update,
+      .deadbeat,
+      .walk,
+      .walk_end,
+      .shift_apply(hop_counted),
+      .shift(hop_shift),
       .fine,
       .hop_up,
       .hop_down,
@@ -300,6 +337,7 @@ module tutvane_logic
   assign acquiring = state == STATE_ACQUIRE;
   assign settling = state == STATE_FINE;
   assign watching = acquiring || settling || state == STATE_LOCKED;
+  assign hopping = state == STATE_HOP;
 
   tutvane_lock_detect lock_detect (
       .clk_ref,
@@ -310,6 +348,7 @@ module tutvane_logic
       .count,
       .centre(tdc_word[4]),
       .dac,
+      .wide_dither(ki_fine > 4'd8),
       .lock_found,
       .run_start,
       .settled,
@@ -322,7 +361,7 @@ module tutvane_logic
       .reset_n,
       .clk_div,
       .div_reset_n,
-      .free_running(!inj_en),
+      .free_running(!inj_en && !hopping),
       .acknowledge(lor_acknowledge),
       .lor,
       .lor_sync
@@ -351,8 +390,8 @@ module tutvane_logic
       locked <= 1'b0;
       gate_en <= 1'b0;
     end else begin
-      locked <= state_next == STATE_LOCKED;
-      gate_en <= state_next == STATE_LOCKED && !gate_off;
+      locked <= state_next == STATE_LOCKED || state_next == STATE_HOP;
+      gate_en <= (state_next == STATE_LOCKED || state_next == STATE_HOP) && !gate_off;
     end
   end
 

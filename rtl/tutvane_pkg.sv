@@ -25,6 +25,7 @@ package tutvane_pkg;
   localparam int CONTROL_GATE_OFF = 2;
   localparam int CONTROL_SKIP_CAL = 3;
   localparam int CONTROL_SKIP_ENTRY = 4;
+  localparam int CONTROL_GAIN_COUNT = 7;
 
   // Presets
   localparam logic [2:0] BAND_PRESET = 3'd3;
@@ -33,10 +34,14 @@ package tutvane_pkg;
   // ring's own edge and the injected reference edge leave the multiplexer together.
   localparam logic [3:0] TRIM_PRESET = 4'd6;
   localparam logic [3:0] KI_ACQ_PRESET = 4'd10;
-  localparam logic [3:0] KI_FINE_PRESET = 4'd8;
+  localparam logic [3:0] KI_FINE_PRESET = 4'd15;
   localparam logic [3:0] KP_PRESET = 4'd0;
   localparam logic [3:0] KP_FINE_PRESET = 4'd0;
-  localparam logic [3:0] SCALE_PRESET = 4'd8;
+  // The gain presets are what the band search sets at the typical corner, for a start with skip_cal.
+  // The tap follows the lock current, which is proportional to the band's capacitance at a given
+  // frequency, so the acquisition mantissa rises by the band ratio of about 1.14 from band to band.
+  // Packed with band 0 in the lowest nibble.
+  localparam logic [31:0] SCALE_PRESETS = {4'd12, 4'd11, 4'd9, 4'd8, 4'd7, 4'd6, 4'd6, 4'd5};
   localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
@@ -47,7 +52,11 @@ package tutvane_pkg;
   localparam int LOCK_TIMEOUT = 256;
   localparam int REFERENCE_BACK = 8;
   localparam int HOP_HOLDOFF = 32;
-  localparam int RAIL_MARGIN = 4;
+  localparam int HOP_TIMEOUT = 256;
+  localparam int RAIL_MARGIN = 16;
+  // The DAC step grows toward code 0, where the ring's current is least, so a band is left well
+  // before the bottom rail.
+  localparam int RAIL_BOTTOM = 8;
 
   // Band search
   localparam int COUNT_WINDOW = 64;
@@ -57,6 +66,19 @@ package tutvane_pkg;
   localparam logic [6:0] CODE_MID = 7'd64;
   localparam logic [6:0] CODE_LOW = 7'd16;
   localparam logic [6:0] CODE_HIGH = 7'd112;
+
+  // Slope of the kept band, counted 32 codes either side of its lock code over 128 cycles. The count
+  // difference is about 8192 times the band's relative slope a code, and ki_fine and the kept band's
+  // mantissa are each a numerator below over it. The presets above are their values at a
+  // difference of about 12, the typical corner's.
+  localparam int SLOPE_WINDOW = 128;
+  localparam logic [7:0] SLOPE_TARGET = 8'd128;
+  localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;
+  localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
+  localparam logic [9:0] FINE_NUMERATOR = 10'd212;
+  localparam logic [7:0] SLOPE_DEFAULT = 8'd26;
+  localparam logic [79:0] SCALE_NUMERATORS = {10'd145, 10'd127, 10'd112, 10'd98, 10'd86, 10'd75,
+                                               10'd66, 10'd58};
 
   // Trim search
   localparam int TRIM_SAMPLES = 16;
@@ -71,7 +93,8 @@ package tutvane_pkg;
     STATE_FINE = 4'd6,
     STATE_LOCKED = 4'd7,
     STATE_LOST = 4'd8,
-    STATE_FAIL = 4'd9
+    STATE_FAIL = 4'd9,
+    STATE_HOP = 4'd10
   } state_t;
 
   // Lock-entry frame, one restart every three reference edges
