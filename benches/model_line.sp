@@ -1,6 +1,6 @@
 * model_line: ring frequency at code 64 in every band, then more codes in the bands nearest the targets
 * defaults, before the header so that --param overrides them
-.param target_low=600 target_high=800 fit=1 band_first=0 band_last=7
+.param target_low=600 target_high=800 fit=1 band_first=0 band_last=7 first_mhz=250
 .include "header.spice"
 .include "design.spice"
 
@@ -19,6 +19,7 @@ Vtarget_high target_high 0 {target_high}
 Vfit fit 0 {fit}
 Vband_first band_first 0 {band_first}
 Vband_last band_last 0 {band_last}
+Vfirst_mhz first_mhz 0 {first_mhz}
 
 * band and code inputs through standard cells
 Vk0 k0 0 0
@@ -77,11 +78,13 @@ let setting_high = v(target_high)[0]
 let setting_fit = v(fit)[0]
 let setting_first = v(band_first)[0]
 let setting_last = v(band_last)[0]
+let setting_first_mhz = v(first_mhz)[0]
 set target_low_mhz = $&setting_low
 set target_high_mhz = $&setting_high
 set fit_run = $&setting_fit
 set band_first = $&setting_first
 set band_last = $&setting_last
+set first_mhz = $&setting_first_mhz
 setplot $main
 
 * Jobs are a band and a code. A fit run measures code 64 in every band and then codes 0, 32, 96
@@ -101,8 +104,8 @@ while b < 8
   let b = b + 1
 end
 let searched = jobs
-let span = 40e-9
-let step = 40e-12
+let span = 4.6e-6 / $first_mhz
+let step = 40e-9 / $first_mhz
 let j = 0
 while j < jobs
   let b = job_band[j]
@@ -123,23 +126,23 @@ while j < jobs
     let bit = bit + 1
   end
 
-  * Seven ring periods at the band's own speed, the last four measured. Code 0 is the slowest of
-  * a band and opens it with a long span; later codes are faster, so the span of the code before
-  * them serves.
+  * Four and a half ring periods at the band's own speed, the second and third measured. Code 0 is
+  * the slowest of a band and opens it with a long span; later codes are faster, so the span of the
+  * code before them serves.
   if j > searched - 0.5 & code = 0
-    let span = 7.5e-6 / (0.6 * f64[b])
-    let step = 40e-3 / f64[b]
+    let span = 4.6e-6 / (0.6 * f64[b])
+    let step = 40e-9 / f64[b]
   end
   set last = $curplot
   tran $&step $&span 0 $&step
-  meas tran t_first when v(ring)=0.9 rise=3
-  meas tran t_last when v(ring)=0.9 rise=7
-  let fnow = 4e-6 / (t_last - t_first)
+  meas tran t_first when v(ring)=0.9 rise=2
+  meas tran t_last when v(ring)=0.9 rise=4
+  let fnow = 2e-6 / (t_last - t_first)
   echo "band $&b code $&code: f_mhz = $&fnow"
   set fvalue = $&fnow
   setplot $last
-  let span = 7.5e-6 / $fvalue
-  let step = 40e-3 / $fvalue
+  let span = 4.6e-6 / $fvalue
+  let step = 40e-9 / $fvalue
   if code = 64
     let f64[b] = $fvalue
   end

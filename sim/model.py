@@ -30,7 +30,16 @@ MODULATION_MHZ = [0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 13.0, 17.0]
 SETTLE_CYCLES = 48
 MEASURE_CYCLES = 256
 RAMP_US = 20.0
+OTHER_SLOWEST = 0.7
 NO_LOCK_US = 99
+
+# The band search's counts and the gain rule of the logic (rtl/tutvane_pkg.sv)
+COUNT_WINDOW = 64
+SLOPE_WINDOW = 128
+SLOPE_HALF_SPAN = 32
+SLOPE_LOW_LIMIT = 63
+FINE_NUMERATOR = 212
+SCALE_NUMERATORS = [58, 66, 75, 86, 98, 112, 127, 145]
 
 BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
 FIGURE_LINE = re.compile(r"^(\w+)(?: (\d+))? = (\S+)\s*$", re.M)
@@ -111,15 +120,54 @@ def eight_period_error_ps(mhz, ref_mhz):
     return RATIO * 1e6 / np.asarray(mhz) - 1e6 / ref_mhz
 
 
+def search_counts(curve, ref_mhz, code, window=COUNT_WINDOW):
+    """Divided edges in `window` reference cycles at a code, taken as exact rather than whole."""
+    return window * float(curve[code]) / (RATIO * ref_mhz)
+
+
+def on_top(low, high):
+    """The band search's test for a lock code above 96 on the chord through its counts at 16 and 112."""
+    return 6 * (COUNT_WINDOW - low) > 5 * (high - low)
+
+
 def lock_band(table, ref_mhz):
-    """Band the band search keeps: of those whose counts at codes 16 and 112 bracket the target,
-    the one that brackets it most evenly."""
-    target = RATIO * ref_mhz
-    fits = [(abs(table[band][16] + table[band][112] - 2 * target), band) for band in range(BANDS)
-            if table[band][16] <= target <= table[band][112]]
-    if not fits:
-        raise ModelError(f"model.py: no band brackets {target:.1f} MHz between codes 16 and 112")
-    return min(fits)[1]
+    """Band that the band search keeps. A binary search at code 64 gives the fastest band that is not
+    fast, and of it and its neighbour, counted at codes 16 and 112, a band that brackets the target
+    is kept. One whose lock code lies on the flat top of its band loses to one that does not, and
+    otherwise the more even bracket wins, the searched band on a tie."""
+    searched = 0
+    for bit in (4, 2, 1):
+        if search_counts(table[searched | bit], ref_mhz, 64) <= COUNT_WINDOW:
+            searched |= bit
+    neighbour = 6 if searched == 7 else searched + 1
+    candidates = []
+    for band in (searched, neighbour):
+        low, high = (search_counts(table[band], ref_mhz, code) for code in (16, 112))
+        candidates.append({"band": band, "brackets": low <= COUNT_WINDOW <= high, "top": on_top(low, high),
+                           "balance": abs(low + high - 2 * COUNT_WINDOW)})
+    kept, other = candidates
+    if not kept["brackets"] and not other["brackets"]:
+        raise ModelError(f"model.py: no band brackets {RATIO * ref_mhz:.1f} MHz between codes 16 and 112")
+    take_other = not kept["brackets"] or (other["brackets"] and (
+        (kept["top"] and not other["top"]) or (kept["top"] == other["top"] and other["balance"] < kept["balance"])))
+    return other["band"] if take_other else kept["band"]
+
+
+def slope_gains(curve, ref_mhz, band, code):
+    """ki_fine and the band's mantissa that the band search writes, from the kept band counted over
+    128 cycles 32 codes either side of its lock code."""
+    centre = int(min(max(round(code), 0), CODES - 1))
+    start = 0 if centre <= SLOPE_HALF_SPAN else min(centre - SLOPE_HALF_SPAN, SLOPE_LOW_LIMIT)
+    rise = (search_counts(curve, ref_mhz, start + 2 * SLOPE_HALF_SPAN, SLOPE_WINDOW)
+            - search_counts(curve, ref_mhz, start, SLOPE_WINDOW))
+    if rise <= 0:
+        raise ModelError(f"model.py: band {band} does not rise between codes {start} and {start + 64}")
+    return {"ki_fine": clamp_gain(FINE_NUMERATOR / rise), "scale": clamp_gain(SCALE_NUMERATORS[band] / rise),
+            "slope_counts": rise}
+
+
+def clamp_gain(value):
+    return int(min(max(math.floor(value + 0.5), 1), 15))
 
 
 def nearest_band(table, ref_mhz):
@@ -234,11 +282,13 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
     vdd, temp = header_values(header)
     other = other_environment(vdd, temp)
 
-    # the ramp's far end, at code 64 in the band of the highest target and its neighbours
+    # The ramp's far end, at code 64 in the band of the highest target and its neighbours. The
+    # first span allows for a ring there as slow as OTHER_SLOWEST of its speed at the corner.
     high_band = nearest_band(table, max(ref_mhz_list))
     first, last = max(0, high_band - 1), min(BANDS - 1, high_band + 1)
     other_log, other_cpu = run_deck(LINE_DECK, corner, folder / "line_other",
-                                    [("fit", 0), ("band_first", first), ("band_last", last)], other)
+                                    [("fit", 0), ("band_first", first), ("band_last", last),
+                                     ("first_mhz", f"{OTHER_SLOWEST * points[first][64]:.1f}")], other)
     other_points = band_points_partial(other_log)
     ratio = np.ones((BANDS, CODES))
     for band in range(BANDS):
@@ -252,7 +302,8 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
         try:
             band = lock_band(table, ref)
             code = code_for_error(table[band], ref, 0.0)
-            summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code)}
+            summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code),
+                              **slope_gains(table[band], ref, band, code)}
         except ModelError as problem:
             summaries[ref] = {"band": nearest_band(table, ref), "lock_code": 64.0, "dac_step_ps": math.nan,
                               "problem": str(problem)}
@@ -479,7 +530,8 @@ def _summary(measured, corner, ref_mhz, start_error_ps, trim):
         start_code=int(round(code_for_error(curve, ref_mhz, start_error_ps))), trim=trim,
         tdc_step_ps=measured["figures"]["tap_ps"],
         tdc_offset_ps=tdc["thresholds"][4] + tdc["trim_step_ps"] * (trim - tdc["trim_reference"]),
-        trim_step_ps=tdc["trim_step_ps"], parameters={"measured": measured}, cpu_s=measured["cpu_s"])
+        trim_step_ps=tdc["trim_step_ps"], cpu_s=measured["cpu_s"],
+        parameters={"measured": measured, "ki_fine": summary["ki_fine"], "scale": summary["scale"]})
 
 
 def search_trim(tdc):
@@ -646,11 +698,11 @@ def main():
             peaks.append(peaking_db(gains))
     print(f"peaking_db = {worst_peaking(peaks):.2f}")
 
-    for band, scale in proposed_scales(measured).items():
-        print(f"scale_band_{band} = {scale}")
     for ref, summary in sorted(measured["summaries"].items()):
         if "problem" not in summary:
-            gain = acquisition_gain(summary["dac_step_ps"], measured["figures"]["tap_ps"])
+            gain = acquisition_gain(summary["dac_step_ps"], measured["figures"]["tap_ps"], scale=summary["scale"])
+            print(f"ki_fine_{ref:.0f}mhz = {summary['ki_fine']}")
+            print(f"scale_{ref:.0f}mhz = {summary['scale']}")
             print(f"loop_gain_{ref:.0f}mhz = {gain:.3f}")
     print(f"fails = {runs.fails}")
     print(f"model_cpu_s = {runs.cpu + time.process_time() - started:.1f}")
@@ -716,19 +768,6 @@ def acquisition_gain(dac_step, tap, ki=KI_ACQ, scale=SCALE_UNITY):
     """Loop gain per reference cycle in the acquisition gear. One unit of the odd error 2*count - 9
     is half a tap, and it moves the code by ki * scale / 128 LSB."""
     return ki * scale / 128.0 * dac_step / (tap / 2.0)
-
-
-def proposed_scales(measured):
-    """Per-band gain mantissa that puts the acquisition gain nearest 0.2 at the band's code 64."""
-    scales = {}
-    tap = measured["figures"]["tap_ps"]
-    for band in range(BANDS):
-        curve = measured["table"][band]
-        ref = curve[64] / RATIO
-        step = dac_step_ps(curve, ref, 64)
-        best = min(range(1, 16), key=lambda scale: abs(acquisition_gain(step, tap, scale=scale) - TARGET_GAIN))
-        scales[band] = best
-    return scales
 
 
 if __name__ == "__main__":

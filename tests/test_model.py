@@ -58,14 +58,55 @@ def test_code_outside_the_reach_fails():
         model.code_for_error(table[5], 100.0, 5000.0)
 
 
-def test_lock_band_brackets_most_evenly_in_either_order():
+def chords(points, default=lambda band: (300 + 200 * band, 320 + 200 * band)):
+    """8 x 128 table, straight through {band: (MHz at code 16, MHz at code 112)}."""
     table = np.zeros((8, 128))
     for band in range(8):
-        table[band] = np.linspace(600, 700, 128) + 30 * band
-    # bands 1 and 2 bracket 700 MHz at codes 16 and 112; band 2 is the more even
-    assert model.lock_band(table, 87.5) == 2
-    flipped = table[::-1].copy()
-    assert model.lock_band(flipped, 87.5) == 5
+        low, high = points.get(band, default(band))
+        table[band] = low + (high - low) * (np.arange(128) - 16) / 96
+    return table
+
+
+# At 100 MHz the band search counts 64 f / 800 MHz edges.
+
+def test_lock_band_brackets_most_evenly_in_either_order():
+    # band 4 counts 56 and 68.8 (balance 3.2), band 5 counts 62.4 and 72 (balance 6.4)
+    assert model.lock_band(chords({4: (700, 860), 5: (780, 900)}), 100.0) == 4
+    # band 4 counts 56 and 67.2 (balance 4.8), band 5 counts 63.2 and 66.4 (balance 1.6)
+    assert model.lock_band(chords({4: (700, 840), 5: (790, 830)}), 100.0) == 5
+
+
+def test_lock_band_is_the_binary_search_result_and_its_neighbour():
+    # band 2 is the fastest band not fast at code 64 (54 against 64.8), and only band 3 brackets
+    assert model.lock_band(chords({2: (650, 700), 3: (760, 860)}), 100.0) == 3
+    # band 7 is not fast at code 64, so band 6 is its neighbour
+    assert model.lock_band(chords({}, lambda band: (340 + 60 * band, 400 + 60 * band)), 100.0) == 7
+
+
+def test_lock_band_leaves_a_flat_top():
+    # band 4 counts 59.2 and 65.6 (lock code 88, balance 3.2), band 5 counts 60.8 and 72 (balance 4.8)
+    assert model.lock_band(chords({4: (740, 820), 5: (760, 900)}), 100.0) == 4
+    # band 4 counts 56 and 64.8, the more even (7.2 against 8.8), but its lock code is 103;
+    # band 5 counts 61.6 and 75.2 with its lock code at 33
+    assert model.lock_band(chords({4: (700, 810), 5: (770, 940)}), 100.0) == 5
+
+
+def test_slope_gains_known_answer():
+    # 1.25 MHz a code: 128 cycles at 100 MHz count 0.16 f, so 12.8 edges over 64 codes
+    codes = np.arange(128.0)
+    gains = model.slope_gains(700 + 1.25 * codes, 100.0, 5, 64.0)
+    assert gains["slope_counts"] == pytest.approx(12.8)
+    assert (gains["ki_fine"], gains["scale"]) == (15, 9)
+    # twice as steep: 212 / 25.6 = 8.3 and 112 / 25.6 = 4.4
+    gains = model.slope_gains(700 + 2.5 * codes, 100.0, 5, 64.0)
+    assert (gains["ki_fine"], gains["scale"]) == (8, 4)
+    # three times steeper above code 63: a lock code near the top counts from 63 to 127, one near
+    # the bottom from 0 to 64
+    bent = 700 + np.where(codes < 63, codes, 63 + 3 * (codes - 63))
+    assert model.slope_gains(bent, 100.0, 5, 120.0)["slope_counts"] == pytest.approx(0.16 * 192)
+    assert model.slope_gains(bent, 100.0, 5, 20.0)["slope_counts"] == pytest.approx(0.16 * 66)
+    with pytest.raises(SystemExit, match="does not rise"):
+        model.slope_gains(np.full(128, 800.0), 100.0, 5, 64.0)
 
 
 def test_lock_band_without_a_bracket_fails():
