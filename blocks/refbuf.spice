@@ -16,15 +16,20 @@ Cclk_ref clk_ref vss 2f   $ wire
 * TSPC clocked by sel without the output clock device, so pass is low whenever sel is low
 * and a stale result never reaches the multiplexer. stay is stage 2 and goes high before pass
 * falls, which keeps the multiplexer make-before-break when the window closes.
+* A reference that rises while stay is still falling stops stage 2 half way and leaves both
+* multiplexer halves partly on, which stretched a ring period by 290 ps at ss_hot. The keeper
+* on pass finishes the discharge once pass starts to rise.
 XMf1 f1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum TSPC sizes
 XMf2 low sel f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMf3 low ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMf4 stay sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ precharge returns the ring soon after the window closes
-XMf5 stay low f2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1   $ three in series pull stay down, wide to open the window in time
-XMf6 f2 inj_en f3 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
-XMf7 f3 sel vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
+XMf7 stay sel f3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ sel on top, so the stack below is already discharged when the window opens
+XMf5 f3 low f2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XMf6 f2 inj_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XMf10 f3 pass f2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ keeper, weak beside the stack
+XMf11 stay inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ holds stay high with injection off, so a long divider hold never leaves it floating
 XMf8 pass stay vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ drives 10.5 um of multiplexer gates
-XMf9 pass stay vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XMf9 pass stay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Clow low vss 1f   $ wire
 Cstay stay vss 2f   $ wire
 Cpass pass vss 1f   $ wire

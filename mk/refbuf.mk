@@ -1,11 +1,21 @@
-# Reference buffer and divider benches (schematic)
-# The band and code put the ring near 800 MHz at tt; pick them again when the line or DAC moves.
-REFBUF_BAND ?= 5
-REFBUF_CODE ?= 40
+# Reference buffer, multiplexer and divider benches (schematic)
+# Band and code near 800 MHz in the core at each corner; pick them again when the line or DAC moves.
+BAND_tt = 5
+CODE_tt = 44
+BAND_ss_hot = 6
+CODE_ss_hot = 70
+BAND_ss_cold = 7
+CODE_ss_cold = 62
+BAND_ff_cold = 4
+CODE_ff_cold = 60
+BAND_ff_hot = 3
+CODE_ff_hot = 30
+REFBUF_BAND ?= $(or $(BAND_$(CORNER)),5)
+REFBUF_CODE ?= $(or $(CODE_$(CORNER)),44)
 REFBUF_RUNS = build/runs/refbuf
 REFBUF_SET = --param band=$(REFBUF_BAND) --param code=$(REFBUF_CODE)
 
-.PHONY: refstop window refbuf_levels
+.PHONY: refstop window refbuf_levels inject trim_search loop_zero
 
 refstop:
 	mkdir -p $(REFBUF_RUNS)
@@ -25,3 +35,26 @@ refbuf_levels:
 	$(PYTHON) sim/run.py benches/refbuf_levels.sp --corner $(CORNER) $(REFBUF_SET) \
 		--out $(REFBUF_RUNS)/levels_$(CORNER) > $(REFBUF_RUNS)/levels_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/levels_$(CORNER).log | grep ' = '
+
+# reference at set offsets from the ring's eighth edge, one line a cycle
+inject:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/inject.sp --corner $(CORNER) $(REFBUF_SET) \
+		--out $(REFBUF_RUNS)/inject_$(CORNER) > $(REFBUF_RUNS)/inject_$(CORNER).log
+	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_$(CORNER).log | grep ' = '
+
+# trim search on the calibration path, then the loop's error at the threshold with that trim
+trim_search:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/trim_search.sp --corner $(CORNER) $(REFBUF_SET) \
+		--out $(REFBUF_RUNS)/trim_search_$(CORNER) > $(REFBUF_RUNS)/trim_search_$(CORNER).log
+	grep -E '^conversion' $(REFBUF_RUNS)/trim_search_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/trim_search_$(CORNER).log | grep ' = '
+
+loop_zero: trim_search
+	$(PYTHON) sim/run.py benches/loop_zero.sp --corner $(CORNER) $(REFBUF_SET) \
+		--param trim=$$(sed -n 's/^trim_code = //p' $(REFBUF_RUNS)/trim_search_$(CORNER).log) \
+		--out $(REFBUF_RUNS)/loop_zero_$(CORNER) > $(REFBUF_RUNS)/loop_zero_$(CORNER).log
+	grep -E '^cycle' $(REFBUF_RUNS)/loop_zero_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/loop_zero_$(CORNER).log | grep ' = '
