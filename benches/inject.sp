@@ -92,9 +92,9 @@ let half = 0.5 * vdd_level
 
 * free-running ring
 tran 2p 30n 0 10p
-meas tran free_a when v(xcore.mux_out)=half rise=8
-meas tran free_b when v(xcore.mux_out)=half rise=24
-let ring_period = (free_b - free_a) / 16
+meas tran free_a when v(xcore.mux_out)=half rise=6
+meas tran free_b when v(xcore.mux_out)=half rise=18
+let ring_period = (free_b - free_a) / 12
 let t8_ps = 8 * ring_period * 1e12
 let ring_mhz = 1e-6 / ring_period
 meas tran ring_free when v(xcore.ring)=half rise=10

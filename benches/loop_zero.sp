@@ -71,9 +71,9 @@ let half = 0.5 * vdd_level
 
 * free-running ring
 tran 2p 30n 0 10p
-meas tran free_a when v(xcore.mux_out)=half rise=8
-meas tran free_b when v(xcore.mux_out)=half rise=24
-let t8 = (free_b - free_a) / 2
+meas tran free_a when v(xcore.mux_out)=half rise=6
+meas tran free_b when v(xcore.mux_out)=half rise=18
+let t8 = (free_b - free_a) * 8 / 12
 let ring_mhz = 8e-6 / t8
 
 * Restart on the third edge, then ten searched cycles. Cycles 1 and 2 settle at zero, 3 and 4
@@ -99,6 +99,10 @@ let below = -60p
 let above = 60p
 let found_below = 0
 let found_above = 0
+let start_path = 0
+let stop_path = 0
+let ring_to_mux = 0
+let ref_to_mux = 0
 let k = 1
 while k le cycles
 
@@ -130,12 +134,21 @@ while k le cycles
   meas tran mux_up when v(xcore.mux_out)=half rise=1 td=$&sel_up
   meas tran ring_free when v(xcore.ring)=half rise=3 td=$&ring_up
   meas tran mux_free when v(xcore.mux_out)=half rise=1 td=$&ring_free
+  meas tran ref_up when v(xcore.xrefbuf.ref)=half rise=1 td=$&from
+  meas tran start_up when v(xcore.tdc_start)=half rise=1 td=$&sel_up
+  meas tran stop_up when v(xcore.tdc_stop)=half rise=1 td=$&from
   let read = pause - 0.3n
   meas tran q4_level find v(q4) at=$&read
   let error = ring_up + mux_free - ring_free - mux_up
   let error_ps = error * 1e12
   let q4_bit = q4_level gt half
   let natural = error - previous + shift
+  if k gt 4
+    let start_path = start_path + (start_up - ring_up) / 6
+    let stop_path = stop_path + (stop_up - ref_up) / 6
+    let ring_to_mux = ring_to_mux + (mux_free - ring_free) / 6
+    let ref_to_mux = ref_to_mux + (mux_up - ref_up) / 6
+  end
   let target_ps = target * 1e12
   echo "cycle $&k: target_ps = $&target_ps error_ps = $&error_ps q4 = $&q4_bit"
   if k gt 2
@@ -162,6 +175,16 @@ let resolution_ps = (above - below) / 2 * 1e12
 echo "trim_code = $&trim_code"
 echo "loop_zero_ps = $&loop_zero_ps"
 echo "resolution_ps = $&resolution_ps"
+
+* paths near the threshold, means of cycles 5 to 10
+let start_path_ps = start_path * 1e12
+let stop_path_ps = stop_path * 1e12
+let ring_to_mux_ps = ring_to_mux * 1e12
+let ref_to_mux_ps = ref_to_mux * 1e12
+echo "start_path_ps = $&start_path_ps"
+echo "stop_path_ps = $&stop_path_ps"
+echo "ring_to_mux_ps = $&ring_to_mux_ps"
+echo "ref_to_mux_ps = $&ref_to_mux_ps"
 set wr_singlescale
 set wr_vecnames
 wrdata loop_zero.txt v(ref_in) v(xcore.xrefbuf.ref) v(xcore.ring) v(xcore.mux_out) v(xcore.sel) v(xcore.tdc_start) v(xcore.tdc_stop) v(q4)

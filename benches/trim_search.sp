@@ -73,6 +73,8 @@ let code = 0
 let step = 8
 let trials = vector(4)
 let delays = vector(4)
+let cal_start = 0
+let cal_stop = 0
 let k = 1
 stop when time > 8.5n
 tran 2p 48.6n 0 10p
@@ -95,6 +97,7 @@ while k le 4
   * the conversion
   let edge = 2.5n + k * 10n - 1n
   let read = pause - 0.5n
+  meas tran t_ref when v(xcore.xrefbuf.ref)=half rise=1 td=$&edge
   meas tran t_start when v(xcore.tdc_start)=half rise=1 td=$&edge
   meas tran t_stop when v(xcore.tdc_stop)=half rise=1 td=$&edge
   meas tran t_tap5 when v(xcore.xtdc.tap5)=half rise=1 td=$&edge
@@ -102,6 +105,8 @@ while k le 4
   let skew_ps = (t_start - t_stop) * 1e12
   let tap5_ps = (t_tap5 - t_start) * 1e12
   let delays[k - 1] = tap5_ps
+  let cal_start = cal_start + (t_start - t_ref) / 4
+  let cal_stop = cal_stop + (t_stop - t_ref) / 4
   let q4_bit = q4_level gt half
   echo "conversion $&k: trial_code = $&trial q4 = $&q4_bit start_minus_stop_ps = $&skew_ps start_to_tap5_ps = $&tap5_ps"
   if q4_bit
@@ -123,6 +128,10 @@ echo "results"
 echo "trim_code = $&code"
 echo "trim_lsb_ps = $&trim_lsb_ps"
 echo "centre_offset_ps = $&centre_offset_ps"
+let cal_start_ps = cal_start * 1e12
+let cal_stop_ps = cal_stop * 1e12
+echo "cal_start_ps = $&cal_start_ps"
+echo "cal_stop_ps = $&cal_stop_ps"
 set wr_singlescale
 set wr_vecnames
 wrdata trim_search.txt v(ref_in) v(xcore.xrefbuf.ref) v(xcore.ring) v(xcore.sel) v(xcore.tdc_start) v(xcore.tdc_stop)
