@@ -153,9 +153,10 @@ while k le edges
   let longest = 0
   let shortest = 1
   let edge_a = mux_up
+  let after = mux_up + 20p
   let n = 1
   while n le 7
-    meas tran edge_b when v(xcore.mux_out)=half rise=$&n td=$&mux_up
+    meas tran edge_b when v(xcore.mux_out)=half rise=$&n td=$&after
     let this = edge_b - edge_a
     let edge_a = edge_b
     let longest = longest + (this - longest) * (this gt longest)

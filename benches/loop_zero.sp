@@ -176,6 +176,19 @@ echo "trim_code = $&trim_code"
 echo "loop_zero_ps = $&loop_zero_ps"
 echo "resolution_ps = $&resolution_ps"
 
+* taps in the last cycle: the tap, and the centre cell and the cell after it, which set the
+* widths of counts 4 and 5
+let from = first + (cycles + 2) * t8 + shift - 1n
+foreach tap 1 4 5 6 8
+  meas tran tap$tap when v(xcore.xtdc.tap$tap)=half rise=1 td=$&from
+end
+let tap_ps = (tap4 - tap1 + tap8 - tap6) / 5 * 1e12
+let count4_ps = (tap5 - tap4) * 1e12
+let count5_ps = (tap6 - tap5) * 1e12
+echo "tap_ps = $&tap_ps"
+echo "count4_ps = $&count4_ps"
+echo "count5_ps = $&count5_ps"
+
 * paths near the threshold, means of cycles 5 to 10
 let start_path_ps = start_path * 1e12
 let stop_path_ps = stop_path * 1e12

@@ -1,17 +1,17 @@
 # Reference buffer, multiplexer and divider benches (schematic)
 # Band and code near 800 MHz in the core at each corner; pick them again when the line or DAC moves.
-BAND_tt = 5
-CODE_tt = 44
-BAND_ss_hot = 6
-CODE_ss_hot = 70
-BAND_ss_cold = 7
-CODE_ss_cold = 62
-BAND_ff_cold = 4
-CODE_ff_cold = 60
+BAND_tt = 4
+CODE_tt = 71
+BAND_ss_hot = 7
+CODE_ss_hot = 23
+BAND_ss_cold = 6
+CODE_ss_cold = 81
+BAND_ff_cold = 2
+CODE_ff_cold = 56
 BAND_ff_hot = 3
-CODE_ff_hot = 30
-REFBUF_BAND ?= $(or $(BAND_$(CORNER)),5)
-REFBUF_CODE ?= $(or $(CODE_$(CORNER)),44)
+CODE_ff_hot = 51
+REFBUF_BAND ?= $(or $(BAND_$(CORNER)),4)
+REFBUF_CODE ?= $(or $(CODE_$(CORNER)),71)
 REFBUF_RUNS = build/runs/refbuf
 REFBUF_SET = --param band=$(REFBUF_BAND) --param code=$(REFBUF_CODE)
 
