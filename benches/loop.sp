@@ -1,17 +1,26 @@
-Tutvane closed loop: six blocks, interface cells and the logic in d_cosim
+Tutvane closed loop: six blocks, interface cells and the logic in d_cosim, locking and then taking a reference phase step
 .include "header.spice"
 .include "design.spice"
 .include "build/cosim/tutvane_cosim.inc"
 
 * run settings
-.param cycles=96 ref_period=10n tmax=25p
-.param band=5 dac_preset=38
+* cycles bounds the run by count if lock never comes. After lock the run holds hold_cycles, steps
+* the reference by step and goes on for after_cycles.
+.param ref_mhz=100 cycles=96 hold_cycles=10 after_cycles=10 step=300p tmax=25p
+.param ref_period={1u/ref_mhz}
+.param band=5 dac_preset=38 trim=6
+.csparam ref_period={ref_period}
+.csparam cycles={cycles}
+.csparam hold_cycles={hold_cycles}
+.csparam after_cycles={after_cycles}
+.csparam step={step}
+.csparam vdd={vdd}
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reference, 100 MHz through 50 ohm
+* reference through 50 ohm, first rising edge at 2 ns
 vref ref_source 0 pulse(0 {vdd} 2n 100p 100p {ref_period/2-100p} {ref_period})
 rref ref_source ref_in 50
 
@@ -34,21 +43,31 @@ cl_q6 q6 0 2f
 cl_q7 q7 0 2f
 cl_q8 q8 0 2f
 
-* reset and register writes: band, then dac_preset, one reference cycle each
+* reset and register writes
+* One write a reference cycle from the third, each set up half a cycle before the rising edge that
+* samples it: band (address 1), dac_preset (2), trim (3).
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vwe we 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
+.param write_start={2n + 2.5 * ref_period}
+.func at(slot) {write_start + slot * ref_period}
 .func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
-vaddr0 addr0 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
-vaddr1 addr1 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
+vwe we 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {vdd} {at(3)} {vdd} {at(3)+100p} 0)
+vaddr0 addr0 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(1,0)} {at(1)} {bit(1,0)} {at(1)+100p} {bit(2,0)}
++ {at(2)} {bit(2,0)} {at(2)+100p} {bit(3,0)} {at(3)} {bit(3,0)} {at(3)+100p} 0)
+vaddr1 addr1 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(1,1)} {at(1)} {bit(1,1)} {at(1)+100p} {bit(2,1)}
++ {at(2)} {bit(2,1)} {at(2)+100p} {bit(3,1)} {at(3)} {bit(3,1)} {at(3)+100p} 0)
 vaddr2 addr2 0 0
 vaddr3 addr3 0 0
-vwdata0 wdata0 0 pwl(0 0 25n 0 25.1n {bit(band, 0)} 35n {bit(band, 0)} 35.1n {bit(dac_preset, 0)})
-vwdata1 wdata1 0 pwl(0 0 25n 0 25.1n {bit(band, 1)} 35n {bit(band, 1)} 35.1n {bit(dac_preset, 1)})
-vwdata2 wdata2 0 pwl(0 0 25n 0 25.1n {bit(band, 2)} 35n {bit(band, 2)} 35.1n {bit(dac_preset, 2)})
-vwdata3 wdata3 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 3)})
-vwdata4 wdata4 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 4)})
-vwdata5 wdata5 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 5)})
-vwdata6 wdata6 0 pwl(0 0 35n 0 35.1n {bit(dac_preset, 6)})
+vwdata0 wdata0 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,0)} {at(1)} {bit(band,0)} {at(1)+100p} {bit(dac_preset,0)}
++ {at(2)} {bit(dac_preset,0)} {at(2)+100p} {bit(trim,0)} {at(3)} {bit(trim,0)} {at(3)+100p} 0)
+vwdata1 wdata1 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,1)} {at(1)} {bit(band,1)} {at(1)+100p} {bit(dac_preset,1)}
++ {at(2)} {bit(dac_preset,1)} {at(2)+100p} {bit(trim,1)} {at(3)} {bit(trim,1)} {at(3)+100p} 0)
+vwdata2 wdata2 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,2)} {at(1)} {bit(band,2)} {at(1)+100p} {bit(dac_preset,2)}
++ {at(2)} {bit(dac_preset,2)} {at(2)+100p} {bit(trim,2)} {at(3)} {bit(trim,2)} {at(3)+100p} 0)
+vwdata3 wdata3 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,3)}
++ {at(2)} {bit(dac_preset,3)} {at(2)+100p} {bit(trim,3)} {at(3)} {bit(trim,3)} {at(3)+100p} 0)
+vwdata4 wdata4 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,4)} {at(2)} {bit(dac_preset,4)} {at(2)+100p} 0)
+vwdata5 wdata5 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,5)} {at(2)} {bit(dac_preset,5)} {at(2)+100p} 0)
+vwdata6 wdata6 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,6)} {at(2)} {bit(dac_preset,6)} {at(2)+100p} 0)
 vwdata7 wdata7 0 0
 
 * logic
@@ -74,14 +93,36 @@ ato_core [l_gate_en l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1
 aobserve [l_locked l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] [locked dac6 dac5 dac4 dac3 dac2 dac1 dac0] observe
 .model observe dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-.option method=trap
+.option method=trap klu
+.save v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en) v(xcore.sel) v(xcore.xrefbuf.ref)
 .tran 5p {cycles*ref_period} 0 {tmax}
 
 .control
+stop when v(locked) > 0.9
 run
+let now = time[length(time) - 1]
+if now < cycles * ref_period - ref_period
+  * Step in the reference's low phase, three quarters into a cycle, so the source never jumps
+  let edge = ceil((now - 2e-9) / ref_period)
+  let step_at = 2e-9 + (edge + hold_cycles + 0.75) * ref_period
+  let end_at = step_at + after_cycles * ref_period
+  let delay = 2e-9 + step
+  let high = ref_period / 2 - 100e-12
+  delete all
+  stop when time > $&step_at
+  resume
+  alter vref pulse = [ 0 $&vdd $&delay 100p 100p $&high $&ref_period ]
+  echo "step_at_s = $&step_at"
+  delete all
+  stop when time > $&end_at
+  resume
+end
+* the reference at the multiplexer, under a name that does not depend on refbuf's netlist
+let ref_mux = v(xcore.xrefbuf.ref)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en)
+wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en) v(xcore.sel) ref_mux
 quit
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock count, deterministic jitter and power of a closed-loop run, from its wrdata table."""
+"""Per-cycle log, lock count, deterministic jitter, step response and power of a closed-loop run."""
 import argparse
 import math
 import sys
@@ -16,11 +16,17 @@ COLUMNS = ["time", CLOCK_OUT, CLOCK_REF, LOCKED, *DAC_BITS, SUPPLY_CURRENT]
 TDC_BITS = [f"v(q{bit})" for bit in range(8)]
 RING = "v(xcore.ring)"
 INJECTION = "v(xcore.inj_en)"
-OPTIONAL = [*TDC_BITS, RING, INJECTION]
+SELECT = "v(xcore.sel)"
+REFERENCE = "ref_mux"
+OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE]
 
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
 CODE_TOLERANCE = 2
+# Cycles before a phase step whose mean error is the step response's zero
+STEP_BASELINE = 8
+# The step response has settled once it stays within this share of the step
+SETTLED_SHARE = 0.1
 
 
 class MeasureError(Exception):
@@ -184,9 +190,142 @@ def last_cycle_periods(out_edges, ref_rising, ratio):
     return found
 
 
-def measure(table, vdd, ratio=8, result=None):
+def cycle_periods(out_edges, ref_rising, falling):
+    """Output periods of each reference cycle, from the output edge nearest the clk_ref rising edge
+    before its sample to the one nearest the next rising edge; None where the run has no such edges.
+
+    clk_out lags clk_ref through the gate and buffer, so the output edges nearest to the reference
+    edges bound a cycle, and its last period is the one that ends on the injected edge."""
+    found = []
+    for sample in falling:
+        before = ref_rising[ref_rising < sample]
+        after = ref_rising[ref_rising > sample]
+        if len(before) == 0 or len(after) == 0 or len(out_edges) < 2:
+            found.append(None)
+            continue
+        first, last = (int(np.argmin(np.abs(out_edges - edge))) for edge in (before[-1], after[0]))
+        found.append(periods(out_edges[first:last + 1]) if last > first else None)
+    return found
+
+
+def stop_edges(reference, falling, period):
+    """The reference's rising edge at the multiplexer that stops the TDC in each cycle: the last one
+    before the cycle's falling-edge sample and within a reference period of it, else NaN."""
+    stops = np.full(len(falling), np.nan)
+    for index, sample in enumerate(falling):
+        before = reference[(reference < sample) & (reference > sample - period)]
+        if len(before):
+            stops[index] = before[-1]
+    return stops
+
+
+def eight_period_errors(table, vdd, stops, period):
+    """Eight-period error at each stop in seconds, positive when the ring is late (slow), or None where
+    the table has no ring, select or reference column.
+
+    The ring's own eighth rising edge is the ring edge inside a select window, and the window encloses
+    exactly one. The one nearest the stop is taken, and a stop with none within half a reference period
+    gets NaN. The ring node keeps its own edge while the multiplexer passes the reference."""
+    if RING not in table or SELECT not in table:
+        return None
+    half = vdd / 2
+    time = table["time"]
+    ring = crossings(time, table[RING], half, rising=True)
+    ring = ring[np.interp(ring, time, table[SELECT]) > half]
+    errors = np.full(len(stops), np.nan)
+    if len(ring) == 0:
+        return errors
+    for index, stop in enumerate(stops):
+        if np.isnan(stop):
+            continue
+        nearest = ring[int(np.argmin(np.abs(ring - stop)))]
+        if abs(nearest - stop) <= period / 2:
+            errors[index] = nearest - stop
+    return errors
+
+
+def find_step(reference, step):
+    """Index of the first reference edge after a phase step of about step seconds (positive when the
+    reference comes later), and the measured step. Exactly one reference period may differ from the
+    median by more than half the step, in the step's direction."""
+    if len(reference) < 3:
+        raise MeasureError("fewer than three reference edges at the multiplexer, no phase step to find")
+    spacing = np.diff(reference)
+    moved = spacing - np.median(spacing)
+    beyond = np.flatnonzero(moved * np.sign(step) > abs(step) / 2)
+    if len(beyond) != 1:
+        raise MeasureError(f"{len(beyond)} reference periods moved by more than half of the "
+                           f"{step * 1e12:.0f} ps step, exactly one expected")
+    if np.any(np.abs(np.delete(moved, beyond)) > abs(step) / 2):
+        raise MeasureError("a reference period moved against the step's direction")
+    return int(beyond[0]) + 1, float(moved[beyond[0]])
+
+
+def step_response(errors, stops, step_edge, after=None):
+    """Eight-period errors from the step's cycle to the last cycle that has one, less their mean over
+    STEP_BASELINE cycles before the step (seconds); returns (step cycle, response). after, if given,
+    is the least number of cycles that the response must hold."""
+    matches = np.flatnonzero(np.isclose(stops, step_edge, rtol=0, atol=1e-15))
+    if len(matches) == 0:
+        raise MeasureError("no cycle is stopped by the first reference edge after the step")
+    cycle = int(matches[0])
+    if cycle < STEP_BASELINE:
+        raise MeasureError(f"the step comes {cycle} cycles into the run, {STEP_BASELINE} needed before it")
+    baseline = errors[cycle - STEP_BASELINE:cycle]
+    response = np.asarray(errors[cycle:], dtype=float)
+    while len(response) and np.isnan(response[-1]):
+        response = response[:-1]
+    if len(response) < (after or 1):
+        raise MeasureError(f"{len(response)} cycles with an error after the step, {after or 1} needed")
+    if np.any(np.isnan(baseline)) or np.any(np.isnan(response)):
+        raise MeasureError("the ring has no edge in the window near a stop around the step")
+    return cycle, response - float(np.mean(baseline))
+
+
+def settle_cycles(response, step):
+    """Cycles from the step until the response stays within SETTLED_SHARE of the step, or None."""
+    outside = np.flatnonzero(np.abs(response) > SETTLED_SHARE * abs(step))
+    settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    return settled if settled < len(response) else None
+
+
+def agreement(response, model, step):
+    """Largest difference between two step responses, cycle by cycle, in percent of the step."""
+    model = np.asarray(model, dtype=float)
+    if len(model) == 0:
+        raise MeasureError("the model's step response is empty")
+    if len(response) < len(model):
+        raise MeasureError(f"{len(response)} transistor cycles after the step, the model gives {len(model)}")
+    return float(np.max(np.abs(np.asarray(response[:len(model)]) - model))) / abs(step) * 100
+
+
+def read_response(path):
+    """Per-cycle step response in seconds from a file of picosecond values, one a line; # starts a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        values.append(value * 1e-12)
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return np.array(values)
+
+
+def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None):
     """Every figure of the run in a dict; a figure that can't be computed is None, with a reason in notes.
 
+    step is the reference's phase step in seconds (None for a run without one), model the model's
+    response to it cycle by cycle, and after the cycles of response compared (default: the model's).
     The dict is filled as the figures are found, so a caller that passes its own still has the code
     sequence when a later step raises.
     """
@@ -200,11 +339,24 @@ def measure(table, vdd, ratio=8, result=None):
     if len(falling) == 0:
         raise MeasureError("no clk_ref falling edges, no reference cycle to sample")
     out_edges = crossings(time, table[CLOCK_OUT], half, rising=True)
+    period = float(np.median(np.diff(ref_rising))) if len(ref_rising) > 1 else float(time[-1] - time[0])
 
-    result.update(codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
-                  lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None,
-                  power_mw=None, periods_ps=None, spread_ps=None, notes=[])
+    result.update(ratio=ratio, codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
+                  lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None, errors_ps=None,
+                  power_mw=None, periods_ps=None, spread_ps=None, notes=[],
+                  step_ps=None, step_cycle=None, settle_cycles=None, response_ps=None, agree_pct=None)
     count = result["lock_cycles"]
+
+    # eight-period error at each stop
+    reference = crossings(time, table[REFERENCE], half, rising=True) if REFERENCE in table else None
+    stops = None if reference is None else stop_edges(reference, falling, period)
+    errors = None if stops is None else eight_period_errors(table, vdd, stops, period)
+    result["errors_ps"] = None if errors is None else errors * 1e12
+
+    # output periods of each locked cycle
+    each = cycle_periods(out_edges, ref_rising, falling)
+    result["cycle_periods_ps"] = [None if found is None or not flag else found * 1e12
+                                  for found, flag in zip(each, locked)]
 
     # free-running error, after the code sequence so a failure here still leaves it printed
     error = start_error(table, vdd, ratio)
@@ -222,32 +374,65 @@ def measure(table, vdd, ratio=8, result=None):
 
     if count == 0:
         result["notes"].append("no dj_pp_ps or power_mw: lock is not held at the end of the run")
+        if step is not None:
+            result["notes"].append("no step response: lock is not held at the end of the run")
         return result
 
+    # phase step
+    skipped = set()
+    if step is not None:
+        if errors is None:
+            raise MeasureError(f"a step response needs the columns {RING}, {SELECT} and {REFERENCE}")
+        edge, moved = find_step(reference, step)
+        cycle, response = step_response(errors, stops, reference[edge], after or (None if model is None else len(model)))
+        result.update(step_ps=moved * 1e12, step_cycle=cycle, response_ps=response * 1e12,
+                      settle_cycles=settle_cycles(response, moved))
+        if model is not None:
+            result["agree_pct"] = agreement(response, model, moved)
+        # The cycle before the step ends on the first late edge, so its injected period holds the step
+        skipped.add(cycle - 1)
+
     # locked window
-    first_sample = falling[len(falling) - count]
+    first_cycle = len(falling) - count
+    inside = [each[cycle] for cycle in range(first_cycle, len(falling)) if cycle not in skipped]
+    if any(found is None for found in inside[:-1]):
+        raise MeasureError("a locked cycle has no output edges at its reference edges")
+    inside = [found for found in inside if found is not None]
+    spread = np.concatenate(inside) if inside else np.array([])
+    if len(spread) < ratio:
+        raise MeasureError(f"{len(spread) + 1 if len(spread) else 0} clk_out rising edges in the locked window, "
+                           f"at least {ratio + 1} needed")
+    result["dj_pp_ps"] = float(spread.max() - spread.min()) * 1e12
+
+    first_sample = falling[first_cycle]
     before = ref_rising[ref_rising <= first_sample]
     start = before[-1] if len(before) else ref_rising[0]
-    end = ref_rising[-1]
-
-    # clk_out lags clk_ref through the gate and buffer, so the output edges nearest to the window's
-    # reference edges bound it. A plain time window would drop the last period, which holds the
-    # injected edge.
-    first, last = (int(np.argmin(np.abs(out_edges - edge))) for edge in (start, end))
-    window = out_edges[first:last + 1]
-    if len(window) < 9:
-        raise MeasureError(f"{len(window)} clk_out rising edges in the locked window, at least 9 needed")
-    spread = periods(window)
-    result["dj_pp_ps"] = float(spread.max() - spread.min()) * 1e12
-    result["power_mw"] = average_power(time, table[SUPPLY_CURRENT], vdd, start, end) * 1e3
+    result["power_mw"] = average_power(time, table[SUPPLY_CURRENT], vdd, start, ref_rising[-1]) * 1e3
     return result
 
 
+def cycle_line(result, cycle):
+    """One reference cycle: TDC count, DAC code, lock, eight-period error, and for a locked cycle the
+    spread of its output periods and its injected (last) period."""
+    counts, errors = result.get("counts"), result.get("errors_ps")
+    locked = result["locked"][cycle]
+    words = [f"cycle {cycle}"]
+    if counts is not None:
+        words.append(f"count {counts[cycle]}")
+    words += [f"code {result['codes'][cycle]}", f"locked {int(locked)}"]
+    if errors is not None and not np.isnan(errors[cycle]):
+        words.append(f"error_ps {errors[cycle]:.1f}")
+    found = (result.get("cycle_periods_ps") or [None] * (cycle + 1))[cycle]
+    if found is not None and len(found):
+        words.append(f"spread_ps {found.max() - found.min():.1f} injected_ps {found[-1]:.1f}")
+        if len(found) != result.get("ratio", len(found)):
+            words.append(f"periods {len(found)}")
+    return " ".join(words)
+
+
 def print_cycles(result):
-    counts = result.get("counts")
-    for cycle, (code, locked) in enumerate(zip(result.get("codes", []), result.get("locked", []))):
-        count = "" if counts is None else f"count {counts[cycle]} "
-        print(f"cycle {cycle} {count}code {code} locked {int(locked)}")
+    for cycle in range(len(result.get("codes", []))):
+        print(cycle_line(result, cycle))
 
 
 def main(argv=None):
@@ -255,13 +440,20 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata output of the closed-loop deck")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage of the run (V)")
     parser.add_argument("--ratio", type=int, default=8, help="output periods per reference period")
+    parser.add_argument("--step-ps", type=float, help="phase step of the reference (ps, positive when later)")
+    parser.add_argument("--model", help="the model's step response, one eight-period error in ps a cycle")
+    parser.add_argument("--after", type=int, help="cycles after the step that must have an error (default: the model's)")
     args = parser.parse_args(argv)
 
     result = {}
     try:
         if args.vdd <= 0 or args.ratio < 1:
             raise MeasureError("--vdd and --ratio must be positive")
-        measure(read_table(args.table, optional=OPTIONAL), args.vdd, args.ratio, result)
+        if args.model and args.step_ps is None:
+            raise MeasureError("--model needs --step-ps")
+        model = read_response(args.model) if args.model else None
+        step = None if args.step_ps is None else args.step_ps * 1e-12
+        measure(read_table(args.table, optional=OPTIONAL), args.vdd, args.ratio, result, step, model, args.after)
     except MeasureError as problem:
         print_cycles(result)
         print(f"measure.py: {problem}", file=sys.stderr)
@@ -270,6 +462,18 @@ def main(argv=None):
     print_cycles(result)
     if result.get("start_error_ps") is not None:
         print(f"start_error_ps = {result['start_error_ps']:.1f}")
+    if result["response_ps"] is not None:
+        for index, value in enumerate(result["response_ps"]):
+            print(f"step cycle {index} response_ps {value:.1f}")
+        print(f"step_ps = {result['step_ps']:.1f}")
+        print(f"step_cycle = {result['step_cycle']}")
+        if result["settle_cycles"] is not None:
+            print(f"settle_cycles = {result['settle_cycles']}")
+        else:
+            result["notes"].append("the step response never stays within "
+                                   f"{SETTLED_SHARE * 100:.0f} % of the step")
+    if result["agree_pct"] is not None:
+        print(f"agree_pct = {result['agree_pct']:.1f}")
     print(f"lock_cycles = {result['lock_cycles']}")
     if result["dj_pp_ps"] is not None:
         print(f"dj_pp_ps = {result['dj_pp_ps']:.2f}")

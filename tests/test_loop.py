@@ -1,7 +1,9 @@
-"""Preset choice, MOSFET count and deck parameters of the closed-loop runner."""
+"""Preset choice, free-ring measurement, MOSFET count and deck parameters of the closed-loop runner."""
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sim"))
@@ -10,15 +12,12 @@ import loop  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_band_table_reads_every_line():
-    table = loop.band_table((CASES / "band_log.txt").read_text())
-    assert sorted(table) == [4, 5, 6]
-    assert table[5] == [(0, 700.0), (64, 790.0), (127, 850.0)]
-
-
-def test_band_table_without_lines_fails():
-    with pytest.raises(SystemExit, match="no 'band B code C"):
-        loop.band_table("f_low_mhz = 400\n")
+def band_log(path):
+    """{band: [(code, MHz), ...]} from a hand-written band table."""
+    table = {}
+    for band, code, mhz in re.findall(r"^band (\d+) code (\d+): f_mhz = (\S+)", path.read_text(), re.M):
+        table.setdefault(int(band), []).append((int(code), float(mhz)))
+    return {band: sorted(points) for band, points in table.items()}
 
 
 def test_code_for_inverts_a_known_quadratic():
@@ -38,7 +37,7 @@ def test_code_for_two_points_is_a_line():
 
 
 def test_choose_preset_starts_slow_by_the_error():
-    table = loop.band_table((CASES / "band_log.txt").read_text())
+    table = band_log(CASES / "band_log.txt")
     band, preset, lock_code = loop.choose_preset(table, reference_period=10e-9)
     # Band 5 holds 800 MHz and 776.7 MHz; band 6 starts above both, band 4 ends below
     assert band == 5
@@ -106,27 +105,95 @@ def test_supply_of_missing_vdd_fails(tmp_path):
     assert loop.supply_of(header) == 1.71
 
 
-def test_corrected_preset_moves_toward_the_error():
-    def curve(code):
-        return 700.0 + 2.0 * code - 0.004 * code * code
-    points = [(code, curve(code)) for code in (0, 64, 127)]
-    per_code = 8 / curve(50) / 1e6 - 8 / curve(51) / 1e6
-    # Measured 121 ps slow at code 50: the preset must go 179 ps further slow, to lower codes
-    expected = round(50 + (121e-12 - 300e-12) / per_code)
-    assert loop.corrected_preset(50, 121e-12, points) == expected
-    assert expected < 50
-    # Measured 500 ps slow: move up, toward the target
-    assert loop.corrected_preset(50, 500e-12, points) > 50
-    # Already right: stays
-    assert loop.corrected_preset(50, 300e-12, points) == 50
+def test_set_params_rejects_an_unknown_name(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param cycles=72 ref_period=10n\n")
+    with pytest.raises(SystemExit, match="no .param ref_mhz"):
+        loop.set_params(deck, [("ref_mhz", "75")])
 
 
-def test_corrected_preset_clamps_to_the_code_range():
-    points = [(0, 700.0), (64, 790.0), (127, 850.0)]
-    assert loop.corrected_preset(5, -3e-9, points) == 0
-    assert loop.corrected_preset(120, 3e-9, points) == 127
+# free-running ring
+
+def test_band_estimate_follows_the_band_ratio():
+    # Bands 1.15 apart: band 3 at 600 MHz puts 800 MHz near band 5.06
+    low, high = (3, 600.0), (5, 600.0 * 1.15 ** 2)
+    assert loop.band_estimate(low, high, 800.0) == 5
+    assert loop.band_estimate(low, high, 600.0 / 1.15) == 2
+    # Far outside the bands, the estimate stops at the end bands
+    assert loop.band_estimate(low, high, 5000.0) == 7
+    assert loop.band_estimate(low, high, 50.0) == 0
 
 
-def test_corrected_preset_rejects_a_falling_curve():
-    with pytest.raises(SystemExit, match="does not rise"):
-        loop.corrected_preset(50, 0.0, [(0, 900.0), (127, 800.0)])
+def test_band_estimate_rejects_a_ring_that_slows_with_band():
+    with pytest.raises(SystemExit, match="does not speed up"):
+        loop.band_estimate((3, 800.0), (5, 700.0), 750.0)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(16, 700.0), (64, 760.0), (112, 790.0)], 6),    # 800 MHz is above the band
+    ([(16, 790.0), (64, 850.0), (112, 900.0)], 4),    # 776.7 MHz, the start, is below it
+    ([(16, 740.0), (64, 805.0), (112, 850.0)], None),
+])
+def test_next_band_moves_toward_the_frequencies(points, expected):
+    assert loop.next_band(5, points, 10e-9) == expected
+
+
+def test_next_band_stops_at_the_end_bands():
+    assert loop.next_band(7, [(16, 600.0), (112, 700.0)], 10e-9) is None
+    assert loop.next_band(0, [(16, 900.0), (112, 950.0)], 10e-9) is None
+
+
+def write_ring(path, period, start=0.3e-9, end=20e-9, vdd=1.8):
+    """wrdata table of a square ring of the given period with 40 ps ramps."""
+    points, level, time = [(0.0, 0.0)], 0.0, start
+    while time < end - 50e-12:
+        new = vdd - level
+        points += [(time - 20e-12, level), (time + 20e-12, new)]
+        level, time = new, time + period / 2
+    points.append((end, level))
+    grid = np.unique(np.concatenate([np.arange(0, end, 7e-12), [t for t, _ in points]]))
+    values = np.interp(grid, *zip(*points))
+    path.write_text(" time v(xcore.ring)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(grid, values)))
+    return path
+
+
+@pytest.mark.parametrize("period, expected", [(1.25e-9, 800.0), (1.6e-9, 625.0)])
+def test_ring_frequency_known_answer(tmp_path, period, expected):
+    path = write_ring(tmp_path / "ring.dat", period)
+    assert loop.ring_frequency(path, 1.8) == pytest.approx(expected, rel=1e-4)
+
+
+def test_ring_frequency_skips_the_start(tmp_path):
+    # A slow first cycle before the settle time does not count
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9, start=1.9e-9)
+    assert loop.ring_frequency(path, 1.8) == pytest.approx(800.0, rel=1e-4)
+
+
+def test_ring_frequency_with_too_few_edges_fails(tmp_path):
+    path = write_ring(tmp_path / "ring.dat", 4e-9, end=12e-9)
+    with pytest.raises(SystemExit, match="ring edges"):
+        loop.ring_frequency(path, 1.8)
+
+
+def test_ring_frequency_of_a_garbled_table_fails(tmp_path):
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        loop.ring_frequency(path, 1.8)
+
+
+def test_ring_deck_sets_active_low_controls():
+    text = loop.ring_deck([(5, 41), (2, 127)], 10e-9, trim=6)
+    first, second = text.split("wrdata ring_5_41.dat")
+    # Code 41 is 0101001: bits 0, 3 and 5 are set, so their core inputs go low
+    levels = dict(re.findall(r"alter vdac(\d) dc = (\d) \* vdd", first))
+    assert levels == {"0": "0", "1": "1", "2": "1", "3": "0", "4": "1", "5": "0", "6": "1"}
+    assert dict(re.findall(r"alter vband(\d) dc = (\d) \* vdd", first)) == {"0": "0", "1": "1", "2": "0"}
+    assert set(re.findall(r"alter vdac\d dc = (\d) \* vdd", second)) == {"0"}
+    # Trim 6 is 0110, held through the whole run
+    assert re.findall(r"^vtrim(\d) trim\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
+        ("0", "1"), ("1", "0"), ("2", "0"), ("3", "1")]
+    assert "wrdata ring_2_127.dat" in second
+    assert ".param ref_period=1e-08" in text

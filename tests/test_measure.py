@@ -253,7 +253,7 @@ def test_cli_prints_figures(tmp_path, capsys):
     assert [found[f"period_{index}_ps"] for index in range(1, 9)] == pytest.approx(SHORT_LAST, abs=0.02)
     assert found["spread_ps"] == pytest.approx(40.0, abs=0.02)
     assert out.splitlines()[:3] == ["cycle 0 code 60 locked 0", "cycle 1 code 55 locked 0",
-                                    "cycle 2 code 50 locked 1"]
+                                    "cycle 2 code 50 locked 1 spread_ps 40.0 injected_ps 1245.0"]
 
 
 def test_cli_without_lock_prints_no_jitter_or_power(tmp_path, capsys):
@@ -447,3 +447,257 @@ def test_start_error_too_early_fails():
     table = with_ring(build_run([30] * 12, [0] * 12), 1250 * PS, FIRST_REF_EDGE + 2 * REF_PERIOD)
     with pytest.raises(measure.MeasureError, match="free-running ring edges"):
         measure.start_error(table, VDD)
+
+
+# eight-period error, per-cycle periods and the phase step
+
+STEP = 300 * PS
+WINDOW_BEFORE = 300 * PS
+WINDOW_AFTER = 350 * PS
+REF_MUX_DELAY = 60 * PS
+
+
+def physical_run(errors, step_cycle=None, codes=None, locked=None, step=STEP):
+    """Closed-loop table built from each cycle's eight-period error (ps), with the reference stepping by
+    step at the rising edge of step_cycle.
+
+    The ring restarts on each injected reference edge and runs eight equal periods whose sum is the next
+    reference period plus the next cycle's error, so the injected period is a ring period less that
+    error. The ring's own eighth edge lies inside a select window, and its seven other edges outside."""
+    count = len(errors)
+    codes = codes or [50] * count
+    locked = locked or [1] * count
+    rising = FIRST_REF_EDGE + REF_PERIOD * np.arange(count + 1)
+    if step_cycle is not None:
+        rising[step_cycle:] += step
+    falling = rising[:count] + REF_PERIOD / 2
+    end = rising[-1] + 3e-9
+    errors_s = np.asarray(list(errors) + [0.0]) * PS
+
+    injected = rising + REF_MUX_DELAY
+    out_edges, ring_edges, windows = [], [], []
+    for cycle in range(count):
+        ring_period = (injected[cycle + 1] - injected[cycle] + errors_s[cycle + 1]) / 8
+        out_edges += [injected[cycle] + OUT_DELAY + index * ring_period for index in range(8)]
+        ring_edges += [injected[cycle] + index * ring_period for index in range(1, 8)]
+        own = injected[cycle] + errors_s[cycle]
+        ring_edges.append(own)
+        windows.append((own - WINDOW_BEFORE, own + WINDOW_AFTER))
+    out_edges.append(injected[count] + OUT_DELAY)
+    ring_edges = sorted(edge for edge in ring_edges if edge > RAMP)
+
+    def square(edges):
+        edges = np.asarray(edges)
+        middles = edges[:-1] + np.diff(edges) / 2
+        return ramps([(time, VDD) for time in edges] + [(time, 0.0) for time in middles], 0.0, end)
+
+    ref = ramps([(time, VDD) for time in rising] + [(time, 0.0) for time in falling], 0.0, end)
+    ref_mux = ramps([(time + REF_MUX_DELAY, VDD) for time in rising] +
+                    [(time + REF_MUX_DELAY, 0.0) for time in falling], 0.0, end)
+    select = ramps([(start, VDD) for start, _ in windows] + [(stop, 0.0) for _, stop in windows], 0.0, end)
+    changes = rising[:count] + DAC_DELAY
+    bits = [ramps([(time, VDD * ((code >> bit) & 1)) for time, code in zip(changes, codes)],
+                  VDD * ((codes[0] >> bit) & 1), end) for bit in range(7)]
+    lock = ramps([(time, VDD * bool(flag)) for time, flag in zip(changes, locked)], VDD * bool(locked[0]), end)
+    signals = {"v(clk_out)": square(out_edges), measure.CLOCK_REF: ref, measure.REFERENCE: ref_mux,
+               measure.SELECT: select, measure.RING: square(ring_edges), measure.LOCKED: lock,
+               measure.SUPPLY_CURRENT: [(0.0, -5e-3), (end, -5e-3)]}
+    signals.update({f"v(dac{bit})": points for bit, points in enumerate(bits)})
+
+    grid = np.arange(0.0, end, 50 * PS)
+    grid = np.unique(np.concatenate([grid, [end], *[[time for time, _ in points] for points in signals.values()]]))
+    table = {"time": grid}
+    table.update({name: np.interp(grid, *zip(*points)) for name, points in signals.items()})
+    return table
+
+
+def step_errors(after):
+    """Sixteen cycles before the step dithering +-10 ps, the step's cycle at -300, then after."""
+    return [10.0, -10.0] * 8 + [-300.0] + list(after)
+
+
+def test_eight_period_error_known_answer():
+    errors = [40.0, -25.0, 0.0, 120.0, -200.0, 15.0]
+    result = measure.measure(physical_run(errors), VDD)
+    assert result["errors_ps"] == pytest.approx(errors, abs=0.5)
+
+
+def test_eight_period_error_ignores_ring_edges_outside_the_window():
+    table = physical_run([30.0] * 4)
+    # A ring edge 5 ps after the stop, but with the window closed, must not be taken
+    table[measure.SELECT] = np.where((table["time"] > FIRST_REF_EDGE + REF_PERIOD - 400 * PS)
+                                     & (table["time"] < FIRST_REF_EDGE + REF_PERIOD + 400 * PS), 0.0,
+                                     table[measure.SELECT])
+    result = measure.measure(table, VDD)
+    assert np.isnan(result["errors_ps"][1])
+    assert result["errors_ps"][[0, 2, 3]] == pytest.approx([30.0] * 3, abs=0.5)
+
+
+def test_eight_period_error_absent_without_columns():
+    table = physical_run([0.0] * 4)
+    del table[measure.SELECT]
+    assert measure.measure(table, VDD)["errors_ps"] is None
+
+
+@pytest.mark.parametrize("errors", [[0.0, 30.0, 0.0, -45.0, 0.0], [0.0, -45.0, 0.0, 30.0, 0.0]])
+def test_cycle_spread_and_injected_period(errors):
+    result = measure.measure(physical_run(errors), VDD)
+    # Cycle k's injected period is a ring period less the next cycle's error, and the spread is that error
+    for cycle in range(4):
+        found = result["cycle_periods_ps"][cycle]
+        ring = (REF_PERIOD / PS + errors[cycle + 1]) / 8
+        assert len(found) == 8
+        assert found[-1] == pytest.approx(ring - errors[cycle + 1], abs=0.05)
+        assert found.max() - found.min() == pytest.approx(abs(errors[cycle + 1]), abs=0.05)
+    spread = np.concatenate(result["cycle_periods_ps"][:4])
+    assert result["dj_pp_ps"] == pytest.approx(spread.max() - spread.min(), abs=0.05)
+
+
+def test_cycle_line_prints_every_figure():
+    result = measure.measure(with_taps(physical_run([0.0, 24.0, 0.0]), [4, 4, 5]), VDD)
+    line = measure.cycle_line(result, 0)
+    assert line == "cycle 0 count 4 code 50 locked 1 error_ps 0.0 spread_ps 24.0 injected_ps 1229.0"
+
+
+def test_cycle_line_leaves_out_periods_of_unlocked_cycles():
+    result = measure.measure(physical_run([0.0, 24.0, 0.0], locked=[0, 1, 1]), VDD)
+    assert measure.cycle_line(result, 0) == "cycle 0 code 50 locked 0 error_ps 0.0"
+
+
+def test_step_response_known_answer():
+    after = [-12.0, 4.0, 10.0, -10.0, 10.0]
+    result = measure.measure(physical_run(step_errors(after), step_cycle=16), VDD, step=STEP)
+    assert result["step_cycle"] == 16
+    assert result["step_ps"] == pytest.approx(300.0, abs=0.5)
+    # The baseline's mean is zero, so the response is the error itself
+    assert result["response_ps"] == pytest.approx([-300.0] + after, abs=0.5)
+    assert result["settle_cycles"] == 1
+
+
+def test_step_response_is_taken_from_the_baseline_mean():
+    errors = [e + 20.0 for e in step_errors([0.0] * 4)]
+    result = measure.measure(physical_run(errors, step_cycle=16), VDD, step=STEP)
+    assert result["response_ps"] == pytest.approx([-300.0, 0, 0, 0, 0], abs=0.5)
+
+
+def test_step_cycle_is_left_out_of_the_jitter():
+    # The cycle before the step ends on the first late edge, 300 ps long. Without it, a +-10 ps dither
+    # gives injected periods of 1241.25 and 1258.75 ps, and the other periods lie between.
+    result = measure.measure(physical_run(step_errors([10.0, -10.0] * 3), step_cycle=16), VDD, step=STEP)
+    assert result["dj_pp_ps"] == pytest.approx(17.5, abs=0.05)
+    plain = measure.measure(physical_run(step_errors([10.0, -10.0] * 3), step_cycle=16), VDD)
+    assert plain["dj_pp_ps"] > 300.0
+
+
+@pytest.mark.parametrize("late, expected", [([50.0, 0.0, 0.0, 0.0], 2), ([0.0, 0.0, -50.0, 0.0], 4),
+                                            ([0.0] * 4, 1)])
+def test_settle_cycles(late, expected):
+    result = measure.measure(physical_run(step_errors(late + [0.0]), step_cycle=16), VDD, step=STEP)
+    assert result["settle_cycles"] == expected
+
+
+def test_settle_never_reached():
+    assert measure.settle_cycles(np.array([-300.0, 0.0, 0.0, 60.0]) * PS, STEP) is None
+
+
+@pytest.mark.parametrize("model, expected", [
+    ([-280.0, 0.0, 0.0, 30.0], 10.0),    # worst gap last
+    ([-330.0, 0.0, 0.0, 20.0], 10.0),    # worst gap first
+    ([-300.0, 0.0, 0.0, 0.0], 0.0),
+    ([300.0, 0.0, 0.0, 0.0], 200.0),     # a model of the wrong sign
+])
+def test_agreement_picks_the_largest_gap(model, expected):
+    result = measure.measure(physical_run(step_errors([0.0] * 4), step_cycle=16), VDD, step=STEP,
+                             model=np.array(model) * PS)
+    assert result["agree_pct"] == pytest.approx(expected, abs=0.2)
+
+
+def test_agreement_needs_the_model_cycles():
+    with pytest.raises(measure.MeasureError, match="6 needed"):
+        measure.measure(physical_run(step_errors([0.0] * 3), step_cycle=16), VDD, step=STEP,
+                        model=np.zeros(6))
+
+
+def test_step_against_its_direction_fails():
+    with pytest.raises(measure.MeasureError, match="exactly one expected"):
+        measure.measure(physical_run(step_errors([0.0] * 4), step_cycle=16), VDD, step=-STEP)
+
+
+def test_missing_step_fails():
+    with pytest.raises(measure.MeasureError, match="0 reference periods"):
+        measure.measure(physical_run([0.0] * 20), VDD, step=STEP)
+
+
+def test_two_steps_fail():
+    edges = FIRST_REF_EDGE + REF_PERIOD * np.arange(24)
+    edges[16:] += STEP
+    edges[19:] += STEP
+    with pytest.raises(measure.MeasureError, match="2 reference periods"):
+        measure.find_step(edges, STEP)
+    edges[19:] -= 2 * STEP
+    with pytest.raises(measure.MeasureError, match="against the step"):
+        measure.find_step(edges, STEP)
+
+
+def test_step_too_early_fails():
+    with pytest.raises(measure.MeasureError, match="8 needed"):
+        measure.measure(physical_run([0.0] * 4 + [-300.0] + [0.0] * 4, step_cycle=4), VDD, step=STEP)
+
+
+def test_step_without_ring_columns_fails():
+    table = physical_run(step_errors([0.0] * 4), step_cycle=16)
+    del table[measure.RING]
+    with pytest.raises(measure.MeasureError, match="needs the columns"):
+        measure.measure(table, VDD, step=STEP)
+
+
+# the model's response file
+
+def test_read_response_known_answer(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text("# model\n-300.0\n 12.5 # first after\n\n-4\n")
+    assert list(measure.read_response(path) / PS) == pytest.approx([-300.0, 12.5, -4.0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("-300\n12.5x\n", "not a number"),
+    ("-300\nnan\n", "NaN"),
+    ("# nothing\n", "no values"),
+])
+def test_read_response_bad_file_fails(tmp_path, text, message):
+    path = tmp_path / "model.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_response(path)
+
+
+def test_cli_step_and_agreement(tmp_path, capsys):
+    table = physical_run(step_errors([-12.0, 4.0, 0.0, 0.0]), step_cycle=16)
+    columns = measure.COLUMNS + [measure.RING, measure.SELECT, measure.REFERENCE]
+    path = write_table(table, tmp_path / "loop.dat", columns)
+    model = tmp_path / "model.txt"
+    model.write_text("-290\n0\n0\n0\n0\n")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD, "--step-ps", 300, "--model", model)
+    assert status == 0, err
+    found = figures(out)
+    assert found["agree_pct"] == pytest.approx(4.0, abs=0.2)
+    assert found["step_ps"] == pytest.approx(300.0, abs=0.5)
+    assert found["settle_cycles"] == 1
+    assert "step cycle 0 response_ps -300.0" in out.splitlines()
+    assert any(line.startswith("cycle 16 code 50 locked 1 error_ps -300.0 ") for line in out.splitlines())
+
+
+def test_cli_missing_model_file_fails(tmp_path, capsys):
+    table = physical_run(step_errors([0.0] * 4), step_cycle=16)
+    path = write_table(table, tmp_path / "loop.dat", measure.COLUMNS + [measure.RING, measure.SELECT, measure.REFERENCE])
+    status, out, err = run_cli(capsys, path, "--vdd", VDD, "--step-ps", 300, "--model", tmp_path / "none.txt")
+    assert status != 0 and "no such file" in err
+    assert "agree_pct" not in out
+
+
+def test_cli_model_without_step_fails(tmp_path, capsys):
+    path = write_table(physical_run([0.0] * 4), tmp_path / "loop.dat")
+    model = tmp_path / "model.txt"
+    model.write_text("-300\n")
+    status, out, err = run_cli(capsys, path, "--vdd", VDD, "--model", model)
+    assert status != 0 and "needs --step-ps" in err
