@@ -1,63 +1,153 @@
 # Loop logic
 
-The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. It sequences the start-up, turns each TDC code into a DAC code, and watches for lock. This version holds the band and the TDC trim at their register values. Band search, offset trim and loss-of-reference detection are not in it yet, so `cal` stays low and `clk_div` has no load.
+The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. After reset it biases the DAC, searches the band by counting divided edges, trims the TDC's centre flop on the calibration path, restarts the divider until the eight-period error fits the select window, and then acquires and locks. Two small parts run on clk_div instead: the counter that the band search reads, and the loss-of-reference detector, which must act while clk_ref is stopped.
 
 | File | Contents |
 |---|---|
-| tutvane_pkg.sv | register addresses, presets, sequencer states |
-| tutvane_logic.sv | top level, reset synchroniser, sequencer, analog-side output flops |
-| tutvane_filter.sv | TDC capture, ones count, PI filter, DAC register |
-| tutvane_lock_detect.sv | lock and loss-of-lock counters |
+| tutvane_pkg.sv | register addresses, presets, sequencer states and timing |
+| tutvane_logic.sv | top level, reset synchronisers, analog-side output flops |
+| tutvane_sequencer.sv | sequencer, lock-entry frames, time-outs, band hop |
+| tutvane_band_search.sv | band search and the code interpolation |
+| tutvane_divided_count.sv | clk_div edge counter and its Gray-coded crossing into clk_ref |
+| tutvane_trim_search.sv | trim search on the centre flop |
+| tutvane_filter.sv | TDC capture, ones count, PI filter in two gears, DAC register |
+| tutvane_lock_detect.sv | lock run, fine-gear settling, saturation and loss of lock |
+| tutvane_lor.sv | loss-of-reference detector on clk_div |
 | tutvane_registers.sv | register block |
 | tutvane_cosim.sv | wrapper with one input and one output vector for d_cosim |
 
+`make lint`, `make logic_smoke` and the d_cosim build take their file list from `LOGIC_SOURCES` in mk/logic.mk, which any other bench around the RTL should use as well.
+
 ## Sequence
 
-`rst_n` is asserted asynchronously and released through two flops on clk_ref. While the logic is in reset the bias, injection and output gate are off and the divider is held in reset.
+`rst_n` is asserted asynchronously and released through two flops on clk_ref. In reset the bias, injection and output gate are off and the divider is held. Cycle counts are in reference cycles.
 
 | State | Code | Outputs | Exit |
 |---|---|---|---|
-| off | 0 | everything off, `div_rst_n` low | first edge after reset |
-| bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles |
-| calibrate | 2 | band and trim from their registers | 1 cycle |
-| entry | 3 | `inj_en` high, integrator preloaded from dac_preset, `div_rst_n` low | 1 cycle |
-| settle | 4 | filter frozen | 3 cycles |
-| acquire | 5 | filter on the eight-tap error | 16 consecutive codes at count 4 or 5 |
-| locked | 6 | `locked` and `gate_en` high, bang-bang filter on `q[4]` | 4 consecutive codes at count 0 or 8, or the integrator at a rail |
+| off | 0 | everything off, `div_rst_n` low | next cycle |
+| bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles, then band search, or lock entry when skip_cal is set |
+| band | 2 | injection off, band and DAC code as the search sets them | band kept, else cal_fail |
+| trim | 3 | `cal` high, injection off, DAC at dac_preset | trim found, else cal_fail |
+| entry | 4 | `inj_en` high, `div_rst_n` low one cycle in three | a measured count of 4 or 5 |
+| acquire | 5 | filter on the eight-tap error | 16 codes at count 4 or 5 with three crossings of `q[4]` |
+| fine | 6 | bang-bang filter on `q[4]`, gate still closed | 16 cycles with the code on two adjacent values and `q[4]` seen both ways |
+| locked | 7 | `locked` and `gate_en` high | loss of lock, then band search again |
+| lost | 8 | injection and gate off, DAC held | reference back for 8 cycles |
+| fail | 9 | injection and gate off, cal_fail set | restart or reset |
 
-`div_rst_n` is a falling-edge flop, so it is asserted and released while the reference is low, and it stays low for exactly one reference cycle at lock entry. The settle step skips the filter updates that use codes from stops before the ring restarts on a reference edge, and the one of the restart edge itself, where the start is still held from the restart. The first update uses the code of the first stop that ends eight free ring periods after the restart. A loss of lock returns to acquisition with the integrator where it is. All analog-side outputs except `dac` and `div_rst_n` come from rising-edge flops fed by the next state.
+Entry, acquire and fine share one time-out of 256 cycles, counted from the first lock-entry frame. At the time-out the logic moves to the other band candidate (band, dac_preset and a new trim search) if that candidate also bracketed the target, and otherwise sets cal_fail. Four consecutive codes at count 0 or 8 in acquire or fine send the logic back to lock entry without resetting the time-out.
+
+### Band search
+
+The injection is off, so the ring runs free, and the count is the number of clk_div rising edges in 64 reference cycles. The target is 64. The search first waits for the divided count to move, which shows that the ring runs, and gives cal_fail if it has not moved within 64 cycles. Then:
+
+1. A binary search over band[2:0] at DAC code 64, MSB first. A trial bit is kept when the count is 64 or less. The result k is the fastest band that is not fast at mid-code (band 0 if none).
+2. Band k and its neighbour k+1 (band 6 when k is 7) are each counted at codes 16 and 112.
+3. A band brackets the target when its count at 16 is at most 64 and its count at 112 is at least 64. Of the bracketing bands, the one with the smaller |c16 + c112 − 128| is kept, band k on a tie. With no bracketing band the search ends in cal_fail.
+4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The kept band's x, clamped to 0..127, is written to dac_preset, and the other band's x is kept for the fallback.
+5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
+
+Every count waits 8 cycles after the band or code changes and then takes a 64-cycle window, 72 cycles in all, so the seven counts take 504 cycles and the three divisions 63 more. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four counts stay readable at address 15.
+
+The count is made in the clk_div domain. An 8-bit counter on clk_div is copied into a Gray-coded register, which crosses into clk_ref through two flops a bit. The search takes the converted value at the start and at the end of the window and subtracts them modulo 256. Only one bit of the Gray code changes per divided edge, so a sample taken during a change is either the old or the new value, and the count is off by one at most. Both samples see the same synchroniser delay, so the window is still 64 cycles long.
+
+### Trim search
+
+With `cal` high, refbuf sets the TDC start from the same reference edge as the stop, so every reference cycle gives one sample of the centre flop `q[4]` at zero error. The trim load on the centre tap is a set of PMOS gate capacitors, and a higher trim code loads the tap more and delays it. When `q[4]` reads mostly ones, the centre tap is early and the code must go up.
+
+The search is a 4-bit binary search, MSB first, starting at 8. Each trial discards the first two samples after the trim changes, because the trim register follows the search one edge later, and counts the ones in the next 16 samples. More than 8 ones keeps the bit, fewer clears it, and exactly 8 ends the search at the trial code. The result is written to the trim register. A search that ends at code 0 or 15 sets cal_fail, because the threshold lies at or beyond the end of the range. A trial takes 18 cycles and the search at most 72.
+
+The DAC stays at the band search's dac_preset during the trim, because the TDC taps take their bias from a replica of the DAC current and the threshold should be trimmed at the current that lock will use.
+
+### Lock entry and its restart cadence
+
+The divider's restart latch (blocks/div8.spice) is set while `div_rst_n` is low and cleared by the first rising edge of clk_ref after it is released. While it is set the window is held open and the multiplexer passes the reference, so the ring follows the reference. `div_rst_n` must therefore be released while clk_ref is low, and the restart happens on the next rising edge. A falling-edge flop drives `div_rst_n`, so the shortest hold spans one reference edge, and a restart on every edge is not possible. The TDC code of the restart edge itself is also useless, because the start is held from the restart.
+
+We restart once every three reference edges. Each lock-entry frame is three cycles long:
+
+| Cycle | `div_rst_n` from its falling edge | Rising edge at its end |
+|---|---|---|
+| hold | low | held: the ring follows the reference |
+| release | high | restart: the ring restarts from this edge, code discarded |
+| wait | high | measurement: eight free ring periods after the restart |
+
+The measurement edge is the first edge of the next frame's hold cycle, and `div_rst_n` falls at the same falling edge that captures its code. The filter updates once per frame, on the rising edge that ends the hold cycle, with the acquisition gains. The new code then runs for a whole cycle before the next restart, so every measurement sees the code set by the frame before. The first frame has no measurement. When a measured count is 4 or 5, the frame in progress finishes its restart and the logic goes to acquire, whose first update uses the code of the first edge after that restart. With skip_entry set, the logic goes to acquire after the first frame, so the divider is still restarted once on a reference edge.
+
+The cadence was checked once on transistors: benches/loop.sp at tt (schematic, band 5, dac_preset 38, 96 cycles, run folder build/runs/logic/loop_entry_tt), copied with one more register write of control = 0x08 so that the logic skips its searches, with the logic of this branch in d_cosim. Lock entry began at edge 19. The held edges (20, 23, 26, 29) and the restart edges (21, 24, 27, 30) read all ones, the measurement edges read counts of 2, 3, 3 and 4, and the code moved once a frame (38, 41, 43, 45, 46). After the count of 4 the logic acquired, and it declared lock at edge 85 after 16 cycles on codes 51 and 52. Once the gate opened the code settled on 52 and 53 to the end of the run. The run took 1109 s of ngspice CPU time on a loaded machine.
+
+### Fine gear and lock
+
+In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. On the edge that completes the run the integrator is loaded with the mean DAC code of the run, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed.
+
+The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
+
+The events that come from the captured code (the end of a lock run, a settled fine gear, four saturated codes) act on the state one edge after they are seen, so no state transition depends on the code within the half cycle after its capture (see Timing).
+
+### Locked
+
+In lock the fine gear keeps running, and loss of lock is armed. Loss of lock is four consecutive codes at count 0 or 8, or the integrator at a rail with no band to hop to, and it starts the band search again (the bias step and lock entry from dac_preset when skip_cal is set).
+
+When the integrator comes within 4 codes of a rail on a decision edge, the logic hops to the neighbouring band in the same update: one band up and the integrator down by hop_codes near the top rail, or one band down and the integrator up by 7/8 of hop_codes near the bottom rail, because adjacent bands are about 1.14 apart. Injection and the gate stay on. The hop takes the place of that edge's decision, and no second hop is made within 32 cycles.
+
+The code map is concave, so the chords through two counts misjudge the step by several codes (8 codes, about 175 ps, for the concave plant of the testbench). After a hop the acquisition gear therefore re-centres the code until the count is back at 4 or 5, skipping the first edge, whose code was measured in the old band, and the fine gear then takes over again.
+
+### Loss of reference
+
+Every rising edge of clk_ref advances a 3-bit Gray count. One rank of clk_div flops samples it on each rising edge of clk_div, and a second keeps the previous sample, so the two differ when at least one reference edge came in the last divided period. This is a sticky flag that sampling clears, with no asynchronous clear that could lose an edge, and up to seven edges in one divided period are told apart from none (a single toggle would read two edges as none whenever the ring runs slower than the reference). On the falling edge of clk_div a counter of empty samples is updated, and the second empty sample in a row sets lor. The lor flop resets the `gate_en` and `locked` flops asynchronously, so the output is parked without any clk_ref edge.
+
+The last reference edge is sampled within one divided period, and lor is set on the falling edge two periods after that sample. The output is therefore gated 2.5 to 3.5 divided periods after the last reference edge, plus cgate's synchroniser on the output clock (two or three ring periods, about 0.3 of a divided period), against a limit of 4.
+
+A sampling flop can go metastable when a reference edge meets a clk_div edge. Only one bit of the Gray count changes per edge, so at most one flop is caught, and nothing reads it until the falling edge half a divided period later, which is ample time to resolve at these rates (5 ns at 100 MHz). Whichever way it resolves, the edge is counted in this sample or the next one, which is the same as an edge that just missed the sample, so metastability costs nothing beyond the 3.5-period worst case.
+
+While injection is off (bias, band search, trim, lost and fail) the ring runs free and clk_div can be up to 2.4 times the reference, which could give two empty samples with the reference present. In these states lor needs three empty samples instead. The gate is closed in all of them, so the slower detection costs nothing. clk_div also pauses while the divider is held during lock entry, which only delays the next sample.
+
+lor crosses into clk_ref through two flops, for the status register and the sequencer. The sequencer goes to lost, forces its own `gate_en` low and acknowledges through two clk_div flops. lor is cleared on the first sample that sees a reference edge after the acknowledgement, so the output cannot open again before the sequencer has closed its own gate. Once lor has been low for 8 reference cycles, a loss before lock restarts from the bias step with the search results cleared, and a loss in lock resumes at lock entry with the integrator preloaded from the held DAC code. The logic runs three edges on the returning reference before it reaches the lost state, and the fine gear may act on garbage codes there, so the preload takes the DAC code from before those three edges.
 
 ## Filter
 
 The TDC word `q[8:0]` is captured on the falling edge of clk_ref and the DAC register updates on the next rising edge. The latency is exactly two reference cycles: the code measured at stop k sets the DAC at rising edge k+1, and stop k+2 is the first to see its effect.
 
-The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most. A high count means the ring edge came early (ring fast), so the DAC code goes down. The integrator holds 7 integer and 4 fractional bits and saturates at 0 and 127.9375.
+The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most. A high count means the ring edge came early (ring fast), so the DAC code goes down. The integrator holds 7 integer and 4 fractional bits and saturates at 0 and 127.9375. The DAC code is the integer part of (integrator − proportional term), clamped to 0..127.
 
-| Gear | Error | Integrator update |
-|---|---|---|
-| acquire | e = 2·count − 9 (odd, never zero) | integrator −= ki_acq · e / 16 |
-| locked | s = +1 if `q[4]` else −1 | integrator −= ki_fine · s / 16 |
+| Gear | Error | Integral step per update | Proportional term | Updates |
+|---|---|---|---|---|
+| entry, acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge otherwise |
+| fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
 
-The DAC code is the integer part of (integrator − kp · error / 16), clamped to 0..127, where error is e or s for the active gear. At lock entry the integrator is loaded with dac_preset plus one half, so the first steps either way are equal.
+Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The acquisition steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles.
 
-The acquisition preset gives a loop gain of about 0.2 a cycle. With a tap of about 100 ps, one unit of e is about 50 ps, and a DAC step moves the eight-period error by about 16 ps, so ki_acq = 10 gives 10/16 · 16 ps / 50 ps = 0.2.
+The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. With the first loop's figures at tt (a tap of 104 ps and a step of 22 ps), the presets give 10/16 · 22/52 = 0.26, inside 0.13 to 0.29. The values for each band, corner and reference frequency come from the model.
+
+## Timing
+
+The capture on the falling edge leaves half a reference period (5 ns at 100 MHz) for everything that the captured code decides, so that path is kept to a selection. The ones are counted ahead of the capture flops, in the half period between the TDC's outputs settling after the stop and the falling edge, and the count is captured along with the word. During each cycle the filter prepares the next integrator and DAC code for all nine counts and both signs of `q[4]`, from step sizes that sit in registers, and the captured count only picks one. The lock events reach the sequencer through flops. The band search builds its numerator and its rounding over five cycles before the division.
+
+`make logic_timing` synthesises the logic with the slow Liberty (sky130_fd_sc_hd ss_100C_1v60), lets OpenROAD's repair_design and repair_timing size it on wire-load estimates without placement, and prints the worst slack against a 10 ns clk_ref and a 5.6 ns clk_div, with the TDC inputs given 1.5 ns after clk_ref's rising edge. It printed worst_slack_ns = 0.041. This is a look at the logic depth only, and the slack rows belong to the full flow. Before these changes the same synthesis left about 21 ns of logic in the half period (unsized cells, OpenSTA).
 
 ## Registers
 
-Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is combinational from `addr`. Unused bits and unmapped addresses read 0.
+Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is combinational from `addr`. Unused bits read 0. The searches and the band hop write the band, dac_preset, trim and hop_codes registers themselves, and a write from the sequencer wins over a bus write in the same cycle.
 
 | Address | Name | Access | Bits | Preset | Function |
 |---|---|---|---|---|---|
-| 0 | control | rw | [0] hold, [1] restart, [2] gate_off | 0 | hold freezes the integrator and DAC. A 1 written to restart returns to the bias step, and the bit reads 0. gate_off keeps `gate_en` low. |
-| 1 | band | rw | [2:0] | 3 | line band |
-| 2 | dac_preset | rw | [6:0] | 64 | DAC code before lock entry and integrator preload |
-| 3 | trim | rw | [3:0] | 6 | TDC centre-cell trim, typical-corner value |
-| 4 | ki_acq | rw | [3:0] | 10 | acquisition integral gain, 1/16 LSB |
-| 5 | ki_fine | rw | [3:0] | 4 | fine-lock integral gain, 1/16 LSB |
-| 6 | kp | rw | [3:0] | 0 | proportional gain, 1/16 LSB |
-| 7 | status | ro | [2:0] state, [3] locked, [4] `q[8]`, [5] rail | | last captured code and sequencer state |
+| 0 | control | rw | [0] hold, [1] restart, [2] gate_off, [3] skip_cal, [4] skip_entry, [6:5] count_select | 0 | hold freezes the integrator and DAC. A 1 written to restart returns to the bias step, clears cal_fail and reads 0. gate_off keeps `gate_en` low. skip_cal skips band and trim search and uses band, dac_preset and trim as written. skip_entry makes lock entry a single restart. count_select picks the count read at address 15. |
+| 1 | band | rw | [2:0] band, [6:4] other candidate (ro) | 3 | line band |
+| 2 | dac_preset | rw | [6:0] | 64 | DAC code in bias and trim, and the integrator preload at lock entry |
+| 3 | trim | rw | [3:0] | 6 | TDC centre-cell trim |
+| 4 | ki_acq | rw | [3:0] | 10 | acquisition integral gain, 1/16 LSB per unit of e at unity scale |
+| 5 | ki_fine | rw | [3:0] | 8 | fine integral gain, 1/16 LSB per decision |
+| 6 | kp | rw | [3:0] acquisition, [7:4] fine | 0, 0 | proportional gains, 1/16 LSB |
+| 7 | status | ro | [3:0] state, [4] locked, [5] cal_fail, [6] lor, [7] `q[8]` | | sequencer state and flags |
 | 8 | dac | ro | [6:0] | | DAC code |
 | 9 | tdc | ro | [7:0] | | last captured `q[7:0]` |
+| 10 | scale_01 | rw | [3:0] band 0, [7:4] band 1 | 8, 8 | acquisition gain mantissa per band, 8 is unity |
+| 11 | scale_23 | rw | [3:0] band 2, [7:4] band 3 | 8, 8 | |
+| 12 | scale_45 | rw | [3:0] band 4, [7:4] band 5 | 8, 8 | |
+| 13 | scale_67 | rw | [3:0] band 6, [7:4] band 7 | 8, 8 | |
+| 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop up, 7/8 of it for a hop down |
+| 15 | count | ro | [7:0] | | band-search count picked by count_select: 0 kept band at code 16, 1 kept band at 112, 2 other band at 16, 3 other band at 112 |
+
+The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window.
 
 ## Co-simulation
 
@@ -103,19 +193,40 @@ The model's output delay is 10 ps. Verilator is two-state, so an unknown input b
 | Target | What it does |
 |---|---|
 | `make lint` | `verilator --lint-only -Wall` and an Icarus compile of every source |
-| `make logic_smoke` | Icarus testbench tests/logic/tutvane_logic_tb.sv, non-zero exit on any failure |
+| `make logic_synth` | generic Yosys synthesis (read_slang), which fails on any latch |
+| `make logic_timing` | slow-corner synthesis and OpenROAD repair without placement, prints the worst slack |
+| `make logic_smoke` | Icarus testbench tests/logic/tutvane_logic_tb.sv around a behavioural plant, non-zero exit on any failure |
+| `make logic_reset` | Icarus reset test tests/logic/tutvane_logic_reset_tb.sv, prints `x_outputs` and fails on any unknown output bit |
+| `make logic_fault` | the testbench on a copy with tests/faults/filter_sign.patch applied, which must report failures |
 | `make cosim_smoke` | benches/cosim_smoke.sp at one corner in build/runs/logic/ |
 
-The testbench checks that no output is unknown in reset, the presets, the bias length, the one-cycle divider restart on falling edges, the sign of both gears, the two-cycle latency, saturation at both rails, lock after exactly 16 codes, loss of lock after 4 full-scale codes and at a rail, and the restart strobe. Two lint waivers are in the code: `clk_div` has no load in this version, and `wdata[7]` is not stored because no register is eight bits wide.
+The testbench's plant works cycle by cycle. In its frequency mode the divided clock runs at ratio_mid · 1.14^(band − 3) · (1 + 0.14x − 0.02x²) times the reference, with x = (code − 64)/64, which is concave in the code as the line is. In its linear mode the eight-period error is δ·(code − c0) + e, for the fine gear. The TDC reads the error against taps of 100 ps with the centre threshold at trim · 7 ps minus an offset, all ones on held and restart edges, and the phase accumulates whenever the error leaves a window of ±330 ps. It prints `fails` and the longest `lor_periods` of its stops, measured to the fall of `gate_en`, which leaves out cgate's synchroniser (it printed 3.50). Its cases and what they show:
 
-The smoke deck drives clk_ref at 100 MHz and a TDC code of 8 for eight cycles, then 1 for eight cycles, then 5. It prints the DAC code at every rising edge and these figures (cosim_smoke, tt, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`):
+| Case | Checks |
+|---|---|
+| registers | presets, every writable register read back, read-only registers unchanged by writes, restart strobe |
+| cold start at 100 and 75 MHz | 16-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
+| lock-entry cadence | one divider hold in three cycles, one update a frame and none in the first, restart codes never used, exit on a measured count of 5 |
+| acquisition gear | sign, two-cycle latency, per-band mantissa, both rails, hold, return to entry after four saturated codes |
+| fine-gear dither | δ = 22 and 31 ps, static errors from −12 to +6 ps, 100 and 75 MHz: exactly two adjacent codes from the first locked cycle, spread within max(7δ/8, \|e\| + δ/2) |
+| fine gains | every ki_fine from 1 to 15 with kp_fine 0 and 1 locks on two adjacent codes |
+| presets | ±300 and ±1000 ps through lock entry, ±250 ps with skip_entry |
+| cal_fail | no band brackets the target, a ring that never starts, a trim beyond code 15, and no false loss of reference with clk_div at 2.4 times the reference |
+| trim at half ones | the search stops where the centre flop reads 8 ones in 16 |
+| fallback | lock time-out after 256 cycles, the other candidate locks, and both failing end in cal_fail |
+| band hop | a ring slowing by 0.02 % a cycle hops one band up with the gate open, then a jump out of range is a loss of lock |
+| loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
+
+The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 7.5 s):
 
 | Figure | Value |
 |---|---|
 | latency_cycles | 2 |
 | dac_moves_down | 1 |
 | dac_moves_up | 1 |
-| dac_step_lsb | 4.375 |
-| lock_codes | 16 |
+| dac_step_lsb | 3.125 |
+| lock_codes | 36 |
 | dac_changes_off_edge | 0 |
 | div_rst_low_ns | 9.97 |
+
+The deck's TDC pattern does not follow the code, so in lock the code stays at 77 while the integrator moves by half a step on every second edge.
