@@ -6,9 +6,8 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim, locki
 * run settings
 * cycles bounds the run by count if lock never comes. After lock the run holds hold_cycles, steps
 * the reference by step and goes on for after_cycles.
-.param ref_mhz=100 cycles=96 hold_cycles=10 after_cycles=10 step=300p tmax=25p
+.param ref_mhz=100 cycles=128 hold_cycles=8 after_cycles=10 step=300p tmax=25p
 .param ref_period={1u/ref_mhz}
-.param band=5 dac_preset=38 trim=6
 .csparam ref_period={ref_period}
 .csparam cycles={cycles}
 .csparam hold_cycles={hold_cycles}
@@ -43,32 +42,9 @@ cl_q6 q6 0 2f
 cl_q7 q7 0 2f
 cl_q8 q8 0 2f
 
-* reset and register writes
-* One write a reference cycle from the third, each set up half a cycle before the rising edge that
-* samples it: band (address 1), dac_preset (2), trim (3).
+* reset, then register writes from sim/loop.py during the bias step
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-.param write_start={2n + 2.5 * ref_period}
-.func at(slot) {write_start + slot * ref_period}
-.func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
-vwe we 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {vdd} {at(3)} {vdd} {at(3)+100p} 0)
-vaddr0 addr0 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(1,0)} {at(1)} {bit(1,0)} {at(1)+100p} {bit(2,0)}
-+ {at(2)} {bit(2,0)} {at(2)+100p} {bit(3,0)} {at(3)} {bit(3,0)} {at(3)+100p} 0)
-vaddr1 addr1 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(1,1)} {at(1)} {bit(1,1)} {at(1)+100p} {bit(2,1)}
-+ {at(2)} {bit(2,1)} {at(2)+100p} {bit(3,1)} {at(3)} {bit(3,1)} {at(3)+100p} 0)
-vaddr2 addr2 0 0
-vaddr3 addr3 0 0
-vwdata0 wdata0 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,0)} {at(1)} {bit(band,0)} {at(1)+100p} {bit(dac_preset,0)}
-+ {at(2)} {bit(dac_preset,0)} {at(2)+100p} {bit(trim,0)} {at(3)} {bit(trim,0)} {at(3)+100p} 0)
-vwdata1 wdata1 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,1)} {at(1)} {bit(band,1)} {at(1)+100p} {bit(dac_preset,1)}
-+ {at(2)} {bit(dac_preset,1)} {at(2)+100p} {bit(trim,1)} {at(3)} {bit(trim,1)} {at(3)+100p} 0)
-vwdata2 wdata2 0 pwl(0 0 {at(0)} 0 {at(0)+100p} {bit(band,2)} {at(1)} {bit(band,2)} {at(1)+100p} {bit(dac_preset,2)}
-+ {at(2)} {bit(dac_preset,2)} {at(2)+100p} {bit(trim,2)} {at(3)} {bit(trim,2)} {at(3)+100p} 0)
-vwdata3 wdata3 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,3)}
-+ {at(2)} {bit(dac_preset,3)} {at(2)+100p} {bit(trim,3)} {at(3)} {bit(trim,3)} {at(3)+100p} 0)
-vwdata4 wdata4 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,4)} {at(2)} {bit(dac_preset,4)} {at(2)+100p} 0)
-vwdata5 wdata5 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,5)} {at(2)} {bit(dac_preset,5)} {at(2)+100p} 0)
-vwdata6 wdata6 0 pwl(0 0 {at(1)} 0 {at(1)+100p} {bit(dac_preset,6)} {at(2)} {bit(dac_preset,6)} {at(2)+100p} 0)
-vwdata7 wdata7 0 0
+.include "registers.spice"
 
 * logic
 * Vectors are listed most significant bit first: in[24:0] = {wdata, addr, we, q, clk_div, clk_ref, rst_n}

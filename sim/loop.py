@@ -13,73 +13,30 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
 from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
 CPU_MINUTES = 60
-RATIO = 8
 
 # The run starts with the eight ring periods this much longer than the reference period
 START_ERROR = 300e-12
 # Reference phase step after lock, positive when the reference comes later
 STEP = 300e-12
 # Locked cycles before the step, cycles after it, and the bound on the whole run if lock never comes
-HOLD_CYCLES = 10
+HOLD_CYCLES = 8
 AFTER_CYCLES = 10
-MAX_CYCLES = 96
-# Register preset of the TDC trim, until the trim comes from a measurement at the corner
-TRIM_PRESET = 6
+MAX_CYCLES = 128
+# Register writes during the bias step: control with skip_cal set, so that the logic takes band,
+# dac_preset and trim as written
+ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3}
+SKIP_CAL = 0x08
 
-# Free-running ring measurement: the first band pair, the codes measured in a candidate band, and
-# the start-up left out before the ring's period is taken
-FIRST_BANDS = (3, 5)
-BAND_CODES = (16, 64, 112)
-RING_SETTLE = 2e-9
 # Internal nodes that the loop deck writes out and that a stand-in names differently
 STAND_IN_NODES = {"refbuf": ("xcore.xrefbuf.ref", "xcore.xrefbuf.refb")}
 FET = re.compile(r"(^|__)[np]fet")
 STEP_AT = re.compile(r"^step_at_s = (\S+)", re.M)
-
-RING_DECK = """\
-Tutvane free-running ring at preset points: the loop's core with its controls held, injection off
-.include "header.spice"
-.include "design.spice"
-.param ref_period={period}
-.csparam vdd={{vdd}}
-
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} 2n 100p 100p {{ref_period/2-100p}} {{ref_period}})
-rref ref_source ref_in 50
-
-* controls, active low at the core: bias on, divider running, injection, calibration and gate off
-{controls}
-vbias bias_en_n 0 0
-vinj inj_en_n 0 {{vdd}}
-vcal cal_n 0 {{vdd}}
-vdivrst div_rst_n_n 0 0
-vgate gate_en_n 0 {{vdd}}
-
-xcore ref_in dac0_n dac1_n dac2_n dac3_n dac4_n dac5_n dac6_n band0_n band1_n band2_n
-+ trim0_n trim1_n trim2_n trim3_n bias_en_n inj_en_n cal_n div_rst_n_n gate_en_n
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 clk_ref clk_div clk_out vdda vddd 0 tutvane_core
-cload clk_out 0 250f
-{loads}
-
-.ic v(xcore.mux_out)=0
-.option method=trap
-.save v(xcore.ring)
-
-.control
-set wr_singlescale
-set wr_vecnames
-{points}
-quit
-.endc
-.end
-"""
-
 
 def logical_lines(path, follow=True, seen=None):
     """SPICE lines of a file (and its includes if follow), continuations joined, comments dropped."""
@@ -142,137 +99,44 @@ def count_mosfets(deck, design):
     return sum(weight(target) for target in top)
 
 
-def code_for(points, mhz):
-    """DAC code giving mhz, or None outside the band's reach. Three or more points take a quadratic
-    through them, because the ring's frequency bends over with the DAC current; two take a line."""
-    codes = np.array([code for code, _ in points], dtype=float)
-    freqs = np.array([f for _, f in points], dtype=float)
-    if not freqs.min() <= mhz <= freqs.max() or len(points) < 2:
-        return None
-    fit = np.polyfit(codes, freqs, 2 if len(points) >= 3 else 1)
-    fit[-1] -= mhz
-    roots = [root.real for root in np.atleast_1d(np.roots(fit))
-             if abs(root.imag) < 1e-9 and codes.min() - 1e-9 <= root.real <= codes.max() + 1e-9]
-    return min(roots) if roots else None
+def register_writes(writes, reference_period):
+    """Sources that write each (address, value) through the register port, one a reference cycle from
+    the third cycle, each set up half a cycle before the rising edge that samples it."""
+    def slot(index):
+        return 2e-9 + (index + 2.5) * reference_period
+
+    def source(name, node, levels):
+        points, level = ["0 0"], "0"
+        for index, new in enumerate(levels + ["0"]):
+            if new != level:
+                points += [f"{slot(index):.6g} {level}", f"{slot(index) + 100e-12:.6g} {new}"]
+                level = new
+        return f"{name} {node} 0 pwl({' '.join(points)})"
+
+    def bit(value, index):
+        return "{vdd}" if (value >> index) & 1 else "0"
+
+    lines = [source("vwe", "we", ["{vdd}"] * len(writes))]
+    lines += [source(f"vaddr{index}", f"addr{index}", [bit(address, index) for address, _ in writes])
+              for index in range(4)]
+    lines += [source(f"vwdata{index}", f"wdata{index}", [bit(value, index) for _, value in writes])
+              for index in range(8)]
+    return "\n".join(lines) + "\n"
 
 
-def choose_preset(table, reference_period, ratio=RATIO, start_error=START_ERROR):
-    """(band, preset code, estimated lock code): the band whose mid code lies nearest the target, among
-    those that reach both the target and the frequency with start_error of eight-period error."""
-    target = ratio / reference_period / 1e6
-    start = ratio / (reference_period + start_error) / 1e6
-    fits = [(abs(dict(points).get(64, points[len(points) // 2][1]) - target), band)
-            for band, points in table.items()
-            if code_for(points, target) is not None and code_for(points, start) is not None]
-    if not fits:
-        raise SystemExit(f"loop.py: no band reaches both {start:.1f} and {target:.1f} MHz")
-    band = min(fits)[1]
-    return band, round(code_for(table[band], start)), code_for(table[band], target)
+def model_response(blocks, cycles, folder):
+    """The model's step response in ps, less its own settled level (the mean of its last half), so that
+    it compares with the transistors' error less their level before the step."""
+    errors = np.asarray(model.step_response(blocks, step_ps=STEP * 1e12, cycles=cycles, folder=folder))
+    return errors - float(np.mean(errors[len(errors) // 2:]))
 
 
-def band_estimate(low, high, target):
-    """Band whose mid code should lie nearest target (MHz), from the mid-code frequencies of two bands
-    (band, MHz), since adjacent bands are a near-constant ratio apart."""
-    (band_low, f_low), (band_high, f_high) = low, high
-    if f_low <= 0 or f_high <= 0 or band_low == band_high:
-        raise SystemExit("loop.py: the first two ring points give no band ratio")
-    ratio = (f_high / f_low) ** (1 / (band_high - band_low))
-    if ratio <= 1:
-        raise SystemExit(f"loop.py: the ring does not speed up from band {band_low} to {band_high}")
-    return int(min(7, max(0, round(band_low + np.log(target / f_low) / np.log(ratio)))))
-
-
-def next_band(band, points, reference_period, ratio=RATIO, start_error=START_ERROR):
-    """The band to measure next, or None when this band reaches both the start and the target."""
-    freqs = [f for _, f in points]
-    if ratio / reference_period / 1e6 > max(freqs):
-        return band + 1 if band < 7 else None
-    if ratio / (reference_period + start_error) / 1e6 < min(freqs):
-        return band - 1 if band > 0 else None
-    return None
-
-
-def ring_frequency(path, vdd, settle=RING_SETTLE):
-    """Mean frequency (MHz) of the ring's rising edges after settle, from a wrdata table."""
-    try:
-        table = measure.read_table(path, columns=["time", measure.RING])
-    except measure.MeasureError as problem:
-        raise SystemExit(f"loop.py: {problem}") from None
-    edges = measure.crossings(table["time"], table[measure.RING], vdd / 2, rising=True)
-    edges = edges[edges > settle]
-    if len(edges) < 5:
-        raise SystemExit(f"loop.py: {path} holds {len(edges)} ring edges after {settle * 1e9:.0f} ns, "
-                         "at least 5 needed")
-    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
-
-
-def ring_deck(points, reference_period, trim=TRIM_PRESET):
-    """Deck text that runs the free ring at each (band, code) and writes ring_B_C.dat."""
-    def held(name, bits, value):
-        return "\n".join(f"v{name}{bit} {name}{bit}_n 0 {{vdd * {1 - ((value >> bit) & 1)}}}" for bit in range(bits))
-
-    nodes = ["clk_ref", "clk_div"] + [f"q{bit}" for bit in range(9)]
-    lines = []
-    span = 1.5 * reference_period + RING_SETTLE
-    for band, code in points:
-        for bit in range(3):
-            lines.append(f"alter vband{bit} dc = {1 - ((band >> bit) & 1)} * vdd")
-        for bit in range(7):
-            lines.append(f"alter vdac{bit} dc = {1 - ((code >> bit) & 1)} * vdd")
-        lines += [f"tran 5p {span:.4g} 0 25p", f"wrdata ring_{band}_{code}.dat v(xcore.ring)", "destroy all"]
-    return RING_DECK.format(
-        period=f"{reference_period:.6g}",
-        controls="\n".join([held("dac", 7, 64), held("band", 3, 0), held("trim", 4, trim)]),
-        loads="\n".join(f"cl_{node} {node} 0 2f" for node in nodes),
-        points="\n".join(lines))
-
-
-def ring_points(points, corner, folder, reference_period, stand_ins):
-    """{(band, code): MHz} of the free-running ring, and ngspice's CPU seconds, from one run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder.parent / f"{folder.name}.sp"
-    source.write_text(ring_deck(points, reference_period))
-    deck = prepare(source, corner, folder, stand_ins=stand_ins)
-    _, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
-    vdd = supply_of(folder / "header.spice")
-    return {(band, code): ring_frequency(folder / f"ring_{band}_{code}.dat", vdd) for band, code in points}, cpu
-
-
-def presets(corner, folder, reference_period, stand_ins=()):
-    """Band, DAC preset and trim for a start with START_ERROR of eight-period error, from short runs
-    of the free ring at the corner; returns (band, preset, trim, lock code estimate, CPU seconds)."""
-    target = RATIO / reference_period / 1e6
-    first, cpu = ring_points([(band, 64) for band in FIRST_BANDS], corner, folder / "ring_0", reference_period,
-                             stand_ins)
-    low, high = ((band, first[(band, 64)]) for band in FIRST_BANDS)
-    band = band_estimate(low, high, target)
-    table, tried = {}, set()
-    while band is not None and band not in tried:
-        tried.add(band)
-        found, spent = ring_points([(band, code) for code in BAND_CODES], corner,
-                                   folder / f"ring_{len(tried)}", reference_period, stand_ins)
-        cpu += spent
-        table[band] = sorted((code, mhz) for (_, code), mhz in found.items())
-        for code, mhz in table[band]:
-            print(f"ring band {band} code {code}: f_mhz = {mhz:.1f}")
-        band = next_band(band, table[band], reference_period)
-    chosen, preset, lock_code = choose_preset(table, reference_period)
-    return chosen, preset, TRIM_PRESET, lock_code, cpu
-
-
-def model_step_response(corner, reference_period):
-    """The model's eight-period error after a STEP phase step, cycle by cycle in ps, or None while
-    sim/model.py does not exist."""
-    if not (ROOT / "sim" / "model.py").is_file():
-        return None
-    import model
-    return model.step_response(corner, reference_period=reference_period, step=STEP)
-
-
-def run_deck(folder, corner, params, stand_ins):
+def run_deck(folder, corner, params, writes, reference_period, stand_ins):
     """Run the loop deck in folder; returns (deck path, ngspice log, CPU seconds, vdd)."""
     deck = prepare(DECK, corner, folder, params=params, stand_ins=stand_ins)
     set_params(deck, params)
+    (folder / "registers.spice").write_text("* register writes, made by sim/loop.py\n"
+                                            + register_writes(writes, reference_period))
     for block in stand_ins:
         if block in STAND_IN_NODES:
             ours, theirs = STAND_IN_NODES[block]
@@ -304,6 +168,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--ref-mhz", type=float, default=100.0, help="reference frequency (MHz)")
+    parser.add_argument("--band", type=int, help="band, with --preset instead of the block measurement")
+    parser.add_argument("--preset", type=int, help="DAC preset code, with --band")
+    parser.add_argument("--trim", type=int, help="TDC trim (default: the block measurement's)")
     parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/standins/")
     parser.add_argument("--cycles", type=int, default=MAX_CYCLES, help="reference cycles at most")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the deck")
@@ -315,6 +182,8 @@ def main():
         raise SystemExit("loop.py: behavioural stand-ins never run under sign-off")
     if not 75 <= args.ref_mhz <= 100:
         raise SystemExit(f"loop.py: the reference runs at 75 to 100 MHz, not {args.ref_mhz:g}")
+    if (args.band is None) != (args.preset is None):
+        raise SystemExit("loop.py: --band and --preset go together")
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
     else:
@@ -327,39 +196,50 @@ def main():
                ("hold_cycles", str(HOLD_CYCLES)), ("after_cycles", str(AFTER_CYCLES))]
     started = time.monotonic()
 
-    # preset from the free ring, unless given
-    cpu_blocks = 0.0
-    if not any(name in ("band", "dac_preset") for name, _ in params):
-        band, preset, trim, lock_code, cpu_blocks = presets(args.corner, folder / "blocks", reference_period,
-                                                            stand_ins)
-        print(f"preset_band = {band}")
-        print(f"preset_code = {preset}")
-        print(f"lock_code_estimate = {lock_code:.1f}")
-        print(f"trim = {trim}")
-        params += [("band", str(band)), ("dac_preset", str(preset)), ("trim", str(trim))]
+    # block measurements at the corner: band, preset and trim
+    blocks = None
+    if args.band is None:
+        blocks = model.measure_blocks(args.corner, folder / "blocks", args.ref_mhz, START_ERROR * 1e12)
+        band, preset, trim = blocks.band, blocks.start_code, blocks.trim
+        print(f"lock_code_estimate = {blocks.lock_code:.1f}")
+        print(f"dac_step_ps = {blocks.dac_step_ps:.1f}")
+    else:
+        band, preset, trim = args.band, args.preset, None
+    trim = trim if args.trim is None else args.trim
+    print(f"preset_band = {band}")
+    print(f"preset_code = {preset}")
+    cpu_blocks = blocks.cpu_s if blocks else 0.0
     print(f"blocks_cpu_s = {cpu_blocks:.1f}")
+    writes = [(ADDRESS["control"], SKIP_CAL), (ADDRESS["band"], band), (ADDRESS["dac_preset"], preset)]
+    if trim is not None:
+        print(f"trim = {trim}")
+        writes.append((ADDRESS["trim"], trim))
 
     # closed loop
-    deck, log, cpu_loop, vdd = run_deck(folder, args.corner, params, stand_ins)
+    deck, log, cpu_loop, vdd = run_deck(folder, args.corner, params, writes, reference_period, stand_ins)
     mosfets = count_mosfets(deck, folder / "design.spice")
     command = [sys.executable, str(ROOT / "sim" / "measure.py"), str(folder / "loop.dat"), "--vdd", str(vdd)]
-    if STEP_AT.search(log):
-        command += ["--step-ps", f"{STEP * 1e12:g}"]
-        response = model_step_response(args.corner, reference_period)
-        if response is not None:
-            (folder / "model_response.txt").write_text(
-                "# model eight-period error after the step, ps a cycle\n" + "".join(f"{value}\n" for value in response))
-            command += ["--model", str(folder / "model_response.txt")]
-        else:
-            print("loop.py: no sim/model.py yet, so agree_pct is not measured", file=sys.stderr)
-    else:
+    cpu_model = 0.0
+    if not STEP_AT.search(log):
         print("loop.py: lock never came, so the reference took no phase step", file=sys.stderr)
+    elif blocks is None:
+        command += ["--step-ps", f"{STEP * 1e12:g}"]
+        print("loop.py: no block measurement, so agree_pct is not measured", file=sys.stderr)
+    else:
+        command += ["--step-ps", f"{STEP * 1e12:g}"]
+        before = time.process_time()
+        response = model_response(blocks, AFTER_CYCLES - 1, folder / "model")
+        cpu_model = time.process_time() - before
+        (folder / "model_response.txt").write_text(
+            "# model eight-period error after the step less its settled level, ps a cycle\n"
+            + "".join(f"{value:.2f}\n" for value in response))
+        command += ["--model", str(folder / "model_response.txt")]
     measured = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(measured.stdout)
     sys.stderr.write(measured.stderr)
     print(f"mosfets = {mosfets}")
     print(f"loop_cpu_s = {cpu_loop:.1f}")
-    print(f"cpu_s = {cpu_blocks + cpu_loop:.1f}")
+    print(f"cpu_s = {cpu_blocks + cpu_loop + cpu_model:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     if measured.returncode != 0:
         raise SystemExit(f"loop.py: measure.py failed on {folder / 'loop.dat'}")

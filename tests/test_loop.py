@@ -1,4 +1,4 @@
-"""Preset choice, free-ring measurement, MOSFET count and deck parameters of the closed-loop runner."""
+"""Register writes, model response, MOSFET count and deck parameters of the closed-loop runner."""
 import re
 import sys
 from pathlib import Path
@@ -8,57 +8,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sim"))
 import loop  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def band_log(path):
-    """{band: [(code, MHz), ...]} from a hand-written band table."""
-    table = {}
-    for band, code, mhz in re.findall(r"^band (\d+) code (\d+): f_mhz = (\S+)", path.read_text(), re.M):
-        table.setdefault(int(band), []).append((int(code), float(mhz)))
-    return {band: sorted(points) for band, points in table.items()}
-
-
-def test_code_for_inverts_a_known_quadratic():
-    def curve(code):
-        return 700.0 + 2.0 * code - 0.004 * code * code
-    points = [(code, curve(code)) for code in (0, 64, 127)]
-    for code in (0.0, 20.0, 64.0, 101.5, 127.0):
-        assert loop.code_for(points, curve(code)) == pytest.approx(code, abs=1e-6)
-    assert loop.code_for(points, curve(0) - 1) is None
-    assert loop.code_for(points, curve(127) + 1) is None
-
-
-def test_code_for_two_points_is_a_line():
-    assert loop.code_for([(0, 800.0), (127, 900.0)], 850.0) == pytest.approx(63.5)
-    # A curve written high to low still inverts
-    assert loop.code_for([(0, 900.0), (127, 800.0)], 850.0) == pytest.approx(63.5)
-
-
-def test_choose_preset_starts_slow_by_the_error():
-    table = band_log(CASES / "band_log.txt")
-    band, preset, lock_code = loop.choose_preset(table, reference_period=10e-9)
-    # Band 5 holds 800 MHz and 776.7 MHz; band 6 starts above both, band 4 ends below
-    assert band == 5
-    assert lock_code == pytest.approx(loop.code_for(table[5], 800.0))
-    start = 8 / (10e-9 + 300e-12) / 1e6
-    assert preset == round(loop.code_for(table[5], start))
-    assert 64 < lock_code < 127 and 0 < preset < lock_code
-
-
-def test_choose_preset_prefers_the_band_centred_on_the_target():
-    # Both bands reach 776.7 and 800 MHz; the one whose code 64 is nearer 800 wins, whatever the order
-    near = [(0, 740.0), (64, 801.0), (127, 860.0)]
-    far = [(0, 700.0), (64, 770.0), (127, 830.0)]
-    assert loop.choose_preset({2: far, 3: near}, 10e-9)[0] == 3
-    assert loop.choose_preset({2: near, 3: far}, 10e-9)[0] == 2
-
-
-def test_choose_preset_fails_when_no_band_reaches():
-    with pytest.raises(SystemExit, match="no band reaches"):
-        loop.choose_preset({0: [(0, 500.0), (127, 700.0)]}, 10e-9)
-
 
 def test_count_mosfets_expands_subcircuits(tmp_path):
     design = tmp_path / "design.spice"
@@ -112,88 +61,65 @@ def test_set_params_rejects_an_unknown_name(tmp_path):
         loop.set_params(deck, [("ref_mhz", "75")])
 
 
-# free-running ring
+# register writes
 
-def test_band_estimate_follows_the_band_ratio():
-    # Bands 1.15 apart: band 3 at 600 MHz puts 800 MHz near band 5.06
-    low, high = (3, 600.0), (5, 600.0 * 1.15 ** 2)
-    assert loop.band_estimate(low, high, 800.0) == 5
-    assert loop.band_estimate(low, high, 600.0 / 1.15) == 2
-    # Far outside the bands, the estimate stops at the end bands
-    assert loop.band_estimate(low, high, 5000.0) == 7
-    assert loop.band_estimate(low, high, 50.0) == 0
+def levels(text, name):
+    """(time, level) breakpoints of one PWL source in the written text."""
+    found = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", text, re.M)
+    words = found[1].split()
+    return [(float(time), level) for time, level in zip(words[::2], words[1::2])]
 
 
-def test_band_estimate_rejects_a_ring_that_slows_with_band():
-    with pytest.raises(SystemExit, match="does not speed up"):
-        loop.band_estimate((3, 800.0), (5, 700.0), 750.0)
+def level_at(points, time):
+    """Level of a PWL at a time away from its ramps."""
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
 
 
-@pytest.mark.parametrize("points, expected", [
-    ([(16, 700.0), (64, 760.0), (112, 790.0)], 6),    # 800 MHz is above the band
-    ([(16, 790.0), (64, 850.0), (112, 900.0)], 4),    # 776.7 MHz, the start, is below it
-    ([(16, 740.0), (64, 805.0), (112, 850.0)], None),
-])
-def test_next_band_moves_toward_the_frequencies(points, expected):
-    assert loop.next_band(5, points, 10e-9) == expected
+@pytest.mark.parametrize("period", [10e-9, 1e-6 / 75])
+def test_register_writes_one_a_cycle(period):
+    writes = [(0, 0x08), (1, 5), (2, 41), (3, 6)]
+    text = loop.register_writes(writes, period)
+    for slot, (address, value) in enumerate(writes):
+        # sampled on the rising edge at 2 ns + (slot + 3) periods, set up half a period before
+        sample = 2e-9 + (slot + 3) * period
+        assert level_at(levels(text, "vwe"), sample) == "{vdd}"
+        for bit in range(4):
+            expected = "{vdd}" if (address >> bit) & 1 else "0"
+            assert level_at(levels(text, f"vaddr{bit}"), sample) == expected
+        for bit in range(8):
+            expected = "{vdd}" if (value >> bit) & 1 else "0"
+            assert level_at(levels(text, f"vwdata{bit}"), sample) == expected
+        # no change within a quarter period of the sampling edge
+        for name in ["vwe"] + [f"vwdata{bit}" for bit in range(8)]:
+            assert all(abs(time - sample) > period / 4 for time, _ in levels(text, name)[1:])
+    after = 2e-9 + 7 * period
+    assert level_at(levels(text, "vwe"), after) == "0"
+    assert all(level_at(levels(text, f"vwdata{bit}"), after) == "0" for bit in range(8))
 
 
-def test_next_band_stops_at_the_end_bands():
-    assert loop.next_band(7, [(16, 600.0), (112, 700.0)], 10e-9) is None
-    assert loop.next_band(0, [(16, 900.0), (112, 950.0)], 10e-9) is None
+def test_register_writes_reach_the_deck_values(tmp_path):
+    # Value 41 is 0101001: bits 0, 3 and 5
+    text = loop.register_writes([(2, 41)], 10e-9)
+    sample = 2e-9 + 3 * 10e-9
+    assert [level_at(levels(text, f"vwdata{bit}"), sample) for bit in range(7)] == [
+        "{vdd}", "0", "0", "{vdd}", "0", "{vdd}", "0"]
+    assert [level_at(levels(text, f"vaddr{bit}"), sample) for bit in range(4)] == ["0", "{vdd}", "0", "0"]
 
 
-def write_ring(path, period, start=0.3e-9, end=20e-9, vdd=1.8):
-    """wrdata table of a square ring of the given period with 40 ps ramps."""
-    points, level, time = [(0.0, 0.0)], 0.0, start
-    while time < end - 50e-12:
-        new = vdd - level
-        points += [(time - 20e-12, level), (time + 20e-12, new)]
-        level, time = new, time + period / 2
-    points.append((end, level))
-    grid = np.unique(np.concatenate([np.arange(0, end, 7e-12), [t for t, _ in points]]))
-    values = np.interp(grid, *zip(*points))
-    path.write_text(" time v(xcore.ring)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(grid, values)))
-    return path
+# model response
 
+def test_model_response_less_its_settled_level(monkeypatch, tmp_path):
+    asked = {}
 
-@pytest.mark.parametrize("period, expected", [(1.25e-9, 800.0), (1.6e-9, 625.0)])
-def test_ring_frequency_known_answer(tmp_path, period, expected):
-    path = write_ring(tmp_path / "ring.dat", period)
-    assert loop.ring_frequency(path, 1.8) == pytest.approx(expected, rel=1e-4)
+    def step_response(blocks, step_ps, cycles, folder):
+        asked.update(step_ps=step_ps, cycles=cycles)
+        return [-290.0, -2.0, 14.0, 10.0, 8.0, 12.0]
 
-
-def test_ring_frequency_skips_the_start(tmp_path):
-    # A slow first cycle before the settle time does not count
-    path = write_ring(tmp_path / "ring.dat", 1.25e-9, start=1.9e-9)
-    assert loop.ring_frequency(path, 1.8) == pytest.approx(800.0, rel=1e-4)
-
-
-def test_ring_frequency_with_too_few_edges_fails(tmp_path):
-    path = write_ring(tmp_path / "ring.dat", 4e-9, end=12e-9)
-    with pytest.raises(SystemExit, match="ring edges"):
-        loop.ring_frequency(path, 1.8)
-
-
-def test_ring_frequency_of_a_garbled_table_fails(tmp_path):
-    path = write_ring(tmp_path / "ring.dat", 1.25e-9)
-    lines = path.read_text().splitlines()
-    lines[30] = lines[30].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(SystemExit, match="not a number"):
-        loop.ring_frequency(path, 1.8)
-
-
-def test_ring_deck_sets_active_low_controls():
-    text = loop.ring_deck([(5, 41), (2, 127)], 10e-9, trim=6)
-    first, second = text.split("wrdata ring_5_41.dat")
-    # Code 41 is 0101001: bits 0, 3 and 5 are set, so their core inputs go low
-    levels = dict(re.findall(r"alter vdac(\d) dc = (\d) \* vdd", first))
-    assert levels == {"0": "0", "1": "1", "2": "1", "3": "0", "4": "1", "5": "0", "6": "1"}
-    assert dict(re.findall(r"alter vband(\d) dc = (\d) \* vdd", first)) == {"0": "0", "1": "1", "2": "0"}
-    assert set(re.findall(r"alter vdac\d dc = (\d) \* vdd", second)) == {"0"}
-    # Trim 6 is 0110, held through the whole run
-    assert re.findall(r"^vtrim(\d) trim\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
-        ("0", "1"), ("1", "0"), ("2", "0"), ("3", "1")]
-    assert "wrdata ring_2_127.dat" in second
-    assert ".param ref_period=1e-08" in text
+    monkeypatch.setattr(loop.model, "step_response", step_response)
+    response = loop.model_response(object(), 6, tmp_path)
+    assert asked == {"step_ps": 300.0, "cycles": 6}
+    assert list(response) == pytest.approx([-300.0, -12.0, 4.0, 0.0, -2.0, 2.0])
