@@ -33,10 +33,54 @@ MAX_CYCLES = 128
 ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3}
 SKIP_CAL = 0x08
 
+# The free ring is measured on the loop's own core after this start-up, for 1.5 reference periods
+RING_SETTLE = 2e-9
+
 # Internal nodes that the loop deck writes out and that a stand-in names differently
 STAND_IN_NODES = {"refbuf": ("xcore.xrefbuf.ref", "xcore.xrefbuf.refb")}
 FET = re.compile(r"(^|__)[np]fet")
 STEP_AT = re.compile(r"^step_at_s = (\S+)", re.M)
+
+RING_DECK = """\
+Tutvane free-running ring on the loop's core, its controls held at a preset and injection off
+.include "header.spice"
+.include "design.spice"
+.param ref_period={period}
+
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vref ref_source 0 pulse(0 {{vdd}} 2n 100p 100p {{ref_period/2-100p}} {{ref_period}})
+rref ref_source ref_in 50
+
+* controls, active low at the core: bias on, divider running, injection, calibration and gate off
+{controls}
+vbias bias_en_n 0 0
+vinj inj_en_n 0 {{vdd}}
+vcal cal_n 0 {{vdd}}
+vdivrst div_rst_n_n 0 0
+vgate gate_en_n 0 {{vdd}}
+
+xcore ref_in dac0_n dac1_n dac2_n dac3_n dac4_n dac5_n dac6_n band0_n band1_n band2_n
++ trim0_n trim1_n trim2_n trim3_n bias_en_n inj_en_n cal_n div_rst_n_n gate_en_n
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 clk_ref clk_div clk_out vdda vddd 0 tutvane_core
+cload clk_out 0 250f
+{loads}
+
+* the loop deck's solver settings, so that the ring runs at the loop's own period
+.ic v(xcore.mux_out)=0
+.option method=trap klu
+.save v(xcore.ring)
+.tran 5p {span:.4g} 0 25p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(xcore.ring)
+quit
+.endc
+.end
+"""
 
 def logical_lines(path, follow=True, seen=None):
     """SPICE lines of a file (and its includes if follow), continuations joined, comments dropped."""
@@ -124,6 +168,51 @@ def register_writes(writes, reference_period):
     return "\n".join(lines) + "\n"
 
 
+def ring_deck(band, code, trim, reference_period):
+    """Deck text that runs the free ring on the core at one band, code and trim."""
+    def held(name, bits, value):
+        return "\n".join(f"v{name}{bit} {name}{bit}_n 0 {{vdd * {1 - ((value >> bit) & 1)}}}" for bit in range(bits))
+
+    nodes = ["clk_ref", "clk_div"] + [f"q{bit}" for bit in range(9)]
+    return RING_DECK.format(
+        period=f"{reference_period:.6g}", span=1.5 * reference_period + RING_SETTLE,
+        controls="\n".join([held("dac", 7, code), held("band", 3, band), held("trim", 4, trim)]),
+        loads="\n".join(f"cl_{node} {node} 0 2f" for node in nodes))
+
+
+def ring_period(path, vdd, settle=RING_SETTLE):
+    """Mean period (s) of the ring's rising edges after settle, from a wrdata table."""
+    try:
+        table = measure.read_table(path, columns=["time", measure.RING])
+    except measure.MeasureError as problem:
+        raise SystemExit(f"loop.py: {problem}") from None
+    edges = measure.crossings(table["time"], table[measure.RING], vdd / 2, rising=True)
+    edges = edges[edges > settle]
+    if len(edges) < 5:
+        raise SystemExit(f"loop.py: {path} holds {len(edges)} ring edges after {settle * 1e9:.0f} ns, "
+                         "at least 5 needed")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def free_ring_error(corner, folder, band, code, trim, reference_period, stand_ins=()):
+    """Eight-period error (s, positive when slow) of the loop's own ring at band and code, and the
+    run's ngspice CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder.parent / f"{folder.name}.sp"
+    source.write_text(ring_deck(band, code, trim, reference_period))
+    deck = prepare(source, corner, folder, stand_ins=stand_ins)
+    _, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
+    return 8 * ring_period(folder / "ring.dat", supply_of(folder / "header.spice")) - reference_period, cpu
+
+
+def corrected_start(code, error, step, start_error=START_ERROR):
+    """Start code moved so that the error measured at code (s, positive when slow) becomes
+    start_error, at step seconds of eight-period error a code."""
+    if step <= 0:
+        raise SystemExit(f"loop.py: a DAC step of {step * 1e12:.1f} ps is not positive")
+    return int(min(127, max(0, round(code + (error - start_error) / step))))
+
+
 def model_response(blocks, cycles, folder):
     """The model's step response in ps, less its own settled level (the mean of its last half), so that
     it compares with the transistors' error less their level before the step."""
@@ -197,18 +286,25 @@ def main():
     started = time.monotonic()
 
     # block measurements at the corner: band, preset and trim
-    blocks = None
+    blocks, cpu_blocks = None, 0.0
     if args.band is None:
         blocks = model.measure_blocks(args.corner, folder / "blocks", args.ref_mhz, START_ERROR * 1e12)
         band, preset, trim = blocks.band, blocks.start_code, blocks.trim
+        trim = trim if args.trim is None else args.trim
+        cpu_blocks = blocks.cpu_s
         print(f"lock_code_estimate = {blocks.lock_code:.1f}")
         print(f"dac_step_ps = {blocks.dac_step_ps:.1f}")
+        print(f"model_start_code = {preset}")
+
+        # The line bench has no TDC on the ring, so the code is checked once on the core itself
+        error, cpu = free_ring_error(args.corner, folder / "ring", band, preset, trim, reference_period, stand_ins)
+        cpu_blocks += cpu
+        print(f"ring_error_ps = {error * 1e12:.1f} at code {preset}")
+        preset = corrected_start(preset, error, blocks.dac_step_ps * 1e-12)
     else:
-        band, preset, trim = args.band, args.preset, None
-    trim = trim if args.trim is None else args.trim
+        band, preset, trim = args.band, args.preset, args.trim
     print(f"preset_band = {band}")
     print(f"preset_code = {preset}")
-    cpu_blocks = blocks.cpu_s if blocks else 0.0
     print(f"blocks_cpu_s = {cpu_blocks:.1f}")
     writes = [(ADDRESS["control"], SKIP_CAL), (ADDRESS["band"], band), (ADDRESS["dac_preset"], preset)]
     if trim is not None:
@@ -227,9 +323,10 @@ def main():
         print("loop.py: no block measurement, so agree_pct is not measured", file=sys.stderr)
     else:
         command += ["--step-ps", f"{STEP * 1e12:g}"]
-        before = time.process_time()
+        before = os.times()
         response = model_response(blocks, AFTER_CYCLES - 1, folder / "model")
-        cpu_model = time.process_time() - before
+        after = os.times()
+        cpu_model = sum(after[:4]) - sum(before[:4])
         (folder / "model_response.txt").write_text(
             "# model eight-period error after the step less its settled level, ps a cycle\n"
             + "".join(f"{value:.2f}\n" for value in response))
@@ -239,6 +336,7 @@ def main():
     sys.stderr.write(measured.stderr)
     print(f"mosfets = {mosfets}")
     print(f"loop_cpu_s = {cpu_loop:.1f}")
+    print(f"model_cpu_s = {cpu_model:.1f}")
     print(f"cpu_s = {cpu_blocks + cpu_loop + cpu_model:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     if measured.returncode != 0:

@@ -123,3 +123,75 @@ def test_model_response_less_its_settled_level(monkeypatch, tmp_path):
     response = loop.model_response(object(), 6, tmp_path)
     assert asked == {"step_ps": 300.0, "cycles": 6}
     assert list(response) == pytest.approx([-300.0, -12.0, 4.0, 0.0, -2.0, 2.0])
+
+
+# free ring on the core
+
+def write_ring(path, period, start=0.3e-9, end=20e-9, vdd=1.8):
+    """wrdata table of a square ring of the given period with 40 ps ramps."""
+    points, level, time = [(0.0, 0.0)], 0.0, start
+    while time < end - 50e-12:
+        new = vdd - level
+        points += [(time - 20e-12, level), (time + 20e-12, new)]
+        level, time = new, time + period / 2
+    points.append((end, level))
+    grid = np.unique(np.concatenate([np.arange(0, end, 7e-12), [t for t, _ in points]]))
+    values = np.interp(grid, *zip(*points))
+    path.write_text(" time v(xcore.ring)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(grid, values)))
+    return path
+
+
+@pytest.mark.parametrize("period", [1.25e-9, 1.6e-9])
+def test_ring_period_known_answer(tmp_path, period):
+    assert loop.ring_period(write_ring(tmp_path / "ring.dat", period), 1.8) == pytest.approx(period, rel=1e-5)
+
+
+def test_ring_period_skips_the_start(tmp_path):
+    # Edges before the settle time, here a slow first half cycle, do not count
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9, start=1.9e-9)
+    assert loop.ring_period(path, 1.8) == pytest.approx(1.25e-9, rel=1e-5)
+
+
+def test_ring_period_with_too_few_edges_fails(tmp_path):
+    with pytest.raises(SystemExit, match="ring edges"):
+        loop.ring_period(write_ring(tmp_path / "ring.dat", 4e-9, end=12e-9), 1.8)
+
+
+def test_ring_period_of_a_garbled_table_fails(tmp_path):
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        loop.ring_period(path, 1.8)
+
+
+def test_ring_deck_holds_active_low_controls():
+    text = loop.ring_deck(5, 41, 6, 10e-9)
+    # Code 41 is 0101001: bits 0, 3 and 5 are set, so their core inputs go low
+    assert re.findall(r"^vdac(\d) dac\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
+        ("0", "0"), ("1", "1"), ("2", "1"), ("3", "0"), ("4", "1"), ("5", "0"), ("6", "1")]
+    assert re.findall(r"^vband(\d) band\d_n 0 \{vdd \* (\d)\}", text, re.M) == [("0", "0"), ("1", "1"), ("2", "0")]
+    assert re.findall(r"^vtrim(\d) trim\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
+        ("0", "1"), ("1", "0"), ("2", "0"), ("3", "1")]
+    assert ".param ref_period=1e-08" in text
+    assert re.search(r"^\.tran 5p 1\.7e-08 0 25p$", text, re.M)
+
+
+@pytest.mark.parametrize("error, expected", [
+    (395e-12, 42),     # 95 ps too slow: four codes faster
+    (204e-12, 34),     # 96 ps too fast: four codes slower
+    (300e-12, 38),
+])
+def test_corrected_start_moves_toward_the_start_error(error, expected):
+    assert loop.corrected_start(38, error, 24e-12) == expected
+
+
+def test_corrected_start_clamps_to_the_code_range():
+    assert loop.corrected_start(120, 900e-12, 20e-12) == 127
+    assert loop.corrected_start(5, -900e-12, 20e-12) == 0
+
+
+def test_corrected_start_rejects_a_step_that_is_not_positive():
+    with pytest.raises(SystemExit, match="not positive"):
+        loop.corrected_start(38, 300e-12, 0.0)
