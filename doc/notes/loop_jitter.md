@@ -44,3 +44,25 @@ above. The two updates of latency do show as the five-cycle dwell, since the int
 for two decisions after the code has crossed, but the code never leaves its two values. A one-step
 swing gives 7Wδ/8 = 19 ps by the budget's rule, and the run shows 23 ps over the cycles after the
 hand-over.
+
+## The second logic at tt
+
+The logic now loads the integrator with the lock run's mean, then lets the fine gear settle with the
+clock gate closed, and declares lock only after 16 cycles on two adjacent codes. The fine gear updates
+every second cycle, so each decision judges the code in force. With that logic and the line's new DAC
+(`python3 sim/loop.py --corner tt`, transistors, run folder build/runs/loopbench/tt2, band 5, preset
+26, trim 8), lock came at cycle 81, and the fine gear before it dithered on 36 and 37 with errors of
+−22 to +2.6 ps.
+
+The largest spread of the locked window now comes from opening the gate. At the same code 37, the error
+was −20 to −22 ps before lock and +9 to +35 ps in the cycles after `gate_en` rose (cycles 84 to 88), so
+the open gate slows the ring by about 35 ps over eight periods, four to five ps a period. The fine gear
+needed seven cycles to move the code up to 38, and cycle 83 spread 38.4 ps. That sets dj_pp_ps = 42.97,
+while the cycles from 88 on spread 17.5 ps at most. The first loop showed the same slowing
+(doc/notes/loop_swaps.md), larger before cgate's clock was buffered.
+
+At 75 MHz (build/runs/loopbench/tt_75, band 3, preset 31, trim 8) dj_pp_ps is 56.98, and here the
+steady dither sets it. The code dithers on 39 and 40, with errors of +23 to +28 ps at 39 and −36 to −37
+ps at 40, so the step between these two codes is about 64 ps of eight-period error, against the band's
+mean of 40 ps a code from the line bench. Code 40 is 0101000 and 39 is 0100111, so this is the DAC's
+step at bit 3.
