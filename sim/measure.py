@@ -358,8 +358,12 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
     result["cycle_periods_ps"] = [None if found is None or not flag else found * 1e12
                                   for found, flag in zip(each, locked)]
 
-    # free-running error, after the code sequence so a failure here still leaves it printed
-    error = start_error(table, vdd, ratio)
+    # free-running error before injection, which a ring that is still starting up leaves unmeasured
+    try:
+        error = start_error(table, vdd, ratio)
+    except MeasureError as problem:
+        result["notes"].append(f"no start_error_ps: {problem}")
+        error = None
     result["start_error_ps"] = None if error is None else error * 1e12
 
     # last reference cycle

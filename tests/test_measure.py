@@ -701,3 +701,14 @@ def test_cli_model_without_step_fails(tmp_path, capsys):
     model.write_text("-300\n")
     status, out, err = run_cli(capsys, path, "--vdd", VDD, "--model", model)
     assert status != 0 and "needs --step-ps" in err
+
+
+def test_unmeasured_start_error_leaves_the_other_figures(tmp_path, capsys):
+    # Injection starts two cycles in, before four free cycles have passed
+    table = with_ring(build_run([50] * 12, [0] * 4 + [1] * 8), 1250 * PS, FIRST_REF_EDGE + 2 * REF_PERIOD)
+    columns = measure.COLUMNS + [measure.RING, measure.INJECTION]
+    status, out, err = run_cli(capsys, write_table(table, tmp_path / "loop.dat", columns), "--vdd", VDD)
+    assert status == 0
+    assert figures(out)["lock_cycles"] == 8
+    assert "start_error_ps" not in out
+    assert "no start_error_ps" in err and "free-running ring edges" in err

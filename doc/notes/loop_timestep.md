@@ -1,0 +1,19 @@
+# Time step of the loop's jitter figure
+
+The loop deck limits ngspice's step to 25 ps, 50 steps of an 800 MHz period, which is enough for the
+ring's frequency. A jitter figure would want 200 steps a period, so the tt loop was run once more with
+the same preset at tmax = 6 ps and everything else equal. Both runs used the first logic, before
+the lock hand-over was changed, with the phase step after lock (band 5, dac_preset 41, trim 6,
+transistors).
+
+| Run | tmax | dj_pp_ps | start_error_ps | Largest spread, cycles 77 to 84 | Accepted time points | CPU |
+|---|---|---|---|---|---|---|
+| build/runs/loopbench/new_tt | 25 ps | 57.76 | 290.1 | 22.9 ps | 50 329 | about 790 s |
+| build/runs/loopbench/step6_tt | 6 ps | 56.50 | 269.7 | 31.6 ps | 145 006 | about 1590 s |
+
+The two dj_pp_ps figures differ by 1.3 ps, inside 2 ps. Both are set by the lock hand-over, at cycles 65
+and 66, where the error is about 55 ps in both runs. The finer step makes the free ring 20 ps slower over
+eight periods (0.2 %) at the same code, so the two runs took different paths through acquisition, and
+the steady dither after the hand-over sat at different errors: 52 and 53 with −8 and +16 ps at 25 ps,
+51 and 52 with −2 and +27 ps at 6 ps. The CPU figures are wall times of single-threaded runs on a
+loaded machine, because these runs predate the bench's own CPU print.
