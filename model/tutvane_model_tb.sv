@@ -59,7 +59,6 @@ module tutvane_model_tb;
   );
 
   int fails = 0;
-  int trace_fail = 1;
   string case_name;
   string parameter_file;
   string log_name;
@@ -72,20 +71,19 @@ module tutvane_model_tb;
     if (!condition) begin
       fails++;
       $display("FAIL %0.3f us: %s", $realtime * 1.0e-6, message);
-      if (trace_fail) $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b",
-                               rdata[3:0], band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
+      $display("  state %0d band %0d dac %0d inj %0b gate %0b locked %0b ref %0b stopped %0b", rdata[3:0],
+               band, dac, inj_en, gate_en, locked, model.reference, model.ref_stopped);
     end
   endtask
 
-  // Output pulses: none narrower than 45 % of the output period, or than one line stage while the
-  // reference fails
+  // Output pulses
+  // A reset stops the ring with the gate's flops as they were, so clk_out can hold its level and
+  // show a short first pulse when the ring restarts. Pulses are judged from lock entry on, and the
+  // leftover ones are counted apart.
   real min_pulse_pct = 45.0;
   real out_edge_ps = 0.0;
   real narrowest_pct = 100.0;
   int narrow_pulses = 0;
-  // A reset stops the ring with the gate's flops as they were, so clk_out can hold its level and
-  // show a short first pulse when the ring restarts. Pulses are judged from lock entry on, and the
-  // leftover ones are counted apart.
   logic pulse_check = 1'b1;
   int leftover_pulses = 0;
   always @(posedge inj_en) pulse_check = 1'b1;
@@ -122,8 +120,8 @@ module tutvane_model_tb;
                 locked, gate_en);
   end
 
-  // Register port: written on clk_ref's falling edge and taken on the rising edge; status is
-  // on the read port between writes.
+  // Register port
+  // Writes go out on clk_ref's falling edge, and the status register sits on the read port between them.
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
     @(negedge clk_ref);
     addr = address;
@@ -286,14 +284,12 @@ module tutvane_model_tb;
   always @(posedge clk_div) divided_edges++;
 
   int lor_level = -1;
-  real lor_result = 0.0;
   task automatic case_lor();
     int level;
     real lock_at_us;
     real stop_ps;
     real divided_ps;
     real periods;
-    real worst;
     int edges_before;
     real lock_us;
     level = lor_level;
@@ -305,7 +301,6 @@ module tutvane_model_tb;
     // A reference cut short inside the window is injected as it comes, so the output can carry
     // one short period before it parks. Only a runt, narrower than a line stage, fails here.
     min_pulse_pct = 10.0;
-    worst = 0.0;
     for (int phase = 0; phase < 16; phase++) begin
       @(posedge clk_div);
       divided_ps = div_period_ps;
@@ -321,7 +316,6 @@ module tutvane_model_tb;
       periods = (out_fall_ps - model.ref_last_edge_ps) / divided_ps;
       $display("lor_event %0d %.1f %0d %.3f %.3f %.3f", level, ref_mhz, phase, model.ref_last_edge_ps, out_fall_ps,
                divided_ps);
-      if (periods > worst) worst = periods;
       check(periods >= 1.0 && periods <= 4.0,
             $sformatf("lor phase %0d: output parked %.2f divided periods after the last reference edge",
                       phase, periods));
@@ -331,7 +325,6 @@ module tutvane_model_tb;
       if (lock_at_us < 0.0) break;
       wait_cycles(16);
     end
-    lor_result = worst;
   endtask
 
   // Supply and temperature ramp from the corner to the far extreme, in lock

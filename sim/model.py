@@ -14,13 +14,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import corner as corners  # noqa: E402
 from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE_DECK = ROOT / "benches" / "model_line.sp"
 TDC_DECK = ROOT / "benches" / "model_tdc.sp"
-MODEL_SOURCES = ["model/tutvane_analog.sv", "model/tutvane_model_tb.sv"]
 RATIO = 8
 CODES = 128
 BANDS = 8
@@ -640,7 +638,7 @@ def main():
                 print("bw_mhz = 0")
                 peaks.append(99.0)
                 continue
-            print(f"gain_db_{ref:.0f}mhz_{amplitude:.0f}ps = " + " ".join(f"{gain:.2f}" for gain in gains))
+            print(f"gains at {ref:.0f} MHz and {amplitude:.0f} ps, dB: " + " ".join(f"{gain:.2f}" for gain in gains))
             value, note = bandwidth_mhz(frequencies, gains)
             if note:
                 print(f"note: bw at {ref:.0f} MHz and {amplitude:.0f} ps is a bound, {note}")

@@ -6,9 +6,9 @@ edge, TDC conversion and clock-gate edge is computed in time order, so the ring'
 each reference cycle come out one by one, as they do on transistors. The line's frequency, the DAC
 step, the TDC thresholds, trim step and offsets are measured by short block benches at the corner,
 and the rest are timing constants taken from the block notes. `tutvane_analog.sv` holds the blocks,
-and `tutvane_model_tb.sv` holds the cases and their assertions. Both build in Verilator (the benches
-use it) and in Icarus, and the two gave the same logic bench output, cycle for cycle, with the same
-parameters.
+and `tutvane_model_tb.sv` holds the cases and their assertions. Both build in Verilator, which the
+benches use, and in Icarus. On one parameter set the two printed the same logic bench results, lock
+times included.
 
 ## Equations
 
@@ -41,21 +41,21 @@ they take the corner's header and netlist, and outside it the header from sim/co
 
 | Parameter | tt | Bench |
 |---|---|---|
-| line_mhz, band and code | band 5 at code 64: 825.7 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
-| line_ratio | 0.933 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
-| tdc_threshold_ps | 105.5 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
-| trim_step_ps | 7.51 ps | the same deck, trim 0 against 15 |
-| cal_skew_ps, tdc_zero_ps | 9.6 and −2.0 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
+| line_mhz, band and code | band 5 at code 64: 852.3 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
+| line_ratio | 1.122 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
+| tdc_threshold_ps | 105.2 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
+| trim_step_ps | 7.60 ps | the same deck, trim 0 against 15 |
+| cal_skew_ps, tdc_zero_ps | 9.6 and −7.1 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
 | trim turn | code 9, so the search ends at 8 | the same deck: 16 calibration conversions, trim 0 to 15 |
 
 A band measured at code 64 alone takes the shape of the nearest band measured at more codes, and
 the two fitted bands' curves are polynomials of degree three through their five codes. The ratio at
 the far extreme is taken at code 64 and applied to every code of the band, and bands outside the
-three measured there take the nearest measured ratio. The tap crossings
-miss the flops' own decision point by about 50 ps, so the thresholds are shifted until the model's
-calibration turns at the same trim code as the transistors'.
+three measured there take the nearest measured ratio. The tap crossings miss the flops' own
+decision point by about 50 ps, so the thresholds are shifted until the model's calibration turns at
+the same trim code as the transistors'.
 
-The ring period moves by up to 2 % with the time step at ngspice's default reltol, against 0.15 % for
+The ring period moves by up to 2.6 % with the time step at ngspice's default reltol, against 0.15 % for
 one DAC code, so model_line.sp runs at reltol 1e-4 (see doc/notes/model_line_accuracy.md).
 
 The logic bench runs on `model/tutvane_tt.params`, which `make model_params` makes from the same
@@ -75,8 +75,9 @@ The fine gear is bang-bang, so the gain depends on the amplitude. We measure it 
 and A = 60 ps (large), in lock at 75 and 100 MHz, at f_m from 0.5 to 17 MHz. Below about one and a
 half DAC steps the noiseless loop answers with its own two-code limit cycle, and at tt the peaking
 read at 20 and 30 ps moved between 0 and 2 dB when the trim moved by one code, while at 40 and 60 ps
-it stayed within 0.7 dB (build/runs/model/tt, model). bw_mhz is the first fall below −3 dB, interpolated on a log frequency axis, and every value
-printed is judged. peaking_db is the largest gain above 0 dB over all four sweeps.
+it stayed within 0.7 dB (model, on the tt block benches). bw_mhz is the first fall below −3 dB,
+interpolated on a log frequency axis, and every value printed is judged. peaking_db is the largest
+gain above 0 dB over all four sweeps.
 
 ## Cases
 
@@ -101,24 +102,38 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-`make model CORNER=tt` (python3 sim/model.py --corner tt, run folder build/runs/model/tt2, model on the
-block benches at tt) gave these figures.
+Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/C` (the same as
+`make model CORNER=C`), model on the schematic blocks' benches at that corner, with the line's
+tracking reference resistor. bw_mhz is given at 40 and 60 ps for 75 MHz, then for 100 MHz.
 
-| Figure | 75 MHz | 100 MHz | Limit |
-|---|---|---|---|
-| lock_us, preset band, 300 ps slow | 0.667 | 0.551 | 2 |
-| bw_mhz at 40 ps | 4.59 | 4.34 | 2 to 10 |
-| bw_mhz at 60 ps | 2.98 | 2.85 | 2 to 10 |
-| peaking_db, worst of four | 0.10 | | 1.5 |
-| cold start to lock, us | 9.29 | 7.06 | |
-| band and trim kept | 3 and 8 | 5 and 8 | |
-| lor_periods, stop low and high | 3.23, 3.65 | 3.27, 3.67 | 1 to 4 |
-| relock after a 5 % step, us | | 6.65 | |
-| DAC step at lock, ps of eight-period error | 35.4 | 24.3 | |
-| acquisition gain at the preset scale | 0.420 | 0.288 | 0.13 to 0.29 |
-| fails | 0 | | 0 |
+| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | Failed assertions |
+|---|---|---|---|---|---|---|
+| tt | 0.667, 0.571 | 4.61, 3.54, 4.72, 3.10 | 0.55 | 3.67 | 0 | |
+| ss_hot | 0.747, 0.571 | 3.82, 2.57, 4.44, 3.14 | 0.71 | 3.67 | 5 | output pulses of 42.8 to 43.9 % after a band hop in the ramp |
+| ss_cold | 0.721, 0.831 | 4.59, 2.92, 1.66, 1.18 | 0.58 | 3.67 | 0 | |
+| ff_cold | 0.601, 0.531 | 6.13, 4.54, 4.07, 2.77 | 0.96 | 3.67 | 2 | no relock after a loss of reference at 75 MHz; lock lost in the ramp |
+| ff_hot | 0.694, 0.581 | 3.95, 2.72, 3.34, 2.28 | 0.19 | 3.67 | 1 | lock lost at a band hop in the ramp |
 
-The block benches took 235 s of ngspice CPU on a loaded machine and the model 1.1 s.
+loop_bandwidth misses at ss_cold and 100 MHz, and model_checks at ss_hot, ff_cold and ff_hot. The
+causes are in doc/notes/model_loop_gain.md and doc/notes/model_band_hop.md. Lock time, peaking and
+loss of reference hold at every corner.
+
+| Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) |
+|---|---|---|---|---|---|
+| tt | 39.9, 26.8 | 105.2 | 7.60 | 8 | 9.48, 7.18 |
+| ss_hot | 29.4, 26.5 | 147.0 | 9.77 | 11 | 9.51, 7.08 |
+| ss_cold | 34.9, 10.0 | 145.3 | 8.37 | 5 | 9.59, 7.04 |
+| ff_cold | 52.3, 23.7 | 76.6 | 5.62 | 4 | 9.75, 7.16 |
+| ff_hot | 30.7, 19.4 | 77.6 | 5.46 | 10 | 9.83, 7.17 |
+
+The block benches took 385 to 485 s of ngspice CPU a corner with seven other simulations running on
+the machine (233 to 290 s with about five), and the model cases 1.2 to 1.6 s.
+
+`make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
+lor_periods = 3.67. On a copy with tests/faults/filter_sign.patch it prints fails = 18. On a copy
+with tests/faults/dac_resistor_half.patch the model bench at tt prints bw_mhz = 3.12, 2.06, 2.01
+and 1.35, because the band search then keeps band 4 for 100 MHz, where the lock code of 85 gives a
+DAC step of 11.9 ps.
 
 ## Running
 
@@ -126,7 +141,7 @@ The block benches took 235 s of ngspice CPU on a loaded machine and the model 1.
 |---|---|
 | `make model CORNER=tt REF_MHZ="75 100"` | block benches, parameter file, every case, figures (build/runs/model/CORNER) |
 | `make model_params` | block benches at tt into model/tutvane_tt.params |
-| `make logic_bench` | the logic case on model/tutvane_tt.params; fails when a check fails |
+| `make logic_bench` | the logic case on model/tutvane_tt.params and the logic's reset test; fails when a check fails |
 | `make model_build` | the Verilated model, which sign-off uses |
 
 The sign-off benches are `model` (`python3 sim/model.py`, every corner) and `logic`
