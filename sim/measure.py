@@ -23,8 +23,6 @@ OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE]
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
 CODE_TOLERANCE = 2
-# Cycles before a phase step whose mean error is the step response's zero
-STEP_BASELINE = 8
 # The step response has settled once it stays within this share of the step
 SETTLED_SHARE = 0.1
 
@@ -177,13 +175,25 @@ def average_power(time, current, vdd, start, end):
     return -energy * vdd / (end - start)
 
 
+def output_edge(out_edges, edge):
+    """Index of the first output edge at or after a clk_ref rising edge, or None.
+
+    clk_out follows clk_ref through the multiplexer, the gate and the buffer, 0.4 to 0.6 ns at the
+    corners, which is close to half an output period, so the first edge after the reference edge is
+    the one that carries it and the nearest edge is not."""
+    index = int(np.searchsorted(out_edges, edge))
+    return index if index < len(out_edges) else None
+
+
 def last_cycle_periods(out_edges, ref_rising, ratio):
-    """Output periods between the output edges nearest to the last two reference rising edges."""
+    """Output periods between the output edges of the last two reference rising edges."""
     if len(ref_rising) < 2:
         raise MeasureError("fewer than two clk_ref rising edges, no complete reference cycle")
     if len(out_edges) < 2:
         raise MeasureError("fewer than two clk_out rising edges")
-    first, last = (int(np.argmin(np.abs(out_edges - edge))) for edge in ref_rising[-2:])
+    first, last = (output_edge(out_edges, edge) for edge in ref_rising[-2:])
+    if first is None or last is None:
+        raise MeasureError("no clk_out rising edge after the last clk_ref rising edge")
     found = periods(out_edges[first:last + 1])
     if len(found) != ratio:
         raise MeasureError(f"last reference cycle holds {len(found)} output periods, expected {ratio}")
@@ -191,20 +201,19 @@ def last_cycle_periods(out_edges, ref_rising, ratio):
 
 
 def cycle_periods(out_edges, ref_rising, falling):
-    """Output periods of each reference cycle, from the output edge nearest the clk_ref rising edge
-    before its sample to the one nearest the next rising edge; None where the run has no such edges.
-
-    clk_out lags clk_ref through the gate and buffer, so the output edges nearest to the reference
-    edges bound a cycle, and its last period is the one that ends on the injected edge."""
+    """Output periods of each reference cycle, from the output edge of the clk_ref rising edge before
+    its sample to that of the next rising edge, so the last period ends on the injected edge; None
+    where the run has no such edges."""
     found = []
     for sample in falling:
         before = ref_rising[ref_rising < sample]
         after = ref_rising[ref_rising > sample]
-        if len(before) == 0 or len(after) == 0 or len(out_edges) < 2:
+        if len(before) == 0 or len(after) == 0:
             found.append(None)
             continue
-        first, last = (int(np.argmin(np.abs(out_edges - edge))) for edge in (before[-1], after[0]))
-        found.append(periods(out_edges[first:last + 1]) if last > first else None)
+        first, last = output_edge(out_edges, before[-1]), output_edge(out_edges, after[0])
+        found.append(periods(out_edges[first:last + 1]) if first is not None and last is not None
+                     and last > first else None)
     return found
 
 
@@ -261,25 +270,29 @@ def find_step(reference, step):
     return int(beyond[0]) + 1, float(moved[beyond[0]])
 
 
-def step_response(errors, stops, step_edge, after=None):
-    """Eight-period errors from the step's cycle to the last cycle that has one, less their mean over
-    STEP_BASELINE cycles before the step (seconds); returns (step cycle, response). after, if given,
-    is the least number of cycles that the response must hold."""
+def step_response(errors, stops, step_edge, cycles=None):
+    """Eight-period errors from the step's cycle on, less their settled level, the mean over the last
+    half of them (seconds); returns (step cycle, response). cycles sets how many are taken (default:
+    up to the last cycle that has an error).
+
+    The settled level is taken after the step rather than before it, because the cycles just after
+    lock still carry the ring's shift when the clock gate opens."""
     matches = np.flatnonzero(np.isclose(stops, step_edge, rtol=0, atol=1e-15))
     if len(matches) == 0:
         raise MeasureError("no cycle is stopped by the first reference edge after the step")
     cycle = int(matches[0])
-    if cycle < STEP_BASELINE:
-        raise MeasureError(f"the step comes {cycle} cycles into the run, {STEP_BASELINE} needed before it")
-    baseline = errors[cycle - STEP_BASELINE:cycle]
     response = np.asarray(errors[cycle:], dtype=float)
     while len(response) and np.isnan(response[-1]):
         response = response[:-1]
-    if len(response) < (after or 1):
-        raise MeasureError(f"{len(response)} cycles with an error after the step, {after or 1} needed")
-    if np.any(np.isnan(baseline)) or np.any(np.isnan(response)):
-        raise MeasureError("the ring has no edge in the window near a stop around the step")
-    return cycle, response - float(np.mean(baseline))
+    if cycles is not None:
+        if len(response) < cycles:
+            raise MeasureError(f"{len(response)} cycles with an error after the step, {cycles} needed")
+        response = response[:cycles]
+    if len(response) < 2:
+        raise MeasureError(f"{len(response)} cycles with an error after the step, at least 2 needed")
+    if np.any(np.isnan(response)):
+        raise MeasureError("the ring has no edge in the window near a stop after the step")
+    return cycle, response - float(np.mean(response[len(response) // 2:]))
 
 
 def settle_cycles(response, step):
@@ -325,7 +338,7 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
     """Every figure of the run in a dict; a figure that can't be computed is None, with a reason in notes.
 
     step is the reference's phase step in seconds (None for a run without one), model the model's
-    response to it cycle by cycle, and after the cycles of response compared (default: the model's).
+    response to it cycle by cycle, and after the cycles of response taken (default: the model's).
     The dict is filled as the figures are found, so a caller that passes its own still has the code
     sequence when a later step raises.
     """
@@ -446,7 +459,8 @@ def main(argv=None):
     parser.add_argument("--ratio", type=int, default=8, help="output periods per reference period")
     parser.add_argument("--step-ps", type=float, help="phase step of the reference (ps, positive when later)")
     parser.add_argument("--model", help="the model's step response, one eight-period error in ps a cycle")
-    parser.add_argument("--after", type=int, help="cycles after the step that must have an error (default: the model's)")
+    parser.add_argument("--after", type=int, help="cycles of step response from the step on (default: the model's, "
+                        "else every cycle with an error)")
     args = parser.parse_args(argv)
 
     result = {}

@@ -565,19 +565,29 @@ def test_cycle_line_leaves_out_periods_of_unlocked_cycles():
 
 
 def test_step_response_known_answer():
-    after = [-12.0, 4.0, 10.0, -10.0, 10.0]
+    after = [-12.0, 4.0, 10.0, -10.0, 0.0]
     result = measure.measure(physical_run(step_errors(after), step_cycle=16), VDD, step=STEP)
     assert result["step_cycle"] == 16
     assert result["step_ps"] == pytest.approx(300.0, abs=0.5)
-    # The baseline's mean is zero, so the response is the error itself
+    # The last three of the six cycles average zero, so the response is the error itself
     assert result["response_ps"] == pytest.approx([-300.0] + after, abs=0.5)
     assert result["settle_cycles"] == 1
 
 
-def test_step_response_is_taken_from_the_baseline_mean():
-    errors = [e + 20.0 for e in step_errors([0.0] * 4)]
+def test_step_response_is_taken_from_the_settled_level():
+    # A static error of 20 ps and a different level before the step both drop out
+    errors = [60.0] * 16 + [e + 20.0 for e in [-300.0, 0.0, 0.0, 0.0, 0.0]]
     result = measure.measure(physical_run(errors, step_cycle=16), VDD, step=STEP)
     assert result["response_ps"] == pytest.approx([-300.0, 0, 0, 0, 0], abs=0.5)
+
+
+def test_step_response_takes_the_model_cycles():
+    # Only the model's four cycles count, so the settled level comes from cycles 2 and 3
+    errors = step_errors([10.0, -10.0, 10.0, 90.0])
+    result = measure.measure(physical_run(errors, step_cycle=16), VDD, step=STEP,
+                             model=np.array([-300.0, 10.0, -10.0, 10.0]) * PS)
+    assert result["response_ps"] == pytest.approx([-300.0, 10.0, -10.0, 10.0], abs=0.5)
+    assert result["agree_pct"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_step_cycle_is_left_out_of_the_jitter():
@@ -639,11 +649,6 @@ def test_two_steps_fail():
         measure.find_step(edges, STEP)
 
 
-def test_step_too_early_fails():
-    with pytest.raises(measure.MeasureError, match="8 needed"):
-        measure.measure(physical_run([0.0] * 4 + [-300.0] + [0.0] * 4, step_cycle=4), VDD, step=STEP)
-
-
 def test_step_without_ring_columns_fails():
     table = physical_run(step_errors([0.0] * 4), step_cycle=16)
     del table[measure.RING]
@@ -672,7 +677,7 @@ def test_read_response_bad_file_fails(tmp_path, text, message):
 
 
 def test_cli_step_and_agreement(tmp_path, capsys):
-    table = physical_run(step_errors([-12.0, 4.0, 0.0, 0.0]), step_cycle=16)
+    table = physical_run(step_errors([-12.0, 0.0, 4.0, -4.0]), step_cycle=16)
     columns = measure.COLUMNS + [measure.RING, measure.SELECT, measure.REFERENCE]
     path = write_table(table, tmp_path / "loop.dat", columns)
     model = tmp_path / "model.txt"

@@ -33,13 +33,15 @@ cycle 83 count 4 code 36 locked 1 error_ps 20.0 spread_ps 38.4 injected_ps 1219.
 | spread_ps | spread of the cycle's eight output periods (locked cycles only) |
 | injected_ps | the cycle's last output period, which ends on the injected edge |
 
-A cycle runs from one clk_ref rising edge to the next, so its injected period is about a ring period
-less the next cycle's error. Then come the figures:
+A cycle's periods run from the output edge that follows one clk_ref rising edge to the one that
+follows the next, so its injected period is about a ring period less the next cycle's error. The
+first output edge after the reference edge is taken rather than the nearest, because clk_out lags
+clk_ref by 0.4 ns at ff_hot and 0.6 ns at ss_hot, close to half a period. Then come the figures:
 
 | Figure | Meaning |
 |---|---|
 | start_error_ps | eight-period error of the free ring over the four cycles before injection starts |
-| step cycle N response_ps | error of the Nth cycle from the step less its mean over the 8 cycles before the step |
+| step cycle N response_ps | error of the Nth cycle from the step less the settled level, the mean of the last half of the cycles compared |
 | step_ps | the measured step of the reference at the multiplexer |
 | settle_cycles | cycles until the response stays within 10 % of the step |
 | agree_pct | largest difference between the response and the model's, as a share of the step |
@@ -48,8 +50,9 @@ less the next cycle's error. Then come the figures:
 | power_mw | mean vdda power over the same cycles |
 | mosfets, blocks_cpu_s, loop_cpu_s, model_cpu_s, cpu_s | deck size and ngspice CPU time of each part |
 
-The model's response is taken less the mean of its last half, since the model settles at its own
-static error.
+Both responses are taken less the mean of their last half, over the same cycles, because each
+settles at its own static error, and on transistors the cycles just before the step still carry the
+ring's shift when the clock gate opens.
 
 ## CPU time
 
