@@ -6,7 +6,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim, locki
 * run settings
 * cycles bounds the run by count if lock never comes. After lock the run holds hold_cycles, steps
 * the reference by step and goes on for after_cycles.
-.param ref_mhz=100 cycles=128 hold_cycles=8 after_cycles=10 step=300p tmax=25p
+.param ref_mhz=100 cycles=144 hold_cycles=8 after_cycles=10 step=300p tmax=25p
 .param ref_period={1u/ref_mhz}
 .csparam ref_period={ref_period}
 .csparam cycles={cycles}

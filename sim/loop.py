@@ -27,7 +27,7 @@ STEP = 300e-12
 # Locked cycles before the step, cycles after it, and the bound on the whole run if lock never comes
 HOLD_CYCLES = 8
 AFTER_CYCLES = 10
-MAX_CYCLES = 128
+MAX_CYCLES = 144
 # Register writes during the bias step: control with skip_cal set, so that the logic takes band,
 # dac_preset and trim as written
 ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3}

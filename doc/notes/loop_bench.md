@@ -13,7 +13,7 @@ The loop deck (benches/loop.sp) then writes control = 0x08 (skip_cal), band, dac
 during the bias step, so the logic goes from bias straight to lock entry. The transient stops when
 `locked` rises, runs on for 8 reference cycles, and moves the reference source's delay by 300 ps in a
 low phase of both the old and the new waveform, so the source never jumps. It then runs 10 more
-cycles. If lock never comes, the run ends after 128 cycles. The model runs the same step at the same
+cycles. If lock never comes, the run ends after 144 cycles. The model runs the same step at the same
 corner, and measure.py compares the two.
 
 ## What it prints
