@@ -67,10 +67,13 @@ ato_core [l_gate_en l_div_rst_n l_cal l_inj_en l_bias_en l_trim3 l_trim2 l_trim1
 + band1_n band0_n dac6_n dac5_n dac4_n dac3_n dac2_n dac1_n dac0_n] to_core
 .model to_core dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
 aobserve [l_locked l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0] [locked dac6 dac5 dac4 dac3 dac2 dac1 dac0] observe
+* After its writes the register port is left on the status register, so rdata shows the state and lor.
+astatus [l_rdata6 l_rdata3 l_rdata2 l_rdata1 l_rdata0] [lor state3 state2 state1 state0] observe
 .model observe dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 .option method=trap klu
 .save v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda)
++ v(state0) v(state1) v(state2) v(state3) v(lor)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en) v(xcore.sel) v(xcore.xrefbuf.ref)
 .tran 5p {cycles*ref_period} 0 {tmax}
 
@@ -98,7 +101,7 @@ end
 let ref_mux = v(xcore.xrefbuf.ref)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en) v(xcore.sel) ref_mux
+wrdata loop.dat v(clk_out) v(clk_ref) v(locked) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) i(vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xcore.ring) v(xcore.inj_en) v(xcore.sel) ref_mux v(state0) v(state1) v(state2) v(state3) v(lor)
 quit
 .endc
 .end

@@ -30,7 +30,7 @@ AFTER_CYCLES = 10
 MAX_CYCLES = 144
 # Register writes during the bias step: control with skip_cal set, so that the logic takes band,
 # dac_preset and trim as written
-ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3}
+ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3, "status": 7}
 SKIP_CAL = 0x08
 
 # The free ring is measured on the loop's own core after this start-up, for 1.5 reference periods
@@ -143,15 +143,16 @@ def count_mosfets(deck, design):
     return sum(weight(target) for target in top)
 
 
-def register_writes(writes, reference_period):
+def register_writes(writes, reference_period, read=0):
     """Sources that write each (address, value) through the register port, one a reference cycle from
-    the third cycle, each set up half a cycle before the rising edge that samples it."""
+    the third cycle, each set up half a cycle before the rising edge that samples it. The address then
+    stays at read."""
     def slot(index):
         return 2e-9 + (index + 2.5) * reference_period
 
-    def source(name, node, levels):
+    def source(name, node, levels, last="0"):
         points, level = ["0 0"], "0"
-        for index, new in enumerate(levels + ["0"]):
+        for index, new in enumerate(levels + [last]):
             if new != level:
                 points += [f"{slot(index):.6g} {level}", f"{slot(index) + 100e-12:.6g} {new}"]
                 level = new
@@ -161,8 +162,8 @@ def register_writes(writes, reference_period):
         return "{vdd}" if (value >> index) & 1 else "0"
 
     lines = [source("vwe", "we", ["{vdd}"] * len(writes))]
-    lines += [source(f"vaddr{index}", f"addr{index}", [bit(address, index) for address, _ in writes])
-              for index in range(4)]
+    lines += [source(f"vaddr{index}", f"addr{index}", [bit(address, index) for address, _ in writes],
+                     bit(read, index)) for index in range(4)]
     lines += [source(f"vwdata{index}", f"wdata{index}", [bit(value, index) for _, value in writes])
               for index in range(8)]
     return "\n".join(lines) + "\n"
@@ -225,7 +226,7 @@ def run_deck(folder, corner, params, writes, reference_period, stand_ins):
     deck = prepare(DECK, corner, folder, params=params, stand_ins=stand_ins)
     set_params(deck, params)
     (folder / "registers.spice").write_text("* register writes, made by sim/loop.py\n"
-                                            + register_writes(writes, reference_period))
+                                            + register_writes(writes, reference_period, ADDRESS["status"]))
     for block in stand_ins:
         if block in STAND_IN_NODES:
             ours, theirs = STAND_IN_NODES[block]

@@ -18,7 +18,9 @@ RING = "v(xcore.ring)"
 INJECTION = "v(xcore.inj_en)"
 SELECT = "v(xcore.sel)"
 REFERENCE = "ref_mux"
-OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE]
+STATE_BITS = [f"v(state{bit})" for bit in range(4)]
+LOSS = "v(lor)"
+OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE, *STATE_BITS, LOSS]
 
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
@@ -116,6 +118,16 @@ def sample_counts(table, vdd, falling):
         return None
     half = vdd / 2
     return sum((np.interp(falling, table["time"], table[name]) > half).astype(int) for name in TDC_BITS)
+
+
+def sample_states(table, vdd, falling):
+    """The logic's state code and lor flag at each sample, or None where the table has no status."""
+    if not all(name in table for name in [*STATE_BITS, LOSS]):
+        return None
+    half = vdd / 2
+    states = sum((np.interp(falling, table["time"], table[name]) > half).astype(int) << bit
+                 for bit, name in enumerate(STATE_BITS))
+    return states, np.interp(falling, table["time"], table[LOSS]) > half
 
 
 def start_error(table, vdd, ratio=8):
@@ -270,17 +282,21 @@ def find_step(reference, step):
     return int(beyond[0]) + 1, float(moved[beyond[0]])
 
 
-def step_response(errors, stops, step_edge, cycles=None):
-    """Eight-period errors from the step's cycle on, less their settled level, the mean over the last
-    half of them (seconds); returns (step cycle, response). cycles sets how many are taken (default:
-    up to the last cycle that has an error).
-
-    The settled level is taken after the step rather than before it, because the cycles just after
-    lock still carry the ring's shift when the clock gate opens."""
+def step_cycle(stops, step_edge):
+    """The cycle whose stop is the first reference edge after the step."""
     matches = np.flatnonzero(np.isclose(stops, step_edge, rtol=0, atol=1e-15))
     if len(matches) == 0:
         raise MeasureError("no cycle is stopped by the first reference edge after the step")
-    cycle = int(matches[0])
+    return int(matches[0])
+
+
+def step_response(errors, cycle, cycles=None):
+    """Eight-period errors from the step's cycle on, less their settled level, the mean over the last
+    half of them (seconds). cycles sets how many are taken (default: up to the last cycle that has an
+    error).
+
+    The settled level is taken after the step rather than before it, because the cycles just after
+    lock still carry the ring's shift when the clock gate opens."""
     response = np.asarray(errors[cycle:], dtype=float)
     while len(response) and np.isnan(response[-1]):
         response = response[:-1]
@@ -292,7 +308,7 @@ def step_response(errors, stops, step_edge, cycles=None):
         raise MeasureError(f"{len(response)} cycles with an error after the step, at least 2 needed")
     if np.any(np.isnan(response)):
         raise MeasureError("the ring has no edge in the window near a stop after the step")
-    return cycle, response - float(np.mean(response[len(response) // 2:]))
+    return response - float(np.mean(response[len(response) // 2:]))
 
 
 def settle_cycles(response, step):
@@ -355,6 +371,7 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
     period = float(np.median(np.diff(ref_rising))) if len(ref_rising) > 1 else float(time[-1] - time[0])
 
     result.update(ratio=ratio, codes=codes, locked=locked, counts=sample_counts(table, vdd, falling),
+                  status=sample_states(table, vdd, falling),
                   lock_cycles=lock_cycles(codes, locked), dj_pp_ps=None, errors_ps=None,
                   power_mw=None, periods_ps=None, spread_ps=None, notes=[],
                   step_ps=None, step_cycle=None, settle_cycles=None, response_ps=None, agree_pct=None)
@@ -401,13 +418,17 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
         if errors is None:
             raise MeasureError(f"a step response needs the columns {RING}, {SELECT} and {REFERENCE}")
         edge, moved = find_step(reference, step)
-        cycle, response = step_response(errors, stops, reference[edge], after or (None if model is None else len(model)))
-        result.update(step_ps=moved * 1e12, step_cycle=cycle, response_ps=response * 1e12,
-                      settle_cycles=settle_cycles(response, moved))
-        if model is not None:
-            result["agree_pct"] = agreement(response, model, moved)
+        cycle = step_cycle(stops, reference[edge])
+        result.update(step_ps=moved * 1e12, step_cycle=cycle)
         # The cycle before the step ends on the first late edge, so its injected period holds the step
         skipped.add(cycle - 1)
+        try:
+            response = step_response(errors, cycle, after or (None if model is None else len(model)))
+            result.update(response_ps=response * 1e12, settle_cycles=settle_cycles(response, moved))
+            if model is not None:
+                result["agree_pct"] = agreement(response, model, moved)
+        except MeasureError as problem:
+            result["notes"].append(f"no step response: {problem}")
 
     # locked window
     first_cycle = len(falling) - count
@@ -437,6 +458,9 @@ def cycle_line(result, cycle):
     if counts is not None:
         words.append(f"count {counts[cycle]}")
     words += [f"code {result['codes'][cycle]}", f"locked {int(locked)}"]
+    if result.get("status") is not None:
+        states, lost = result["status"]
+        words.append(f"state {states[cycle]}" + (" lor" if lost[cycle] else ""))
     if errors is not None and not np.isnan(errors[cycle]):
         words.append(f"error_ps {errors[cycle]:.1f}")
     found = (result.get("cycle_periods_ps") or [None] * (cycle + 1))[cycle]
@@ -480,11 +504,12 @@ def main(argv=None):
     print_cycles(result)
     if result.get("start_error_ps") is not None:
         print(f"start_error_ps = {result['start_error_ps']:.1f}")
+    if result["step_ps"] is not None:
+        print(f"step_ps = {result['step_ps']:.1f}")
+        print(f"step_cycle = {result['step_cycle']}")
     if result["response_ps"] is not None:
         for index, value in enumerate(result["response_ps"]):
             print(f"step cycle {index} response_ps {value:.1f}")
-        print(f"step_ps = {result['step_ps']:.1f}")
-        print(f"step_cycle = {result['step_cycle']}")
         if result["settle_cycles"] is not None:
             print(f"settle_cycles = {result['settle_cycles']}")
         else:

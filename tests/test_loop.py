@@ -195,3 +195,12 @@ def test_corrected_start_clamps_to_the_code_range():
 def test_corrected_start_rejects_a_step_that_is_not_positive():
     with pytest.raises(SystemExit, match="not positive"):
         loop.corrected_start(38, 300e-12, 0.0)
+
+
+def test_register_writes_leave_the_address_on_read():
+    text = loop.register_writes([(0, 0x08), (1, 5)], 10e-9, read=7)
+    after = 2e-9 + 6 * 10e-9
+    assert [level_at(levels(text, f"vaddr{bit}"), after) for bit in range(4)] == ["{vdd}", "{vdd}", "{vdd}", "0"]
+    assert level_at(levels(text, "vwe"), after) == "0"
+    # while the writes run, the address is the written one
+    assert [level_at(levels(text, f"vaddr{bit}"), 2e-9 + 4 * 10e-9) for bit in range(4)] == ["{vdd}", "0", "0", "0"]

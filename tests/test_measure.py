@@ -623,9 +623,13 @@ def test_agreement_picks_the_largest_gap(model, expected):
 
 
 def test_agreement_needs_the_model_cycles():
-    with pytest.raises(measure.MeasureError, match="6 needed"):
-        measure.measure(physical_run(step_errors([0.0] * 3), step_cycle=16), VDD, step=STEP,
-                        model=np.zeros(6))
+    # Too few cycles after the step leave agree_pct out with a note, and the other figures stand
+    result = measure.measure(physical_run(step_errors([0.0] * 3), step_cycle=16), VDD, step=STEP,
+                             model=np.zeros(6))
+    assert result["agree_pct"] is None and result["response_ps"] is None
+    assert any("4 cycles with an error after the step, 6 needed" in note for note in result["notes"])
+    assert result["step_cycle"] == 16 and result["lock_cycles"] == 20
+    assert result["dj_pp_ps"] < 50.0
 
 
 def test_step_against_its_direction_fails():
@@ -717,3 +721,40 @@ def test_unmeasured_start_error_leaves_the_other_figures(tmp_path, capsys):
     assert figures(out)["lock_cycles"] == 8
     assert "start_error_ps" not in out
     assert "no start_error_ps" in err and "free-running ring edges" in err
+
+
+# state and loss of reference beside the code
+
+def with_status(table, states, lost):
+    """Status bits holding each cycle's state code and lor flag from 1 ns after its rising edge."""
+    grid = table["time"]
+    edges = FIRST_REF_EDGE + REF_PERIOD * np.arange(len(states)) + 1e-9
+    for bit, name in enumerate(measure.STATE_BITS + [measure.LOSS]):
+        level = np.zeros_like(grid)
+        for edge, state, flag in zip(edges, states, lost):
+            on = ((state >> bit) & 1) if bit < 4 else flag
+            level = np.where(grid >= edge, VDD * on, level)
+        table[name] = level
+    return table
+
+
+def test_states_sampled_with_the_codes():
+    states, lost = [1, 4, 8, 1, 6, 7], [0, 0, 1, 0, 0, 0]
+    table = with_status(build_run([10] * 6, [0] * 6), states, lost)
+    falling, _, _ = measure.sample_cycles(table, VDD)
+    found, flags = measure.sample_states(table, VDD, falling)
+    assert list(found) == states and list(flags) == [bool(flag) for flag in lost]
+
+
+def test_cycle_line_prints_state_and_lor():
+    table = with_status(build_run([10, 11], [0, 0]), [8, 5], [1, 0])
+    result = measure.measure(table, VDD)
+    assert measure.cycle_line(result, 0) == "cycle 0 code 10 locked 0 state 8 lor"
+    assert measure.cycle_line(result, 1) == "cycle 1 code 11 locked 0 state 5"
+
+
+def test_states_absent_without_columns():
+    table = with_status(build_run([10] * 3, [0] * 3), [1, 1, 1], [0, 0, 0])
+    del table[measure.LOSS]
+    falling, _, _ = measure.sample_cycles(table, VDD)
+    assert measure.sample_states(table, VDD, falling) is None
