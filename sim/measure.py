@@ -25,7 +25,8 @@ OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE, *STATE_BITS, LOSS]
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
 CODE_TOLERANCE = 2
-# The step response has settled once it stays within this share of the step
+# The step response has settled once the error is back within the range of the locked cycles before
+# the step, widened by this share of the step
 SETTLED_SHARE = 0.1
 
 
@@ -311,11 +312,11 @@ def step_response(errors, cycle, cycles=None):
     return response - float(np.mean(response[len(response) // 2:]))
 
 
-def settle_cycles(response, step):
-    """Cycles from the step until the response stays within SETTLED_SHARE of the step, or None."""
-    outside = np.flatnonzero(np.abs(response) > SETTLED_SHARE * abs(step))
+def settle_cycles(errors, low, high):
+    """Cycles from the step until the eight-period error stays within low to high, or None."""
+    outside = np.flatnonzero((np.asarray(errors) < low) | (np.asarray(errors) > high))
     settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
-    return settled if settled < len(response) else None
+    return settled if settled < len(errors) else None
 
 
 def agreement(response, model, step):
@@ -420,15 +421,35 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
         edge, moved = find_step(reference, step)
         cycle = step_cycle(stops, reference[edge])
         result.update(step_ps=moved * 1e12, step_cycle=cycle)
-        # The cycle before the step ends on the first late edge, so its injected period holds the step
-        skipped.add(cycle - 1)
         try:
             response = step_response(errors, cycle, after or (None if model is None else len(model)))
-            result.update(response_ps=response * 1e12, settle_cycles=settle_cycles(response, moved))
+            result["response_ps"] = response * 1e12
             if model is not None:
                 result["agree_pct"] = agreement(response, model, moved)
         except MeasureError as problem:
             result["notes"].append(f"no step response: {problem}")
+
+        # settling, against the range of the locked cycles before the step
+        before = errors[len(falling) - count:cycle - 1]
+        before = before[~np.isnan(before)]
+        later = errors[cycle:]
+        finite = np.flatnonzero(~np.isnan(later))
+        later = later[:finite[-1] + 1] if len(finite) else later[:0]
+        if len(before) and len(later):
+            margin = SETTLED_SHARE * abs(moved)
+            result["settle_cycles"] = settle_cycles(np.nan_to_num(later, nan=np.inf),
+                                                    before.min() - margin, before.max() + margin)
+
+        # The step's transient stays out of the jitter. The cycle before the step ends on the first
+        # late edge, and the injected period of each later cycle carries the next cycle's error, so
+        # the cycles up to the one before the error has settled are left out, and every cycle from
+        # the step on when it never settles.
+        settled = result["settle_cycles"]
+        last = len(falling) if settled is None else cycle + settled - 1
+        skipped.update(range(cycle - 1, last))
+        if settled is None:
+            result["notes"].append("dj_pp_ps is taken before the step only, since the error after it "
+                                   "did not settle within the run")
 
     # locked window
     first_cycle = len(falling) - count
@@ -510,11 +531,8 @@ def main(argv=None):
     if result["response_ps"] is not None:
         for index, value in enumerate(result["response_ps"]):
             print(f"step cycle {index} response_ps {value:.1f}")
-        if result["settle_cycles"] is not None:
-            print(f"settle_cycles = {result['settle_cycles']}")
-        else:
-            result["notes"].append("the step response never stays within "
-                                   f"{SETTLED_SHARE * 100:.0f} % of the step")
+    if result["settle_cycles"] is not None:
+        print(f"settle_cycles = {result['settle_cycles']}")
     if result["agree_pct"] is not None:
         print(f"agree_pct = {result['agree_pct']:.1f}")
     print(f"lock_cycles = {result['lock_cycles']}")

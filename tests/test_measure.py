@@ -599,6 +599,23 @@ def test_step_cycle_is_left_out_of_the_jitter():
     assert plain["dj_pp_ps"] > 300.0
 
 
+def test_step_transient_is_left_out_of_the_jitter():
+    # The response is outside 30 ps for the step's cycle and the next two, so cycles 15 to 17 are
+    # left out; with them the injected period of cycle 16 (1250 + 60 ps) would set the spread.
+    after = [-100.0, -60.0, 10.0, -10.0, 10.0, -10.0, 0.0]
+    result = measure.measure(physical_run(step_errors(after), step_cycle=16), VDD, step=STEP)
+    assert result["settle_cycles"] == 3
+    assert result["dj_pp_ps"] == pytest.approx(17.5, abs=0.05)
+
+
+def test_step_that_never_settles_keeps_the_jitter_before_it():
+    after = [10.0, -10.0, 10.0, 10.0, 200.0]
+    result = measure.measure(physical_run(step_errors(after), step_cycle=16), VDD, step=STEP)
+    assert result["settle_cycles"] is None
+    assert result["dj_pp_ps"] == pytest.approx(17.5, abs=0.05)
+    assert any("before the step only" in note for note in result["notes"])
+
+
 @pytest.mark.parametrize("late, expected", [([50.0, 0.0, 0.0, 0.0], 2), ([0.0, 0.0, -50.0, 0.0], 4),
                                             ([0.0] * 4, 1)])
 def test_settle_cycles(late, expected):
@@ -607,7 +624,17 @@ def test_settle_cycles(late, expected):
 
 
 def test_settle_never_reached():
-    assert measure.settle_cycles(np.array([-300.0, 0.0, 0.0, 60.0]) * PS, STEP) is None
+    assert measure.settle_cycles(np.array([-300.0, 0.0, 0.0, 60.0]) * PS, -40 * PS, 40 * PS) is None
+    assert measure.settle_cycles(np.array([-300.0, 0.0, 60.0, 0.0]) * PS, -40 * PS, 40 * PS) == 3
+
+
+def test_settle_follows_the_dither_before_the_step():
+    # A dither of +-35 ps before the step is the range the error returns to, so it settles at once
+    errors = [35.0, -35.0] * 8 + [-300.0] + [35.0, -35.0] * 3
+    result = measure.measure(physical_run(errors, step_cycle=16), VDD, step=STEP)
+    assert result["settle_cycles"] == 1
+    # injected periods of 1219.375 and 1280.625 ps, the free ones between
+    assert result["dj_pp_ps"] == pytest.approx(61.25, abs=0.05)
 
 
 @pytest.mark.parametrize("model, expected", [

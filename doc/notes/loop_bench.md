@@ -21,7 +21,7 @@ corner, and measure.py compares the two.
 One line per reference cycle, for example
 
 ```
-cycle 83 count 4 code 36 locked 1 error_ps 20.0 spread_ps 38.4 injected_ps 1219.8
+cycle 83 count 4 code 36 locked 1 state 7 error_ps 20.0 spread_ps 38.4 injected_ps 1219.8
 ```
 
 | Field | Meaning |
@@ -29,6 +29,7 @@ cycle 83 count 4 code 36 locked 1 error_ps 20.0 spread_ps 38.4 injected_ps 1219.
 | count | ones among the TDC taps q0 to q7, sampled on clk_ref's falling edge, as the logic captures them |
 | code | DAC code at the same sample |
 | locked | the logic's lock flag |
+| state | the sequencer's state code from the status register, on which the register port is left after the writes, and `lor` when loss of reference is flagged |
 | error_ps | eight-period error at this cycle's stop: the ring node's rising edge inside the select window minus the reference's rising edge at refbuf's `ref` node, positive when the ring is slow |
 | spread_ps | spread of the cycle's eight output periods (locked cycles only) |
 | injected_ps | the cycle's last output period, which ends on the injected edge |
@@ -43,10 +44,10 @@ clk_ref by 0.4 ns at ff_hot and 0.6 ns at ss_hot, close to half a period. Then c
 | start_error_ps | eight-period error of the free ring over the four cycles before injection starts |
 | step cycle N response_ps | error of the Nth cycle from the step less the settled level, the mean of the last half of the cycles compared |
 | step_ps | the measured step of the reference at the multiplexer |
-| settle_cycles | cycles until the response stays within 10 % of the step |
+| settle_cycles | cycles from the step until the error stays within the range of the locked cycles before the step, widened by 10 % of the step |
 | agree_pct | largest difference between the response and the model's, as a share of the step |
 | lock_cycles | cycles at the end with lock asserted and the code within 2 LSB of their median |
-| dj_pp_ps | spread of every output period over those cycles, except the cycle whose injected period holds the step |
+| dj_pp_ps | spread of every output period over those cycles, except the step's transient: the cycle whose injected period holds the step and those before the error has settled |
 | power_mw | mean vdda power over the same cycles |
 | mosfets, blocks_cpu_s, loop_cpu_s, model_cpu_s, cpu_s | deck size and ngspice CPU time of each part |
 
