@@ -1,65 +1,13 @@
-"""Preset choice, MOSFET count and deck parameters of the closed-loop runner."""
+"""Register writes, model response, MOSFET count and deck parameters of the closed-loop runner."""
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sim"))
 import loop  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def test_band_table_reads_every_line():
-    table = loop.band_table((CASES / "band_log.txt").read_text())
-    assert sorted(table) == [4, 5, 6]
-    assert table[5] == [(0, 700.0), (64, 790.0), (127, 850.0)]
-
-
-def test_band_table_without_lines_fails():
-    with pytest.raises(SystemExit, match="no 'band B code C"):
-        loop.band_table("f_low_mhz = 400\n")
-
-
-def test_code_for_inverts_a_known_quadratic():
-    def curve(code):
-        return 700.0 + 2.0 * code - 0.004 * code * code
-    points = [(code, curve(code)) for code in (0, 64, 127)]
-    for code in (0.0, 20.0, 64.0, 101.5, 127.0):
-        assert loop.code_for(points, curve(code)) == pytest.approx(code, abs=1e-6)
-    assert loop.code_for(points, curve(0) - 1) is None
-    assert loop.code_for(points, curve(127) + 1) is None
-
-
-def test_code_for_two_points_is_a_line():
-    assert loop.code_for([(0, 800.0), (127, 900.0)], 850.0) == pytest.approx(63.5)
-    # A curve written high to low still inverts
-    assert loop.code_for([(0, 900.0), (127, 800.0)], 850.0) == pytest.approx(63.5)
-
-
-def test_choose_preset_starts_slow_by_the_error():
-    table = loop.band_table((CASES / "band_log.txt").read_text())
-    band, preset, lock_code = loop.choose_preset(table, reference_period=10e-9)
-    # Band 5 holds 800 MHz and 776.7 MHz; band 6 starts above both, band 4 ends below
-    assert band == 5
-    assert lock_code == pytest.approx(loop.code_for(table[5], 800.0))
-    start = 8 / (10e-9 + 300e-12) / 1e6
-    assert preset == round(loop.code_for(table[5], start))
-    assert 64 < lock_code < 127 and 0 < preset < lock_code
-
-
-def test_choose_preset_prefers_the_band_centred_on_the_target():
-    # Both bands reach 776.7 and 800 MHz; the one whose code 64 is nearer 800 wins, whatever the order
-    near = [(0, 740.0), (64, 801.0), (127, 860.0)]
-    far = [(0, 700.0), (64, 770.0), (127, 830.0)]
-    assert loop.choose_preset({2: far, 3: near}, 10e-9)[0] == 3
-    assert loop.choose_preset({2: near, 3: far}, 10e-9)[0] == 2
-
-
-def test_choose_preset_fails_when_no_band_reaches():
-    with pytest.raises(SystemExit, match="no band reaches"):
-        loop.choose_preset({0: [(0, 500.0), (127, 700.0)]}, 10e-9)
-
 
 def test_count_mosfets_expands_subcircuits(tmp_path):
     design = tmp_path / "design.spice"
@@ -106,27 +54,153 @@ def test_supply_of_missing_vdd_fails(tmp_path):
     assert loop.supply_of(header) == 1.71
 
 
-def test_corrected_preset_moves_toward_the_error():
-    def curve(code):
-        return 700.0 + 2.0 * code - 0.004 * code * code
-    points = [(code, curve(code)) for code in (0, 64, 127)]
-    per_code = 8 / curve(50) / 1e6 - 8 / curve(51) / 1e6
-    # Measured 121 ps slow at code 50: the preset must go 179 ps further slow, to lower codes
-    expected = round(50 + (121e-12 - 300e-12) / per_code)
-    assert loop.corrected_preset(50, 121e-12, points) == expected
-    assert expected < 50
-    # Measured 500 ps slow: move up, toward the target
-    assert loop.corrected_preset(50, 500e-12, points) > 50
-    # Already right: stays
-    assert loop.corrected_preset(50, 300e-12, points) == 50
+def test_set_params_rejects_an_unknown_name(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param cycles=72 ref_period=10n\n")
+    with pytest.raises(SystemExit, match="no .param ref_mhz"):
+        loop.set_params(deck, [("ref_mhz", "75")])
 
 
-def test_corrected_preset_clamps_to_the_code_range():
-    points = [(0, 700.0), (64, 790.0), (127, 850.0)]
-    assert loop.corrected_preset(5, -3e-9, points) == 0
-    assert loop.corrected_preset(120, 3e-9, points) == 127
+# register writes
+
+def levels(text, name):
+    """(time, level) breakpoints of one PWL source in the written text."""
+    found = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", text, re.M)
+    words = found[1].split()
+    return [(float(time), level) for time, level in zip(words[::2], words[1::2])]
 
 
-def test_corrected_preset_rejects_a_falling_curve():
-    with pytest.raises(SystemExit, match="does not rise"):
-        loop.corrected_preset(50, 0.0, [(0, 900.0), (127, 800.0)])
+def level_at(points, time):
+    """Level of a PWL at a time away from its ramps."""
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
+
+
+@pytest.mark.parametrize("period", [10e-9, 1e-6 / 75])
+def test_register_writes_one_a_cycle(period):
+    writes = [(0, 0x08), (1, 5), (2, 41), (3, 6)]
+    text = loop.register_writes(writes, period)
+    for slot, (address, value) in enumerate(writes):
+        # sampled on the rising edge at 2 ns + (slot + 3) periods, set up half a period before
+        sample = 2e-9 + (slot + 3) * period
+        assert level_at(levels(text, "vwe"), sample) == "{vdd}"
+        for bit in range(4):
+            expected = "{vdd}" if (address >> bit) & 1 else "0"
+            assert level_at(levels(text, f"vaddr{bit}"), sample) == expected
+        for bit in range(8):
+            expected = "{vdd}" if (value >> bit) & 1 else "0"
+            assert level_at(levels(text, f"vwdata{bit}"), sample) == expected
+        # no change within a quarter period of the sampling edge
+        for name in ["vwe"] + [f"vwdata{bit}" for bit in range(8)]:
+            assert all(abs(time - sample) > period / 4 for time, _ in levels(text, name)[1:])
+    after = 2e-9 + 7 * period
+    assert level_at(levels(text, "vwe"), after) == "0"
+    assert all(level_at(levels(text, f"vwdata{bit}"), after) == "0" for bit in range(8))
+
+
+def test_register_writes_reach_the_deck_values(tmp_path):
+    # Value 41 is 0101001: bits 0, 3 and 5
+    text = loop.register_writes([(2, 41)], 10e-9)
+    sample = 2e-9 + 3 * 10e-9
+    assert [level_at(levels(text, f"vwdata{bit}"), sample) for bit in range(7)] == [
+        "{vdd}", "0", "0", "{vdd}", "0", "{vdd}", "0"]
+    assert [level_at(levels(text, f"vaddr{bit}"), sample) for bit in range(4)] == ["0", "{vdd}", "0", "0"]
+
+
+# model response
+
+def test_model_response_less_its_settled_level(monkeypatch, tmp_path):
+    asked = {}
+
+    def step_response(blocks, step_ps, cycles, folder):
+        asked.update(step_ps=step_ps, cycles=cycles)
+        return [-290.0, -2.0, 14.0, 10.0, 8.0, 12.0]
+
+    monkeypatch.setattr(loop.model, "step_response", step_response)
+    response = loop.model_response(object(), 6, tmp_path)
+    assert asked == {"step_ps": 300.0, "cycles": 6}
+    assert list(response) == pytest.approx([-300.0, -12.0, 4.0, 0.0, -2.0, 2.0])
+
+
+# free ring on the core
+
+def write_ring(path, period, start=0.3e-9, end=20e-9, vdd=1.8):
+    """wrdata table of a square ring of the given period with 40 ps ramps."""
+    points, level, time = [(0.0, 0.0)], 0.0, start
+    while time < end - 50e-12:
+        new = vdd - level
+        points += [(time - 20e-12, level), (time + 20e-12, new)]
+        level, time = new, time + period / 2
+    points.append((end, level))
+    grid = np.unique(np.concatenate([np.arange(0, end, 7e-12), [t for t, _ in points]]))
+    values = np.interp(grid, *zip(*points))
+    path.write_text(" time v(xcore.ring)\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(grid, values)))
+    return path
+
+
+@pytest.mark.parametrize("period", [1.25e-9, 1.6e-9])
+def test_ring_period_known_answer(tmp_path, period):
+    assert loop.ring_period(write_ring(tmp_path / "ring.dat", period), 1.8) == pytest.approx(period, rel=1e-5)
+
+
+def test_ring_period_skips_the_start(tmp_path):
+    # Edges before the settle time, here a slow first half cycle, do not count
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9, start=1.9e-9)
+    assert loop.ring_period(path, 1.8) == pytest.approx(1.25e-9, rel=1e-5)
+
+
+def test_ring_period_with_too_few_edges_fails(tmp_path):
+    with pytest.raises(SystemExit, match="ring edges"):
+        loop.ring_period(write_ring(tmp_path / "ring.dat", 4e-9, end=12e-9), 1.8)
+
+
+def test_ring_period_of_a_garbled_table_fails(tmp_path):
+    path = write_ring(tmp_path / "ring.dat", 1.25e-9)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        loop.ring_period(path, 1.8)
+
+
+def test_ring_deck_holds_active_low_controls():
+    text = loop.ring_deck(5, 41, 6, 10e-9)
+    # Code 41 is 0101001: bits 0, 3 and 5 are set, so their core inputs go low
+    assert re.findall(r"^vdac(\d) dac\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
+        ("0", "0"), ("1", "1"), ("2", "1"), ("3", "0"), ("4", "1"), ("5", "0"), ("6", "1")]
+    assert re.findall(r"^vband(\d) band\d_n 0 \{vdd \* (\d)\}", text, re.M) == [("0", "0"), ("1", "1"), ("2", "0")]
+    assert re.findall(r"^vtrim(\d) trim\d_n 0 \{vdd \* (\d)\}", text, re.M) == [
+        ("0", "1"), ("1", "0"), ("2", "0"), ("3", "1")]
+    assert ".param ref_period=1e-08" in text
+    assert re.search(r"^\.tran 5p 1\.7e-08 0 25p$", text, re.M)
+
+
+@pytest.mark.parametrize("error, expected", [
+    (395e-12, 42),     # 95 ps too slow: four codes faster
+    (204e-12, 34),     # 96 ps too fast: four codes slower
+    (300e-12, 38),
+])
+def test_corrected_start_moves_toward_the_start_error(error, expected):
+    assert loop.corrected_start(38, error, 24e-12) == expected
+
+
+def test_corrected_start_clamps_to_the_code_range():
+    assert loop.corrected_start(120, 900e-12, 20e-12) == 127
+    assert loop.corrected_start(5, -900e-12, 20e-12) == 0
+
+
+def test_corrected_start_rejects_a_step_that_is_not_positive():
+    with pytest.raises(SystemExit, match="not positive"):
+        loop.corrected_start(38, 300e-12, 0.0)
+
+
+def test_register_writes_leave_the_address_on_read():
+    text = loop.register_writes([(0, 0x08), (1, 5)], 10e-9, read=7)
+    after = 2e-9 + 6 * 10e-9
+    assert [level_at(levels(text, f"vaddr{bit}"), after) for bit in range(4)] == ["{vdd}", "{vdd}", "{vdd}", "0"]
+    assert level_at(levels(text, "vwe"), after) == "0"
+    # while the writes run, the address is the written one
+    assert [level_at(levels(text, f"vaddr{bit}"), 2e-9 + 4 * 10e-9) for bit in range(4)] == ["{vdd}", "0", "0", "0"]
