@@ -1,4 +1,6 @@
 * tdc_window: TDC count for reference edges inside and outside the select window, refbuf and tdc on transistors, schematic
+* defaults, before the header so that --param overrides them
+.param it=35u code=8
 .include "header.spice"
 .include "design.spice"
 .option method=trap
@@ -7,9 +9,8 @@
 * Every reference period carries one offset of the ring's eighth rising edge from
 * the reference edge (negative = ring early). The first measured reference edge is at tref.
 .param period=10n ring_period=1.25n edge=100p tref=25n
-.param lead=295p trail=285p
+.param lead=415p trail=225p
 .param off1=-900p off2=-600p off3=-300p off4=-100p off5=0 off6=100p off7=300p off8=600p off9=900p
-.param it=35u code=6
 .param bit0={vdd*(code-2*floor(code/2))}
 .param bit1={vdd*(floor(code/2)-2*floor(code/4))}
 .param bit2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -62,8 +63,8 @@ Vring9 ringsrc ring8 pulse(0 {vdd} {tref+8*period+off9-3*ring_period-edge/2} {ed
 Rring ringsrc ring 50
 
 * emulated window
-* sel rises 330 ps after the ring's falling edge before the eighth rising edge
-* and falls 285 ps after that edge, as div8 places it.
+* sel rises 210 ps after the ring's falling edge before the eighth rising edge
+* and falls 225 ps after that edge, as div8 places it at tt.
 Vsel1 sel1 0 pulse(0 {vdd} {tref+0*period+off1-lead-edge/2} {edge} {edge} {lead+trail-edge} {period} 1)
 Vsel2 sel2 sel1 pulse(0 {vdd} {tref+1*period+off2-lead-edge/2} {edge} {edge} {lead+trail-edge} {period} 1)
 Vsel3 sel3 sel2 pulse(0 {vdd} {tref+2*period+off3-lead-edge/2} {edge} {edge} {lead+trail-edge} {period} 1)
