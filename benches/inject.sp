@@ -192,6 +192,14 @@ while k le edges
   let k = k + 1
 end
 
+* TDC tap in the last cycle, mean of cells 2 to 4, 7 and 8
+meas tran ref_last when v(ref_in)=half rise=$&edges td=23n
+let from = ref_last - 1n
+foreach tap 1 4 6 8
+  meas tran tap$tap when v(xcore.xtdc.tap$tap)=half rise=1 td=$&from
+end
+let tap_ps = (tap4 - tap1 + tap8 - tap6) / 5 * 1e12
+
 echo "results"
 let ring_to_mux_ps = ring_to_mux * 1e12
 let clean_within_ps = unclean_from * 1e12
@@ -203,6 +211,7 @@ echo "open_ps = $&window_open_ps"
 echo "close_ps = $&window_close_ps"
 echo "margin_ps = $&window_margin_ps"
 echo "clean_within_ps = $&clean_within_ps"
+echo "tap_ps = $&tap_ps"
 wrdata inject.txt v(ref_in) v(xcore.xrefbuf.ref) v(xcore.ring) v(xcore.mux_out) v(xcore.sel)
 + v(xcore.xrefbuf.stay) v(xcore.xrefbuf.pass) v(xcore.tdc_start) v(xcore.tdc_stop) v(q4)
 .endc

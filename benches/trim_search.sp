@@ -79,6 +79,7 @@ let k = 1
 stop when time > 8.5n
 tran 2p 48.6n 0 10p
 while k le 4
+  * trial code on the trim bits
   let trial = code + step
   let trials[k - 1] = trial
   let level0 = vdd_level * (1 - (trial - 2 * floor(trial / 2)))

@@ -54,7 +54,7 @@ Cmux_b mux_b vss 2f   $ wire
 * halves at 0.3 of their size and in the same order. The TDC start then sees each edge as the
 * multiplexer does, so a trim made on the calibration path holds for the ring's own edge.
 XMr1 rep_b ring r1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1   $ XMm1 to XMm8 scaled by 0.3
-XMr2 r1 cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 nf=1
+XMr2 r1 cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 nf=1   $ narrower than 0.3 of XMm2, puts the calibration trim on the loop's zero
 XMr3 rep_b ring r3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
 XMr4 r3 cal vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 nf=1
 XMr5 rep_b cal r5 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
@@ -98,7 +98,7 @@ Cclear_b clear_b vss 2f   $ wire
 
 * stop
 * A copy of the start's calibration path, so the start and stop of one reference edge stay together
-* over corners and the trim search starts near mid code.
+* over corners.
 XMt1 stop_rep_b vdd t1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1   $ as XMr5 to XMr10 with cal high
 XMt2 t1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
 XMt3 stop_rep_b vss t3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
