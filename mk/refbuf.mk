@@ -1,11 +1,31 @@
-# Reference buffer and divider benches (schematic)
-# The band and code put the ring near 800 MHz at tt; pick them again when the line or DAC moves.
-REFBUF_BAND ?= 5
-REFBUF_CODE ?= 40
+# Reference buffer, multiplexer and divider benches (schematic)
+# Band and code near 800 MHz in the core at each corner; pick them again when the line or DAC moves.
+BAND_tt = 4
+CODE_tt = 71
+BAND_ss_hot = 7
+CODE_ss_hot = 23
+BAND_ss_cold = 6
+CODE_ss_cold = 81
+BAND_ff_cold = 2
+CODE_ff_cold = 56
+BAND_ff_hot = 3
+CODE_ff_hot = 51
+BAND_ff_hot_lowv = 4
+CODE_ff_hot_lowv = 45
+BAND_ss_cold_lowrc = 6
+CODE_ss_cold_lowrc = 65
+BAND_ss_hot_lowrc = 7
+CODE_ss_hot_lowrc = 10
+BAND_ff_cold_highrc = 2
+CODE_ff_cold_highrc = 70
+BAND_ff_hot_highrc = 3
+CODE_ff_hot_highrc = 55
+REFBUF_BAND ?= $(or $(BAND_$(CORNER)),4)
+REFBUF_CODE ?= $(or $(CODE_$(CORNER)),71)
 REFBUF_RUNS = build/runs/refbuf
 REFBUF_SET = --param band=$(REFBUF_BAND) --param code=$(REFBUF_CODE)
 
-.PHONY: refstop window refbuf_levels
+.PHONY: refstop window refbuf_levels inject trim_search loop_zero
 
 refstop:
 	mkdir -p $(REFBUF_RUNS)
@@ -25,3 +45,26 @@ refbuf_levels:
 	$(PYTHON) sim/run.py benches/refbuf_levels.sp --corner $(CORNER) $(REFBUF_SET) \
 		--out $(REFBUF_RUNS)/levels_$(CORNER) > $(REFBUF_RUNS)/levels_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/levels_$(CORNER).log | grep ' = '
+
+# reference at set offsets from the ring's eighth edge, one line a cycle
+inject:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/inject.sp --corner $(CORNER) $(REFBUF_SET) \
+		--out $(REFBUF_RUNS)/inject_$(CORNER) > $(REFBUF_RUNS)/inject_$(CORNER).log
+	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_$(CORNER).log | grep ' = '
+
+# trim search on the calibration path, then the loop's error at the threshold with that trim
+trim_search:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/trim_search.sp --corner $(CORNER) $(REFBUF_SET) \
+		--out $(REFBUF_RUNS)/trim_search_$(CORNER) > $(REFBUF_RUNS)/trim_search_$(CORNER).log
+	grep -E '^conversion' $(REFBUF_RUNS)/trim_search_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/trim_search_$(CORNER).log | grep ' = '
+
+loop_zero: trim_search
+	$(PYTHON) sim/run.py benches/loop_zero.sp --corner $(CORNER) $(REFBUF_SET) \
+		--param trim=$$(sed -n 's/^trim_code = //p' $(REFBUF_RUNS)/trim_search_$(CORNER).log) \
+		--out $(REFBUF_RUNS)/loop_zero_$(CORNER) > $(REFBUF_RUNS)/loop_zero_$(CORNER).log
+	grep -E '^cycle' $(REFBUF_RUNS)/loop_zero_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/loop_zero_$(CORNER).log | grep ' = '
