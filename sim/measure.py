@@ -25,8 +25,8 @@ OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE, *STATE_BITS, LOSS]
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
 CODE_TOLERANCE = 2
-# The step response has settled once the error is back within the range of the locked cycles before
-# the step, widened by this share of the step
+# The step response has settled once the error is back within the range that it keeps over the second
+# half of the cycles after the step, widened by this share of the step
 SETTLED_SHARE = 0.1
 
 
@@ -429,16 +429,15 @@ def measure(table, vdd, ratio=8, result=None, step=None, model=None, after=None)
         except MeasureError as problem:
             result["notes"].append(f"no step response: {problem}")
 
-        # settling, against the range of the locked cycles before the step
-        before = errors[len(falling) - count:cycle - 1]
-        before = before[~np.isnan(before)]
+        # settling, against the range that the error keeps over the second half of the cycles after
+        # the step, so that a fine-gear dither counts as settled
         later = errors[cycle:]
         finite = np.flatnonzero(~np.isnan(later))
-        later = later[:finite[-1] + 1] if len(finite) else later[:0]
-        if len(before) and len(later):
+        later = np.nan_to_num(later[:finite[-1] + 1] if len(finite) else later[:0], nan=np.inf)
+        tail = later[len(later) // 2:]
+        if len(later) >= 4 and np.all(np.isfinite(tail)):
             margin = SETTLED_SHARE * abs(moved)
-            result["settle_cycles"] = settle_cycles(np.nan_to_num(later, nan=np.inf),
-                                                    before.min() - margin, before.max() + margin)
+            result["settle_cycles"] = settle_cycles(later, tail.min() - margin, tail.max() + margin)
 
         # The step's transient stays out of the jitter. The cycle before the step ends on the first
         # late edge, and the injected period of each later cycle carries the next cycle's error, so

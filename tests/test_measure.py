@@ -608,18 +608,19 @@ def test_step_transient_is_left_out_of_the_jitter():
     assert result["dj_pp_ps"] == pytest.approx(17.5, abs=0.05)
 
 
-def test_step_that_never_settles_keeps_the_jitter_before_it():
-    after = [10.0, -10.0, 10.0, 10.0, 200.0]
-    result = measure.measure(physical_run(step_errors(after), step_cycle=16), VDD, step=STEP)
+def test_step_too_late_to_settle_keeps_the_jitter_before_it():
+    # Two cycles after the step show no settling, so the jitter comes from before the step only,
+    # and the 200 ps cycle does not count
+    result = measure.measure(physical_run(step_errors([200.0, 10.0]), step_cycle=16), VDD, step=STEP)
     assert result["settle_cycles"] is None
     assert result["dj_pp_ps"] == pytest.approx(17.5, abs=0.05)
     assert any("before the step only" in note for note in result["notes"])
 
 
-@pytest.mark.parametrize("late, expected", [([50.0, 0.0, 0.0, 0.0], 2), ([0.0, 0.0, -50.0, 0.0], 4),
-                                            ([0.0] * 4, 1)])
+@pytest.mark.parametrize("late, expected", [([50.0] + [0.0] * 5, 2), ([0.0, 0.0, -50.0] + [0.0] * 5, 4),
+                                            ([0.0] * 6, 1)])
 def test_settle_cycles(late, expected):
-    result = measure.measure(physical_run(step_errors(late + [0.0]), step_cycle=16), VDD, step=STEP)
+    result = measure.measure(physical_run(step_errors(late), step_cycle=16), VDD, step=STEP)
     assert result["settle_cycles"] == expected
 
 
@@ -628,8 +629,8 @@ def test_settle_never_reached():
     assert measure.settle_cycles(np.array([-300.0, 0.0, 60.0, 0.0]) * PS, -40 * PS, 40 * PS) == 3
 
 
-def test_settle_follows_the_dither_before_the_step():
-    # A dither of +-35 ps before the step is the range the error returns to, so it settles at once
+def test_settle_follows_the_dither_after_the_step():
+    # A dither of +-35 ps is the range the error keeps after the step, so it settles at once
     errors = [35.0, -35.0] * 8 + [-300.0] + [35.0, -35.0] * 3
     result = measure.measure(physical_run(errors, step_cycle=16), VDD, step=STEP)
     assert result["settle_cycles"] == 1

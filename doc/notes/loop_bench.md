@@ -44,7 +44,7 @@ clk_ref by 0.4 ns at ff_hot and 0.6 ns at ss_hot, close to half a period. Then c
 | start_error_ps | eight-period error of the free ring over the four cycles before injection starts |
 | step cycle N response_ps | error of the Nth cycle from the step less the settled level, the mean of the last half of the cycles compared |
 | step_ps | the measured step of the reference at the multiplexer |
-| settle_cycles | cycles from the step until the error stays within the range of the locked cycles before the step, widened by 10 % of the step |
+| settle_cycles | cycles from the step until the error stays within the range that it keeps over the second half of the cycles after the step, widened by 10 % of the step |
 | agree_pct | largest difference between the response and the model's, as a share of the step |
 | lock_cycles | cycles at the end with lock asserted and the code within 2 LSB of their median |
 | dj_pp_ps | spread of every output period over those cycles, except the step's transient: the cycle whose injected period holds the step and those before the error has settled |
