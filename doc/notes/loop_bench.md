@@ -9,8 +9,13 @@ ring. We therefore run the free ring once on the loop's core at the model's star
 periods, the loop deck's solver settings) and move the code by the measured difference, at the model's
 DAC step.
 
-The loop deck (benches/loop.sp) then writes control = 0x08 (skip_cal), band, dac_preset and trim
-during the bias step, so the logic goes from bias straight to lock entry. The transient stops when
+The loop deck (benches/loop.sp) then writes control = 0x08 (skip_cal), band, dac_preset, trim,
+ki_acq and the band's scale register during the bias step, so the logic goes from bias straight to
+lock entry. skip_cal also skips the logic's gain count, so we write ki_acq = 10 and the mantissa that
+puts the acquisition gain nearest the model's 0.2, from the model's DAC step at the lock code and TDC
+tap (mantissa 8 at tt, band 4). With the logic's presets (ki_acq 5, mantissa 7 for band 4) the gain at
+tt is 0.09, and the count then creeps through 4 at 5 ps a cycle. The register port is left on the
+status register afterwards, so the state column is valid from the cycle after the last write. The transient stops when
 `locked` rises, runs on for 8 reference cycles, and moves the reference source's delay by 300 ps in a
 low phase of both the old and the new waveform, so the source never jumps. It then runs 10 more
 cycles. If lock never comes, the run ends after 144 cycles. The model runs the same step at the same
