@@ -1,0 +1,68 @@
+# Loop bench at the corners
+
+These are the runs of the loop bench (`python3 sim/loop.py --corner C`, transistors, schematic with
+estimated wire loads) at each corner, with the blocks and logic merged at the time of each attempt.
+They continue the attempts of doc/notes/loop_corners.md. Every run starts about 300 ps slow from the
+band, code and trim of the block measurements, writes skip_cal, and takes a 300 ps reference step 8
+cycles after lock.
+
+## Attempt 2: second logic, line with the new DAC reference
+
+The logic declares lock after its fine gear has settled, the DAC reference resistor is partly an NMOS
+in triode, and the refbuf, TDC and div8 are those of the first loop.
+
+| Corner | Run folder | Band, preset, trim | start_error_ps | lock_cycles | dj_pp_ps | agree_pct | power_mw | blocks_cpu_s | loop_cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | build/runs/loopbench/tt2 | 5, 26, 8 | 321.4 | 20 | 42.97 | 12.2 | 2.846 | 261.9 | 1165.3 |
+| tt, 75 MHz | build/runs/loopbench/tt_75 | 3, 31, 8 | 345.3 | 20 | 56.98 | 18.6 | 2.590 | 261.6 | 1144.9 |
+| ss_hot | build/runs/loopbench/ss_hot | 7, 4, 11 | not measured | 0 | | | | 421.6 | 1658.5 |
+| ff_hot | build/runs/loopbench/ff_hot | 3, 58, 10 | 300.5 | 20 | 60.06 | 16.4 | 3.863 | 354.8 | 1543.6 |
+
+At ff_hot the loop locks at cycle 93, and opening the gate moves the error at code 71 from +27 ps to
++62 ps. The injected periods of cycles 94 and 95 are then 1201 and 1202 ps, which set the 60.06 ps
+against a limit of 60. After the fine gear has moved the code to 74, the spread is 6 ps. At tt the same
+step at the gate's opening sets 42.97 ps (doc/notes/loop_jitter.md).
+
+At ss_hot the ring did not run for the first 15 reference cycles after bias_en, then sped up from
+2030 to 1290 ps a period over cycles 16 to 21, so it was still settling when lock entry began at cycle
+20. The four free cycles before injection hold 11 ring edges, so no start error was measured. In
+acquisition the count stayed at 4 while the error grew from +28 to +221 ps, so the code swung between
+about 13 and 23 for the rest of the 128 cycles and the fine gear never settled. A DAC that starts this slowly at ss_hot and a centre tap that wide are both outside the loop
+bench, and the next attempt took the merged refbuf, div8 and line.
+
+## Attempt 3: refbuf, div8 and line merged
+
+With the select window opened one gate sooner and closed sooner, the injection flop's keeper, and the
+line's weighted band capacitors, every corner locks. The logic's acquisition presets (ki_acq 5, one
+mantissa a band) are still in use. The figures below are measure.py of this note's commit on each run's
+table. ff_cold ran to the bound of 128 cycles then in force, with 8 cycles after the step, so it has no
+agreement figure.
+
+| Corner | Run folder | Band, preset, trim | start_error_ps | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | power_mw | blocks_cpu_s | loop_cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | build/runs/loopbench/tt3 | 4, 54, 7 | 342.0 | 113 | 20 | 57.21 | 8.9 | 3.029 | 210.6 | 1218.7 |
+| ss_hot | build/runs/loopbench/ss_hot2 | 7, 7, 11 | not measured | 73 | 20 | 68.35 | 10.1 | 2.129 | 460.0 | 1251.2 |
+| ss_cold | build/runs/loopbench/ss_cold | 6, 62, 5 | 415.1 | 105 | 20 | 42.13 | 4.0 | 2.311 | 444.9 | 1920.3 |
+| ff_cold | build/runs/loopbench/ff_cold | 2, 45, 4 | 283.0 | 110 | 18 | 30.20 | | 3.807 | 252.0 | 1182.2 |
+
+Opening the clock gate slows the ring at every corner, by about +35 ps of eight-period error at tt, +50
+ps at ss_hot, +35 to +50 ps at ss_cold and +27 ps at ff_cold at an unchanged code, and the fine gear
+takes 5 to 10 cycles to follow. At ss_hot this sets the 68.35 ps (injected periods of 1204 to 1206 ps in
+cycles 74 and 75). At tt the largest period, 1277 ps, is the cycle in which the code moves from 71 to 72,
+and the gate's transient gives the smallest, 1220 ps.
+
+The ring starts 90 to 130 ns after bias_en and is still settling when lock entry begins at cycle 20 (at
+tt the free error falls from 444 to 308 ps over cycles 11 to 19, at ss_cold from 659 to 318 ps over
+cycles 14 to 19). The start error taken over the four cycles before injection is therefore larger than
+the preset's own, 415 ps at ss_cold for a code that the core check put at 300 ps. At ss_hot only 13
+ring edges fall in those four cycles.
+
+At ff_cold injection came on only at cycle 42, not 20, while the code held dac_preset and the ring ran
+free over cycles 19 to 41. That matches a loss of reference flagged near the end of the bias step,
+then eight cycles of reference and a second bias step. The deck did not yet write out the status
+register, and the rerun with it is the next attempt.
+
+Lock comes late with the presets, because the count sits at 4 (or 5) while the error is anywhere
+within a tap of the threshold, and the acquisition gear then moves a quarter code a cycle. At tt the
+error crept from +150 to +20 ps over cycles 46 to 78 at 4 to 5 ps a cycle. The loop bench therefore
+runs 125 to 133 cycles at tt, ss_cold and ff_cold.
