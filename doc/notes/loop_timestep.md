@@ -1,10 +1,14 @@
 # Time step of the loop's jitter figure
 
 The loop deck limits ngspice's step to 25 ps, 50 steps of an 800 MHz period, which is enough for the
-ring's frequency. A jitter figure would want 200 steps a period, so the tt loop was run once more with
-the same preset at tmax = 6 ps and everything else equal. Both runs used the first logic, before
-the lock hand-over was changed, with the phase step after lock (band 5, dac_preset 41, trim 6,
-transistors).
+ring's frequency. A jitter figure would want 200 steps a period, so the tt loop was run with the same
+preset at tmax = 6 ps and everything else equal. This was done twice, because the figure that sets
+dj_pp_ps changed with the logic.
+
+## First logic
+
+Both runs used the first logic, before the lock hand-over was changed, with the phase step after lock
+(band 5, dac_preset 41, trim 6, transistors).
 
 | Run | tmax | dj_pp_ps | start_error_ps | Largest spread, cycles 77 to 84 | Accepted time points | CPU |
 |---|---|---|---|---|---|---|
@@ -17,3 +21,24 @@ eight periods (0.2 %) at the same code, so the two runs took different paths thr
 the steady dither after the hand-over sat at different errors: 52 and 53 with −8 and +16 ps at 25 ps,
 51 and 52 with −2 and +27 ps at 6 ps. The CPU figures are wall times of single-threaded runs on a
 loaded machine, because these runs predate the bench's own CPU print.
+
+## Second logic
+
+Both runs used the logic that declares lock after the fine gear has settled, with the refbuf, div8 and
+line of attempt 3 in doc/notes/loop_bench_corners.md (band 4, dac_preset 54, trim 7, transistors). The
+figures are measure.py of the same commit on both tables.
+
+| Run | tmax | dj_pp_ps | start_error_ps | Lock at cycle | Largest spread after the gate's transient | Accepted time points | loop_cpu_s |
+|---|---|---|---|---|---|---|---|
+| build/runs/loopbench/tt3 | 25 ps | 57.21 | 342.0 | 113 | 34.5 ps | 77 464 | 1218.7 |
+| build/runs/loopbench/tt3_step6 | 6 ps | 56.10 | 323.6 | 115 | 29.4 ps | 227 432 | 2246.3 |
+
+The two differ by 1.1 ps. In both, the gate's opening gives the shortest periods (1220 ps) and a
+cycle in which the code changes gives the longest.
+
+## Conclusion
+
+Both pairs differ by less than 2 ps, so sign-off keeps tmax = 25 ps. The finer step moves the free ring
+by about 20 ps over eight periods (0.2 %) and the steady dither by 5 to 9 ps of spread, because the
+loop then rests on a slightly different pair of codes, but not the figure over the locked window. It
+costs 1.8 to 2 times the CPU.
