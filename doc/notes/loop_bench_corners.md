@@ -44,6 +44,7 @@ agreement figure.
 | ss_hot | build/runs/loopbench/ss_hot2 | 7, 7, 11 | not measured | 73 | 20 | 68.35 | 10.1 | 2.129 | 460.0 | 1251.2 |
 | ss_cold | build/runs/loopbench/ss_cold | 6, 62, 5 | 415.1 | 105 | 20 | 42.13 | 4.0 | 2.311 | 444.9 | 1920.3 |
 | ff_cold | build/runs/loopbench/ff_cold | 2, 45, 4 | 283.0 | 110 | 18 | 30.20 | | 3.807 | 252.0 | 1182.2 |
+| ff_cold, again | build/runs/loopbench/ff_cold2 | 2, 45, 4 | 284.3 | 91 | 20 | 30.44 | 22.7 | 3.809 | 277.3 | 1138.6 |
 
 Opening the clock gate slows the ring at every corner, by about +35 ps of eight-period error at tt, +50
 ps at ss_hot, +35 to +50 ps at ss_cold and +27 ps at ff_cold at an unchanged code, and the fine gear
@@ -60,7 +61,13 @@ ring edges fall in those four cycles.
 At ff_cold injection came on only at cycle 42, not 20, while the code held dac_preset and the ring ran
 free over cycles 19 to 41. That matches a loss of reference flagged near the end of the bias step,
 then eight cycles of reference and a second bias step. The deck did not yet write out the status
-register, and the rerun with it is the next attempt.
+register. The same corner run again with it, and with the bound at 144 cycles, went from bias to lock
+entry at cycle 19 and never flagged lor, so the first run's delay is not explained.
+
+At ff_cold agree_pct misses at 22.7 %. The cycle after the step runs 31 ps fast against a settled
+error of about +22 ps, so the response there is −53 ps where the model gives +16 ps. At ff_cold the
+window closes about 50 ps after a reference that is 300 ps late, and the following ring periods are
+short, which the model does not have.
 
 Lock comes late with the presets, because the count sits at 4 (or 5) while the error is anywhere
 within a tap of the threshold, and the acquisition gear then moves a quarter code a cycle. At tt the
