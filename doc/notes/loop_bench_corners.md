@@ -65,9 +65,13 @@ register. The same corner run again with it, and with the bound at 144 cycles, w
 entry at cycle 19 and never flagged lor, so the first run's delay is not explained.
 
 At ff_cold agree_pct misses at 22.7 %. The cycle after the step runs 31 ps fast against a settled
-error of about +22 ps, so the response there is −53 ps where the model gives +16 ps. At ff_cold the
-window closes about 50 ps after a reference that is 300 ps late, and the following ring periods are
-short, which the model does not have.
+error of about +22 ps, so the response there is −53 ps where the model gives +16 ps. The select window
+(the sel node) shows why. In the locked cycles before the step it closes 175 ps after the ring's own
+edge at ff_cold and 226 ps after at tt, so the reference that comes 300 ps late arrives after the
+window has closed (103 ps after at ff_cold, 59 ps at tt). The multiplexer then lets the held ring edge
+through as the window closes, about 80 ps before the reference, and the ring restarts from there, so
+the step is not injected on its first edge. At ss_cold the window closes 300 ps after the ring's edge
+and the late reference is injected. The model injects every step edge.
 
 Lock comes late with the presets, because the count sits at 4 (or 5) while the error is anywhere
 within a tap of the threshold, and the acquisition gear then moves a quarter code a cycle. At tt the
