@@ -69,7 +69,8 @@ error of about +22 ps, so the response there is −53 ps where the model gives +
 (the sel node) shows why. In the locked cycles before the step it closes 175 ps after the ring's own
 edge at ff_cold and 226 ps after at tt, so the reference that comes 300 ps late arrives after the
 window has closed (103 ps after at ff_cold, 59 ps at tt). The multiplexer then lets the held ring edge
-through as the window closes, about 80 ps before the reference, and the ring restarts from there, so
+through as the window closes, 60 ps before the reference at ff_cold and 16 ps at tt, and the ring
+restarts from there, so
 the step is not injected on its first edge. At ss_cold the window closes 300 ps after the ring's edge
 and the late reference is injected. The model injects every step edge.
 
