@@ -70,8 +70,7 @@ error of about +22 ps, so the response there is −53 ps where the model gives +
 edge at ff_cold and 226 ps after at tt, so the reference that comes 300 ps late arrives after the
 window has closed (103 ps after at ff_cold, 59 ps at tt). The multiplexer then lets the held ring edge
 through as the window closes, 60 ps before the reference at ff_cold and 16 ps at tt, and the ring
-restarts from there, so
-the step is not injected on its first edge. At ss_cold the window closes 300 ps after the ring's edge
+restarts from there, so the step is not injected on its first edge. At ss_cold the window closes 300 ps after the ring's edge
 and the late reference is injected. The model injects every step edge.
 
 Lock comes late with the presets, because the count sits at 4 (or 5) while the error is anywhere
