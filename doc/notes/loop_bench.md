@@ -9,8 +9,13 @@ ring. We therefore run the free ring once on the loop's core at the model's star
 periods, the loop deck's solver settings) and move the code by the measured difference, at the model's
 DAC step.
 
-The loop deck (benches/loop.sp) then writes control = 0x08 (skip_cal), band, dac_preset and trim
-during the bias step, so the logic goes from bias straight to lock entry. The transient stops when
+The loop deck (benches/loop.sp) then writes control = 0x08 (skip_cal), band, dac_preset, trim,
+ki_acq and the band's scale register during the bias step, so the logic goes from bias straight to
+lock entry. skip_cal also skips the logic's gain count, so we write ki_acq = 10 and the mantissa that
+puts the acquisition gain nearest the model's 0.2, from the model's DAC step at the lock code and TDC
+tap (mantissa 8 at tt, band 4). With the logic's presets (ki_acq 5, mantissa 7 for band 4) the gain at
+tt is 0.09, and the count then creeps through 4 at 5 ps a cycle. The register port is left on the
+status register afterwards, so the state column is valid from the cycle after the last write. The transient stops when
 `locked` rises, runs on for 8 reference cycles, and moves the reference source's delay by 300 ps in a
 low phase of both the old and the new waveform, so the source never jumps. It then runs 10 more
 cycles. If lock never comes, the run ends after 144 cycles. The model runs the same step at the same
@@ -44,7 +49,7 @@ clk_ref by 0.4 ns at ff_hot and 0.6 ns at ss_hot, close to half a period. Then c
 | start_error_ps | eight-period error of the free ring over the four cycles before injection starts |
 | step cycle N response_ps | error of the Nth cycle from the step less the settled level, the mean of the last half of the cycles compared |
 | step_ps | the measured step of the reference at the multiplexer |
-| settle_cycles | cycles from the step until the error stays within the range of the locked cycles before the step, widened by 10 % of the step |
+| settle_cycles | cycles from the step until the error stays within the range that it keeps over the second half of the cycles after the step, widened by 10 % of the step |
 | agree_pct | largest difference between the response and the model's, as a share of the step |
 | lock_cycles | cycles at the end with lock asserted and the code within 2 LSB of their median |
 | dj_pp_ps | spread of every output period over those cycles, except the step's transient: the cycle whose injected period holds the step and those before the error has settled |
