@@ -30,10 +30,11 @@ AFTER_CYCLES = 10
 MAX_CYCLES = 144
 # Register writes during the bias step: control with skip_cal set, so that the logic takes band,
 # dac_preset and trim as written
-ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3, "ki_acq": 4, "status": 7, "scale_01": 10}
+ADDRESS = {"control": 0, "band": 1, "dac_preset": 2, "trim": 3, "ki_acq": 4, "ki_fine": 5, "status": 7,
+           "scale_01": 10}
 SKIP_CAL = 0x08
-# skip_cal also skips the gain count, so the acquisition gain is written from the block measurements
-# instead, at the model's integral gain with the band's mantissa set for the model's target gain
+# skip_cal also skips the gain count, so ki_fine and the band's mantissa are written as the logic's
+# slope count would set them from the line's counts at this corner (model.slope_gains)
 KI_ACQ = model.KI_ACQ
 
 # The free ring is measured on the loop's own core after this start-up, for 1.5 reference periods
@@ -217,12 +218,6 @@ def corrected_start(code, error, step, start_error=START_ERROR):
     return int(min(127, max(0, round(code + (error - start_error) / step))))
 
 
-def acquisition_scale(dac_step_ps, tap_ps, ki=KI_ACQ):
-    """Band mantissa (1 to 15) that puts the acquisition gain nearest the model's target."""
-    return min(range(1, 16), key=lambda scale: abs(model.acquisition_gain(dac_step_ps, tap_ps, ki, scale)
-                                                   - model.TARGET_GAIN))
-
-
 def model_response(blocks, cycles, folder):
     """The model's step response in ps, less its own settled level (the mean of its last half), so that
     it compares with the transistors' error less their level before the step."""
@@ -321,11 +316,13 @@ def main():
         print(f"trim = {trim}")
         writes.append((ADDRESS["trim"], trim))
     if blocks is not None:
-        scale = acquisition_scale(blocks.dac_step_ps, blocks.tdc_step_ps)
+        scale, ki_fine = blocks.parameters["scale"], blocks.parameters["ki_fine"]
         gain = model.acquisition_gain(blocks.dac_step_ps, blocks.tdc_step_ps, KI_ACQ, scale)
         print(f"acquisition_scale = {scale}")
+        print(f"ki_fine = {ki_fine}")
         print(f"acquisition_gain = {gain:.3f}")
-        writes += [(ADDRESS["ki_acq"], KI_ACQ), (ADDRESS["scale_01"] + band // 2, scale | scale << 4)]
+        writes += [(ADDRESS["ki_acq"], KI_ACQ), (ADDRESS["ki_fine"], ki_fine),
+                   (ADDRESS["scale_01"] + band // 2, scale | scale << 4)]
 
     # closed loop
     deck, log, cpu_loop, vdd = run_deck(folder, args.corner, params, writes, reference_period, stand_ins)

@@ -761,7 +761,6 @@ class Runs:
 
 KI_ACQ = 10      # the logic's acquisition gain preset, 1/16 LSB per unit of error at unity scale
 SCALE_UNITY = 8
-TARGET_GAIN = 0.2
 
 
 def acquisition_gain(dac_step, tap, ki=KI_ACQ, scale=SCALE_UNITY):

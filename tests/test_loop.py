@@ -204,18 +204,3 @@ def test_register_writes_leave_the_address_on_read():
     assert level_at(levels(text, "vwe"), after) == "0"
     # while the writes run, the address is the written one
     assert [level_at(levels(text, f"vaddr{bit}"), 2e-9 + 4 * 10e-9) for bit in range(4)] == ["{vdd}", "0", "0", "0"]
-
-
-# acquisition gain
-
-@pytest.mark.parametrize("step, tap, expected", [
-    (17.4, 105.0, 8),    # 10/16 x 17.4 / 52.5 = 0.207 a unit of mantissa 8
-    (13.0, 147.0, 14),
-    (200.0, 80.0, 1),    # clamped at both ends
-    (1.0, 150.0, 15),
-])
-def test_acquisition_scale_nears_the_target_gain(step, tap, expected):
-    scale = loop.acquisition_scale(step, tap)
-    assert scale == expected
-    gains = [abs(loop.model.acquisition_gain(step, tap, loop.KI_ACQ, s) - 0.2) for s in range(1, 16)]
-    assert gains[scale - 1] == min(gains)
