@@ -25,7 +25,10 @@ Ren en_src en_a 50
 Xenbuf en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 Cen en 0 2f   $ wire
 
-Xdut clk en out vdd_gate 0 cgate
+* bias on throughout
+Xbias vdd 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+
+Xdut clk en bias_en out vdd_gate 0 cgate
 Cload out 0 250f
 
 .option method=trap

@@ -1,9 +1,17 @@
 * cgate: enable synchroniser, glitch-free clock gate and output buffer
-.subckt cgate clk en out vdd vss
+.subckt cgate clk_in en bias_en out vdd vss
+
+* input stage
+* mux_out sees only this inverter. The clocked devices of the flops load their clock by an amount
+* that depends on the stored state, which slowed the ring by 4 ps a period once the gate opened.
+XMip ckn clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 nf=1   $ same gate area on mux_out as the devices it took over
+XMin ckn clk_in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+Cckn ckn vss 1f   $ wire
+XMjp clk ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 nf=1   $ drives the flops' clocked devices and the clkb inverter
+XMjn clk ckn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1
+Cclk clk vss 1f   $ wire
 
 * local clocks
-* The NAND below takes its clock from clkd, not from clk, because its input load on the ring's
-* multiplexer output changes when the gate opens, and that moved the ring period by about 7 ps.
 XMckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1   $ drives four clocked devices and the clkd inverter
 XMckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1
 Cclkb clkb vss 1f   $ wire
@@ -25,7 +33,8 @@ XM1nd m1n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Cm1 m1 vss 0.5f   $ wire
 
 * first flop, slave
-XM2pd q1p m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum
+XM2ps q1s clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum, open while the bias is on
+XM2pd q1p m1 q1s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM2pc q1 clk q1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM2nc q1 clkb q1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM2nd q1n m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -44,6 +53,16 @@ XM4pc open clk openp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 XM4nc open clkb openn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1
 XM4nd openn m2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1
 Copen open vss 1f   $ wire
+
+* clear while the bias is off
+* The ring stops with the bias, so the flops would keep an open gate through reset. q1 and open are
+* pulled low and m2 high, which cuts every pull-up that could fight them whatever level the clock stopped at.
+XMrp clear bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ minimum, static
+XMrn clear bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMrq q1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMrm m2 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ m2's pull-down is already off with q1 low
+XMro open clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ XM4pd is off with m2 high
+Cclear clear vss 1f   $ wire
 
 * gate
 XMgpc gate_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1   $ single pull-up against two in series

@@ -33,7 +33,7 @@ xline mux_out ring vbn vbp band0 band1 band2 vdda vss line
 xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 bias_en vbn vbp vtn vtp vdda vss dac
 xtdc tdc_start tdc_stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vdda vss tdc
 xdiv8 ring div_rst_n clk_ref sel clk_div vdda vss div8
-xcgate mux_out gate_en clk_out vdda vss cgate
+xcgate mux_out gate_en bias_en clk_out vdda vss cgate
 
 * wire, long nets between blocks
 cw_mux_out mux_out vss 8f
