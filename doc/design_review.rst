@@ -25,34 +25,38 @@ Findings on the first plan
      - blocks
      - The start is latched in refbuf and held. The divider restart at lock entry holds the ring on the
        reference, so the first window encloses the next reference edge.
-     - ``make loop CORNER=tt`` from a ring 300 ps slow (row lock_transistors_tt) and
-       ``make tdc_window`` (counts 8 to 0, monotonic, for ring edges 900 ps early to 900 ps late).
-       Model presets of ±300 and ±1000 ps with a random divider phase are not built yet.
+     - The loop bench at every corner from a ring 300 ps slow (row lock_transistors),
+       ``make tdc_window`` (counts 8 to 0, monotonic, for ring edges 900 ps early to 900 ps late), and
+       the logic bench's presets of ±300 and ±1000 ps with a random divider phase (row logic_bench).
    * - 2
      - A reference stuck high passed through the window just after the ring's falling edge, the runt died
        in the starved stages, and the ring stalled.
      - blocks
      - Injection is qualified by the reference seen low when the window opens, and the window opens
        about two stage delays after the falling edge.
-     - ``make refstop CORNER=tt`` (refbuf, line, dac and div8 on transistors, reference stopping high and
-       low at two phases). model_checks is not built yet.
+     - ``make refstop`` (refbuf, line, dac and div8 on transistors, reference stopping high and
+       low at two phases), and the model's lor case at 16 phases of clk_div (row model_checks).
    * - 3
      - Loss of reference crossed into the stopped clk_ref, so gate_en never fell.
      - blocks
      - Sticky reference flag sampled in the clk_div domain, driving cgate's enable directly.
-     - Not built yet (loss-of-reference logic and the loss_of_reference row).
+     - The logic bench's 32 stops at 75 and 100 MHz (row loss_of_reference, 3.50 divided periods to
+       the fall of gate_en) and the model's lor case (3.67 with cgate's synchroniser).
    * - 4
      - A floor binary search kept a band that can't reach the target and raised no fault.
      - blocks
      - Recount the chosen band and its neighbour, keep the count nearer 64, cal_fail outside 64 ± 5.
-     - Not built yet (band search; the logic bench's unreachable-band case).
+       The bracket of the changed reading (C2) replaced the ± 5 rule.
+     - The logic bench's cal_fail case with no bracketing band (row logic_bench) and the model's cold
+       start at every corner and both references (row model_checks).
    * - 5
      - A loss of reference during band search resumed at lock entry in the wrong band. Loss of lock fired
        during every acquisition.
      - misses a row
      - Restart from the bias step before lock, preload the integrator after lock, arm loss of lock only
        once locked.
-     - Loss of lock armed only in the locked state: ``make logic_smoke``. The rest is not built yet.
+     - The logic bench's loss of reference during calibration and after lock, and its relock case
+       (row logic_bench); the model's relock case (row model_checks).
    * - 6
      - The filter treated the middle of code 4 as zero, so the loop rested up to a step off.
      - misses a row
@@ -62,8 +66,7 @@ Findings on the first plan
      - A tap of this kit is 70 to 180 ps, so a centred multi-bit code breaks the jitter limit.
      - blocks
      - Bang-bang fine lock on the centre flop, flash taps for acquisition only.
-     - Tap delay at tt and ss_cold in ``doc/notes/tdc_tap_delay.md``. The tdclin bench (tdc_step) is not
-       built yet.
+     - ``make tdc_tap`` at every corner. The tdclin bench (tdc_step) is not built yet and is listed.
    * - 8
      - The top band fell below 800 MHz at the ss corners.
      - blocks
@@ -76,20 +79,20 @@ Findings on the first plan
      - misses a row
      - Gain 0.2 at a latency of two, taps biased from a replica of the line's DAC current, 4-bit gain
        mantissa.
-     - Replica bias in the DAC. loop_bandwidth and loop_peaking need the model, which is not built yet.
+     - The model bench at every corner at 75 and 100 MHz (rows loop_bandwidth and loop_peaking).
    * - 10
      - The edge that captures the TDC code was not fixed, so transistors and model could differ by a
        cycle of latency.
      - misses a row
      - Code captured on clk_ref's falling edge, DAC register on the next rising edge, stated in the RTL.
-     - ``make logic_smoke`` and ``make cosim_smoke`` (latency_cycles = 2); the code sequence printed by
-       ``make loop``. model_agreement is not built yet.
+     - ``make logic_smoke`` and ``make cosim_smoke`` (latency_cycles = 2), and the loop bench's step
+       response against the model's at every corner (row model_agreement).
    * - 11
      - The benches as planned needed 5 to 13 CPU-hours.
      - degrades margin
      - A CPU table per bench, at most 500 MOSFETs in the loop.
-     - ``make loop`` prints the deck's MOSFET count (477) and ngspice's CPU time (about 450 s at tt for
-       96 reference cycles, plus about 3 minutes for the band bench and the short preset run).
+     - The loop bench prints the deck's MOSFET count and the CPU of its block benches, loop and model
+       run. .ci/run prints its wall time and the summed CPU time of its simulations.
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -116,30 +119,33 @@ Cases from the second reading of the plan
      - misses a row
      - The divider restart holds the ring on the reference, so the phase part is removed at entry. The
        frequency part needs a repeated restart during entry and a time-out in band search.
-     - Phase part: the restart in the logic and div8. The rest is not built yet.
+     - The logic's lock entry in three-cycle frames (doc/notes/div8_restart.md, rtl/README.md), the
+       band search's time-out, and the logic bench's preset and cal_fail cases (row logic_bench).
    * - S3
      - A band accepted near the end of its DAC reach loses lock when the supply or temperature drifts
        within its range.
      - misses a row
      - DAC reach and band overlap sized for full drift from any accepted band, with a model run that
        ramps supply and temperature.
-     - Not built yet (model).
+     - The model's ramp case at every corner (row model_checks). Band hops stay listed (band_hop).
    * - S4
      - The output reopened before relock when the reference returned.
      - misses a row
      - gate_en is high only in the locked state. Holding lor until the sequencer has seen it comes with
        the loss-of-reference logic.
-     - gate_en: ``make logic_smoke``. The rest is not built yet.
+     - The logic bench's loss-of-reference cases, which check that gate_en stays low until relock
+       (row loss_of_reference).
    * - S5
      - The bandwidth row could pass on the acquisition gear while the locked bang-bang gear misses 2 MHz.
      - misses a row
      - Measure bandwidth and peaking in the locked gear at stated small and large amplitudes.
-     - Not built yet (model).
+     - The model bench, which measures both rows in the locked gear at 40 and 60 ps of reference
+       modulation.
 
-Cases from the reading of the changed plan
-------------------------------------------
+Cases from the reading of the first changed plan
+------------------------------------------------
 
-The changed plan clears the TDC start on the reference's falling edge, holds the ring on the reference
+The first changed plan clears the TDC start on the reference's falling edge, holds the ring on the reference
 during the divider restart, and clocks the divider from the line output. It was read the same way.
 
 .. list-table::
@@ -151,7 +157,7 @@ during the divider restart, and clocks the divider from the line output. It was 
      - Severity
      - Fix
      - Covered by
-   * - C1
+   * - P1
      - The line inverts, so while the multiplexer passes the low reference the ring sits high. Counting
        the first ring edge after the restart started the ring from the reference's falling edge, about
        4 ns off at 100 MHz, and the integral-only filter never locked in a cycle-level model.
@@ -160,20 +166,21 @@ during the divider restart, and clocks the divider from the line output. It was 
        reference after release clears it and closes the window, so the ring restarts from the
        reference's rising edge.
      - ``make loop CORNER=tt`` from a 300 ps preset; ``doc/notes/div8_restart.md``.
-   * - C2
+   * - P2
      - The release of div_rst_n on clk_ref's falling edge raced the ring edge it had to precede, within
        about 0.2 ns at tt.
      - degrades margin
-     - Removed with C1. The release now has half a reference period before the edge that clears the
+     - Removed with P1. The release now has half a reference period before the edge that clears the
        latch.
-     - As C1.
-   * - C3
+     - As P1.
+   * - P3
      - Band search accepts 64 ± 5 counts, up to about 850 ps of eight-period error, while lock entry pulls
        in only about −500 to +300 ps, so a cold start could slip forever.
      - blocks
      - Preload the integrator from the kept count and recount with a tighter window before lock entry,
-       with ±800 ps cold starts in the model bench.
-     - Not built yet (band search, model).
+       with ±800 ps cold starts in the model bench. The band search now interpolates dac_preset from the
+       slope counts around the lock code.
+     - The model's cold start at every corner and the logic bench's ±1000 ps presets.
 
 Faults met while closing the loop on transistors
 ------------------------------------------------
@@ -226,3 +233,117 @@ These were not found by reading the plan but by the closed-loop run at tt. Each 
      - Lock run from the first crossing with three crossings, integrator loaded with the run's mean code,
        settle step of three cycles.
      - ``make logic_smoke`` and ``make loop`` (dj_pp_ps 56.9 at tt).
+
+Cases from the reading of the changed architecture
+--------------------------------------------------
+
+After the first closed loop the architecture changed (band spacing, DAC reach, lock entry, the fine
+gear, the CPU budget) and was read again by one reviewer with the specification, the changed plan and
+the first loop's figures. The numbers are that reading's own (C1 to C5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A fine gear that may move a whole DAC step per decision, with two cycles of latency, judges a
+       code two updates old and walks over four codes, 58 ps at tt and about 70 ps at ff_cold.
+     - misses a row
+     - The fine gear decides on every second edge, so each decision judges the code in force, and lock
+       is declared only after 16 cycles on two adjacent codes (three when ki_fine is above 8).
+     - The logic bench's fine-gear dither and fine-gain cases (row logic_bench), and the loop bench's
+       per-cycle spread at every corner (row det_jitter).
+   * - C2
+     - A band kept for its count at code 64 can't reach the target, because the code map is concave,
+       and lock entry then waits for ever.
+     - blocks
+     - Both candidates are counted at codes 16 and 112 and the more even bracket is kept, a lock code on
+       a band's flat top loses, and lock entry has a time-out that falls back to the other candidate,
+       then cal_fail.
+     - The logic bench's cold starts, cal_fail and fallback cases (row logic_bench), and the model's
+       cold start at every corner at 75 and 100 MHz (row model_checks).
+   * - C3
+     - From 125 to −40 °C the ring slows by more than a band's reach, so a lock taken hot and cooled
+       runs the code to a rail.
+     - degrades margin
+     - A band hop near a rail. The hop runs with injection off and the output running from the free
+       ring, because no predicted code step landed inside the jitter budget at every corner.
+     - The model's ramp case at every corner (row model_checks, lock and gate held). The hop's own
+       spread misses 60 ps and is listed as band_hop (doc/notes/model_band_hop.md).
+   * - C4
+     - The first line kept only 0.59 of its tt reach at ss_hot, so bands missed each other there.
+     - misses a row
+     - Part of the DAC reference is a triode NMOS, so the current no longer rises hot, and the band
+       capacitors are weighted for a ratio of about 1.14 (doc/notes/line_reach_at_ss_hot.md,
+       line_band_spacing.md).
+     - The line bench at every corner (rows band_low, band_high, band_overlap).
+   * - C5
+     - The benches added up to about 240 CPU-minutes against a cap set for a two-core machine.
+     - degrades margin
+     - The loop bench takes band, preset, trim and gains from its own short block benches, and .ci/run
+       prints its wall time and summed CPU time.
+     - CI's printed wall and CPU time.
+
+Repairs after the first closed loop
+-----------------------------------
+
+These were found by reading the first loop's netlists, benches and sign-off run. Each has a note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lock failed at ss_hot, ss_cold and ff_hot. At the slow corners the select window opened 420 to
+       480 ps after the ring's falling edge and the pass signal came 141 ps after the reference, so a
+       half-evaluated stay node let the ring edge through 223 to 457 ps late and stretched a period by
+       about 290 ps. At ff_hot the typical gains and trim left a ten-cycle limit cycle.
+     - misses a row
+     - div8 decodes the window in one complex gate and opens it one gate sooner, refbuf puts the select
+       device at the top of its stack with a keeper and a pull-up on inj_en
+       (doc/notes/refbuf_injection_window.md). The trim search and the gains from the counted slope
+       set each corner's threshold and loop gain.
+     - ``make window`` and ``make inject`` at every corner, and the loop bench at every corner (row
+       lock_transistors).
+   * - R2
+     - Bands 5 and 6 missed each other at ss_hot (692 against 704 MHz).
+     - misses a row
+     - As C4.
+     - The line bench at every corner (row band_overlap).
+   * - R3
+     - Deterministic jitter had 3 ps of margin at tt and missed at ff_cold (83.2 ps). The lock
+       hand-over loaded a code 1.5 LSB off, and the fine gear judged codes two updates old.
+     - misses a row
+     - As C1, and the gate opens only after the fine gear has settled (doc/notes/loop_jitter.md).
+     - The loop bench's per-cycle spread at every corner (row det_jitter).
+   * - R4
+     - The loop's 25 ps step gives 50 points a period, while a jitter figure wants 200.
+     - degrades margin
+     - The tt loop was run at 6 ps twice. The figures differ by 1.3 and 1.1 ps, so sign-off keeps 25 ps.
+     - doc/notes/loop_timestep.md.
+   * - R5
+     - A kit device with m=N alone gets one mismatch draw of a single unit's sigma.
+     - blocks
+     - Every m=N on a kit device also carries mult=N.
+     - tests/test_netlists.py.
+   * - R6
+     - The loop bench assumed a 100 MHz reference.
+     - misses a row
+     - ``make loop REF_MHZ=75`` and the model at 75 and 100 MHz.
+     - The model bench at both references (rows loop_bandwidth, lock_time, model_checks).
+   * - R7
+     - A patch leftover sat in blocks/, and the behavioural stand-ins shared model/ with the
+       SystemVerilog model.
+     - blocks
+     - Leftover removed and ``*.orig`` ignored, stand-ins moved to model/standins/.
+     - ``git ls-files``.
