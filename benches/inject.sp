@@ -1,6 +1,7 @@
 * Injection of a reference at set offsets from the ring's eighth edge, the whole core on transistors, schematic
 * defaults, before the header so that --param overrides them
 .param band=5 code=40 trim=8 gate=0 edges=11
+.param o1=0 o2=0 o3=-60p o4=60p o5=-120p o6=120p o7=-180p o8=180p o9=-240p o10=240p o11=0 o12=0 o13=0
 .include "header.spice"
 .include "design.spice"
 .option method=trap
@@ -9,7 +10,6 @@
 * run measures. Reference edge k then meets the ring's eighth edge offset(k) early, so the loop's
 * error is held at a chosen value every cycle (positive offset: ring late).
 .param t8=10n inj=0 rst_at=0.5n r0=22.5n
-.param o1=0 o2=0 o3=-60p o4=60p o5=-120p o6=120p o7=-180p o8=180p o9=-240p o10=240p o11=0 o12=0 o13=0
 .param r1={r0+t8-o1} r2={r1+t8-o2} r3={r2+t8-o3} r4={r3+t8-o4} r5={r4+t8-o5} r6={r5+t8-o6} r7={r6+t8-o7}
 .param r8={r7+t8-o8} r9={r8+t8-o9} r10={r9+t8-o10} r11={r10+t8-o11} r12={r11+t8-o12} r13={r12+t8-o13}
 .param high={t8/2} tstop={r13+t8}

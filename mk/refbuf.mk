@@ -25,7 +25,7 @@ REFBUF_CODE ?= $(or $(CODE_$(CORNER)),71)
 REFBUF_RUNS = build/runs/refbuf
 REFBUF_SET = --param band=$(REFBUF_BAND) --param code=$(REFBUF_CODE)
 
-.PHONY: refstop window refbuf_levels inject trim_search loop_zero
+.PHONY: refstop window refbuf_levels inject inject_late trim_search loop_zero
 
 refstop:
 	mkdir -p $(REFBUF_RUNS)
@@ -53,6 +53,14 @@ inject:
 		--out $(REFBUF_RUNS)/inject_$(CORNER) > $(REFBUF_RUNS)/inject_$(CORNER).log
 	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_$(CORNER).log | grep ' = '
+
+# a reference step 300 ps late after two clean cycles, as the loop bench's step
+inject_late:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/inject.sp --corner $(CORNER) $(REFBUF_SET) --param o3=-300p --param o4=0 \
+		--param edges=4 --out $(REFBUF_RUNS)/inject_late_$(CORNER) > $(REFBUF_RUNS)/inject_late_$(CORNER).log
+	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_late_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_late_$(CORNER).log | grep ' = '
 
 # trim search on the calibration path, then the loop's error at the threshold with that trim
 trim_search:
