@@ -169,6 +169,15 @@ while k le edges
   let close_ps = (sel_down - ring_up) * 1e12
   let margin_ps = (ring_next - sel_down) * 1e12
 
+  * multiplexer's own close, when stay rises after a reference seen low
+  let mux_close_ps = close_ps
+  let mux_margin_ps = margin_ps
+  if pass_high gt half
+    meas tran stay_up when v(xcore.xrefbuf.stay)=half rise=1 td=$&sel_up
+    let mux_close_ps = (stay_up - ring_up) * 1e12
+    let mux_margin_ps = (ring_next - stay_up) * 1e12
+  end
+
   * TDC count, 3 ns after the stop
   meas tran stop_up when v(xcore.tdc_stop)=half rise=1 td=$&from
   let read = stop_up + 3n
@@ -184,6 +193,7 @@ while k le edges
   end
   echo "cycle $&k: error_ps = $&error_ps count = $&count late_ps = $&late_ps stretch_ps = $&stretch_ps squeeze_ps = $&squeeze_ps"
   echo "  open_ps = $&open_ps close_ps = $&close_ps margin_ps = $&margin_ps pass_lead_ps = $&pass_lead_ps"
+  echo "  mux_close_ps = $&mux_close_ps mux_margin_ps = $&mux_margin_ps"
   if k eq 1
     let window_open_ps = open_ps
     let window_close_ps = close_ps

@@ -82,11 +82,13 @@ meas tran ring_next when v(ring)=0.9 fall=1 td=$&ring_up
 meas tran ref_up when v(xrefbuf.ref)=0.9 rise=1 td=$&sel_up
 meas tran mux_up when v(mux_out)=0.9 rise=1 td=$&sel_up
 meas tran pass_up when v(xrefbuf.pass)=0.9 rise=1 td=$&sel_up
+meas tran stay_up when v(xrefbuf.stay)=0.9 rise=1 td=$&sel_up
 let sel_to_pass_ps = (pass_up - sel_up) / 1p
 meas tran start_up when v(tdc_start)=0.9 rise=1 td=$&from
 meas tran stop_up when v(tdc_stop)=0.9 rise=1 td=$&sel_up
 let open_ps = (sel_up - ring_down) * 1e12
 let close_ps = (sel_down - ring_up) * 1e12
+let mux_close_ps = (stay_up - ring_up) * 1e12
 let margin_ps = (ring_next - sel_down) * 1e12
 let ref_after_ring_ps = (ref_up - ring_up) * 1e12
 let mux_after_ref_ps = (mux_up - ref_up) * 1e12
@@ -124,6 +126,6 @@ let line_ua = -i_line * 1e6
 echo "results"
 print ring_mhz open_ps close_ps margin_ps ref_after_ring_ps mux_after_ref_ps mux_after_ring_ps
 print ring_to_mux_rise_ps ring_to_mux_fall_ps start_path_ps stop_path_ps start_stop_skew_ps cal_skew_ps
-print refbuf_ua div8_ua line_ua sel_to_pass_ps
+print refbuf_ua div8_ua line_ua sel_to_pass_ps mux_close_ps
 .endc
 .end

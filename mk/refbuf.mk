@@ -25,7 +25,7 @@ REFBUF_CODE ?= $(or $(CODE_$(CORNER)),71)
 REFBUF_RUNS = build/runs/refbuf
 REFBUF_SET = --param band=$(REFBUF_BAND) --param code=$(REFBUF_CODE)
 
-.PHONY: refstop window refbuf_levels inject inject_late trim_search loop_zero
+.PHONY: refstop window div8_window refbuf_levels inject inject_late trim_search loop_zero refbuf_crossings
 
 refstop:
 	mkdir -p $(REFBUF_RUNS)
@@ -39,6 +39,13 @@ window:
 		--out $(REFBUF_RUNS)/window_$(CORNER) > $(REFBUF_RUNS)/window_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/window_$(CORNER).log | grep ' = '
 
+# the divider alone on an 800 MHz clock with starved edges
+div8_window:
+	mkdir -p $(REFBUF_RUNS)
+	$(PYTHON) sim/run.py benches/div8_window.sp --corner $(CORNER) \
+		--out $(REFBUF_RUNS)/div8_window_$(CORNER) > $(REFBUF_RUNS)/div8_window_$(CORNER).log
+	sed -n '/^results/,$$p' $(REFBUF_RUNS)/div8_window_$(CORNER).log | grep ' = '
+
 # free-running ring, so any band and code will do
 refbuf_levels:
 	mkdir -p $(REFBUF_RUNS)
@@ -51,7 +58,7 @@ inject:
 	mkdir -p $(REFBUF_RUNS)
 	$(PYTHON) sim/run.py benches/inject.sp --corner $(CORNER) $(REFBUF_SET) \
 		--out $(REFBUF_RUNS)/inject_$(CORNER) > $(REFBUF_RUNS)/inject_$(CORNER).log
-	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_$(CORNER).log
+	grep -E '^(cycle|  open_ps|  mux_close_ps)' $(REFBUF_RUNS)/inject_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_$(CORNER).log | grep ' = '
 
 # a reference step 300 ps late after two clean cycles, as the loop bench's step
@@ -59,7 +66,7 @@ inject_late:
 	mkdir -p $(REFBUF_RUNS)
 	$(PYTHON) sim/run.py benches/inject.sp --corner $(CORNER) $(REFBUF_SET) --param o3=-300p --param o4=0 \
 		--param edges=4 --out $(REFBUF_RUNS)/inject_late_$(CORNER) > $(REFBUF_RUNS)/inject_late_$(CORNER).log
-	grep -E '^(cycle|  open_ps)' $(REFBUF_RUNS)/inject_late_$(CORNER).log
+	grep -E '^(cycle|  open_ps|  mux_close_ps)' $(REFBUF_RUNS)/inject_late_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/inject_late_$(CORNER).log | grep ' = '
 
 # trim search on the calibration path, then the loop's error at the threshold with that trim
@@ -76,3 +83,12 @@ loop_zero: trim_search
 		--out $(REFBUF_RUNS)/loop_zero_$(CORNER) > $(REFBUF_RUNS)/loop_zero_$(CORNER).log
 	grep -E '^cycle' $(REFBUF_RUNS)/loop_zero_$(CORNER).log
 	sed -n '/^results/,$$p' $(REFBUF_RUNS)/loop_zero_$(CORNER).log | grep ' = '
+
+# shortest bench of the reference buffer, TDC, divider and clock gate at the crossings of sim/corner.py
+CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
+
+refbuf_crossings:
+	for corner in $(CROSSINGS); do \
+		$(MAKE) --no-print-directory window div8_window gate gate_reset CORNER=$$corner && \
+		$(MAKE) --no-print-directory tdc_tap CORNER=$$corner || exit 1; \
+	done
