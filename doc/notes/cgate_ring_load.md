@@ -43,10 +43,10 @@ build/runs/loopckt/gate_load_tt_old). Periods are mean ring periods in ps, edges
 | ss_hot | 7, 23 | 1241.5 | 1240.6 | 1239.8 | −0.7 | 84, 80 | 174 |
 | ss_cold | 6, 81 | 1246.6 | 1245.7 | 1245.1 | −1.3 | 91, 67 | 190 |
 | ff_cold | 2, 56 | 1247.0 | 1247.0 | 1247.0 | +0.3 | 60, 46 | 182 |
-FF_HOT_ROW
+| ff_hot | 3, 51 | 1264.3 | 1265.0 | 1265.1 | +2.0 | 65, 65 | 183 |
 
 The earlier cgate slowed the free ring by 39.5 ps over eight periods at tt, which matches the step seen
-in the loop (+35 ps). With the input stage the gate moves it by 1.3 ps at most. The ring's period
+in the loop (+35 ps). With the input stage the gate moves it by 2 ps at most. The ring's period
 drifts by about 1 ps over the run as the DAC settles, which is why the two parked stretches are
 averaged.
 
