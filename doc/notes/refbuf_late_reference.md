@@ -101,3 +101,21 @@ mux_close_ps follows it by 18 to 46 ps.
 
 The window opens as soon as before (165 to 285 ps after the falling edge), because the divider is
 unchanged.
+
+## Reference that stops
+
+A reference that stops low is seen low at every window, so the ring is now held each time until
+sel_d returns it. `make refstop CORNER=ss_cold` (benches/refstop.sp, schematic, run folder
+build/runs/loopckt/refstop_ss_cold, CPU 420 s) counts the divided edges in the 50 ns after each stop.
+
+| Stop | Edges | Ring after the stop (MHz) | Expected at that rate | Before, edges and MHz |
+|---|---|---|---|---|
+| High, on its edge | 6 | 843 | 5.3 | 5, 843 |
+| High, off its grid | 6 | 844 | 5.3 | 6, 844 |
+| Low, on its edge | 5 | 762 | 4.8 | 5, 814 |
+| Low, after a 1.5 ns pulse | 4 | 762 | 4.8 | 5, 814 |
+
+With the reference stopped low the ring slows from 814 to 762 MHz, because each window now holds it
+about 0.7 ns longer, and it never stalls. The loss-of-reference detector counts divided periods, so
+its count is unchanged, but each of those periods is 7 % longer with the reference stopped low. The
+loss-of-reference cases of the model and logic benches were not rerun here.
