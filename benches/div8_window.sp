@@ -44,6 +44,6 @@ let window_period_ns = (sel_count_b - sel_count_a) / 3 * 1e9
 
 echo "results"
 print open_ps close_ps margin_ps window_period_ns
-wrdata div8_window.txt v(clk) v(sel) v(xdut.late) v(xdut.upper_zero) v(xdut.clk_late) v(xdut.count0)
+wrdata div8_window.txt v(clk) v(sel) v(xdut.late) v(xdut.upper_zero) v(xdut.count0)
 .endc
 .end
