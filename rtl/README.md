@@ -114,7 +114,7 @@ The last reference edge is sampled within one divided period, and lor is set on 
 
 A sampling flop can go metastable when a reference edge meets a clk_div edge. Only one bit of the Gray count changes per edge, so at most one flop is caught, and nothing reads it until the falling edge half a divided period later, which is ample time to resolve at these rates (5 ns at 100 MHz). Whichever way it resolves, the edge is counted in this sample or the next one, which is the same as an edge that just missed the sample, so metastability costs nothing beyond the 3.5-period worst case.
 
-While injection is off (bias, band search, trim, lost and fail) the ring runs free and clk_div can be up to 2.4 times the reference, which could give two empty samples with the reference present. In these states lor needs three empty samples instead. The gate is closed in all of them, so the slower detection costs nothing. clk_div also pauses while the divider is held during lock entry, which only delays the next sample.
+While injection is off (bias, band search, trim, lost and fail) the ring runs free and clk_div can be up to 2.6 times the reference (ff_cold, band 7 at code 127 against 75 MHz), which could give two empty samples with the reference present. In these states lor needs three empty samples instead. The gate is closed in all of them, so the slower detection costs nothing. clk_div also pauses while the divider is held during lock entry, which only delays the next sample.
 
 lor crosses into clk_ref through two flops, for the status register and the sequencer. The sequencer goes to lost, forces its own `gate_en` low and acknowledges through two clk_div flops. lor is cleared on the first sample that sees a reference edge after the acknowledgement, so the output cannot open again before the sequencer has closed its own gate. Once lor has been low for 8 reference cycles, a loss before lock restarts from the bias step with the search results cleared, and a loss in lock resumes at lock entry with the integrator preloaded from the held DAC code. The logic runs three edges on the returning reference before it reaches the lost state, and the fine gear may act on garbage codes there, so the preload takes the DAC code from before those three edges.
 
