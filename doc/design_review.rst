@@ -347,3 +347,101 @@ These were found by reading the first loop's netlists, benches and sign-off run.
      - blocks
      - Leftover removed and ``*.orig`` ignored, stand-ins moved to model/standins/.
      - ``git ls-files``.
+
+Cases from the reading of the second changed plan
+-------------------------------------------------
+
+The plan as built after the corner work (triode DAC reference, weighted band capacitors, lock entry in
+three-cycle frames, gains from a counted slope, the fine gear on every second edge, the band hop with
+the ring running free, the window and injection changes) was read by one reviewer with the
+specification and that plan alone, who worked cases by hand and with short scripts. Each finding was
+checked against the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Lock and the clock gate open together, and the open gate slows the ring by about 35 ps of
+       eight-period error at tt and 50 ps at ss_hot at an unchanged code. The fine gear moves about 16 ps
+       a decision on every second edge, so it needs about eight cycles to follow, and those cycles set
+       dj_pp_ps (68.35 ps at ss_hot, 57.21 ps at tt).
+     - misses a row
+     - cgate takes the ring through an input stage of its own, so the load on mux_out no longer changes
+       with the gate (doc/notes/cgate_ring_load.md).
+     - The loop bench at every corner (row det_jitter).
+   * - D2
+     - A band hop keeps locked and gate_en high while its periods miss 60 ps, and hop_codes comes from
+       64-cycle counts that can be off by up to about three counts, beyond the TDC's range.
+     - misses a row
+     - A landing beyond the TDC's range reads 0 or 8, and the hop then counts the divided clock for 64
+       cycles and shifts the code on the counted slope, so it does not depend on hop_codes alone. The
+       spread during a hop is still over 60 ps after three recorded attempts.
+     - The logic bench's hop case with hop_codes written 42 codes short, and the model's ramp case.
+       Listed as band_hop in signoff/pending (doc/notes/model_band_hop.md).
+   * - D3
+     - The select window closes 175 ps after the ring's own edge at ff_cold and 226 ps at tt, so a 300 ps
+       late reference misses it, the step is not injected on its first edge, and agree_pct misses at
+       ff_cold (22.7 %).
+     - misses a row
+     - The stay node is precharged only once the reference has risen or some time after the window,
+       so a late reference is still injected (doc/notes/refbuf_late_reference.md).
+     - ``make inject`` with a late reference at every corner, and the loop bench (row
+       model_agreement).
+   * - D4
+     - At ss_hot the lock code is near 23, so the slope count's span of x − 32 to x + 32 leaves the code
+       range.
+     - none
+     - No fault: the span is moved to stay within 0 to 127 (rtl/README.md, band search, step 6), and
+       sim/model.py's slope_gains does the same.
+     - tests/test_model.py (slope count near the bottom and the top of a band).
+   * - D5
+     - Three empty samples while the ring runs free would make loss of reference take 4.67 divided
+       periods during a hop.
+     - none
+     - No fault: the hop keeps the two-sample rule, and three samples apply only in the states with the
+       gate closed. The free ring's ratio is up to 2.6 (ff_cold, band 7 at code 127, 75 MHz), below the
+       3 that three samples allow.
+     - rtl/README.md. No bench stops the reference during a hop.
+   * - D6
+     - The loop bench at ss_cold took 2365 s with its block benches, over 30 minutes a corner, and the
+       whole sign-off with the fault reruns can pass 240 CPU-minutes.
+     - degrades margin
+     - Shorter block benches for the model and the loop bench. The loop bench's CPU is printed
+       per corner, and .ci/run prints the whole.
+     - CI's printed wall and CPU time.
+   * - D7
+     - Clearing cgate's flops while the bias is off cuts the last high phase short when reset comes
+       during a pulse.
+     - low
+     - Accepted: that pulse is the ring's last before the bias stops, with `locked` already low. The
+       clear keeps clk_out low for the whole reset, which the first pulse after reset needs.
+     - The reset case of the gate's bench (doc/notes/cgate_ring_load.md).
+   * - D8
+     - ff_hot had no closed-loop figure.
+     - low
+     - Run at every corner.
+     - The loop bench at ff_hot.
+   * - D9
+     - The plan's gain formula gives 0.163 to 0.181 with its own figures, below the stated 0.2.
+     - none
+     - No change: the model's cold starts measured 0.175 to 0.257, and loop_bandwidth is met at every
+       corner and both references.
+     - The model bench (rows loop_bandwidth and loop_peaking).
+   * - D10
+     - The first acquisition updates could use codes from a hold or restart edge.
+     - none
+     - No fault: the frame in progress finishes its restart and the first acquisition update uses the
+       first edge after it (rtl/README.md, lock entry).
+     - The logic bench's lock-entry cadence case (restart codes never move the DAC).
+   * - D11
+     - lock_cycles of 20 at every corner can't be a lock time.
+     - none
+     - No fault: the row counts the cycles held in lock at the end of the run. The lock time is the
+       model's lock_us.
+     - The model bench (row lock_time).

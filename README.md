@@ -103,37 +103,73 @@ before the transistors were ready are in `model/standins/`; they never enter a t
 
 In lock, the reference edge and the ring's own eighth rising edge reach the multiplexer together. The
 divider opens the select window about two stage delays after the ring's falling edge that precedes the
-eighth rising edge, and closes it about 300 ps after that edge. A flop samples the reference as the
-window opens, and only a reference seen low may pass, so a reference that is high, stuck or missing
-leaves the ring to close the window and the ring never stalls.
+eighth rising edge, and closes it a few hundred picoseconds after that edge. A flop samples the
+reference as the window opens, and only a reference seen low may pass, so a reference that is high,
+stuck or missing leaves the ring to close the window and the ring never stalls.
 
 The TDC start is the ring's edge inside the window, latched in refbuf, and is cleared half way through the
 reference period by the reference's falling edge. The stop is the reference edge. A reference that comes
 before the ring's edge therefore meets a cleared start and reads all zeros (ring slow), and one that
-comes after the window reads all ones (ring fast).
+comes after the window reads all ones (ring fast). The start passes through a scaled copy of the
+multiplexer and the stop through a copy of the calibration path, so that the trim found on the
+calibration path puts the centre flop's threshold where the two edges leave the multiplexer together.
 
 The logic captures the TDC word on clk_ref's falling edge and updates the DAC register on the next rising
-edge, so the latency is exactly two reference cycles. In acquisition the filter integrates the odd error
-2·count − 9. A lock run starts at the first crossing of the fifth flop's threshold (count 4 to 5 or
-back). After 16 codes at 4 or 5 with at least three crossings the logic declares lock, loads the
-integrator with the mean DAC code of those 16 cycles, and switches to a bang-bang update on the fifth
-flop alone, whose threshold the trim puts at zero error.
+edge, so the latency is exactly two reference cycles. The acquisition gear integrates the odd error
+2·count − 9 on every edge. The fine gear uses the centre flop alone as a bang-bang sign and decides on
+every second edge, so that each decision judges the code in force and the code dithers between two
+adjacent values. The TDC taps are biased from a replica of the line's current, and the band search
+counts the kept band's slope and sets both gears' gains from it, so the loop gain stays near 0.2 a
+cycle at every corner and reference frequency.
 
-At lock entry the logic holds the divider in a restart state for one reference cycle. The multiplexer
-then passes the reference, and the first rising edge of the buffered reference after release closes the
-window, so the ring restarts from the reference's phase and the first real window encloses the next
-reference edge.
+## Sequence and calibration
+
+The logic runs on clk_ref. `rtl/README.md` gives every state, register and timing figure.
+
+| Step | What happens | Reference cycles |
+|---|---|---|
+| bias | the DAC's bias starts and the ring begins to run free | 16 |
+| band search | injection off, DAC at code 64, binary search over the bands by counting divided edges for 64 cycles; the kept band and its neighbour counted at codes 16 and 112, the more even bracket of 64 kept (a lock code on a band's flat top loses); the kept band counted 32 codes either side of its lock code, which sets dac_preset, ki_fine and the band's gain mantissa | about 910 |
+| trim search | both TDC inputs from one reference edge, a 4-bit search until the centre flop reads 8 ones in 16 | at most 72 |
+| lock entry | three-cycle frames: the divider is held on the reference, released, and the ring's eighth edge is measured; one acquisition update a frame until the count is 4 or 5 | a few frames |
+| acquire | acquisition gear on every edge until 16 codes at count 4 or 5 with three crossings, then the integrator is loaded with their mean | about 20 |
+| fine | bang-bang gear with the gate still closed, until 16 cycles on two adjacent codes | about 20 |
+| locked | `locked` and `gate_en` high, loss of lock armed, band hop near a rail | |
+
+A calibration that can't succeed (no band brackets the target, a trim at code 0 or 15, a ring that
+never starts, or a lock time-out in both band candidates) sets cal_fail with the gate closed. A
+transistor run or a system that knows its band writes control = 0x08 (skip_cal) with band, dac_preset
+and trim, and the logic goes from the bias step straight to lock entry.
+
+In lock the fine gear follows supply and temperature. When the integrator comes within 16 codes of the
+top rail or 8 of the bottom one, the logic hops to the neighbouring band. The hop runs with injection
+off and the output running from the free ring, takes a deadbeat step and a walk on the phase, and then
+re-injects with the ring edge early. Its periods miss the 60 ps jitter limit while it runs, which is
+listed in `signoff/pending` (band_hop, doc/notes/model_band_hop.md).
+
+Loss of reference is detected in the clk_div domain, which keeps running on the ring. Every reference
+edge advances a Gray count that one clk_div flop samples, and two empty samples set lor, which resets
+`gate_en` and `locked` at once, so the output is parked low about 3.5 divided periods after the last
+reference edge, within the limit of 4. lor is held until the sequencer has closed its own gate, so the
+output stays low until the loop has locked again. A loss before lock restarts from the bias step, and
+a loss in lock resumes at lock entry with the integrator preloaded from the held code.
 
 ## The closed-loop run
 
-`sim/loop.py` first runs the band bench at the corner and picks the band whose middle code lies nearest
-800 MHz. A short run of the loop deck (28 reference cycles) then measures the free-running ring at the
-estimated preset, and the preset is moved so that the ring starts 300 ps slow over eight periods. The
-full run (96 reference cycles) resets the logic, writes the band and preset through the register port,
-and lets the sequencer bias the DAC, restart the divider and acquire. The run prints one line per
-reference cycle with the TDC count, the DAC code and the lock flag, so the two-cycle latency can be
-read off directly: a count captured at cycle k moves the code printed at cycle k+1, and the ring
-answers in the count of cycle k+2.
+`sim/loop.py` (as `make loop CORNER=C REF_MHZ=F`) first runs short block benches at the corner through
+`sim/model.py`: the line at the band that the logic's band search would keep, and the TDC with its trim
+search. From them it takes the band, a start code 300 ps slow, the trim and the gains that the logic's
+slope count would set. A free-running ring on the loop's own core checks the start code once. The loop
+deck then resets the logic, writes skip_cal with band, dac_preset, trim, ki_acq, ki_fine and the band's
+mantissa through the register port, and lets the sequencer bias the DAC, run lock entry, acquire and
+lock. Eight cycles after lock the reference takes a 300 ps phase step, and the run goes on for ten more
+cycles. The model takes the same step with the corner's parameters, and the bench prints the largest
+gap between the two responses as agree_pct.
+
+The run prints one line per reference cycle with the TDC count, the DAC code, the state, the lock flag,
+the eight-period error at the multiplexer, and for locked cycles the spread of the eight output periods
+and the injected period. dj_pp_ps is the spread of every output period over every locked cycle, with the
+step's cycle and its transient left out.
 
 ## Documents
 
