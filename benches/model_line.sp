@@ -1,6 +1,12 @@
-* model_line: ring frequency at code 64 in every band, then more codes in the bands nearest the targets
+* model_line: ring frequency at a list of bands and codes
 * defaults, before the header so that --param overrides them
-.param target_low=600 target_high=800 fit=1 band_first=0 band_last=7 first_mhz=250
+* A job is band * 1000 + code. Its expected frequency sets the span and the step, and an
+* expectation of 0 takes the job before it times survey_growth, for a survey band by band upwards.
+.param jobs=8 first_mhz=300 survey_growth=1.08
+.param job0=64 job1=1064 job2=2064 job3=3064 job4=4064 job5=5064 job6=6064 job7=7064
+.param job8=0 job9=0 job10=0 job11=0
+.param expect0=0 expect1=0 expect2=0 expect3=0 expect4=0 expect5=0 expect6=0 expect7=0
+.param expect8=0 expect9=0 expect10=0 expect11=0
 .include "header.spice"
 .include "design.spice"
 
@@ -12,14 +18,6 @@ Vline vddl 0 {vdd}
 Vdac vdda 0 {vdd}
 Vbuf vddb 0 {vdd}
 Vlogic vdd 0 {vdd}
-
-* settings read back by the control block
-Vtarget_low target_low 0 {target_low}
-Vtarget_high target_high 0 {target_high}
-Vfit fit 0 {fit}
-Vband_first band_first 0 {band_first}
-Vband_last band_last 0 {band_last}
-Vfirst_mhz first_mhz 0 {first_mhz}
 
 * band and code inputs through standard cells
 Vk0 k0 0 0
@@ -69,47 +67,51 @@ Cout clk_out 0 250f
 
 .ic v(mux_out)=0
 
-.control
-* settings, read back from their sources in a short first run
-set main = $curplot
-tran 1p 10p
-let setting_low = v(target_low)[0]
-let setting_high = v(target_high)[0]
-let setting_fit = v(fit)[0]
-let setting_first = v(band_first)[0]
-let setting_last = v(band_last)[0]
-let setting_first_mhz = v(first_mhz)[0]
-set target_low_mhz = $&setting_low
-set target_high_mhz = $&setting_high
-set fit_run = $&setting_fit
-set band_first = $&setting_first
-set band_last = $&setting_last
-set first_mhz = $&setting_first_mhz
-setplot $main
+* the job list for the control block
+.csparam job_count={jobs}
+.csparam first_mhz={first_mhz}
+.csparam survey_growth={survey_growth}
+.csparam job_0={job0}
+.csparam expect_0={expect0}
+.csparam job_1={job1}
+.csparam expect_1={expect1}
+.csparam job_2={job2}
+.csparam expect_2={expect2}
+.csparam job_3={job3}
+.csparam expect_3={expect3}
+.csparam job_4={job4}
+.csparam expect_4={expect4}
+.csparam job_5={job5}
+.csparam expect_5={expect5}
+.csparam job_6={job6}
+.csparam expect_6={expect6}
+.csparam job_7={job7}
+.csparam expect_7={expect7}
+.csparam job_8={job8}
+.csparam expect_8={expect8}
+.csparam job_9={job9}
+.csparam expect_9={expect9}
+.csparam job_10={job10}
+.csparam expect_10={expect10}
+.csparam job_11={job11}
+.csparam expect_11={expect11}
 
-* Jobs are a band and a code. A fit run measures code 64 in every band and then codes 0, 32, 96
-* and 127 in the bands nearest the two targets. Otherwise the run measures code 64 from band_first
-* to band_last.
-let job_band = vector(40)
-let job_code = vector(40)
-let f64 = vector(8)
-let jobs = 0
-let b = 0
-while b < 8
-  if $fit_run > 0.5 | (b > $band_first - 0.5 & b < $band_last + 0.5)
-    let job_band[jobs] = b
-    let job_code[jobs] = 64
-    let jobs = jobs + 1
-  end
-  let b = b + 1
-end
-let searched = jobs
-let span = 4.6e-6 / $first_mhz
-let step = 40e-9 / $first_mhz
+.control
+let f_before = first_mhz
 let j = 0
-while j < jobs
-  let b = job_band[j]
-  let code = job_code[j]
+while j < job_count
+  set name = job_$&j
+  let job = $name
+  set name = expect_$&j
+  let expected = $name
+  let b = floor(job / 1000)
+  let code = job - 1000 * b
+  if j > 0 & expected < 1
+    let expected = f_before * survey_growth
+  end
+  if j = 0 & expected < 1
+    let expected = first_mhz
+  end
   let level0 = (b - 2 * floor(b / 2)) * 1.8
   let level1 = (floor(b / 2) - 2 * floor(b / 4)) * 1.8
   let level2 = floor(b / 4) * 1.8
@@ -126,54 +128,20 @@ while j < jobs
     let bit = bit + 1
   end
 
-  * Four and a half ring periods at the band's own speed, the second and third measured. Code 0 is
-  * the slowest of a band and opens it with a long span; later codes are faster, so the span of the
-  * code before them serves.
-  if j > searched - 0.5 & code = 0
-    let span = 4.6e-6 / (0.6 * f64[b])
-    let step = 40e-9 / f64[b]
-  end
+  * The ring's fourth rising edge comes about four periods after the start, and the two periods
+  * before it are measured. An expectation more than about 10 % above the true frequency cuts the
+  * span short, and the measurement then fails with an error rather than keep a stale value.
+  let span = 4.5e-6 / expected
+  let step = 40e-9 / expected
   set last = $curplot
   tran $&step $&span 0 $&step
   meas tran t_first when v(ring)=0.9 rise=2
   meas tran t_last when v(ring)=0.9 rise=4
-  let fnow = 2e-6 / (t_last - t_first)
-  echo "band $&b code $&code: f_mhz = $&fnow"
-  set fvalue = $&fnow
+  let f_now = 2e-6 / (t_last - t_first)
+  echo "band $&b code $&code: f_mhz = $&f_now"
+  set f_value = $&f_now
   setplot $last
-  let span = 4.6e-6 / $fvalue
-  let step = 40e-9 / $fvalue
-  if code = 64
-    let f64[b] = $fvalue
-  end
-
-  * bands nearest the targets at code 64
-  if $fit_run > 0.5 & j = 7
-    let low = 0
-    let high = 0
-    let b = 1
-    while b < 8
-      if abs(f64[b] - $target_low_mhz) < abs(f64[low] - $target_low_mhz)
-        let low = b
-      end
-      if abs(f64[b] - $target_high_mhz) < abs(f64[high] - $target_high_mhz)
-        let high = b
-      end
-      let b = b + 1
-    end
-    echo "fit bands $&low and $&high"
-    let b = 0
-    while b < 8
-      if b = low | b = high
-        foreach extra 0 32 96 127
-          let job_band[jobs] = b
-          let job_code[jobs] = $extra
-          let jobs = jobs + 1
-        end
-      end
-      let b = b + 1
-    end
-  end
+  let f_before = $f_value
   let j = j + 1
 end
 .endc

@@ -30,7 +30,20 @@ MODULATION_MHZ = [0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 13.0, 17.0]
 SETTLE_CYCLES = 48
 MEASURE_CYCLES = 256
 RAMP_US = 20.0
-OTHER_SLOWEST = 0.7
+
+# Line bench jobs. Every expectation lies below the frequency that the corners gave, since one
+# more than about 10 % above it cuts the span short. At code 64 band 0 is above 320 MHz and
+# band 2 above 420 MHz, a band is 11 to 21 % faster than the one below it, and the fitted codes
+# run at the fractions below of code 64. The far supply and temperature run slower only when
+# the supply falls.
+LINE_JOBS = 12
+FIRST_MHZ = 300.0
+SEARCH_FIRST_MHZ = 400.0
+BAND_GROWTH = 1.08
+BAND_FALL = 1.35
+FIT_CODES = (0, 32, 96, 127)
+FIT_EXPECT = {0: 0.72, 32: 0.87, 96: 1.02, 127: 1.06}
+OTHER_SLOWEST = 0.72
 NO_LOCK_US = 99
 
 # The band search's counts and the gain rule of the logic (rtl/tutvane_pkg.sv)
@@ -72,17 +85,45 @@ class Blocks:
 
 # Line table
 
-def band_points(text):
-    """{band: {code: MHz}} from a model_line log."""
+def band_points(text, jobs=None):
+    """{band: {code: MHz}} from a model_line log. Without a job list every band's code 64 must be there."""
     table = {}
     for band, code, mhz in BAND_LINE.findall(text):
         value = float(mhz)
         if not math.isfinite(value) or value <= 0:
             raise ModelError(f"model.py: bad frequency {mhz} for band {band} code {code}")
         table.setdefault(int(band), {})[int(code)] = value
-    if sorted(table) != list(range(BANDS)) or any(64 not in points for points in table.values()):
-        raise ModelError("model.py: the line bench did not print code 64 of every band")
+    if jobs is None:
+        if sorted(table) != list(range(BANDS)) or any(64 not in points for points in table.values()):
+            raise ModelError("model.py: the line bench did not print code 64 of every band")
+    else:
+        missing = [(band, code) for band, code, _ in jobs if code not in table.get(band, {})]
+        if missing:
+            raise ModelError(f"model.py: the line bench did not print band and code {missing}")
     return table
+
+
+def fill_bands(points):
+    """Bands not measured at code 64 take it from the measured ones, log-linear between two of them
+    and at either end at the nearest measured step. The rest of their curve follows line_table."""
+    measured = sorted(band for band in points if 64 in points[band])
+    if len(measured) < 2:
+        raise ModelError("model.py: two bands at code 64 are needed to fill the others")
+    filled = {band: dict(codes) for band, codes in points.items()}
+    for band in range(BANDS):
+        if band in measured:
+            continue
+        below = [other for other in measured if other < band]
+        above = [other for other in measured if other > band]
+        if below and above:
+            low, high = below[-1], above[0]
+        elif above:
+            low, high = above[0], above[1]
+        else:
+            low, high = below[-2], below[-1]
+        step = math.log(points[high][64] / points[low][64]) / (high - low)
+        filled[band] = {64: points[low][64] * math.exp(step * (band - low))}
+    return filled, [band for band in range(BANDS) if band not in measured]
 
 
 def band_curve(points):
@@ -270,31 +311,128 @@ def run_deck(deck, corner, folder, params=(), environment=None):
     return log, cpu
 
 
-def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
-    """Line and TDC benches at the corner: the model's parameters and a summary for each reference."""
+def line_run(corner, folder, jobs, environment=None, growth=BAND_GROWTH):
+    """One model_line run over jobs of (band, code, expected MHz or 0); returns (points, CPU seconds)."""
+    if not 0 < len(jobs) <= LINE_JOBS:
+        raise ModelError(f"model.py: {len(jobs)} line jobs, the bench takes 1 to {LINE_JOBS}")
+    params = [("jobs", len(jobs)), ("survey_growth", f"{growth:.4f}")]
+    for index, (band, code, expected) in enumerate(jobs):
+        params += [(f"job{index}", band * 1000 + code), (f"expect{index}", f"{expected:.1f}")]
+    log, cpu = run_deck(LINE_DECK, corner, folder, params, environment)
+    return band_points(log, jobs), cpu
+
+
+def merge_points(points, more):
+    for band, codes in more.items():
+        points.setdefault(band, {}).update(codes)
+
+
+def band_bracket(f64, target_mhz):
+    """Band and neighbour that the band search counts, from code 64 alone: a binary search for the
+    fastest band that is not fast. A band missing from f64 is returned as None in its place."""
+    searched = 0
+    for bit in (4, 2, 1):
+        band = searched | bit
+        if band not in f64:
+            return None, band
+        if f64[band] <= target_mhz:
+            searched = band
+    return searched, 6 if searched == 7 else searched + 1
+
+
+def survey_jobs(bands, f64, first_mhz):
+    """Code 64 jobs for the bands not yet measured, and the growth from one job to the next. The
+    first is expected from the nearest measured band, and the others from the job before."""
+    bands = sorted(set(bands) - set(f64))
+    if not bands:
+        return [], BAND_GROWTH
+    first = bands[0]
+    below = [other for other in f64 if other < first]
+    above = [other for other in f64 if other > first]
+    if below:
+        expected = f64[max(below)] * BAND_GROWTH ** (first - max(below))
+    elif above:
+        expected = f64[min(above)] / BAND_FALL ** (min(above) - first)
+    else:
+        expected = first_mhz
+    gap = min((later - earlier for earlier, later in zip(bands, bands[1:])), default=1)
+    return [(first, 64, expected)] + [(band, 64, 0.0) for band in bands[1:]], BAND_GROWTH ** gap
+
+
+def fit_jobs(band, f64):
+    return [(band, code, f64 * FIT_EXPECT[code]) for code in FIT_CODES]
+
+
+def survey_line(corner, folder, targets):
+    """Code 64 in every band, then more codes in the bands nearest the targets."""
+    points, cpu = line_run(corner, folder / "line", [(band, 64, FIRST_MHZ if band == 0 else 0) for band in range(BANDS)])
+    fitted = sorted({min(range(BANDS), key=lambda band: abs(points[band][64] - target)) for target in targets})
+    more, more_cpu = line_run(corner, folder / "line_fit",
+                              [job for band in fitted for job in fit_jobs(band, points[band][64])])
+    merge_points(points, more)
+    return points, cpu + more_cpu, []
+
+
+def search_line(corner, folder, target):
+    """The bands that the band search visits for one target at code 64, its two candidates, and more
+    codes in the candidate nearest the target. Each step is a run of its own, since it depends on
+    the last."""
+    points, cpu = {}, 0.0
+    f64 = {}
+    for step in range(4):
+        searched, neighbour = band_bracket(f64, target)
+        needed = [neighbour] if searched is None else [searched, neighbour]
+        if step == 0:
+            needed = [2, 4, 6]
+        jobs, growth = survey_jobs(needed, f64, SEARCH_FIRST_MHZ)
+        if not jobs:
+            break
+        more, more_cpu = line_run(corner, folder / f"line_search{step}", jobs, growth=growth)
+        merge_points(points, more)
+        cpu += more_cpu
+        f64 = {band: codes[64] for band, codes in points.items()}
+    searched, neighbour = band_bracket(f64, target)
+    if searched is None:
+        raise ModelError("model.py: the band search's bands were not all measured")
+    nearest = min((searched, neighbour), key=lambda band: abs(f64[band] - target))
+    more, more_cpu = line_run(corner, folder / "line_fit", fit_jobs(nearest, f64[nearest]))
+    merge_points(points, more)
+    points, estimated = fill_bands(points)
+    return points, cpu + more_cpu, estimated
+
+
+def characterise(corner, folder, ref_mhz_list=(75.0, 100.0), whole=True):
+    """Line and TDC benches at the corner: the model's parameters and a summary for each reference.
+
+    whole measures every band and the line at the far supply and temperature, which the model's
+    cold start, relock and ramp need. Otherwise only the bands that the band search for one
+    reference visits are measured, the others are estimated, and line_ratio is left at 1."""
     folder = Path(folder)
     targets = [RATIO * ref for ref in ref_mhz_list]
-    line_log, cpu = run_deck(LINE_DECK, corner, folder / "line",
-                             [("target_low", min(targets)), ("target_high", max(targets)), ("fit", 1)])
-    points = band_points(line_log)
+    if whole:
+        points, cpu, estimated = survey_line(corner, folder, targets)
+    else:
+        if len(targets) != 1:
+            raise ModelError("model.py: a search survey takes one reference")
+        points, cpu, estimated = search_line(corner, folder, targets[0])
     table = line_table(points)
-    header = (folder / "line" / "header.spice").read_text()
+    header = (folder / "line_fit" / "header.spice").read_text()
     vdd, temp = header_values(header)
     other = other_environment(vdd, temp)
 
     # The ramp's far end, at code 64 in the band of the highest target and its neighbours. The
-    # first span allows for a ring there as slow as OTHER_SLOWEST of its speed at the corner.
-    high_band = nearest_band(table, max(ref_mhz_list))
-    first, last = max(0, high_band - 1), min(BANDS - 1, high_band + 1)
-    other_log, other_cpu = run_deck(LINE_DECK, corner, folder / "line_other",
-                                    [("fit", 0), ("band_first", first), ("band_last", last),
-                                     ("first_mhz", f"{OTHER_SLOWEST * points[first][64]:.1f}")], other)
-    other_points = band_points_partial(other_log)
+    # ring there is slower when the supply falls.
     ratio = np.ones((BANDS, CODES))
-    for band in range(BANDS):
-        nearest = min(other_points, key=lambda measured: (abs(measured - band), measured))
-        ratio[band] = other_points[nearest] / points[nearest][64]
-    cpu += other_cpu
+    if whole:
+        high_band = nearest_band(table, max(ref_mhz_list))
+        factor = 1.0 if other[0] > vdd else OTHER_SLOWEST
+        jobs = [(band, 64, factor * points[band][64])
+                for band in range(max(0, high_band - 1), min(BANDS - 1, high_band + 1) + 1)]
+        other_points, other_cpu = line_run(corner, folder / "line_other", jobs, other)
+        for band in range(BANDS):
+            nearest = min(other_points, key=lambda measured: (abs(measured - band), measured))
+            ratio[band] = other_points[nearest][64] / points[nearest][64]
+        cpu += other_cpu
 
     # A reference that no band holds is kept with its reason, so the bench still prints failing figures.
     summaries = {}
@@ -314,21 +452,17 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0)):
     figures = tdc_figures(tdc_log)
     tdc = tdc_parameters(figures)
     return {"table": table, "ratio": ratio, "tdc": tdc, "figures": figures, "summaries": summaries,
-            "cpu_s": cpu, "environment": (vdd, temp), "other": other}
-
-
-def band_points_partial(text):
-    """{band: MHz at code 64} from a model_line log of some bands."""
-    found = {int(band): float(mhz) for band, code, mhz in BAND_LINE.findall(text) if int(code) == 64}
-    if not found:
-        raise ModelError("model.py: the line bench at the far supply and temperature printed no band")
-    return found
+            "cpu_s": cpu, "environment": (vdd, temp), "other": other if whole else None, "estimated": estimated}
 
 
 def write_parameters(path, measured, source):
     """The model's parameter file."""
     tdc = measured["tdc"]
     lines = [f"# Tutvane model parameters, {source}, made by sim/model.py from the block benches"]
+    if measured["estimated"]:
+        lines.append(f"# bands {' '.join(map(str, measured['estimated']))} estimated from the measured ones at code 64")
+    if measured["other"] is None:
+        lines.append("# line_ratio not measured and left at 1, so the ramp case does not apply")
     lines += [f"line_mhz {band} {code} {measured['table'][band][code]:.4f}"
               for band in range(BANDS) for code in range(CODES)]
     lines += [f"line_ratio {band} {code} {measured['ratio'][band][code]:.6f}"
@@ -545,8 +679,8 @@ def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0
 
     corner defaults to $SIGNOFF_CORNER (else tt); under sign-off the benches use $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST through sim/run.py's prepare. folder is the run folder (default
-    build/runs/model/CORNER, or $SIGNOFF_DIR/model under sign-off). The line is measured at the band that holds 8 x ref_mhz and its
-    neighbours only, the TDC at that band's lock current. start_code is the DAC code that makes the
+    build/runs/model/CORNER, or $SIGNOFF_DIR/model under sign-off). The line is measured in the bands
+    that the band search for ref_mhz visits, and the TDC at the kept band's lock current. start_code is the DAC code that makes the
     ring start_error_ps slow over eight periods (a negative value asks for a fast ring).
     Raises SystemExit when a bench fails or a figure can't be read.
     """
@@ -555,7 +689,7 @@ def measure_blocks(corner=None, folder=None, ref_mhz=100.0, start_error_ps=300.0
         folder = Path(os.environ["SIGNOFF_DIR"]) / "model" if "SIGNOFF_DIR" in os.environ else \
             ROOT / "build" / "runs" / "model" / corner
     folder = Path(folder)
-    measured = characterise(corner, folder, (ref_mhz,))
+    measured = characterise(corner, folder, (ref_mhz,), whole=False)
     blocks = _summary(measured, corner, ref_mhz, start_error_ps, search_trim(measured["tdc"]))
     write_parameters(folder / "model_params.txt", measured, corner)
     blocks.parameters["file"] = str(folder / "model_params.txt")

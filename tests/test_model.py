@@ -58,6 +58,50 @@ def test_code_outside_the_reach_fails():
         model.code_for_error(table[5], 100.0, 5000.0)
 
 
+def test_line_log_is_checked_against_its_jobs():
+    text = "band 4 code 64: f_mhz = 800.0\nband 4 code 0: f_mhz = 620.5\n"
+    points = model.band_points(text, [(4, 64, 0.0), (4, 0, 570.0)])
+    assert points == {4: {64: 800.0, 0: 620.5}}
+    with pytest.raises(SystemExit, match=r"did not print band and code \[\(4, 32\)\]"):
+        model.band_points(text, [(4, 64, 0.0), (4, 32, 690.0)])
+
+
+def test_missing_bands_are_filled_log_linear():
+    points = {2: {64: 600.0}, 4: {64: 726.0, 0: 560.0}, 6: {64: 1000.0}}
+    filled, estimated = model.fill_bands(points)
+    assert estimated == [0, 1, 3, 5, 7]
+    assert filled[3][64] == pytest.approx(math.sqrt(600 * 726))
+    assert filled[5][64] == pytest.approx(math.sqrt(726 * 1000))
+    # below band 2 at the step from 2 to 4, above band 6 at the step from 4 to 6
+    assert filled[0][64] == pytest.approx(600 * (600 / 726))
+    assert filled[7][64] == pytest.approx(1000 * math.sqrt(1000 / 726))
+    assert filled[4] == {64: 726.0, 0: 560.0}
+    with pytest.raises(SystemExit, match="two bands"):
+        model.fill_bands({4: {64: 726.0}})
+
+
+def test_band_bracket_follows_the_binary_search():
+    f64 = {band: 500 * 1.15 ** band for band in range(8)}  # 500, 575, 661, 760, 875, 1006, 1157, 1330
+    assert model.band_bracket(f64, 800.0) == (3, 4)
+    assert model.band_bracket(f64, 1400.0) == (7, 6)
+    assert model.band_bracket(f64, 450.0) == (0, 1)
+    # with only bands 2, 4 and 6 known it asks for the odd band that the search visits next
+    known = {band: f64[band] for band in (2, 4, 6)}
+    assert model.band_bracket(known, 800.0) == (None, 3)
+    assert model.band_bracket(known, 900.0) == (None, 5)
+
+
+def test_survey_jobs_expect_below_the_band():
+    jobs, growth = model.survey_jobs([2, 4, 6], {}, 400.0)
+    assert jobs == [(2, 64, 400.0), (4, 64, 0.0), (6, 64, 0.0)]
+    assert growth == pytest.approx(1.08 ** 2)
+    jobs, _ = model.survey_jobs([3], {2: 600.0, 4: 760.0}, 400.0)
+    assert jobs == [(3, 64, pytest.approx(600 * 1.08))]
+    jobs, _ = model.survey_jobs([0, 1], {1: 500.0, 2: 600.0}, 400.0)
+    assert jobs == [(0, 64, pytest.approx(500 / 1.35))]
+    assert model.survey_jobs([2], {2: 600.0}, 400.0)[0] == []
+
+
 def chords(points, default=lambda band: (300 + 200 * band, 320 + 200 * band)):
     """8 x 128 table, straight through {band: (MHz at code 16, MHz at code 112)}."""
     table = np.zeros((8, 128))
