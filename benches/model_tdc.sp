@@ -8,8 +8,9 @@
 * The first reference period only clears the start latch, whose state at power-up is unknown.
 * Two conversions in normal mode (trim 0, then 15) give the tap crossings and the path delays
 * into mux_out. Sixteen calibration conversions follow with the trim counting 0 to 15, and the
-* first that reads q4 low is the code at which the trim search turns.
-.param period=5n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
+* first that reads q4 low is the code at which the trim search turns. They run at cal_period,
+* which only has to let the start latch clear and q settle, to keep the run short.
+.param period=5n cal_period=2.5n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
 .param c0={vdd*(code-2*floor(code/2))}
 .param c1={vdd*(floor(code/2)-2*floor(code/4))}
 .param c2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -53,17 +54,18 @@ Xcal ccal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
 * trim: all bits high in the second conversion, then a binary count from the first calibration on
 Vta ta 0 pwl(0 0 {2*period} 0 {2*period+edge} {vdd} {3*period} {vdd} {3*period+edge} 0)
-Vt0 t0 ta pulse(0 {vdd} {4*period} {edge} {edge} {period-edge} {2*period})
-Vt1 t1 ta pulse(0 {vdd} {5*period} {edge} {edge} {2*period-edge} {4*period})
-Vt2 t2 ta pulse(0 {vdd} {7*period} {edge} {edge} {4*period-edge} {8*period})
-Vt3 t3 ta pulse(0 {vdd} {11*period} {edge} {edge} {8*period-edge} {16*period})
+Vt0 t0 ta pulse(0 {vdd} {3*period+cal_period} {edge} {edge} {cal_period-edge} {2*cal_period})
+Vt1 t1 ta pulse(0 {vdd} {3*period+2*cal_period} {edge} {edge} {2*cal_period-edge} {4*cal_period})
+Vt2 t2 ta pulse(0 {vdd} {3*period+4*cal_period} {edge} {edge} {4*cal_period-edge} {8*cal_period})
+Vt3 t3 ta pulse(0 {vdd} {3*period+8*cal_period} {edge} {edge} {8*cal_period-edge} {16*cal_period})
 Xt0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Xt3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
 
-* reference through 50 ohm, rising edges at period/2 + k * period
-Vref refsrc 0 pulse(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
+* reference through 50 ohm, rising edges at period/2 + k * period, then at cal_period from the fourth
+Vref1 ref1 0 pulse(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period} 3)
+Vref2 refsrc ref1 pulse(0 {vdd} {3*period+cal_period/2-edge/2} {edge} {edge} {cal_period/2-edge} {cal_period} 16)
 Rref refsrc ref_in 50
 Cpad ref_in 0 20f
 
@@ -96,8 +98,12 @@ Cq6 q6 0 5f
 Cq7 q7 0 5f
 Cq8 q8 0 5f
 
+.csparam period={period}
+.csparam cal_period={cal_period}
+
 .control
-tran 1p 99n 0 20p
+let stop_at = 3 * period + 17 * cal_period
+tran 1p $&stop_at 0 20p
 let half = v(half)[0]
 
 * Flop i reads 1 when stop minus start exceeds (start to tap i) minus (stop to the flops' clock).
@@ -140,13 +146,14 @@ let ref_to_mux_ps = (t_mux_injected - t_ref_in) * 1e12
 let tdc_zero_ps = (t_stop - t_ref_in - t_start + t_ring_eighth) * 1e12 - ref_to_mux_ps + ring_to_mux_ps
 
 * calibration: stop minus start on one reference edge, and q4 before each next edge
-meas tran t_start when v(tdc_start)=half rise=1 td=16e-9
-meas tran t_stop when v(tdc_stop)=half rise=1 td=16e-9
+let from = 3 * period
+meas tran t_start when v(tdc_start)=half rise=1 td=$&from
+meas tran t_stop when v(tdc_stop)=half rise=1 td=$&from
 let cal_skew_ps = (t_stop - t_start) * 1e12
 let flip = 16
 let trimcode = 0
 while trimcode < 16
-  let read_at = (3 + trimcode) * 5e-9 + 2.5e-9 + 4.5e-9
+  let read_at = 3 * period + (trimcode + 1.5) * cal_period - 0.3e-9
   meas tran level find v(q4) at=$&read_at
   let bit = 1
   if level < half
