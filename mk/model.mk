@@ -1,5 +1,5 @@
 # Real-number model around the logic: build, model bench, parameter set and logic bench
-REF_MHZ ?= 75 100
+MODEL_REF_MHZ ?= 75 100
 MODEL_DIR := build/model
 MODEL_BIN := $(MODEL_DIR)/obj_dir/tutvane_model
 MODEL_SOURCES := model/tutvane_analog.sv model/tutvane_model_tb.sv
@@ -17,7 +17,7 @@ $(MODEL_BIN): $(LOGIC_SOURCES) $(MODEL_SOURCES) mk/model.mk
 	    $(abspath $(LOGIC_SOURCES) $(MODEL_SOURCES)) > verilator.log 2>&1 || { cat verilator.log; exit 1; }
 
 model: setup model_build
-	$(PYTHON) sim/model.py --corner $(CORNER) --ref-mhz "$(REF_MHZ)"
+	$(PYTHON) sim/model.py --corner $(CORNER) --ref-mhz "$(MODEL_REF_MHZ)"
 
 # The logic bench's parameter set, from the block benches at tt; the file says how it was made.
 model_params: setup
