@@ -364,19 +364,21 @@ def fit_jobs(band, f64):
 
 
 def survey_line(corner, folder, targets):
-    """Code 64 in every band, then more codes in the bands nearest the targets."""
-    points, cpu = line_run(corner, folder / "line", [(band, 64, FIRST_MHZ if band == 0 else 0) for band in range(BANDS)])
-    fitted = sorted({min(range(BANDS), key=lambda band: abs(points[band][64] - target)) for target in targets})
+    """Code 64 in every band, then more codes in the bands nearest the targets and in any band the
+    search keeps besides them."""
+    jobs = [(band, 64, FIRST_MHZ if band == 0 else 0.0) for band in range(BANDS)]
+    points, cpu = line_run(corner, folder / "line", jobs)
+    nearest = {min(range(BANDS), key=lambda band: abs(points[band][64] - target)) for target in targets}
     more, more_cpu = line_run(corner, folder / "line_fit",
-                              [job for band in fitted for job in fit_jobs(band, points[band][64])])
+                              [job for band in sorted(nearest) for job in fit_jobs(band, points[band][64])])
     merge_points(points, more)
-    return points, cpu + more_cpu, []
+    return fit_kept(corner, folder, points, targets, cpu + more_cpu)
 
 
 def search_line(corner, folder, target):
     """The bands that the band search visits for one target at code 64, its two candidates, and more
-    codes in the candidate nearest the target. Each step is a run of its own, since it depends on
-    the last."""
+    codes in the candidate nearest the target and in the one it keeps. Each step is a run of its
+    own, since it depends on the last."""
     points, cpu = {}, 0.0
     f64 = {}
     for step in range(4):
@@ -397,8 +399,29 @@ def search_line(corner, folder, target):
     nearest = min((searched, neighbour), key=lambda band: abs(f64[band] - target))
     more, more_cpu = line_run(corner, folder / "line_fit", fit_jobs(nearest, f64[nearest]))
     merge_points(points, more)
-    points, estimated = fill_bands(points)
-    return points, cpu + more_cpu, estimated
+    return fit_kept(corner, folder, points, [target], cpu + more_cpu)
+
+
+def fit_kept(corner, folder, points, targets, cpu):
+    """A kept band that was measured at code 64 alone would take another band's shape, so it is
+    fitted as well. Returns the points with the missing bands filled, the CPU seconds and the
+    estimated bands."""
+    filled, estimated = fill_bands(points)
+    table = line_table(filled)
+    kept = set()
+    for target in targets:
+        try:
+            kept.add(lock_band(table, target / RATIO))
+        except ModelError:
+            pass
+    missing = sorted(band for band in kept if len(points.get(band, {})) < 3)
+    if missing:
+        more, more_cpu = line_run(corner, folder / "line_kept",
+                                  [job for band in missing for job in fit_jobs(band, filled[band][64])])
+        merge_points(points, more)
+        cpu += more_cpu
+        filled, estimated = fill_bands(points)
+    return filled, cpu, estimated
 
 
 def characterise(corner, folder, ref_mhz_list=(75.0, 100.0), whole=True):

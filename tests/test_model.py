@@ -102,6 +102,34 @@ def test_survey_jobs_expect_below_the_band():
     assert model.survey_jobs([2], {2: 600.0}, 400.0)[0] == []
 
 
+def test_a_kept_band_measured_at_code_64_alone_is_fitted(monkeypatch):
+    # Bands rise by 15 % and band 4, nearest 800 MHz at code 64, alone is fitted. Its counts at
+    # codes 16 and 112 are 51.7 and 65.9, a lock code on its flat top, so the search keeps band 5,
+    # which is then fitted too.
+    shape = {0: 0.78, 32: 0.91, 64: 1.0, 96: 1.06, 127: 1.10}
+    f64 = {band: 760 * 1.15 ** (band - 4) for band in range(8)}
+    points = {band: {64: f64[band]} for band in range(8)}
+    points[4] = {code: f64[4] * ratio for code, ratio in shape.items()}
+    asked = []
+
+    def line_run(corner, folder, jobs, environment=None, growth=1.08):
+        asked.append(jobs)
+        measured = {}
+        for band, code, _ in jobs:
+            measured.setdefault(band, {})[code] = f64[band] * shape[code]
+        return measured, 2.0
+
+    monkeypatch.setattr(model, "line_run", line_run)
+    filled, cpu, estimated = model.fit_kept("tt", Path("unused"), points, [800.0], 1.0)
+    assert [band for band, _, _ in asked[0]] == [5, 5, 5, 5]
+    assert sorted(filled[5]) == [0, 32, 64, 96, 127]
+    assert (cpu, estimated) == (3.0, [])
+    # nothing more is measured when the kept band is already fitted
+    asked.clear()
+    model.fit_kept("tt", Path("unused"), filled, [800.0], 1.0)
+    assert asked == []
+
+
 def chords(points, default=lambda band: (300 + 200 * band, 320 + 200 * band)):
     """8 x 128 table, straight through {band: (MHz at code 16, MHz at code 112)}."""
     table = np.zeros((8, 128))
