@@ -42,22 +42,33 @@ they take the corner's header and netlist, and outside it the header from sim/co
 
 | Parameter | tt | Bench |
 |---|---|---|
-| line_mhz, band and code | band 5 at code 64: 852.3 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz |
-| line_ratio | 1.122 in band 5 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
-| tdc_threshold_ps | 105.2 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
-| trim_step_ps | 7.60 ps | the same deck, trim 0 against 15 |
-| cal_skew_ps, tdc_zero_ps | 9.6 and −7.1 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
-| trim turn | code 9, so the search ends at 8 | the same deck: 16 calibration conversions, trim 0 to 15 |
+| line_mhz, band and code | band 4 at code 64: 796.7 MHz | benches/model_line.sp: code 64 in every band, then codes 0, 32, 96 and 127 in the bands nearest 600 and 800 MHz and in any other band the search keeps |
+| line_ratio | 1.127 in band 4 (1.89 V, −40 °C) | the same deck at the opposite supply and temperature extreme, code 64 in the 800 MHz band and its neighbours |
+| tdc_threshold_ps | 102.7 ps a tap | benches/model_tdc.sp: tap crossings against the flops' clock, with refbuf and the DAC at the lock code |
+| trim_step_ps | 6.75 ps | the same deck, trim 0 against 15 |
+| cal_skew_ps, tdc_zero_ps | −2.1 and 5.1 ps | the same deck: start and stop on one reference edge, and the two paths into mux_out |
+| trim turn | code 6, so the search ends at 5 | the same deck: 16 calibration conversions at a 2.5 ns reference period, trim 0 to 15 |
 
 A band measured at code 64 alone takes the shape of the nearest band measured at more codes, and
-the two fitted bands' curves are polynomials of degree three through their five codes. The ratio at
+a fitted band's curve is a polynomial of degree three through its five codes. The ratio at
 the far extreme is taken at code 64 and applied to every code of the band, and bands outside the
 three measured there take the nearest measured ratio. The tap crossings miss the flops' own
 decision point by about 50 ps, so the thresholds are shifted until the model's calibration turns at
 the same trim code as the transistors'.
 
 The ring period moves by up to 2.6 % with the time step at ngspice's default reltol, against 0.15 % for
-one DAC code, so model_line.sp runs at reltol 1e-4 (see doc/notes/model_line_accuracy.md).
+one DAC code, so model_line.sp runs at reltol 1e-4. It measures the ring's second and third periods,
+which run about 0.28 % faster than the settled ring, so the lock codes carry an offset of close to
+two codes (doc/notes/model_line_accuracy.md).
+
+The line deck takes a list of jobs, each a band, a code and the frequency we expect there, and the
+span is 4.5 expected periods. Expectations are kept below what every corner gave, because one more
+than about 10 % too high cuts the span short and the measurement then fails with an error. The loop
+bench's measure_blocks surveys only what the band search visits for its one reference, in steps:
+bands 2, 4 and 6, then the odd band the search takes next, then the two candidates if one is still
+missing. It fits the candidate nearest the target, and the other one too when the search keeps it,
+estimates the other bands at code 64 from their neighbours, and leaves line_ratio at 1, since its step case never leaves the kept band. The
+parameter file names the estimated bands.
 
 The logic bench runs on `model/tutvane_tt.params`, which `make model_params` makes from the same
 benches at tt. Its first line says so.
@@ -103,54 +114,77 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-Each row is one run of `python3 sim/model.py --corner C --out build/runs/logic/model/C` (the same
-as `make model CORNER=C` with another run folder), model on the schematic blocks' benches at that
-corner, with the line's weighted band capacitors. bw_mhz is given at 40 and 60 ps for 75 MHz, then
-for 100 MHz.
+Each row is one run of `make model CORNER=C` (run folder build/runs/model/C), model on the schematic
+blocks' benches at that corner. bw_mhz is given at 40 and 60 ps for 75 MHz, then for 100 MHz. The
+rows other than ss_hot ran just before a band that the search keeps was fitted on its own, which
+adds a run only where that band is not the one nearest the target (ss_hot at 100 MHz).
 
 | Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails |
 |---|---|---|---|---|---|
-| tt | 0.934, 0.791 | 6.18, 3.52, 5.52, 3.33 | 0.58 | 3.66 | 0 |
-| ss_hot | 0.867, 0.591 | 4.69, 3.16, 6.22, 4.35 | 0.48 | 3.66 | 0 |
-| ss_cold | 0.961, 0.701 | 3.75, 2.82, 4.51, 2.99 | 0.12 | 3.67 | 0 |
-| ff_cold | 0.947, 0.741 | 3.13, 3.14, 6.47, 4.31 | 0.63 | 3.67 | 0 |
-| ff_hot | 0.987, 0.681 | 5.86, 3.45, 5.96, 4.06 | 0.92 | 3.66 | 0 |
+| tt | 0.921, 0.801 | 6.97, 3.65, 6.32, 4.09 | 0.27 | 3.66 | 0 |
+| ss_hot | 0.827, 0.551 | 4.81, 3.23, 8.24, 4.89 | 0.18 | 3.68 | 0 |
+| ss_cold | 0.841, 0.671 | 5.74, 3.84, 4.71, 3.12 | 0.35 | 3.67 | 0 |
+| ff_cold | 0.814, 0.721 | 6.47, 4.10, 6.10, 4.37 | 0.17 | 3.68 | 1 |
+| ff_hot | 0.934, 0.781 | 5.30, 3.78, 6.10, 3.84 | 0.65 | 3.66 | 0 |
 
-Every row of the model holds at every corner. The gains come from the kept band's counted slope
-(doc/notes/model_loop_gain.md), and the band hops in the ramp run with the ring free
-(doc/notes/model_band_hop.md, which also gives what they still miss).
+Bandwidth, peaking and lock time hold at every corner. The failure at ff_cold is the ramp's end
+check: the second band hop (band 3 to 4) comes 1.2 us before the ramp ends, and its free-running
+phase walk is still under way when it ends, so the 64 cycles after it read up to 1004.9 ps
+(doc/notes/model_band_hop.md). The bench before its block benches were shortened gave 968.3 ps there on
+the same blocks and logic, so the failure came with them. The gains come from the kept band's counted slope
+(doc/notes/model_loop_gain.md).
 
 | Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) | Hops in the ramp |
 |---|---|---|---|---|---|---|
-| tt | 26.7, 17.2 | 102.3 | 6.52 | 7 | 14.16, 10.50 | 0 |
-| ss_hot | 17.7, 24.6 | 146.4 | 9.62 | 11 | 13.92, 10.53 | 2 |
-| ss_cold | 21.5, 12.8 | 148.0 | 8.72 | 5 | 14.11, 10.49 | 0 |
-| ff_cold | 53.3, 28.7 | 77.5 | 5.77 | 4 | 14.48, 10.54 | 2 |
-| ff_hot | 31.1, 25.6 | 78.9 | 5.87 | 11 | 14.43, 10.57 | 0 |
+| tt | 27.3, 17.6 | 102.7 | 6.75 | 5 | 14.09, 10.48 | 0 |
+| ss_hot | 17.9, 22.7 | 147.4 | 9.92 | 9 | 14.01, 10.53 | 2 |
+| ss_cold | 21.6, 12.9 | 148.1 | 8.75 | 3 | 14.07, 10.47 | 0 |
+| ff_cold | 53.6, 28.9 | 77.9 | 5.79 | 4 | 14.52, 10.68 | 2 |
+| ff_hot | 31.3, 25.8 | 78.5 | 5.89 | 9 | 14.48, 10.57 | 0 |
 
-The cold start now includes the slope counts, about 3.5 us more than before. The block benches
-took 228 to 300 s of ngspice CPU a corner with other simulations running on the machine, and the
-model cases 1.3 to 1.6 s.
-
-sim/model.py picks the preset band for the preset, loss-of-reference and modulation cases by the
-even bracket alone, while the logic's search no longer keeps a band whose lock code lies above 96
-on its chord. With the line's weighted capacitors the two agree at every corner and reference.
+The small-amplitude bandwidth is the most sensitive figure. At ff_cold and 75 MHz it read 5.91 MHz
+before the benches were shortened and 6.47 MHz after, while the line table moved by at most 0.04 %
+and the TDC figures by 0.01 ps. At ss_hot and 100 MHz the search keeps band 7, while band 6 is
+nearer 800 MHz at code 64. Band 7 used to take band 6's shape and is now fitted on its own five
+codes, which puts its lock code at 18.1 rather than 23.5 and the bandwidth at 40 ps at 8.24 MHz
+rather than 5.59 MHz. That is the closest any figure comes to the 10 MHz limit.
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
 lor_periods = 3.66. A preset 1000 ps early lies beyond band 4's reach at tt, so the logic bench
 takes the neighbouring band that holds both the target and the preset. On a copy with
 tests/faults/filter_sign.patch it prints fails = 18.
 
-On a copy with tests/faults/dac_resistor_half.patch the model bench at tt (`python3 sim/model.py
---corner tt`, run folder build/runs/logic/fault_dac_tt) now prints bw_mhz = 5.10, 3.65, 5.34 and
-3.51 and fails = 0. The DAC step at the lock code moves from 17.2 to 20.3 ps at 100 MHz, and the
-gains follow it, so this fault no longer moves loop_bandwidth and is not caught.
+On a copy with tests/faults/dac_resistor_half.patch the model bench fails loop_bandwidth at ff_cold,
+where band 0 no longer comes down to 600 MHz and no band holds 75 MHz. At ff_hot it is not caught
+(doc/notes/model_fault.md).
+
+## Cost
+
+ngspice CPU of the block benches, with two of these runs at a time and other simulations on the
+machine (spice_cpu_s of the runs above, and measure_blocks at 100 MHz with its run folder under
+build/runs/model/exp/blocks_C):
+
+| Corner | Model bench (s) | measure_blocks (s) |
+|---|---|---|
+| tt | 179.8 | 96.1 |
+| ss_hot | 200.0 | 128.4 |
+| ss_cold | 159.5 | 89.1 |
+| ff_cold | 183.2 | 97.9 |
+| ff_hot | 158.4 | 69.4 |
+
+The model cases add 1.4 to 1.5 s. Run side by side at tt, measure_blocks took 85.0 s against 136.5 s
+for the version that surveyed every band, fitted the nearest band, ran the far supply and
+temperature and took the TDC's calibration at a 5 ns period (run folders blocks_tt2 and
+blocks_old_tt2 under build/runs/model/exp). Both kept band 4 with its lock code at 66.3 and 66.4, a DAC step of
+17.56 and 17.55 ps, trim 5, ki_fine 14 and a mantissa of 7. The TDC's calibration at 2.5 ns turned at
+the same trim code as at 5 ns at tt, ss_cold and ff_hot, with cal_skew_ps within 0.05 ps, and took
+37 to 40 s of CPU against 53 to 65 s.
 
 ## Running
 
 | Target | What it does |
 |---|---|
-| `make model CORNER=tt REF_MHZ="75 100"` | block benches, parameter file, every case, figures (build/runs/model/CORNER) |
+| `make model CORNER=tt MODEL_REF_MHZ="75 100"` | block benches, parameter file, every case, figures (build/runs/model/CORNER) |
 | `make model_params` | block benches at tt into model/tutvane_tt.params |
 | `make logic_bench` | the logic case on model/tutvane_tt.params and the logic's reset test; fails when a check fails |
 | `make model_build` | the Verilated model, which sign-off uses |

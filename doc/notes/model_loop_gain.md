@@ -119,3 +119,9 @@ with the mean tap. Every printed bandwidth is inside 2 to 10 MHz, peaking stays 
 from the preset takes under 1 µs and the acquisition gain is inside 0.13 to 0.29 at every corner
 and reference. The smallest margin is ss_cold at 60 ps (2.82 MHz at 75 MHz), where ki_fine is held
 at 15 by its four bits and a code moves the ring by 12.8 ps.
+
+At ss_hot and 100 MHz the search keeps band 7 while band 6 lies nearer 800 MHz at code 64, and band
+7 used to be drawn with band 6's shape. Fitted on its own codes (`make model CORNER=ss_hot`, run
+folder build/runs/model/ss_hot, model), its lock code is 18.1, the DAC step there 22.7 ps and
+ki_fine 13, and the bandwidth at 100 MHz reads 8.24 MHz at 40 ps and 4.89 MHz at 60 ps, the
+closest any corner comes to 10 MHz.
