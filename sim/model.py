@@ -463,7 +463,8 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0), whole=True):
         try:
             band = lock_band(table, ref)
             code = code_for_error(table[band], ref, 0.0)
-            summaries[ref] = {"band": band, "lock_code": code, "dac_step_ps": dac_step_ps(table[band], ref, code),
+            summaries[ref] = {"band": band, "lock_code": code,
+                              "dac_step_ps": dac_step_ps(table[band], ref, code),
                               **slope_gains(table[band], ref, band, code)}
         except ModelError as problem:
             summaries[ref] = {"band": nearest_band(table, ref), "lock_code": 64.0, "dac_step_ps": math.nan,
@@ -475,7 +476,8 @@ def characterise(corner, folder, ref_mhz_list=(75.0, 100.0), whole=True):
     figures = tdc_figures(tdc_log)
     tdc = tdc_parameters(figures)
     return {"table": table, "ratio": ratio, "tdc": tdc, "figures": figures, "summaries": summaries,
-            "cpu_s": cpu, "environment": (vdd, temp), "other": other if whole else None, "estimated": estimated}
+            "cpu_s": cpu, "environment": (vdd, temp), "other": other if whole else None,
+            "estimated": estimated}
 
 
 def write_parameters(path, measured, source):
@@ -483,7 +485,8 @@ def write_parameters(path, measured, source):
     tdc = measured["tdc"]
     lines = [f"# Tutvane model parameters, {source}, made by sim/model.py from the block benches"]
     if measured["estimated"]:
-        lines.append(f"# bands {' '.join(map(str, measured['estimated']))} estimated from the measured ones at code 64")
+        bands = " ".join(map(str, measured["estimated"]))
+        lines.append(f"# bands {bands} estimated from the measured ones at code 64")
     if measured["other"] is None:
         lines.append("# line_ratio not measured and left at 1, so the ramp case does not apply")
     lines += [f"line_mhz {band} {code} {measured['table'][band][code]:.4f}"

@@ -56,10 +56,10 @@ three measured there take the nearest measured ratio. The tap crossings miss the
 decision point by about 50 ps, so the thresholds are shifted until the model's calibration turns at
 the same trim code as the transistors'.
 
-The ring period moves by up to 2.6 % with the time step at ngspice's default reltol, against 0.15 % for
-one DAC code, so model_line.sp runs at reltol 1e-4. It measures the ring's second and third periods,
-which run about 0.28 % faster than the settled ring, so the lock codes carry an offset of close to
-two codes (doc/notes/model_line_accuracy.md).
+The ring period moves by up to 2.6 % with the time step at ngspice's default reltol, against 0.15 %
+for one DAC code, so model_line.sp runs at reltol 1e-4. It measures the ring's second and third
+periods, which run about 0.28 % faster than the settled ring, so the lock codes carry an offset of
+close to two codes (doc/notes/model_line_accuracy.md).
 
 The line deck takes a list of jobs, each a band, a code and the frequency we expect there, and the
 span is 4.5 expected periods. Expectations are kept below what every corner gave, because one more
@@ -67,8 +67,8 @@ than about 10 % too high cuts the span short and the measurement then fails with
 bench's measure_blocks surveys only what the band search visits for its one reference, in steps:
 bands 2, 4 and 6, then the odd band the search takes next, then the two candidates if one is still
 missing. It fits the candidate nearest the target, and the other one too when the search keeps it,
-estimates the other bands at code 64 from their neighbours, and leaves line_ratio at 1, since its step case never leaves the kept band. The
-parameter file names the estimated bands.
+estimates the other bands at code 64 from their neighbours, and leaves line_ratio at 1, since its
+step case never leaves the kept band. The parameter file names the estimated bands.
 
 The logic bench runs on `model/tutvane_tt.params`, which `make model_params` makes from the same
 benches at tt. Its first line says so.
@@ -130,9 +130,9 @@ adds a run only where that band is not the one nearest the target (ss_hot at 100
 Bandwidth, peaking and lock time hold at every corner. The failure at ff_cold is the ramp's end
 check: the second band hop (band 3 to 4) comes 1.2 us before the ramp ends, and its free-running
 phase walk is still under way when it ends, so the 64 cycles after it read up to 1004.9 ps
-(doc/notes/model_band_hop.md). The bench before its block benches were shortened gave 968.3 ps there on
-the same blocks and logic, so the failure came with them. The gains come from the kept band's counted slope
-(doc/notes/model_loop_gain.md).
+(doc/notes/model_band_hop.md). The bench before its block benches were shortened gave 968.3 ps there
+on the same blocks and logic, so the failure came with them. The gains come from the kept band's
+counted slope (doc/notes/model_loop_gain.md).
 
 | Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) | Hops in the ramp |
 |---|---|---|---|---|---|---|
@@ -175,10 +175,10 @@ build/runs/model/exp/blocks_C):
 The model cases add 1.4 to 1.5 s. Run side by side at tt, measure_blocks took 85.0 s against 136.5 s
 for the version that surveyed every band, fitted the nearest band, ran the far supply and
 temperature and took the TDC's calibration at a 5 ns period (run folders blocks_tt2 and
-blocks_old_tt2 under build/runs/model/exp). Both kept band 4 with its lock code at 66.3 and 66.4, a DAC step of
-17.56 and 17.55 ps, trim 5, ki_fine 14 and a mantissa of 7. The TDC's calibration at 2.5 ns turned at
-the same trim code as at 5 ns at tt, ss_cold and ff_hot, with cal_skew_ps within 0.05 ps, and took
-37 to 40 s of CPU against 53 to 65 s.
+blocks_old_tt2 under build/runs/model/exp). Both kept band 4 with its lock code at 66.3 and 66.4, a
+DAC step of 17.56 and 17.55 ps, trim 5, ki_fine 14 and a mantissa of 7. The TDC's calibration at 2.5
+ns turned at the same trim code as at 5 ns at tt, ss_cold and ff_hot, with cal_skew_ps within 0.05
+ps, and took 37 to 40 s of CPU against 53 to 65 s.
 
 ## Running
 

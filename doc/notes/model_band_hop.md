@@ -78,24 +78,24 @@ at every corner.
 
 ## Status
 
-The hops keep the output on, but they do not land inside the jitter budget, and at ff_cold the
-ramp no longer passes. While the ring runs free each output period is off by an eighth of the
-largest error in the table, up to 108 ps at ff_cold, where the hop from band 3 to 4 goes to a band the search never
-counted and its predicted step is 35 codes short. The first injected period after a hop is up to
-68 ps long, and the re-centring that follows reaches 152 ps at ss_hot. The ramps at 75 MHz, which
-the model bench does not run (same command with +ref_mhz=75), hold lock everywhere but miss the
-60 ps error limit at the end of the ramp at tt (67.3 ps) and ss_cold (61.5 ps), where the code has
-drifted into the steep end of its band without a hop.
+The hops keep the output on, but they do not land inside the jitter budget, and at ff_cold the ramp
+no longer passes. While the ring runs free each output period is off by an eighth of the largest
+error in the table, up to 108 ps at ff_cold, where the hop from band 3 to 4 goes to a band the
+search never counted and its predicted step is 35 codes short. The first injected period after a hop
+is up to 68 ps long, and the re-centring that follows reaches 152 ps at ss_hot. The ramps at 75 MHz,
+which the model bench does not run (same command with +ref_mhz=75), hold lock everywhere but miss
+the 60 ps error limit at the end of the ramp at tt (67.3 ps) and ss_cold (61.5 ps), where the code
+has drifted into the steep end of its band without a hop.
 
-On the blocks and logic of main at ed7d0d2 (`make model CORNER=ff_cold`, run folder build/runs/model/ff_cold, model), the ff_cold ramp at 100 MHz hops from
-band 2 to 3 and then from band 3 to 4 at cycle 3013, 1.2 us before the ramp ends. That second
-hop's free walk swings the phase by up to ±4.6 ns, and injection resumes after 151 free cycles, 28
-cycles into the end check. The check's 64 cycles then read up to 1004.9 ps and model_checks fails
-at ff_cold. The bench before its block benches were shortened read 968.3 ps on the same blocks (run
-folder build/runs/model/exp/old_ff_cold), so the failure came with the merged blocks and logic,
-not with the bench. A
-hop started less than about 1.5 us before the ramp ends can't settle in time, whichever corner
-makes it.
+On the blocks and logic of main at ed7d0d2 (`make model CORNER=ff_cold`, run folder
+build/runs/model/ff_cold, model), the ff_cold ramp at 100 MHz hops from band 2 to 3 and then from
+band 3 to 4 at cycle 3013, 1.2 us before the ramp ends. That second hop's free walk swings the phase
+by up to ±4.6 ns, and injection resumes after 151 free cycles, 28 cycles into the end check. The
+check's 64 cycles then read up to 1004.9 ps and model_checks fails at ff_cold. The bench before its
+block benches were shortened read 968.3 ps on the same blocks (run folder
+build/runs/model/exp/old_ff_cold), so the failure came with the merged blocks and logic, not with
+the bench. A hop started less than about 1.5 us before the ramp ends can't settle in time, whichever
+corner makes it.
 
 What would close this is a hop in steps that the fine gear can follow, which is a line change: a
 band switch whose capacitor fades in over a few microseconds, or band steps small enough that a

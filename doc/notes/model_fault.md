@@ -16,7 +16,8 @@ build/runs/model/fault/copy, model on the schematic blocks' benches at that corn
 | Corner | Band 0, codes 0 and 64 (MHz) | bw_mhz (75 MHz: 40, 60 ps; 100 MHz: 40, 60 ps) | lock_us 75, 100 MHz | peaking_db | fails |
 |---|---|---|---|---|---|
 | ff_cold | 570.5, 712.8 | 0, 0, 6.27, 4.16 | 99, 0.781 | 99 | 4 |
-| ff_hot | | 5.12, 3.57, 6.94, 4.57 | 1.014, 0.741 | | 0 |
+| ff_hot | 500.8, 624.0 | 5.12, 3.57, 6.94, 4.57 | 1.014, 0.741 | 0.43 | 0 |
+| tt | 493.7 at code 64 | 4.88, 3.69, 5.60, 3.53 | 0.961, 0.711 | 0.26 | 0 |
 
 At ff_cold no band brackets 600 MHz between codes 16 and 112, since band 0 already runs at about
 615 MHz at code 16. The model bench then has no lock band at 75 MHz and prints a bandwidth of 0
@@ -26,9 +27,11 @@ in cal_fail. loop_bandwidth, loop_peaking, lock_time and model_checks all fail a
 502.3 MHz at code 0 and 662.0 MHz at code 64 (`make model CORNER=ff_cold`, run folder
 build/runs/model/ff_cold).
 
-At ff_hot the fault is not caught, and an earlier run at tt on the blocks before the refbuf's
-scaled start copy (run folder build/runs/logic/fault_dac_tt in the logic worktree) gave bandwidths
-of 3.51 to 5.34 MHz and no failure. The slow corners have even more room at the bottom of the range.
+Band 0 at code 64 runs 5 % faster at tt and 8 % faster at ff_cold than without the fault. At tt
+and ff_hot the search keeps the same bands as without it and locks about 20 codes lower (at tt
+code 44.1 against 67.1 at 75 MHz, and 43.6 against 66.3 at 100 MHz), where the slope count sets
+gains for the steeper part of the band, so nothing fails. The slow corners have even more room at
+the bottom of the range, so they were not run.
 
 The catch rests on the range at ff_cold and 75 MHz alone. If the lowest band gains reach
 downwards, this fault will stop being caught, and a larger slip (the whole reference resistance
