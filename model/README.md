@@ -155,8 +155,8 @@ takes the neighbouring band that holds both the target and the preset. On a copy
 tests/faults/filter_sign.patch it prints fails = 18.
 
 On a copy with tests/faults/dac_resistor_half.patch the model bench fails loop_bandwidth at ff_cold,
-where band 0 no longer comes down to 600 MHz and no band holds 75 MHz. At ff_hot it is not caught
-(doc/notes/model_fault.md).
+where band 0 no longer comes down to 600 MHz and no band holds 75 MHz. At the other four corners it
+is not caught (sign-off's own fault run, doc/notes/model_fault.md).
 
 ## Cost
 
