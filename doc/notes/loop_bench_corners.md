@@ -77,3 +77,31 @@ Lock comes late with the presets, because the count sits at 4 (or 5) while the e
 within a tap of the threshold, and the acquisition gear then moves a quarter code a cycle. At tt the
 error crept from +150 to +20 ps over cycles 46 to 78 at 4 to 5 ps a cycle. The loop bench therefore
 runs 125 to 133 cycles at tt, ss_cold and ff_cold.
+
+## Attempt 4: gains from the counted slope
+
+The loop bench now writes ki_fine and the band's mantissa as the logic's slope count would set them
+(model.slope_gains on the block benches' band table), with the line, logic and model of the merged
+main and the refbuf and div8 of attempt 3. Transistors, schematic with estimated wire loads,
+`python3 sim/loop.py --corner C --out build/runs/loop/s1_C`.
+
+| Corner | Band, preset, trim | Gains (scale, ki_fine, acquisition gain) | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | power_mw | blocks_cpu_s | loop_cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 55, 5 | 7, 14, 0.187 | 81 | 20 | 67.60 | 11.3 | 3.058 | 174.5 | 1010.8 |
+| ss_hot | 7, 7, 9 | 8, 11, 0.212 | 73 | 0 | | | | 195.2 | 838.8 |
+| ff_hot | 3, 39, 9 | 4, 10, 0.205 | 102 | 20 | 52.64 | 49.1 | 3.765 | 168.2 | 1230.4 |
+
+At tt the fine gear dithered on codes 69 and 70 with errors of +8 to +27 ps before lock. Once the
+gate opened at cycle 81 the error rose to +64 ps at the same codes, and cycles 82 to 85 spread 37 to
+47 ps. dj_pp_ps is set there, as in attempt 3, by the open gate's load on the ring. At ff_hot the
+same happens (+39 to +73 ps in cycles 103 to 106), and the 300 ps step arrived after the select window
+had closed, so the response was −356, −161 and −50 ps in the three cycles after it against the
+model's single-cycle answer, which sets the 49.1 %.
+
+At ss_hot the loop locked in band 7 at codes 15 and 16, and at a held code the error kept drifting
+for five cycles or more (code 15 from cycle 66 to 72: −13.6, 33.7, 65.1, 78.6, 81.7, 82.1 ps). The
+ring's frequency therefore settles over 30 to 50 ns after a code change at this corner and code,
+which adds a pole to a loop that expects the change within one cycle, and the fine gear swung by
+about 100 ps. After lock the error reached 133 ps, and lock was lost with the code drifting up to 19
+by the end of the run. The DAC's settling at low codes is the cause under work in
+doc/notes/dac_settling.md.
