@@ -36,6 +36,25 @@ figures are measure.py of the same commit on both tables.
 The two differ by 1.1 ps. In both, the gate's opening gives the shortest periods (1220 ps) and a
 cycle in which the code changes gives the longest.
 
+## Truncation tolerance
+
+With any XSPICE device in the deck, ngspice lowers trtol from 7 to 1 for the whole circuit (its log
+says "Reducing trtol to 1 for xspice 'A' devices"), so the loop runs with a tighter time-step control
+than the block benches, which have no such device. `set xtrtol=7` in the deck's control section keeps
+the default. Both runs below used the same preset with the logic's gain presets (band 4, dac_preset
+55, trim 5, tt, transistors, `python3 sim/loop.py --corner tt --band 4 --preset 55 --trim 5`).
+
+| Run | trtol | start_error_ps | Lock at cycle | dj_pp_ps | loop_cpu_s |
+|---|---|---|---|---|---|
+| build/runs/loop/trtol1_tt | 1 | 321.4 | 77 | 67.01 | 938.2 |
+| build/runs/scratch/xtrtol7_tt (a copy of the deck with xtrtol) | 7 | 350.6 | 84 | 53.09 | 660.8 |
+
+The looser control makes the free ring 29 ps slower over eight periods (0.3 %), about as much as the
+6 ps step moved it the other way, so the two runs took different paths. Both dithered over three
+codes before lock with errors spanning about 40 ps, and in both dj_pp_ps is set by the open gate's
+load on the ring in the cycles after lock, so the 14 ps between them is where the gate opened in the
+dither, not the integration. This does not show the two equal, so the loop keeps trtol = 1.
+
 ## Conclusion
 
 Both pairs differ by less than 2 ps, so sign-off keeps tmax = 25 ps. The finer step moves the free ring
