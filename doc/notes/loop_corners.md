@@ -30,14 +30,15 @@ forms. The trim search should remove this.
 At ff_cold the loop holds lock for 52 cycles with dj_pp_ps = 83.2, while the last cycle's eight
 periods spread by only 6.8 ps. Which locked cycles set the 83 ps has not been analysed.
 
-Attempts 2 and 3 are in doc/notes/loop_bench_corners.md.
+Attempts 2 to 4 are in doc/notes/loop_bench_corners.md.
 
-## Attempt 4: clock gate with its own input stage, reference-led close
+## Attempt 5: clock gate with its own input stage, reference-led close
 
 cgate takes mux_out through an input stage of its own (doc/notes/cgate_ring_load.md), so opening
 the gate no longer slows the ring, and refbuf keeps its multiplexer on the reference half until a
-late reference has risen (doc/notes/refbuf_late_reference.md). The run used this branch's blocks at
-commit 35d85f6 with benches/model_line.sp's cgate instance given the new bias_en port, tied to vdd.
+late reference has risen (doc/notes/refbuf_late_reference.md). The run used the blocks, logic and loop
+bench of commit 35d85f6, which predates the slope-counted gains of attempt 4, with
+benches/model_line.sp's cgate instance given the new bias_en port, tied to vdd.
 
 `python3 sim/loop.py --corner ss_hot --out build/runs/loopckt/ss_hot`, transistors, schematic with
 estimated wire loads. Band 7, preset 9, trim 9 (the block measurement's).
@@ -58,10 +59,10 @@ CORNER=ss_hot`, band 7, code 23, run folder build/runs/loopckt/trim_search_ss_ho
 step of 11.5 ps. Three codes are about 35 ps. The cold start without the stored
 start error is as before: only 13 ring edges fall in the four free cycles.
 
-## Attempt 5: the same circuits with the core's searched trim
+## Attempt 6: the same circuits with the core's searched trim
 
 `python3 sim/loop.py --corner ss_hot --trim 12 --out build/runs/loopckt/ss_hot_trim12`, the same copy
-of the branch as attempt 4, transistors, schematic with estimated wire loads. Band 7, preset 9,
+of the branch as attempt 5, transistors, schematic with estimated wire loads. Band 7, preset 9,
 trim 12, the code that the trim search on the core's calibration path ends at.
 
 | Corner | Run folder | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | power_mw | MOSFETs | blocks_cpu_s | loop_cpu_s | cpu_s |

@@ -97,3 +97,25 @@ mid-rail 79 ps before tap 5 at ss_cold and 19 ps before it at ss_hot (tdc_tap de
 bare replica cells was tried and did not track better in taps, because the centre cell's delay in
 taps moves with the corner as well, and four more cells would take the loop past its 500 devices.
 The TDC mismatch bench must show whether three codes are enough.
+
+## Results with the cgate input stage and the reference-led close
+
+The same two benches on the blocks of doc/notes/cgate_ring_load.md and
+doc/notes/refbuf_late_reference.md (`make loop_zero CORNER=c`, schematic, run folders
+build/runs/loopckt/trim_search_c and loop_zero_c, band and code of mk/refbuf.mk).
+
+| Corner | Trim found | Trim step (ps) | Centre offset at code 8 (ps) | loop_zero_ps | Trim for the loop's zero | TDC tap (ps) | Count 4, count 5 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 7.6 | +3.8 | −0.5 | 8 | 99 | 139, 126 | 95 + 250 |
+| ss_hot | 12 | 11.5 | +51.9 | −3.6 | 12 | 142 | 229, 203 | 108 + 259 |
+| ss_cold | 3 | 7.8 | −35.2 | +5.6 | 4 | 143 | 163, 171 | 97 + 220 |
+| ff_cold | 4 | 4.3 | −15.2 | +2.7 | 5 | 75 | 97, 86 | 98 + 241 |
+FF_HOT_ZERO
+
+The figures moved by at most one trim code from the table above. The multiplexer, its replica and
+the start latch are unchanged, and the new precharge stack only acts after sel falls.
+
+The loop bench does not run this search. It takes its trim from the TDC bench alone (sim/model.py,
+search_trim), which gave 9 at ss_hot where the search on the core's calibration path ends at 12.
+The closed loop at ss_hot then rested about 45 ps from its zero (doc/notes/loop_corners.md,
+attempt 5).
