@@ -35,15 +35,15 @@ XMf10 f3 pass f2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMf11 stay inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ holds stay high with injection off, so a long divider hold never leaves it floating
 XMf8 pass stay vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ drives 10.5 um of multiplexer gates
 XMf9 pass stay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Clow low vss 1f   $ wire
+Cstay stay vss 2f   $ wire
+Cpass pass vss 1f   $ wire
 
 * precharge time-out
 XMe1 sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1   $ long channel, sel_d falls over 200 ps after sel at ff_cold
 XMe2 sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMe3 sel_d sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMe4 sel_d sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-Clow low vss 1f   $ wire
-Cstay stay vss 2f   $ wire
-Cpass pass vss 1f   $ wire
 Csel_b sel_b vss 1f   $ wire
 Csel_d sel_d vss 1f   $ wire
 
