@@ -110,7 +110,7 @@ build/runs/loopckt/trim_search_c and loop_zero_c, band and code of mk/refbuf.mk)
 | ss_hot | 12 | 11.5 | +51.9 | −3.6 | 12 | 142 | 229, 203 | 108 + 259 |
 | ss_cold | 3 | 7.8 | −35.2 | +5.6 | 4 | 143 | 163, 171 | 97 + 220 |
 | ff_cold | 4 | 4.3 | −15.2 | +2.7 | 5 | 75 | 97, 86 | 98 + 241 |
-FF_HOT_ZERO
+| ff_hot | 12 | 7.0 | +31.4 | −1.0 | 12 | 76 | 135, 99 | 96 + 213 |
 
 The figures moved by at most one trim code from the table above. The multiplexer, its replica and
 the start latch are unchanged, and the new precharge stack only acts after sel falls.
