@@ -89,6 +89,6 @@ CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 
 refbuf_crossings:
 	for corner in $(CROSSINGS); do \
-		$(MAKE) --no-print-directory window div8_window gate gate_reset CORNER=$$corner && \
+		$(MAKE) --no-print-directory window div8_window gate gate_reset trim_search CORNER=$$corner && \
 		$(MAKE) --no-print-directory tdc_tap CORNER=$$corner || exit 1; \
 	done
