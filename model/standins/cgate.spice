@@ -1,5 +1,6 @@
 * cgate stand-in: synchronised enable, gate while the clock is low, driver into the load
-.subckt cgate clk en out vdd vss
+.subckt cgate clk en bias_en out vdd vss
+* bias_en is left open: the stand-in has no ring to stop
 .param sharp=20
 .func high(x, supply) {0.5 * (1 + tanh(sharp*(x - supply/2)))}
 
