@@ -33,11 +33,11 @@ The bench prints the highest output level while stopped (22 to 60 ns) and after 
 | Corner | Stopped high (mV) | Stopped low (mV) | After restart, high copy (mV) | After restart, low copy (mV) | CPU (s) |
 |---|---|---|---|---|---|
 | tt, earlier cgate | 1800 | 0.0 | 1843 | 1843 | |
-| tt | 0.0 | 0.0 | 0.0 | 0.0 | 17 |
-| ss_hot | 0.0 | 0.0 | 0.0 | 0.0 | 19 |
-| ss_cold | 0.0 | 0.0 | 0.0 | 0.0 | 21 |
-| ff_cold | 0.0 | 0.0 | 0.0 | 0.0 | 20 |
-| ff_hot | 0.4 | 0.4 | 0.4 | 0.4 | 16 |
+| tt | 0.0 | 0.0 | 0.0 | 0.0 | 13 |
+| ss_hot | 0.0 | 0.0 | 0.0 | 0.0 | 12 |
+| ss_cold | 0.0 | 0.0 | 0.0 | 0.0 | 17 |
+| ff_cold | 0.0 | 0.0 | 0.0 | 0.0 | 22 |
+| ff_hot | 0.4 | 0.4 | 0.4 | 0.4 | 17 |
 
 Every figure of the new cgate is below 0.5 mV. With the earlier cgate the output stayed high through
 the reset in the copy stopped high, and both copies passed pulses after the restart.
