@@ -18,6 +18,7 @@ from run import prepare, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
+TRIM_DECK = ROOT / "benches" / "trim_search.sp"
 CPU_MINUTES = 60
 
 # The run starts with the eight ring periods this much longer than the reference period
@@ -44,6 +45,7 @@ RING_SETTLE = 2e-9
 STAND_IN_NODES = {"refbuf": ("xcore.xrefbuf.ref", "xcore.xrefbuf.refb")}
 FET = re.compile(r"(^|__)[np]fet")
 STEP_AT = re.compile(r"^step_at_s = (\S+)", re.M)
+TRIM_CODE = re.compile(r"^trim_code = (\S+)\s*$", re.M)
 
 RING_DECK = """\
 Tutvane free-running ring on the loop's core, its controls held at a preset and injection off
@@ -210,6 +212,29 @@ def free_ring_error(corner, folder, band, code, trim, reference_period, stand_in
     return 8 * ring_period(folder / "ring.dat", supply_of(folder / "header.spice")) - reference_period, cpu
 
 
+def core_trim(corner, folder, band, code):
+    """Trim code that the logic's search finds on the core's own calibration path (benches/trim_search.sp
+    at band and DAC code), and the run's ngspice CPU seconds."""
+    deck = prepare(TRIM_DECK, corner, folder, params=[("band", str(band)), ("code", str(code))])
+    set_params(deck, [("band", str(band)), ("code", str(code))])
+    log, cpu = simulate(deck, folder, minutes=CPU_MINUTES)
+    return searched_trim(log), cpu
+
+
+def searched_trim(log):
+    """trim_code from a trim_search log; fails when it is missing or not a code of 0 to 15."""
+    found = TRIM_CODE.findall(log)
+    if len(found) != 1:
+        raise SystemExit(f"loop.py: the trim search printed {len(found)} trim_code lines, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = -1.0
+    if not 0 <= value <= 15 or value != int(value):
+        raise SystemExit(f"loop.py: trim_code = {found[0]} is not a code of 0 to 15")
+    return int(value)
+
+
 def corrected_start(code, error, step, start_error=START_ERROR):
     """Start code moved so that the error measured at code (s, positive when slow) becomes
     start_error, at step seconds of eight-period error a code."""
@@ -294,18 +319,31 @@ def main():
     blocks, cpu_blocks = None, 0.0
     if args.band is None:
         blocks = model.measure_blocks(args.corner, folder / "blocks", args.ref_mhz, START_ERROR * 1e12)
-        band, preset, trim = blocks.band, blocks.start_code, blocks.trim
-        trim = trim if args.trim is None else args.trim
+        band, preset = blocks.band, blocks.start_code
         cpu_blocks = blocks.cpu_s
         print(f"lock_code_estimate = {blocks.lock_code:.1f}")
         print(f"dac_step_ps = {blocks.dac_step_ps:.1f}")
         print(f"model_start_code = {preset}")
 
         # The line bench has no TDC on the ring, so the code is checked once on the core itself
-        error, cpu = free_ring_error(args.corner, folder / "ring", band, preset, trim, reference_period, stand_ins)
+        error, cpu = free_ring_error(args.corner, folder / "ring", band, preset, blocks.trim, reference_period,
+                                     stand_ins)
         cpu_blocks += cpu
         print(f"ring_error_ps = {error * 1e12:.1f} at code {preset}")
         preset = corrected_start(preset, error, blocks.dac_step_ps * 1e-12)
+
+        # The TDC bench's trim can differ from the core's calibration path by a few codes, so the
+        # trim is searched on the core as the logic does it, at the lock code, without stand-ins
+        # (the stand-ins lack the nodes that its bench reads).
+        if args.trim is not None:
+            trim = args.trim
+        elif stand_ins:
+            trim = blocks.trim
+        else:
+            lock_code = int(min(127, max(0, round(preset + START_ERROR * 1e12 / blocks.dac_step_ps))))
+            trim, cpu = core_trim(args.corner, folder / "trim", band, lock_code)
+            cpu_blocks += cpu
+            print(f"model_trim = {blocks.trim}")
     else:
         band, preset, trim = args.band, args.preset, args.trim
     print(f"preset_band = {band}")

@@ -204,3 +204,23 @@ def test_register_writes_leave_the_address_on_read():
     assert level_at(levels(text, "vwe"), after) == "0"
     # while the writes run, the address is the written one
     assert [level_at(levels(text, f"vaddr{bit}"), 2e-9 + 4 * 10e-9) for bit in range(4)] == ["{vdd}", "0", "0", "0"]
+
+
+# trim searched on the core
+
+def test_searched_trim_known_answer():
+    log = "conversion 4: trial_code = 11 q4 = 0\nresults\ntrim_code = 10\ntrim_lsb_ps = 7.6\n"
+    assert loop.searched_trim(log) == 10
+
+
+@pytest.mark.parametrize("log, message", [
+    ("results\ntrim_lsb_ps = 7.6\n", "0 trim_code lines"),
+    ("trim_code = 10\ntrim_code = 11\n", "2 trim_code lines"),
+    ("trim_code = nan\n", "not a code"),
+    ("trim_code = 16\n", "not a code"),
+    ("trim_code = -1\n", "not a code"),
+    ("trim_code = 7.5\n", "not a code"),
+])
+def test_searched_trim_of_garbled_log_fails(log, message):
+    with pytest.raises(SystemExit, match=message):
+        loop.searched_trim(log)
