@@ -69,12 +69,27 @@ make loop CORNER=tt     # the closed MDLL on transistors, logic co-simulated
 make test               # the project's tests, then the whole sign-off
 ```
 
-`make loop` builds the logic for ngspice's d_cosim with Verilator, runs `benches/loop.sp` at the corner,
-and prints the code sequence, the eight output periods and their spread, lock_cycles, dj_pp_ps, power_mw,
-the deck's MOSFET count and ngspice's CPU time. `make test` runs the tests under `tests/` and then
-`signoff run signoff/tutvane.toml`. Other benches have targets of their own (`make refstop`, `make gate`,
-`make window`, `make line_bands`, `make ring_speed`, `make tdc_tap`, `make tdc_transfer`, `make tdc_window`,
-`make cosim_smoke`, `make logic_smoke`), each with `CORNER=`.
+`make loop` builds the logic for ngspice's d_cosim with Verilator, measures the blocks at the corner,
+runs `benches/loop.sp`, and prints one line per reference cycle, the step response against the model's,
+lock_cycles, dj_pp_ps, agree_pct, power_mw, the deck's MOSFET count and the CPU time of each part.
+`REF_MHZ=75` runs it at another reference frequency (75 to 100 MHz). `make test` runs the tests under
+`tests/`, the logic's lint, smoke, reset and synthesis checks, and then `signoff run
+signoff/tutvane.toml`.
+
+Other targets, each with `CORNER=` where it simulates:
+
+| Target | What it runs |
+|---|---|
+| `make model` | block benches at the corner and the real-number model at 75 and 100 MHz (model/README.md) |
+| `make logic_bench`, `make logic_reset` | the logic's bench around the model, and its Icarus reset test |
+| `make lint`, `make logic_smoke`, `make logic_synth`, `make logic_timing` | the logic's own checks (rtl/README.md) |
+| `make line_bands`, `make ring_speed`, `make line_crossings` | the band table, one band and code, the line at the crossings |
+| `make dac_bias`, `make dac_startup`, `make dac_settle` | the DAC's bias, start-up and code-step settling |
+| `make window`, `make div8_window`, `make inject`, `make inject_late`, `make refstop` | select window, injection at offsets and late, a reference that stops |
+| `make trim_search`, `make loop_zero`, `make refbuf_crossings` | the trim search on the calibration path, the loop's zero, the crossings |
+| `make tdc_tap`, `make tdc_transfer`, `make tdc_window`, `make tdc_offset` | TDC tap, transfer, window and centre threshold |
+| `make gate`, `make gate_load`, `make gate_reset` | clock gate at 16 phases, the ring's load with the gate open and shut, reset |
+| `make cosim_smoke` | the logic in d_cosim against a scripted TDC code |
 
 The project needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, Python 3 with NumPy
 and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The sign-off command is
@@ -94,7 +109,7 @@ the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logi
 | dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor, replica bias for the TDC |
 | tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell |
 | div8 | clk, rst_n, ref_sync, sel, clk_div | TSPC divide-by-8 on the ring, select window, restart on a reference edge |
-| cgate | clk, en, out | synchroniser on the output clock, glitch-free gate, buffer into 250 fF |
+| cgate | clk_in, en, bias_en, out | input stage of its own on the ring, synchroniser on the output clock, glitch-free gate cleared while the bias is off, buffer into 250 fF |
 
 The logic under `rtl/` is described in `rtl/README.md`. The behavioural stand-ins used to close the loop
 before the transistors were ready are in `model/standins/`; they never enter a transistor deck.
@@ -103,9 +118,11 @@ before the transistors were ready are in `model/standins/`; they never enter a t
 
 In lock, the reference edge and the ring's own eighth rising edge reach the multiplexer together. The
 divider opens the select window about two stage delays after the ring's falling edge that precedes the
-eighth rising edge, and closes it a few hundred picoseconds after that edge. A flop samples the
-reference as the window opens, and only a reference seen low may pass, so a reference that is high,
-stuck or missing leaves the ring to close the window and the ring never stalls.
+eighth rising edge, and closes it 175 to 300 ps after that edge. A flop samples the reference as the
+window opens, and only a reference seen low may pass, so a reference that is high, stuck or missing
+leaves the ring to close the window and the ring never stalls. A reference that the flop has passed
+keeps the multiplexer until it rises, so a reference that comes after the window has closed is still
+injected.
 
 The TDC start is the ring's edge inside the window, latched in refbuf, and is cleared half way through the
 reference period by the reference's falling edge. The stop is the reference edge. A reference that comes
