@@ -4,7 +4,7 @@ LINE_RUNS = build/runs/line
 DAC_RUNS = build/runs/dac
 CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 
-.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup line_crossings
+.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle line_crossings
 
 line_bands:
 	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --out $(LINE_RUNS)/line_bands_$(CORNER)
@@ -30,3 +30,10 @@ $(LINE_RUNS)/crossings/%.log:
 	mkdir -p $(dir $@)
 	python3 sim/run.py benches/$(shell echo $* | sed -E 's/_(ff|ss)_.*//').sp \
 		--corner $(shell echo $* | sed -E 's/.*_((ff|ss)_.*)/\1/') --out $(basename $@) > $@
+
+# DAC code step with the ring running; BAND, CODE and STEP pick the case (band 7, code 15, one LSB)
+dac_settle:
+	python3 sim/run.py benches/dac_settle.sp --corner $(CORNER) $(if $(BAND),--param band=$(BAND)) \
+		$(if $(CODE),--param code=$(CODE)) $(if $(STEP),--param step=$(STEP)) \
+		$(if $(START),--param tstep=$(START)) $(if $(SPAN),--param span=$(SPAN)) \
+		--out $(LINE_RUNS)/dac_settle_$(CORNER)_b$(or $(BAND),7)_c$(or $(CODE),15)_s$(or $(STEP),1)

@@ -1,0 +1,167 @@
+* DAC code step with the ring running, settling of vbn, vbp and the ring period, schematic
+* defaults, before the header so that --param overrides them
+.param band=7 code=15 step=1 tstep=30n span=60n
+.include "header.spice"
+.include "design.spice"
+.option method=trap
+
+.param next={code+step}
+.param k0={vdd*(band-2*floor(band/2))}
+.param k1={vdd*(floor(band/2)-2*floor(band/4))}
+.param k2={vdd*floor(band/4)}
+.param a0={vdd*(code-2*floor(code/2))}
+.param a1={vdd*(floor(code/2)-2*floor(code/4))}
+.param a2={vdd*(floor(code/4)-2*floor(code/8))}
+.param a3={vdd*(floor(code/8)-2*floor(code/16))}
+.param a4={vdd*(floor(code/16)-2*floor(code/32))}
+.param a5={vdd*(floor(code/32)-2*floor(code/64))}
+.param a6={vdd*floor(code/64)}
+.param b0={vdd*(next-2*floor(next/2))}
+.param b1={vdd*(floor(next/2)-2*floor(next/4))}
+.param b2={vdd*(floor(next/4)-2*floor(next/8))}
+.param b3={vdd*(floor(next/8)-2*floor(next/16))}
+.param b4={vdd*(floor(next/16)-2*floor(next/32))}
+.param b5={vdd*(floor(next/32)-2*floor(next/64))}
+.param b6={vdd*floor(next/64)}
+.param tedge={tstep+100p}
+.csparam tstep={tstep}
+
+Vline vddl 0 {vdd}
+Vdac vdda 0 {vdd}
+Vbuf vddb 0 {vdd}
+Vlogic vdd 0 {vdd}
+
+* band, code and enable through standard cells
+Vk0 k0 0 {k0}
+Vk1 k1 0 {k1}
+Vk2 k2 0 {k2}
+Vc0 c0 0 pwl(0 {a0} {tstep} {a0} {tedge} {b0})
+Vc1 c1 0 pwl(0 {a1} {tstep} {a1} {tedge} {b1})
+Vc2 c2 0 pwl(0 {a2} {tstep} {a2} {tedge} {b2})
+Vc3 c3 0 pwl(0 {a3} {tstep} {a3} {tedge} {b3})
+Vc4 c4 0 pwl(0 {a4} {tstep} {a4} {tedge} {b4})
+Vc5 c5 0 pwl(0 {a5} {tstep} {a5} {tedge} {b5})
+Vc6 c6 0 pwl(0 {a6} {tstep} {a6} {tedge} {b6})
+Ven cen 0 {vdd}
+Xk0 k0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+Xk1 k1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+Xk2 k2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
+Xb0 c0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+Xb1 c1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+Xb2 c2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+Xb3 c3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+Xb4 c4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+Xb5 c5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+Xb6 c6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+Xbe cen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+* reference held low, injection and calibration off
+Vref refsrc 0 0
+Rref refsrc ref_in 50
+
+* The TDC is the real block, so vtn and vtp carry the core's replica loads.
+Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
+Xline mux_out ring vbn vbp band0 band1 band2 vddl 0 line
+Xrefbuf ref_in ring 0 0 0 mux_out tdc_start tdc_stop clk_ref vddb 0 refbuf
+Xdiv8 ring vdd clk_ref window clk_div vdd 0 div8
+Xcgate mux_out 0 clk_out vdd 0 cgate
+Xtdc tdc_start tdc_stop vdd 0 0 0 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vdda 0 tdc
+
+* wire between blocks and the logic's inputs
+Cw_mux mux_out 0 8f
+Cw_ring ring 0 6f
+Cw_window window 0 3f
+Cw_start tdc_start 0 4f
+Cw_stop tdc_stop 0 4f
+Cw_clk_ref clk_ref 0 4f
+Cw_clk_div clk_div 0 2f
+Cw_vbn vbn 0 5f
+Cw_vbp vbp 0 5f
+Cw_vtn vtn 0 5f
+Cw_vtp vtp 0 5f
+Cout clk_out 0 250f
+
+.ic v(mux_out)=0
+.tran 10p {span} 0 10p
+
+.control
+run
+let tend = time[length(time) - 1]
+echo "step at $&tstep s"
+
+* rising ring edges
+let high = v(ring) gt 0.9
+let samples = length(high)
+let rising = (high[1,samples - 1] - high[0,samples - 2]) gt 0.5
+let edges = floor(mean(rising) * (samples - 1) + 0.5)
+let count = edges - 2
+
+* one value a ring period, placed at its middle
+let middle = vector(count)
+let period = vector(count)
+let vbn_mean = vector(count)
+let vbp_mean = vector(count)
+let k = 0
+while k < count
+  let first = k + 1
+  let second = k + 2
+  meas tran ta when v(ring)=0.9 rise=$&first
+  meas tran tb when v(ring)=0.9 rise=$&second
+  meas tran an avg v(vbn) from=ta to=tb
+  meas tran ap avg v(vbp) from=ta to=tb
+  let middle[k] = (ta + tb) / 2
+  let period[k] = tb - ta
+  let vbn_mean[k] = an
+  let vbp_mean[k] = ap
+  let k = k + 1
+end
+
+* The divider loads the ring on a fixed edge, so the periods repeat every eight. Each value is
+* compared with the mean of its own phase over the last 16 periods, and the step is the mean
+* deviation over the 16 periods before the code changes.
+let index = vector(count)
+let phase = index - 8 * floor(index / 8)
+let after = index ge count - 16
+let quiet = floor(mean(middle lt tstep) * count + 0.5)
+let before = (index lt quiet) * (index ge quiet - 16)
+foreach name vbn_mean vbp_mean period
+  let wave = $name
+  let reference = wave * 0
+  let p = 0
+  while p < 8
+    let pick = (phase eq p) * after
+    let reference = reference + (phase eq p) * mean(wave * pick) / mean(pick)
+    let p = p + 1
+  end
+  let deviation = wave - reference
+  let change = -mean(deviation * before) / mean(before)
+  let spread = vecmax(abs(deviation) * after)
+  echo "$name: step = $&change spread_at_end = $&spread"
+  foreach share 10 2
+    let bound = abs(change) * $share / 100
+    let outside = abs(deviation) * (index ge quiet)
+    let last = vecmax(index * (outside gt bound))
+    if last >= count - 1
+      echo "settle_ns_$name ($share %) = none within the run"
+    else
+      let crossing = middle[last] + (middle[last + 1] - middle[last]) * (outside[last] - bound) / (outside[last] - outside[last + 1])
+      let settle = (crossing - tstep) * 1e9
+      echo "settle_ns_$name ($share %) = $&settle"
+    end
+  end
+end
+
+* eight-period change, frequency and bias ripple at the end
+let eight_ps = 8e12 * (mean(period * after) / mean(after) - mean(period * before) / mean(before))
+let f_mhz = 1e-6 * mean(after) / mean(period * after)
+echo "eight_period_step_ps = $&eight_ps"
+echo "f_mhz = $&f_mhz"
+let closing = middle[count - 16]
+meas tran vbn_pp pp v(vbn) from=closing to=tend
+meas tran vbp_pp pp v(vbp) from=closing to=tend
+let vbn_mv = vbn_pp * 1e3
+let vbp_mv = vbp_pp * 1e3
+echo "ripple_mv_vbn = $&vbn_mv"
+echo "ripple_mv_vbp = $&vbp_mv"
+.endc
+.end
