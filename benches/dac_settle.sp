@@ -1,6 +1,6 @@
 * DAC code step with the ring running, settling of vbn, vbp and the ring period, schematic
 * defaults, before the header so that --param overrides them
-.param band=7 code=15 step=1 tstep=30n span=60n
+.param band=7 code=15 step=1 tstep=20n span=50n
 .include "header.spice"
 .include "design.spice"
 .option method=trap
@@ -85,61 +85,66 @@ Cout clk_out 0 250f
 .tran 10p {span} 0 10p
 
 .control
-run
-let tend = time[length(time) - 1]
-echo "step at $&tstep s"
+* Each case runs twice from the same start, the second time with the code held. Settling is read
+* from the difference of the two, which takes out the ring's own drift after start-up (about
+* 0.07 ps a period every ns at ss_hot) and the divider's pattern of eight periods.
+foreach pass 1 2
+  if $pass = 2
+    alterparam step=0
+    reset
+  end
+  run
 
-* rising ring edges
-let high = v(ring) gt 0.9
-let samples = length(high)
-let rising = (high[1,samples - 1] - high[0,samples - 2]) gt 0.5
-let edges = floor(mean(rising) * (samples - 1) + 0.5)
-let count = edges - 2
+  * rising ring edges
+  let high = v(ring) gt 0.9
+  let samples = length(high)
+  let rising = (high[1,samples - 1] - high[0,samples - 2]) gt 0.5
+  let count = floor(mean(rising) * (samples - 1) + 0.5) - 2
 
-* one value a ring period, placed at its middle
-let middle = vector(count)
-let period = vector(count)
-let vbn_mean = vector(count)
-let vbp_mean = vector(count)
-let k = 0
-while k < count
-  let first = k + 1
-  let second = k + 2
-  meas tran ta when v(ring)=0.9 rise=$&first
-  meas tran tb when v(ring)=0.9 rise=$&second
-  meas tran an avg v(vbn) from=ta to=tb
-  meas tran ap avg v(vbp) from=ta to=tb
-  let middle[k] = (ta + tb) / 2
-  let period[k] = tb - ta
-  let vbn_mean[k] = an
-  let vbp_mean[k] = ap
-  let k = k + 1
+  * one value a ring period, placed at its middle
+  let middle = vector(count)
+  let period = vector(count)
+  let vbn_mean = vector(count)
+  let vbp_mean = vector(count)
+  let k = 0
+  while k < count
+    let first = k + 1
+    let second = k + 2
+    meas tran ta when v(ring)=0.9 rise=$&first
+    meas tran tb when v(ring)=0.9 rise=$&second
+    meas tran an avg v(vbn) from=ta to=tb
+    meas tran ap avg v(vbp) from=ta to=tb
+    let middle[k] = (ta + tb) / 2
+    let period[k] = tb - ta
+    let vbn_mean[k] = an
+    let vbp_mean[k] = ap
+    let k = k + 1
+  end
 end
 
-* The divider loads the ring on a fixed edge, so the periods repeat every eight. Each value is
-* compared with the mean of its own phase over the last 16 periods, and the step is the mean
-* deviation over the 16 periods before the code changes.
+* stepped run against held run, period by period
+let count = length(tran1.middle)
+if length(middle) < count
+  let count = length(middle)
+end
+let middle = tran1.middle[0,count - 1]
 let index = vector(count)
-let phase = index - 8 * floor(index / 8)
-let after = index ge count - 16
 let quiet = floor(mean(middle lt tstep) * count + 0.5)
 let before = (index lt quiet) * (index ge quiet - 16)
+let after = index ge count - 16
+echo "step at $&tstep s, $&quiet periods before it and $&count in all"
 foreach name vbn_mean vbp_mean period
-  let wave = $name
-  let reference = wave * 0
-  let p = 0
-  while p < 8
-    let pick = (phase eq p) * after
-    let reference = reference + (phase eq p) * mean(wave * pick) / mean(pick)
-    let p = p + 1
-  end
-  let deviation = wave - reference
-  let change = -mean(deviation * before) / mean(before)
-  let spread = vecmax(abs(deviation) * after)
-  echo "$name: step = $&change spread_at_end = $&spread"
+  let stepped = tran1.$name
+  let held = $name
+  let change = stepped[0,count - 1] - held[0,count - 1]
+  let initial = mean(change * before) / mean(before)
+  let final = mean(change * after) / mean(after)
+  let size = final - initial
+  let spread = vecmax(abs(change - final) * after)
+  echo "$name: step = $&size spread_at_end = $&spread"
   foreach share 10 2
-    let bound = abs(change) * $share / 100
-    let outside = abs(deviation) * (index ge quiet)
+    let bound = abs(size) * $share / 100
+    let outside = abs(change - final) * (index ge quiet)
     let last = vecmax(index * (outside gt bound))
     if last >= count - 1
       echo "settle_ns_$name ($share %) = none within the run"
@@ -151,17 +156,32 @@ foreach name vbn_mean vbp_mean period
   end
 end
 
-* eight-period change, frequency and bias ripple at the end
-let eight_ps = 8e12 * (mean(period * after) / mean(after) - mean(period * before) / mean(before))
-let f_mhz = 1e-6 * mean(after) / mean(period * after)
+* The loop reads the error a reference period at a time, so give the change of each of the
+* first three groups of eight periods after the step.
+let change = tran1.period[0,count - 1] - period[0,count - 1]
+let eight_ps = 8e12 * (mean(change * after) / mean(after) - mean(change * before) / mean(before))
 echo "eight_period_step_ps = $&eight_ps"
-echo "f_mhz = $&f_mhz"
-let closing = middle[count - 16]
+let group = 0
+while group < 3
+  let pick = (index ge quiet + 8 * group) * (index lt quiet + 8 * group + 8)
+  let sum_ps = 1e12 * mean(change * pick) * count
+  let number = group + 1
+  echo "group $&number after the step: eight_period_change_ps = $&sum_ps"
+  let group = group + 1
+end
+wrdata periods.txt middle tran1.vbn_mean tran1.vbp_mean tran1.period vbn_mean vbp_mean period
+
+* bias ripple and frequency of the stepped run at its end
+setplot tran1
+let tend = time[length(time) - 1]
+let closing = middle[length(middle) - 16]
 meas tran vbn_pp pp v(vbn) from=closing to=tend
 meas tran vbp_pp pp v(vbp) from=closing to=tend
 let vbn_mv = vbn_pp * 1e3
 let vbp_mv = vbp_pp * 1e3
+let f_mhz = 16e-6 / (middle[length(middle) - 1] - middle[length(middle) - 17])
 echo "ripple_mv_vbn = $&vbn_mv"
 echo "ripple_mv_vbp = $&vbp_mv"
+echo "f_mhz = $&f_mhz"
 .endc
 .end
