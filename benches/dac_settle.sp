@@ -157,12 +157,12 @@ foreach name vbn_mean vbp_mean period
 end
 
 * The loop reads the error a reference period at a time, so give the change of each of the
-* first three groups of eight periods after the step.
+* first three groups of eight periods after the step that fit in the run.
 let change = tran1.period[0,count - 1] - period[0,count - 1]
 let eight_ps = 8e12 * (mean(change * after) / mean(after) - mean(change * before) / mean(before))
 echo "eight_period_step_ps = $&eight_ps"
 let group = 0
-while group < 3
+while group < 3 & quiet + 8 * group + 8 <= count
   let pick = (index ge quiet + 8 * group) * (index lt quiet + 8 * group + 8)
   let sum_ps = 1e12 * mean(change * pick) * count
   let number = group + 1

@@ -1,10 +1,10 @@
 # Delay line and DAC benches
 CORNER ?= tt
 LINE_RUNS = build/runs/line
-DAC_RUNS = build/runs/dac
+DAC_RUNS = build/runs/line
 CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 
-.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle line_crossings
+.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle dac_settle_cases line_crossings
 
 line_bands:
 	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --out $(LINE_RUNS)/line_bands_$(CORNER)
@@ -37,3 +37,14 @@ dac_settle:
 		$(if $(CODE),--param code=$(CODE)) $(if $(STEP),--param step=$(STEP)) \
 		$(if $(START),--param tstep=$(START)) $(if $(SPAN),--param span=$(SPAN)) \
 		--out $(LINE_RUNS)/dac_settle_$(CORNER)_b$(or $(BAND),7)_c$(or $(CODE),15)_s$(or $(STEP),1)
+
+# The loop's codes at ss_hot and tt by one and eight LSB, and code 0 in band 7 at every corner,
+# each case as corner-band-code-step with one log a case
+SETTLE_CASES = ss_hot-7-15-1 ss_hot-7-15-8 tt-4-69-1 tt-4-69-8 $(foreach c,tt ss_hot ss_cold ff_cold ff_hot,$(c)-7-0-1)
+
+dac_settle_cases: $(foreach k,$(SETTLE_CASES),$(LINE_RUNS)/settle_cases/$(k).log)
+
+$(LINE_RUNS)/settle_cases/%.log:
+	mkdir -p $(dir $@)
+	python3 sim/run.py benches/dac_settle.sp --corner $(word 1,$(subst -, ,$*)) --param band=$(word 2,$(subst -, ,$*)) \
+		--param code=$(word 3,$(subst -, ,$*)) --param step=$(word 4,$(subst -, ,$*)) --out $(basename $@) > $@
