@@ -21,3 +21,17 @@ The dac_startup deck drives code 62 and raises en at 20 ns through standard-cell
 | ff_hot | 77.4 | 43.7 | 1.031 | 0.644 | 0.896 | 0.682 |
 
 The multiplier column is the time until pgate stays within 1 %. After it, nref charges the sink gates, the sinks pull vbp down across its 0.8 pF, and XMmp then charges vbn across its own, so the two bias capacitors take most of the time. The DAC as it stood before the resistor change gives 97.4 ns at tt in the same deck, so the change did not slow it. Every case stays inside the 160 ns of the bias step at a 100 MHz reference. With en low the outputs sit at vbn = vtn = 0 V and vbp = vtp = vdd, as before.
+
+## After the settling fix
+
+The DAC of dac_settling.md has a reference of 60 pgate units and 0.2 pF bias MIMs. The larger reference slows the multiplier, but the small MIMs charge much sooner, so the whole start-up is faster. The table gives the same dac_startup deck at the five corners (`make dac_startup CORNER=C`, run folders build/runs/line/dac_startup_C, schematic, about 8 s of CPU each).
+
+| Corner | settle_ns | Multiplier (ns) | vbn (V) | vbp (V) | vtn (V) | vtp (V) |
+|---|---|---|---|---|---|---|
+| tt | 80.3 | 60.7 | 1.038 | 0.426 | 0.903 | 0.483 |
+| ss_hot | 110.1 | 85.7 | 1.004 | 0.487 | 0.863 | 0.559 |
+| ss_cold | 86.4 | 66.2 | 1.029 | 0.296 | 0.905 | 0.338 |
+| ff_cold | 59.8 | 44.3 | 1.055 | 0.424 | 0.929 | 0.464 |
+| ff_hot | 77.4 | 57.7 | 1.031 | 0.614 | 0.896 | 0.682 |
+
+Every corner stays inside the 160 ns of the bias step at a 100 MHz reference.
