@@ -99,7 +99,7 @@ XMmc nsum vsum vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd
 * nsum runs at a low overdrive, so its mirror stays saturated with vbp down at 0.2 V. A mirror
 * from vbn itself leaves saturation at high codes and loses a fifth of the vbp current there.
 XMdc nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=4 mult=4
-XMmn vbp nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=16 mult=16   $ 16 and not 18, which held ss_hot band 7 eight codes lower, next to the rail of the band hop
+XMmn vbp nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=16 mult=16   $ 16 and not 18, which held ss_hot band 7 six codes lower, next to the rail of the band hop
 XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 m=16 mult=16   $ each a 13th of a line starve PMOS
 Cvsum vsum vss 2f   $ wire
 Cnsum nsum vss 2f   $ wire
