@@ -34,7 +34,7 @@ The table gives one-LSB steps on the schematic (dac_settle deck, twin runs). Run
 
 Eight-LSB steps settle faster, because the sum moves far more than the switching disturbs it. At ss_hot from code 15 to 23 the 10 % and 2 % times are 2.5 and 3.5 ns (eight-period step −158.7 ps), and at tt from code 69 to 77 they are 2.8 and 5.2 ns (−122.2 ps), both with the 18-unit mirror.
 
-The one-LSB step from code 15 to 16 is the slowest case, because five bits change side at once and their switches still inject some charge into vsum. That glitch decays with the chain's time constant of about 1 ns and sets the 10 % time at ss_hot. It makes the first group of eight periods after the step about 1.7 times the settled step, in the step's own direction, where the old DAC gave 3.6 times and kept going for 40 ns. The ripple is the peak-to-peak voltage over the last 16 periods.
+The one-LSB step from code 15 to 16 is the slowest case, because five bits change side at once and their switches still inject some charge into vsum. That glitch decays with the chain's time constant of about 1 ns and sets the 10 % time at ss_hot. It makes the first group of eight periods after the step about 1.7 times the settled step, in the step's own direction, where the old DAC gave 3.6 times and kept going for 40 ns. The ripple is the peak-to-peak voltage over the last 16 periods. The 2 % figures above 10 ns at code 0 come from vbn steps of well under 1 mV, where the per-period averages carry about 10 uV of noise.
 
 | Corner | Band | Code | DAC | vbn 10 % (ns) | vbp 10 % (ns) | period 10 % (ns) | vbn 2 % (ns) | vbp 2 % (ns) | eight-period step (ps) | first two groups (ps) | ripple vbn, vbp (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,6 +46,7 @@ The one-LSB step from code 15 to 16 is the slowest case, because five bits chang
 | ss_cold | 7 | 0 | new, vbp mirror 18 | 1.5 | 2.3 | 2.0 | below noise | 9.4 | −38.0 | −37.0, −38.0 | 6.2, 7.7 |
 | tt | 7 | 0 | new | 1.4 | 1.4 | 1.4 | 24.9 | 6.6 | −28.6 | −26.0, −28.7 | 8.6, 10.7 |
 | ff_hot | 7 | 0 | new | 1.7 | 1.9 | 2.0 | 6.6 | 5.6 | −24.6 | −23.1, −24.9 | 12.1, 13.7 |
+| ff_cold | 7 | 0 | new | 0.9 | 1.3 | 1.1 | 16.5 | 4.9 | −26.8 | −23.7, −26.9 | 9.7, 11.7 |
 
 ## Start-up and band table
 
