@@ -77,3 +77,7 @@ The error at a held code no longer drifts. The log's error in a cycle belongs to
 With the old DAC code 15 held over cycles 67 to 72 gave −13.6, 33.7, 65.1, 78.6, 81.7 and 82.1 ps.
 
 dj_pp_ps is 92.3 ps, still above the 60 ps limit. The largest spreads (85 and 92 ps) come in cycles 76 and 77, just after lock is declared at code 18 with 75 to 110 ps of error, while the fine gear climbs to code 20 at one step every second cycle. After the phase step the code dithers between 20 and 22 and each cycle spreads 10 to 46 ps. The miss now lies in the lock hand-over and the fine gear's walk and not in the DAC, which is for the logic and the loop bench to take up. agree_pct (model against transistors) is 13.7.
+
+## Attempt 1 at det_jitter and lock_transistors at ss_hot
+
+What was tried is the DAC change above, with no change to the logic or the loop bench. Before it the closed loop at ss_hot held no lock at the end and gave no dj_pp_ps (build/runs/loop/s1_ss_hot in the main worktree). After it the loop holds lock with lock_cycles = 20, and dj_pp_ps is 92.3 ps against 60 ps (build/runs/line/loop_ss_hot_m16, schematic). The loop's own attempts at the other corners are in loop_corners.md.
