@@ -233,6 +233,47 @@ These were not found by reading the plan but by the closed-loop run at tt. Each 
      - Lock run from the first crossing with three crossings, integrator loaded with the run's mean code,
        settle step of three cycles.
      - ``make logic_smoke`` and ``make loop`` (dj_pp_ps 56.9 at tt).
+   * - L7
+     - A DAC code step settled over 33 to 47 ns at ss_hot and overshot 3.6 times in the first cycle,
+       because the output diodes carried about 25 uA and the bit tails kicked the reference node, so the
+       bang-bang fine gear swung by about 100 ps.
+     - misses a row
+     - A sum diode with gain-of-four mirrors into vbn and vbp, every bit steered into a spill diode so
+       no sink leaves saturation, 0.2 pF MIMs, the reference doubled (doc/notes/dac_settling.md).
+     - ``make dac_settle_cases`` (about 5 ns at ss_hot, code 15 to 16) and the loop bench at ss_hot.
+   * - L8
+     - A reset stopped the ring with cgate open, so clk_out could stay high through reset and pulse
+       short when the bias returned.
+     - degrades margin
+     - cgate's flops are cleared while the bias is off (doc/notes/cgate_reset_clear.md).
+     - ``make gate_reset`` at every corner and crossing.
+   * - L9
+     - The loop bench took its trim from the TDC bench alone, which sat about three codes below the
+       search on the core's calibration path (9 against 12 at ss_hot, 5 against 8 at tt), so the loop
+       rested 20 to 45 ps off its zero.
+     - misses a row
+     - The loop bench runs the trim search on the core's calibration path at the lock code, as the
+       logic does, and prints the TDC bench's trim beside it.
+     - The loop bench (trim and model_trim); ``make trim_search`` and ``make loop_zero``.
+   * - L10
+     - The trim search ends on its rails at two crossings (0 at ss_cold_lowrc, 15 at ff_hot_highrc),
+       so calibration fails there, because the TDC's stop delay holds a MIM that follows the passives.
+     - blocks
+     - Not fixed yet: the stop path's load made of devices belongs to the drawn TDC.
+     - ``make refbuf_crossings``; listed as trim_crossings in signoff/pending.
+   * - L11
+     - The model drew a kept band that was measured at code 64 alone with another band's shape (ss_hot,
+       band 7), and ``make model`` ran 100 MHz alone because the loop's REF_MHZ default came first.
+     - misses a row
+     - The kept band is fitted on its own codes, and the model's frequencies have their own variable.
+     - tests/test_model.py and ``make -n model``.
+   * - L12
+     - The line benches read the ring's second and third periods, about 0.28 % faster than the settled
+       ring, close to two codes of lock code.
+     - low
+     - Accepted: waiting for the settled ring doubles the bench, and the loop bench checks its start
+       code on the core once (doc/notes/model_line_accuracy.md).
+     - The loop bench's ring_error_ps.
 
 Cases from the reading of the changed architecture
 --------------------------------------------------
