@@ -84,7 +84,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make logic_bench`, `make logic_reset` | the logic's bench around the model, and its Icarus reset test |
 | `make lint`, `make logic_smoke`, `make logic_synth`, `make logic_timing` | the logic's own checks (rtl/README.md) |
 | `make line_bands`, `make ring_speed`, `make line_crossings` | the band table, one band and code, the line at the crossings |
-| `make dac_bias`, `make dac_startup`, `make dac_settle` | the DAC's bias, start-up and code-step settling |
+| `make dac_bias`, `make dac_startup`, `make dac_settle`, `make dac_settle_cases` | the DAC's bias, start-up and code-step settling |
 | `make window`, `make div8_window`, `make inject`, `make inject_late`, `make refstop` | select window, injection at offsets and late, a reference that stops |
 | `make trim_search`, `make loop_zero`, `make refbuf_crossings` | the trim search on the calibration path, the loop's zero, the crossings |
 | `make tdc_tap`, `make tdc_transfer`, `make tdc_window`, `make tdc_offset` | TDC tap, transfer, window and centre threshold |
