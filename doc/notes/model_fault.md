@@ -46,3 +46,17 @@ changes band, from band 7 at code 18.1 to band 6 at code 86.9, and its bandwidth
 The catch rests on the range at ff_cold and 75 MHz alone. If the lowest band gains reach
 downwards, this fault will stop being caught, and a larger slip (the whole reference resistance
 at half its value) would then be the one to plant.
+
+## After the DAC's settling change
+
+The DAC's output now sits on gain-of-four mirrors (doc/notes/dac_settling.md), and band 0 at ff_cold
+comes down to 477.8 MHz in the line bench. On a copy with the poly-only patch the model bench at
+ff_cold (`python3 sim/model.py --corner ff_cold`, model) printed bw_mhz = 5.30 and 3.58 at 100 MHz,
+peaking 0.80 dB and fails = 0, so that slip was no longer caught at any corner.
+
+The patch now draws the whole reference resistance at half its value, the poly at half its length
+and the triode NMOS at twice its width. On a copy with it the model bench at tt printed lock_us = 99
+at 75 MHz (no lock), bw_mhz = 0, 0, 0.58 and 0.50, peaking 99 dB and fails = 6, so loop_bandwidth
+fails. A second slip was tried the same way at tt and is not caught: bit 0's sink drawn twice
+(m=2 mult=2), which gave bw_mhz = 6.11, 4.10, 5.40 and 3.54 and fails = 0, because the fine gear's
+dither still spans both kinds of step.
