@@ -58,5 +58,5 @@ The patch now draws the whole reference resistance at half its value, the poly a
 and the triode NMOS at twice its width. On a copy with it the model bench at tt printed lock_us = 99
 at 75 MHz (no lock), bw_mhz = 0, 0, 0.58 and 0.50, peaking 99 dB and fails = 6, so loop_bandwidth
 fails. A second slip was tried the same way at tt and is not caught: bit 0's sink drawn twice
-(m=2 mult=2), which gave bw_mhz = 6.11, 4.10, 5.40 and 3.54 and fails = 0, because the fine gear's
-dither still spans both kinds of step.
+(m=2 mult=2), which gave bw_mhz = 6.11, 4.10, 5.40 and 3.54 and fails = 0. Why the model does not
+see that step pattern was not analysed.
