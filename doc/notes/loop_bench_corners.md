@@ -105,3 +105,36 @@ which adds a pole to a loop that expects the change within one cycle, and the fi
 about 100 ps. After lock the error reached 133 ps, and lock was lost with the code drifting up to 19
 by the end of the run. The DAC's settling at low codes is the cause under work in
 doc/notes/dac_settling.md.
+
+## Attempt 7: every block merged
+
+The loop bench now searches the trim on the core's calibration path (benches/trim_search.sp at the
+lock code) instead of taking the TDC bench's, and the blocks are those of main with cgate's own input
+stage and reset clear (doc/notes/cgate_ring_load.md), refbuf's late-reference hold
+(doc/notes/refbuf_late_reference.md) and the DAC with its gain-of-four mirrors
+(doc/notes/dac_settling.md). Transistors, schematic with estimated wire loads,
+`python3 sim/loop.py --corner C --out build/runs/loop/f_C`, run on a machine with about twelve
+simulations at once.
+
+| Corner | Band, preset, trim (TDC bench's) | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | power_mw | blocks_cpu_s | loop_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4, 68, 8 (5) | 85 | 20 | 36.29 | 8.8 | 5.231 | 243.9 | 1105.1 |
+| ss_hot | 7, 12, 12 (9) | 76 | 20 | 59.00 | 12.7 | 3.317 | 316.9 | 922.6 |
+| ss_cold | 7, 18, 4 (3) | 78 | 20 | 28.58 | 9.5 | 3.313 | 282.1 | 1128.2 |
+| ff_cold | 2, 57, 4 (2) | 84 | 20 | 27.53 | 8.1 | 6.624 | 271.1 | 1155.0 |
+| ff_hot | 3, 42, 12 (8) | 91 | 20 | 61.91 | 14.2 | 6.150 | 270.5 | 1139.8 |
+
+Lock and the model's agreement are met at every corner, and deterministic jitter at four. The open
+gate no longer moves the error, and the late step is injected on its first edge everywhere.
+
+At ss_hot the 59.00 ps comes from the lock hand-over. The fine gear dithered over codes 22 to 24
+with errors of −22 to +26 ps before lock (ki_fine 11, so three codes count as settled), and the
+cycle after lock ran 32 ps fast with an injected period of 1290.2 ps, against 1231 ps in the
+shortest cycle after the step.
+
+At ff_hot the 61.91 ps comes from the step. The first cycle after the 300 ps step ends 29.7 ps
+early, which the bench counts as settled, since it lies within 10 % of the step of the range the
+error keeps later, and its injected period of 1290.4 ps is then part of the locked window. The
+shortest period is 1228.5 ps, in a cycle of the dither at codes 51 to 53 where the error reaches
+45 ps. Without that one cycle the spread is 39.1 ps. The power at the fast corners is higher than
+before because the DAC's mirrors draw about 0.9 mA, which stays well inside 11 mW.
