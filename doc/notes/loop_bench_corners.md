@@ -136,5 +136,8 @@ At ff_hot the 61.91 ps comes from the step. The first cycle after the 300 ps ste
 early, which the bench counts as settled, since it lies within 10 % of the step of the range the
 error keeps later, and its injected period of 1290.4 ps is then part of the locked window. The
 shortest period is 1228.5 ps, in a cycle of the dither at codes 51 to 53 where the error reaches
-45 ps. Without that one cycle the spread is 39.1 ps. The power at the fast corners is higher than
-before because the DAC's mirrors draw about 0.9 mA, which stays well inside 11 mW.
+45 ps. Without that one cycle the spread is 39.1 ps.
+
+The power at tt rose from 3.1 mW (attempt 4) to 5.2 mW with these blocks. The DAC's new mirrors
+draw about 0.9 mA at ss_hot (doc/notes/dac_settling.md), and the split between blocks was not
+measured. It stays inside 11 mW at every corner.
