@@ -26,39 +26,44 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-| Figure | Limit | Result | Run | Source |
-|---|---|---|---|---|
-| Lock held at the end of the closed-loop run, tt | at least 16 cycles | 32 cycles | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
-| Start error of the free-running ring at the preset, tt | 300 ps | 293.7 ps slow | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
-| Deterministic jitter (spread of the output periods in lock), tt | 60 ps | 56.9 ps over the locked window, 10.3 ps in the last cycle | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
-| Power of the analog blocks at 800 MHz into 250 fF, tt | 11 mW | 2.85 mW | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
-| MOSFETs in the loop deck | 500 | 477 | `make loop CORNER=tt` | transistors |
-| ngspice CPU time of the loop, tt | 30 min | 489 s | loop bench at tt in the sign-off run (`sim/loop.py`, as `make loop CORNER=tt`) | transistors |
-| Narrowest output pulse, enable at 16 phases, tt | at least 45 % | 47.8 % | `make gate CORNER=tt` | transistors |
-| TDC tap, tt and ss_cold | 70 to 180 ps | 104 and 144 ps | `make tdc_tap` | transistors |
-| TDC centre threshold at trim code 8, tt | | +2.5 ps | `make tdc_offset` | transistors |
-| Ring keeps running after the reference stops high or low | clk_div edges after each stop | 6, 5, 5, 4 | `make refstop CORNER=tt` | transistors |
+Every figure below is from the schematic netlists with estimated wire loads ("transistors") or from
+the real-number model around the same logic ("model"), and names its run. Nothing is extracted from a
+layout yet. Rows that are not met or not built yet are listed with their reasons in `signoff/pending`,
+which CI prints.
 
-The sign-off run (`signoff run signoff/tutvane.toml`, every corner, transistors with estimated wire
-loads) gave these figures, in a clean clone as CI runs it.
+| Figure (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source, run |
+|---|---|---|---|---|---|---|
+| Band union low, MHz (at most 600) | 354.9 | 259.1 | 232.6 | 477.8 | 463.7 | transistors, `signoff sim signoff/tutvane.toml line --corner C` |
+| Band union high, MHz (at least 800) | 1177.8 | 899.5 | 917.6 | 1538.1 | 1376.3 | the same |
+| Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.7 | 43.8 | 55.2 | 50.6 | the same |
+| Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `make gate CORNER=C` |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.02, 4.12 | 6.05, 4.25 | 5.41, 3.55 | 5.18, 3.51 | 7.11, 3.90 | model, `python3 sim/model.py --corner C --out build/runs/model/f_C` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.31, 3.53 | 4.96, 3.77 | 5.74, 4.11 | 5.53, 3.77 | 5.39, 3.60 | the same |
+| Peaking, dB (at most 1.5) | 0.75 | 0.58 | 0.66 | 0.74 | 0.50 | the same |
+| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.881, 0.681 | 0.761, 0.551 | 0.814, 0.591 | 0.867, 0.741 | 1.067, 0.711 | the same |
+| Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
+| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `python3 sim/loop.py --corner C --out build/runs/loop/f_C` |
+| Deterministic jitter, ps (at most 60) | 36.29 | 59.00 | 28.58 | 27.53 | 61.91 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 8.8 | 12.7 | 9.5 | 8.1 | 14.2 | the same |
+| Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.23 | 3.32 | 3.31 | 6.62 | 6.15 | the same |
+| Lock declared at reference cycle | 85 | 76 | 78 | 84 | 91 | the same |
+| Trim searched on the core (TDC bench's own) | 8 (5) | 12 (9) | 4 (3) | 4 (2) | 12 (8) | the same |
 
-| Corner | f_low_mhz (max 600) | f_high_mhz (min 800) | overlap_pct (min 15) | min_pulse_pct (min 45) | lock_cycles (min 16) | dj_pp_ps (max 60) | power_mw |
-|---|---|---|---|---|---|---|---|
-| tt | 347 | 1163 | 39.9 | 47.8 | 32 | 56.9 | 2.85 |
-| ss_hot | 315 | 937 | −11.5 | 49.0 | 0 | | |
-| ss_cold | 197 | 874 | 39.7 | 46.2 | 0 | | |
-| ff_cold | 354 | 1396 | 62.2 | 47.4 | 52 | 83.2 | 3.25 |
-| ff_hot | 546 | 1415 | 25.9 | 48.1 | 0 | | |
+Deterministic jitter misses at ff_hot, where the first cycle after the reference's 300 ps step is
+counted as settled and its injected period sets the figure (39.1 ps without it,
+doc/notes/loop_bench_corners.md). The band hop in lock runs the ring free and misses the jitter
+limit while it lasts, and the trim search ends on its rails at two crossings beyond the sign-off
+corners. Both are listed in `signoff/pending`.
 
-The misses are on `signoff/pending` with their reasons: the band overlap at ss_hot, lock at ss_hot,
-ss_cold and ff_hot, and jitter at ff_cold. The model, the noise budget, the TDC mismatch bench, the band and trim
-searches, loss of reference, the logic bench and flow, and the TDC layout are not built yet. The typical
-corner's figures meet their rows, and the planted clock-gate fault (a latch that opens on the wrong
-phase) is caught by the gate bench.
+The logic's own benches run once, on the model at tt: `make logic_bench` prints fails = 0 and a
+longest loss-of-reference time of 3.66 divided periods (limit 4), and `make logic_reset` prints
+x_outputs = 0. The planted faults are caught: the clock-gate latch opening on the wrong phase gives a
+narrowest pulse of 9.4 % at tt (`signoff sim` of the gate bench on a patched copy), the DAC's
+reference resistance at half its value stops lock at 75 MHz and moves loop_bandwidth to 0.58 MHz at
+tt (doc/notes/model_fault.md), and the filter's sign reversed gives 18 failures in the logic bench.
 
-Every figure names the run that made it. "Transistors" means the schematic netlists of the blocks with
-estimated wire loads; nothing here is extracted from a layout yet. Rows of the specification that are not
-met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+The closed-loop run takes 920 to 1160 s of ngspice CPU a corner for the loop and 240 to 320 s for its
+block benches, on a machine running about twelve simulations at once. The loop deck holds 520 MOSFETs.
 
 ## Running it
 
