@@ -114,25 +114,27 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-Each row is one run of `make model CORNER=C` (run folder build/runs/model/C), model on the schematic
-blocks' benches at that corner. bw_mhz is given at 40 and 60 ps for 75 MHz, then for 100 MHz. The
-rows other than ss_hot ran just before a band that the search keeps was fitted on its own, which
-adds a run only where that band is not the one nearest the target (ss_hot at 100 MHz).
+Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/f_C` (the same as
+`make model CORNER=C` with another run folder), model on the schematic blocks' benches at that
+corner, with the DAC's gain-of-four mirrors (doc/notes/dac_settling.md). bw_mhz is given at 40 and
+60 ps for 75 MHz, then for 100 MHz. The runs shared the machine with about twelve other simulations.
 
-| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails |
-|---|---|---|---|---|---|
-| tt | 0.921, 0.801 | 6.97, 3.65, 6.32, 4.09 | 0.27 | 3.66 | 0 |
-| ss_hot | 0.827, 0.551 | 4.81, 3.23, 8.24, 4.89 | 0.18 | 3.68 | 0 |
-| ss_cold | 0.841, 0.671 | 5.74, 3.84, 4.71, 3.12 | 0.35 | 3.67 | 0 |
-| ff_cold | 0.814, 0.721 | 6.47, 4.10, 6.10, 4.37 | 0.17 | 3.68 | 1 |
-| ff_hot | 0.934, 0.781 | 5.30, 3.78, 6.10, 3.84 | 0.65 | 3.66 | 0 |
+| Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | spice_cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 0.881, 0.681 | 6.02, 4.12, 5.31, 3.53 | 0.75 | 3.66 | 0 | 261.0 |
+| ss_hot | 0.761, 0.551 | 6.05, 4.25, 4.96, 3.77 | 0.58 | 3.67 | 0 | 339.8 |
+| ss_cold | 0.814, 0.591 | 5.41, 3.55, 5.74, 4.11 | 0.66 | 3.66 | 0 | 290.4 |
+| ff_cold | 0.867, 0.741 | 5.18, 3.51, 5.53, 3.77 | 0.74 | 3.68 | 0 | 231.9 |
+| ff_hot | 1.067, 0.711 | 7.11, 3.90, 5.39, 3.60 | 0.50 | 3.66 | 0 | 197.3 |
 
-Bandwidth, peaking and lock time hold at every corner. The failure at ff_cold is the ramp's end
-check: the second band hop (band 3 to 4) comes 1.2 us before the ramp ends, and its free-running
-phase walk is still under way when it ends, so the 64 cycles after it read up to 1004.9 ps
-(doc/notes/model_band_hop.md). The bench before its block benches were shortened gave 968.3 ps there
-on the same blocks and logic, so the failure came with them. The gains come from the kept band's
-counted slope (doc/notes/model_loop_gain.md).
+Every row of the model holds at every corner. Before the DAC change the ramp's end check failed at
+ff_cold, because its second band hop (band 3 to 4) came 1.2 us before the ramp ended and the phase walk
+was still under way (1004.9 ps, doc/notes/model_band_hop.md). With the new DAC that run passes, but a
+hop still runs the ring free and misses the jitter budget while it lasts. The gains come from the kept
+band's counted slope (doc/notes/model_loop_gain.md).
+
+The table below is from the runs before the DAC change (`make model CORNER=C`, run folder
+build/runs/model/C).
 
 | Corner | DAC step at lock, 75 and 100 MHz (ps) | TDC tap (ps) | Trim step (ps) | Trim kept | Cold start, 75 and 100 MHz (us) | Hops in the ramp |
 |---|---|---|---|---|---|---|
@@ -154,9 +156,10 @@ lor_periods = 3.66. A preset 1000 ps early lies beyond band 4's reach at tt, so 
 takes the neighbouring band that holds both the target and the preset. On a copy with
 tests/faults/filter_sign.patch it prints fails = 18.
 
-On a copy with tests/faults/dac_resistor_half.patch the model bench fails loop_bandwidth at ff_cold,
-where band 0 no longer comes down to 600 MHz and no band holds 75 MHz. At the other four corners it
-is not caught (sign-off's own fault run, doc/notes/model_fault.md).
+With the new DAC a poly-only slip of the reference resistor is calibrated out at every corner, so
+tests/faults/dac_resistor_half.patch now draws the whole reference resistance at half its value. On a
+copy with it the model bench at tt fails loop_bandwidth (bw_mhz 0, 0, 0.58 and 0.50, no lock at
+75 MHz, fails = 6, doc/notes/model_fault.md).
 
 ## Cost
 
