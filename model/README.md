@@ -144,12 +144,12 @@ build/runs/model/C).
 | ff_cold | 53.6, 28.9 | 77.9 | 5.79 | 4 | 14.52, 10.68 | 2 |
 | ff_hot | 31.3, 25.8 | 78.5 | 5.89 | 9 | 14.48, 10.57 | 0 |
 
-The small-amplitude bandwidth is the most sensitive figure. At ff_cold and 75 MHz it read 5.91 MHz
+Before the DAC change, the small-amplitude bandwidth was the most sensitive figure. At ff_cold and 75 MHz it read 5.91 MHz
 before the benches were shortened and 6.47 MHz after, while the line table moved by at most 0.04 %
 and the TDC figures by 0.01 ps. At ss_hot and 100 MHz the search keeps band 7, while band 6 is
 nearer 800 MHz at code 64. Band 7 used to take band 6's shape and is now fitted on its own five
 codes, which puts its lock code at 18.1 rather than 23.5 and the bandwidth at 40 ps at 8.24 MHz
-rather than 5.59 MHz. That is the closest any figure comes to the 10 MHz limit.
+rather than 5.59 MHz. With the new DAC the largest is 7.11 MHz (ff_hot, 75 MHz, 40 ps).
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
 lor_periods = 3.66. A preset 1000 ps early lies beyond band 4's reach at tt, so the logic bench
