@@ -462,7 +462,7 @@ checked against the design.
      - low
      - Accepted: that pulse is the ring's last before the bias stops, with `locked` already low. The
        clear keeps clk_out low for the whole reset, which the first pulse after reset needs.
-     - The reset case of the gate's bench (doc/notes/cgate_ring_load.md).
+     - ``make gate_reset`` at every corner and crossing (doc/notes/cgate_reset_clear.md).
    * - D8
      - ff_hot had no closed-loop figure.
      - low

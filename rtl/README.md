@@ -164,7 +164,7 @@ Writes are sampled on the rising edge of clk_ref while `we` is high. `rdata` is 
 | 14 | hop_codes | rw | [6:0] | 64 | code step of a band hop up, 7/8 of it for a hop down |
 | 15 | count | ro | [7:0] | | band-search count picked by count_select: 0 kept band at code 16, 1 kept band at 112, 2 other band at 16, 3 other band at 112 |
 
-The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window. It then runs with the gain presets. Adding gain_count (0x88 or 0x98) gives it the gains of a cold start for about 350 more cycles before lock entry, which the model's preset cases use.
+The state codes are those of the sequence table. A transistor loop that starts from a preset writes control = 0x08 (skip_cal), band, dac_preset and trim during the bias step, and adds skip_entry (control = 0x18) when the preset error already fits the window. The loop bench also writes ki_acq, ki_fine and the band's mantissa as the slope count would set them, since skip_cal skips the count. Adding gain_count (0x88 or 0x98) gives it the gains of a cold start for about 350 more cycles before lock entry, which the model's preset cases use.
 
 ## Co-simulation
 
