@@ -64,6 +64,9 @@ tt (doc/notes/model_fault.md), and the filter's sign reversed gives 18 failures 
 
 The closed-loop run takes 920 to 1160 s of ngspice CPU a corner for the loop and 240 to 320 s for its
 block benches, on a machine running about twelve simulations at once. The loop deck holds 520 MOSFETs.
+`.ci/run` on a clean clone took 42 minutes of wall time on 8 cores and 187 CPU-minutes, and its
+sign-off ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is over the
+30 minutes aimed at, which is listed as ci_time.
 
 ## Running it
 
