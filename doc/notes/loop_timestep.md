@@ -55,6 +55,18 @@ codes before lock with errors spanning about 40 ps, and in both dj_pp_ps is set 
 load on the ring in the cycles after lock, so the 14 ps between them is where the gate opened in the
 dither, not the integration. This does not show the two equal, so the loop keeps trtol = 1.
 
+The same comparison was made again with every block of attempt 7 in doc/notes/loop_bench_corners.md,
+where the open gate no longer moves the ring, on the loop bench as sign-off runs it (tt, transistors,
+`python3 sim/loop.py --corner tt`, a copy of the deck with `set xtrtol=7` for the second run).
+
+| Run | trtol | start_error_ps | Lock at cycle | dj_pp_ps | agree_pct | loop_cpu_s |
+|---|---|---|---|---|---|---|
+| build/runs/loop/f_tt | 1 | 302.2 | 85 | 36.29 | 8.8 | 1105.1 |
+| build/runs/scratch/x7_tt | 7 | 332.9 | 87 | 43.54 | 9.8 | 716.0 |
+
+The looser control saves 35 % of the loop's CPU, but the two dj_pp_ps figures differ by 7.3 ps, more
+than the 2 ps that a cheaper integration may move the figure, so the loop keeps trtol = 1.
+
 ## Conclusion
 
 Both pairs differ by less than 2 ps, so sign-off keeps tmax = 25 ps. The finer step moves the free ring
