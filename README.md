@@ -55,15 +55,17 @@ doc/notes/loop_bench_corners.md). The band hop in lock runs the ring free and mi
 limit while it lasts, and the trim search ends on its rails at two crossings beyond the sign-off
 corners. Both are listed in `signoff/pending`.
 
-The logic's own benches run once, on the model at tt: `make logic_bench` prints fails = 0 and a
+The logic's own benches run once, on the model at tt: `make logic_bench` (model) prints fails = 0 and a
 longest loss-of-reference time of 3.66 divided periods (limit 4), and `make logic_reset` prints
 x_outputs = 0. The planted faults are caught: the clock-gate latch opening on the wrong phase gives a
-narrowest pulse of 9.4 % at tt (`signoff sim` of the gate bench on a patched copy), the DAC's
+narrowest pulse of 9.4 % at tt (schematic, `signoff sim` of the gate bench on a patched copy), the DAC's
 reference resistance at half its value stops lock at 75 MHz and moves loop_bandwidth to 0.58 MHz at
-tt (doc/notes/model_fault.md), and the filter's sign reversed gives 18 failures in the logic bench.
+tt (model, doc/notes/model_fault.md), and the filter's sign reversed gives 18 failures in the logic bench
+(model, `make logic_bench` on a patched copy).
 
 The closed-loop run takes 920 to 1160 s of ngspice CPU a corner for the loop and 240 to 320 s for its
-block benches, on a machine running about twelve simulations at once. The loop deck holds 520 MOSFETs.
+block benches, on a machine running about twelve simulations at once (the runs build/runs/loop/f_C
+above). The loop deck holds 520 MOSFETs.
 `.ci/run` on a clean clone took 42 minutes of wall time on 8 cores and 187 CPU-minutes, and its
 sign-off ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is over the
 30 minutes aimed at, which is listed as ci_time.
