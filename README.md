@@ -66,7 +66,7 @@ tt (model, doc/notes/model_fault.md), and the filter's sign reversed gives 18 fa
 The closed-loop run takes 920 to 1160 s of ngspice CPU a corner for the loop and 240 to 320 s for its
 block benches, on a machine running about twelve simulations at once (the runs build/runs/loop/f_C
 above). The loop deck holds 520 MOSFETs.
-`.ci/run` on a clean clone took 42 minutes of wall time on 8 cores and 187 CPU-minutes, and its
+`.ci/run` on a clean clone took 40 minutes of wall time on 8 cores and 182 CPU-minutes, and its
 sign-off ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is over the
 30 minutes aimed at, which is listed as ci_time.
 

@@ -27,7 +27,10 @@ loop keeps trtol = 1 (doc/notes/loop_timestep.md).
 ## Attempt 3: the longest bench first
 
 signoff/tutvane.toml lists the loop bench first. In the run of attempt 1 the loops started only after
-the line benches of every corner had ended, 4 to 6 minutes into the sign-off.
+the line benches of every corner had ended, 4 to 6 minutes into the sign-off. In the clean-clone CI
+run of commit 0ff5f5f the sign-off's spec group took 1822 s instead of 1889 s, and CI took 40 minutes
+(2455 s) and 182 CPU-minutes, with the same figures at every corner. The loops took 1281 to 1489 s of
+wall time a corner, well inside their 60-minute time-out.
 
 ## Next
 
