@@ -77,7 +77,7 @@ logic_synth:
 	grep -E '^ +[0-9]+ cells$$' build/logic/synth.log | tail -1
 
 # The deck prints its findings; the expected ones are checked here so that a wrong sign or latency fails.
-# Lock comes 36 codes after the first code at the centre: the acquisition run from its first crossing,
+# Lock comes 28 codes after the first code at the centre: the 8-code acquisition run from its first crossing,
 # then 16 cycles of the fine gear on two adjacent codes, each event acting one edge late.
 cosim_smoke: cosim
 	mkdir -p build/runs/logic
@@ -87,5 +87,5 @@ cosim_smoke: cosim
 	grep -qx 'latency_cycles = 2' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_down = 1' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_moves_up = 1' build/runs/logic/cosim_smoke_$(CORNER).log
-	grep -qx 'lock_codes = 36' build/runs/logic/cosim_smoke_$(CORNER).log
+	grep -qx 'lock_codes = 28' build/runs/logic/cosim_smoke_$(CORNER).log
 	grep -qx 'dac_changes_off_edge = 0' build/runs/logic/cosim_smoke_$(CORNER).log

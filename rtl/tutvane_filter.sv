@@ -3,7 +3,7 @@
 // We capture the TDC word on the falling edge of clk_ref and update the integrator and the DAC
 // register on the next rising edge, so the code measured at stop k sets the DAC at rising edge k+1
 // and stop k+2 is the first to see it. Acquisition integrates the odd error 2*count - 9 with a
-// per-band gain, and the fine gear decides on the sign of the trimmed centre flop q[4] on every
+// per-band gain, lock entry takes ENTRY_GAIN times that step once a frame, and the fine gear decides on the sign of the trimmed centre flop q[4] on every
 // second edge, so each decision judges the code in force. Every possible update is prepared from the
 // integrator during the cycle, and the captured count only selects one in the half cycle after it.
 module tutvane_filter
@@ -17,6 +17,7 @@ module tutvane_filter
     input  logic       run_start,
     input  logic       lock_found,
     input  logic       acquire_update,
+    input  logic       entry_gear,
     input  logic       deadbeat,
     input  logic       walk,
     input  logic       walk_end,
@@ -56,12 +57,15 @@ module tutvane_filter
   logic [7:0] integral_size[5];
   logic [7:0] proportional_size[5];
   logic [8:0] total_size[5];
+  logic [8:0] entry_size[5];
   logic [8:0] deadbeat_size[5];
   logic [8:0] walk_size[5];
   logic [8:0] walk_total[5];
   logic [8:0] walk_far[2];
   logic [10:0] acquire_integrator[9];
   logic [6:0] acquire_dac[9];
+  logic [10:0] entry_integrator[9];
+  logic [6:0] entry_dac[9];
   logic [10:0] deadbeat_integrator[9];
   logic [6:0] deadbeat_dac[9];
   logic [10:0] walk_integrator[9];
@@ -113,6 +117,7 @@ module tutvane_filter
         integral_size[size] <= '0;
         proportional_size[size] <= '0;
         total_size[size] <= '0;
+        entry_size[size] <= '0;
         deadbeat_size[size] <= '0;
         walk_size[size] <= '0;
         walk_total[size] <= '0;
@@ -128,6 +133,8 @@ module tutvane_filter
         integral_size[size] <= 8'((12'(ki_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         proportional_size[size] <= 8'((12'(kp_scaled) * 12'(2 * size + 1) + 12'd4) >> 3);
         total_size[size] <= 9'(integral_size[size]) + 9'(proportional_size[size]);
+        entry_size[size] <= 12'(integral_size[size]) * 12'(ENTRY_GAIN) > 12'h1ff ? 9'h1ff
+                            : 9'(12'(integral_size[size]) * 12'(ENTRY_GAIN));
         deadbeat_size[size] <= 9'({integral_size[size], 2'b00} + 10'(integral_size[size]));
         walk_size[size] <= 9'((integral_size[size] + 8'd2) >> 2);
         walk_total[size] <= 9'((integral_size[size] + 8'd2) >> 2) + 9'(integral_size[size])
@@ -180,6 +187,8 @@ module tutvane_filter
       if (level >= 5) begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
             integrator, 9'(integral_size[level-5]), total_size[level-5], 1'b1);
+        {entry_integrator[level], entry_dac[level]} = prepared(
+            integrator, entry_size[level-5], entry_size[level-5], 1'b1);
         {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
             integrator, deadbeat_size[level-5], deadbeat_size[level-5], 1'b1);
         {walk_integrator[level], walk_dac[level]} = prepared(
@@ -187,6 +196,8 @@ module tutvane_filter
       end else begin
         {acquire_integrator[level], acquire_dac[level]} = prepared(
             integrator, 9'(integral_size[4-level]), total_size[4-level], 1'b0);
+        {entry_integrator[level], entry_dac[level]} = prepared(
+            integrator, entry_size[4-level], entry_size[4-level], 1'b0);
         {deadbeat_integrator[level], deadbeat_dac[level]} = prepared(
             integrator, deadbeat_size[4-level], deadbeat_size[4-level], 1'b0);
         {walk_integrator[level], walk_dac[level]} = prepared(
@@ -204,6 +215,9 @@ module tutvane_filter
       end else if (walk) begin
         gear_integrator[level] = walk_integrator[level];
         gear_dac[level] = walk_dac[level];
+      end else if (entry_gear) begin
+        gear_integrator[level] = entry_integrator[level];
+        gear_dac[level] = entry_dac[level];
       end else begin
         gear_integrator[level] = acquire_integrator[level];
         gear_dac[level] = acquire_dac[level];
@@ -269,14 +283,14 @@ module tutvane_filter
 
   assign decide = fine && decide_phase;
 
-  // DAC codes of the current lock run; sixteen of them are the mean in 7.4 fixed point
+  // DAC codes of the current lock run, whose sum shifted up is their mean in 7.4 fixed point
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) run_sum <= '0;
     else if (run_start) run_sum <= 11'(dac);
     else run_sum <= run_sum + 11'(dac);
   end
 
-  assign run_mean = run_sum + 11'(dac);
+  assign run_mean = (run_sum + 11'(dac)) << (FRACTION - $clog2(LOCK_RUN));
 
   // Integrator and DAC register
   // The preload sets the fraction to one half so that the first steps either way are equal.

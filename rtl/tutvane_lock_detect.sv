@@ -1,8 +1,8 @@
 // Lock and loss-of-lock detection. In acquisition a lock run starts at the first crossing of the
-// centre flop's threshold (count 4 to 5 or back) and needs 16 codes at 4 or 5 with three crossings,
-// so the gear dithers about the threshold rather than creeping through count 4. The fine gear has
-// settled when its code stayed on two adjacent values (three when its step exceeds half a code) for
-// 16 cycles while q[4] was seen both ways.
+// centre flop's threshold (count 4 to 5 or back) and needs 8 codes at 4 or 5 in which the count
+// has crossed back as well, so the gear dithers about the threshold rather than creeping through
+// count 4. The fine gear has settled when its code stayed on two adjacent values (three when its
+// step exceeds half a code) for 16 cycles while q[4] was seen both ways.
 // Four consecutive codes at count 0 or 8 mean the error has left the TDC's range.
 module tutvane_lock_detect
   import tutvane_pkg::*;
@@ -44,9 +44,9 @@ module tutvane_lock_detect
   assign near = acquiring && (count == 4'd4 || count == 4'd5);
   assign far = (count == 4'd0) || (count == 4'd8);
 
-  // Between counts 4 and 5 only the lowest bit changes
+  // Between counts 4 and 5 only the lowest bit changes. The run's first crossing is counted.
   assign crossing = near && near_before && count[0] != parity_before;
-  assign crossed = crossings == 2'd3 || (crossings == 2'd2 && crossing);
+  assign crossed = 3'(crossings) + 3'(crossing) >= 3'(LOCK_CROSSINGS);
   assign run_start = near && !armed && crossing;
   assign lock_found = near && armed && crossed && near_run == ($clog2(LOCK_RUN))'(LOCK_RUN - 1);
   assign saturated = watching && far && far_run == ($clog2(UNLOCK_RUN))'(UNLOCK_RUN - 1);

@@ -61,6 +61,7 @@ module tutvane_logic
   logic settled;
   logic saturated;
   logic acquire_update;
+  logic entry_gear;
   logic deadbeat;
   logic walk;
   logic walk_end;
@@ -232,6 +233,7 @@ module tutvane_logic
   );
 
   assign band_enable = state == STATE_BAND;
+  assign entry_gear = state == STATE_ENTRY;
   assign trim_enable = state == STATE_TRIM;
 
   // Calibrations
@@ -309,6 +311,7 @@ module tutvane_logic
       .run_start,
       .lock_found,
       .acquire_update,
+      .entry_gear,
       .deadbeat,
       .walk,
       .walk_end,

@@ -45,8 +45,12 @@ package tutvane_pkg;
   localparam logic [6:0] HOP_CODES_PRESET = 7'd64;
 
   // Sequencer timing in reference cycles
-  localparam int BIAS_CYCLES = 16;
-  localparam int LOCK_RUN = 16;
+  // The DAC's bias settles within 110 ns of bias_en at every corner (ss_hot the slowest), and the
+  // first lock-entry measurement starts two cycles after the bias step, 140 ns after bias_en at
+  // 100 MHz.
+  localparam int BIAS_CYCLES = 12;
+  localparam int LOCK_RUN = 8;
+  localparam int LOCK_CROSSINGS = 2;
   localparam int FINE_RUN = 16;
   localparam int UNLOCK_RUN = 4;
   localparam int LOCK_TIMEOUT = 256;
@@ -82,6 +86,11 @@ package tutvane_pkg;
 
   // Trim search
   localparam int TRIM_SAMPLES = 16;
+
+  // Lock-entry update in acquisition steps. A frame measures the code in force with no latency,
+  // so its loop gain is this factor times the acquisition gain (0.13 to 0.29), which stays below
+  // one and never overshoots.
+  localparam int ENTRY_GAIN = 3;
 
   typedef enum logic [3:0] {
     STATE_OFF = 4'd0,

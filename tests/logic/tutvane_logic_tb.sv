@@ -435,20 +435,25 @@ module tutvane_logic_tb;
     int restarts;
     int dac_moves;
     int cycle;
+    int integrator_then;
     bit wrong_move;
+    bit wrong_step;
     $display("case lock-entry cadence");
     plant_mode = PLANT_FORCED;
-    forced_count = 1;
+    forced_count = 3;
     forced_garbage = 1'b1;
     start(10.0, 8'h08);
     wait_state(STATE_ENTRY, 40, taken);
 
-    // Count 1 (ring slow) at every measurement and all ones at held and restart edges. Only
-    // the measurements may move the code, so it must only rise, once a frame.
+    // Count 3 (ring slow) at every measurement and all ones at held and restart edges. Only
+    // the measurements may move the code, so it must only rise, once a frame, by ENTRY_GAIN
+    // acquisition steps for e = -3. Nine of them stay clear of the top rail.
     restarts = 0;
     dac_moves = 0;
     wrong_move = 1'b0;
+    wrong_step = 1'b0;
     dac_before = int'(dac);
+    integrator_then = int'(dut.filter.integrator);
     for (cycle = 0; cycle < 30; cycle++) begin
       @(negedge clk_ref);
       #1 if (div_rst_n === 1'b0) restarts++;
@@ -458,14 +463,19 @@ module tutvane_logic_tb;
         dac_moves++;
         if (int'(dac) < dac_before) wrong_move = 1'b1;
         if (dut.frame != FRAME_RELEASE) wrong_move = 1'b1;
+        if (int'(dut.filter.integrator) - integrator_then != ENTRY_GAIN * int'(dut.filter.integral_size[1]))
+          wrong_step = 1'b1;
       end
       dac_before = int'(dac);
+      integrator_then = int'(dut.filter.integrator);
     end
-    $display("entry_restarts = %0d in 30 cycles, dac_moves = %0d", restarts, dac_moves);
+    $display("entry_restarts = %0d in 30 cycles, dac_moves = %0d, entry_step_sixteenths = %0d", restarts,
+             dac_moves, ENTRY_GAIN * int'(dut.filter.integral_size[1]));
     check(restarts == 10, "one divider hold every three cycles");
     check(dac_moves == 9, "one update a frame, none in the first");
     check(!wrong_move, "restart codes never move the DAC, updates only after a hold");
-    check(dut.state == STATE_ENTRY, "no exit on count 1");
+    check(!wrong_step, "each entry update is ENTRY_GAIN acquisition steps");
+    check(dut.state == STATE_ENTRY, "no exit on count 3");
 
     // A measured count of 5 ends the entry after the restart in progress
     forced_count = 5;
