@@ -84,6 +84,7 @@ module tutvane_filter
   logic [10:0] integrator_hop;
   logic [10:0] run_sum;
   logic [10:0] run_mean;
+  logic [6:0] run_code;
 
   // Capture on the falling edge
   // The ones are counted ahead of the flops, in the half cycle after the TDC's outputs settle,
@@ -283,7 +284,7 @@ module tutvane_filter
 
   assign decide = fine && decide_phase;
 
-  // DAC codes of the current lock run, whose sum shifted up is their mean in 7.4 fixed point
+  // DAC codes of the current lock run and their mean, rounded to a code
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) run_sum <= '0;
     else if (run_start) run_sum <= 11'(dac);
@@ -291,9 +292,13 @@ module tutvane_filter
   end
 
   assign run_mean = (run_sum + 11'(dac)) << (FRACTION - $clog2(LOCK_RUN));
+  assign run_code = 7'((run_mean + 11'd8) >> FRACTION);
 
   // Integrator and DAC register
-  // The preload sets the fraction to one half so that the first steps either way are equal.
+  // The preload and the hand-over to the fine gear set the fraction to one half, so that the first
+  // steps either way are equal. A fine step is a little under a code, so the fraction decides which
+  // steps leave the code unchanged, and a fraction taken from the lock run's mean moved the model's
+  // bandwidth at 60 ps by up to 17 % from one lock to the next.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       integrator <= {DAC_PRESET, 4'b1000};
@@ -303,8 +308,8 @@ module tutvane_filter
       dac <= preload_code;
     end else if (!hold) begin
       if (lock_found) begin
-        integrator <= run_mean;
-        dac <= 7'((run_mean + 11'd8) >> FRACTION);
+        integrator <= {run_code, 4'b1000};
+        dac <= run_code;
       end else if (hop_up || hop_down || shift_apply) begin
         integrator <= integrator_hop;
         dac <= integrator_hop[10:FRACTION];
