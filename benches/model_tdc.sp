@@ -7,10 +7,13 @@
 
 * The first reference period only clears the start latch, whose state at power-up is unknown.
 * Two conversions in normal mode (trim 0, then 15) give the tap crossings and the path delays
-* into mux_out. Sixteen calibration conversions follow with the trim counting 0 to 15, and the
-* first that reads q4 low is the code at which the trim search turns. They run at cal_period,
-* which only has to let the start latch clear and q settle, to keep the run short.
-.param period=5n cal_period=2.5n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
+* into mux_out. Calibration conversions follow, a binary search over the trim as the logic makes
+* it, and the code above the last trial that read q4 high is the code at which the search turns.
+* The first calibration conversion is not read, because at ff_hot it read trim 8 low where the
+* same conversion later in the run read it high.
+* They run at cal_period, which only has to let the start latch clear, q settle and the next
+* trial reach the trim load before the next edge, to keep the run short.
+.param period=5n cal_period=3n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
 .param c0={vdd*(code-2*floor(code/2))}
 .param c1={vdd*(floor(code/2)-2*floor(code/4))}
 .param c2={vdd*(floor(code/4)-2*floor(code/8))}
@@ -52,12 +55,12 @@ Vcal ccal 0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd})
 Xinj cinj 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 Xcal ccal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
-* trim: all bits high in the second conversion, then a binary count from the first calibration on
+* trim: all bits high in the second conversion, then each trial set by the control block
 Vta ta 0 pwl(0 0 {2*period} 0 {2*period+edge} {vdd} {3*period} {vdd} {3*period+edge} 0)
-Vt0 t0 ta pulse(0 {vdd} {3*period+cal_period} {edge} {edge} {cal_period-edge} {2*cal_period})
-Vt1 t1 ta pulse(0 {vdd} {3*period+2*cal_period} {edge} {edge} {2*cal_period-edge} {4*cal_period})
-Vt2 t2 ta pulse(0 {vdd} {3*period+4*cal_period} {edge} {edge} {4*cal_period-edge} {8*cal_period})
-Vt3 t3 ta pulse(0 {vdd} {3*period+8*cal_period} {edge} {edge} {8*cal_period-edge} {16*cal_period})
+Vt0 t0 ta 0
+Vt1 t1 ta 0
+Vt2 t2 ta 0
+Vt3 t3 ta 0
 Xt0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
@@ -65,7 +68,7 @@ Xt3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
 
 * reference through 50 ohm, rising edges at period/2 + k * period, then at cal_period from the fourth
 Vref1 ref1 0 pulse(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period} 3)
-Vref2 refsrc ref1 pulse(0 {vdd} {3*period+cal_period/2-edge/2} {edge} {edge} {cal_period/2-edge} {cal_period} 16)
+Vref2 refsrc ref1 pulse(0 {vdd} {3*period+cal_period/2-edge/2} {edge} {edge} {cal_period/2-edge} {cal_period} 6)
 Rref refsrc ref_in 50
 Cpad ref_in 0 20f
 
@@ -100,11 +103,60 @@ Cq8 q8 0 5f
 
 .csparam period={period}
 .csparam cal_period={cal_period}
+.csparam edge={edge}
+.csparam vdd_level={vdd}
 
 .control
-let stop_at = 3 * period + 17 * cal_period
+* Calibration trials: the first is set just after the trim leaves all high and the others 0.2 ns
+* after the edge before them, once q4 has been read. The fifth, at code 0, runs only when every
+* trial read low.
+let stop_at = 3 * period + 6.5 * cal_period
+let set_at = 3 * period + 2 * edge
+stop when time > $&set_at
 tran 1p $&stop_at 0 20p
+let code = 0
+let step = 8
+let trial = 8
+let k = 0
+while k < 5
+  let level0 = vdd_level * (trial - 2 * floor(trial / 2))
+  let level1 = vdd_level * (floor(trial / 2) - 2 * floor(trial / 4))
+  let level2 = vdd_level * (floor(trial / 4) - 2 * floor(trial / 8))
+  let level3 = vdd_level * floor(trial / 8)
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  alter vt3 dc = $&level3
+  delete all
+  let read_at = 3 * period + (k + 2) * cal_period + 0.2e-9
+  stop when time > $&read_at
+  resume
+  meas tran level find v(q4) at=$&read_at
+  let bit = 0
+  if level > 0.5 * vdd_level
+    let bit = 1
+    let code = trial
+  end
+  echo "cal_q4 trim $&trial = $&bit"
+  let k = k + 1
+  let step = step / 2
+  if k = 4
+    if code > 0
+      let k = 5
+    end
+  end
+  let trial = code + step
+  if k = 4
+    let trial = 0
+  end
+end
+delete all
+resume
 let half = v(half)[0]
+let flip = code + 1
+if code = 0
+  let flip = bit
+end
 
 * Flop i reads 1 when stop minus start exceeds (start to tap i) minus (stop to the flops' clock).
 * Each edge is searched from 1.5 ns before its reference edge.
@@ -145,26 +197,11 @@ let ring_to_mux_ps = (t_mux_free - t_ring_free) * 1e12
 let ref_to_mux_ps = (t_mux_injected - t_ref_in) * 1e12
 let tdc_zero_ps = (t_stop - t_ref_in - t_start + t_ring_eighth) * 1e12 - ref_to_mux_ps + ring_to_mux_ps
 
-* calibration: stop minus start on one reference edge, and q4 before each next edge
+* calibration: stop minus start on one reference edge
 let from = 3 * period
 meas tran t_start when v(tdc_start)=half rise=1 td=$&from
 meas tran t_stop when v(tdc_stop)=half rise=1 td=$&from
 let cal_skew_ps = (t_stop - t_start) * 1e12
-let flip = 16
-let trimcode = 0
-while trimcode < 16
-  let read_at = 3 * period + (trimcode + 1.5) * cal_period - 0.3e-9
-  meas tran level find v(q4) at=$&read_at
-  let bit = 1
-  if level < half
-    let bit = 0
-    if flip = 16
-      let flip = trimcode
-    end
-  end
-  echo "cal_q4 trim $&trimcode = $&bit"
-  let trimcode = trimcode + 1
-end
 
 echo "tap_ps = $&tap_ps"
 echo "trim_step_ps = $&trim_step_ps"

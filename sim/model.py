@@ -44,6 +44,8 @@ BAND_FALL = 1.35
 FIT_CODES = (0, 32, 96, 127)
 FIT_EXPECT = {0: 0.72, 32: 0.87, 96: 1.02, 127: 1.06}
 OTHER_SLOWEST = 0.72
+# Band 4 at tt over its code 64, the shape with which the bands to fit are chosen from code 64 alone
+TYPICAL_SHAPE = {0: 0.817, 32: 0.927, 64: 1.0, 96: 1.051, 127: 1.088}
 NO_LOCK_US = 99
 
 # The band search's counts and the gain rule of the logic (rtl/tutvane_pkg.sv)
@@ -363,21 +365,36 @@ def fit_jobs(band, f64):
     return [(band, code, f64 * FIT_EXPECT[code]) for code in FIT_CODES]
 
 
+def likely_kept(f64, targets):
+    """Bands that the band search would keep for the targets, judged from code 64 alone with every
+    band given the typical shape. A target that no band holds takes the band nearest it."""
+    filled, _ = fill_bands({band: {64: value} for band, value in f64.items()})
+    shape = band_curve(TYPICAL_SHAPE)
+    table = np.array([shape * filled[band][64] for band in range(BANDS)])
+    kept = set()
+    for target in targets:
+        try:
+            kept.add(lock_band(table, target / RATIO))
+        except ModelError:
+            kept.add(min(f64, key=lambda band: abs(f64[band] - target)))
+    return kept
+
+
 def survey_line(corner, folder, targets):
-    """Code 64 in every band, then more codes in the bands nearest the targets and in any band the
-    search keeps besides them."""
+    """Code 64 in every band, then more codes in the bands that the search is likely to keep and in
+    any band it keeps besides them."""
     jobs = [(band, 64, FIRST_MHZ if band == 0 else 0.0) for band in range(BANDS)]
     points, cpu = line_run(corner, folder / "line", jobs)
-    nearest = {min(range(BANDS), key=lambda band: abs(points[band][64] - target)) for target in targets}
+    likely = likely_kept({band: codes[64] for band, codes in points.items()}, targets)
     more, more_cpu = line_run(corner, folder / "line_fit",
-                              [job for band in sorted(nearest) for job in fit_jobs(band, points[band][64])])
+                              [job for band in sorted(likely) for job in fit_jobs(band, points[band][64])])
     merge_points(points, more)
     return fit_kept(corner, folder, points, targets, cpu + more_cpu)
 
 
 def search_line(corner, folder, target):
     """The bands that the band search visits for one target at code 64, its two candidates, and more
-    codes in the candidate nearest the target and in the one it keeps. Each step is a run of its
+    codes in the candidate it is likely to keep and in the one it keeps. Each step is a run of its
     own, since it depends on the last."""
     points, cpu = {}, 0.0
     f64 = {}
@@ -396,8 +413,10 @@ def search_line(corner, folder, target):
     searched, neighbour = band_bracket(f64, target)
     if searched is None:
         raise ModelError("model.py: the band search's bands were not all measured")
-    nearest = min((searched, neighbour), key=lambda band: abs(f64[band] - target))
-    more, more_cpu = line_run(corner, folder / "line_fit", fit_jobs(nearest, f64[nearest]))
+    likely = likely_kept(f64, [target]).pop()
+    if likely not in (searched, neighbour):
+        likely = min((searched, neighbour), key=lambda band: abs(f64[band] - target))
+    more, more_cpu = line_run(corner, folder / "line_fit", fit_jobs(likely, f64[likely]))
     merge_points(points, more)
     return fit_kept(corner, folder, points, [target], cpu + more_cpu)
 

@@ -130,6 +130,17 @@ def test_a_kept_band_measured_at_code_64_alone_is_fitted(monkeypatch):
     assert asked == []
 
 
+def test_likely_kept_bands_from_code_64():
+    # Code 64 of every band at tt and at ss_hot (line bench). At tt the search keeps the bands
+    # nearest 600 and 800 MHz, at ss_hot it keeps the band above each, and the choice follows.
+    tt = {0: 454.2, 1: 509.4, 2: 577.9, 3: 657.0, 4: 774.7, 5: 876.2, 6: 991.0, 7: 1108.4}
+    ss_hot = {0: 323.2, 1: 365.4, 2: 417.3, 3: 479.4, 4: 569.1, 5: 652.8, 6: 750.4, 7: 850.7}
+    assert model.likely_kept(tt, [600.0, 800.0]) == {2, 4}
+    assert model.likely_kept(ss_hot, [600.0, 800.0]) == {5, 7}
+    # a target that no band holds takes the nearest band
+    assert model.likely_kept(tt, [300.0]) == {0}
+
+
 def chords(points, default=lambda band: (300 + 200 * band, 320 + 200 * band)):
     """8 x 128 table, straight through {band: (MHz at code 16, MHz at code 112)}."""
     table = np.zeros((8, 128))

@@ -25,16 +25,18 @@ The logic runs on clk_ref, the buffered reference, at 75 to 100 MHz. After reset
 | State | Code | Outputs | Exit |
 |---|---|---|---|
 | off | 0 | everything off, `div_rst_n` low | next cycle |
-| bias | 1 | `bias_en` high, DAC at dac_preset | 16 cycles, then band search, or lock entry when skip_cal is set without gain_count |
+| bias | 1 | `bias_en` high, DAC at dac_preset | 12 cycles, then band search, or lock entry when skip_cal is set without gain_count |
 | band | 2 | injection off, band and DAC code as the search sets them | band kept (lock entry with skip_cal), else cal_fail |
 | trim | 3 | `cal` high, injection off, DAC at dac_preset | trim found, else cal_fail |
 | entry | 4 | `inj_en` high, `div_rst_n` low one cycle in three | a measured count of 4 or 5 |
-| acquire | 5 | filter on the eight-tap error | 16 codes at count 4 or 5 with three crossings of `q[4]` |
+| acquire | 5 | filter on the eight-tap error | 8 codes at count 4 or 5 in which `q[4]` crossed and crossed back |
 | fine | 6 | bang-bang filter on `q[4]`, gate still closed | 16 cycles with the code on two adjacent values and `q[4]` seen both ways |
 | locked | 7 | `locked` and `gate_en` high | loss of lock, then band search again, or a band hop |
 | lost | 8 | injection and gate off, DAC held | reference back for 8 cycles |
 | fail | 9 | injection and gate off, cal_fail set | restart or reset |
 | hop | 10 | injection off, `locked` and `gate_en` high | phase back at zero, then locked, or a time-out of 256 cycles, which is a loss of lock |
+
+The bias step lasts 12 cycles. The DAC's bias settles within 110 ns of `bias_en` at every corner (ss_hot the slowest, doc/notes/dac_startup.md), and the first lock-entry measurement starts two cycles after the step, 140 ns after `bias_en` at 100 MHz. In the transistor loop at ss_hot the free ring's eight-period error was within 5 ps of its final value by then.
 
 Entry, acquire and fine share one time-out of 256 cycles, counted from the first lock-entry frame. At the time-out the logic moves to the other band candidate (band, dac_preset and a new trim search) if that candidate also bracketed the target, and otherwise sets cal_fail. Four consecutive codes at count 0 or 8 in acquire or fine send the logic back to lock entry without resetting the time-out.
 
@@ -76,13 +78,15 @@ We restart once every three reference edges. Each lock-entry frame is three cycl
 | release | high | restart: the ring restarts from this edge, code discarded |
 | wait | high | measurement: eight free ring periods after the restart |
 
-The measurement edge is the first edge of the next frame's hold cycle, and `div_rst_n` falls at the same falling edge that captures its code. The filter updates once per frame, on the rising edge that ends the hold cycle, with the acquisition gains. The new code then runs for a whole cycle before the next restart, so every measurement sees the code set by the frame before. The first frame has no measurement. When a measured count is 4 or 5, the frame in progress finishes its restart and the logic goes to acquire, whose first update uses the code of the first edge after that restart. With skip_entry set, the logic goes to acquire after the first frame, so the divider is still restarted once on a reference edge.
+The measurement edge is the first edge of the next frame's hold cycle, and `div_rst_n` falls at the same falling edge that captures its code. The filter updates once per frame, on the rising edge that ends the hold cycle, by three acquisition steps (ENTRY_GAIN). The new code then runs for a whole cycle before the next restart, so every measurement sees the code set by the frame before. A frame's loop therefore has no latency, and its gain is three times the acquisition gain, 0.4 to 0.9 for the 0.13 to 0.29 that the gains allow, so it converges without overshoot. With one acquisition step a frame the tt loop needed six frames from its 300 ps start, and with three it needs about three. Five steps (a gain of one at the typical corner) would overshoot at the corners where the acquisition gain is highest. The first frame has no measurement. When a measured count is 4 or 5, the frame in progress finishes its restart and the logic goes to acquire, whose first update uses the code of the first edge after that restart. With skip_entry set, the logic goes to acquire after the first frame, so the divider is still restarted once on a reference edge.
 
 The cadence was checked once on transistors: benches/loop.sp at tt (schematic, band 5, dac_preset 38, 96 cycles, run folder build/runs/logic/loop_entry_tt), copied with one more register write of control = 0x08 so that the logic skips its searches, with the logic of this branch in d_cosim. Lock entry began at edge 19. The held edges (20, 23, 26, 29) and the restart edges (21, 24, 27, 30) read all ones, the measurement edges read counts of 2, 3, 3 and 4, and the code moved once a frame (38, 41, 43, 45, 46). After the count of 4 the logic acquired, and it declared lock at edge 85 after 16 cycles on codes 51 and 52. Once the gate opened the code settled on 52 and 53 to the end of the run. The run took 1109 s of ngspice CPU time on a loaded machine.
 
 ### Fine gear and lock
 
-In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 16 codes at 4 or 5 with three crossings. On the edge that completes the run the integrator is loaded with the mean DAC code of the run, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed.
+In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 8 codes at 4 or 5 in which the count crossed back as well, so the gear is seen dithering about the threshold. With two cycles of latency the acquisition dither has a period of about six cycles, so the second crossing comes three or four codes into the run. On the edge that completes the run the integrator is loaded with the run's mean code, rounded, with the fraction at one half, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed. The fine gear then has 16 cycles to settle before lock, so the run only has to centre its mean within a code or so.
+
+The fraction matters because a fine step (ki_fine/16) is a little less than a code, so the fraction decides which of a run of steps leaves the DAC code where it is. When the integrator took the mean with its fraction, the model's 60 ps transfer at 100 MHz and tt gave a bandwidth of 2.90 to 3.57 MHz depending on the lock (five presets, `sim/model.py` cases on the tt parameters), and with the fraction at one half it gives 3.50 to 3.56 MHz for the same presets, as the logic with the 16-code run did.
 
 The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. On the model, a step above half a code can also dither over three codes, because the DAC changes 300 ps into the cycle that the next decision judges, so with ki_fine above 8 three adjacent codes count as settled (the band search only sets such steps where a code is small). Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values (three with ki_fine above 8) and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
 
@@ -126,7 +130,8 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 
 | Gear | Error | Integral step per update | Proportional term | Updates |
 |---|---|---|---|---|
-| entry, acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | once a frame in entry, every edge otherwise |
+| entry | e = 2·count − 9 | 3 · ki_acq · scale · e / 128 | none | once a frame |
+| acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | every edge |
 | fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
 | hop, deadbeat | phase, 2·count − 9 | 5 · ki_acq · scale · e / 128 | none | second edge of a hop |
 | hop, walk | phase, 2·count − 9 | ki_acq · scale · e / 512 | 1.5 (2.5 at count 0 or 8) · ki_acq · scale · e / 128 | every edge |
@@ -222,8 +227,8 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | Case | Checks |
 |---|---|
 | registers | presets, every writable register read back, read-only registers unchanged by writes, restart strobe |
-| cold start at 100 and 75 MHz | 16-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, slope count within two of the plant's and ki_fine and the mantissa from it, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
-| lock-entry cadence | one divider hold in three cycles, one update a frame and none in the first, restart codes never used, exit on a measured count of 5 |
+| cold start at 100 and 75 MHz | 12-cycle bias step, band search kept band (one case where both candidates bracket, one where only the neighbour does), bracketing counts, preset within 250 ps, slope count within two of the plant's and ki_fine and the mantissa from it, trim at the largest code with the centre flop early, lock, gate closed before lock, locked code on two values, no false loss of reference |
+| lock-entry cadence | one divider hold in three cycles, one update of three acquisition steps a frame and none in the first, restart codes never used, exit on a measured count of 5 |
 | acquisition gear | sign, two-cycle latency, per-band mantissa, both rails, hold, return to entry after four saturated codes |
 | fine-gear dither | δ = 22 and 31 ps, static errors from −12 to +6 ps, 100 and 75 MHz: exactly two adjacent codes from the first locked cycle, spread within max(7δ/8, \|e\| + δ/2) |
 | fine gains | every ki_fine from 1 to 15 with kp_fine 0 and 1 locks on two adjacent codes |
