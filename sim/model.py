@@ -44,8 +44,10 @@ BAND_FALL = 1.35
 FIT_CODES = (0, 32, 96, 127)
 FIT_EXPECT = {0: 0.72, 32: 0.87, 96: 1.02, 127: 1.06}
 OTHER_SLOWEST = 0.72
-# Band 4 at tt over its code 64, the shape with which the bands to fit are chosen from code 64 alone
-TYPICAL_SHAPE = {0: 0.817, 32: 0.927, 64: 1.0, 96: 1.051, 127: 1.088}
+# Band 3 at tt over its code 64, the shape with which the bands to fit are chosen from code 64 alone.
+# With it the choice matched the band search at all five corners, where band 4's shape took band 3
+# for 600 MHz at tt, whose band 2 has its lock code close to the flat-top bound.
+TYPICAL_SHAPE = {0: 0.809, 32: 0.922, 64: 1.0, 96: 1.055, 127: 1.094}
 NO_LOCK_US = 99
 
 # The band search's counts and the gain rule of the logic (rtl/tutvane_pkg.sv)
