@@ -1,4 +1,6 @@
 * Line band table, ring closed through refbuf with its loads, schematic
+* The figures need codes 0 and 127 of every band. table=1 adds code 64 for the band table.
+.param table=0
 .include "header.spice"
 .include "design.spice"
 .option method=trap
@@ -53,11 +55,16 @@ Cw_clk_div clk_div 0 2f
 Cout clk_out 0 250f
 
 .ic v(mux_out)=0
+.csparam table={table}
 
 .control
-let codes = vector(3)
-compose codes values 0 64 127
-let f = vector(24)
+if table > 0
+  compose codes values 0 64 127
+else
+  compose codes values 0 127
+end
+let per_band = length(codes)
+let f = vector(8 * per_band)
 * Long enough for seven edges of band 0 at code 0 at the slowest corner (about 250 MHz at ss_cold)
 let span = 50e-9
 let step = 20e-12
@@ -70,7 +77,7 @@ while b < 8
   alter vk1 dc=$&level1
   alter vk2 dc=$&level2
   let j = 0
-  while j < 3
+  while j < per_band
     let code = codes[j]
     let rest = code
     let bit = 0
@@ -81,7 +88,7 @@ while b < 8
       alter $source dc=$&level
       let bit = bit + 1
     end
-    let n = 3 * b + j
+    let n = per_band * b + j
     set last = $curplot
     tran $&step $&span 0 $&step
     meas tran t2 when v(ring)=0.9 rise=2
@@ -108,15 +115,16 @@ while b < 8
 end
 
 * figures
+let top = per_band - 1
 let f_low_mhz = f[0]
-let f_high_mhz = f[23]
+let f_high_mhz = f[8 * per_band - 1]
 let overlap_pct = 1000
 let b = 0
 while b < 7
-  let low = 3 * b
-  let high = 3 * b + 3
-  let shared = f[low + 2] - f[high]
-  let narrower = min(f[low + 2] - f[low], f[high + 2] - f[high])
+  let low = per_band * b
+  let high = per_band * b + per_band
+  let shared = f[low + top] - f[high]
+  let narrower = min(f[low + top] - f[low], f[high + top] - f[high])
   let share = 100 * shared / narrower
   let next = b + 1
   echo "bands $&b and $&next: overlap $&share %"

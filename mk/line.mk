@@ -7,7 +7,7 @@ CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 .PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle dac_settle_cases line_crossings
 
 line_bands:
-	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --out $(LINE_RUNS)/line_bands_$(CORNER)
+	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --param table=1 --out $(LINE_RUNS)/line_bands_$(CORNER)
 
 # BAND and CODE pick another point than band 7 at code 127
 ring_speed:
