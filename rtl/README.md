@@ -86,7 +86,7 @@ The cadence was checked once on transistors: benches/loop.sp at tt (schematic, b
 
 In acquire the filter updates on every edge with the odd error e = 2·count − 9. A lock run starts at the first crossing of `q[4]`'s threshold and needs 8 codes at 4 or 5 in which the count crossed back as well, so the gear is seen dithering about the threshold. With two cycles of latency the acquisition dither has a period of about six cycles, so the second crossing comes three or four codes into the run. On the edge that completes the run the integrator is loaded with the run's mean code, rounded, with the fraction at one half, the filter holds it over the next edge, and the logic moves to fine on that edge, still with the gate closed. The fine gear then has 16 cycles to settle before lock, so the run only has to centre its mean within a code or so.
 
-The fraction matters because a fine step (ki_fine/16) is a little less than a code, so the fraction decides which of a run of steps leaves the DAC code where it is. When the integrator took the mean with its fraction, the model's 60 ps transfer at 100 MHz and tt gave a bandwidth of 2.90 to 3.57 MHz depending on the lock (five presets, `sim/model.py` cases on the tt parameters), and with the fraction at one half it gives 3.50 to 3.56 MHz for the same presets, as the logic with the 16-code run did.
+The fraction matters because a fine step (ki_fine/16) is less than a code, so the fraction decides which of a run of steps leaves the DAC code where it is. When the integrator took the 8-code mean with its fraction, the model's 60 ps transfer at 100 MHz and tt gave a bandwidth of 2.90 to 3.57 MHz depending on the lock path, and with the fraction at one half it gives 3.50 to 3.56 MHz, as the 16-code run did. At other corners the bandwidth at a large amplitude still moves with the state that lock leaves, with either run (doc/notes/logic_fine_fraction.md).
 
 The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. On the model, a step above half a code can also dither over three codes, because the DAC changes 300 ps into the cycle that the next decision judges, so with ki_fine above 8 three adjacent codes count as settled (the band search only sets such steps where a code is small). Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values (three with ki_fine above 8) and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
 
