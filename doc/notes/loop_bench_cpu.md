@@ -32,9 +32,146 @@ run of commit 0ff5f5f the sign-off's spec group took 1822 s instead of 1889 s, a
 (2455 s) and 182 CPU-minutes, with the same figures at every corner. The loops took 1281 to 1489 s of
 wall time a corner, well inside their 60-minute time-out.
 
+## Where the time goes
+
+The file times in build/signoff/tutvane/spec of that run show that the order of the benches in
+signoff/tutvane.toml decides nothing. The sign-off starts its runs in the order of the locked rows,
+eight at a time, so the line bench at five corners and the model bench at three went first, and the
+loops started 189 to 306 s in, as line and model runs ended. The spec group ended with the ff_cold
+loop at 1822 s, and the faults took 552 s after it, the model bench at five corners on two cores for
+dac_resistor_half. Everything that the line and model benches cost therefore adds to the wall time
+twice, once before the loops start and once in the fault tail.
+
+At tt the loop ran 105 reference cycles: about 3 before the bias step, 16 in it, 18 in six
+lock-entry frames, 14 converging in acquisition, 17 in the lock run, 17 in the fine gear, 8 held
+and 11 around the step (build/signoff/tutvane/spec/loop/tt/command.log of that run).
+
+## Attempt 4: a shorter lock sequence
+
+Three changes to the logic, each kept as design (rtl/README.md):
+
+- Lock entry updates by three acquisition steps a frame (ENTRY_GAIN). A frame measures the code in
+  force with no latency, so its loop gain is three times the acquisition gain, 0.4 to 0.9 for the
+  0.13 to 0.29 that the gains allow, and it never overshoots. The entry-cadence case of the logic
+  testbench now checks the size of each update, and runs at count 3 so that nine updates stay clear
+  of the rail.
+- The lock run in acquisition is 8 codes long instead of 16, and needs the count to cross back
+  once instead of three crossings, because the acquisition dither has a period of about six cycles
+  and three crossings do not always fit in 8 codes. The fine gear then takes over from the run's
+  mean code with the fraction at one half (doc/notes/logic_fine_fraction.md).
+- The bias step is 12 cycles instead of 16. The DAC settles within 110 ns of bias_en at ss_hot, the
+  slowest corner (doc/notes/dac_startup.md). In the CI run at ss_hot the free ring's eight-period
+  error was within 5 ps of its final value 140 ns after bias_en, which is where the first
+  lock-entry measurement now starts at 100 MHz.
+
+`make logic_smoke` passes with the cases changed as above, and lock from entry takes 42 cycles
+instead of 61 from ±300 ps, 48 instead of 86 from +1000 ps and 37 instead of 47 in the cold start
+at 100 MHz. `make logic_bench` gives fails = 0 and lor_periods = 3.67 (3.66 before), `make
+logic_reset` x_outputs = 0, and `make cosim_smoke` lock_codes = 28, 8 fewer than the 36 of the
+16-code run, as expected.
+
+The tt loop on this branch (`python3 sim/loop.py --corner tt --out build/runs/cpu/loop_tt`,
+transistors, schematic) locked at cycle 61 instead of 85 and ran 81 cycles instead of 105, with the
+same band, start code and trim. The same bench on main (build/runs/cpu/base_loop_tt) gave the CI
+run's figures exactly.
+
+| Run | Cycles | Lock at | lock_cycles | dj_pp_ps | agree_pct | power_mw | blocks_cpu_s | loop_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| build/runs/cpu/base_loop_tt (main) | 105 | 85 | 20 | 36.29 | 8.8 | 5.231 | 199.2 | 1109.3 |
+| build/runs/cpu/loop_tt | 81 | 61 | 20 | 41.02 | 13.4 | 5.237 | 224.2 | 996.4 |
+
+The CPU seconds are from a machine that ran two to six other simulations at the same time, and the
+second run had the heavier load (12.3 CPU-s a cycle against 10.6), so the cycle count is the fairer
+measure of the saving: 23 % of the loop. dj_pp_ps and agree_pct moved because the step met the fine
+gear's dither at another point. The largest period is the injected period of the first locked
+cycle (1272.6 ps) and the smallest 1234.9 ps, in the dither at codes 83 to 86, which spans −14 to
++32 ps of error as it did on main (−7 to +39 ps). doc/notes/loop_timestep.md found 5 to 9 ps of
+spread between runs that rest on another pair of codes.
+
+## Attempt 5: cheaper block benches
+
+- The TDC bench (benches/model_tdc.sp) searched the trim by sixteen calibration conversions. It now
+  makes the logic's binary search in four (five when every trial reads low), changing the trim
+  between conversions from the control block, and leaves the first calibration conversion unread:
+  at ff_hot that conversion read trim 8 low where the same trim later in the run reads high. At all
+  five corners every printed figure is the same as before to 0.04 ps, cal_flip_trim included, and
+  the bench took 23 to 31 s of CPU instead of 40 to 44 s (copies of the CI run's tdc folders, run
+  folders build/runs/cpu/exp/t2_C_new and t2_C_old, run one at a time, old and new in turn).
+- The model and loop benches fitted four more codes in the band nearest each target at code 64, and
+  then a further four in the band that the search keeps when it was another. At ss_hot and ss_cold
+  the search keeps the band above the nearest one, so both were fitted. The bands to fit are now
+  judged from the code-64 survey with the shape of band 3 at tt, which picks the kept band at all
+  five corners in the CI run's surveys, for the model bench and for the loop bench's search. The
+  model bench measures 19 line points instead of 27 at ss_hot and ss_cold, and the loop bench 8
+  instead of 12 there. At tt, 75 MHz, bands 2 and 3 are so close in the search's comparison that
+  the third band is still fitted (23 points, as before).
+
+The model bench's figures at tt are the same with the old and new block benches on the new logic
+(build/runs/cpu/modelA_tt and modelB2_tt, model), and so are their parameter files.
+
+## Attempt 6: the line bench
+
+benches/line_bands.sp measured every band at codes 0, 64 and 127, but its three figures use codes 0
+and 127 only. It now runs 16 points instead of 24, and `make line_bands` adds code 64 back for the
+band table (`--param table=1`). At tt the figures are unchanged (f_low_mhz 354.142, f_high_mhz
+1170.29, overlap_pct 45.2404, `python3 sim/run.py benches/line_bands.sp --corner tt --out
+build/runs/cpu/line_tt`, schematic) for 116.7 s of CPU against 172.9 s in the CI run.
+
+## The loop at five corners
+
+With attempts 4 to 6 together the loop bench was run once at every corner, the five at the same
+time on a machine that ran four to six other simulations besides (`python3 sim/loop.py --corner C
+--out build/runs/cpu/loop5_C`, transistors, schematic with estimated wire loads). Band, start code
+and trim came out as in the CI run at every corner.
+
+| Corner | Band, preset, trim | Cycles (CI run) | Lock at (CI run) | lock_cycles | dj_pp_ps (CI run) | agree_pct (CI run) | power_mw | blocks_cpu_s | loop_cpu_s | wall_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 68, 8 | 81 (105) | 61 (85) | 20 | 41.02 (36.29) | 13.4 (8.8) | 5.237 | 220.7 | 1060.5 | 1355 |
+| ss_hot | 7, 12, 12 | 76 (96) | 56 (76) | 20 | 46.26 (59.00) | 9.6 (12.7) | 3.319 | 238.4 | 907.3 | 1219 |
+| ss_cold | 7, 18, 4 | 80 (98) | 60 (78) | 20 | 25.61 (28.58) | 9.1 (9.5) | 3.314 | 223.6 | 1115.9 | 1410 |
+| ff_cold | 2, 57, 4 | 78 (104) | 58 (84) | 20 | 21.35 (27.53) | 8.5 (8.1) | 6.622 | 247.5 | 1129.7 | 1446 |
+| ff_hot | 3, 42, 12 | 87 (111) | 67 (91) | 20 | 27.88 (61.91) | 9.3 (14.2) | 6.149 | 224.8 | 1148.8 | 1448 |
+
+Every corner now runs 20 to 26 cycles fewer, and lock, deterministic jitter and the model's
+agreement are met at all five. At ff_hot the first cycle after the step now ends 7 ps early
+instead of 30 ps, so its injected period no longer sets the figure. At ss_hot the largest spread
+is in the fourth locked cycle, where the fine gear still visits code 24 of its three-code dither
+(ki_fine 14) with an error of −27 ps. The CPU seconds are higher than the CI run's for fewer cycles
+(12.0 to 13.2 CPU-s a cycle against about 10.6), because this machine carried more load.
+
+## Expected CI time
+
+From the CI run of commit 0ff5f5f and the figures above, with the loop at about 11 CPU-s a cycle
+under the sign-off's own load:
+
+| Part | CI run of 0ff5f5f | Expected |
+|---|---|---|
+| builds and tests before the sign-off | about 80 s | about 80 s |
+| line and model runs before the last loop starts | 306 s | about 200 s, the line bench at two thirds |
+| loop bench at the slowest corner | 1544 s (ff_cold, 104 cycles) | about 1200 s (ff_hot, 225 s of blocks and 87 cycles) |
+| faults (the model bench at five corners on two cores) | 552 s | about 450 s |
+| whole | 2455 s (40 min) | about 1930 s (32 min) |
+
+This is still over 30 minutes before the drawn TDC adds its benches. The TDC's 100 mismatch samples
+and its linearity bench come after the loop rows in the locked file, so they start once the loops
+run and fill the three cores that the loops leave free, which costs no wall time as long as their
+sum stays under about 3 × 1000 core-seconds. The TDC's analog configuration adds its 8 minutes only
+if it runs after the models configuration.
+
 ## Next
 
-The loop spends about 16 cycles in the bias step, 18 in six lock-entry frames, 19 in acquisition, 25
-in the fine gear before lock, 8 held and 11 around the step (tt). A lock-entry update larger than one
-acquisition step a frame, a shorter hold before the step, and a lower start error are the candidates
-that leave the integration alone.
+- .ci/run (or the top Makefile's `signoff` target) can start `signoff run signoff/tutvane_tdc.toml`
+  beside the models configuration, with two cores, instead of after it. Its DRC, LVS and extraction
+  then overlap the loops' tail, where three cores are idle.
+- benches/trim_search.sp, which the loop bench runs on the core before the loop, takes 82 s at tt for
+  four conversions 10 ns apart at a 10 ps step. Conversions at the 3 ns cadence of the TDC bench would
+  cut it to about 30 s on the critical path of every corner.
+- The loop deck releases rst_n at 5.1 ns, after the first reference edge at 2 ns, so the reset
+  synchroniser takes one edge more than it needs. Releasing it at 1 ns saves one cycle.
+- The acquisition gear now takes 11 to 17 cycles to creep through count 4, whose bin is up to 150 ps
+  wide at ff_hot, at less than a code a cycle. A larger step at the edges of the bin would shorten it,
+  but the gear's gain near lock sets the bandwidth, so that needs the model's transfer at every corner.
+- The model bench's ring measurements at reltol 2e-4 instead of 1e-4 cost 24 % less (four jobs of
+  band 4 at tt, build/runs/cpu/exp/rt_2e-4) and read 0.09 to 0.19 % low, about one code of lock code
+  and 0.5 % of slope. This would shorten the fault tail by about 110 s, but it leaves the accuracy of
+  doc/notes/model_line_accuracy.md, so it has not been taken.
