@@ -168,8 +168,8 @@ if it runs after the models configuration.
   cut it to about 30 s on the critical path of every corner.
 - The loop deck releases rst_n at 5.1 ns, after the first reference edge at 2 ns, so the reset
   synchroniser takes one edge more than it needs. Releasing it at 1 ns saves one cycle.
-- The acquisition gear now takes 11 to 17 cycles to creep through count 4, whose bin is up to 150 ps
-  wide at ff_hot, at less than a code a cycle. A larger step at the edges of the bin would shorten it,
+- The acquisition gear now takes 11 to 17 cycles to creep through count 4, which these runs read at
+  errors of up to 120 ps (tt, ff_hot) and 230 ps (ss_hot in the CI run), at less than a code a cycle. A larger step at the edges of the bin would shorten it,
   but the gear's gain near lock sets the bandwidth, so that needs the model's transfer at every corner.
 - The model bench's ring measurements at reltol 2e-4 instead of 1e-4 cost 24 % less (four jobs of
   band 4 at tt, build/runs/cpu/exp/rt_2e-4) and read 0.09 to 0.19 % low, about one code of lock code
