@@ -115,7 +115,9 @@ benches/line_bands.sp measured every band at codes 0, 64 and 127, but its three 
 and 127 only. It now runs 16 points instead of 24, and `make line_bands` adds code 64 back for the
 band table (`--param table=1`). At tt the figures are unchanged (f_low_mhz 354.142, f_high_mhz
 1170.29, overlap_pct 45.2404, `python3 sim/run.py benches/line_bands.sp --corner tt --out
-build/runs/cpu/line_tt`, schematic) for 116.7 s of CPU against 172.9 s in the CI run.
+build/runs/cpu/line_tt`, schematic) for 116.7 s of CPU, against 178.5 s for the whole table on the
+same machine (`make line_bands CORNER=tt`, run folder build/runs/cpu/line_bands_tt), which prints the
+same three figures.
 
 ## The loop at five corners
 
