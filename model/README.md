@@ -114,18 +114,27 @@ clk_out, in divided periods measured while the reference is away.
 
 ## Results
 
-Each row is one run of `python3 sim/model.py --corner C --out build/runs/model/f_C` (the same as
-`make model CORNER=C` with another run folder), model on the schematic blocks' benches at that
-corner, with the DAC's gain-of-four mirrors (doc/notes/dac_settling.md). bw_mhz is given at 40 and
-60 ps for 75 MHz, then for 100 MHz. The runs shared the machine with about twelve other simulations.
+Each row is one run of `python3 sim/model.py --corner C --out build/runs/cpu/model_C` (the same as
+`make model CORNER=C` with another run folder; at tt the folder is build/runs/cpu/modelB2_tt), model
+on the schematic blocks' benches at that corner, with the lock entry of three acquisition steps a
+frame, the 8-code lock run and the 12-cycle bias step (rtl/README.md). bw_mhz is given at 40 and
+60 ps for 75 MHz, then for 100 MHz. The runs shared the machine with four to six other simulations.
 
 | Corner | lock_us 75, 100 MHz | bw_mhz | peaking_db | lor_periods, worst | fails | spice_cpu_s |
 |---|---|---|---|---|---|---|
-| tt | 0.881, 0.681 | 6.02, 4.12, 5.31, 3.53 | 0.75 | 3.66 | 0 | 261.0 |
-| ss_hot | 0.761, 0.551 | 6.05, 4.25, 4.96, 3.77 | 0.58 | 3.67 | 0 | 339.8 |
-| ss_cold | 0.814, 0.591 | 5.41, 3.55, 5.74, 4.11 | 0.66 | 3.66 | 0 | 290.4 |
-| ff_cold | 0.867, 0.741 | 5.18, 3.51, 5.53, 3.77 | 0.74 | 3.68 | 0 | 231.9 |
-| ff_hot | 1.067, 0.711 | 7.11, 3.90, 5.39, 3.60 | 0.50 | 3.66 | 0 | 197.3 |
+| tt | 0.561, 0.441 | 6.08, 4.11, 5.27, 3.56 | 0.75 | 3.67 | 0 | 184.3 |
+| ss_hot | 0.547, 0.411 | 7.27, 4.10, 6.92, 4.06 | 0.51 | 3.68 | 0 | 232.7 |
+| ss_cold | 0.601, 0.431 | 5.38, 3.62, 5.88, 4.08 | 0.74 | 3.68 | 0 | 203.1 |
+| ff_cold | 0.534, 0.511 | 3.27, 2.89, 5.26, 3.44 | 0.70 | 3.67 | 0 | 223.8 |
+| ff_hot | 0.627, 0.491 | 4.57, 3.34, 5.22, 3.71 | 0.22 | 3.68 | 0 | 203.8 |
+
+Lock from the preset now takes 0.41 to 0.63 us, against 0.55 to 1.07 us with the lock entry of one
+acquisition step a frame. The bandwidth at 40 and 60 ps depends on the state in which lock leaves
+the fine gear's integrator, so it moves when the lock path does (doc/notes/logic_fine_fraction.md).
+At ff_cold and 75 MHz it reads 3.27 and 2.89 MHz here against 5.18 and 3.51 MHz before. On the
+logic before this change the same parameters gave 2.0 to 6.1 MHz at 40 ps with the trim one code
+either side of the searched one (run folders build/runs/cpu/exp/bw_ff_cold_t1 and _t3, model), so
+the 2 MHz bound is closest at ff_cold with either logic.
 
 Every row of the model holds at every corner. Before the DAC change the ramp's end check failed at
 ff_cold, because its second band hop (band 3 to 4) came 1.2 us before the ramp ended and the phase walk
@@ -149,10 +158,10 @@ before the benches were shortened and 6.47 MHz after, while the line table moved
 and the TDC figures by 0.01 ps. At ss_hot and 100 MHz the search keeps band 7, while band 6 is
 nearer 800 MHz at code 64. Band 7 used to take band 6's shape and is now fitted on its own five
 codes, which puts its lock code at 18.1 rather than 23.5 and the bandwidth at 40 ps at 8.24 MHz
-rather than 5.59 MHz. With the new DAC the largest is 7.11 MHz (ff_hot, 75 MHz, 40 ps).
+rather than 5.59 MHz. With the new DAC and the present logic the largest is 7.27 MHz (ss_hot, 75 MHz, 40 ps).
 
 `make logic_bench` (model on model/tutvane_tt.params) prints fails = 0, x_outputs = 0 and
-lor_periods = 3.66. A preset 1000 ps early lies beyond band 4's reach at tt, so the logic bench
+lor_periods = 3.67. A preset 1000 ps early lies beyond band 4's reach at tt, so the logic bench
 takes the neighbouring band that holds both the target and the preset. On a copy with
 tests/faults/filter_sign.patch it prints fails = 18.
 
