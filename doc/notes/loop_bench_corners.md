@@ -141,3 +141,15 @@ shortest period is 1228.5 ps, in a cycle of the dither at codes 51 to 53 where t
 The power at tt rose from 3.1 mW (attempt 4) to 5.2 mW with these blocks. The DAC's new mirrors
 draw about 0.9 mA at ss_hot (doc/notes/dac_settling.md), and the split between blocks was not
 measured. It stays inside 11 mW at every corner.
+
+## Attempt 8: the shorter lock sequence
+
+With the logic of doc/notes/loop_bench_cpu.md (attempt 4: lock entry at three acquisition steps a
+frame, an 8-code lock run handing over with the fraction at one half, a 12-cycle bias step) and the
+blocks of attempt 7, every corner locks 20 to 26 cycles sooner, and deterministic jitter is met at
+all five, 21.35 to 46.26 ps (`python3 sim/loop.py --corner C --out build/runs/cpu/loop5_C`,
+transistors, schematic with estimated wire loads; the table is in that note). At ff_hot the first
+cycle after the 300 ps step now ends 7 ps early, so its injected period no longer sets the figure
+(27.88 ps against 61.91 ps). At ss_hot the hand-over no longer runs a cycle 32 ps fast, and the
+figure is set in the fourth locked cycle, where the three-code dither visits code 24 at −27 ps
+(46.26 ps against 59.00 ps). The stretch limit of 40 ps is met at ss_cold, ff_cold and ff_hot.
