@@ -150,6 +150,6 @@ blocks of attempt 7, every corner locks 20 to 26 cycles sooner, and deterministi
 all five, 21.35 to 46.26 ps (`python3 sim/loop.py --corner C --out build/runs/cpu/loop5_C`,
 transistors, schematic with estimated wire loads; the table is in that note). At ff_hot the first
 cycle after the 300 ps step now ends 7 ps early, so its injected period no longer sets the figure
-(27.88 ps against 61.91 ps). At ss_hot the hand-over no longer runs a cycle 32 ps fast, and the
+(27.88 ps against 61.91 ps). At ss_hot the cycle after lock no longer runs 32 ps fast, and the
 figure is set in the fourth locked cycle, where the three-code dither visits code 24 at −27 ps
 (46.26 ps against 59.00 ps). The stretch limit of 40 ps is met at ss_cold, ff_cold and ff_hot.
