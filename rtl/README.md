@@ -240,7 +240,7 @@ The testbench's plant works cycle by cycle. In its frequency mode the divided cl
 | band hop | a ring slowing by 0.02 % a cycle hops one band up, runs free with the gate open and `locked` high and comes back to injection; a hop step written 42 codes short runs the count and comes back too; then a jump out of range is a loss of lock |
 | loss of reference | 32 stops (high and low, 16 phases of clk_div) at 100 and 75 MHz: gate_en low 2 to 3.5 divided periods after the last edge, lor in status, resume at lock entry with the held code, relock; a loss during band search restarts from bias |
 
-The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 6.8 s):
+The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step, and drives a TDC code of 1, then 7 for eight cycles, then 1 for eight cycles, then two codes of 5 and two of 4 in turn. It prints the DAC code at every rising edge and these figures (`make cosim_smoke CORNER=tt`, logic in d_cosim with one sky130_fd_sc_hd__buf_2 on `div_rst_n`, ngspice CPU time 6.1 s):
 
 | Figure | Value |
 |---|---|
@@ -248,8 +248,8 @@ The smoke deck drives clk_ref at 100 MHz, writes control = 0x18 in the bias step
 | dac_moves_down | 1 |
 | dac_moves_up | 1 |
 | dac_step_lsb | 2.75 |
-| lock_codes | 36 |
+| lock_codes | 28 |
 | dac_changes_off_edge | 0 |
 | div_rst_low_ns | 9.97 |
 
-The deck's TDC pattern does not follow the code, so in lock the code steps between 74 and 75 on every second edge, a step of 15/16 of a code with the ki_fine preset.
+The deck's TDC pattern does not follow the code, so in lock the code steps between 90 and 91 on every second edge, a step of 15/16 of a code with the ki_fine preset. lock_codes counts the 8-code lock run, the 16 cycles of the fine gear and the edges on which each event acts one edge late.
