@@ -7,3 +7,6 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 tdc_gds:
 	$(KLAYOUT_PYTHON) layout/tdc.py $(TDC_GDS)
+
+tdc_png: tdc_gds
+	$(KLAYOUT_PYTHON) layout/tdc_png.py $(TDC_GDS) doc/tdc_layout.png
