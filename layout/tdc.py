@@ -73,8 +73,8 @@ class Row:
 
     def __init__(self, nmos_tallest, pmos_tallest, slots):
         self.n_edge = 0.5 + nmos_tallest
-        self.slot = [self.n_edge + 0.65 + TRACK_PITCH * index for index in range(slots)]
-        self.p_edge = self.slot[-1] + 0.65
+        self.slot = [self.n_edge + 0.6 + TRACK_PITCH * index for index in range(slots)]
+        self.p_edge = self.slot[-1] + 0.6
         self.height = self.p_edge + pmos_tallest + 0.5
         self.split = self.p_edge - IMPLANT
         self.nwell = self.p_edge - 0.6
@@ -92,10 +92,7 @@ def transistor(cell, row, kind, x, w, l, nets):
         y1, y2 = span(near, far)
         rect(cell, name, x1, y1, x2, y2)
 
-    reach = max(0.14, LI_PITCH - l / 2)
-    end = reach + 0.15
-    fingers = (len(nets) - 1) // 2
-    width = 2 * end + fingers * l + (fingers - 1) * 2 * reach
+    places, width = positions(x, l, nets)
     box("diff", x, x + width, 0, -w)
 
     count = int((w - 0.12 - CONTACT) / LI_PITCH + 1e-9) + 1
@@ -103,24 +100,30 @@ def transistor(cell, row, kind, x, w, l, nets):
     contacts = [margin + CONTACT / 2 + index * LI_PITCH for index in range(count)]
 
     columns = []
-    left = x + end
-    for index, net in enumerate(nets):
+    for index, (centre, net) in enumerate(zip(places, nets)):
         if index % 2 == 0:
-            centre = x + end - reach if index == 0 else left + reach
             for depth in contacts:
                 square(cell, "licon", centre, edge - sign * depth)
             near, far = contacts[0] - CONTACT / 2 - 0.08, contacts[-1] + CONTACT / 2 + 0.08
             columns.append((centre, net, span(-near, -far)))
-            left = centre + reach
         else:
-            centre = left + l / 2
-            box("poly", left, left + l, -w - 0.13, PAD[1])
+            box("poly", centre - l / 2, centre + l / 2, -w - 0.13, PAD[1])
             pad = max(l, 0.27)
             box("poly", centre - pad / 2, centre + pad / 2, *PAD)
             square(cell, "licon", centre, span(PAD_CONTACT, PAD_CONTACT)[0])
             columns.append((centre, net, span(*PAD)))
-            left += l
     return columns, width
+
+
+def positions(x, l, nets):
+    """Centres of a device's li columns, and its diffusion's width."""
+    reach = max(0.14, LI_PITCH - l / 2)
+    fingers = (len(nets) - 1) // 2
+    places, centre = [], x + 0.15
+    for index in range(len(nets)):
+        places.append(centre)
+        centre += reach + l / 2
+    return places, 0.3 + fingers * l + 2 * fingers * reach
 
 
 class Cell:
@@ -139,6 +142,29 @@ class Cell:
         self.columns += [(kind, *column) for column in columns]
         self.width = max(self.width, x + width + EDGE)
         return x + width + DIFF_GAP
+
+    def clear(self, kind, x, l, nets):
+        """True when the device's li columns pass the other row's without meeting them.
+
+        A column runs from its device to its net's track, so an nmos column and a pmos
+        column closer than a li pitch may only share a net, or run to tracks in order.
+        """
+        for place, net in zip(positions(x, l, nets)[0], nets):
+            for other, there, other_net, _ in self.columns:
+                if other == kind or abs(there - place) >= LI_PITCH - 1e-6 or net == other_net:
+                    continue
+                if "vss" in (net, other_net) or "vdd" in (net, other_net):
+                    continue
+                low, high = (net, other_net) if kind == "n" else (other_net, net)
+                if self.tracks[low] >= self.tracks[high]:
+                    return False
+        return True
+
+    def fitted(self, kind, x, w, l, nets):
+        """Place a device at the first x from here where its columns clear the other row."""
+        while not self.clear(kind, x, l, nets):
+            x += 0.01
+        return self.device(kind, round(x, 3), w, l, nets)
 
     def finish(self, edges=(), width=None):
         """Run every column to its rail or track, draw the tracks, and check li and track clearances."""
@@ -191,12 +217,15 @@ class Cell:
 
 
 # Row plans
-ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=7)
+# The tap wire and the flop input take the lowest track of their rows, and the two rows
+# share the vss rail, so each tap reaches its flop over the shortest drop. Static nets
+# lie between the tap wire and the cell's own inverted node (mid) to keep Miller
+# coupling off the taps.
+ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=6)
 ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=9)
-A_SLOTS = {"vtn": 0, "tail_n": 1, "in": 2, "out": 2, "mid": 3, "tail_p": 4, "vtp": 5}
-B_SLOTS = {"b": 0, "c": 1, "d": 2, "y": 3, "x": 4, "clk": 5, "a": 6, "qb": 7, "q": 8}
-TAP_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right"),
-             ("in", "left"), ("out", "right"), ("mid", "right")}
+A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "tail_n": 2, "mid": 3, "tail_p": 4, "vtp": 5}
+B_SLOTS = {"d": 0, "b": 1, "c": 2, "y": 3, "x": 4, "clk": 5, "a": 6, "qb": 7, "q": 8}
+BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
 
 
 def tap_cell(name, centre):
@@ -217,41 +246,36 @@ def tap_cell(name, centre):
     x = max(n_next, p_next)
     cell.device("n", x, 0.42, 0.15, ["vss", "mid", "out"])
     cell.device("p", x, 0.84, 0.15, ["tail_p", "mid", "out"])
-    return cell.finish(TAP_EDGES)
+    return cell.finish(BIAS_EDGES | {("in", "left"), ("out", "right")})
 
 
 def flop_cell():
     cell = Cell("tdc_tspc", ROW_B, B_SLOTS)
-    pairs = [
-        (("vss", "d", "x", 0.42), ("vdd", "d", "a", 0.42)),
-        (("b", "x", "y", 0.63), ("a", "clk", "x", 0.63)),
-        (("vss", "clk", "b", 0.63), ("vdd", "clk", "y", 0.63)),
-        (("b", "qb", "y", 0.84), None),
-        (("qb", "clk", "c", 0.63), None),
-        (("c", "y", "vss", 0.63), ("vdd", "y", "qb", 0.63)),
-        (("vss", "qb", "q", 0.42), ("vdd", "qb", "q", 0.84)),
-    ]
-    x = EDGE
-    for nmos, pmos in pairs:
-        step = cell.device("n", x, nmos[3], 0.15, list(nmos[:3]))
-        if pmos:
-            cell.device("p", x, pmos[3], 0.15, list(pmos[:3]))
-        x = step
+
+    # The four 0.63 um nmos of stages two and three share one diffusion.
+    x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
+    x = cell.device("n", x, 0.63, 0.15, ["y", "x", "b", "clk", "vss", "y", "c", "clk", "qb"])
+    x = cell.device("n", x, 0.84, 0.15, ["b", "qb", "y"])
+    cell.device("n", x, 0.42, 0.15, ["vss", "qb", "q"])
+
+    x = cell.fitted("p", EDGE, 0.42, 0.15, ["vdd", "d", "a"])
+    x = cell.fitted("p", x, 0.63, 0.15, ["a", "clk", "x"])
+    x = cell.fitted("p", x, 0.63, 0.15, ["y", "clk", "vdd", "y", "qb"])
+    cell.fitted("p", x, 0.84, 0.15, ["vdd", "qb", "q"])
     return cell.finish({("d", "left"), ("clk", "left"), ("clk", "right")})
 
 
 def trim_cell():
-    slots = {"vtn": 0, "trim0": 1, "tap": 2, "trim1": 3, "trim2": 4, "vtp": 5, "trim3": 6}
+    slots = {"tap": 0, "trim0": 1, "trim1": 2, "trim2": 3, "trim3": 4, "vtp": 5}
     cell = Cell("tdc_trim", ROW_A, slots)
     x = EDGE
     for bit, length in enumerate((0.23, 0.46, 0.92, 1.84)):
         x = cell.device("p", x, 0.42, length, [f"trim{bit}", "tap", f"trim{bit}"])
-    edges = {(net, side) for net in ("vtn", "vtp", "tap") for side in ("left", "right")}
-    return cell.finish(edges)
+    return cell.finish({("tap", "left"), ("tap", "right"), ("vtp", "left"), ("vtp", "right")})
 
 
 def stop_cell(replica):
-    slots = {"vtn": 0, "clk_b": 1, "rep": 2, "rep_mid": 3, "clk": 4, "vtp": 5}
+    slots = {"rep": 0, "vtn": 1, "clk_b": 2, "rep_mid": 3, "clk": 4, "vtp": 5}
     cell = Cell("tdc_stop", ROW_A, slots)
     cell.cell.insert(db.CellInstArray(replica.cell.cell_index(), db.Trans()))
     cell.origin = replica.width
@@ -266,9 +290,16 @@ def stop_cell(replica):
     x = cell.device("n", x, 0.42, 0.15, ["vss", "rep", "clk_b"])
     cell.device("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
     x = cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
+    cell.finish(BIAS_EDGES | {("rep", "left")})
 
-    edges = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right"), ("rep", "left"), ("rep_mid", "left")}
-    return cell.finish(edges)
+    # The replica's inner node reaches its load over met2, so the taps' own mid tracks stay short.
+    x1, x2, y = replica.span["mid"]
+    start = (x1 + x2) / 2
+    end = cell.span["rep_mid"][0] - 0.1
+    via(cell.cell, start, y, vertical=False)
+    met2(cell.cell, start, y, end, y)
+    via(cell.cell, end, y, vertical=False)
+    return cell
 
 
 def rail(top, y, net, x1, x2):
@@ -276,7 +307,7 @@ def rail(top, y, net, x1, x2):
     tap_implant = "psdm" if net == "vss" else "nsdm"
     x1, x2 = x1 + EDGE, x2 - EDGE
     rect(top, "tap", x1, y - 0.205, x2, y + 0.205)
-    rect(top, tap_implant, x1, y - 0.33, x2, y + 0.33)
+    rect(top, tap_implant, x1 - EDGE, y - 0.33, x2 + EDGE, y + 0.33)
     rect(top, "li", x1, y - 0.165, x2, y + 0.165)
     rect(top, "met1", x1, y - 0.24, x2, y + 0.24)
     count = int((x2 - x1 - 0.34) / LI_PITCH)
@@ -299,15 +330,16 @@ def main():
     stop = stop_cell(tap)
     top = layout.create_cell("tdc")
 
-    # Row A (taps) is mirrored onto row B (flops), so the two share the vdd rail and one well.
-    base = ROW_B.height + ROW_A.height
-    mirror = db.Trans(db.Trans.M0, 0, nm(base))
+    # Row B (flops) is mirrored under row A (taps), so the two share the vss rail.
+    middle = ROW_B.height
+    upper = db.Trans(0, nm(middle))
+    lower = db.Trans(db.Trans.M0, 0, nm(middle))
 
     def a_y(slot):
-        return base - ROW_A.slot[slot]
+        return middle + ROW_A.slot[slot]
 
     def b_y(slot):
-        return ROW_B.slot[slot]
+        return middle - ROW_B.slot[slot]
 
     def place(cell, x, transform):
         top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(nm(x), 0) * transform))
@@ -318,11 +350,11 @@ def main():
     for index in range(1, 8):
         column.append(column[-1] + (centre.width + trim.width if index == 5 else pitch))
     cells = [centre if index == 4 else tap for index in range(8)]
-    place(stop, 0, mirror)
+    place(stop, 0, upper)
     for index, cell in enumerate(cells):
-        place(cell, column[index], mirror)
+        place(cell, column[index], upper)
     trim_x = column[4] + centre.width
-    place(trim, trim_x, mirror)
+    place(trim, trim_x, upper)
 
     # tap wires, each from a cell's output across its gap to the next input, and down to its flop
     drops = []
@@ -332,39 +364,39 @@ def main():
         drops.append(drop)
         following = column[index + 1] if index < 7 else drop + 0.3
         if index != 4:
-            track(top, out_end, following, a_y(2))
-        via(top, drop, a_y(2))
-        met2(top, drop, b_y(2), drop, a_y(2))
-        via(top, drop, b_y(2))
+            track(top, out_end, following, a_y(0))
+        via(top, drop, a_y(0))
+        met2(top, drop, b_y(0), drop, a_y(0))
+        via(top, drop, b_y(0))
 
-    # bias lines across the gaps
-    for slot in (0, 5):
-        for index in range(8):
-            if index == 4:
-                continue
+    # bias lines across the gaps; vtn passes over the trim load on met2
+    for slot in (1, 5):
+        for index in range(7):
             end = column[index] + cells[index].width
-            following = column[index + 1] if index < 7 else end
-            if following > end:
-                track(top, end, following, a_y(slot))
+            if index != 4:
+                track(top, end, column[index + 1], a_y(slot))
+    over = (column[4] + centre.width - 0.3, column[5] + 0.3)
+    for x in over:
+        via(top, x, a_y(1), vertical=False)
+    met2(top, over[0], a_y(1), over[1], a_y(1))
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
     for x in flops:
-        place(flop, x, db.Trans())
-    clk_left, clk_right = flop.span["clk"][0], flop.span["clk"][1]
+        place(flop, x, lower)
     for first, second in zip(flops, flops[1:]):
-        track(top, first + clk_right, second + clk_left, b_y(5))
+        track(top, first + flop.width, second, b_y(5))
 
     # window flop, start at d and stop at clk
-    place(flop, 0, db.Trans())
+    place(flop, 0, lower)
     start_x = column[0] + 0.25
     stop_x = 0.25
-    via(top, start_x, a_y(2))
-    met2(top, start_x, b_y(2), start_x, a_y(2))
-    via(top, start_x, b_y(2))
-    track(top, flop.span["d"][1] - 0.1, start_x + 0.2, b_y(2))
-    via(top, stop_x, a_y(2))
-    met2(top, stop_x, b_y(5), stop_x, a_y(2))
+    via(top, start_x, a_y(0))
+    met2(top, start_x, b_y(0), start_x, a_y(0))
+    via(top, start_x, b_y(0))
+    track(top, flop.span["d"][1] - 0.1, start_x + 0.2, b_y(0))
+    via(top, stop_x, a_y(0))
+    met2(top, stop_x, b_y(5), stop_x, a_y(0))
     via(top, stop_x, b_y(5))
 
     # flop clock from the stop path
@@ -372,43 +404,43 @@ def main():
     via(top, clk_x, a_y(4))
     met2(top, clk_x, b_y(5), clk_x, a_y(4))
     via(top, clk_x, b_y(5))
-    track(top, clk_x, flops[0] + clk_left + 0.2, b_y(5))
+    track(top, clk_x, flops[0] + 0.2, b_y(5))
 
     # rails, wells and implants
     right = max(flops[-1] + flop.width, trim_x + trim.width, column[7] + tap.width) + 0.3
-    rail(top, 0, "vss", 0, right)
-    rail(top, ROW_B.height, "vdd", 0, right)
-    rail(top, base, "vss", 0, right)
-    rect(top, "nwell", 0, ROW_B.nwell, right, base - ROW_A.nwell)
-    rect(top, "nsdm", 0, 0.33, right, ROW_B.split)
-    rect(top, "psdm", 0, ROW_B.split, right, ROW_B.height - 0.33)
-    rect(top, "psdm", 0, ROW_B.height + 0.33, right, base - ROW_A.split)
-    rect(top, "nsdm", 0, base - ROW_A.split, right, base - 0.33)
-    for row, flip in ((ROW_B, False), (ROW_A, True)):
-        npc = (PAD_CONTACT - 0.185, PAD_CONTACT + 0.185)
+    height = middle + ROW_A.height
+    rail(top, 0, "vdd", 0, right)
+    rail(top, middle, "vss", 0, right)
+    rail(top, height, "vdd", 0, right)
+    rect(top, "nwell", 0, -0.4, right, middle - ROW_B.nwell)
+    rect(top, "nwell", 0, middle + ROW_A.nwell, right, height + 0.4)
+    rect(top, "psdm", 0, 0.33, right, middle - ROW_B.split)
+    rect(top, "nsdm", 0, middle - ROW_B.split, right, middle - 0.33)
+    rect(top, "nsdm", 0, middle + 0.33, right, middle + ROW_A.split)
+    rect(top, "psdm", 0, middle + ROW_A.split, right, height - 0.33)
+    npc = (PAD_CONTACT - 0.185, PAD_CONTACT + 0.185)
+    for row, sign in ((ROW_B, -1), (ROW_A, 1)):
         for low, high in ((row.n_edge + npc[0], row.n_edge + npc[1]), (row.p_edge - npc[1], row.p_edge - npc[0])):
-            if flip:
-                low, high = base - high, base - low
-            rect(top, "npc", 0, low, right, high)
-    # the two vss rails meet in metal, not only through the substrate
+            rect(top, "npc", 0, middle + sign * low, right, middle + sign * high)
+    rect(top, "boundary", 0, -0.4, right, height + 0.4)
+
+    # the two vdd rails meet in metal, not only through the wells
     strap = right - 0.3
     via(top, strap, 0)
-    met2(top, strap, 0, strap, base)
-    via(top, strap, base)
-
-    rect(top, "boundary", 0, -0.33, right, base + 0.33)
+    met2(top, strap, 0, strap, height)
+    via(top, strap, height)
 
     # ports
-    label(top, "met2", "start", start_x, a_y(2))
-    label(top, "met2", "stop", stop_x, a_y(2))
-    label(top, "met1", "vtn", 0.1, a_y(0))
+    label(top, "met2", "start", start_x, a_y(0))
+    label(top, "met2", "stop", stop_x, a_y(0))
+    label(top, "met1", "vtn", 0.1, a_y(1))
     label(top, "met1", "vtp", 0.1, a_y(5))
     for bit in range(4):
         x1, x2, y = trim.span[f"trim{bit}"]
-        label(top, "met1", f"trim{bit}", trim_x + (x1 + x2) / 2, base - y)
+        label(top, "met1", f"trim{bit}", trim_x + (x1 + x2) / 2, middle + y)
     q_x, _, q_y = flop.span["q"]
     for index, x in enumerate(flops + [0]):
-        label(top, "met1", f"q{index}", x + q_x + 0.2, q_y)
+        label(top, "met1", f"q{index}", x + q_x + 0.2, middle - q_y)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
