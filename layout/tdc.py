@@ -39,7 +39,12 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(layer[name]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
 
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
 def square(cell, name, x, y, size=CONTACT):
+    x, y = grid(x), grid(y)
     rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -49,6 +54,7 @@ def label(cell, name, text, x, y):
 
 def via(cell, x, y, vertical=True):
     """One via1 with its met1 pad along a horizontal track and its met2 pad along a vertical wire."""
+    x, y = grid(x), grid(y)
     square(cell, "via", x, y, 0.15)
     rect(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
     if vertical:
@@ -118,12 +124,8 @@ def transistor(cell, row, kind, x, w, l, nets):
 def positions(x, l, nets):
     """Centres of a device's li columns, and its diffusion's width."""
     reach = max(0.14, LI_PITCH - l / 2)
-    fingers = (len(nets) - 1) // 2
-    places, centre = [], x + 0.15
-    for index in range(len(nets)):
-        places.append(centre)
-        centre += reach + l / 2
-    return places, 0.3 + fingers * l + 2 * fingers * reach
+    places = [x + 0.15 + index * (reach + l / 2) for index in range(len(nets))]
+    return places, places[-1] + 0.15 - x
 
 
 class Cell:
@@ -162,9 +164,10 @@ class Cell:
 
     def fitted(self, kind, x, w, l, nets):
         """Place a device at the first x from here where its columns clear the other row."""
+        x = grid(x)
         while not self.clear(kind, x, l, nets):
-            x += 0.01
-        return self.device(kind, round(x, 3), w, l, nets)
+            x = grid(x + 0.005)
+        return self.device(kind, x, w, l, nets)
 
     def finish(self, edges=(), width=None):
         """Run every column to its rail or track, draw the tracks, and check li and track clearances."""
@@ -232,20 +235,20 @@ def tap_cell(name, centre):
     cell = Cell(name, ROW_A, A_SLOTS)
     x = EDGE
     n_next = cell.device("n", x, 0.84 if centre else 0.42, 0.15, ["tail_n", "in", "mid"])
-    cell.device("p", x, 0.42, 0.15, ["vdd", "in", "mid"])
+    p_next = cell.fitted("p", x, 0.42, 0.15, ["vdd", "in", "mid"])
 
     # control pair, one finger per unit
-    x = n_next
+    x = max(n_next, p_next)
     fingers = 8 if centre else 2
     nets = ["vss"]
     for index in range(fingers):
         nets += ["vtn", "tail_n" if index % 2 == 0 else "vss"]
     n_next = cell.device("n", x, 2.0, 0.5, nets)
-    p_next = cell.device("p", x, 4.0, 0.5, ["vdd", "vtp", "tail_p", "vtp", "vdd"])
+    p_next = cell.fitted("p", x, 4.0, 0.5, ["vdd", "vtp", "tail_p", "vtp", "vdd"])
 
     x = max(n_next, p_next)
     cell.device("n", x, 0.42, 0.15, ["vss", "mid", "out"])
-    cell.device("p", x, 0.84, 0.15, ["tail_p", "mid", "out"])
+    cell.fitted("p", x, 0.84, 0.15, ["tail_p", "mid", "out"])
     return cell.finish(BIAS_EDGES | {("in", "left"), ("out", "right")})
 
 
@@ -286,10 +289,10 @@ def stop_cell(replica):
     x = cell.device("n", x, 2.0, 0.33, ["vss", "rep", "vss"])
 
     # clock buffer
-    cell.device("p", x, 0.84, 0.15, ["vdd", "rep", "clk_b"])
+    cell.fitted("p", x, 0.84, 0.15, ["vdd", "rep", "clk_b"])
     x = cell.device("n", x, 0.42, 0.15, ["vss", "rep", "clk_b"])
-    cell.device("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
-    x = cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
+    cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
+    cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
     cell.finish(BIAS_EDGES | {("rep", "left")})
 
     # The replica's inner node reaches its load over met2, so the taps' own mid tracks stay short.
