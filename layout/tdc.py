@@ -20,6 +20,8 @@ TRACK_PITCH = 0.40
 TRACK_WIDTH = 0.23
 DIFF_GAP = 0.27
 EDGE = 0.2
+RAILS = {"vss", "vdd"}
+STRAP = 0.25
 
 # Gate contacts clear the p+ implant by 0.11, which itself encloses the pmos diffusion by 0.125.
 PAD_CONTACT = 0.33
@@ -131,10 +133,11 @@ def positions(x, l, nets):
 class Cell:
     """A leaf cell in row style: devices, their li columns, and one met1 track per net."""
 
-    def __init__(self, name, row, tracks):
+    def __init__(self, name, row, tracks, local=()):
         self.cell = layout.create_cell(name)
         self.row = row
         self.tracks = tracks
+        self.local = set(local)
         self.columns = []
         self.width = 0
         self.origin = 0
@@ -155,7 +158,7 @@ class Cell:
             for other, there, other_net, _ in self.columns:
                 if other == kind or abs(there - place) >= LI_PITCH - 1e-6 or net == other_net:
                     continue
-                if "vss" in (net, other_net) or "vdd" in (net, other_net):
+                if {net, other_net} & (RAILS | self.local):
                     continue
                 low, high = (net, other_net) if kind == "n" else (other_net, net)
                 if self.tracks[low] >= self.tracks[high]:
@@ -172,11 +175,15 @@ class Cell:
     def finish(self, edges=(), width=None):
         """Run every column to its rail or track, draw the tracks, and check li and track clearances."""
         self.width = width or self.width
-        reaches, runs = [], {}
+        reaches, runs, straps = [], {}, {}
         for kind, x, net, (y1, y2) in self.columns:
-            if net in ("vss", "vdd"):
+            if net in RAILS:
                 target = 0 if net == "vss" else self.row.height
                 low, high = min(y1, y2, target), max(y1, y2, target)
+            elif net in self.local:
+                edge = self.row.n_edge - STRAP if kind == "n" else self.row.p_edge + STRAP
+                low, high = min(y1, y2, edge - CONTACT / 2), max(y1, y2, edge + CONTACT / 2)
+                straps.setdefault((net, kind), []).append((x, edge))
             else:
                 target = self.row.slot[self.tracks[net]]
                 low = min(y1, y2, target - CONTACT / 2)
@@ -191,7 +198,24 @@ class Cell:
                         and first[3] < second[4] + 0.17 and second[3] < first[4] + 0.17:
                     raise SystemExit(f"{self.cell.name}: li of {first[2]} and {second[2]} meet at x={first[1]:.3f}")
 
-        self.span = {}
+        # Local nets are joined by met1 over the devices, clear of the tracks, and a
+        # drain shared by a stacked nmos and pmos by one li column across the tracks.
+        self.span, self.points = {}, {}
+        for (net, kind), points in straps.items():
+            self.points.setdefault(net, []).extend((kind, x, y) for x, y in points)
+            xs = sorted(x for x, _ in points)
+            y = points[0][1]
+            if len(xs) > 1:
+                for x in xs:
+                    square(self.cell, "mcon", x, y)
+                track(self.cell, xs[0] - 0.145, xs[-1] + 0.145, y)
+                self.span[net] = (xs[0] - 0.145, xs[-1] + 0.145, y)
+        for net, points in self.points.items():
+            for kind, x, y in points:
+                facing = [other for other in points if other[0] != kind and abs(other[1] - x) < 1e-6]
+                if kind == "n" and facing:
+                    rect(self.cell, "li", x - CONTACT / 2, self.row.n_edge - 0.3, x + CONTACT / 2, self.row.p_edge + 0.3)
+
         for net, slot in self.tracks.items():
             xs = sorted(runs.get(net, ()))
             y = self.row.slot[slot]
@@ -211,7 +235,7 @@ class Cell:
             self.span[net] = (x1, x2, y)
 
         taken = {}
-        for net, (x1, x2, y) in self.span.items():
+        for net, (x1, x2, y) in ((net, place) for net, place in self.span.items() if net not in self.local):
             for other, (a1, a2, b) in taken.items():
                 if b == y and x1 < a2 + 0.14 and a1 < x2 + 0.14:
                     raise SystemExit(f"{self.cell.name}: tracks of {net} and {other} overlap")
@@ -221,18 +245,19 @@ class Cell:
 
 # Row plans
 # The tap wire and the flop input take the lowest track of their rows, and the two rows
-# share the vss rail, so each tap reaches its flop over the shortest drop. Static nets
-# lie between the tap wire and the cell's own inverted node (mid) to keep Miller
-# coupling off the taps.
-ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=6)
-ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=9)
-A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "tail_n": 2, "mid": 3, "tail_p": 4, "vtp": 5}
-B_SLOTS = {"d": 0, "b": 1, "c": 2, "y": 3, "x": 4, "clk": 5, "a": 6, "qb": 7, "q": 8}
+# share the vss rail, so each tap reaches its flop over the shortest drop. A static net
+# lies between the tap wire and the cell's own inverted node (mid) to keep Miller
+# coupling off the taps. Tail nodes and other nets of one row are strapped over the
+# devices, which keeps the tracks few and the gate columns short.
+ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=4)
+ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=6)
+A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "mid": 2, "vtp": 3}
+B_SLOTS = {"d": 0, "y": 1, "x": 2, "clk": 3, "qb": 4, "q": 5}
 BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
 
 
 def tap_cell(name, centre):
-    cell = Cell(name, ROW_A, A_SLOTS)
+    cell = Cell(name, ROW_A, A_SLOTS, local=("tail_n", "tail_p"))
     x = EDGE
     n_next = cell.device("n", x, 0.84 if centre else 0.42, 0.15, ["tail_n", "in", "mid"])
     p_next = cell.fitted("p", x, 0.42, 0.15, ["vdd", "in", "mid"])
@@ -253,7 +278,7 @@ def tap_cell(name, centre):
 
 
 def flop_cell():
-    cell = Cell("tdc_tspc", ROW_B, B_SLOTS)
+    cell = Cell("tdc_tspc", ROW_B, B_SLOTS, local=("a", "b", "c"))
 
     # The four 0.63 um nmos of stages two and three share one diffusion.
     x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
@@ -269,17 +294,17 @@ def flop_cell():
 
 
 def trim_cell():
-    slots = {"tap": 0, "trim0": 1, "trim1": 2, "trim2": 3, "trim3": 4, "vtp": 5}
-    cell = Cell("tdc_trim", ROW_A, slots)
+    cell = Cell("tdc_trim", ROW_A, {"tap": 0, "vtn": 1, "vtp": 3}, local=[f"trim{bit}" for bit in range(4)])
     x = EDGE
     for bit, length in enumerate((0.23, 0.46, 0.92, 1.84)):
         x = cell.device("p", x, 0.42, length, [f"trim{bit}", "tap", f"trim{bit}"])
-    return cell.finish({("tap", "left"), ("tap", "right"), ("vtp", "left"), ("vtp", "right")})
+    return cell.finish(BIAS_EDGES | {("tap", "left"), ("tap", "right")})
 
 
 def stop_cell(replica):
-    slots = {"rep": 0, "vtn": 1, "clk_b": 2, "rep_mid": 3, "clk": 4, "vtp": 5}
-    cell = Cell("tdc_stop", ROW_A, slots)
+    # rep_mid and clk_b share one track, at different places
+    slots = {"rep": 0, "vtn": 1, "rep_mid": 2, "clk_b": 2, "vtp": 3}
+    cell = Cell("tdc_stop", ROW_A, slots, local=("clk",))
     cell.cell.insert(db.CellInstArray(replica.cell.cell_index(), db.Trans()))
     cell.origin = replica.width
     x = replica.width + EDGE
@@ -302,6 +327,13 @@ def stop_cell(replica):
     via(cell.cell, start, y, vertical=False)
     met2(cell.cell, start, y, end, y)
     via(cell.cell, end, y, vertical=False)
+
+    # The buffer's output leaves on met2 from over the nmos drain.
+    _, x, y = next(point for point in cell.points["clk"] if point[0] == "n")
+    cell.clk = (x, y - 0.5)
+    square(cell.cell, "mcon", x, y)
+    rect(cell.cell, "met1", x - 0.115, y - 0.63, x + 0.115, y + 0.145)
+    via(cell.cell, x, y - 0.5)
     return cell
 
 
@@ -372,23 +404,19 @@ def main():
         met2(top, drop, b_y(0), drop, a_y(0))
         via(top, drop, b_y(0))
 
-    # bias lines across the gaps; vtn passes over the trim load on met2
-    for slot in (1, 5):
+    # bias lines across the gaps
+    for slot in (1, 3):
         for index in range(7):
             end = column[index] + cells[index].width
             if index != 4:
                 track(top, end, column[index + 1], a_y(slot))
-    over = (column[4] + centre.width - 0.3, column[5] + 0.3)
-    for x in over:
-        via(top, x, a_y(1), vertical=False)
-    met2(top, over[0], a_y(1), over[1], a_y(1))
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
     for x in flops:
         place(flop, x, lower)
     for first, second in zip(flops, flops[1:]):
-        track(top, first + flop.width, second, b_y(5))
+        track(top, first + flop.width, second, b_y(3))
 
     # window flop, start at d and stop at clk
     place(flop, 0, lower)
@@ -399,15 +427,14 @@ def main():
     via(top, start_x, b_y(0))
     track(top, flop.span["d"][1] - 0.1, start_x + 0.2, b_y(0))
     via(top, stop_x, a_y(0))
-    met2(top, stop_x, b_y(5), stop_x, a_y(0))
-    via(top, stop_x, b_y(5))
+    met2(top, stop_x, b_y(3), stop_x, a_y(0))
+    via(top, stop_x, b_y(3))
 
     # flop clock from the stop path
-    clk_x = stop.span["clk"][1] - 0.25
-    via(top, clk_x, a_y(4))
-    met2(top, clk_x, b_y(5), clk_x, a_y(4))
-    via(top, clk_x, b_y(5))
-    track(top, clk_x, flops[0] + 0.2, b_y(5))
+    clk_x, clk_y = stop.clk
+    met2(top, clk_x, b_y(3), clk_x, middle + clk_y)
+    via(top, clk_x, b_y(3))
+    track(top, clk_x, flops[0] + 0.2, b_y(3))
 
     # rails, wells and implants
     right = max(flops[-1] + flop.width, trim_x + trim.width, column[7] + tap.width) + 0.3
@@ -437,7 +464,7 @@ def main():
     label(top, "met2", "start", start_x, a_y(0))
     label(top, "met2", "stop", stop_x, a_y(0))
     label(top, "met1", "vtn", 0.1, a_y(1))
-    label(top, "met1", "vtp", 0.1, a_y(5))
+    label(top, "met1", "vtp", 0.1, a_y(3))
     for bit in range(4):
         x1, x2, y = trim.span[f"trim{bit}"]
         label(top, "met1", f"trim{bit}", trim_x + (x1 + x2) / 2, middle + y)
