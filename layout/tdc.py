@@ -404,12 +404,14 @@ def main():
         met2(top, drop, b_y(0), drop, a_y(0))
         via(top, drop, b_y(0))
 
-    # bias lines across the gaps
+    # Bias lines cross the gaps on met2, so the tap wire has no neighbour there.
     for slot in (1, 3):
         for index in range(7):
-            end = column[index] + cells[index].width
             if index != 4:
-                track(top, end, column[index + 1], a_y(slot))
+                ends = (column[index] + cells[index].width - 0.25, column[index + 1] + 0.25)
+                for x in ends:
+                    via(top, x, a_y(slot), vertical=False)
+                met2(top, ends[0], a_y(slot), ends[1], a_y(slot))
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
