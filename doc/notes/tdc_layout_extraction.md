@@ -1,0 +1,63 @@
+# Extracted TDC taps are 1.7 times slower and the stop clock comes early
+
+The drawn TDC (layout/tdc.py) passes DRC and LVS, but its extraction no longer keeps the centre flop's
+threshold inside the trim range. The wiring that the schematic estimated at 1 fF a tap and 0.5 fF on each
+cell's inner node is about 2.8 fF and 1.8 fF in the extraction. The starved taps slow down with it, while the
+stop path is a single replica cell followed by an unstarved buffer, so it slows down far less.
+
+All figures are from benches/tdc_tap.sp at tt with I_t = 35 uA and trim code 8, run through sim/run.py.
+The extracted runs set SIGNOFF_HEADER to `python3 sim/corner.py tt` and SIGNOFF_NETLIST to the other five
+blocks with build/extracted/tdc.spice (`signoff extract`) in place of blocks/tdc.spice. The extraction
+checked against the schematic without its C lines and XCclk, so its stop path has no capacitor on clk_b,
+while the schematic has the 10 fF MIM there.
+
+| Run | Tap (ps) | Clock against tap 5 (ps) | Tap wire (fF) | Run folder (build/runs/tdclayout/) |
+|---|---|---|---|---|
+| schematic | 104.3 | -45.2 | 1.0 (estimate) | tap_schematic_tt |
+| extracted, attempt 1 | 208.2 | -526.6 | 4.25 | tap_extracted_tt |
+| extracted, attempt 2 | 186.4 | -437.7 | 3.41 | tap_extracted2_tt |
+| extracted, attempt 3 | 173.3 | -371.7 | 2.90 | tap_extracted3_tt |
+| attempt 3, every wire capacitor removed | 84.7 | -84.3 | 0 | tap_nocap_tt |
+
+A negative clock figure means that the flops' clock crosses mid-rail before tap 5. The schematic's -45 ps
+puts the q4 threshold at +2.5 ps, and the trim reaches about 54 ps either way from code 8 (108 ps from
+code 0 to 15 in attempt 3, 7.2 ps a step).
+
+## Layout attempts
+
+1. Two rows of cells with the flops under the taps, every net of a cell on its own met1 track, and the tap
+   wire in the middle of seven tracks. The tap wire ran 10.7 um down to its flop and beside the cell's own
+   mid track, which couples to it with the opposite edge.
+2. The rows share the vss rail, and the tap wire and the flop input take the lowest track of their rows,
+   so the drop is 5 um. A static bias track lies between the tap wire and mid.
+3. Nets that stay in one row (the tail nodes, the flop's a, b and c, the trim bits) are strapped in met1
+   over their devices, which leaves four tracks in the tap row and six in the flop row. The four nmos of the
+   flop's second and third stages share one diffusion, so the column pitch falls from 9.2 to 7.5 um. The
+   area falls from 1775 to 1347 um2.
+
+Taking the bias lines across the gaps on met2 moved the tap by less than 1 ps (172.9 ps). The rest of the tap
+wire is the gate and drain columns of five devices, the 2.7 um gap between cells and the drop to the flop.
+
+## Retrim of the stop path
+
+The stop path needs about 325 ps more delay at tt. We tried sizes on the extraction of the current drawing
+(attempt 3 with the bias lines on met2), with the loads edited in by hand (so the new devices carry no wiring of their own), on a copy of
+benches/tdc_tap.sp that runs code 8 alone:
+
+| XL1, XL2 (w=2) | nfet on clk_b (w=2) | Clock against tap 5 at 20, 35, 80 uA (ps) |
+|---|---|---|
+| l=0.33 | none | -, -368.0, - |
+| l=0.8 | none | -, -161.8, - |
+| l=1.1 | none | +47.5, -30.9, -86.4 |
+| l=0.8 | l=0.6 | -34.1, -57.4, -78.1 |
+| l=0.5 | l=1.2 | -165.7, -119.6, -100.0 |
+| l=0.65 | l=1.0 | -83.8, -73.7, -75.3 |
+| l=0.7 | l=1.05 | -39.8, -42.8, -52.4 |
+
+A stop path of starved loads alone follows I_t more steeply than the taps, and an unstarved load alone less
+steeply, so the last row mixes both. With it, benches/tdc_transfer.sp with `--param step=5p` on the same
+netlist puts the q4 threshold at -7.5 ps at tt (offset_g_tt) and at +82.5 ps at ss_cold (offset_g_ss_cold),
+against +37.5 ps on the schematic at ss_cold (offset_schematic_ss_cold). At ss_cold that is beyond the
+trim's reach from code 8, so the trim range or the stop path's corner tracking still has to change. The
+conversion 2.5 ps from the threshold settles 2.48 ns after the stop at tt and 2.79 ns at ss_cold (3.49 ns
+on the schematic).
