@@ -30,7 +30,8 @@ IMPLANT = 0.125
 
 layout = db.Layout()
 layout.dbu = 0.001
-layer = {name: layout.layer(*number) for name, number in (LAYERS | {f"{key}.label": value for key, value in LABELS.items()}).items()}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layer |= {f"{name}.label": layout.layer(*number) for name, number in LABELS.items()}
 
 
 def nm(value):
@@ -172,9 +173,8 @@ class Cell:
             x = grid(x + 0.005)
         return self.device(kind, x, w, l, nets)
 
-    def finish(self, edges=(), width=None):
+    def finish(self, edges=()):
         """Run every column to its rail or track, draw the tracks, and check li and track clearances."""
-        self.width = width or self.width
         reaches, runs, straps = [], {}, {}
         for kind, x, net, (y1, y2) in self.columns:
             if net in RAILS:
@@ -244,11 +244,9 @@ class Cell:
 
 
 # Row plans
-# The tap wire and the flop input take the lowest track of their rows, and the two rows
-# share the vss rail, so each tap reaches its flop over the shortest drop. A static net
-# lies between the tap wire and the cell's own inverted node (mid) to keep Miller
-# coupling off the taps. Tail nodes and other nets of one row are strapped over the
-# devices, which keeps the tracks few and the gate columns short.
+# The tap wire and the flop input take the lowest track of their rows, next to the shared
+# vss rail, which keeps the drop from tap to flop short. A bias track lies between the tap
+# wire and mid, whose edge runs the other way.
 ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=4)
 ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=6)
 A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "mid": 2, "vtp": 3}
