@@ -55,9 +55,18 @@ benches/tdc_tap.sp that runs code 8 alone:
 | l=0.7 | l=1.05 | -39.8, -42.8, -52.4 |
 
 A stop path of starved loads alone follows I_t more steeply than the taps, and an unstarved load alone less
-steeply, so the last row mixes both. With it, benches/tdc_transfer.sp with `--param step=5p` on the same
-netlist puts the q4 threshold at -7.5 ps at tt (offset_g_tt) and at +82.5 ps at ss_cold (offset_g_ss_cold),
-against +37.5 ps on the schematic at ss_cold (offset_schematic_ss_cold). At ss_cold that is beyond the
-trim's reach from code 8, so the trim range or the stop path's corner tracking still has to change. The
-conversion 2.5 ps from the threshold settles 2.48 ns after the stop at tt and 2.79 ns at ss_cold (3.49 ns
-on the schematic).
+steeply, so the last row mixes both. With it, benches/tdc_transfer.sp with `--param step=5p` at 35 uA and
+code 8 gives these q4 thresholds, beside the schematic's (run folders offset_g_C and offset_schematic_C):
+
+| Corner | Schematic (ps) | Extracted, retrimmed stop path (ps) | Slowest output near the threshold, extracted (ns) |
+|---|---|---|---|
+| tt | +2.5 | -7.5 | 2.48 |
+| ss_hot | -32.5 | -7.5 | 3.70 |
+| ss_cold | +37.5 | +82.5 | 2.79 |
+| ff_cold | +12.5 | -27.5 | 1.06 |
+| ff_hot | -17.5 | -67.5 | 1.47 |
+
+The thresholds spread over 150 ps on the extraction against 70 ps on the schematic, while the trim covers
+about 108 ps, so ss_cold and ff_hot lie beyond its reach from code 8. The trim range or the stop path's
+tracking over corners still has to change. The slowest output is the conversion 2.5 ps from the threshold,
+which must settle within the half reference period before the logic captures the code.
