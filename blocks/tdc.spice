@@ -82,17 +82,23 @@ XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.92 ad=0.1218 as=0.12
 XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ MSB, full range about one tap
 
 * stop delay
-* One replica cell with gate loads stands in for the starved part of five taps
-* and tracks I_t as they do. The rest of the stop delay is a MIM load on the
-* first clock inverter, which is unstarved like the switching part of a tap.
-Xrep stop rep rep_mid vtn vtp vdd vss tdc_cell
-XL1 vss rep_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 6 fF, sets the q4 threshold at zero error with trim 8
-XL2 vss rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.33 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* Three replica cells, each loaded as a tap is by a flop's input and its wire, stand in
+* for the start line up to tap 3. The first clock inverter pulls clk_b down through a
+* starved pair as a tap does, so the whole stop delay follows the transistors and I_t and
+* none of it follows the passives' corner.
+Xrep1 stop rep1 rep_mid1 vtn vtp vdd vss tdc_cell
+Xrep2 rep1 rep2 rep_mid2 vtn vtp vdd vss tdc_cell
+Xrep3 rep2 rep rep_mid3 vtn vtp vdd vss tdc_cell
+XLp1 vdd rep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA1 of a flop
+XLn1 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA3 of a flop
+XLp2 vdd rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLn2 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * clock buffer
-XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ small, so a 10 fF load gives about 120 ps
-XK2 clk_b rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XCclk clk_b vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the unstarved part of the stop delay
+XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ only resets clk_b
+XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch
+XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 mult=2 $ 2 I_t as in a tap; a stronger pull-down put the trim at ss_cold 4 codes lower
+XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, sets the q4 threshold at zero error near trim 6 at tt
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
 XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
@@ -118,6 +124,8 @@ Ctap5 tap5 vss 1f
 Ctap6 tap6 vss 1f
 Ctap7 tap7 vss 1f
 Ctap8 tap8 vss 1f
+Crep1 rep1 vss 1f
+Crep2 rep2 vss 1f
 Crep rep vss 1f
 Cclk clk vss 4f
 Cstart start vss 2f
