@@ -299,32 +299,27 @@ def trim_cell():
     return cell.finish(BIAS_EDGES | {("tap", "left"), ("tap", "right")})
 
 
-def stop_cell(replica):
-    # rep_mid and clk_b share one track, at different places
-    slots = {"rep": 0, "vtn": 1, "rep_mid": 2, "clk_b": 2, "vtp": 3}
-    cell = Cell("tdc_stop", ROW_A, slots, local=("clk",))
-    cell.cell.insert(db.CellInstArray(replica.cell.cell_index(), db.Trans()))
-    cell.origin = replica.width
-    x = replica.width + EDGE
+def load_cell():
+    """A flop's input pair with its drains on the rails, the load on each inner replica stage."""
+    cell = Cell("tdc_stop_load", ROW_B, {"d": 0})
+    cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "vss"])
+    cell.fitted("p", EDGE, 0.42, 0.15, ["vdd", "d", "vdd"])
+    return cell.finish({("d", "left")})
 
-    # replica loads
-    x = cell.device("n", x, 2.0, 0.33, ["vss", "rep_mid", "vss"])
-    x = cell.device("n", x, 2.0, 0.33, ["vss", "rep", "vss"])
 
-    # clock buffer
-    cell.fitted("p", x, 0.84, 0.15, ["vdd", "rep", "clk_b"])
-    x = cell.device("n", x, 0.42, 0.15, ["vss", "rep", "clk_b"])
+def buffer_cell():
+    cell = Cell("tdc_stop_buffer", ROW_A, {"rep": 0, "vtn": 1, "clk_b": 2, "vtp": 3}, local=("clk_tail", "clk"))
+
+    # first inverter, pull-down starved as in a tap
+    cell.fitted("p", EDGE, 0.84, 0.15, ["clk_b", "rep", "vdd"])
+    x = cell.device("n", EDGE, 0.42, 0.15, ["clk_b", "rep", "clk_tail"])
+    x = cell.device("n", x, 2.0, 0.5, ["vss", "vtn", "clk_tail", "vtn", "vss"])
+    x = cell.device("n", x, 0.42, 0.3, ["vss", "clk_b", "vss"])
+
+    # second inverter, eight flop clocks
     cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
     cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
     cell.finish(BIAS_EDGES | {("rep", "left")})
-
-    # The replica's inner node reaches its load over met2, so the taps' own mid tracks stay short.
-    x1, x2, y = replica.span["mid"]
-    start = (x1 + x2) / 2
-    end = cell.span["rep_mid"][0] - 0.1
-    via(cell.cell, start, y, vertical=False)
-    met2(cell.cell, start, y, end, y)
-    via(cell.cell, end, y, vertical=False)
 
     # The buffer's output leaves on met2 from over the nmos drain.
     _, x, y = next(point for point in cell.points["clk"] if point[0] == "n")
@@ -360,7 +355,8 @@ def main():
     centre = tap_cell("tdc_centre_cell", centre=True)
     flop = flop_cell()
     trim = trim_cell()
-    stop = stop_cell(tap)
+    load = load_cell()
+    buffer = buffer_cell()
     top = layout.create_cell("tdc")
 
     # Row B (flops) is mirrored under row A (taps), so the two share the vss rail.
@@ -377,39 +373,51 @@ def main():
     def place(cell, x, transform):
         top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(nm(x), 0) * transform))
 
-    # start line
+    # The stop replica is three tap cells at the taps' pitch, each inner stage loaded by a
+    # flop's input pair over the same drop, then the clock buffer.
     pitch = flop.width + 0.3
-    column = [stop.width]
+    replicas = [0, pitch, 2 * pitch]
+    buffer_x = replicas[-1] + tap.width
+    column = [buffer_x + buffer.width]
     for index in range(1, 8):
         column.append(column[-1] + (centre.width + trim.width if index == 5 else pitch))
     cells = [centre if index == 4 else tap for index in range(8)]
-    place(stop, 0, upper)
+    for x in replicas:
+        place(tap, x, upper)
+    place(buffer, buffer_x, upper)
     for index, cell in enumerate(cells):
         place(cell, column[index], upper)
     trim_x = column[4] + centre.width
     place(trim, trim_x, upper)
 
-    # tap wires, each from a cell's output across its gap to the next input, and down to its flop
-    drops = []
-    for index, cell in enumerate(cells):
-        out_end = column[index] + cell.width
+    # Each stage's output crosses its gap to the next input and drops to its load or flop.
+    # The centre tap runs on through the trim load, and the last replica abuts the buffer.
+    stages = [(tap, x, following) for x, following in zip(replicas[:2], replicas[1:])]
+    stages += [(cell, column[index], column[index + 1] if index < 7 else None) for index, cell in enumerate(cells)]
+    drops, gaps = [], []
+    for cell, x, following in stages:
+        out_end = x + cell.width
         drop = out_end + 0.5
         drops.append(drop)
-        following = column[index + 1] if index < 7 else drop + 0.3
-        if index != 4:
-            track(top, out_end, following, a_y(0))
+        if cell is not centre:
+            track(top, out_end, following or drop + 0.3, a_y(0))
+            if following:
+                gaps.append((out_end, following))
         via(top, drop, a_y(0))
         met2(top, drop, b_y(0), drop, a_y(0))
         via(top, drop, b_y(0))
 
     # Bias lines cross the gaps on met2, so the tap wire has no neighbour there.
     for slot in (1, 3):
-        for index in range(7):
-            if index != 4:
-                ends = (column[index] + cells[index].width - 0.25, column[index + 1] + 0.25)
-                for x in ends:
-                    via(top, x, a_y(slot), vertical=False)
-                met2(top, ends[0], a_y(slot), ends[1], a_y(slot))
+        for out_end, following in gaps:
+            ends = (out_end - 0.25, following + 0.25)
+            for x in ends:
+                via(top, x, a_y(slot), vertical=False)
+            met2(top, ends[0], a_y(slot), ends[1], a_y(slot))
+
+    for x in drops[:2]:
+        place(load, x - 0.25, lower)
+    drops = drops[2:]
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
@@ -418,20 +426,23 @@ def main():
     for first, second in zip(flops, flops[1:]):
         track(top, first + flop.width, second, b_y(3))
 
-    # window flop, start at d and stop at clk
-    place(flop, 0, lower)
+    # window flop, between the replica loads and the first sampling flop
+    window = replicas[1] + tap.width + 0.25 + load.width + 0.3
+    place(flop, window, lower)
     start_x = column[0] + 0.25
     stop_x = 0.25
     via(top, start_x, a_y(0))
     met2(top, start_x, b_y(0), start_x, a_y(0))
     via(top, start_x, b_y(0))
-    track(top, flop.span["d"][1] - 0.1, start_x + 0.2, b_y(0))
+    track(top, window + flop.span["d"][1] - 0.1, start_x + 0.2, b_y(0))
     via(top, stop_x, a_y(0))
     met2(top, stop_x, b_y(3), stop_x, a_y(0))
     via(top, stop_x, b_y(3))
+    track(top, stop_x, window + 0.2, b_y(3))
 
     # flop clock from the stop path
-    clk_x, clk_y = stop.clk
+    clk_x, clk_y = buffer.clk
+    clk_x += buffer_x
     met2(top, clk_x, b_y(3), clk_x, middle + clk_y)
     via(top, clk_x, b_y(3))
     track(top, clk_x, flops[0] + 0.2, b_y(3))
@@ -469,7 +480,7 @@ def main():
         x1, x2, y = trim.span[f"trim{bit}"]
         label(top, "met1", f"trim{bit}", trim_x + (x1 + x2) / 2, middle + y)
     q_x, _, q_y = flop.span["q"]
-    for index, x in enumerate(flops + [0]):
+    for index, x in enumerate(flops + [window]):
         label(top, "met1", f"q{index}", x + q_x + 0.2, middle - q_y)
 
     out.parent.mkdir(parents=True, exist_ok=True)
