@@ -13,7 +13,7 @@ stop delay's 10 fF MIM (XCclk) on clk_b is a kit device, but the layout has no M
 
 ## Fix
 
-The wire loads leave blocks/tdc.spice, since the extraction now holds the real ones. The MIM is replaced
-by a MOS gate capacitor, which the layout draws like the replica loads XL1 and XL2.
-Until both changes are in the schematic, we check LVS against a copy with the C lines and XCclk taken
-out, which matches uniquely (191 devices and 111 nets after parallel fingers are merged).
+The stop delay's MIM is now a MOS gate capacitor (XCclk, an nfet with source, drain and body on vss),
+which the layout draws. The wire loads leave blocks/tdc.spice, since the extraction now holds the real
+ones. Until they do, we check LVS against a copy of blocks/tdc.spice without its C lines, which matches
+uniquely (207 devices and 120 nets after parallel fingers are merged).
