@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""TDC offset over mismatch and TDC linearity, from the conversions that their decks print."""
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run  # noqa: E402
+
+OFFSET_DECK = "benches/tdc_offset.sp"
+LINEARITY_DECK = "benches/tdc_linearity.sp"
+
+# Tap current (uA) of the DAC's replica at the lock code for a 100 MHz reference (tt 83, ss_hot 25,
+# ss_cold 28, ff_cold 66, ff_hot 52 from sim/model.py), by make tdc_lock_current at each corner.
+LOCK_CURRENTS_UA = {"tt": 40.5, "ss_hot": 21.8, "ss_cold": 24.0, "ff_cold": 50.2, "ff_hot": 41.3}
+
+FLOPS = 8
+TRIM_BITS = 4
+MID_CODE = 8
+
+# Readings this close on the wrong side of a threshold are taken as the flop's own
+# metastability, not a fold in the transfer curve.
+TOLERANCE_PS = 3.0
+
+
+class TdcError(Exception):
+    pass
+
+
+@dataclass
+class Conversion:
+    index: int
+    search: int
+    trim: int
+    skew_ps: float
+    bits: str
+
+
+def parse(text):
+    """Every 'conversion' line of a log, in order. A garbled line or an empty log fails."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("conversion"):
+            continue
+        words = line.split()
+        try:
+            if words[2::2] != ["search", "trim", "skew_ps", "bits"] or len(words) != 10:
+                raise ValueError
+            conversion = Conversion(int(words[1]), int(words[3]), int(words[5]), float(words[7]), words[9])
+        except ValueError:
+            raise TdcError(f"garbled conversion line: {line!r}") from None
+        if not math.isfinite(conversion.skew_ps) or len(conversion.bits) != FLOPS + 1 \
+                or set(conversion.bits) - {"0", "1"}:
+            raise TdcError(f"garbled conversion line: {line!r}")
+        found.append(conversion)
+    if not found:
+        raise TdcError("no conversions in the log")
+    if [conversion.index for conversion in found] != list(range(len(found))):
+        raise TdcError("conversions missing or out of order")
+    return found
+
+
+def threshold(conversions, flop, trim=None):
+    """Start-to-stop time (ps) at which the flop turns to one, between its last zero and first one."""
+    chosen = [conversion for conversion in conversions if trim is None or conversion.trim == trim]
+    zeros = [conversion.skew_ps for conversion in chosen if conversion.bits[flop] == "0"]
+    ones = [conversion.skew_ps for conversion in chosen if conversion.bits[flop] == "1"]
+    where = f"q{flop}" + ("" if trim is None else f" at trim {trim}")
+    if not zeros or not ones:
+        raise TdcError(f"{where} never turns within the skews tried")
+    below, above = max(zeros), min(ones)
+    if below > above + TOLERANCE_PS:
+        raise TdcError(f"{where} reads one at {above:.1f} ps and zero at {below:.1f} ps")
+    return (below + above) / 2
+
+
+def trim_search(conversions):
+    """Code of the logic's 4-bit search, checked trial by trial against the deck's own."""
+    trials = [conversion for conversion in conversions if conversion.search == 1]
+    if len(trials) != TRIM_BITS:
+        raise TdcError(f"the trim search made {len(trials)} conversions, not {TRIM_BITS}")
+    code = 0
+    for bit, conversion in enumerate(trials):
+        trial = code + (MID_CODE >> bit)
+        if conversion.trim != trial:
+            raise TdcError(f"trim trial {bit} ran code {conversion.trim}, the search wants {trial}")
+        if conversion.bits[4] == "1":
+            code = trial
+    return code
+
+
+def offset_figures(conversions):
+    code = trim_search(conversions)
+    raw = threshold(conversions, 4, MID_CODE)
+    trimmed = threshold(conversions, 4, code)
+    tap = threshold(conversions, 5, code) - trimmed
+    return {"offset_raw_ps": abs(raw), "offset_trim_ps": abs(trimmed), "trim_code": code, "tap_ps": tap,
+            "threshold_raw_ps": raw, "threshold_trim_ps": trimmed}
+
+
+def linearity_figures(conversions):
+    """Mean step, DNL and INL (end-point line) from the eight flop thresholds."""
+    edges = [threshold(conversions, flop) for flop in range(FLOPS)]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise TdcError(f"thresholds out of order: {', '.join(f'{edge:.1f}' for edge in edges)}")
+    step = (edges[-1] - edges[0]) / (FLOPS - 1)
+    dnl = [(later - earlier) / step - 1 for earlier, later in zip(edges, edges[1:])]
+    inl = [(edge - edges[0]) / step - index for index, edge in enumerate(edges)]
+    figures = {"step_ps": step, "dnl_lsb": max(abs(value) for value in dnl),
+               "inl_lsb": max(abs(value) for value in inl)}
+    figures.update({f"threshold_q{flop}_ps": edge for flop, edge in enumerate(edges)})
+    figures.update({f"dnl_code{code + 1}_lsb": value for code, value in enumerate(dnl)})
+    return figures
+
+
+def lock_current(corner):
+    if corner not in LOCK_CURRENTS_UA:
+        raise TdcError(f"no lock current for corner {corner}")
+    return LOCK_CURRENTS_UA[corner]
+
+
+def simulate(deck, corner, folder, seed):
+    prepared = run.prepare(deck, corner, folder, seed, [("it", f"{lock_current(corner)}u")])
+    return run.simulate(prepared, folder)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["offset", "linearity"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seed", type=int, help="mismatch seed outside sign-off")
+    parser.add_argument("--log", help="measure an existing ngspice log instead of simulating")
+    parser.add_argument("--out", help="run folder (default build/runs/tdc/BENCH_CORNER)")
+    args = parser.parse_args()
+
+    deck = OFFSET_DECK if args.bench == "offset" else LINEARITY_DECK
+    try:
+        if args.log:
+            text, cpu = Path(args.log).read_text(), math.nan
+        else:
+            folder = Path(os.environ["SIGNOFF_DIR"]) / args.bench if "SIGNOFF_DIR" in os.environ else \
+                Path(args.out or run.ROOT / "build" / "runs" / "tdc" / f"{args.bench}_{args.corner}")
+            text, cpu = simulate(deck, args.corner, folder, args.seed)
+        conversions = parse(text)
+        figures = offset_figures(conversions) if args.bench == "offset" else linearity_figures(conversions)
+    except (TdcError, OSError) as error:
+        raise SystemExit(f"tdc.py: {error}")
+
+    print(f"conversions = {len(conversions)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,104 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "sim" / "tdc.py"
+
+specification = importlib.util.spec_from_file_location("tdc", SCRIPT)
+tdc = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(tdc)
+
+
+def conversions(name):
+    return tdc.parse((CASES / name).read_text())
+
+
+# q4 turns at +13 ps at mid code, the search keeps code 5, where q4 turns at -6 ps and q5 at +95 ps
+def test_offset_known_answer():
+    figures = tdc.offset_figures(conversions("tdc_offset_known.log"))
+    assert figures["threshold_raw_ps"] == pytest.approx(13.0, abs=0.01)
+    assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
+    assert figures["offset_raw_ps"] == pytest.approx(13.0, abs=0.01)
+    assert figures["offset_trim_ps"] == pytest.approx(6.0, abs=0.01)
+    assert figures["trim_code"] == 5
+    assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
+
+
+def test_offset_from_the_command_line():
+    done = subprocess.run([sys.executable, str(SCRIPT), "offset", "--log", str(CASES / "tdc_offset_known.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "offset_trim_ps = 6.00" in done.stdout
+    assert "trim_code = 5" in done.stdout
+
+
+# thresholds -350 -220 -90 -20 50 120 220 350 ps, and the same widths in reverse order
+@pytest.mark.parametrize("case, largest_inl_flop, inl_sign", [
+    ("tdc_linearity_known.log", 2, 1),
+    ("tdc_linearity_reversed.log", 5, -1),
+])
+def test_linearity_in_either_order(case, largest_inl_flop, inl_sign):
+    figures = tdc.linearity_figures(conversions(case))
+    assert figures["step_ps"] == pytest.approx(100.0, abs=0.01)
+    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.001)
+    assert figures["inl_lsb"] == pytest.approx(0.6, abs=0.001)
+    assert figures["threshold_q0_ps"] == pytest.approx(-350.0, abs=0.01)
+    assert figures["threshold_q7_ps"] == pytest.approx(350.0, abs=0.01)
+    inl = (figures[f"threshold_q{largest_inl_flop}_ps"] + 350) / 100 - largest_inl_flop
+    assert inl == pytest.approx(0.6 * inl_sign, abs=0.001)
+
+
+def test_linearity_dnl_by_code():
+    figures = tdc.linearity_figures(conversions("tdc_linearity_known.log"))
+    expected = [0.3, 0.3, -0.3, -0.3, -0.3, 0.0, 0.3]
+    assert [round(figures[f"dnl_code{code}_lsb"], 3) for code in range(1, 8)] == expected
+
+
+def test_missing_log_fails():
+    done = subprocess.run([sys.executable, str(SCRIPT), "offset", "--log", str(CASES / "tdc_offset_missing.log")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "No such file" in done.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tdc_offset_empty.log", "no conversions"),
+    ("tdc_offset_garbled.log", "garbled"),
+    ("tdc_offset_nan.log", "garbled"),
+    ("tdc_offset_short_bits.log", "garbled"),
+    ("tdc_offset_gap.log", "missing or out of order"),
+    ("tdc_linearity_nan.log", "garbled"),
+])
+def test_garbled_log_fails(case, message):
+    with pytest.raises(tdc.TdcError, match=message):
+        tdc.parse((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tdc_offset_never_turns.log", "never turns"),
+    ("tdc_offset_fold.log", "reads one at 8.1 ps and zero at 16.2 ps"),
+    ("tdc_offset_wrong_trial.log", "ran code 12, the search wants 4"),
+    ("tdc_offset_three_trials.log", "3 conversions"),
+])
+def test_bad_offset_run_fails(case, message):
+    with pytest.raises(tdc.TdcError, match=message):
+        tdc.offset_figures(conversions(case))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tdc_linearity_missing_edge.log", "q3 never turns"),
+    ("tdc_linearity_disorder.log", "out of order"),
+])
+def test_bad_linearity_run_fails(case, message):
+    with pytest.raises(tdc.TdcError, match=message):
+        tdc.linearity_figures(conversions(case))
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(tdc.TdcError, match="nokit"):
+        tdc.lock_current("nokit")
