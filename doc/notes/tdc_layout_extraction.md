@@ -38,7 +38,35 @@ code 0 to 15 in attempt 3, 7.2 ps a step).
 Taking the bias lines across the gaps on met2 moved the tap by less than 1 ps (172.9 ps). The rest of the tap
 wire is the gate and drain columns of five devices, the 2.7 um gap between cells and the drop to the flop.
 
-## Retrim of the stop path
+## Stop path of three replica cells
+
+blocks/tdc.spice now builds the stop delay from three tap cells loaded like taps, a starved first clock
+inverter and a MOS gate capacitor (XCclk). The drawing places the three replica cells at the taps' pitch,
+each inner stage loaded by a flop's input pair over the same drop, so the replica wires (2.76 fF) are close
+to the taps' (2.83 fF). With it, at tt and 35 uA:
+
+| Run | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) | Run folder |
+|---|---|---|---|---|
+| schematic | 104.3 | -51.2 | 105.1 | tap_schematic5_tt |
+| extracted | 172.9 | -118.3 | 108.7 | tap_extracted5_tt |
+
+The extraction moves the q4 threshold at code 6 from -7.5 ps to +42.5 ps (benches/tdc_transfer.sp,
+`--param step=5p --param code=6`, offset5_schematic_tt_6 and offset5_extracted_tt_6). XCclk at w=0.84
+l=0.6 instead of w=0.42 l=0.3, edited into the extraction by hand, brings it back (q4 threshold at code 6,
+35 uA; run folders offset5_schematic_C_6 and off_cap084l06_C):
+
+| Corner | Schematic (ps) | Extracted, XCclk w=0.84 l=0.6 (ps) |
+|---|---|---|
+| tt | -7.5 | -12.5 |
+| ss_hot | -7.5 | +2.5 |
+| ss_cold | +32.5 | +57.5 |
+| ff_cold | -12.5 | -37.5 |
+| ff_hot | -27.5 | -47.5 |
+
+The thresholds spread over 105 ps on the extraction against 60 ps on the schematic, about the whole trim
+range, so ss_cold still lies beyond the trim's reach from code 6.
+
+## Earlier stop path, one replica cell
 
 The stop path needs about 325 ps more delay at tt. We tried sizes on the extraction of the current drawing
 (attempt 3 with the bias lines on met2), with the loads edited in by hand (so the new devices carry no wiring of their own), on a copy of
