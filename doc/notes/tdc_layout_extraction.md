@@ -43,7 +43,7 @@ wire is the gate and drain columns of five devices, the 2.7 um gap between cells
 blocks/tdc.spice now builds the stop delay from three tap cells loaded like taps, a starved first clock
 inverter and a MOS gate capacitor (XCclk). The drawing places the three replica cells at the taps' pitch,
 each inner stage loaded by a flop's input pair over the same drop, so the replica wires (2.76 fF) are close
-to the taps' (2.83 fF). With it, at tt and 35 uA:
+to the taps' (2.83 fF). The block is then 99.6 um by 16.1 um (1602 um2). At tt and 35 uA:
 
 | Run | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) | Run folder |
 |---|---|---|---|---|
