@@ -1,43 +1,32 @@
 * tdc_linearity: thresholds of the eight flops over the TDC's whole range at trim code 8, for step, DNL and INL
 * defaults, before the header so that --param overrides them
-.param code=64 skew=0 trim=8
+.param it=35u skew=0 trim=8
 .include "header.spice"
 .include "design.spice"
-* Edge timing needs trtol=1: with the default the q4 threshold moved by 12 ps.
-.option method=trap trtol=1
+
+* The flops decide within a few ps, and the default tolerances moved the q4 threshold by up
+* to 7 ps against 1 ps steps. trtol=1 with reltol=1e-4 stays within 0.1 ps of them.
+.option method=trap trtol=1 reltol=1e-4
 
 .func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
 .func low_when(value, index) {vdd - bit(value, index)}
 
 Vlogic vdd 0 {vdd}
-Vdac vdda 0 {vdd}
 Vtdc vddt 0 {vdd}
 
-* DAC at the lock code, enabled from the start so the operating point holds the bias. Code and
-* trim bits come inverted through inv_1, as in the core.
-Vd0 s0 0 {low_when(code, 0)}
-Vd1 s1 0 {low_when(code, 1)}
-Vd2 s2 0 {low_when(code, 2)}
-Vd3 s3 0 {low_when(code, 3)}
-Vd4 s4 0 {low_when(code, 4)}
-Vd5 s5 0 {low_when(code, 5)}
-Vd6 s6 0 {low_when(code, 6)}
-Ven sen 0 0
-Xd0 s0 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_1
-Xd1 s1 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
-Xd2 s2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_1
-Xd3 s3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_1
-Xd4 s4 0 0 vdd vdd d4 sky130_fd_sc_hd__inv_1
-Xd5 s5 0 0 vdd vdd d5 sky130_fd_sc_hd__inv_1
-Xd6 s6 0 0 vdd vdd d6 sky130_fd_sc_hd__inv_1
-Xen sen 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
-Cvbn vbn 0 60f   $ line starve gates
-Cvbp vbp 0 120f
+* tap bias at the corner's lock current, as the DAC's replica makes it
+Itn vdd vtn {it}
+XDn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XMtn of the DAC
+Itp vtp 0 {it}
+XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XMtp
+Cvtn vtn 0 2f
+Cvtp vtp 0 2f
 
-* Start at 2.5 ns and the stop skew later (negative: the stop first), each through 50 ohm and a buffer
+* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
+* skew later (negative: the stop first). The flop's keeper holds its last reading into the
+* next decision, so each conversion must start from the same one.
 Vstart start_src 0 pwl(0 0 2.5n 0 2.58n {vdd})
-Vstop stop_src 0 pwl(0 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
+Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
 Rstart start_src start_a 50
 Rstop stop_src stop_a 50
 Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
@@ -45,7 +34,7 @@ Xbstop stop_a 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
 Cstart start 0 4f   $ wire from refbuf
 Cstop stop 0 4f
 
-* trim bits
+* trim bits, inverted through inv_1 as in the core
 Vt0 t0 0 {low_when(trim, 0)}
 Vt1 t1 0 {low_when(trim, 1)}
 Vt2 t2 0 {low_when(trim, 2)}
@@ -74,12 +63,10 @@ Cq8 q8 0 2f
 save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8
 let half = 0.5 * vdd_level
 
-* A sweep of the stop against the start in 50 ps steps finds each flop's 50 ps bracket, and
-* five halvings of every bracket then place the flop's threshold to 1.6 ps. Each conversion
-* is one short transient, as in tdc_offset.sp, and prints all nine flops. Values that must
-* outlive a transient live in vectors made before the first one.
-let sweep_from = -1000
-let sweep_steps = 36
+* A sweep of the stop against the start in 100 ps steps finds each flop's bracket, and five
+* halvings of every bracket then place the flop's threshold to 3 ps. Each conversion is one
+* short transient as in tdc_offset.sp and prints all nine flops. Values that must outlive a
+* transient live in vectors made before the first one.
 let below = vector(8)
 let above = vector(8)
 let previous = vector(8)
@@ -91,13 +78,13 @@ while search < 9
   let flop = search - 1
   let steps = 5
   if search = 0
-    let steps = sweep_steps
+    let steps = 16
   end
 
   let step = 0
   while step < steps
     if search = 0
-      let wanted_ps = sweep_from + 50 * step
+      let wanted_ps = -800 + 100 * step
     else
       let wanted_ps = (below[flop] + above[flop]) / 2
     end
@@ -109,7 +96,7 @@ while search < 9
 
     * read as the logic does, half a reference period after the stop
     meas tran t_start when v(start)=half rise=1
-    meas tran t_stop when v(stop)=half rise=1
+    meas tran t_stop when v(stop)=half rise=2
     let read = t_stop + 5e-9
     let measured_ps = (t_stop - t_start) * 1e12
     let buffers_ps[0] = measured_ps - source * 1e12
@@ -119,15 +106,14 @@ while search < 9
       meas tran level find v(q$bit) at=$&read
       let reading = level gt half
       set bits = "$bits$&reading"
-      if search = 0
-        if index < 8
-          * first sweep step that reads one closes the bracket
-          if reading and previous[index] = 0
-            let below[index] = wanted_ps - 50
-            let above[index] = wanted_ps
-          end
-          let previous[index] = reading
+
+      * the first sweep step at which a flop reads one closes its bracket
+      if search = 0 and index < 8
+        if reading and previous[index] = 0
+          let below[index] = wanted_ps - 100
+          let above[index] = wanted_ps
         end
+        let previous[index] = reading
       end
       if $bit = $&flop
         let flop_reading = reading

@@ -22,11 +22,11 @@ XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 Cvtn vtn 0 2f
 Cvtp vtp 0 2f
 
-* A stop alone at 1 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
+* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
 * skew later (negative: the stop first). The flop's keeper holds its last reading into the
 * next decision, so each conversion must start from the same one.
 Vstart start_src 0 pwl(0 0 2.5n 0 2.58n {vdd})
-Vstop stop_src 0 pwl(0 0 1n 0 1.08n {vdd} 1.6n {vdd} 1.68n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
+Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
 Rstart start_src start_a 50
 Rstop stop_src stop_a 50
 Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
