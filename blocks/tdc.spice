@@ -47,8 +47,12 @@ XB3 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1
 
 * keeper
 * A late d can leave y half discharged with nothing driving it. The keeper
-* pulls y on down once qb starts to rise, so the flop always resolves.
-XE1 y qb b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ footed by the clocked device, so it never fights the precharge and can be strong
+* pulls y on down once y starts to fall, so the flop always resolves. Its gate
+* is an inverter on y, which is low at every clock edge. On qb it kept the last
+* reading, and a flop that had read zero could read zero again with d high.
+XE3 yb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XE2 yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XE1 y yb b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ footed by the clocked device, so it never fights the precharge and can be strong
 
 * stage three, holds while clk is low
 XC1 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
@@ -98,7 +102,7 @@ XLn2 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ only resets clk_b
 XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ switch
 XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 mult=2 $ 2 I_t as in a tap; a stronger pull-down put the trim at ss_cold 4 codes lower
-XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, sets the q4 threshold at zero error near trim 6 at tt
+XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, about 1 fF, centres the trim codes between ss_cold and ff_hot
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
 XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
