@@ -71,12 +71,12 @@ let half = 0.5 * vdd_level
 let thresholds = vector(4)
 let low = vector(4)
 let high = vector(4)
-let low[0] = -128
-let high[0] = 128
+let low[0] = -256
+let high[0] = 256
 let low[2] = -32
 let high[2] = 32
 let steps = vector(4)
-let steps[0] = 6
+let steps[0] = 7
 let steps[1] = 4
 let steps[2] = 5
 let steps[3] = 6
@@ -90,8 +90,8 @@ while search < searches
   let flop = 4
   if search = 3
     let flop = 5
-    let low[3] = thresholds[2] + 50
-    let high[3] = thresholds[2] + 242
+    let low[3] = thresholds[2] + 40
+    let high[3] = thresholds[2] + 296
   end
 
   let step = 0

@@ -63,8 +63,8 @@ def parse(text):
     return found
 
 
-def threshold(conversions, flop, trim=None):
-    """Start-to-stop time (ps) at which the flop turns to one, between its last zero and first one."""
+def bracket(conversions, flop, trim=None):
+    """Largest skew (ps) at which the flop reads zero and smallest at which it reads one."""
     chosen = [conversion for conversion in conversions if trim is None or conversion.trim == trim]
     zeros = [conversion.skew_ps for conversion in chosen if conversion.bits[flop] == "0"]
     ones = [conversion.skew_ps for conversion in chosen if conversion.bits[flop] == "1"]
@@ -74,6 +74,12 @@ def threshold(conversions, flop, trim=None):
     below, above = max(zeros), min(ones)
     if below > above + TOLERANCE_PS:
         raise TdcError(f"{where} reads one at {above:.1f} ps and zero at {below:.1f} ps")
+    return below, above
+
+
+def threshold(conversions, flop, trim=None):
+    """Start-to-stop time (ps) at which the flop turns to one, between its last zero and first one."""
+    below, above = bracket(conversions, flop, trim)
     return (below + above) / 2
 
 
@@ -95,10 +101,13 @@ def trim_search(conversions):
 def offset_figures(conversions):
     code = trim_search(conversions)
     raw = threshold(conversions, 4, MID_CODE)
-    trimmed = threshold(conversions, 4, code)
+    below, above = bracket(conversions, 4, code)
+    trimmed = (below + above) / 2
     tap = threshold(conversions, 5, code) - trimmed
+    # A search that ended on a rail leaves the threshold outside the fine bracket, and the
+    # bracket width then shows how coarse the figure is.
     return {"offset_raw_ps": abs(raw), "offset_trim_ps": abs(trimmed), "trim_code": code, "tap_ps": tap,
-            "threshold_raw_ps": raw, "threshold_trim_ps": trimmed}
+            "threshold_raw_ps": raw, "threshold_trim_ps": trimmed, "trim_bracket_ps": above - below}
 
 
 def linearity_figures(conversions):

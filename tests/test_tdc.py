@@ -27,6 +27,7 @@ def test_offset_known_answer():
     assert figures["offset_trim_ps"] == pytest.approx(6.0, abs=0.01)
     assert figures["trim_code"] == 5
     assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
+    assert figures["trim_bracket_ps"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_offset_from_the_command_line():
