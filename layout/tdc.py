@@ -248,9 +248,11 @@ class Cell:
 # vss rail, which keeps the drop from tap to flop short. A bias track lies between the tap
 # wire and mid, whose edge runs the other way.
 ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=4)
-ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=6)
+ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=7)
 A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "mid": 2, "vtp": 3}
-B_SLOTS = {"d": 0, "y": 1, "x": 2, "clk": 3, "qb": 4, "q": 5}
+# The flop's track order lets its nmos and pmos columns pass each other, which keeps the
+# flop, and with it the tap pitch, at 7.85 um with the keeper's inverter.
+B_SLOTS = {"d": 0, "qb": 1, "y": 2, "clk": 3, "x": 4, "q": 5, "yb": 6}
 BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
 
 
@@ -281,12 +283,15 @@ def flop_cell():
     # The four 0.63 um nmos of stages two and three share one diffusion.
     x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
     x = cell.device("n", x, 0.63, 0.15, ["y", "x", "b", "clk", "vss", "y", "c", "clk", "qb"])
-    x = cell.device("n", x, 0.84, 0.15, ["b", "qb", "y"])
-    cell.device("n", x, 0.42, 0.15, ["vss", "qb", "q"])
+    x = cell.device("n", x, 0.84, 0.15, ["b", "yb", "y"])
+
+    # keeper inverter and output inverter share one nmos diffusion
+    cell.device("n", x, 0.42, 0.15, ["yb", "y", "vss", "qb", "q"])
 
     x = cell.fitted("p", EDGE, 0.42, 0.15, ["vdd", "d", "a"])
     x = cell.fitted("p", x, 0.63, 0.15, ["a", "clk", "x"])
     x = cell.fitted("p", x, 0.63, 0.15, ["y", "clk", "vdd", "y", "qb"])
+    x = cell.fitted("p", x, 0.42, 0.15, ["yb", "y", "vdd"])
     cell.fitted("p", x, 0.84, 0.15, ["vdd", "qb", "q"])
     return cell.finish({("d", "left"), ("clk", "left"), ("clk", "right")})
 
@@ -314,7 +319,7 @@ def buffer_cell():
     cell.fitted("p", EDGE, 0.84, 0.15, ["clk_b", "rep", "vdd"])
     x = cell.device("n", EDGE, 0.42, 0.15, ["clk_b", "rep", "clk_tail"])
     x = cell.device("n", x, 2.0, 0.5, ["vss", "vtn", "clk_tail", "vtn", "vss"])
-    x = cell.device("n", x, 0.42, 0.3, ["vss", "clk_b", "vss"])
+    x = cell.device("n", x, 0.42, 0.25, ["vss", "clk_b", "vss"])
 
     # second inverter, eight flop clocks
     cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
