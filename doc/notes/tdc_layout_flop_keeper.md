@@ -19,6 +19,8 @@ the same netlist, q0 reads high, but y is left at 1.0 V.
 
 ## Fix
 
-Not done here. The flop must decide against its previous reading with the extracted loads, which needs a
-keeper that is weaker or enabled only after the decision (blocks/tdc.spice), and less wiring on qb in
-the drawing.
+The keeper's gate now comes from an inverter on y (XE2, XE3 in tdc_tspc), so the keeper is off while y
+is precharged and only turns on once y falls. The drawing gives the inverter's output yb its own track
+in the flop row, and the keeper and output inverter nmos share one diffusion. The flop is 7.85 um wide
+and the block 105.7 um by 16.5 um (1742 um2). DRC is clean and LVS matches uniquely with 225 devices
+(`signoff run signoff/tutvane_tdc.toml --only drc,lvs,pex`).
