@@ -98,3 +98,40 @@ The thresholds spread over 150 ps on the extraction against 70 ps on the schemat
 about 108 ps, so ss_cold and ff_hot lie beyond its reach from code 8. The trim range or the stop path's
 tracking over corners still has to change. The slowest output is the conversion 2.5 ps from the threshold,
 which must settle within the half reference period before the logic captures the code.
+
+## Extraction with the keeper drawn and no wire estimates
+
+With the inverter-gated keeper drawn and every C line gone from blocks/tdc.spice, the taps were measured
+on the extraction at each corner's lock current (benches/tdc_tap.sp through sim/run.py with
+`--param it=...`, run folders build/runs/tdclayout/tap_x0_C):
+
+| Corner | I_t (uA) | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) |
+|---|---|---|---|---|
+| tt | 40.5 | 169.5 | -123.5 | 99.3 |
+| ss_hot | 21.8 | 255.0 | -165.9 | 154.3 |
+| ss_cold | 24.0 | 266.8 | -199.1 | 146.0 |
+| ff_cold | 50.2 | 126.6 | -93.6 | 85.1 |
+
+ff_hot was not run. The slow corners are well above the 180 ps limit on the TDC step, while ff_cold has
+56 ps to spare above 70 ps, so the taps must get faster by about 1.6 times at every corner.
+
+The offset bench on the same extraction finds the q4 threshold in every sample, so the keeper now
+decides against the previous reading. At tt (`signoff run signoff/tutvane_tdc.toml`, build/signoff/tutvane_tdc)
+the raw threshold lies 10 to 78 ps late and the search ends on code 0 for the latest samples, which
+leaves up to 29 ps after trim. The stop path therefore also needs more delay at tt, and its spread over
+corners still has to fit inside the trim range.
+
+### Attempt 1, four units in every control pair
+
+Every control pair (taps, replica cells and XK5) went from 2 I_t to 4 I_t, the centre cell's first stage
+from 8 I_t to 16 I_t, and the trim devices from W=0.42 to 0.84 to keep the trim step. This was drawn and
+extracted as a copy (build/runs/tdclayout/try, 116.6 um by 16.5 um) and measured at codes 8, 0 and 15:
+
+| Corner | Tap (ps) | Clock against tap 5 (ps) | Trim range (ps) | Run folder |
+|---|---|---|---|---|
+| ss_cold | 214.8 | -241.3 | 187.4 | try/m4_ss_cold |
+
+Twice the current takes only 20 % off the tap at ss_cold, so the tap is not set by the starved current
+alone. The minimum switches and the gate and wire load on each tap take a large share, and the next
+attempt should widen the switches in proportion and shorten the drop to the flop before adding more
+current. The trim range grew with the doubled trim devices, so at four units they can stay at W=0.42.
