@@ -130,8 +130,9 @@ extracted as a copy (build/runs/tdclayout/try, 116.6 um by 16.5 um) and measured
 | Corner | Tap (ps) | Clock against tap 5 (ps) | Trim range (ps) | Run folder |
 |---|---|---|---|---|
 | ss_cold | 214.8 | -241.3 | 187.4 | try/m4_ss_cold |
+| ff_cold | 107.3 | -128.8 | 120.7 | try/m4_ff_cold |
 
-Twice the current takes only 20 % off the tap at ss_cold, so the tap is not set by the starved current
+Twice the current takes only 20 % off the tap at ss_cold and 15 % at ff_cold, so the tap is not set by the starved current
 alone. The minimum switches and the gate and wire load on each tap take a large share, and the next
 attempt should widen the switches in proportion and shorten the drop to the flop before adding more
 current. The trim range grew with the doubled trim devices, so at four units they can stay at W=0.42.
