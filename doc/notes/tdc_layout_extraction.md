@@ -117,7 +117,7 @@ ff_hot was not run. The slow corners are well above the 180 ps limit on the TDC 
 
 The offset bench on the same extraction finds the q4 threshold in every sample, so the keeper now
 decides against the previous reading. At tt (`signoff run signoff/tutvane_tdc.toml`, build/signoff/tutvane_tdc)
-the raw threshold lies 1 to 102 ps late over the 20 samples and the search ends on code 0 in ten of
+the raw threshold lies 1 to 102 ps late over the 20 samples and the search ends on code 0 in nine of
 them. Five samples are left above 20 ps after trim (13 to 29 ps in three of them, and 114 ps in samples 9
 and 12, where the threshold at code 0 lies outside the bench's fine bracket). The stop path therefore also needs more delay at tt, and its spread over
 corners still has to fit inside the trim range.
