@@ -1,0 +1,139 @@
+* tdc_linearity: thresholds of the eight flops over the TDC's whole range at trim code 8, for step, DNL and INL
+* defaults, before the header so that --param overrides them
+.param it=35u skew=0 trim=8
+.include "header.spice"
+.include "design.spice"
+
+* The flops decide within a few ps, and the default tolerances moved the q4 threshold by up
+* to 7 ps against 1 ps steps. trtol=1 with reltol=1e-4 stays within 0.1 ps of them.
+.option method=trap trtol=1 reltol=1e-4
+
+.func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
+.func low_when(value, index) {vdd - bit(value, index)}
+
+Vlogic vdd 0 {vdd}
+Vtdc vddt 0 {vdd}
+
+* tap bias at the corner's lock current, as the DAC's replica makes it
+Itn vdd vtn {it}
+XDn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XMtn of the DAC
+Itp vtp 0 {it}
+XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XMtp
+Cvtn vtn 0 2f
+Cvtp vtp 0 2f
+
+* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
+* skew later (negative: the stop first). The flop's keeper holds its last reading into the
+* next decision, so each conversion must start from the same one.
+Vstart start_src 0 pwl(0 0 2.5n 0 2.58n {vdd})
+Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
+Rstart start_src start_a 50
+Rstop stop_src stop_a 50
+Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
+Xbstop stop_a 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
+Cstart start 0 4f   $ wire from refbuf
+Cstop stop 0 4f
+
+* trim bits, inverted through inv_1 as in the core
+Vt0 t0 0 {low_when(trim, 0)}
+Vt1 t1 0 {low_when(trim, 1)}
+Vt2 t2 0 {low_when(trim, 2)}
+Vt3 t3 0 {low_when(trim, 3)}
+Xt0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
+Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
+Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
+Xt3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
+
+Xtdc start stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vddt 0 tdc
+
+* logic inputs
+Cq0 q0 0 2f
+Cq1 q1 0 2f
+Cq2 q2 0 2f
+Cq3 q3 0 2f
+Cq4 q4 0 2f
+Cq5 q5 0 2f
+Cq6 q6 0 2f
+Cq7 q7 0 2f
+Cq8 q8 0 2f
+
+.csparam vdd_level={vdd}
+
+.control
+save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8
+let half = 0.5 * vdd_level
+
+* A sweep of the stop against the start in 100 ps steps finds each flop's bracket, and five
+* halvings of every bracket then place the flop's threshold to 3 ps. Each conversion is one
+* short transient as in tdc_offset.sp and prints all nine flops. Values that must outlive a
+* transient live in vectors made before the first one.
+let below = vector(8)
+let above = vector(8)
+let previous = vector(8)
+let buffers_ps = vector(2)
+let conversion = 0
+let search = 0
+
+while search < 9
+  let flop = search - 1
+  let steps = 5
+  if search = 0
+    let steps = 16
+  end
+
+  let step = 0
+  while step < steps
+    if search = 0
+      let wanted_ps = -800 + 100 * step
+    else
+      let wanted_ps = (below[flop] + above[flop]) / 2
+    end
+    let source = (wanted_ps - buffers_ps[0]) * 1e-12
+    alterparam skew = $&source
+    reset
+    let tend = 2.5e-9 + source + 5.5e-9
+    tran 5p $&tend 0 200p
+
+    * read as the logic does, half a reference period after the stop
+    meas tran t_start when v(start)=half rise=1
+    meas tran t_stop when v(stop)=half rise=2
+    let read = t_stop + 5e-9
+    let measured_ps = (t_stop - t_start) * 1e12
+    let buffers_ps[0] = measured_ps - source * 1e12
+    set bits = ""
+    let index = 0
+    foreach bit 0 1 2 3 4 5 6 7 8
+      meas tran level find v(q$bit) at=$&read
+      let reading = level gt half
+      set bits = "$bits$&reading"
+
+      * the first sweep step at which a flop reads one closes its bracket
+      if search = 0 and index < 8
+        if reading and previous[index] = 0
+          let below[index] = wanted_ps - 100
+          let above[index] = wanted_ps
+        end
+        let previous[index] = reading
+      end
+      if $bit = $&flop
+        let flop_reading = reading
+      end
+      let index = index + 1
+    end
+    echo "conversion $&conversion search $&search trim 8 skew_ps $&measured_ps bits $bits"
+
+    if search > 0
+      if flop_reading
+        let above[flop] = wanted_ps
+      else
+        let below[flop] = wanted_ps
+      end
+    end
+    destroy all
+    let step = step + 1
+    let conversion = conversion + 1
+  end
+  let search = search + 1
+end
+.endc
+.end

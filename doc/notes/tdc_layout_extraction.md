@@ -1,0 +1,139 @@
+# Extracted TDC taps are 1.7 times slower and the stop clock comes early
+
+The drawn TDC (layout/tdc.py) passes DRC and LVS, but its extraction no longer keeps the centre flop's
+threshold inside the trim range. The wiring that the schematic estimated at 1 fF a tap and 0.5 fF on each
+cell's inner node is about 2.8 fF and 1.8 fF in the extraction. The starved taps slow down with it, while the
+stop path is a single replica cell followed by an unstarved buffer, so it slows down far less.
+
+All figures are from benches/tdc_tap.sp at tt with I_t = 35 uA and trim code 8, run through sim/run.py.
+The extracted runs set SIGNOFF_HEADER to `python3 sim/corner.py tt` and SIGNOFF_NETLIST to the other five
+blocks with build/extracted/tdc.spice (`signoff extract`) in place of blocks/tdc.spice. The extraction
+checked against the schematic without its C lines and XCclk, so its stop path has no capacitor on clk_b,
+while the schematic has the 10 fF MIM there.
+
+| Run | Tap (ps) | Clock against tap 5 (ps) | Tap wire (fF) | Run folder (build/runs/tdclayout/) |
+|---|---|---|---|---|
+| schematic | 104.3 | -45.2 | 1.0 (estimate) | tap_schematic_tt |
+| extracted, attempt 1 | 208.2 | -526.6 | 4.25 | tap_extracted_tt |
+| extracted, attempt 2 | 186.4 | -437.7 | 3.41 | tap_extracted2_tt |
+| extracted, attempt 3 | 173.3 | -371.7 | 2.90 | tap_extracted3_tt |
+| attempt 3, every wire capacitor removed | 84.7 | -84.3 | 0 | tap_nocap_tt |
+
+A negative clock figure means that the flops' clock crosses mid-rail before tap 5. The schematic's -45 ps
+puts the q4 threshold at +2.5 ps, and the trim reaches about 54 ps either way from code 8 (108 ps from
+code 0 to 15 in attempt 3, 7.2 ps a step).
+
+## Layout attempts
+
+1. Two rows of cells with the flops under the taps, every net of a cell on its own met1 track, and the tap
+   wire in the middle of seven tracks. The tap wire ran 10.7 um down to its flop and beside the cell's own
+   mid track, which couples to it with the opposite edge.
+2. The rows share the vss rail, and the tap wire and the flop input take the lowest track of their rows,
+   so the drop is 5 um. A static bias track lies between the tap wire and mid.
+3. Nets that stay in one row (the tail nodes, the flop's a, b and c, the trim bits) are strapped in met1
+   over their devices, which leaves four tracks in the tap row and six in the flop row. The four nmos of the
+   flop's second and third stages share one diffusion, so the column pitch falls from 9.2 to 7.5 um. The
+   area falls from 1775 to 1347 um2.
+
+Taking the bias lines across the gaps on met2 moved the tap by less than 1 ps (172.9 ps). The rest of the tap
+wire is the gate and drain columns of five devices, the 2.7 um gap between cells and the drop to the flop.
+
+## Stop path of three replica cells
+
+blocks/tdc.spice now builds the stop delay from three tap cells loaded like taps, a starved first clock
+inverter and a MOS gate capacitor (XCclk). The drawing places the three replica cells at the taps' pitch,
+each inner stage loaded by a flop's input pair over the same drop, so the replica wires (2.76 fF) are close
+to the taps' (2.83 fF). The block is then 99.6 um by 16.1 um (1602 um2). At tt and 35 uA:
+
+| Run | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) | Run folder |
+|---|---|---|---|---|
+| schematic | 104.3 | -51.2 | 105.1 | tap_schematic5_tt |
+| extracted | 172.9 | -118.3 | 108.7 | tap_extracted5_tt |
+
+The extraction moves the q4 threshold at code 6 from -7.5 ps to +42.5 ps (benches/tdc_transfer.sp,
+`--param step=5p --param code=6`, offset5_schematic_tt_6 and offset5_extracted_tt_6). XCclk at w=0.84
+l=0.6 instead of w=0.42 l=0.3, edited into the extraction by hand, brings it back (q4 threshold at code 6,
+35 uA; run folders offset5_schematic_C_6 and off_cap084l06_C):
+
+| Corner | Schematic (ps) | Extracted, XCclk w=0.84 l=0.6 (ps) |
+|---|---|---|
+| tt | -7.5 | -12.5 |
+| ss_hot | -7.5 | +2.5 |
+| ss_cold | +32.5 | +57.5 |
+| ff_cold | -12.5 | -37.5 |
+| ff_hot | -27.5 | -47.5 |
+
+The thresholds spread over 105 ps on the extraction against 60 ps on the schematic, about the whole trim
+range, so ss_cold still lies beyond the trim's reach from code 6.
+
+## Earlier stop path, one replica cell
+
+The stop path needs about 325 ps more delay at tt. We tried sizes on the extraction of the current drawing
+(attempt 3 with the bias lines on met2), with the loads edited in by hand (so the new devices carry no wiring of their own), on a copy of
+benches/tdc_tap.sp that runs code 8 alone:
+
+| XL1, XL2 (w=2) | nfet on clk_b (w=2) | Clock against tap 5 at 20, 35, 80 uA (ps) |
+|---|---|---|
+| l=0.33 | none | -, -368.0, - |
+| l=0.8 | none | -, -161.8, - |
+| l=1.1 | none | +47.5, -30.9, -86.4 |
+| l=0.8 | l=0.6 | -34.1, -57.4, -78.1 |
+| l=0.5 | l=1.2 | -165.7, -119.6, -100.0 |
+| l=0.65 | l=1.0 | -83.8, -73.7, -75.3 |
+| l=0.7 | l=1.05 | -39.8, -42.8, -52.4 |
+
+A stop path of starved loads alone follows I_t more steeply than the taps, and an unstarved load alone less
+steeply, so the last row mixes both. With it, benches/tdc_transfer.sp with `--param step=5p` at 35 uA and
+code 8 gives these q4 thresholds, beside the schematic's (run folders offset_g_C and offset_schematic_C):
+
+| Corner | Schematic (ps) | Extracted, retrimmed stop path (ps) | Slowest output near the threshold, extracted (ns) |
+|---|---|---|---|
+| tt | +2.5 | -7.5 | 2.48 |
+| ss_hot | -32.5 | -7.5 | 3.70 |
+| ss_cold | +37.5 | +82.5 | 2.79 |
+| ff_cold | +12.5 | -27.5 | 1.06 |
+| ff_hot | -17.5 | -67.5 | 1.47 |
+
+The thresholds spread over 150 ps on the extraction against 70 ps on the schematic, while the trim covers
+about 108 ps, so ss_cold and ff_hot lie beyond its reach from code 8. The trim range or the stop path's
+tracking over corners still has to change. The slowest output is the conversion 2.5 ps from the threshold,
+which must settle within the half reference period before the logic captures the code.
+
+## Extraction with the keeper drawn and no wire estimates
+
+With the inverter-gated keeper drawn and every C line gone from blocks/tdc.spice, the taps were measured
+on the extraction at each corner's lock current (benches/tdc_tap.sp through sim/run.py with
+`--param it=...`, run folders build/runs/tdclayout/tap_x0_C):
+
+| Corner | I_t (uA) | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) |
+|---|---|---|---|---|
+| tt | 40.5 | 169.5 | -123.5 | 99.3 |
+| ss_hot | 21.8 | 255.0 | -165.9 | 154.3 |
+| ss_cold | 24.0 | 266.8 | -199.1 | 146.0 |
+| ff_cold | 50.2 | 126.6 | -93.6 | 85.1 |
+
+ff_hot was not run. The slow corners are well above the 180 ps limit on the TDC step, while ff_cold has
+56 ps to spare above 70 ps, so the taps must get faster by about 1.6 times at every corner.
+
+The offset bench on the same extraction finds the q4 threshold in every sample, so the keeper now
+decides against the previous reading. At tt (`signoff run signoff/tutvane_tdc.toml`, build/signoff/tutvane_tdc)
+the raw threshold lies 1 to 102 ps late over the 20 samples and the search ends on code 0 in nine of
+them. Five samples are left above 20 ps after trim (13 to 29 ps in three of them, and 114 ps in samples 9
+and 12, where the threshold at code 0 lies outside the bench's fine bracket). The stop path therefore also needs more delay at tt, and its spread over
+corners still has to fit inside the trim range.
+
+### Attempt 1, four units in every control pair
+
+Every control pair (taps, replica cells and XK5) went from 2 I_t to 4 I_t, the centre cell's first stage
+from 8 I_t to 16 I_t, and the trim devices from W=0.42 to 0.84 to keep the trim step. This was drawn and
+extracted as a copy (build/runs/tdclayout/try, 116.6 um by 16.5 um) and measured at codes 8, 0 and 15:
+
+| Corner | Tap (ps) | Clock against tap 5 (ps) | Trim range (ps) | Run folder |
+|---|---|---|---|---|
+| ss_cold | 214.8 | -241.3 | 187.4 | try/m4_ss_cold |
+| ff_cold | 107.3 | -128.8 | 120.7 | try/m4_ff_cold |
+
+Twice the current takes only 20 % off the tap at ss_cold and 15 % at ff_cold, so the tap is not set by the starved current
+alone. The minimum switches and the gate and wire load on each tap take a large share, and the next
+attempt should widen the switches in proportion and shorten the drop to the flop before adding more
+current. The trim range grew with the doubled trim devices, so at four units they can stay at W=0.42.
