@@ -45,6 +45,45 @@ The CPU figures are from a machine running about seven simulations at once. Befo
 was added the result also depended on what the flop had read before, which the keeper carried into
 the next decision (doc/notes/tdc_flop_keeper.md).
 
+## Offset results and attempts
+
+`signoff sim signoff/tutvane.toml tdc --corner c --samples 20` (schematic, 20 fixed seeds a corner).
+The limit is 20 ps after trim for every sample.
+
+Attempt 1, the stop load of doc/notes/tdc_stop_load.md with the keeper on qb (run folder
+build/runs/tdcbench/so_tdc, an earlier form of the bench with a ±128 ps raw search): the largest
+trimmed offsets were 57.1 ps at tt, 29.0 ps at ss_cold and 23.0 ps at ff_hot, and eight runs gave
+no figure. The raw threshold's sigma was 18 to 36 ps. The keeper carried each flop's last reading
+into its next decision, which the next attempt removed.
+
+Attempt 2, the keeper on an inverter of y and the gate capacitor at L=0.25 (run folder
+build/runs/tdcbench/so_tdc2):
+
+| Corner | Raw threshold, mean and sigma (ps) | Largest raw (ps) | Largest trimmed (ps) | Samples over 20 ps | Trim codes | Codes 0 or 15 | tap_ps mean | CPU a sample (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −1.8, 24.7 | 50.2 | 9.1 | 0 | 0 to 15 | 2 | 118.0 | 44.5 |
+| ss_hot | −6.7, 43.3 | 93.9 | 23.0 | 1 | 0 to 15 | 2 | 176.4 | 46.4 |
+| ss_cold | 46.0, 34.7 | 113.8 | 114.0 | 1 | 0 to 9 | 5 | 163.2 | 53.6 |
+| ff_cold | −4.4, 16.5 | 37.9 | 5.1 | 0 | 1 to 15 | 1 | 91.0 | 62.0 |
+| ff_hot | −30.5, 17.5 | 58.0 | 19.0 | 0, and sample 8 without a figure | 6 to 15 | 7 | 112.3 | 47.1 |
+
+In ff_hot sample 8 the search ended at code 15 and q4 read one at every skew down to −32 ps, so its
+trimmed offset is beyond 32 ps. The CPU figures are from a machine running seven to eight
+simulations at once. The gate capacitor was shortened to L=0.15 after this run, which moves every
+nominal code down by about one (doc/notes/tdc_stop_load.md), and the 20 samples have not been run
+again with it.
+
+The row is met at tt and ff_cold and missed at ss_hot, ss_cold and ff_hot. A sample passes
+whenever its search stays off the rails, because the residual is then within one trim step. It
+fails when its raw threshold lies beyond the trim range, which spans about ±55 ps at tt, while the
+raw sigma is 17 to 43 ps and the nominal threshold moves by 76 ps between ss_cold and ff_hot. Single
+transients on four tt samples split the raw sigma between the start line to tap 4 (about 10 ps),
+the replica (about 8 ps), the clock buffer (about 10 ps) and the flop itself (about 12 ps). The
+minimum switches of the cells and the new clock inverter sense slow starved edges, so their
+threshold mismatch turns into delay. Wider switches in the cells and the clock inverter, larger
+flop input devices, or a trim range of about ±120 ps with a step small enough at ss_hot are what
+remain to be tried.
+
 ## Linearity
 
 benches/tdc_linearity.sp uses the same circuit at trim code 8 with the taps at the corner's lock
