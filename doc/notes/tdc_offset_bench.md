@@ -77,7 +77,7 @@ The row is met at tt and ff_cold and missed at ss_hot, ss_cold and ff_hot. A sam
 whenever its search stays off the rails, because the residual is then within one trim step. It
 fails when its raw threshold lies beyond the trim range, which spans about ±55 ps at tt, while the
 raw sigma is 17 to 43 ps and the nominal threshold moves by 76 ps between ss_cold and ff_hot. Single
-transients on four tt samples split the raw sigma between the start line to tap 4 (about 10 ps),
+transients on six tt samples of attempt 1 split the raw sigma between the start line to tap 4 (about 10 ps),
 the replica (about 8 ps), the clock buffer (about 10 ps) and the flop itself (about 12 ps). The
 minimum switches of the cells and the new clock inverter sense slow starved edges, so their
 threshold mismatch turns into delay. Wider switches in the cells and the clock inverter, larger
