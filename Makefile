@@ -15,8 +15,13 @@ setup:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The TDC's own configuration runs beside the models one, on two cores, while the loops leave cores idle
 signoff: cosim
-	signoff run signoff/tutvane.toml -j $$(nproc)
+	mkdir -p build
+	signoff run signoff/tutvane_tdc.toml -j 2 > build/signoff_tdc.log 2>&1 & analog=$$!; \
+	signoff run signoff/tutvane.toml -j $$(nproc); models=$$?; \
+	wait $$analog; drawn=$$?; cat build/signoff_tdc.log; \
+	test $$models -eq 0 && test $$drawn -eq 0
 
 test: pytest lint logic_smoke logic_reset logic_synth cosim_smoke signoff
 

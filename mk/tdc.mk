@@ -16,9 +16,11 @@ tdc_offset: tdc_extract
 
 .PHONY: tdc tdclin tdc_lock_current
 
-# 20 mismatch samples at one corner, each one ngspice run with its own trim search
+# 20 mismatch samples at one corner on the extraction, each one ngspice run with its own trim search.
+# The bench runs in the TDC's own configuration, because 20 samples at five corners cost more CPU than
+# the models configuration's run can take.
 tdc: tdc_gds
-	signoff sim signoff/tutvane.toml tdc --corner $(CORNER) --samples 20
+	signoff sim signoff/tutvane_tdc.toml tdc --corner $(CORNER) --samples 20 --out $(TDC_RUNS)/offset20_$(CORNER)
 
 tdclin: tdc_extract
 	$(PYTHON) sim/tdc.py linearity --corner $(CORNER) --out $(TDC_RUNS)/linearity_$(CORNER)
