@@ -83,8 +83,10 @@ make test               # the project's tests, then the whole sign-off
 runs `benches/loop.sp`, and prints one line per reference cycle, the step response against the model's,
 lock_cycles, dj_pp_ps, agree_pct, power_mw, the deck's MOSFET count and the CPU time of each part.
 `REF_MHZ=75` runs it at another reference frequency (75 to 100 MHz). `make test` runs the tests under
-`tests/`, the logic's lint, smoke, reset and synthesis checks, and then `signoff run
-signoff/tutvane.toml`.
+`tests/`, the logic's lint, smoke, reset and synthesis checks, and then the sign-off of both
+configurations side by side: `signoff/tutvane.toml` (every block, the model and the closed loop, with
+the TDC extracted) and `signoff/tutvane_tdc.toml` (the drawn TDC alone: DRC, LVS, extraction, its
+offset at tt and its layout fault).
 
 Other targets, each with `CORNER=` where it simulates:
 
@@ -98,11 +100,14 @@ Other targets, each with `CORNER=` where it simulates:
 | `make window`, `make div8_window`, `make inject`, `make inject_late`, `make refstop` | select window, injection at offsets and late, a reference that stops |
 | `make trim_search`, `make loop_zero`, `make refbuf_crossings` | the trim search on the calibration path, the loop's zero, the crossings |
 | `make tdc_tap`, `make tdc_transfer`, `make tdc_window`, `make tdc_offset` | TDC tap, transfer, window and centre threshold |
+| `make tdc`, `make tdclin`, `make tdc_lock_current` | TDC offset over 20 mismatch samples with the trim search, its step, DNL and INL, and the tap current at the lock code |
+| `make tdc_gds`, `make tdc_extract`, `make tdc_png` | the TDC's layout, its extraction, and the layout picture |
 | `make gate`, `make gate_load`, `make gate_reset` | clock gate at 16 phases, the ring's load with the gate open and shut, reset |
 | `make cosim_smoke` | the logic in d_cosim against a scripted TDC code |
 
-The project needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, Python 3 with NumPy
-and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The sign-off command is
+The project needs ngspice 45 (with XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys, Magic, Netgen,
+Python 3 with NumPy and pytest, the klayout Python module (in `$PYTHON_EXE`), the SKY130 PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. The sign-off command is
 the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -117,12 +122,32 @@ the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logi
 | refbuf | ref_in, ring, sel, inj_en, cal, mux_out, tdc_start, tdc_stop, clk_ref | reference buffer, qualified injection multiplexer, latched TDC start, calibration path |
 | line | in, out, vbn, vbp, band[2:0] | four pseudo-differential starved stages, inverting, eight MIM bands |
 | dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor, replica bias for the TDC |
-| tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell |
+| tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell, stop delay of three replica taps and a starved clock buffer; drawn (`layout/tdc.py`) |
 | div8 | clk, rst_n, ref_sync, sel, clk_div | TSPC divide-by-8 on the ring, select window, restart on a reference edge |
 | cgate | clk_in, en, bias_en, out | input stage of its own on the ring, synchroniser on the output clock, glitch-free gate cleared while the bias is off, buffer into 250 fF |
 
 The logic under `rtl/` is described in `rtl/README.md`. The behavioural stand-ins used to close the loop
 before the transistors were ready are in `model/standins/`; they never enter a transistor deck.
+
+## Layout
+
+The TDC is the one drawn block. `make tdc_gds` runs `layout/tdc.py` on the klayout.db module and writes
+`build/gds/tdc.gds`, and `make tdc_png` redraws the picture below. The upper row holds the three stop
+replica cells, the clock buffer, the eight taps and the trim load beside the centre cell. The lower row
+holds the flops, mirrored so that both rows share the vss rail. Every tap and every replica stage reaches
+its flop or load over the same drop. The block is 105.7 µm by 16.5 µm (1742 µm²). It has no error in the
+kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
+(225 devices), in `signoff run signoff/tutvane_tdc.toml`. `make tdc_extract` writes its extraction
+(`build/extracted/tdc.spice`), which every bench outside the sign-off takes in place of the schematic;
+the sign-off extracts the same GDS itself. The other five blocks stay schematic with estimated wire loads.
+
+![TDC layout](doc/tdc_layout.png)
+
+At tt and its lock current the extracted tap is 169.5 ps against 104.3 ps on the schematic, because the
+tap's wiring is 2.8 fF against the 1 fF the schematic estimated (`benches/tdc_tap.sp`,
+doc/notes/tdc_layout_extraction.md). The extracted taps are slower than the loop's design range at
+the slow corners and the centre threshold leaves the trim's reach in some mismatch samples, which
+`signoff/pending` lists.
 
 ## How the loop works
 
@@ -155,11 +180,11 @@ The logic runs on clk_ref. `rtl/README.md` gives every state, register and timin
 
 | Step | What happens | Reference cycles |
 |---|---|---|
-| bias | the DAC's bias starts and the ring begins to run free | 16 |
+| bias | the DAC's bias starts and the ring begins to run free | 12 |
 | band search | injection off, DAC at code 64, binary search over the bands by counting divided edges for 64 cycles; the kept band and its neighbour counted at codes 16 and 112, the more even bracket of 64 kept (a lock code on a band's flat top loses); the kept band counted 32 codes either side of its lock code, which sets dac_preset, ki_fine and the band's gain mantissa | about 910 |
 | trim search | both TDC inputs from one reference edge, a 4-bit search until the centre flop reads 8 ones in 16 | at most 72 |
-| lock entry | three-cycle frames: the divider is held on the reference, released, and the ring's eighth edge is measured; one acquisition update a frame until the count is 4 or 5 | a few frames |
-| acquire | acquisition gear on every edge until 16 codes at count 4 or 5 with three crossings, then the integrator is loaded with their mean | about 20 |
+| lock entry | three-cycle frames: the divider is held on the reference, released, and the ring's eighth edge is measured; one update of three acquisition steps a frame until the count is 4 or 5 | about three frames from 300 ps |
+| acquire | acquisition gear on every edge until 8 codes at count 4 or 5 in which the count has crossed back, then the integrator is loaded with their mean, rounded, with the fraction at one half | about 15 |
 | fine | bang-bang gear with the gate still closed, until 16 cycles on two adjacent codes | about 20 |
 | locked | `locked` and `gate_en` high, loss of lock armed, band hop near a rail | |
 
