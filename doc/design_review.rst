@@ -486,3 +486,69 @@ checked against the design.
      - No fault: the row counts the cycles held in lock at the end of the run. The lock time is the
        model's lock_us.
      - The model bench (row lock_time).
+
+Faults met while drawing the TDC and cutting the loop's run time
+----------------------------------------------------------------
+
+These came from the extraction of the drawn TDC, its mismatch bench, and the closed-loop run's cycle
+count. Each has a note under doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - The TSPC flop's keeper was switched by qb, which still holds the last reading when the clock
+       rises, so a flop that had read zero could read zero again with its data high (tt sample 17 off by
+       116 ps on the schematic; flop 0 and the centre flop stuck at zero on the extraction).
+     - high
+     - The keeper is switched by an inverter on y, which is low at every clock edge
+       (doc/notes/tdc_flop_keeper.md).
+     - The tdc bench over 20 samples, on the schematic and on the extraction.
+   * - T2
+     - The MIM in the TDC's stop delay moved with the passives, so the trim search ended on its rails at
+       ss_cold_lowrc and ff_hot_highrc.
+     - high
+     - Stop delay of three loaded replica taps, a starved clock inverter and a MOS gate capacitor; the
+       crossings now read the codes of their sign-off corners (doc/notes/tdc_stop_load.md).
+     - ``make trim_search`` at the corners and crossings.
+   * - T3
+     - The extracted taps are 1.7 times slower than the schematic's (169.5 against 104.3 ps at tt), and
+       255 to 267 ps at the slow corners, because the tap wire is 2.8 fF against the 1 fF estimate.
+     - high
+     - Open: twice the control current gave only 15 to 20 %; wider switches and a shorter drop to the
+       flop are next (doc/notes/tdc_layout_extraction.md). Listed as tdc_step.
+     - ``benches/tdc_tap.sp`` on the extraction; the closed loop on the extraction.
+   * - T4
+     - Mismatch moves the centre threshold by 17 to 43 ps (sigma) against a trim range of about 55 ps
+       either way, so some samples end on a rail.
+     - misses a row
+     - Open: larger flop inputs and switches, or a wider trim range (doc/notes/tdc_offset_bench.md).
+       Listed as tdc_offset_trimmed, tdc_offset_trimmed_drawn and tdc_trim_spread.
+     - The tdc bench in both configurations.
+   * - T5
+     - Lock entry moved one acquisition step a frame, so the closed-loop run took 96 to 111 reference
+       cycles and CI 40 minutes.
+     - medium
+     - Three acquisition steps a frame (a frame has no latency, so its gain is 0.4 to 0.9), an 8-code lock
+       run and a 12-cycle bias step; 20 to 26 fewer cycles a corner (doc/notes/loop_bench_cpu.md).
+     - ``make logic_smoke`` (lock-entry cadence), the logic bench, lock_transistors at every corner.
+   * - T6
+     - An 8-code lock-run mean left the integrator's fraction on even sixteenths, and the model's 60 ps
+       bandwidth at tt fell to 2.90 MHz on some lock paths.
+     - medium
+     - The fine gear starts from the rounded mean with the fraction at one half
+       (doc/notes/logic_fine_fraction.md).
+     - loop_bandwidth at every corner.
+   * - T7
+     - The model's bandwidth at 40 and 60 ps depends on the fine gear's state after lock (2.0 to 6.1 MHz
+       at ff_cold and 75 MHz across trims one code apart).
+     - medium
+     - Open: a measurement over several lock states, or whole-code fine steps
+       (doc/notes/logic_fine_fraction.md).
+     - loop_bandwidth.
