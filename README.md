@@ -84,9 +84,9 @@ runs `benches/loop.sp`, and prints one line per reference cycle, the step respon
 lock_cycles, dj_pp_ps, agree_pct, power_mw, the deck's MOSFET count and the CPU time of each part.
 `REF_MHZ=75` runs it at another reference frequency (75 to 100 MHz). `make test` runs the tests under
 `tests/`, the logic's lint, smoke, reset and synthesis checks, and then the sign-off of both
-configurations side by side: `signoff/tutvane.toml` (every block, the model and the closed loop, with
-the TDC extracted) and `signoff/tutvane_tdc.toml` (the drawn TDC alone: DRC, LVS, extraction, its
-offset at tt and its layout fault).
+configurations side by side: `signoff/tutvane.toml` (every block, the model and the closed loop) and
+`signoff/tutvane_tdc.toml` (the drawn TDC alone: DRC, LVS, extraction, its offset at tt and its layout
+fault).
 
 Other targets, each with `CORNER=` where it simulates:
 
@@ -137,17 +137,20 @@ replica cells, the clock buffer, the eight taps and the trim load beside the cen
 holds the flops, mirrored so that both rows share the vss rail. Every tap and every replica stage reaches
 its flop or load over the same drop. The block is 105.7 µm by 16.5 µm (1742 µm²). It has no error in the
 kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
-(225 devices), in `signoff run signoff/tutvane_tdc.toml`. `make tdc_extract` writes its extraction
-(`build/extracted/tdc.spice`), which every bench outside the sign-off takes in place of the schematic;
-the sign-off extracts the same GDS itself. The other five blocks stay schematic with estimated wire loads.
+once the schematic's estimated wire capacitors are left out (225 devices). `make tdc_extract` writes its
+extraction (`build/extracted/tdc.spice`). The TDC's own configuration, `signoff/tutvane_tdc.toml`,
+checks the drawing and runs the offset bench on the extraction. The models configuration and the
+project's benches still simulate the schematic with its wire estimates, because the extracted TDC is not
+retrimmed yet, so its LVS stays open (`signoff/pending`).
 
 ![TDC layout](doc/tdc_layout.png)
 
 At tt and its lock current the extracted tap is 169.5 ps against 104.3 ps on the schematic, because the
 tap's wiring is 2.8 fF against the 1 fF the schematic estimated (`benches/tdc_tap.sp`,
-doc/notes/tdc_layout_extraction.md). The extracted taps are slower than the loop's design range at
-the slow corners and the centre threshold leaves the trim's reach in some mismatch samples, which
-`signoff/pending` lists.
+doc/notes/tdc_layout_extraction.md). On the extraction the closed loop meets its rows at every corner,
+but the trim search ends on its bottom rail at ss_cold and the model's cold starts fail calibration at
+tt, ss_hot and ss_cold, and the taps are slower than the loop's design range at the slow corners
+(doc/notes/loop_bench_corners.md). `signoff/pending` lists both.
 
 ## How the loop works
 

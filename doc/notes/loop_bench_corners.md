@@ -153,3 +153,15 @@ cycle after the 300 ps step now ends 7 ps early, so its injected period no longe
 (27.88 ps against 61.91 ps). At ss_hot the cycle after lock no longer runs 32 ps fast, and the
 figure is set in the fourth locked cycle, where the three-code dither visits code 24 at −27 ps
 (46.26 ps against 59.00 ps). The stretch limit of 40 ps is met at ss_cold, ff_cold and ff_hot.
+
+The model bench and the linearity bench were then run on the same extraction
+(`signoff sim signoff/tutvane.toml model` and `tdclin` at the five corners, run folders
+build/runs/integ/model_x and tdclin_x). The model's cold starts fail at tt, ss_hot and ss_cold
+(fails = 8 at each), because the TDC bench's trim search on the extraction flips at code 1 at tt and 0
+at the two slow corners, so the logic's search ends on its rail and declares cal_fail. The linearity
+sweep finds no q0 threshold at ss_hot and ss_cold within its skews, since the extracted taps are 255 and
+269 ps there. On the schematic with its wire estimates the same benches give fails = 0 and a step of 82
+to 166 ps at every corner (build/runs/fallback/model_s). The models configuration therefore keeps
+simulating the schematic until the extracted TDC is retrimmed, and the drawn TDC is judged in its own
+configuration (signoff/tutvane_tdc.toml), whose LVS waits for the wire estimates to leave the
+schematic (signoff/pending).
