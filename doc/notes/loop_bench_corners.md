@@ -154,6 +154,33 @@ cycle after the 300 ps step now ends 7 ps early, so its injected period no longe
 figure is set in the fourth locked cycle, where the three-code dither visits code 24 at −27 ps
 (46.26 ps against 59.00 ps). The stretch limit of 40 ps is met at ss_cold, ff_cold and ff_hot.
 
+## The drawn TDC and its keeper
+
+The TDC's flop keeper is now switched by an inverter on y (doc/notes/tdc_flop_keeper.md), its stop
+delay is built from replica taps with a MOS capacitor (doc/notes/tdc_stop_load.md), and the sign-off
+simulates its extraction (layout/tdc.py). The loop bench was run at the five corners on both
+netlists, each through the sign-off command (`signoff sim signoff/tutvane.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`), with about twelve simulations on the machine's eight cores.
+
+| Corner | Trim found, extracted (schematic) | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | loop CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 2 (8) | 57 (51) | 20 (20) | 27.98 (29.23) | 9.1 (9.1) | 1424 (1156) |
+| ss_hot | 1 (9) | 48 (46) | 20 (20) | 39.08 (35.52) | 18.3 (9.7) | 1153 (971) |
+| ss_cold | 0 (3) | 52 (49) | 20 (20) | 52.70 (25.08) | 10.1 (9.3) | 1480 (1237) |
+| ff_cold | 3 (9) | 54 (48) | 20 (20) | 20.75 (21.49) | 8.6 (8.5) | 1497 (1243) |
+| ff_hot | 11 (15) | 63 (57) | 20 (20) | 27.75 (27.83) | 9.1 (9.3) | 1486 (1237) |
+
+The lock cycle is the step cycle less 20. The extracted run is in the folders
+build/runs/integ/loop_x/spec/loop/C, the schematic one (with the 1 fF wire estimates still in
+blocks/tdc.spice) in build/runs/fallback/loop_s/spec/loop/C.
+
+Every row of the loop is met on the extraction. The slower extracted taps lower the acquisition gain,
+so lock comes 2 to 6 cycles later. The trim, however, ends on its bottom rail at ss_cold, where the
+logic's own search would declare cal_fail; the bench writes the searched code through skip_cal, so the
+ss_cold loop runs with the centre threshold beyond the trim's reach, and its 52.70 ps carries that
+static error. The model's agreement at ss_hot (18.3 %) is close to its 20 % limit for the same reason:
+the model takes a centred threshold. Both follow from the extracted TDC's trim spread, which
+signoff/pending lists (tdc_trim_spread).
 The model bench and the linearity bench were then run on the same extraction
 (`signoff sim signoff/tutvane.toml model` and `tdclin` at the five corners, run folders
 build/runs/integ/model_x and tdclin_x). The model's cold starts fail at tt, ss_hot and ss_cold
