@@ -164,18 +164,18 @@ tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`), with about twelve simulations on the ma
 
 | Corner | Trim found, extracted (schematic) | Lock at cycle | lock_cycles | dj_pp_ps | agree_pct | loop CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 2 (8) | 57 (51) | 20 (20) | 27.98 (29.23) | 9.1 (9.1) | 1424 (1156) |
-| ss_hot | 1 (9) | 48 (46) | 20 (20) | 39.08 (35.52) | 18.3 (9.7) | 1153 (971) |
-| ss_cold | 0 (3) | 52 (49) | 20 (20) | 52.70 (25.08) | 10.1 (9.3) | 1480 (1237) |
-| ff_cold | 3 (9) | 54 (48) | 20 (20) | 20.75 (21.49) | 8.6 (8.5) | 1497 (1243) |
-| ff_hot | 11 (15) | 63 (57) | 20 (20) | 27.75 (27.83) | 9.1 (9.3) | 1486 (1237) |
+| tt | 2 (8) | 67 (61) | 20 (20) | 27.98 (29.23) | 9.1 (9.1) | 1424 (1156) |
+| ss_hot | 1 (9) | 58 (56) | 20 (20) | 39.08 (35.52) | 18.3 (9.7) | 1153 (971) |
+| ss_cold | 0 (3) | 62 (59) | 20 (20) | 52.70 (25.08) | 10.1 (9.3) | 1480 (1237) |
+| ff_cold | 3 (9) | 64 (58) | 20 (20) | 20.75 (21.49) | 8.6 (8.5) | 1497 (1243) |
+| ff_hot | 11 (15) | 73 (67) | 20 (20) | 27.75 (27.83) | 9.1 (9.3) | 1486 (1237) |
 
-The lock cycle is the step cycle less 20. The extracted run is in the folders
+The extracted run is in the folders
 build/runs/integ/loop_x/spec/loop/C, the schematic one (with the 1 fF wire estimates still in
 blocks/tdc.spice) in build/runs/fallback/loop_s/spec/loop/C.
 
 Every row of the loop is met on the extraction. The slower extracted taps lower the acquisition gain,
-so lock comes 2 to 6 cycles later. The trim, however, ends on its bottom rail at ss_cold, where the
+so lock comes 2 to 6 cycles later (3 to 6 more loop cycles). The trim, however, ends on its bottom rail at ss_cold, where the
 logic's own search would declare cal_fail; the bench writes the searched code through skip_cal, so the
 ss_cold loop runs with the centre threshold beyond the trim's reach, and its 52.70 ps carries that
 static error. The model's agreement at ss_hot (18.3 %) is close to its 20 % limit for the same reason:
