@@ -157,8 +157,8 @@ figure is set in the fourth locked cycle, where the three-code dither visits cod
 ## The drawn TDC and its keeper
 
 The TDC's flop keeper is now switched by an inverter on y (doc/notes/tdc_flop_keeper.md), its stop
-delay is built from replica taps with a MOS capacitor (doc/notes/tdc_stop_load.md), and the sign-off
-simulates its extraction (layout/tdc.py). The loop bench was run at the five corners on both
+delay is built from replica taps with a MOS capacitor (doc/notes/tdc_stop_load.md), and it is drawn
+(layout/tdc.py). The loop bench was run at the five corners on both
 netlists, each through the sign-off command (`signoff sim signoff/tutvane.toml loop --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`), with about twelve simulations on the machine's eight cores.
 
