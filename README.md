@@ -27,8 +27,8 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 ## Results
 
 Every figure below is from the schematic netlists with estimated wire loads ("transistors") or from
-the real-number model around the same logic ("model"), and names its run. Nothing is extracted from a
-layout yet. Rows that are not met or not built yet are listed with their reasons in `signoff/pending`,
+the real-number model around the same logic ("model"), and names its run. Only the drawn TDC's own
+row is taken from its extraction ("extracted"). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`,
 which CI prints.
 
 | Figure (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source, run |
@@ -37,23 +37,28 @@ which CI prints.
 | Band union high, MHz (at least 800) | 1177.8 | 899.5 | 917.6 | 1538.1 | 1376.3 | the same |
 | Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.7 | 43.8 | 55.2 | 50.6 | the same |
 | Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `make gate CORNER=C` |
-| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.02, 4.12 | 6.05, 4.25 | 5.41, 3.55 | 5.18, 3.51 | 7.11, 3.90 | model, `python3 sim/model.py --corner C --out build/runs/model/f_C` |
-| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.31, 3.53 | 4.96, 3.77 | 5.74, 4.11 | 5.53, 3.77 | 5.39, 3.60 | the same |
-| Peaking, dB (at most 1.5) | 0.75 | 0.58 | 0.66 | 0.74 | 0.50 | the same |
-| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.881, 0.681 | 0.761, 0.551 | 0.814, 0.591 | 0.867, 0.741 | 1.067, 0.711 | the same |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.08, 4.11 | 7.27, 4.10 | 5.38, 3.62 | 3.27, 2.89 | 4.57, 3.34 | model, `signoff sim signoff/tutvane.toml model --corner C` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.27, 3.56 | 6.92, 4.03 | 5.88, 4.08 | 5.26, 3.44 | 5.22, 3.71 | the same |
+| Peaking, dB (at most 1.5) | 0.75 | 0.51 | 0.74 | 0.70 | 0.22 | the same |
+| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.561, 0.441 | 0.547, 0.411 | 0.601, 0.431 | 0.534, 0.511 | 0.694, 0.491 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
-| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `python3 sim/loop.py --corner C --out build/runs/loop/f_C` |
-| Deterministic jitter, ps (at most 60) | 36.29 | 59.00 | 28.58 | 27.53 | 61.91 | the same |
-| Model against transistors after a 300 ps step, % (at most 20) | 8.8 | 12.7 | 9.5 | 8.1 | 14.2 | the same |
-| Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.23 | 3.32 | 3.31 | 6.62 | 6.15 | the same |
-| Lock declared at reference cycle | 85 | 76 | 78 | 84 | 91 | the same |
-| Trim searched on the core (TDC bench's own) | 8 (5) | 12 (9) | 4 (3) | 4 (2) | 12 (8) | the same |
+| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `signoff sim signoff/tutvane.toml loop --corner C` |
+| Deterministic jitter, ps (at most 60, stretch 40) | 29.23 | 35.52 | 25.08 | 21.49 | 27.83 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 9.1 | 9.7 | 9.3 | 8.5 | 9.3 | the same |
+| Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.24 | 3.32 | 3.32 | 6.63 | 6.16 | the same |
+| Lock declared at reference cycle | 61 | 56 | 59 | 58 | 67 | the same |
+| Trim searched on the core | 8 | 9 | 3 | 9 | 15 | the same |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.1 | 23.0 | 114.0 | 5.1 | 19.0, one sample beyond 32 | transistors, `make tdc` on the schematic before the layout (doc/notes/tdc_offset_bench.md) |
+| TDC step, ps (reported) | 108.0 | 155.8 | 165.6 | 82.1 | 84.4 | transistors, `signoff sim signoff/tutvane.toml tdclin --corner C` |
+| TDC DNL and INL, LSB (reported) | 0.27, 0.26 | 0.27, 0.26 | 0.42, 0.26 | 0.29, 0.29 | 0.25, 0.25 | the same |
+| Drawn TDC offset after trim at tt, largest of 20 samples, ps (at most 20) | 114.4 | | | | | extracted, `signoff run signoff/tutvane_tdc.toml` |
 
-Deterministic jitter misses at ff_hot, where the first cycle after the reference's 300 ps step is
-counted as settled and its injected period sets the figure (39.1 ps without it,
-doc/notes/loop_bench_corners.md). The band hop in lock runs the ring free and misses the jitter
-limit while it lasts, and the trim search ends on its rails at two crossings beyond the sign-off
-corners. Both are listed in `signoff/pending`.
+The closed loop meets its rows at every corner, and its deterministic jitter meets the 40 ps stretch
+limit too. The TDC misses its trimmed offset at three corners, because mismatch moves its threshold
+further than the trim reaches, and the trim on the core's calibration path ends on its top rail at
+ff_hot, where the logic's own search would declare cal_fail (the loop bench writes the trim through
+skip_cal). The band hop in lock runs the ring free and misses the jitter limit while it lasts. All are
+listed in `signoff/pending`.
 
 The logic's own benches run once, on the model at tt: `make logic_bench` (model) prints fails = 0 and a
 longest loss-of-reference time of 3.66 divided periods (limit 4), and `make logic_reset` prints
