@@ -42,7 +42,7 @@ which CI prints.
 | Peaking, dB (at most 1.5) | 0.75 | 0.51 | 0.74 | 0.70 | 0.22 | the same |
 | Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.561, 0.441 | 0.547, 0.411 | 0.601, 0.431 | 0.534, 0.511 | 0.694, 0.491 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
-| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `signoff sim signoff/tutvane.toml loop --corner C` |
+| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `signoff sim signoff/tutvane.toml loop --corner C`, the same in the clean-clone CI run |
 | Deterministic jitter, ps (at most 60, stretch 40) | 29.23 | 35.52 | 25.08 | 21.49 | 27.83 | the same |
 | Model against transistors after a 300 ps step, % (at most 20) | 9.1 | 9.7 | 9.3 | 8.5 | 9.3 | the same |
 | Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.24 | 3.32 | 3.32 | 6.63 | 6.16 | the same |
@@ -61,19 +61,19 @@ skip_cal). The band hop in lock runs the ring free and misses the jitter limit w
 listed in `signoff/pending`.
 
 The logic's own benches run once, on the model at tt: `make logic_bench` (model) prints fails = 0 and a
-longest loss-of-reference time of 3.66 divided periods (limit 4), and `make logic_reset` prints
-x_outputs = 0. The planted faults are caught: the clock-gate latch opening on the wrong phase gives a
-narrowest pulse of 9.4 % at tt (schematic, `signoff sim` of the gate bench on a patched copy), the DAC's
-reference resistance at half its value stops lock at 75 MHz and moves loop_bandwidth to 0.58 MHz at
-tt (model, doc/notes/model_fault.md), and the filter's sign reversed gives 18 failures in the logic bench
-(model, `make logic_bench` on a patched copy).
+longest loss-of-reference time of 3.67 divided periods (limit 4), and `make logic_reset` prints
+x_outputs = 0. The planted faults are caught in the clean-clone CI run: the clock-gate latch opening on
+the wrong phase gives a narrowest pulse of 6.3 % at ff_cold (schematic), the DAC's reference
+resistance at half its value stops lock at 75 MHz and moves loop_bandwidth to 0 MHz at tt (model,
+doc/notes/model_fault.md), the filter's sign reversed gives 18 failures in the logic bench (model),
+and the TDC's layout fault (the via from stop to the window flop's clock left out) is caught by LVS
+once the schematic's wire estimates leave it (doc/notes/tdc_layout_lvs_ideal.md).
 
-The closed-loop run takes 920 to 1160 s of ngspice CPU a corner for the loop and 240 to 320 s for its
-block benches, on a machine running about twelve simulations at once (the runs build/runs/loop/f_C
-above). The loop deck holds 520 MOSFETs.
-`.ci/run` on a clean clone took 40 minutes of wall time on 8 cores and 182 CPU-minutes, and its
-sign-off ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is over the
-30 minutes aimed at, which is listed as ci_time.
+In that run the closed-loop bench took 1001 to 1236 s of ngspice CPU a corner for the loop and 240 to
+280 s for its block benches, with about ten simulations on eight cores. The loop deck holds 554
+MOSFETs. `.ci/run` on a clean clone took 44 minutes of wall time on 8 cores and 216 CPU-minutes, and
+both configurations ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is
+over the 30 minutes aimed at, which is listed as ci_time.
 
 ## Running it
 

@@ -160,6 +160,21 @@ run and fill the three cores that the loops leave free, which costs no wall time
 sum stays under about 3 × 1000 core-seconds. The TDC's analog configuration adds its 8 minutes only
 if it runs after the models configuration.
 
+## Attempt 7: the TDC's configuration beside the models one
+
+The top Makefile's `signoff` target now starts `signoff run signoff/tutvane_tdc.toml -j 2` beside the
+models configuration, and the models configuration gained the TDC's linearity bench at five corners
+(130 to 160 s each). The TDC's 100 mismatch samples were kept out of it: at 45 to 70 CPU-s a sample
+they would have taken about 85 CPU-minutes, and they run in the TDC's own configuration (20 at tt) and
+in `make tdc`.
+
+In the clean-clone CI run of commit 15dc374 the lock sequence of attempt 4 ran 76 to 87 cycles a
+corner, but with 554 MOSFETs in the deck (the TDC's keeper inverters and stop replica) and about ten
+simulations on eight cores the loop benches took 1458 to 1686 s of wall time, against 1281 to 1544 s
+before. The spec group took 1974 s and the faults 581 s, and the TDC's configuration (DRC, LVS,
+extraction, 20 samples at tt in 979 s, its fault) ended inside the spec group. CI took 44 minutes
+(2663 s) and 216 CPU-minutes, so the wall time is still over 30 minutes and the CPU time within 240.
+
 ## Next
 
 - .ci/run (or the top Makefile's `signoff` target) can start `signoff run signoff/tutvane_tdc.toml`
