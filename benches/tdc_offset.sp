@@ -23,8 +23,9 @@ Cvtn vtn 0 2f
 Cvtp vtp 0 2f
 
 * A stop alone at 0.3 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
-* skew later (negative: the stop first). The flop's keeper holds its last reading into the
-* next decision, so each conversion must start from the same one.
+* skew later (negative: the stop first). Each conversion is its own transient, so the clear gives
+* every one the same starting state and a threshold search can't depend on the order of its trials.
+* Back-to-back conversions, where each flop starts from its last reading, are the closed loop's.
 Vstart start_src 0 pwl(0 0 2.5n 0 2.58n {vdd})
 Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
 Rstart start_src start_a 50

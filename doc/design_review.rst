@@ -509,7 +509,9 @@ count. Each has a note under doc/notes/.
      - high
      - The keeper is switched by an inverter on y, which is low at every clock edge
        (doc/notes/tdc_flop_keeper.md).
-     - The tdc bench over 20 samples, on the schematic and on the extraction.
+     - The closed loop at five corners, where conversions follow each other and each flop starts
+       from its last reading. The tdc bench clears the flops before each conversion, so it finds the
+       threshold but does not exercise the history.
    * - T2
      - The MIM in the TDC's stop delay moved with the passives, so the trim search ended on its rails at
        ss_cold_lowrc and ff_hot_highrc.

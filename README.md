@@ -48,7 +48,7 @@ which CI prints.
 | Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.24 | 3.32 | 3.32 | 6.63 | 6.16 | the same |
 | Lock declared at reference cycle | 61 | 56 | 59 | 58 | 67 | the same |
 | Trim searched on the core | 8 | 9 | 3 | 9 | 15 | the same |
-| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.1 | 23.0 | 114.0 | 5.1 | 19.0, one sample beyond 32 | transistors, `make tdc` on the schematic before the layout (doc/notes/tdc_offset_bench.md) |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.1 | 23.0 | 114.0 | 5.1 | 19.0, one sample beyond 32 | transistors, `signoff sim signoff/tutvane.toml tdc --corner C --samples 20` on the schematic, while the bench was in that configuration (doc/notes/tdc_offset_bench.md) |
 | TDC step, ps (reported) | 108.0 | 155.8 | 165.6 | 82.1 | 84.4 | transistors, `signoff sim signoff/tutvane.toml tdclin --corner C` |
 | TDC DNL and INL, LSB (reported) | 0.27, 0.26 | 0.27, 0.26 | 0.42, 0.26 | 0.29, 0.29 | 0.25, 0.25 | the same |
 | Drawn TDC offset after trim at tt, largest of 20 samples, ps (at most 20) | 114.4 | | | | | extracted, `signoff run signoff/tutvane_tdc.toml` |
