@@ -6,7 +6,7 @@
 
 * The flops decide within a few ps, and the default tolerances moved the q4 threshold by up
 * to 7 ps against 1 ps steps. trtol=1 with reltol=1e-4 stays within 0.1 ps of them.
-.option method=trap trtol=1 reltol=1e-4
+.option method=trap trtol=1 reltol=1e-4 klu
 
 .func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
 .func low_when(value, index) {vdd - bit(value, index)}
@@ -61,52 +61,118 @@ Cq8 q8 0 2f
 .csparam vdd_level={vdd}
 
 .control
-save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8
+save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 xtdc.tap5 xtdc.tap6 xtdc.clk
 let half = 0.5 * vdd_level
 
 * Every conversion is one short transient, and the run keeps its mismatch across alterparam
 * and reset. The skew asked for is the skew at the TDC's ports, so each conversion corrects the
 * source by what the two buffers added in the one before. Values that must outlive a
 * transient live in vectors made before the first one.
-* searches: q4 at mid code, the trim search at zero skew, q4 at the code found, q5 for the tap
-let thresholds = vector(4)
-let low = vector(4)
-let high = vector(4)
-let low[0] = -256
-let high[0] = 256
-let low[2] = -32
-let high[2] = 32
-let steps = vector(4)
-let steps[0] = 7
-let steps[1] = 4
-let steps[2] = 5
-let steps[3] = 6
-let buffers_ps = vector(2)
-let found = vector(2)
-let searches = 4
-let conversion = 0
-let search = 0
 
-while search < searches
-  let flop = 4
-  if search = 3
-    let flop = 5
-    let low[3] = thresholds[2] + 40
-    let high[3] = thresholds[2] + 296
+* The centre flop turns at its start-to-tap5 delay less its stop-to-clock delay, plus its own
+* setup time, which the trim load hardly moves. Each conversion measures that delay, so every
+* reading bounds the setup, and the bounds centre a narrow bracket at the next code. The
+* brackets only save conversions: a side that no reading at the code confirms is widened, and
+* the threshold is always taken between two readings at its own code.
+let none = 1e6
+* The trim load slows tap5, so the setup seen at mid-rail grows by about half a ps a code.
+let margin_trim_ps = 2
+let margin_per_code_ps = 0.6
+let target_trim_ps = 2
+let target_raw_ps = 4
+let first_step_ps = 8
+let most_steps = 12
+let buffers_ps = vector(2) * 0
+let setup = vector(2) * 0
+let setup[0] = -none
+let setup[1] = none
+let delay_by_code = vector(16) * 0 - none
+let zero_at = vector(16) * 0 - none
+let one_at = vector(16) * 0 + none
+let found = vector(2) * 0
+let bracket = vector(2) * 0
+let conversion = 0
+
+* searches in order: the trim search at zero skew from mid code (1), q4 at the code found (2),
+* q4 at mid code for the raw threshold (0)
+let search = 1
+while search < 3
+  let code_now = found[0]
+  let target_ps = target_trim_ps
+  if search = 0
+    let code_now = 8
+    let target_ps = target_raw_ps
+  end
+
+  * bracket from the setup bounds and the delay at this code, or from the first two trim trials
+  if search ne 1
+    let delay_ps = delay_by_code[code_now]
+    if delay_ps < -1e5
+      let slope = (delay_by_code[found[1]] - delay_by_code[8]) / (found[1] - 8)
+      let delay_ps = delay_by_code[8] + slope * (code_now - 8)
+    end
+    let margin_ps = margin_trim_ps
+    if search = 0
+      let margin_ps = margin_trim_ps + margin_per_code_ps * abs(8 - found[0])
+    end
+    let bracket[0] = delay_ps + setup[0] - margin_ps
+    let bracket[1] = delay_ps + setup[1] + margin_ps
   end
 
   let step = 0
   let weight = 8
-  while step < steps[search]
-    let code_now = found[0]
-    let wanted_ps = (low[search] + high[search]) / 2
-    if search = 0
-      let code_now = 8
+  let widen_ps = 0.8 * target_ps
+
+  * A trim search that ended on a rail bounds the setup from one side only, and the search then
+  * steps out from that side, twice as far each time.
+  if search ne 1
+    if setup[0] < -1e5
+      let bracket[0] = bracket[1]
+      let widen_ps = first_step_ps
     end
+    if setup[1] > 1e5
+      let bracket[1] = bracket[0]
+      let widen_ps = first_step_ps
+    end
+  end
+  let searching = 1
+  while searching
+    let wanted_ps = 0
     if search = 1
       let code_now = found[0] + weight
-      let wanted_ps = 0
+    else
+      * Readings at this code bound the bracket. A narrow bracket with a side that no reading
+      * confirms is tried just beyond that side, then twice as far each time.
+      let below = zero_at[code_now]
+      let above = one_at[code_now]
+      if above - below <= target_ps
+        break
+      end
+      if step ge most_steps
+        break
+      end
+      if below > bracket[0]
+        let bracket[0] = below
+      end
+      if above < bracket[1]
+        let bracket[1] = above
+      end
+      let wanted_ps = (bracket[0] + bracket[1]) / 2
+      if bracket[1] - bracket[0] <= target_ps
+        if below < bracket[0]
+          let wanted_ps = bracket[1] - widen_ps
+          if above > bracket[1]
+            if setup[1] > 1e5
+              let wanted_ps = bracket[0] + widen_ps
+            end
+          end
+        else
+          let wanted_ps = bracket[0] + widen_ps
+        end
+        let widen_ps = widen_ps * 2
+      end
     end
+
     let source = (wanted_ps - buffers_ps[0]) * 1e-12
     alterparam skew = $&source
     alterparam trim = $&code_now
@@ -117,38 +183,96 @@ while search < searches
     * read as the logic does, half a reference period after the stop
     meas tran t_start when v(start)=half rise=1
     meas tran t_stop when v(stop)=half rise=2
+    meas tran t_clock when v(xtdc.clk)=half rise=last
+    meas tran t_tap5 when v(xtdc.tap5)=half rise=1
+    meas tran t_tap6 when v(xtdc.tap6)=half rise=1
     let read = t_stop + 5e-9
     let measured_ps = (t_stop - t_start) * 1e12
     let buffers_ps[0] = measured_ps - source * 1e12
+    let delay_ps = ((t_tap5 - t_start) - (t_clock - t_stop)) * 1e12
+    let tap_ps = (t_tap6 - t_tap5) * 1e12
     set bits = ""
     foreach bit 0 1 2 3 4 5 6 7 8
       meas tran level find v(q$bit) at=$&read
       let reading = level gt half
       set bits = "$bits$&reading"
-      if $bit = $&flop
+      if $bit = 4
         let flop_reading = reading
       end
     end
-    echo "conversion $&conversion search $&search trim $&code_now skew_ps $&measured_ps bits $bits"
 
-    if search = 1
+    * The first conversion comes before the buffers are known, so it lands a few ps off zero.
+    * It counts as the first trim trial only if its reading holds at zero as well, and is
+    * otherwise a raw point and repeated.
+    let label = search
+    let repeat = 0
+    if conversion = 0
       if flop_reading
-        let found[0] = code_now
+        if measured_ps > 0.5
+          let repeat = 1
+        end
+      else
+        if measured_ps < -0.5
+          let repeat = 1
+        end
+      end
+    end
+    if repeat
+      let label = 0
+    end
+    echo "conversion $&conversion search $&label trim $&code_now skew_ps $&measured_ps bits $bits tap_ps $&tap_ps"
+
+    let delay_by_code[$&code_now] = delay_ps
+    if flop_reading
+      if measured_ps - delay_ps < setup[1]
+        let setup[1] = measured_ps - delay_ps
+      end
+      if measured_ps < one_at[code_now]
+        let one_at[$&code_now] = measured_ps
+      end
+    else
+      if measured_ps - delay_ps > setup[0]
+        let setup[0] = measured_ps - delay_ps
+      end
+      if measured_ps > zero_at[code_now]
+        let zero_at[$&code_now] = measured_ps
+      end
+    end
+    if search = 1
+      if repeat = 0
+        if step = 1
+          let found[1] = code_now
+        end
+        if flop_reading
+          let found[0] = code_now
+        end
+        let weight = weight / 2
+        let step = step + 1
+        if step = 4
+          let searching = 0
+        end
       end
     else
       if flop_reading
-        let high[search] = wanted_ps
+        let bracket[1] = measured_ps
       else
-        let low[search] = wanted_ps
+        let bracket[0] = measured_ps
       end
+      let step = step + 1
     end
     destroy all
-    let weight = weight / 2
-    let step = step + 1
     let conversion = conversion + 1
   end
-  let thresholds[search] = (low[search] + high[search]) / 2
-  let search = search + 1
+
+  if search = 1
+    let search = 2
+  else
+    if search = 2
+      let search = 0
+    else
+      let search = 3
+    end
+  end
 end
 .endc
 .end

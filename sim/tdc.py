@@ -5,6 +5,7 @@ import math
 import os
 import sys
 from dataclasses import dataclass
+from typing import Optional
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,6 +25,7 @@ MID_CODE = 8
 # Readings this close on the wrong side of a threshold are taken as the flop's own
 # metastability, not a fold in the transfer curve.
 TOLERANCE_PS = 3.0
+ZERO_SKEW_PS = 0.5
 
 
 class TdcError(Exception):
@@ -37,6 +39,7 @@ class Conversion:
     trim: int
     skew_ps: float
     bits: str
+    tap_ps: Optional[float] = None
 
 
 def parse(text):
@@ -47,13 +50,16 @@ def parse(text):
             continue
         words = line.split()
         try:
-            if words[2::2] != ["search", "trim", "skew_ps", "bits"] or len(words) != 10:
+            if words[2:9:2] != ["search", "trim", "skew_ps", "bits"] or len(words) not in (10, 12) \
+                    or words[10:11] not in ([], ["tap_ps"]):
                 raise ValueError
-            conversion = Conversion(int(words[1]), int(words[3]), int(words[5]), float(words[7]), words[9])
+            conversion = Conversion(int(words[1]), int(words[3]), int(words[5]), float(words[7]), words[9],
+                                    float(words[11]) if len(words) == 12 else None)
         except ValueError:
             raise TdcError(f"garbled conversion line: {line!r}") from None
         if not math.isfinite(conversion.skew_ps) or len(conversion.bits) != FLOPS + 1 \
-                or set(conversion.bits) - {"0", "1"}:
+                or set(conversion.bits) - {"0", "1"} \
+                or (conversion.tap_ps is not None and not math.isfinite(conversion.tap_ps)):
             raise TdcError(f"garbled conversion line: {line!r}")
         found.append(conversion)
     if not found:
@@ -93,7 +99,12 @@ def trim_search(conversions):
         trial = code + (MID_CODE >> bit)
         if conversion.trim != trial:
             raise TdcError(f"trim trial {bit} ran code {conversion.trim}, the search wants {trial}")
-        if conversion.bits[4] == "1":
+        reading = conversion.bits[4] == "1"
+        # A trial away from zero skew stands for one at zero only if its reading would hold there.
+        if (conversion.skew_ps > ZERO_SKEW_PS and reading) or (conversion.skew_ps < -ZERO_SKEW_PS and not reading):
+            raise TdcError(f"trim trial {bit} read {conversion.bits[4]} at {conversion.skew_ps:.1f} ps, "
+                           "which says nothing about zero skew")
+        if reading:
             code = trial
     return code
 
@@ -103,7 +114,10 @@ def offset_figures(conversions):
     raw = threshold(conversions, 4, MID_CODE)
     below, above = bracket(conversions, 4, code)
     trimmed = (below + above) / 2
-    tap = threshold(conversions, 5, code) - trimmed
+    taps = [conversion.tap_ps for conversion in conversions if conversion.trim == code and conversion.tap_ps is not None]
+    if not taps:
+        raise TdcError(f"no tap delay at trim {code}")
+    tap = sum(taps) / len(taps)
     # A search that ended on a rail leaves the threshold outside the fine bracket, and the
     # bracket width then shows how coarse the figure is.
     return {"offset_raw_ps": abs(raw), "offset_trim_ps": abs(trimmed), "trim_code": code, "tap_ps": tap,

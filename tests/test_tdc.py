@@ -18,7 +18,8 @@ def conversions(name):
     return tdc.parse((CASES / name).read_text())
 
 
-# q4 turns at +13 ps at mid code, the search keeps code 5, where q4 turns at -6 ps and q5 at +95 ps
+# q4 turns at +13 ps at mid code, the search keeps code 5, where q4 turns at -6 ps and cell 6 takes
+# 101 ps (the other codes' taps would move the mean to 103.5 ps)
 def test_offset_known_answer():
     figures = tdc.offset_figures(conversions("tdc_offset_known.log"))
     assert figures["threshold_raw_ps"] == pytest.approx(13.0, abs=0.01)
@@ -28,6 +29,15 @@ def test_offset_known_answer():
     assert figures["trim_code"] == 5
     assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
     assert figures["trim_bracket_ps"] == pytest.approx(1.0, abs=0.01)
+
+
+# the first conversion reads one at +8.2 ps, so it is a raw point and the trial at code 8 is repeated
+def test_offset_with_repeated_first_trial():
+    figures = tdc.offset_figures(conversions("tdc_offset_repeated_trial.log"))
+    assert figures["threshold_raw_ps"] == pytest.approx(5.0, abs=0.01)
+    assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
+    assert figures["trim_code"] == 5
+    assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
 
 
 def test_offset_from_the_command_line():
@@ -73,6 +83,7 @@ def test_missing_log_fails():
     ("tdc_offset_nan.log", "garbled"),
     ("tdc_offset_short_bits.log", "garbled"),
     ("tdc_offset_gap.log", "missing or out of order"),
+    ("tdc_offset_tap_nan.log", "garbled"),
     ("tdc_linearity_nan.log", "garbled"),
 ])
 def test_garbled_log_fails(case, message):
@@ -85,6 +96,8 @@ def test_garbled_log_fails(case, message):
     ("tdc_offset_fold.log", "reads one at 8.1 ps and zero at 16.2 ps"),
     ("tdc_offset_wrong_trial.log", "ran code 12, the search wants 4"),
     ("tdc_offset_three_trials.log", "3 conversions"),
+    ("tdc_offset_no_tap.log", "no tap delay at trim 5"),
+    ("tdc_offset_off_zero.log", "read 1 at 8.2 ps"),
 ])
 def test_bad_offset_run_fails(case, message):
     with pytest.raises(tdc.TdcError, match=message):
