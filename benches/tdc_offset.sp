@@ -70,11 +70,12 @@ let half = 0.5 * vdd_level
 * transient live in vectors made before the first one.
 
 * The centre flop turns at its start-to-tap5 delay less its stop-to-clock delay, plus its own
-* setup time, which the trim load hardly moves. Each conversion measures that delay, so every
-* reading bounds the setup, and the bounds centre a narrow bracket at the next code. The
-* brackets only save conversions: a side that no reading at the code confirms is widened, and
-* the threshold is always taken between two readings at its own code.
+* setup time, which moves only a little with the trim load. Each conversion measures that delay,
+* so every reading bounds the setup, and the bounds centre a narrow bracket at the next code.
+* The brackets only save conversions. A side that no reading at the code confirms is widened,
+* and sim/tdc.py takes each threshold between two readings at its own code.
 let none = 1e6
+
 * The trim load slows tap5, so the setup seen at mid-rail grows by about half a ps a code.
 let margin_trim_ps = 2
 let margin_per_code_ps = 0.6

@@ -8,22 +8,37 @@ is one mismatch sample, and every conversion in it is a short transient after al
 which keep the run's mismatch. A stop alone first clears every flop, then the start comes at 2.5 ns
 and the stop a set skew later. The flops are read 5 ns after the stop, as the logic reads them.
 
-The run makes four searches:
+The run makes three searches:
 
 | Search | Trim code | Conversions | Result |
 |---|---|---|---|
-| q4 before trim | 8 | 7, bisection over ±256 ps | threshold_raw_ps, to 4 ps |
-| trim search | 8, then MSB first | 4, one at zero skew a bit | trim_code |
-| q4 after trim | the code found | 5, bisection over ±32 ps | threshold_trim_ps, to 2 ps |
-| q5 after trim | the code found | 6, bisection over 40 to 296 ps above q4 | tap_ps, to 4 ps |
+| trim search (1) | 8, then MSB first | 4, one at zero skew a bit | trim_code |
+| q4 after trim (2) | the code found | 2 to 4 typically, 7 from a rail | threshold_trim_ps, to 2 ps |
+| q4 before trim (0) | 8 | 2 to 3 | threshold_raw_ps, to 4 ps |
 
 A threshold is the start-to-stop time at the ports (positive: the stop later) at which the flop
-turns to one, so zero error is a skew of zero. sim/tdc.py reads the conversion lines, replays the
-trim search, takes each threshold between the largest skew reading zero and the smallest reading one
-among the conversions at that code, and prints offset_raw_ps and offset_trim_ps as absolute values,
-with trim_code, tap_ps (cell 6 and the q4 to q5 flop difference) and trim_bracket_ps. A reading
-more than 3 ps on the wrong side of a threshold, a flop that never turns, or a garbled line fails the
-run. `make tdc CORNER=c` runs the 20 samples of the sign-off row at one corner.
+turns to one, so zero error is a skew of zero. Every conversion also measures, at mid-rail, the
+delay from start to tap5 less the delay from stop to the flops' clock. The q4 threshold is that
+delay plus the flop's setup time, and the setup changes only a little with the trim load (about
+0.6 ps a code at tt on the extraction). So every reading bounds the setup from one side, the trim
+search alone places it within about one trim step, and the two q4 searches start from a bracket
+of a few ps around the estimate. The estimate only chooses where to look. A bracket side that no
+reading at the same code confirms is tried just beyond, then twice as far each time, and sim/tdc.py
+takes each threshold between the largest skew reading zero and the smallest reading one among the
+conversions at that code alone. When the trim search ends on code 0 or 15 the setup is bounded from
+one side only, and the search steps out from that side in 8, 16, 32 ps and so on.
+
+The first conversion (code 8) comes before the two input buffers are known, so it lands about 8 ps
+from zero skew. It counts as the first trim trial when its reading would hold at zero as well (a
+zero at a positive skew, a one at a negative one). Otherwise it is kept as a raw point and the trial
+is repeated at zero. sim/tdc.py checks the same rule, replays the trim search, and prints
+offset_raw_ps and offset_trim_ps as absolute values, with trim_code, tap_ps and trim_bracket_ps.
+tap_ps is the delay of cell 6 (tap5 to tap6 at mid-rail) at the trim code found, averaged over the
+conversions at that code. It is not the q4 to q5 threshold spacing that the bench printed before,
+which also holds the two flops' setup difference (11 to 28 ps more at tt and ss_hot on the
+extraction, because tap5 carries the trim load). A reading more than 3 ps on the wrong side of a
+threshold, a flop that never turns, a missing tap delay or a garbled line fails the run. `make tdc
+CORNER=c` runs the 20 samples of the sign-off row at one corner.
 
 The lock currents come from `make tdc_lock_current CORNER=c`, the DAC's replica at the 100 MHz lock
 code of sim/model.py: 40.5, 21.8, 24.0, 50.2 and 41.3 µA at tt, ss_hot, ss_cold, ff_cold and ff_hot.
@@ -44,6 +59,73 @@ more than that. At tt on the nominal schematic, with the clearing stop first:
 The CPU figures are from a machine running about seven simulations at once. Before the clearing stop
 was added the result also depended on what the flop had read before, which the keeper carried into
 the next decision (doc/notes/tdc_flop_keeper.md).
+
+## CPU of the offset bench
+
+The row wants 20 samples at five corners in the models configuration, and CI had 24 CPU-minutes
+left for them, which is about 15 CPU-s a sample. The bench with 22 conversions took 73 to 90 CPU-s
+a sample on the extraction at tt (`signoff sim signoff/tutvane_tdc.toml tdc --corner tt --samples 5`,
+build/runs/tdccpu/old_tt) and 63 s at ss_hot, where four of five samples gave no figure because
+q5 turned more than 296 ps after q4, beyond its bracket (build/runs/tdccpu/old_ss_hot). These CPU figures, like those below, are from a machine running
+five to eight simulations at once.
+
+One conversion on the extraction (tt sample 2) takes 462 timepoints and 1629 iterations. About 180
+of the timepoints fall in the clearing stop and 150 in the conversion itself, while the 0.5 ns
+before the start holds 7 and the 5 ns before the read about 20. Quiet time is cheap, so moving the
+start or the read earlier would save little. The attempts, all on the extraction with tt sample 2
+unless named (run folder build/runs/tdccpu/exp):
+
+Attempt 1, KLU in place of the default sparse solver: the same 462 timepoints and 1629
+iterations, and 3.7 instead of 4.4 s of analysis for one conversion. Kept.
+
+Attempt 2, looser time-step control. With trtol=2 the six-step search around the raw threshold
+took 20.4 instead of 22.8 CPU-s, and the threshold moved from between 20.49 and 21.27 ps to between
+19.92 and 20.68 ps. With trtol=4 it took 16.6 s and moved to between 21.09 and 21.80 ps. Loosening
+only the Newton tolerance (reltol=1e-3 with trtol=0.1, the same local error bound) saved nothing.
+Not kept.
+
+Attempt 3, no clearing stop and the start at 0.6 ns: 2.3 instead of 3.8 CPU-s a conversion, but
+the raw threshold moved from between 20.29 and 22.07 ps to between 12.52 and 14.25 ps and the trim
+code from 4 to 5. The state that the clearing evaluation leaves behind is not the operating
+point's, so the clear stays.
+
+Attempt 4, smooth tanh edges on the two sources in place of the PWL corners, to take away the
+breakpoints: 478 timepoints and 1720 iterations for one conversion against 462 and 1629. Not kept.
+
+Attempt 5, the brackets from the measured delay described above, with the q5 search replaced by
+the cell 6 delay and KLU. Kept. Both decks ran the same five seeds on the extraction
+(`signoff sim signoff/tutvane_tdc.toml tdc --corner C --samples 5`, run folders
+build/runs/tdccpu/old_C and build/runs/tdccpu/new_C). Each threshold is given in ps with the
+largest skew that read zero and the smallest that read one at its code:
+
+| tt | Raw before | Raw now | Trimmed before | Trimmed now | Codes | tap_ps before, now | Conversions | CPU-s before, now |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 17.60 (15.3, 19.8) | 17.25 (16.1, 18.4) | -4.99 (-6.0, -4.0) | -5.54 (-6.0, -5.1) | 4, 4 | 169.91, 180.94 | 22, 9 | 76.7, 35.4 |
+| 2 | 22.08 (19.8, 24.4) | 20.84 (19.4, 22.3) | -3.07 (-4.1, -2.1) | -3.04 (-4.0, -2.0) | 4, 4 | 202.15, 201.58 | 22, 8 | 76.8, 33.4 |
+| 3 | 74.00 (72.1, 75.9) | 73.40 (71.8, 75.0) | 18.92 (18.1, 19.8) | 19.55 (18.7, 20.4) | 0, 0 | 194.05, 201.75 | 22, 14 | 72.7, 60.6 |
+| 4 | 78.42 (75.9, 81.0) | 79.79 (78.5, 81.1) | 29.17 (28.3, 30.1) | 28.86 (28.3, 29.4) | 0, 0 | 217.87, 211.02 | 22, 14 | 73.2, 57.8 |
+| 5 | -13.84 (-15.6, -12.1) | -12.72 (-14.3, -11.1) | -0.95 (-1.9, 0.0) | -0.54 (-1.1, 0.0) | 10, 10 | 209.94, 201.81 | 22, 10 | 90.0, 39.9 |
+
+| ss_hot | Raw before | Raw now | Trimmed before | Trimmed now | Codes | tap_ps before, now | Conversions | CPU-s before, now |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 26.00 (24.0, 28.0) | 23.91 (22.3, 25.5) | -3.10 (-4.2, -2.0) | -3.49 (-4.1, -2.9) | 5, 5 | 250.18, 278.59 | 22, 10 | 63.4, 35.3 |
+| 2 | 37.57 (35.9, 39.2) | 38.06 (36.5, 39.6) | -5.05 (-6.0, -4.1) | -4.94 (-5.7, -4.2) | 4, 4 | failed, 313.50 | 22, 12 | -, 45.6 |
+| 3 | 127.01 (123.8, 130.2) | 124.94 (123.5, 126.3) | 114.42 (30.1, 198.7) | 37.85 (37.3, 38.4) | 0, 0 | failed, 311.48 | 22, 17 | -, 66.4 |
+| 4 | 134.37 (132.3, 136.4) | 135.16 (133.7, 136.6) | 114.64 (30.1, 199.2) | 48.15 (47.4, 48.9) | 0, 0 | failed, 326.89 | 22, 18 | -, 67.7 |
+| 5 | -32.79 (-35.5, -30.1) | -32.04 (-33.7, -30.4) | -9.17 (-10.2, -8.2) | -8.42 (-9.2, -7.7) | 10, 10 | failed, 316.64 | 22, 10 | -, 35.9 |
+
+Every trim code is the same. The trimmed thresholds agree within 0.8 ps wherever the old bench
+resolved them. In ss_hot samples 3 and 4 the old ±32 ps bracket could not reach a threshold
+beyond the rail, and its midpoint (114 ps) was no measurement. The raw thresholds differ by up to
+2.1 ps, which is the old bench's own 4 ps step, and every pair of brackets overlaps. tap_ps now
+reads cell 6 itself, while the old figure held the q4 to q5 setup difference and failed at ss_hot
+wherever the tap exceeded its bracket. A sample off the rails now takes 8 to 12 conversions and
+33 to 46 CPU-s against 63 to 90 s before, about half. On a rail it takes 14 to 18 conversions and
+58 to 68 s, because one side of the setup stays open until the search steps out to it.
+
+The aim of about 15 CPU-s a sample is still missed. The four trim trials, a clearing stop in every
+transient and at least two readings for each threshold put the floor near eight conversions of
+3.5 CPU-s each on this machine.
 
 ## Offset results and attempts
 
