@@ -123,6 +123,10 @@ wherever the tap exceeded its bracket. A sample off the rails now takes 8 to 12 
 33 to 46 CPU-s against 63 to 90 s before, about half. On a rail it takes 14 to 18 conversions and
 58 to 68 s, because one side of the setup stays open until the search steps out to it.
 
+The new deck alone also ran two samples each at ff_cold (8 conversions, 32 to 34 CPU-s), at
+ff_hot (10 and 11, 36 to 40 s) and on the schematic at tt with `--schematic` (10 and 11, 27 to
+28 s), with the run folders build/runs/tdccpu/new_ff_cold, new_ff_hot and new_schematic_tt.
+
 The aim of about 15 CPU-s a sample is still missed. The four trim trials, a clearing stop in every
 transient and at least two readings for each threshold put the floor near eight conversions of
 3.5 CPU-s each on this machine.
