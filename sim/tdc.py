@@ -25,6 +25,9 @@ MID_CODE = 8
 # Readings this close on the wrong side of a threshold are taken as the flop's own
 # metastability, not a fold in the transfer curve.
 TOLERANCE_PS = 3.0
+# The linearity deck halves every bracket to 3.2 ps, and the buffers move each skew by a few
+# hundredths of a ps from the one asked for.
+LINEARITY_BRACKET_PS = 3.5
 ZERO_SKEW_PS = 0.5
 
 
@@ -124,16 +127,22 @@ def offset_figures(conversions):
             "threshold_raw_ps": raw, "threshold_trim_ps": trimmed, "trim_bracket_ps": above - below}
 
 
-def linearity_figures(conversions):
-    """Mean step, DNL and INL (end-point line) from the eight flop thresholds."""
-    edges = [threshold(conversions, flop) for flop in range(FLOPS)]
+def linearity_figures(conversions, widest_ps=None):
+    """Mean step, DNL and INL (end-point line) from the eight flop thresholds, each bracketed to widest_ps."""
+    brackets = [bracket(conversions, flop) for flop in range(FLOPS)]
+    if widest_ps is not None:
+        for flop, (below, above) in enumerate(brackets):
+            if above - below > widest_ps:
+                raise TdcError(f"q{flop} lies between {below:.1f} and {above:.1f} ps, wider than {widest_ps:g} ps")
+    edges = [(below + above) / 2 for below, above in brackets]
     if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
         raise TdcError(f"thresholds out of order: {', '.join(f'{edge:.1f}' for edge in edges)}")
     step = (edges[-1] - edges[0]) / (FLOPS - 1)
     dnl = [(later - earlier) / step - 1 for earlier, later in zip(edges, edges[1:])]
     inl = [(edge - edges[0]) / step - index for index, edge in enumerate(edges)]
     figures = {"step_ps": step, "dnl_lsb": max(abs(value) for value in dnl),
-               "inl_lsb": max(abs(value) for value in inl)}
+               "inl_lsb": max(abs(value) for value in inl),
+               "bracket_ps": max(above - below for below, above in brackets)}
     figures.update({f"threshold_q{flop}_ps": edge for flop, edge in enumerate(edges)})
     figures.update({f"dnl_code{code + 1}_lsb": value for code, value in enumerate(dnl)})
     return figures
@@ -168,7 +177,8 @@ def main():
                 Path(args.out or run.ROOT / "build" / "runs" / "tdc" / f"{args.bench}_{args.corner}")
             text, cpu = simulate(deck, args.corner, folder, args.seed)
         conversions = parse(text)
-        figures = offset_figures(conversions) if args.bench == "offset" else linearity_figures(conversions)
+        figures = offset_figures(conversions) if args.bench == "offset" \
+            else linearity_figures(conversions, LINEARITY_BRACKET_PS)
     except (TdcError, OSError) as error:
         raise SystemExit(f"tdc.py: {error}")
 

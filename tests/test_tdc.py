@@ -70,6 +70,31 @@ def test_linearity_dnl_by_code():
     assert [round(figures[f"dnl_code{code}_lsb"], 3) for code in range(1, 8)] == expected
 
 
+# the same thresholds as the deck brackets them, from one conversion at zero skew and a few around each flop
+def test_linearity_from_narrow_brackets():
+    figures = tdc.linearity_figures(conversions("tdc_linearity_narrow.log"), tdc.LINEARITY_BRACKET_PS)
+    assert figures["step_ps"] == pytest.approx(100.0, abs=0.01)
+    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.001)
+    assert figures["inl_lsb"] == pytest.approx(0.6, abs=0.001)
+    assert figures["bracket_ps"] == pytest.approx(3.2, abs=0.001)
+    assert [round(figures[f"threshold_q{flop}_ps"], 2) for flop in range(8)] == [-350, -220, -90, -20, 50, 120, 220, 350]
+
+
+def test_linearity_from_the_command_line():
+    done = subprocess.run([sys.executable, str(SCRIPT), "linearity", "--log", str(CASES / "tdc_linearity_narrow.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "step_ps = 100.00" in done.stdout
+    assert "dnl_lsb = 0.30" in done.stdout
+    assert "inl_lsb = 0.60" in done.stdout
+    assert "bracket_ps = 3.20" in done.stdout
+
+
+def test_linearity_wide_bracket_fails():
+    with pytest.raises(tdc.TdcError, match="q6 lies between 214.0 and 226.0 ps, wider than 3.5 ps"):
+        tdc.linearity_figures(conversions("tdc_linearity_wide.log"), tdc.LINEARITY_BRACKET_PS)
+
+
 def test_missing_log_fails():
     done = subprocess.run([sys.executable, str(SCRIPT), "offset", "--log", str(CASES / "tdc_offset_missing.log")],
                           capture_output=True, text=True)
