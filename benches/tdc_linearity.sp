@@ -6,7 +6,7 @@
 
 * The flops decide within a few ps, and the default tolerances moved the q4 threshold by up
 * to 7 ps against 1 ps steps. trtol=1 with reltol=1e-4 stays within 0.1 ps of them.
-.option method=trap trtol=1 reltol=1e-4
+.option method=trap trtol=1 reltol=1e-4 klu
 
 .func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
 .func low_when(value, index) {vdd - bit(value, index)}
@@ -61,34 +61,90 @@ Cq8 q8 0 2f
 .csparam vdd_level={vdd}
 
 .control
-save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8
+save start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 xtdc.clk
+save xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8
 let half = 0.5 * vdd_level
 
-* A sweep of the stop against the start in 100 ps steps finds each flop's bracket, and five
-* halvings of every bracket then place the flop's threshold to 3 ps. Each conversion is one
-* short transient as in tdc_offset.sp and prints all nine flops. Values that must outlive a
-* transient live in vectors made before the first one.
-let below = vector(8)
-let above = vector(8)
-let previous = vector(8)
-let buffers_ps = vector(2)
-let conversion = 0
-let search = 0
+* Every conversion is one short transient that prints all nine flops, as in tdc_offset.sp. The
+* skew asked for is the skew at the ports, so each conversion corrects the source by what the two
+* buffers added in the one before. Values that must outlive a transient live in vectors made
+* before the first one.
 
+* A flop turns at its start-to-tap delay less the stop-to-clock delay, plus its own setup time.
+* The first conversion, at zero skew, measures the eight delays. Each flop's search then starts
+* from a window of a few ps around its delay plus the setup of the flop placed before it, and
+* halves its bracket to 3.2 ps. A window side that no reading confirms is moved out by twice the
+* last move each time, so the window only saves conversions and never bounds a threshold.
+let none = 1e6
+let target_ps = 3.2
+let first_step_ps = 2.8
+let most_steps = 14
+let setup_guess_ps = -50
+let below = vector(8) * 0 - none
+let above = vector(8) * 0 + none
+let delays = vector(8) * 0
+let window = vector(2) * 0
+let widen = vector(2) * 0
+let setup = vector(2) * 0 + setup_guess_ps
+let buffers_ps = vector(2) * 0
+let conversion = 0
+
+* search 0 is the conversion at zero skew, searches 1 to 8 place q0 to q7
+let search = 0
 while search < 9
   let flop = search - 1
-  let steps = 5
-  if search = 0
-    let steps = 16
+  let step = 0
+  if search > 0
+    let estimate_ps = delays[flop] + setup[0]
+    let window[0] = estimate_ps - first_step_ps / 2
+    let window[1] = estimate_ps + first_step_ps / 2
+    let widen[0] = first_step_ps
   end
 
-  let step = 0
-  while step < steps
-    if search = 0
-      let wanted_ps = -800 + 100 * step
-    else
-      let wanted_ps = (below[flop] + above[flop]) / 2
+  let searching = 1
+  while searching
+    let wanted_ps = 0
+    let side = 0
+    if search > 0
+      let low = below[flop]
+      let high = above[flop]
+      if high - low <= target_ps
+        break
+      end
+      if step ge most_steps
+        break
+      end
+
+      * move a window side that a reading contradicts
+      if low >= window[1]
+        let window[1] = low + widen[0]
+        let widen[0] = widen[0] * 2
+      end
+      if high <= window[0]
+        let window[0] = high - widen[0]
+        let widen[0] = widen[0] * 2
+      end
+      if low > window[0]
+        let window[0] = low
+      end
+      if high < window[1]
+        let window[1] = high
+      end
+
+      * halve a wide window, otherwise try its unconfirmed side
+      let side = 0
+      let wanted_ps = (window[0] + window[1]) / 2
+      if window[1] - window[0] <= target_ps
+        if low < window[0]
+          let side = -1
+          let wanted_ps = window[0]
+        else
+          let side = 1
+          let wanted_ps = window[1]
+        end
+      end
     end
+
     let source = (wanted_ps - buffers_ps[0]) * 1e-12
     alterparam skew = $&source
     reset
@@ -98,41 +154,67 @@ while search < 9
     * read as the logic does, half a reference period after the stop
     meas tran t_start when v(start)=half rise=1
     meas tran t_stop when v(stop)=half rise=2
+    meas tran t_clock when v(xtdc.clk)=half rise=last
     let read = t_stop + 5e-9
     let measured_ps = (t_stop - t_start) * 1e12
     let buffers_ps[0] = measured_ps - source * 1e12
+    let clock_ps = (t_clock - t_stop) * 1e12
     set bits = ""
     let index = 0
     foreach bit 0 1 2 3 4 5 6 7 8
       meas tran level find v(q$bit) at=$&read
       let reading = level gt half
       set bits = "$bits$&reading"
-
-      * the first sweep step at which a flop reads one closes its bracket
-      if search = 0 and index < 8
-        if reading and previous[index] = 0
-          let below[index] = wanted_ps - 100
-          let above[index] = wanted_ps
+      if index < 8
+        if reading
+          if measured_ps < above[index]
+            let above[index] = measured_ps
+          end
+        else
+          if measured_ps > below[index]
+            let below[index] = measured_ps
+          end
         end
-        let previous[index] = reading
-      end
-      if $bit = $&flop
-        let flop_reading = reading
+        * The skew lands a few hundredths of a ps off the one asked for, so a window side
+        * that a reading contradicts is moved here and not by comparing skews.
+        if index = flop
+          if reading
+            let window[1] = measured_ps
+            if side < 0
+              let window[0] = measured_ps - widen[0]
+              let widen[0] = widen[0] * 2
+            end
+          else
+            let window[0] = measured_ps
+            if side > 0
+              let window[1] = measured_ps + widen[0]
+              let widen[0] = widen[0] * 2
+            end
+          end
+        end
       end
       let index = index + 1
     end
-    echo "conversion $&conversion search $&search trim 8 skew_ps $&measured_ps bits $bits"
-
-    if search > 0
-      if flop_reading
-        let above[flop] = wanted_ps
-      else
-        let below[flop] = wanted_ps
-      end
+    let index = 0
+    foreach tap 1 2 3 4 5 6 7 8
+      meas tran t_tap when v(xtdc.tap$tap)=half rise=1
+      let delays[index] = (t_tap - t_start) * 1e12 - clock_ps
+      let index = index + 1
     end
+    echo "conversion $&conversion search $&search trim 8 skew_ps $&measured_ps bits $bits"
     destroy all
-    let step = step + 1
     let conversion = conversion + 1
+    let step = step + 1
+    if search = 0
+      let searching = 0
+    end
+  end
+
+  * the next flop starts from this one's setup
+  if search > 0
+    if above[flop] - below[flop] < target_ps * 2
+      let setup[0] = (below[flop] + above[flop]) / 2 - delays[flop]
+    end
   end
   let search = search + 1
 end
