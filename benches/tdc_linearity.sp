@@ -72,13 +72,14 @@ let half = 0.5 * vdd_level
 
 * A flop turns at its start-to-tap delay less the stop-to-clock delay, plus its own setup time.
 * The first conversion, at zero skew, measures the eight delays. Each flop's search then starts
-* from a window of a few ps around its delay plus the setup of the flop placed before it, and
-* halves its bracket to 3.2 ps. A window side that no reading confirms is moved out by twice the
-* last move each time, so the window only saves conversions and never bounds a threshold.
+* from a window of a few ps around its delay plus the setup of the flop placed before it. Each
+* side of the window is tried, a side that a reading contradicts is moved out by twice the last
+* move, and the confirmed window is halved to 3.2 ps. So the window only saves conversions and
+* never bounds a threshold.
 let none = 1e6
 let target_ps = 3.2
 let first_step_ps = 2.8
-let most_steps = 14
+let most_steps = 20
 let setup_guess_ps = -50
 let below = vector(8) * 0 - none
 let above = vector(8) * 0 + none
@@ -131,14 +132,13 @@ while search < 9
         let window[1] = high
       end
 
-      * halve a wide window, otherwise try its unconfirmed side
-      let side = 0
+      * try an unconfirmed side first, then halve
       let wanted_ps = (window[0] + window[1]) / 2
-      if window[1] - window[0] <= target_ps
-        if low < window[0]
-          let side = -1
-          let wanted_ps = window[0]
-        else
+      if low < window[0]
+        let side = -1
+        let wanted_ps = window[0]
+      else
+        if high > window[1]
           let side = 1
           let wanted_ps = window[1]
         end
