@@ -173,12 +173,24 @@ remain to be tried.
 ## Linearity
 
 benches/tdc_linearity.sp uses the same circuit at trim code 8 with the taps at the corner's lock
-current. A sweep from −800 to +700 ps in 100 ps steps brackets each flop's threshold, and five
-halvings place every threshold to 3 ps. sim/tdc.py takes the step as the end-point slope over the
-eight thresholds, DNL for the seven inner codes and INL against the same line, and prints step_ps,
-dnl_lsb and inl_lsb (largest absolute values). Code 4 is about 1.4 taps wide by design, because the
-centre cell carries the trim load, so its DNL is near +0.3 LSB at every corner.
+current. Each flop turns at its start-to-tap delay less the stop-to-clock delay, plus its own setup
+time, as q4 does in the offset bench. The first conversion, at zero skew, measures the eight delays
+at mid-rail. Each flop's search then starts from a 2.8 ps window around its delay plus the setup of
+the flop found before it (−50 ps for q0, because a flop still turns when its slow tap crosses
+mid-rail 40 to 55 ps after the clock at tt and ff_cold). A reading that contradicts a side of the window moves
+that side out by 2.8, 5.6, 11.2 ps and so on, and the window is halved until the flop's own zero and
+one readings lie within 3.2 ps. So the search follows the taps wherever they are, and a wrong guess
+costs a few conversions but never a threshold. A flop takes two conversions when the guess holds.
 
+sim/tdc.py takes every threshold between the largest skew reading zero and the smallest reading one
+over the whole run, and fails the run when any of these brackets is wider than 3.5 ps. It takes the
+step as the end-point slope over the eight thresholds, DNL for the seven inner codes and INL
+against the same line, and prints step_ps, dnl_lsb and inl_lsb (largest absolute values) and the
+widest bracket (bracket_ps). Code 4 is about 1.4 taps wide by design, because the centre cell
+carries the trim load, so its DNL is near +0.3 LSB at every corner.
+
+The figures below are from the earlier deck, a sweep from −800 to +700 ps in 100 ps steps and five
+halvings a flop, which places every threshold to 3 ps as well.
 `signoff sim signoff/tutvane.toml tdclin --corner c` (schematic, nominal devices, run folders
 build/runs/tdcbench/so_tdclin_c):
 
@@ -190,3 +202,40 @@ build/runs/tdcbench/so_tdclin_c):
 | ngspice CPU (s) | 117 | 108 | 148 | 137 | 129 |
 
 The CPU figures are from a machine running seven to eight simulations at once.
+
+### CPU of the linearity bench
+
+The sweep deck made 56 conversions at every corner, and its fixed range missed slow taps. On the
+extraction at ss_hot and ss_cold (taps of 255 to 267 ps) the q0 threshold lay below −800 ps, so the
+bench gave no figure there. Every conversion costs about the same, so we cut their number.
+
+Attempt 1, the search from measured tap delays described above, with KLU. Kept. Both decks ran the
+branch's schematic with its wire estimates and nominal devices
+(`python3 sim/tdc.py linearity --corner C --out build/runs/tdccpu/...`, old deck in lin_old_C, new
+deck in lin_new3_C). Thresholds are in ps, old and new:
+
+| Corner | q0 | q1 | q2 | q3 | q4 | q5 | q6 | q7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | −445.3, −443.8 | −345.3, −343.8 | −245.3, −244.0 | −139.1, −140.1 | −1.4, −0.4 | 123.5, 122.1 | 223.4, 221.6 | 310.9, 311.6 |
+| ff_cold | −342.2, −342.1 | −267.2, −266.5 | −192.2, −193.7 | −111.0, −111.6 | −4.7, −5.0 | 92.2, 91.0 | 167.2, 166.3 | 232.8, 233.1 |
+
+| Corner | step_ps old, new | dnl_lsb old, new | inl_lsb old, new | Conversions old, new | CPU-s old, new |
+|---|---|---|---|---|---|
+| tt | 108.02, 107.90 | 0.27, 0.29 | 0.26, 0.24 | 56, 20 | 154.4, 55.5 |
+| ff_cold | 82.14, 82.17 | 0.29, 0.30 | 0.29, 0.27 | 56, 23 | 174.4, 72.6 |
+
+The thresholds differ by up to 1.8 ps, and for every flop the two brackets (about 3 ps wide each)
+overlap, so the differences are the resolution of both decks. DNL and INL move by up to 0.02 LSB
+for the same reason. The new deck takes 36 % and 42 % of the old CPU. At ss_cold on the same
+schematic it made 29 conversions in 79.4 CPU-s (lin_new3_ss_cold), with step_ps 165.45, dnl_lsb
+0.43 and inl_lsb 0.25 against 165.6, 0.42 and 0.26 in the table above. There q4 and q5 took 7
+and 4 conversions, because the trim load makes q4's setup tens of ps larger than q3's, and the
+search for q5 therefore starts from q3's setup. The CPU figures are from a machine running five
+to seven simulations at once.
+
+The new deck also ran on the retrimmed extraction of the drawn TDC at ss_cold
+(`signoff sim signoff/tutvane.toml tdclin --corner ss_cold` on a copy of that netlist, run folder
+build/runs/tdccpu/retrim_copy/build/signoff/tutvane.sim.tdclin). It found all eight thresholds in
+50 conversions and 210.4 CPU-s, with step_ps 135.03, dnl_lsb 1.09 and inl_lsb 1.22. The q0
+threshold lay 186 ps above its guess, which took 15 conversions, and q0 and q1 turned only 11 ps
+apart (−497.8 and −486.4 ps, DNL −0.92 LSB at code 1). The old deck was not run on that netlist.
