@@ -211,7 +211,7 @@ while search < 9
   end
 
   * The next flop starts from this one's setup, except after q4. Its tap carries the trim load,
-  * and its setup differed from q3's by tens of ps at ss_cold, so q5 starts from q3's.
+  * and its setup differed from q3's by about 20 ps at ss_cold, so q5 starts from q3's.
   if search > 0 and flop ne 4
     if above[flop] - below[flop] < target_ps * 2
       let setup[0] = (below[flop] + above[flop]) / 2 - delays[flop]

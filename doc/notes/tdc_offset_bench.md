@@ -229,7 +229,7 @@ overlap, so the differences are the resolution of both decks. DNL and INL move b
 for the same reason. The new deck takes 36 % and 42 % of the old CPU. At ss_cold on the same
 schematic it made 29 conversions in 79.4 CPU-s (lin_new3_ss_cold), with step_ps 165.45, dnl_lsb
 0.43 and inl_lsb 0.25 against 165.6, 0.42 and 0.26 in the table above. There q4 and q5 took 7
-and 4 conversions, because the trim load makes q4's setup tens of ps larger than q3's, and the
+and 4 conversions, because the trim load makes q4's setup about 20 ps larger than q3's, and the
 search for q5 therefore starts from q3's setup. The CPU figures are from a machine running five
 to seven simulations at once.
 
