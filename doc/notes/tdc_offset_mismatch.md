@@ -19,28 +19,28 @@ benches/tdc_offset.sp, with the taps at 40.5 uA (tt) and 24.0 uA (ss_cold).
 
 Reading back delvto of all 208 devices gives each device's own shift. For groups where one device kind
 carries the whole shift we fitted a sensitivity in ps/mV over the seeds and scaled it by the kit's
-sigma, which depends less on the luck of four draws than the RMS does (XK2 drew +2.5 and -2.3 sigma in
+sigma, which depends less on the luck of a few draws than the RMS does (XK2 drew +2.5 and -2.3 sigma in
 seeds 2 and 4).
 
 ## Results
 
-Schematic with wire estimates, seeds 1 to 4 at each corner, run folders
+Schematic with wire estimates, seeds 1 to 5 at tt and 1 to 4 at ss_cold, run folders
 build/runs/tdcmm/tt/seedN and build/runs/tdcmm/ss_cold/seedN. The nominal raw threshold is -0.3 ps at
 tt and +52.4 ps at ss_cold. Sigmas are in ps.
 
 | Group | Devices | tt, RMS | tt, fit | ss_cold, RMS | ss_cold, fit |
 |---|---|---|---|---|---|
-| every group | | 23.3 | | 34.1 | |
-| start line switches | XN1 and XP2 of cells 1 to 4 | 8.9 | 11.5 (XN1, 0.10 ps/mV) | 14.7 | 19.0 (XN1, 0.17 ps/mV) |
-| clock inverter | XK1, XK2, XK5, XCclk | 14.2 | 7.7 (XK2, 0.14 ps/mV) | 21.6 | 11.2 (XK2, 0.20 ps/mV) |
-| centre flop input pair | XA1, XA3 of Xflop4 | 6.6 | | 8.4 | |
-| stop replica | Xrep1 to Xrep3, XLp1, XLn1, XLp2, XLn2 | 6.1 | 4.3 (XN1 alone) | 12.0 | 6.4 (XN1 alone) |
+| every group | | 23.7 | | 34.1 | |
+| start line switches | XN1 and XP2 of cells 1 to 4 | 8.1 | 11.0 (XN1, 0.10 ps/mV) | 14.7 | 19.0 (XN1, 0.17 ps/mV) |
+| clock inverter | XK1, XK2, XK5, XCclk | 12.7 | 7.7 (XK2, 0.14 ps/mV) | 21.6 | 11.2 (XK2, 0.20 ps/mV) |
+| centre flop input pair | XA1, XA3 of Xflop4 | 7.9 | | 8.4 | |
+| stop replica | Xrep1 to Xrep3, XLp1, XLn1, XLp2, XLn2 | 5.8 | 5.4 (XN1 alone) | 12.0 | 6.4 (XN1 alone) |
 | centre flop, other devices | mostly XB1 to XB3 | 4.1 | | 5.5 | |
-| centre cell and trim | Xcell5, XT0 to XT3 | 3.7 | | 7.0 | |
-| tap bias | the bench's diode pair, as the DAC's replica | 2.2 | | 6.1 | |
-| clock buffer | XK3, XK4 | 1.4 | | 3.1 | |
-| XP2 of cells 1 to 4 | | | 1.6 | | 1.2 |
-| control pairs, reset devices, cells 6 to 8, other flops, bench cells | | 1.1 or less | | 1.4 or less | |
+| centre cell and trim | Xcell5, XT0 to XT3 | 3.4 | | 7.0 | |
+| tap bias | the bench's diode pair, as the DAC's replica | 1.9 | | 6.1 | |
+| clock buffer | XK3, XK4 | 1.3 | | 3.1 | |
+| XP2 of cells 1 to 4 | | | 3.1 | | 1.2 |
+| control pairs, reset devices, cells 6 to 8, other flops, bench cells | | 0.9 or less | | 1.4 or less | |
 
 Within one seed the single-group shifts add up to the all-groups shift to within 3 to 12 ps, which is
 the noise of thirteen searches, so the groups add in quadrature. XN1 alone carries the whole start line
