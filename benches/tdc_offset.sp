@@ -22,12 +22,13 @@ XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 Cvtn vtn 0 2f
 Cvtp vtp 0 2f
 
-* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 2.5 ns and the stop
-* skew later (negative: the stop first). Each conversion is its own transient, so the clear gives
+* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 4 ns and the stop
+* skew later (negative: the stop first). The stop path resets slowly (about 1.7 ns after the clear at
+* ss_cold), so the start waits until the flops' clock has been low for a while even at the earliest stop. Each conversion is its own transient, so the clear gives
 * every one the same starting state and a threshold search can't depend on the order of its trials.
 * Back-to-back conversions, where each flop starts from its last reading, are the closed loop's.
-Vstart start_src 0 pwl(0 0 2.5n 0 2.58n {vdd})
-Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {2.5n+skew} 0 {2.58n+skew} {vdd})
+Vstart start_src 0 pwl(0 0 4n 0 4.08n {vdd})
+Vstop stop_src 0 pwl(0 0 0.3n 0 0.38n {vdd} 0.8n {vdd} 0.88n 0 {4n+skew} 0 {4.08n+skew} {vdd})
 Rstart start_src start_a 50
 Rstop stop_src stop_a 50
 Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
@@ -178,7 +179,7 @@ while search < 3
     alterparam skew = $&source
     alterparam trim = $&code_now
     reset
-    let tend = 2.5e-9 + source + 5.5e-9
+    let tend = 4e-9 + source + 5.5e-9
     tran 5p $&tend 0 200p
 
     * read as the logic does, half a reference period after the stop
