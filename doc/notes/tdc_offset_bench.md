@@ -127,6 +127,14 @@ The new deck alone also ran two samples each at ff_cold (8 conversions, 32 to 34
 ff_hot (10 and 11, 36 to 40 s) and on the schematic at tt with `--schematic` (10 and 11, 27 to
 28 s), with the run folders build/runs/tdccpu/new_ff_cold, new_ff_hot and new_schematic_tt.
 
+Attempt 6, on the retrimmed extraction (a4) with the start at 4 ns: no clearing stop, and the held
+node qb of every flop set high by `.ic`, which is the state the clear leaves there. One seed at tt
+(`python3 sim/tdc.py offset --corner tt --seed 3`) took 34.3 instead of 55.5 CPU-s, but the raw
+threshold moved from 13.97 to 7.97 ps and the trim code from 4 to 5 (run folders
+build/runs/integ2/cmp_old_s3 and build/runs/scratch/cmp_new_s3). So the clear leaves more behind
+than qb, probably the kick on the tap bias lines, which settle with a time constant near 1 ns on
+the four-unit control pairs. Not kept.
+
 The aim of about 15 CPU-s a sample is still missed. The four trim trials, a clearing stop in every
 transient and at least two readings for each threshold put the floor near eight conversions of
 3.5 CPU-s each on this machine.
