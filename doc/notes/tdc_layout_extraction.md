@@ -137,3 +137,195 @@ Twice the current takes only 20 % off the tap at ss_cold and 15 % at ff_cold, so
 alone. The minimum switches and the gate and wire load on each tap take a large share, and the next
 attempt should widen the switches in proportion and shorten the drop to the flop before adding more
 current. The trim range grew with the doubled trim devices, so at four units they can stay at W=0.42.
+
+### Attempt 2, four units and switches widened with them
+
+Every control pair went to four units (4 I_t), the switches to XN1 W=0.84 and XP2 W=1.68, the centre
+cell's first stage to 16 I_t with XN1 W=1.68, and the starved clock inverter (XK2, XK5) to the taps'
+sizes. The trim devices and the rest of the stop path stayed as they were. The block is 116.6 um by
+16.5 um (1922 um2), and `signoff run signoff/tutvane_tdc.toml --only drc,lvs,pex` is clean. The tap
+bench ran at codes 8, 0 and 15 only (a copy of benches/tdc_tap.sp, run folders
+build/runs/tdcretrim/a2_C), extracted, at the corner's lock current:
+
+| Corner | I_t (uA) | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) |
+|---|---|---|---|---|
+| tt | 40.5 | 100.0 | -23.1 | 43.0 |
+| ss_hot | 21.8 | 139.7 | -25.3 | 59.2 |
+| ss_cold | 24.0 | 147.8 | -40.3 | 64.1 |
+| ff_cold | 50.2 | 77.2 | -15.5 | 37.9 |
+| ff_hot | 41.3 | 81.3 | -5.1 | 37.8 |
+
+The taps are now inside 70 to 180 ps at every corner. Widening the switches did what twice the current
+alone could not, because a minimum switch on a slow input edge was most of the cell's delay. The wider
+switches also take the largest share of the threshold's mismatch away, since a minimum NMOS has about
+2.3 times the threshold sigma of one at W=0.84 in this kit. The same tap bench on the extraction before
+this change (all 16 codes, build/runs/tdcretrim/tap_base_tt) gave 169.5 ps at tt, as listed above.
+
+### Attempt 3, trim range and stop path on the faster taps
+
+With the taps of attempt 2 the trim covered only about 0.4 of a tap, and the q4 threshold had to be
+brought inside it at every corner. We tried the candidates below by editing the extraction of attempt 2
+by hand (device sizes only, so a new device carries no wiring of its own), then drew the last one.
+The codes are those of the core's calibration-path search (benches/trim_search.sp at the band and
+code of mk/refbuf.mk, extracted, run folders build/runs/tdcretrim/RUN_C). A code of 0 or 15 means
+that the threshold lies beyond the trim's reach.
+
+| Run | Change | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| s1 | trim devices W=0.84 | 12 | | 8 | 15 | 15 |
+| s2 | s1 with trim lengths 1.35 times | 9 | 8 | | 11 | 14 |
+| v4 | s1 with XK3 and XK4 doubled | | | 3 | | 15 |
+| v5 | s1 with XK2 W=1.26, XK5 at 6 I_t, XK3 and XK4 1.5 times | | | 0 | | 8 |
+| s3 | s1 with XK2 W=1.68, XK5 at 8 I_t, XK3 and XK4 doubled | 0 | | 0 | 0 | 1 |
+| s4 | s3 with XCclk W=1.2 L=0.8 (about 9 fF) | 0 | | 0 | 2 | 8 |
+| a3 (drawn) | s3 with a fourth replica cell and trim lengths 1.3 times | 9 | | 6 | 11 | 15 |
+
+The thresholds at the ports place the saturated runs (sim/tdc.py offset without a seed, so nominal
+devices, at the lock currents, run folders build/runs/tdcretrim/o4_C and o5_C). A positive threshold
+means that the stop must come that much later for q4 to read one.
+
+| Run | tt (ps) | ss_cold (ps) | ff_cold (ps) | ff_hot (ps) |
+|---|---|---|---|---|
+| o4, as s4 | +41.6 | +102.1 | +26.4 | +9.9 |
+| o5, as s3 with a fourth replica cell (its wiring estimated) | -17.9 | +21.9 | -17.6 | -37.8 |
+
+The stop path with three replica cells leaves more than two taps of the stop delay to the clock
+inverters and the flops, which do not track the taps over corners, so the threshold at ff_hot lay
+about 90 ps later than at ss_cold (o4). A fourth replica cell in their place brings this down to
+60 ps at the ports. The trim range is now 1.3 times longer per bit (L=0.3 to 2.4 at W=0.84), which
+gives an LSB of 7.6 to 9.6 ps in the searches of a3.
+
+The drawn a3 measured on the tap bench at codes 8, 0 and 15 (run folders build/runs/tdcretrim/a3_C, extracted,
+lock currents; block 129.0 um by 16.5 um, 2135 um2, DRC and LVS clean):
+
+| Corner | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) | Mean LSB (ps) |
+|---|---|---|---|---|
+| tt | 102.6 | -40.9 | 117.1 | 7.8 |
+| ss_cold | 151.0 | -71.4 | 169.4 | 11.3 |
+| ff_cold | 78.7 | -38.7 | 102.2 | 6.8 |
+| ff_hot | 83.2 | -30.3 | 110.5 | 7.4 |
+
+On the calibration path ff_hot still ends on code 15, with its threshold at least 69 ps above the
+trim's centre, while ss_cold ends on 6 and tt on 9. The ff_hot threshold is later than ff_cold's by
+about 40 ps although their taps are within 2 % of each other, so the remaining spread comes from the
+stop path's unstarved part or from the flops when hot, not from the taps. At ff_hot the waveforms of
+a3 show q4 reading one with tap 5 crossing 60 ps after the flops' clock, so the flop's own decision is
+slow when hot: y discharges through XB2 and XB3 more slowly than x falls behind a late tap.
+
+We checked this on a3's extraction with XB2 and XB3 of every flop doubled to W=1.26 by hand (run fb,
+no wiring added). The search then ends on 11 at ff_hot (threshold +31.5 ps from the centre, LSB 9.0 ps)
+and on 3 at ss_cold (-31.7 ps, LSB 7.0 ps), against 15 and 6 on a3, and on 8 at ss_hot on a3. The
+wider stack is the next change to draw.
+
+### Decision pair drawn at W=1.26
+
+XB2 and XB3 of every flop are now drawn at W=1.26, the keeper XE1 staying at W=0.84. They take their own
+diffusion, because the nmos of stage three stay at 0.63, so the flop row is 0.42 um taller and the flop
+8.4 um wide. The block is 135.3 um by 16.9 um (2286 um2), and `signoff run signoff/tutvane_tdc.toml
+--only drc,lvs,pex` is clean. The codes of the calibration-path search on this drawing (a4) are
+`make -o tdc_extract -o tdc_gds trim_search CORNER=C REFBUF_RUNS=build/runs/tdcretrim/a4`, extracted:
+
+| Corner | Code | LSB (ps) |
+|---|---|---|
+| tt | 8 | 9.7 |
+| ss_hot | 4 | 7.0 |
+| ss_cold | 4 | 6.6 |
+| ff_cold | 9 | 8.4 |
+| ff_hot | 12 | 9.1 |
+| ss_cold_lowrc | 3 | 6.9 |
+| ff_hot_highrc | 11 | 9.6 |
+
+Every corner is now off its rails, and ff_hot came down from 15 to 12. The codes still span eight steps,
+one more than the band from 4 to 11 that we aim for, so we tried the two stop path knobs once each on a
+hand-edited copy of a4's extraction (no wiring added, run folders build/runs/tdcretrim/RUN_C).
+
+### Attempt 4, a flop's input pair on the last replica
+
+Xrep4 drives the clock inverter alone, while rep1 to rep3 each carry a flop's input pair as a tap does.
+Adding the pair on rep (run r4load) left the codes at 4 (ss_cold) and 12 (ff_hot). The search only
+tells the code, so the shift was below one LSB at both corners.
+
+### Attempt 5, shorter gate capacitor on clk_b
+
+XCclk at L=0.15 instead of 0.25 (run cclk15) gave 3 at ss_cold and 12 at ff_hot. clk_b falls through
+the starved XK2, so the delay that XCclk adds follows the tap current and is largest at the slow corners.
+Shortening it lowers ss_cold and not ff_hot, which widens the spread.
+
+Neither knob narrows the spread, which comes from the unstarved clock buffer and the flops at ff_hot, so
+the drawing stays as a4. A longer XCclk should raise ss_cold more than ff_hot, and would need the
+whole band to move down with it.
+
+### Linearity of a4
+
+`make -o tdc_extract -o tdc_gds tdclin CORNER=C TDC_RUNS=build/runs/tdcretrim/a4` (extracted, nominal
+devices, lock currents, run folders build/runs/tdcretrim/a4/linearity_C):
+
+| Corner | step_ps | dnl_lsb | inl_lsb | ngspice CPU (s) |
+|---|---|---|---|---|
+| tt | 112.1 | 0.62 | 0.36 | 244 |
+| ff_cold | 87.1 | 0.61 | 0.38 | 249 |
+| ff_hot | 91.5 | 0.54 | 0.36 | 224 |
+| ss_hot | 145.1 | 0.85 | 0.63 | 223 |
+| ss_cold | failed, q0 after q1 | | | |
+
+The largest DNL is at code 4 at each of these corners, the centre cell with its trim load at code 8.
+At ss_hot code 1 is also narrow (-0.42 LSB), with q0 turning late in the same way as at ss_cold below.
+
+At ss_cold the bench finds q1 turning at -470 ps and q0 at -458 ps, so sim/tdc.py stops on thresholds
+out of order. The waveforms (a two-conversion copy of the deck at skew -476 ps) show why. A replica cell
+clears in about 300 ps at ss_cold, twice its starved delay, because the clear runs through the minimum XP1
+and XN2 into nodes that now carry the widened switches. The stop path then takes about 1.2 ns to clear
+after the deck's first stop pulse, as long as the gap before the next stop at this skew, so clk is
+low for only about 0.2 ns. y is precharged to about 1 V only, and the keeper pulls a half
+precharged y down in flop0 while flop1 holds. In the loop the stop and start are low for half a
+reference period (5 ns at 100 MHz), so this is the bench's timing. We see two fixes, not yet made: a
+later start in benches/tdc_linearity.sp (at least 1.5 ns after the clearing pulse at the most negative
+skew), and XP1 and XN2 of tdc_cell at twice the minimum, so the clear is again faster than the starved edge.
+
+### Offset of a4 over mismatch
+
+`signoff sim signoff/tutvane_tdc.toml tdc --corner tt --samples 20 --out build/runs/tdcretrim/offset20_tt`
+(extracted, 20 samples) meets tdc_offset_trimmed_drawn at tt. The raw threshold lies 3.0 to 32.7 ps from
+the centre, the search ends on codes 2 to 10, and the worst offset after trim is 8.91 ps (sample 17, code 2)
+against the 20 ps limit. The tap reads 93.8 to 149.9 ps over the samples. Each sample took 89 to 121 s
+of ngspice CPU with three samples at a time. ss_cold was not run.
+
+## The retrimmed drawing in the closed loop
+
+The drawing a4 with its extraction in the models configuration (layout key on the tdc cell, no wire
+estimates in blocks/tdc.spice, the tdc bench added at every corner) was run through
+`signoff run signoff/tutvane.toml --only spec` and `signoff run signoff/tutvane_tdc.toml`, extracted,
+with the TDC benches of doc/notes/tdc_offset_bench.md (run folders build/signoff/ in the worktree of
+branch integ2). The TDC's own configuration ends in SIGNOFF PASS: DRC clean, LVS matched (233 devices),
+its offset at tt at most 8.69 ps over 20 samples, the layout fault caught by LVS, 2286.1 um2.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| TDC offset after trim, worst of 20 samples (ps) | 8.69 | 12.88 | 8.64 | 7.48 | 8.20 |
+| Trim codes over the samples | 3 to 10 | 1 to 9 | 0 to 6 | 4 to 12 | 5 to 14 |
+| Model assertions failed | 0 | 0 | 0 | 0 | 0 |
+| Cycles held in lock | 20 | 20 | 20 | 20 | 20 |
+| Deterministic jitter (ps, at most 60) | 28.35 | 49.57 | 28.80 | 20.51 | 62.11 |
+| Model against transistors (%, at most 20) | 9.2 | 8.9 | 9.3 | 8.6 | 22.9 |
+| Trim searched on the core | 8 | 5 | 3 | 9 | 12 |
+
+The offset row is met at every corner. At ss_cold 18 and at ff_cold 19 of the 20 samples had
+finished when the table was read. The samples took 35 to 121 CPU-s each on a loaded machine (48 to 78 s
+on average a corner), so the 100 samples of the models configuration cost about 100 CPU-minutes.
+
+ff_hot misses det_jitter and model_agreement, which the schematic meets, so this drawing is not in
+main and stays on branch tdcretrim. In lock the code walks over three values (51, 52, 53) instead of
+two. The error that a code gives depends on the code before it, because the DAC settles within the
+cycle: code 52 gives 19 to 20 ps after code 51 and 10 to 11 ps after code 53. In the closed loop the
+centre flop turns between 14.8 and 17.0 ps of error, inside the range of code 52, so a decision taken
+on the first cycle after 53 still reads "fast" and the code steps on to 51. With the schematic TDC
+the flop turned between 2.5 and 11.2 ps at ff_hot and the code dithered on 52 and 53. The static bench
+(`make loop_zero CORNER=ff_hot`, build/runs/integ2/refbuf) puts the threshold of the same trim at
+-3.85 ps (tt: -2.43 ps), so at tt and ff_hot the closed loop reads the threshold about 15 to 20 ps
+later than the static bench. The closed loop's threshold is positive at the other corners too (tt 12.2
+to 16.1 ps, ss_hot 8.1 to 12.5 ps, ss_cold 7.1 to 8.6 ps), and with the schematic TDC it was 11.8 to
+13.7 ps at tt and 7.9 to 8.2 ps at ss_hot (clean-clone CI run of main at 15dc374). Both designs carry
+this offset, and the retrim moved ff_hot's threshold into code 52's range.
+The fix is to bring the closed loop's threshold to zero (the calibration path's replica multiplexer,
+XMr2 in blocks/refbuf.spice, was sized on the static bench), which lowers the static error at every
+corner, and then to run the loop at five corners again.
