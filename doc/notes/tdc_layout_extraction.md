@@ -281,6 +281,8 @@ precharged y down in flop0 while flop1 holds. In the loop the stop and start are
 reference period (5 ns at 100 MHz), so this is the bench's timing. We see two fixes, not yet made: a
 later start in benches/tdc_linearity.sp (at least 1.5 ns after the clearing pulse at the most negative
 skew), and XP1 and XN2 of tdc_cell at twice the minimum, so the clear is again faster than the starved edge.
+The benches now start the conversion at 4 ns (doc/notes/tdc_bench_clear.md), and the sweep then finds
+every threshold at ss_cold (165.18 ps, DNL 0.76 LSB, INL 0.44 LSB, build/runs/integ2/tdclin2_ss_cold).
 
 ### Offset of a4 over mismatch
 
