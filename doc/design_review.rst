@@ -523,15 +523,19 @@ count. Each has a note under doc/notes/.
      - The extracted taps are 1.7 times slower than the schematic's (169.5 against 104.3 ps at tt), and
        255 to 267 ps at the slow corners, because the tap wire is 2.8 fF against the 1 fF estimate.
      - high
-     - Open: twice the control current gave only 15 to 20 %; wider switches and a shorter drop to the
-       flop are next (doc/notes/tdc_layout_extraction.md). Listed as tdc_step.
-     - ``benches/tdc_tap.sp`` on the extraction; the closed loop on the extraction.
+     - Open in main. Four units in every control pair with the switches widened with them (XN1 0.84,
+       XP2 1.68) give 78.7 to 151.0 ps on the retrimmed drawing, which waits for T8
+       (doc/notes/tdc_layout_extraction.md, attempts 1 and 2). Listed as tdc_step.
+     - ``benches/tdc_tap.sp`` and tdclin on the extraction at five corners.
    * - T4
      - Mismatch moves the centre threshold by 17 to 43 ps (sigma) against a trim range of about 55 ps
-       either way, so some samples end on a rail.
+       either way, so some samples end on a rail. Most of it comes from the minimum NMOS switches on slow
+       starved edges, which have 55 mV of threshold sigma at W=0.42 in this kit
+       (doc/notes/tdc_offset_mismatch.md).
      - misses a row
-     - Open: larger flop inputs and switches, or a wider trim range (doc/notes/tdc_offset_bench.md).
-       Listed as tdc_offset_trimmed, tdc_offset_trimmed_drawn and tdc_trim_spread.
+     - Open in main. Switches at twice the width, the flop's decision pair at W=1.26 and trim devices
+       at W=0.84 meet the row at every corner on the retrimmed drawing's extraction (worst 12.88 ps),
+       which waits for T8. Listed as tdc_offset_trimmed, tdc_offset_trimmed_drawn and tdc_trim_spread.
      - The tdc bench in both configurations.
    * - T5
      - Lock entry moved one acquisition step a frame, so the closed-loop run took 96 to 111 reference
@@ -554,3 +558,29 @@ count. Each has a note under doc/notes/.
      - Open: a measurement over several lock states, or whole-code fine steps
        (doc/notes/logic_fine_fraction.md).
      - loop_bandwidth.
+   * - T8
+     - In lock the error that a code gives depends on the code before it (code 52 gives 10 to 20 ps
+       at ff_hot), and the closed loop reads the centre flop's threshold 15 to 20 ps later than the
+       static bench. With the retrimmed TDC the threshold at ff_hot fell inside code 52's range, the
+       code walked over three values and det_jitter reached 62.11 ps (model_agreement 22.9 %).
+     - misses a row
+     - Open: the retrimmed drawing stays out of main. Bring the closed loop's threshold to zero
+       (the calibration path's replica multiplexer was sized on the static bench) or shorten the code's
+       memory, then run the loop at five corners (doc/notes/tdc_layout_extraction.md).
+     - det_jitter and model_agreement at five corners.
+   * - T9
+     - A retrimmed cell resets through the minimum XP1 and XN2, about 0.3 ns a cell at ss_cold, so
+       the stop path needs 1.7 ns to clear. The benches' early stops met a path still resetting, and
+       q0 read late by about 125 ps at ss_cold.
+     - medium
+     - The benches start the conversion at 4 ns (doc/notes/tdc_bench_clear.md). In the loop the clear
+       comes half a reference period before the next conversion, which leaves about 2.5 ns at 100 MHz.
+     - tdclin at ss_cold.
+   * - T10
+     - The offset bench took 22 conversions and 63 to 90 CPU-s a sample, and its q5 bracket failed at
+       ss_hot; the linearity sweep's fixed range missed q0 on slow taps.
+     - medium
+     - Both benches bracket each threshold from the tap and clock crossings they measure: 8 to 18
+       conversions a sample and 20 to 50 a sweep, about half the CPU (doc/notes/tdc_offset_bench.md).
+       The 100 samples of the models configuration still cost about 100 CPU-minutes.
+     - tests/test_tdc.py; CI's printed CPU time.
