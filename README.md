@@ -152,10 +152,14 @@ retrimmed yet, so its LVS stays open (`signoff/pending`).
 
 At tt and its lock current the extracted tap is 169.5 ps against 104.3 ps on the schematic, because the
 tap's wiring is 2.8 fF against the 1 fF the schematic estimated (`benches/tdc_tap.sp`,
-doc/notes/tdc_layout_extraction.md). On the extraction the closed loop meets its rows at every corner,
-but the trim search ends on its bottom rail at ss_cold and the model's cold starts fail calibration at
-tt, ss_hot and ss_cold, and the taps are slower than the loop's design range at the slow corners
-(doc/notes/loop_bench_corners.md). `signoff/pending` lists both.
+doc/notes/tdc_layout_extraction.md). A retrimmed drawing (branch tdcretrim: four units in every control
+pair with the switches widened to match, four replica cells in the stop path, the flop's decision pair
+at W=1.26, trim devices at W=0.84; 135.3 µm by 16.9 µm) fixes this on its extraction. Its taps are
+78.7 to 151.0 ps, its configuration ends in SIGNOFF PASS, the trimmed offset is at most 12.88 ps over 20
+samples at every corner, and the model and the closed loop meet their rows at four corners. At ff_hot
+the closed loop's code then walks over three values and misses det_jitter (62.11 ps against 60) and
+model_agreement (22.9 % against 20), so the drawing waits until the closed loop's threshold is brought
+to zero (doc/notes/tdc_layout_extraction.md, review row T8).
 
 ## How the loop works
 
