@@ -156,7 +156,7 @@ doc/notes/tdc_layout_extraction.md). A retrimmed drawing (branch tdcretrim: four
 pair with the switches widened to match, four replica cells in the stop path, the flop's decision pair
 at W=1.26, trim devices at W=0.84; 135.3 µm by 16.9 µm) fixes this on its extraction. Its taps are
 78.7 to 151.0 ps, its configuration ends in SIGNOFF PASS, the trimmed offset is at most 12.88 ps over 20
-samples at every corner, and the model and the closed loop meet their rows at four corners. At ff_hot
+samples at every corner, and the model meets its rows at every corner and the closed loop at four. At ff_hot
 the closed loop's code then walks over three values and misses det_jitter (62.11 ps against 60) and
 model_agreement (22.9 % against 20), so the drawing waits until the closed loop's threshold is brought
 to zero (doc/notes/tdc_layout_extraction.md, review row T8).
