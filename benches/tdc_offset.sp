@@ -94,6 +94,7 @@ let one_at = vector(16) * 0 + none
 let found = vector(2) * 0
 let bracket = vector(2) * 0
 let conversion = 0
+let repeats = 0
 
 * searches in order: the trim search at zero skew from mid code (1), q4 at the code found (2),
 * q4 at mid code for the raw threshold (0)
@@ -203,24 +204,28 @@ while search < 3
       end
     end
 
-    * The first conversion comes before the buffers are known, so it lands a few ps off zero.
-    * It counts as the first trim trial only if its reading holds at zero as well, and is
-    * otherwise a raw point and repeated.
+    * The first conversion comes before the buffers are known, so it lands a few ps off zero,
+    * and a later trial can miss zero by a little when the trim moves the buffers' load. A trial
+    * counts only if its reading holds at zero as well, and is otherwise a point at its code and
+    * repeated, at most three times.
     let label = search
     let repeat = 0
-    if conversion = 0
-      if flop_reading
-        if measured_ps > 0.5
-          let repeat = 1
-        end
-      else
-        if measured_ps < -0.5
-          let repeat = 1
+    if search = 1
+      if repeats < 3
+        if flop_reading
+          if measured_ps > 0.5
+            let repeat = 1
+          end
+        else
+          if measured_ps < -0.5
+            let repeat = 1
+          end
         end
       end
     end
     if repeat
       let label = 0
+      let repeats = repeats + 1
     end
     echo "conversion $&conversion search $&label trim $&code_now skew_ps $&measured_ps bits $bits tap_ps $&tap_ps"
 

@@ -40,6 +40,15 @@ def test_offset_with_repeated_first_trial():
     assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
 
 
+# the second trial reads one at +0.6 ps, so the deck repeats it at zero and the first reading stays a point
+def test_offset_with_repeated_later_trial():
+    figures = tdc.offset_figures(conversions("tdc_offset_repeated_later_trial.log"))
+    assert figures["threshold_raw_ps"] == pytest.approx(5.0, abs=0.01)
+    assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
+    assert figures["trim_code"] == 5
+    assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
+
+
 def test_offset_from_the_command_line():
     done = subprocess.run([sys.executable, str(SCRIPT), "offset", "--log", str(CASES / "tdc_offset_known.log")],
                           capture_output=True, text=True)
