@@ -135,6 +135,12 @@ build/runs/integ2/cmp_old_s3 and build/runs/scratch/cmp_new_s3). So the clear le
 than qb, probably the kick on the tap bias lines, which settle with a time constant near 1 ns on
 the four-unit control pairs. Not kept.
 
+In the first run of 100 samples at five corners on the retrimmed extraction, three samples at ss_cold
+stopped with the second trial at +0.6 ps reading one, which says nothing about zero skew: the trim had
+moved the buffers' load by a little after the correction. The deck now repeats any trial that misses zero
+on the wrong side by more than 0.5 ps, as it did only for the first, at most three times
+(tests/cases/tdc_offset_repeated_later_trial.log).
+
 The aim of about 15 CPU-s a sample is still missed. The four trim trials, a clearing stop in every
 transient and at least two readings for each threshold put the floor near eight conversions of
 3.5 CPU-s each on this machine.
