@@ -136,8 +136,8 @@ than qb, probably the kick on the tap bias lines, which settle with a time const
 the four-unit control pairs. Not kept.
 
 In the first run of 100 samples at five corners on the retrimmed extraction, three samples at ss_cold
-stopped with the second trial at +0.6 ps reading one, which says nothing about zero skew: the trim had
-moved the buffers' load by a little after the correction. The deck now repeats any trial that misses zero
+stopped with the second trial at +0.6 ps reading one, which says nothing about zero skew, because the buffers' delay differed a little from the
+conversion before, which the correction assumes. The deck now repeats any trial that misses zero
 on the wrong side by more than 0.5 ps, as it did only for the first, at most three times
 (tests/cases/tdc_offset_repeated_later_trial.log).
 
