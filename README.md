@@ -51,7 +51,7 @@ which CI prints.
 | TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.1 | 23.0 | 114.0 | 5.1 | 19.0, one sample beyond 32 | transistors, `signoff sim signoff/tutvane.toml tdc --corner C --samples 20` on the schematic, while the bench was in that configuration (doc/notes/tdc_offset_bench.md) |
 | TDC step, ps (reported) | 108.0 | 155.8 | 165.6 | 82.1 | 84.4 | transistors, `signoff sim signoff/tutvane.toml tdclin --corner C` |
 | TDC DNL and INL, LSB (reported) | 0.27, 0.26 | 0.27, 0.26 | 0.42, 0.26 | 0.29, 0.29 | 0.25, 0.25 | the same |
-| Drawn TDC offset after trim at tt, largest of 20 samples, ps (at most 20) | 114.4 | | | | | extracted, `signoff run signoff/tutvane_tdc.toml` |
+| Drawn TDC offset after trim at tt, largest of 20 samples, ps (at most 20) | 47.88 | | | | | extracted, `signoff run signoff/tutvane_tdc.toml` |
 
 The closed loop meets its rows at every corner, and its deterministic jitter meets the 40 ps stretch
 limit too. The TDC misses its trimmed offset at three corners, because mismatch moves its threshold
