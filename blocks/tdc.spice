@@ -13,7 +13,6 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch, 2x so it is on early as mid falls
 XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 mult=2 $ control pair, each the size of the vtp diode, so 2 I_t
 
-Cmid mid vss 0.5f $ wire
 .ends tdc_cell
 
 * Centre cell, the same as tdc_cell with a faster first stage. The extra first
@@ -30,7 +29,6 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XP2 out mid tail_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as tdc_cell
 XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2 mult=2 $ 2 I_t as tdc_cell, so the trim step follows the taps
 
-Cmid mid vss 0.5f $ wire
 .ends tdc_centre_cell
 
 * Positive-edge TSPC flop with a static output inverter
@@ -118,31 +116,4 @@ Xflop7 tap8 clk q7 vdd vss tdc_tspc
 
 * window flop, undelayed start at the undelayed stop
 Xflop8 start stop q8 vdd vss tdc_tspc
-
-* wire
-Ctap1 tap1 vss 1f
-Ctap2 tap2 vss 1f
-Ctap3 tap3 vss 1f
-Ctap4 tap4 vss 1f
-Ctap5 tap5 vss 1f
-Ctap6 tap6 vss 1f
-Ctap7 tap7 vss 1f
-Ctap8 tap8 vss 1f
-Crep1 rep1 vss 1f
-Crep2 rep2 vss 1f
-Crep rep vss 1f
-Cclk clk vss 4f
-Cstart start vss 2f
-Cstop stop vss 2f
-Cq0 q0 vss 1f
-Cq1 q1 vss 1f
-Cq2 q2 vss 1f
-Cq3 q3 vss 1f
-Cq4 q4 vss 1f
-Cq5 q5 vss 1f
-Cq6 q6 vss 1f
-Cq7 q7 vss 1f
-Cq8 q8 vss 1f
-Cvtn vtn vss 5f
-Cvtp vtp vss 5f
 .ends tdc

@@ -5,6 +5,7 @@ The deck includes "header.spice" (models, temperature, vdd) and "design.spice"
 (the six leaf blocks, tutvane_core and the kit's standard cells), both written
 here. Under the sign-off command they come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST instead, so the figures are those of the circuit it judges.
+Outside it, the drawn TDC is taken from its extraction (make tdc_extract).
 """
 import argparse
 import os
@@ -19,7 +20,20 @@ import corner as corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["refbuf", "line", "dac", "tdc", "div8", "cgate"]
+DRAWN = {"tdc": "build/extracted/tdc.spice"}
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def block_netlist(name, stand_ins=()):
+    """Where a block's netlist comes from outside sign-off. The drawn blocks are simulated as extracted."""
+    if name in stand_ins:
+        return ROOT / "model" / "standins" / f"{name}.spice"
+    if name in DRAWN:
+        extracted = ROOT / DRAWN[name]
+        if not extracted.is_file():
+            raise SystemExit(f"run.py: {DRAWN[name]} is missing, run make {name}_extract first")
+        return extracted
+    return ROOT / "blocks" / f"{name}.spice"
 
 
 def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
@@ -33,8 +47,7 @@ def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
         leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         header = corners.header(corner, seed)
-        leaves = "\n".join(((ROOT / "model" / "standins" if name in stand_ins else ROOT / "blocks") / f"{name}.spice").read_text()
-                           for name in BLOCKS)
+        leaves = "\n".join(block_netlist(name, stand_ins).read_text() for name in BLOCKS)
     header += "".join(f".param {name}={value}\n" for name, value in params)
 
     design = [leaves, (ROOT / "blocks" / "tutvane_core.spice").read_text(), f".include {pdk / STDCELLS}"]
