@@ -256,24 +256,35 @@ B_SLOTS = {"d": 0, "qb": 1, "y": 2, "clk": 3, "x": 4, "q": 5, "yb": 6}
 BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
 
 
+# starved cell sizes as blocks/tdc.spice has them: control units a pair and switch widths
+TAP_UNITS = 4
+CENTRE_UNITS = 16
+SWITCH_N = 0.84
+SWITCH_P = 1.68
+CENTRE_SWITCH_N = 1.68
+
+
+def pair(rail, bias, tail, fingers):
+    nets = [rail]
+    for index in range(fingers):
+        nets += [bias, tail if index % 2 == 0 else rail]
+    return nets
+
+
 def tap_cell(name, centre):
     cell = Cell(name, ROW_A, A_SLOTS, local=("tail_n", "tail_p"))
     x = EDGE
-    n_next = cell.device("n", x, 0.84 if centre else 0.42, 0.15, ["tail_n", "in", "mid"])
+    n_next = cell.device("n", x, CENTRE_SWITCH_N if centre else SWITCH_N, 0.15, ["tail_n", "in", "mid"])
     p_next = cell.fitted("p", x, 0.42, 0.15, ["vdd", "in", "mid"])
 
     # control pair, one finger per unit
     x = max(n_next, p_next)
-    fingers = 8 if centre else 2
-    nets = ["vss"]
-    for index in range(fingers):
-        nets += ["vtn", "tail_n" if index % 2 == 0 else "vss"]
-    n_next = cell.device("n", x, 2.0, 0.5, nets)
-    p_next = cell.fitted("p", x, 4.0, 0.5, ["vdd", "vtp", "tail_p", "vtp", "vdd"])
+    n_next = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "tail_n", CENTRE_UNITS if centre else TAP_UNITS))
+    p_next = cell.fitted("p", x, 4.0, 0.5, pair("vdd", "vtp", "tail_p", TAP_UNITS))
 
     x = max(n_next, p_next)
     cell.device("n", x, 0.42, 0.15, ["vss", "mid", "out"])
-    cell.fitted("p", x, 0.84, 0.15, ["tail_p", "mid", "out"])
+    cell.fitted("p", x, SWITCH_P, 0.15, ["tail_p", "mid", "out"])
     return cell.finish(BIAS_EDGES | {("in", "left"), ("out", "right")})
 
 
@@ -317,8 +328,8 @@ def buffer_cell():
 
     # first inverter, pull-down starved as in a tap
     cell.fitted("p", EDGE, 0.84, 0.15, ["clk_b", "rep", "vdd"])
-    x = cell.device("n", EDGE, 0.42, 0.15, ["clk_b", "rep", "clk_tail"])
-    x = cell.device("n", x, 2.0, 0.5, ["vss", "vtn", "clk_tail", "vtn", "vss"])
+    x = cell.device("n", EDGE, SWITCH_N, 0.15, ["clk_b", "rep", "clk_tail"])
+    x = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "clk_tail", TAP_UNITS))
     x = cell.device("n", x, 0.42, 0.25, ["vss", "clk_b", "vss"])
 
     # second inverter, eight flop clocks
