@@ -78,31 +78,36 @@ Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
 * A high bit inverts the channel for the whole rising edge up to vdd - Vt, a low
 * bit leaves only overlap and depletion charge. The bits are weighted by length
 * at one width, which keeps the overlap part of the idle load to four devices.
-XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ LSB, about 7 ps at 35 uA
-XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.92 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ MSB, full range about one tap
+XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ LSB, 8 to 12 ps at the lock currents
+XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ MSB, range about 1.1 taps, wide enough for the threshold's spread over corners and mismatch
 
 * stop delay
-* Three replica cells, each loaded as a tap is by a flop's input and its wire, stand in
-* for the start line up to tap 3. The first clock inverter pulls clk_b down through a
+* Four replica cells, each loaded as a tap is by a flop's input and its wire, stand in
+* for the start line up to tap 4. The first clock inverter pulls clk_b down through a
 * starved pair as a tap does, so the whole stop delay follows the transistors and I_t and
-* none of it follows the passives' corner.
+* none of it follows the passives' corner. The clock inverters are kept fast and the
+* fourth replica cell takes their place, because their share of the stop delay does not
+* track the taps. With three cells the ff_hot threshold lay about 90 ps later than ss_cold's.
 Xrep1 stop rep1 rep_mid1 vtn vtp vdd vss tdc_cell
 Xrep2 rep1 rep2 rep_mid2 vtn vtp vdd vss tdc_cell
-Xrep3 rep2 rep rep_mid3 vtn vtp vdd vss tdc_cell
+Xrep3 rep2 rep3 rep_mid3 vtn vtp vdd vss tdc_cell
+Xrep4 rep3 rep rep_mid4 vtn vtp vdd vss tdc_cell
 XLp1 vdd rep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA1 of a flop
 XLn1 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA3 of a flop
 XLp2 vdd rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XLn2 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLp3 vdd rep3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLn3 vss rep3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * clock buffer
 XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ only resets clk_b
-XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ switch as in a tap
-XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4 mult=4 $ 4 I_t as in a tap
-XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, about 1 fF, centres the trim codes between ss_cold and ff_hot
-XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ eight flop clocks, about 25 fF
-XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ switch, as wide as the centre cell's for 8 I_t
+XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8 mult=8 $ 8 I_t
+XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, about 1 fF
+XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=2 mult=2 $ nine flop clocks, about 35 fF
+XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 m=2 mult=2
 
 * sampling flops
 Xflop0 tap1 clk q0 vdd vss tdc_tspc

@@ -262,6 +262,12 @@ CENTRE_UNITS = 16
 SWITCH_N = 0.84
 SWITCH_P = 1.68
 CENTRE_SWITCH_N = 1.68
+TRIM_WIDTH = 0.84
+TRIM_LENGTHS = (0.3, 0.6, 1.2, 2.4)
+CLOCK_UNITS = 8
+REPLICAS = 4
+CLOCK_SWITCH = 1.68
+CLOCK_CAP = (0.42, 0.25)
 
 
 def pair(rail, bias, tail, fingers):
@@ -310,8 +316,8 @@ def flop_cell():
 def trim_cell():
     cell = Cell("tdc_trim", ROW_A, {"tap": 0, "vtn": 1, "vtp": 3}, local=[f"trim{bit}" for bit in range(4)])
     x = EDGE
-    for bit, length in enumerate((0.23, 0.46, 0.92, 1.84)):
-        x = cell.device("p", x, 0.42, length, [f"trim{bit}", "tap", f"trim{bit}"])
+    for bit, length in enumerate(TRIM_LENGTHS):
+        x = cell.device("p", x, TRIM_WIDTH, length, [f"trim{bit}", "tap", f"trim{bit}"])
     return cell.finish(BIAS_EDGES | {("tap", "left"), ("tap", "right")})
 
 
@@ -328,13 +334,13 @@ def buffer_cell():
 
     # first inverter, pull-down starved as in a tap
     cell.fitted("p", EDGE, 0.84, 0.15, ["clk_b", "rep", "vdd"])
-    x = cell.device("n", EDGE, SWITCH_N, 0.15, ["clk_b", "rep", "clk_tail"])
-    x = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "clk_tail", TAP_UNITS))
-    x = cell.device("n", x, 0.42, 0.25, ["vss", "clk_b", "vss"])
+    x = cell.device("n", EDGE, CLOCK_SWITCH, 0.15, ["clk_b", "rep", "clk_tail"])
+    x = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "clk_tail", CLOCK_UNITS))
+    x = cell.device("n", x, *CLOCK_CAP, ["vss", "clk_b", "vss"])
 
-    # second inverter, eight flop clocks
-    cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
-    cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
+    # second inverter, nine flop clocks, two fingers each
+    cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk", "clk_b", "vdd"])
+    cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk", "clk_b", "vss"])
     cell.finish(BIAS_EDGES | {("rep", "left")})
 
     # The buffer's output leaves on met2 from over the nmos drain.
@@ -389,10 +395,10 @@ def main():
     def place(cell, x, transform):
         top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(nm(x), 0) * transform))
 
-    # The stop replica is three tap cells at the taps' pitch, each inner stage loaded by a
+    # The stop replica is a row of tap cells at the taps' pitch, each inner stage loaded by a
     # flop's input pair over the same drop, then the clock buffer.
     pitch = flop.width + 0.3
-    replicas = [0, pitch, 2 * pitch]
+    replicas = [index * pitch for index in range(REPLICAS)]
     buffer_x = replicas[-1] + tap.width
     column = [buffer_x + buffer.width]
     for index in range(1, 8):
@@ -408,7 +414,7 @@ def main():
 
     # Each stage's output crosses its gap to the next input and drops to its load or flop.
     # The centre tap runs on through the trim load, and the last replica abuts the buffer.
-    stages = [(tap, x, following) for x, following in zip(replicas[:2], replicas[1:])]
+    stages = [(tap, x, following) for x, following in zip(replicas[:-1], replicas[1:])]
     stages += [(cell, column[index], column[index + 1] if index < 7 else None) for index, cell in enumerate(cells)]
     drops, gaps = [], []
     for cell, x, following in stages:
@@ -431,9 +437,9 @@ def main():
                 via(top, x, a_y(slot), vertical=False)
             met2(top, ends[0], a_y(slot), ends[1], a_y(slot))
 
-    for x in drops[:2]:
+    for x in drops[:REPLICAS - 1]:
         place(load, x - 0.25, lower)
-    drops = drops[2:]
+    drops = drops[REPLICAS - 1:]
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
@@ -443,7 +449,7 @@ def main():
         track(top, first + flop.width, second, b_y(3))
 
     # window flop, between the replica loads and the first sampling flop
-    window = replicas[1] + tap.width + 0.25 + load.width + 0.3
+    window = replicas[-2] + tap.width + 0.25 + load.width + 0.3
     place(flop, window, lower)
     start_x = column[0] + 0.25
     stop_x = 0.25

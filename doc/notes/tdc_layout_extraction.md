@@ -137,3 +137,26 @@ Twice the current takes only 20 % off the tap at ss_cold and 15 % at ff_cold, so
 alone. The minimum switches and the gate and wire load on each tap take a large share, and the next
 attempt should widen the switches in proportion and shorten the drop to the flop before adding more
 current. The trim range grew with the doubled trim devices, so at four units they can stay at W=0.42.
+
+### Attempt 2, four units and switches widened with them
+
+Every control pair went to four units (4 I_t), the switches to XN1 W=0.84 and XP2 W=1.68, the centre
+cell's first stage to 16 I_t with XN1 W=1.68, and the starved clock inverter (XK2, XK5) to the taps'
+sizes. The trim devices and the rest of the stop path stayed as they were. The block is 116.6 um by
+16.5 um (1922 um2), and `signoff run signoff/tutvane_tdc.toml --only drc,lvs,pex` is clean. The tap
+bench ran at codes 8, 0 and 15 only (a copy of benches/tdc_tap.sp, run folders
+build/runs/tdcretrim/a2_C), extracted, at the corner's lock current:
+
+| Corner | I_t (uA) | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) |
+|---|---|---|---|---|
+| tt | 40.5 | 100.0 | -23.1 | 43.0 |
+| ss_hot | 21.8 | 139.7 | -25.3 | 59.2 |
+| ss_cold | 24.0 | 147.8 | -40.3 | 64.1 |
+| ff_cold | 50.2 | 77.2 | -15.5 | 37.9 |
+| ff_hot | 41.3 | 81.3 | -5.1 | 37.8 |
+
+The taps are now inside 70 to 180 ps at every corner. Widening the switches did what twice the current
+alone could not, because a minimum switch on a slow input edge was most of the cell's delay. The wider
+switches also take the largest share of the threshold's mismatch away, since a minimum NMOS has about
+2.3 times the threshold sigma of one at W=0.84 in this kit. The same tap bench on the extraction before
+this change (all 16 codes, build/runs/tdcretrim/tap_base_tt) gave 169.5 ps at tt, as listed above.
