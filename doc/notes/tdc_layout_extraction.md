@@ -160,3 +160,52 @@ alone could not, because a minimum switch on a slow input edge was most of the c
 switches also take the largest share of the threshold's mismatch away, since a minimum NMOS has about
 2.3 times the threshold sigma of one at W=0.84 in this kit. The same tap bench on the extraction before
 this change (all 16 codes, build/runs/tdcretrim/tap_base_tt) gave 169.5 ps at tt, as listed above.
+
+### Attempt 3, trim range and stop path on the faster taps
+
+With the taps of attempt 2 the trim covered only about 0.4 of a tap, and the q4 threshold had to be
+brought inside it at every corner. We tried the candidates below by editing the extraction of attempt 2
+by hand (device sizes only, so a new device carries no wiring of its own), then drew the last one.
+The codes are those of the core's calibration-path search (benches/trim_search.sp at the band and
+code of mk/refbuf.mk, extracted, run folders build/runs/tdcretrim/RUN_C). A code of 0 or 15 means
+that the threshold lies beyond the trim's reach.
+
+| Run | Change | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| s1 | trim devices W=0.84 | 12 | | 8 | 15 | 15 |
+| s2 | s1 with trim lengths 1.35 times | 9 | 8 | | 11 | 14 |
+| v4 | s1 with XK3 and XK4 doubled | | | 3 | | 15 |
+| v5 | s1 with XK2 W=1.26, XK5 at 6 I_t, XK3 and XK4 1.5 times | | | 0 | | 8 |
+| s3 | s1 with XK2 W=1.68, XK5 at 8 I_t, XK3 and XK4 doubled | 0 | | 0 | 0 | 1 |
+| s4 | s3 with XCclk W=1.2 L=0.8 (about 9 fF) | 0 | | 0 | 2 | 8 |
+| a3 (drawn) | s3 with a fourth replica cell and trim lengths 1.3 times | 9 | | 6 | 11 | 15 |
+
+The thresholds at the ports place the saturated runs (sim/tdc.py offset without a seed, so nominal
+devices, at the lock currents, run folders build/runs/tdcretrim/o4_C and o5_C). A positive threshold
+means that the stop must come that much later for q4 to read one.
+
+| Run | tt (ps) | ss_cold (ps) | ff_cold (ps) | ff_hot (ps) |
+|---|---|---|---|---|
+| o4, as s4 | +41.6 | +102.1 | +26.4 | +9.9 |
+| o5, as s3 with a fourth replica cell (its wiring estimated) | -17.9 | +21.9 | -17.6 | -37.8 |
+
+The stop path with three replica cells leaves more than two taps of the stop delay to the clock
+inverters and the flops, which do not track the taps over corners, so the threshold at ff_hot lay
+about 90 ps later than at ss_cold (o4). A fourth replica cell in their place brings this down to
+60 ps at the ports. The trim range is now 1.3 times longer per bit (L=0.3 to 2.4 at W=0.84), which
+gives an LSB of 7.6 to 9.6 ps in the searches of a3.
+
+The drawn a3 measured on the tap bench at codes 8, 0 and 15 (run folders build/runs/tdcretrim/a3_C, extracted,
+lock currents; block 129.0 um by 16.5 um, 2135 um2, DRC and LVS clean):
+
+| Corner | Tap (ps) | Clock against tap 5 (ps) | Trim range, code 0 to 15 (ps) | Mean LSB (ps) |
+|---|---|---|---|---|
+| tt | 102.6 | -40.9 | 117.1 | 7.8 |
+| ss_cold | 151.0 | -71.4 | 169.4 | 11.3 |
+| ff_cold | 78.7 | -38.7 | 102.2 | 6.8 |
+| ff_hot | 83.2 | -30.3 | 110.5 | 7.4 |
+
+On the calibration path ff_hot still ends on code 15, with its threshold at least 69 ps above the
+trim's centre, while ss_cold ends on 6 and tt on 9. The ff_hot threshold is later than ff_cold's by
+about 40 ps although their taps are within 2 % of each other, so the remaining spread comes from the
+stop path's unstarved part or from the flops when hot, not from the taps. This is still open.

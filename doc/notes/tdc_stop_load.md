@@ -12,11 +12,11 @@ process, temperature and tap current:
 
 | Part | Devices | Reason |
 |---|---|---|
-| Xrep1 to Xrep3 | three tdc_cell | stand in for taps 1 to 3 |
-| XLp1, XLn1, XLp2, XLn2, Crep1, Crep2 | flop-input gate loads and 1 fF wire on rep1 and rep2 | each replica cell sees a tap's load |
-| XK1, XK2, XK5 | reset PMOS, switch and a starved pair at 2 I_t | clk_b falls through a starved pull-down as a tap's first stage does |
-| XCclk | NMOS gate capacitor, W=0.42 L=0.25 | sets the q4 threshold, about 1 fF |
-| XK3, XK4 | unchanged | drive the eight flop clocks |
+| Xrep1 to Xrep4 | four tdc_cell (three before the extraction's retrim) | stand in for taps 1 to 4 |
+| XLp1 to XLp3, XLn1 to XLn3 | flop-input gate loads on rep1 to rep3 | each replica cell sees a tap's load |
+| XK1, XK2, XK5 | reset PMOS, switch and a starved pair at 8 I_t (2 I_t before the retrim) | clk_b falls through a starved pull-down as a tap's first stage does |
+| XCclk | NMOS gate capacitor, W=0.42 L=0.25 | about 1 fF |
+| XK3, XK4 | two fingers each since the retrim | drive the nine flop clocks |
 
 No part of the stop delay is a kit passive now, so the crossings read the same codes as the
 sign-off corners with the same process and temperature. The block went from 172 to 188 MOSFETs (206 with the keeper inverters of doc/notes/tdc_flop_keeper.md).
