@@ -208,4 +208,13 @@ lock currents; block 129.0 um by 16.5 um, 2135 um2, DRC and LVS clean):
 On the calibration path ff_hot still ends on code 15, with its threshold at least 69 ps above the
 trim's centre, while ss_cold ends on 6 and tt on 9. The ff_hot threshold is later than ff_cold's by
 about 40 ps although their taps are within 2 % of each other, so the remaining spread comes from the
-stop path's unstarved part or from the flops when hot, not from the taps. This is still open.
+stop path's unstarved part or from the flops when hot, not from the taps. At ff_hot the waveforms of
+a3 show q4 reading one with tap 5 crossing 60 ps after the flops' clock, so the flop's own decision is
+slow when hot: y discharges through XB2 and XB3 more slowly than x falls behind a late tap.
+
+We checked this on a3's extraction with XB2 and XB3 of every flop doubled to W=1.26 by hand (run fb,
+no wiring added). The search then ends on 11 at ff_hot (threshold +31.5 ps from the centre, LSB 9.0 ps)
+and on 3 at ss_cold (-31.7 ps, LSB 7.0 ps), against 15 and 6 on a3, and on 8 at ss_hot on a3. The
+wider stack is the next change to draw. It makes the flop row taller, because the four 0.63 um nmos of
+stages two and three can then no longer share one diffusion, and the nominal codes should be centred
+again afterwards.
