@@ -248,10 +248,11 @@ class Cell:
 # vss rail, which keeps the drop from tap to flop short. A bias track lies between the tap
 # wire and mid, whose edge runs the other way.
 ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=4)
-ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=7)
+DECISION_WIDTH = 1.26
+ROW_B = Row(nmos_tallest=DECISION_WIDTH, pmos_tallest=0.84, slots=7)
 A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "mid": 2, "vtp": 3}
 # The flop's track order lets its nmos and pmos columns pass each other, which keeps the
-# flop, and with it the tap pitch, at 7.85 um with the keeper's inverter.
+# flop, and with it the tap pitch, at 8.4 um with the keeper's inverter.
 B_SLOTS = {"d": 0, "qb": 1, "y": 2, "clk": 3, "x": 4, "q": 5, "yb": 6}
 BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
 
@@ -297,9 +298,9 @@ def tap_cell(name, centre):
 def flop_cell():
     cell = Cell("tdc_tspc", ROW_B, B_SLOTS, local=("a", "b", "c"))
 
-    # The four 0.63 um nmos of stages two and three share one diffusion.
     x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
-    x = cell.device("n", x, 0.63, 0.15, ["y", "x", "b", "clk", "vss", "y", "c", "clk", "qb"])
+    x = cell.device("n", x, DECISION_WIDTH, 0.15, ["y", "x", "b", "clk", "vss"])
+    x = cell.device("n", x, 0.63, 0.15, ["vss", "y", "c", "clk", "qb"])
     x = cell.device("n", x, 0.84, 0.15, ["b", "yb", "y"])
 
     # keeper inverter and output inverter share one nmos diffusion
