@@ -215,6 +215,42 @@ slow when hot: y discharges through XB2 and XB3 more slowly than x falls behind 
 We checked this on a3's extraction with XB2 and XB3 of every flop doubled to W=1.26 by hand (run fb,
 no wiring added). The search then ends on 11 at ff_hot (threshold +31.5 ps from the centre, LSB 9.0 ps)
 and on 3 at ss_cold (-31.7 ps, LSB 7.0 ps), against 15 and 6 on a3, and on 8 at ss_hot on a3. The
-wider stack is the next change to draw. It makes the flop row taller, because the four 0.63 um nmos of
-stages two and three can then no longer share one diffusion, and the nominal codes should be centred
-again afterwards.
+wider stack is the next change to draw.
+
+### Decision pair drawn at W=1.26
+
+XB2 and XB3 of every flop are now drawn at W=1.26, the keeper XE1 staying at W=0.84. They take their own
+diffusion, because the nmos of stage three stay at 0.63, so the flop row is 0.42 um taller and the flop
+8.4 um wide. The block is 135.3 um by 16.9 um (2286 um2), and `signoff run signoff/tutvane_tdc.toml
+--only drc,lvs,pex` is clean. The codes of the calibration-path search on this drawing (a4) are
+`make -o tdc_extract -o tdc_gds trim_search CORNER=C REFBUF_RUNS=build/runs/tdcretrim/a4`, extracted:
+
+| Corner | Code | LSB (ps) |
+|---|---|---|
+| tt | 8 | 9.7 |
+| ss_hot | 4 | 7.0 |
+| ss_cold | 4 | 6.6 |
+| ff_cold | 9 | 8.4 |
+| ff_hot | 12 | 9.1 |
+| ss_cold_lowrc | 3 | 6.9 |
+| ff_hot_highrc | 11 | 9.6 |
+
+Every corner is now off its rails, and ff_hot came down from 15 to 12. The codes still span eight steps,
+one more than the band from 4 to 11 that we aim for, so we tried the two stop path knobs once each on a
+hand-edited copy of a4's extraction (no wiring added, run folders build/runs/tdcretrim/RUN_C).
+
+### Attempt 4, a flop's input pair on the last replica
+
+Xrep4 drives the clock inverter alone, while rep1 to rep3 each carry a flop's input pair as a tap does.
+Adding the pair on rep (run r4load) left the codes at 4 (ss_cold) and 12 (ff_hot). The search only
+tells the code, so the shift was below one LSB at both corners.
+
+### Attempt 5, shorter gate capacitor on clk_b
+
+XCclk at L=0.15 instead of 0.25 (run cclk15) gave 3 at ss_cold and 12 at ff_hot. clk_b falls through
+the starved XK2, so the delay that XCclk adds follows the tap current and is largest at the slow corners.
+Shortening it lowers ss_cold and not ff_hot, which widens the spread.
+
+Neither knob narrows the spread, which comes from the unstarved clock buffer and the flops at ff_hot, so
+the drawing stays as a4. A longer XCclk should raise ss_cold more than ff_hot, and would need the
+whole band to move down with it.
