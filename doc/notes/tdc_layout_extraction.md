@@ -254,3 +254,28 @@ Shortening it lowers ss_cold and not ff_hot, which widens the spread.
 Neither knob narrows the spread, which comes from the unstarved clock buffer and the flops at ff_hot, so
 the drawing stays as a4. A longer XCclk should raise ss_cold more than ff_hot, and would need the
 whole band to move down with it.
+
+### Linearity of a4
+
+`make -o tdc_extract -o tdc_gds tdclin CORNER=C TDC_RUNS=build/runs/tdcretrim/a4` (extracted, nominal
+devices, lock currents, run folders build/runs/tdcretrim/a4/linearity_C):
+
+| Corner | step_ps | dnl_lsb | inl_lsb | ngspice CPU (s) |
+|---|---|---|---|---|
+| tt | 112.1 | 0.62 | 0.36 | 244 |
+| ff_cold | 87.1 | 0.61 | 0.38 | 249 |
+| ff_hot | 91.5 | 0.54 | 0.36 | 224 |
+| ss_cold | failed, q0 after q1 | | | |
+
+The largest DNL is at code 4 at each of these corners, the centre cell with its trim load at code 8.
+
+At ss_cold the bench finds q1 turning at -470 ps and q0 at -458 ps, so sim/tdc.py stops on thresholds
+out of order. The waveforms (a two-conversion copy of the deck at skew -476 ps) show why. A replica cell
+clears in about 300 ps at ss_cold, twice its starved delay, because the clear runs through the minimum XP1
+and XN2 into nodes that now carry the widened switches. The stop path then takes about 1.2 ns to clear
+after the deck's first stop pulse, which is longer than the 1.1 ns before the next stop at this skew,
+so clk is low for only about 0.2 ns. y is precharged to about 1 V only, and the keeper pulls a half
+precharged y down in flop0 while flop1 holds. In the loop the stop and start are low for half a
+reference period (5 ns at 100 MHz), so this is the bench's timing. We see two fixes, not yet made: a
+later start in benches/tdc_linearity.sp (at least 1.5 ns after the clearing pulse at the most negative
+skew), and XP1 and XN2 of tdc_cell at twice the minimum, so the clear is again faster than the starved edge.
