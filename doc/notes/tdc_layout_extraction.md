@@ -273,8 +273,8 @@ At ss_cold the bench finds q1 turning at -470 ps and q0 at -458 ps, so sim/tdc.p
 out of order. The waveforms (a two-conversion copy of the deck at skew -476 ps) show why. A replica cell
 clears in about 300 ps at ss_cold, twice its starved delay, because the clear runs through the minimum XP1
 and XN2 into nodes that now carry the widened switches. The stop path then takes about 1.2 ns to clear
-after the deck's first stop pulse, which is longer than the 1.1 ns before the next stop at this skew,
-so clk is low for only about 0.2 ns. y is precharged to about 1 V only, and the keeper pulls a half
+after the deck's first stop pulse, as long as the gap before the next stop at this skew, so clk is
+low for only about 0.2 ns. y is precharged to about 1 V only, and the keeper pulls a half
 precharged y down in flop0 while flop1 holds. In the loop the stop and start are low for half a
 reference period (5 ns at 100 MHz), so this is the bench's timing. We see two fixes, not yet made: a
 later start in benches/tdc_linearity.sp (at least 1.5 ns after the clearing pulse at the most negative
