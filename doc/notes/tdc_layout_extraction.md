@@ -265,9 +265,11 @@ devices, lock currents, run folders build/runs/tdcretrim/a4/linearity_C):
 | tt | 112.1 | 0.62 | 0.36 | 244 |
 | ff_cold | 87.1 | 0.61 | 0.38 | 249 |
 | ff_hot | 91.5 | 0.54 | 0.36 | 224 |
+| ss_hot | 145.1 | 0.85 | 0.63 | 223 |
 | ss_cold | failed, q0 after q1 | | | |
 
 The largest DNL is at code 4 at each of these corners, the centre cell with its trim load at code 8.
+At ss_hot code 1 is also narrow (-0.42 LSB), with q0 turning late in the same way as at ss_cold below.
 
 At ss_cold the bench finds q1 turning at -470 ps and q0 at -458 ps, so sim/tdc.py stops on thresholds
 out of order. The waveforms (a two-conversion copy of the deck at skew -476 ps) show why. A replica cell
