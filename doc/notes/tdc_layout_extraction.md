@@ -281,3 +281,11 @@ precharged y down in flop0 while flop1 holds. In the loop the stop and start are
 reference period (5 ns at 100 MHz), so this is the bench's timing. We see two fixes, not yet made: a
 later start in benches/tdc_linearity.sp (at least 1.5 ns after the clearing pulse at the most negative
 skew), and XP1 and XN2 of tdc_cell at twice the minimum, so the clear is again faster than the starved edge.
+
+### Offset of a4 over mismatch
+
+`signoff sim signoff/tutvane_tdc.toml tdc --corner tt --samples 20 --out build/runs/tdcretrim/offset20_tt`
+(extracted, 20 samples) meets tdc_offset_trimmed_drawn at tt. The raw threshold lies 3.0 to 32.7 ps from
+the centre, the search ends on codes 2 to 10, and the worst offset after trim is 8.91 ps (sample 17, code 2)
+against the 20 ps limit. The tap reads 93.8 to 149.9 ps over the samples. Each sample took 89 to 121 s
+of ngspice CPU with three samples at a time. ss_cold was not run.
