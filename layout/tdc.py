@@ -248,41 +248,59 @@ class Cell:
 # vss rail, which keeps the drop from tap to flop short. A bias track lies between the tap
 # wire and mid, whose edge runs the other way.
 ROW_A = Row(nmos_tallest=2.0, pmos_tallest=4.0, slots=4)
-ROW_B = Row(nmos_tallest=0.84, pmos_tallest=0.84, slots=7)
+DECISION_WIDTH = 1.26
+ROW_B = Row(nmos_tallest=DECISION_WIDTH, pmos_tallest=0.84, slots=7)
 A_SLOTS = {"in": 0, "out": 0, "vtn": 1, "mid": 2, "vtp": 3}
 # The flop's track order lets its nmos and pmos columns pass each other, which keeps the
-# flop, and with it the tap pitch, at 7.85 um with the keeper's inverter.
+# flop, and with it the tap pitch, at 8.4 um with the keeper's inverter.
 B_SLOTS = {"d": 0, "qb": 1, "y": 2, "clk": 3, "x": 4, "q": 5, "yb": 6}
 BIAS_EDGES = {("vtn", "left"), ("vtn", "right"), ("vtp", "left"), ("vtp", "right")}
+
+
+# starved cell sizes as blocks/tdc.spice has them: control units a pair and switch widths
+TAP_UNITS = 4
+CENTRE_UNITS = 16
+SWITCH_N = 0.84
+SWITCH_P = 1.68
+CENTRE_SWITCH_N = 1.68
+TRIM_WIDTH = 0.84
+TRIM_LENGTHS = (0.3, 0.6, 1.2, 2.4)
+CLOCK_UNITS = 8
+REPLICAS = 4
+CLOCK_SWITCH = 1.68
+CLOCK_CAP = (0.42, 0.25)
+
+
+def pair(rail, bias, tail, fingers):
+    nets = [rail]
+    for index in range(fingers):
+        nets += [bias, tail if index % 2 == 0 else rail]
+    return nets
 
 
 def tap_cell(name, centre):
     cell = Cell(name, ROW_A, A_SLOTS, local=("tail_n", "tail_p"))
     x = EDGE
-    n_next = cell.device("n", x, 0.84 if centre else 0.42, 0.15, ["tail_n", "in", "mid"])
+    n_next = cell.device("n", x, CENTRE_SWITCH_N if centre else SWITCH_N, 0.15, ["tail_n", "in", "mid"])
     p_next = cell.fitted("p", x, 0.42, 0.15, ["vdd", "in", "mid"])
 
     # control pair, one finger per unit
     x = max(n_next, p_next)
-    fingers = 8 if centre else 2
-    nets = ["vss"]
-    for index in range(fingers):
-        nets += ["vtn", "tail_n" if index % 2 == 0 else "vss"]
-    n_next = cell.device("n", x, 2.0, 0.5, nets)
-    p_next = cell.fitted("p", x, 4.0, 0.5, ["vdd", "vtp", "tail_p", "vtp", "vdd"])
+    n_next = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "tail_n", CENTRE_UNITS if centre else TAP_UNITS))
+    p_next = cell.fitted("p", x, 4.0, 0.5, pair("vdd", "vtp", "tail_p", TAP_UNITS))
 
     x = max(n_next, p_next)
     cell.device("n", x, 0.42, 0.15, ["vss", "mid", "out"])
-    cell.fitted("p", x, 0.84, 0.15, ["tail_p", "mid", "out"])
+    cell.fitted("p", x, SWITCH_P, 0.15, ["tail_p", "mid", "out"])
     return cell.finish(BIAS_EDGES | {("in", "left"), ("out", "right")})
 
 
 def flop_cell():
     cell = Cell("tdc_tspc", ROW_B, B_SLOTS, local=("a", "b", "c"))
 
-    # The four 0.63 um nmos of stages two and three share one diffusion.
     x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
-    x = cell.device("n", x, 0.63, 0.15, ["y", "x", "b", "clk", "vss", "y", "c", "clk", "qb"])
+    x = cell.device("n", x, DECISION_WIDTH, 0.15, ["y", "x", "b", "clk", "vss"])
+    x = cell.device("n", x, 0.63, 0.15, ["vss", "y", "c", "clk", "qb"])
     x = cell.device("n", x, 0.84, 0.15, ["b", "yb", "y"])
 
     # keeper inverter and output inverter share one nmos diffusion
@@ -299,8 +317,8 @@ def flop_cell():
 def trim_cell():
     cell = Cell("tdc_trim", ROW_A, {"tap": 0, "vtn": 1, "vtp": 3}, local=[f"trim{bit}" for bit in range(4)])
     x = EDGE
-    for bit, length in enumerate((0.23, 0.46, 0.92, 1.84)):
-        x = cell.device("p", x, 0.42, length, [f"trim{bit}", "tap", f"trim{bit}"])
+    for bit, length in enumerate(TRIM_LENGTHS):
+        x = cell.device("p", x, TRIM_WIDTH, length, [f"trim{bit}", "tap", f"trim{bit}"])
     return cell.finish(BIAS_EDGES | {("tap", "left"), ("tap", "right")})
 
 
@@ -317,13 +335,13 @@ def buffer_cell():
 
     # first inverter, pull-down starved as in a tap
     cell.fitted("p", EDGE, 0.84, 0.15, ["clk_b", "rep", "vdd"])
-    x = cell.device("n", EDGE, 0.42, 0.15, ["clk_b", "rep", "clk_tail"])
-    x = cell.device("n", x, 2.0, 0.5, ["vss", "vtn", "clk_tail", "vtn", "vss"])
-    x = cell.device("n", x, 0.42, 0.25, ["vss", "clk_b", "vss"])
+    x = cell.device("n", EDGE, CLOCK_SWITCH, 0.15, ["clk_b", "rep", "clk_tail"])
+    x = cell.device("n", x, 2.0, 0.5, pair("vss", "vtn", "clk_tail", CLOCK_UNITS))
+    x = cell.device("n", x, *CLOCK_CAP, ["vss", "clk_b", "vss"])
 
-    # second inverter, eight flop clocks
-    cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk"])
-    cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk"])
+    # second inverter, nine flop clocks, two fingers each
+    cell.fitted("p", x, 3.0, 0.15, ["vdd", "clk_b", "clk", "clk_b", "vdd"])
+    cell.device("n", x, 1.5, 0.15, ["vss", "clk_b", "clk", "clk_b", "vss"])
     cell.finish(BIAS_EDGES | {("rep", "left")})
 
     # The buffer's output leaves on met2 from over the nmos drain.
@@ -378,10 +396,10 @@ def main():
     def place(cell, x, transform):
         top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(nm(x), 0) * transform))
 
-    # The stop replica is three tap cells at the taps' pitch, each inner stage loaded by a
+    # The stop replica is a row of tap cells at the taps' pitch, each inner stage loaded by a
     # flop's input pair over the same drop, then the clock buffer.
     pitch = flop.width + 0.3
-    replicas = [0, pitch, 2 * pitch]
+    replicas = [index * pitch for index in range(REPLICAS)]
     buffer_x = replicas[-1] + tap.width
     column = [buffer_x + buffer.width]
     for index in range(1, 8):
@@ -397,7 +415,7 @@ def main():
 
     # Each stage's output crosses its gap to the next input and drops to its load or flop.
     # The centre tap runs on through the trim load, and the last replica abuts the buffer.
-    stages = [(tap, x, following) for x, following in zip(replicas[:2], replicas[1:])]
+    stages = [(tap, x, following) for x, following in zip(replicas[:-1], replicas[1:])]
     stages += [(cell, column[index], column[index + 1] if index < 7 else None) for index, cell in enumerate(cells)]
     drops, gaps = [], []
     for cell, x, following in stages:
@@ -420,9 +438,9 @@ def main():
                 via(top, x, a_y(slot), vertical=False)
             met2(top, ends[0], a_y(slot), ends[1], a_y(slot))
 
-    for x in drops[:2]:
+    for x in drops[:REPLICAS - 1]:
         place(load, x - 0.25, lower)
-    drops = drops[2:]
+    drops = drops[REPLICAS - 1:]
 
     # sampling flops, each with its d track under its tap's drop
     flops = [drop - 0.25 for drop in drops]
@@ -432,7 +450,7 @@ def main():
         track(top, first + flop.width, second, b_y(3))
 
     # window flop, between the replica loads and the first sampling flop
-    window = replicas[1] + tap.width + 0.25 + load.width + 0.3
+    window = replicas[-2] + tap.width + 0.25 + load.width + 0.3
     place(flop, window, lower)
     start_x = column[0] + 0.25
     stop_x = 0.25
