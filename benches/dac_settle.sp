@@ -64,7 +64,7 @@ Xdac d0 d1 d2 d3 d4 d5 d6 en vbn vbp vtn vtp vdda 0 dac
 Xline mux_out ring vbn vbp band0 band1 band2 vddl 0 line
 Xrefbuf ref_in ring 0 0 0 mux_out tdc_start tdc_stop clk_ref vddb 0 refbuf
 Xdiv8 ring vdd clk_ref window clk_div vdd 0 div8
-Xcgate mux_out 0 clk_out vdd 0 cgate
+Xcgate mux_out 0 vdd clk_out vdd 0 cgate
 Xtdc tdc_start tdc_stop vdd 0 0 0 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vdda 0 tdc
 
 * wire between blocks and the logic's inputs
