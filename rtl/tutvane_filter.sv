@@ -39,7 +39,8 @@ module tutvane_filter
     output logic       near_top,
     output logic       near_bottom,
     output logic       at_rail,
-    output logic [6:0] dac
+    output logic [6:0] dac,
+    output logic [6:0] dac_out
 );
 
   // Integrator is 7.4 fixed point, steps are in 1/16 LSB
@@ -320,6 +321,20 @@ module tutvane_filter
         dac <= dac_next;
       end
     end
+  end
+
+  // Code to the DAC, on the falling edge
+  // A fine decision takes the live centre flop and reaches the DAC half a cycle ahead of the code
+  // register, so the next cycle that the fine gear judges starts about 5 ns after the step, with
+  // the DAC settled. A step judged in the cycle right after it carried the DAC's settling (a fifth
+  // of a one-LSB step at ff_hot), which turned the dither into a walk over three codes. Every other
+  // change follows the code register half a cycle later.
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) dac_out <= DAC_PRESET;
+    else if (decide && !hold && !preload && !lock_found && !hop_up && !hop_down && !shift_apply
+             && !walk_end)
+      dac_out <= fine_dac[q[4]];
+    else dac_out <= dac;
   end
 
 endmodule

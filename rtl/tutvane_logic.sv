@@ -43,6 +43,7 @@ module tutvane_logic
   logic skip_entry;
   logic gain_count;
   logic [6:0] dac_preset;
+  logic [6:0] code;
   logic [3:0] ki_acq;
   logic [3:0] ki_fine;
   logic [3:0] kp_acq;
@@ -141,7 +142,7 @@ module tutvane_logic
       .cal_fail,
       .lor(lor_sync),
       .tdc_word,
-      .dac,
+      .dac(code),
       .other_band,
       .kept_low,
       .kept_high,
@@ -295,7 +296,7 @@ module tutvane_logic
       held_code[1] <= DAC_PRESET;
       held_code[2] <= DAC_PRESET;
     end else if (state != STATE_LOST) begin
-      held_code[0] <= dac;
+      held_code[0] <= code;
       held_code[1] <= held_code[0];
       held_code[2] <= held_code[1];
     end
@@ -333,7 +334,8 @@ module tutvane_logic
       .near_top,
       .near_bottom,
       .at_rail,
-      .dac
+      .dac(code),
+      .dac_out(dac)
   );
 
   // Icarus reads state compares in port connections as unknown, so each is a named signal
@@ -350,7 +352,7 @@ module tutvane_logic
       .watching,
       .count,
       .centre(tdc_word[4]),
-      .dac,
+      .dac(code),
       .wide_dither(ki_fine > 4'd8),
       .lock_found,
       .run_start,

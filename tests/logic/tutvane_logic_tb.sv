@@ -452,21 +452,21 @@ module tutvane_logic_tb;
     dac_moves = 0;
     wrong_move = 1'b0;
     wrong_step = 1'b0;
-    dac_before = int'(dac);
+    dac_before = int'(dut.code);
     integrator_then = int'(dut.filter.integrator);
     for (cycle = 0; cycle < 30; cycle++) begin
       @(negedge clk_ref);
       #1 if (div_rst_n === 1'b0) restarts++;
       @(posedge clk_ref);
       #2;
-      if (int'(dac) != dac_before) begin
+      if (int'(dut.code) != dac_before) begin
         dac_moves++;
-        if (int'(dac) < dac_before) wrong_move = 1'b1;
+        if (int'(dut.code) < dac_before) wrong_move = 1'b1;
         if (dut.frame != FRAME_RELEASE) wrong_move = 1'b1;
         if (int'(dut.filter.integrator) - integrator_then != ENTRY_GAIN * int'(dut.filter.integral_size[1]))
           wrong_step = 1'b1;
       end
-      dac_before = int'(dac);
+      dac_before = int'(dut.code);
       integrator_then = int'(dut.filter.integrator);
     end
     $display("entry_restarts = %0d in 30 cycles, dac_moves = %0d, entry_step_sixteenths = %0d", restarts,
@@ -555,6 +555,9 @@ module tutvane_logic_tb;
   task automatic case_dither(input real delta, input real centre, input real error, input real period);
     real bound;
     real spread;
+    int early_moves;
+    int port_code;
+    bit early_wrong;
     $display("case fine-gear dither, delta %0.0f ps, centre %0.2f, static error %0.1f ps", delta,
              centre, error);
     plant_mode = PLANT_LINEAR;
@@ -582,6 +585,18 @@ module tutvane_logic_tb;
              codes_low, codes_high, locked_cycles, spread, bound);
     check(codes_high - codes_low == 1, "two-code dither from the first locked cycle");
     check(spread <= bound + 0.01, "locked spread within max(7 delta / 8, |e| + delta / 2)");
+
+    // Each fine decision reaches the DAC port at the falling edge before the code register
+    early_moves = 0;
+    early_wrong = 1'b0;
+    for (int cycle = 0; cycle < 24; cycle++) begin
+      @(negedge clk_ref);
+      #1 port_code = int'(dac);
+      if (port_code != int'(dut.code)) early_moves++;
+      @(posedge clk_ref);
+      #2 if (int'(dut.code) != port_code) early_wrong = 1'b1;
+    end
+    check(early_moves > 0 && !early_wrong, "fine decisions reach the DAC port half a cycle early");
   endtask
 
   // Every ki_fine with kp_fine at 0 and 1 keeps the dither on two codes
@@ -854,7 +869,7 @@ module tutvane_logic_tb;
     if (high) @(posedge clk_ref);
     else @(negedge clk_ref);
     #0.1 ref_running = 1'b0;
-    dac_before = int'(dac);
+    dac_before = int'(dut.code);
     free_period = divided_period();
     wait (gate_en === 1'b0);
     parked_at = $realtime;
