@@ -68,18 +68,21 @@ let code = (v(d0) gt high) + 2 * (v(d1) gt high) + 4 * (v(d2) gt high) + 8 * (v(
 + + 16 * (v(d4) gt high) + 32 * (v(d5) gt high) + 64 * (v(d6) gt high)
 let lock = v(locked) gt high
 
-* DAC code 2 ns after the falling edge of each cycle, where the port moves, and again 2 ns after
-* the next rising edge
+* DAC code 2 ns after each rising edge. The code moves on the rising edge, and a fine decision on
+* the falling edge before it, so it must hold from 2 ns to 4.5 ns after either edge.
 let edges = 100
 let dac = vector(edges + 1)
 let locked_at = vector(edges + 1)
 let off_edge_changes = 0
 let k = 0
 while k <= edges
-  let index = (5n + k * 10n + 7n) / 100p
+  let index = (5n + k * 10n + 2n) / 100p
   let dac[k] = code[index]
   let locked_at[k] = lock[index]
-  if code[index + 50] ne code[index]
+  if code[index + 25] ne code[index]
+    let off_edge_changes = off_edge_changes + 1
+  end
+  if code[index + 75] ne code[index + 50]
     let off_edge_changes = off_edge_changes + 1
   end
   let value = dac[k]
@@ -89,9 +92,8 @@ while k <= edges
 end
 
 * Figures
-* Stop 33 is the first to carry count 1. Its code reaches the code register at rising edge 34 and
-* the DAC port at the falling edge after it, the ring runs on it from the middle of cycle 34, and
-* stop 36 is the first to see all of it, so the latency is the rise edge minus 33, plus 1.
+* Stop 33 is the first to carry count 1. Its code reaches the DAC at rising edge 34, the ring
+* runs on it during cycle 34, and stop 35 sees it, so the latency is the rise edge minus 33, plus 1.
 * Lock comes after the acquisition run of 16 codes and the fine gear's 16 settled cycles.
 let first_rise = 0
 let k = 34

@@ -86,6 +86,11 @@ module tutvane_filter
   logic [10:0] run_sum;
   logic [10:0] run_mean;
   logic [6:0] run_code;
+  logic [10:0] integrator_d;
+  logic [6:0] code_d;
+  logic early;
+  logic [6:0] dac_rise;
+  logic [6:0] dac_fall;
 
   // Capture on the falling edge
   // The ones are counted ahead of the flops, in the half cycle after the TDC's outputs settle,
@@ -300,41 +305,58 @@ module tutvane_filter
   // steps either way are equal. A fine step is a little under a code, so the fraction decides which
   // steps leave the code unchanged, and a fraction taken from the lock run's mean moved the model's
   // bandwidth at 60 ps by up to 17 % from one lock to the next.
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      integrator <= {DAC_PRESET, 4'b1000};
-      dac <= DAC_PRESET;
-    end else if (preload) begin
-      integrator <= {preload_code, 4'b1000};
-      dac <= preload_code;
+  always_comb begin
+    integrator_d = integrator;
+    code_d = dac;
+    if (preload) begin
+      integrator_d = {preload_code, 4'b1000};
+      code_d = preload_code;
     end else if (!hold) begin
       if (lock_found) begin
-        integrator <= {run_code, 4'b1000};
-        dac <= run_code;
+        integrator_d = {run_code, 4'b1000};
+        code_d = run_code;
       end else if (hop_up || hop_down || shift_apply) begin
-        integrator <= integrator_hop;
-        dac <= integrator_hop[10:FRACTION];
+        integrator_d = integrator_hop;
+        code_d = integrator_hop[10:FRACTION];
       end else if (walk_end) begin
-        dac <= integrator[10:FRACTION];
+        code_d = integrator[10:FRACTION];
       end else if (acquire_update || deadbeat || walk || decide) begin
-        integrator <= integrator_next;
-        dac <= dac_next;
+        integrator_d = integrator_next;
+        code_d = dac_next;
       end
     end
   end
 
-  // Code to the DAC, on the falling edge
-  // A fine decision takes the live centre flop and reaches the DAC half a cycle ahead of the code
-  // register, so the next cycle that the fine gear judges starts about 5 ns after the step, with
-  // the DAC settled. A step judged in the cycle right after it carried the DAC's settling (a fifth
-  // of a one-LSB step at ff_hot), which turned the dither into a walk over three codes. Every other
-  // change follows the code register half a cycle later.
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) dac_out <= DAC_PRESET;
-    else if (decide && !hold && !preload && !lock_found && !hop_up && !hop_down && !shift_apply
-             && !walk_end)
-      dac_out <= fine_dac[q[4]];
-    else dac_out <= dac;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      integrator <= {DAC_PRESET, 4'b1000};
+      dac <= DAC_PRESET;
+    end else begin
+      integrator <= integrator_d;
+      dac <= code_d;
+    end
   end
+
+  // DAC port
+  // A fine decision reaches the DAC half a cycle ahead of the code register, from the live centre
+  // flop on the falling edge, so the next cycle that the fine gear judges starts about 5 ns after
+  // the step, with the DAC settled. Judged in the cycle right after it, a one-LSB step still carried
+  // a fifth of its settling at ff_hot, and the dither walked over three codes. The port is the XOR of
+  // a rising-edge and a falling-edge register, only one of which moves on any edge, so it never
+  // glitches, and every other change reaches it on the rising edge as before.
+  assign early = decide && !hold && !preload && !lock_found && !hop_up && !hop_down && !shift_apply
+                 && !walk_end;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) dac_rise <= DAC_PRESET;
+    else dac_rise <= code_d ^ dac_fall;
+  end
+
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) dac_fall <= '0;
+    else if (early) dac_fall <= fine_dac[q[4]] ^ dac_rise;
+  end
+
+  assign dac_out = dac_rise ^ dac_fall;
 
 endmodule
