@@ -544,7 +544,7 @@ module tutvane_band_search
                 end
                 DIVIDE_PRESET: if (!flat) kept_code <= interpolated;
                 DIVIDE_FINE: begin
-                  fine_gain <= quotient_clamped == '0 ? 4'd1 : quotient_clamped > 8'd15 ? 4'd15
+                  fine_gain <= quotient_clamped < 8'(KI_FINE_FLOOR) ? KI_FINE_FLOOR : quotient_clamped > 8'd15 ? 4'd15
                                : quotient_clamped[3:0];
                   if (flat) fine_gain <= KI_FINE_PRESET;
                 end

@@ -80,6 +80,9 @@ package tutvane_pkg;
   localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;
   localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
   localparam logic [9:0] FINE_NUMERATOR = 10'd212;
+  // Where an LSB is above about 34 ps (ff_cold and ss_cold at 75 MHz), a step of about 21 ps moved
+  // the code only every second or third decision, and a modulation under an LSB was barely tracked.
+  localparam logic [3:0] KI_FINE_FLOOR = 4'd10;
   localparam logic [7:0] SLOPE_DEFAULT = 8'd26;
   localparam logic [79:0] SCALE_NUMERATORS = {10'd145, 10'd127, 10'd112, 10'd98, 10'd86, 10'd75,
                                                10'd66, 10'd58};

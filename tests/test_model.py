@@ -180,9 +180,12 @@ def test_slope_gains_known_answer():
     gains = model.slope_gains(700 + 1.25 * codes, 100.0, 5, 64.0)
     assert gains["slope_counts"] == pytest.approx(12.8)
     assert (gains["ki_fine"], gains["scale"]) == (15, 9)
-    # twice as steep: 212 / 25.6 = 8.3 and 112 / 25.6 = 4.4
+    # 1.4 times as steep: 212 / 17.92 = 11.8, above the floor
+    gains = model.slope_gains(700 + 1.75 * codes, 100.0, 5, 64.0)
+    assert (gains["ki_fine"], gains["scale"]) == (12, 6)
+    # twice as steep: 212 / 25.6 = 8.3 is raised to the floor of 10, and 112 / 25.6 = 4.4
     gains = model.slope_gains(700 + 2.5 * codes, 100.0, 5, 64.0)
-    assert (gains["ki_fine"], gains["scale"]) == (8, 4)
+    assert (gains["ki_fine"], gains["scale"]) == (10, 4)
     # three times steeper above code 63: a lock code near the top counts from 63 to 127, one near
     # the bottom from 0 to 64
     bent = 700 + np.where(codes < 63, codes, 63 + 3 * (codes - 63))

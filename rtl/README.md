@@ -50,7 +50,7 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The other band's x is kept for the fallback.
 5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
 6. The kept band is counted over 128 cycles at x − 32 and x + 32 (the span is moved to stay within 0..127). The code where these two counts reach 128 on their chord is written to dac_preset, which takes out most of the concave map's error in x.
-7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc and the kept band's mantissa 58·1.14^band/Δc, each rounded and clamped to 1..15. The presets are the values at tt, a Δc of about 12. doc/notes/logic_loop_gain.md gives the reasons.
+7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc, rounded and clamped to 10..15, and the kept band's mantissa 58·1.14^band/Δc, rounded and clamped to 1..15. The floor of 10 acts only where an LSB is above about 34 ps of eight-period error (ff_cold and ss_cold at 75 MHz), where a step of about 21 ps moved the code only every second or third decision and the model's bandwidth at 40 ps fell to 1.68 MHz (doc/notes/loop_fine_settling.md). The presets are the values at tt, a Δc of about 12. doc/notes/logic_loop_gain.md gives the reasons.
 
 Every count waits 8 cycles after the band or code changes and then takes its window, so the seven 64-cycle counts take 504 cycles, the two slope counts 272 and the six divisions about 130, some 910 cycles in all. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four candidate counts stay readable at address 15.
 
@@ -88,7 +88,7 @@ In acquire the filter updates on every edge with the odd error e = 2·count − 
 
 The fraction matters because a fine step (ki_fine/16) is less than a code, so the fraction decides which of a run of steps leaves the DAC code where it is. When the integrator took the 8-code mean with its fraction, the model's 60 ps transfer at 100 MHz and tt gave a bandwidth of 2.90 to 3.57 MHz depending on the lock path, and with the fraction at one half it gives 3.50 to 3.56 MHz, as the 16-code run did. At other corners the bandwidth at a large amplitude still moves with the state that lock leaves, with either run (doc/notes/logic_fine_fraction.md).
 
-The fine gear updates on every second rising edge, starting with the second edge after it takes over. With two cycles of latency, a decision made on the code of stop k acts from rising edge k+1, and the code is held over the following edge, so every decision judges the code in force. With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. On the model, a step above half a code can also dither over three codes, because the DAC changes 300 ps into the cycle that the next decision judges, so with ki_fine above 8 three adjacent codes count as settled (the band search only sets such steps where a code is small). Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values (three with ki_fine above 8) and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
+The fine gear updates on every second rising edge, starting with the second edge after it takes over. A decision made on stop k reaches the DAC port on the falling edge after that stop, half a cycle ahead of the code register, which takes it on rising edge k+1. The port is the XOR of a rising-edge and a falling-edge register, and every other change reaches it on the rising edge with the code register. The code is held over the following edge, so every decision judges a whole cycle of the code in force, which starts about 5 ns after the step. With the step on the rising edge, a one-LSB step still carried a fifth of its settling into that cycle at ff_hot, and the dither walked over three codes (doc/notes/loop_fine_settling.md). With kp_fine at 0 or 1 the code then dithers between two adjacent values for any ki_fine (the testbench locks with every ki_fine from 1 to 15 at both). A larger kp_fine can widen the dither to three codes for some ki_fine, and the lock detector then refuses to declare lock. With ki_fine above 8 three adjacent codes count as settled, since a step above half a code can reach a third code while the loop follows a moving reference. Lock is declared, and `gate_en` opens, only after 16 cycles in which the code stayed on two adjacent values (three with ki_fine above 8) and `q[4]` was seen both high and low, so no transient of the hand-over reaches the output.
 
 The events that come from the captured code (the end of a lock run, a settled fine gear, four saturated codes) act on the state one edge after they are seen, so no state transition depends on the code within the half cycle after its capture (see Timing).
 
@@ -132,13 +132,13 @@ The count is the number of ones in `q[7:0]`, so a bubble moves it by one at most
 |---|---|---|---|---|
 | entry | e = 2·count − 9 | 3 · ki_acq · scale · e / 128 | none | once a frame |
 | acquire, re-centring | e = 2·count − 9 | ki_acq · scale · e / 128 | kp · scale · e / 128 | every edge |
-| fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge |
+| fine, locked | s = +1 if `q[4]` else −1 | ki_fine · s / 16 | kp_fine · s / 16 | every second edge, at the port on the falling edge before it |
 | hop, deadbeat | phase, 2·count − 9 | 5 · ki_acq · scale · e / 128 | none | second edge of a hop |
 | hop, walk | phase, 2·count − 9 | ki_acq · scale · e / 512 | 1.5 (2.5 at count 0 or 8) · ki_acq · scale · e / 128 | every edge |
 
 Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity, because the TDC step follows the line's current and so changes from band to band. The steps are rounded to 1/16 LSB, half away from zero, and follow a write to a gain register or a change of band within three cycles. Each gear has its own set of prepared updates.
 
-The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. The band search sets the kept band's scale so that this is about 0.2 at every corner: δ is the slope it counts times the reference period, and the reference period over the tap is about 180/1.14^band in the model at every corner. In the model the cold start gave 0.175 to 0.257 at both references and every corner (doc/notes/logic_loop_gain.md). The fine gear's bandwidth follows ki_fine · δ / T_ref, which the search holds by setting ki_fine from the same slope. With a fine step above half a code the code can dither over three values, because the DAC changes 300 ps into the cycle that the next decision judges, so the fine gear counts as settled on three adjacent codes when ki_fine is above 8.
+The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. The band search sets the kept band's scale so that this is about 0.2 at every corner: δ is the slope it counts times the reference period, and the reference period over the tap is about 180/1.14^band in the model at every corner. In the model the cold start gave 0.175 to 0.257 at both references and every corner (doc/notes/logic_loop_gain.md). The fine gear's bandwidth follows ki_fine · δ / T_ref, which the search holds by setting ki_fine from the same slope. The floor of 10 on ki_fine holds the fine step at least at 10/16 of a code where a code is large.
 
 ## Timing
 
