@@ -127,7 +127,7 @@ the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logi
 | refbuf | ref_in, ring, sel, inj_en, cal, mux_out, tdc_start, tdc_stop, clk_ref | reference buffer, qualified injection multiplexer, latched TDC start, calibration path |
 | line | in, out, vbn, vbp, band[2:0] | four pseudo-differential starved stages, inverting, eight MIM bands |
 | dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor, replica bias for the TDC |
-| tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell, stop delay of three replica taps and a starved clock buffer; drawn (`layout/tdc.py`) |
+| tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell, stop delay of four replica taps and a starved clock buffer; drawn (`layout/tdc.py`) |
 | div8 | clk, rst_n, ref_sync, sel, clk_div | TSPC divide-by-8 on the ring, select window, restart on a reference edge |
 | cgate | clk_in, en, bias_en, out | input stage of its own on the ring, synchroniser on the output clock, glitch-free gate cleared while the bias is off, buffer into 250 fF |
 
@@ -137,29 +137,25 @@ before the transistors were ready are in `model/standins/`; they never enter a t
 ## Layout
 
 The TDC is the one drawn block. `make tdc_gds` runs `layout/tdc.py` on the klayout.db module and writes
-`build/gds/tdc.gds`, and `make tdc_png` redraws the picture below. The upper row holds the three stop
+`build/gds/tdc.gds`, and `make tdc_png` redraws the picture below. The upper row holds the four stop
 replica cells, the clock buffer, the eight taps and the trim load beside the centre cell. The lower row
 holds the flops, mirrored so that both rows share the vss rail. Every tap and every replica stage reaches
-its flop or load over the same drop. The block is 105.7 µm by 16.5 µm (1742 µm²). It has no error in the
-kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
-once the schematic's estimated wire capacitors are left out (225 devices). `make tdc_extract` writes its
-extraction (`build/extracted/tdc.spice`). The TDC's own configuration, `signoff/tutvane_tdc.toml`,
-checks the drawing and runs the offset bench on the extraction. The models configuration and the
-project's benches still simulate the schematic with its wire estimates, because the extracted TDC is not
-retrimmed yet, so its LVS stays open (`signoff/pending`).
+its flop or load over the same drop. The block is 135.3 µm by 16.9 µm (2286.1 µm²). It has no error in
+the kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
+(233 devices). `make tdc_extract` writes its extraction (`build/extracted/tdc.spice`), which every
+project bench that holds the TDC simulates, and the sign-off extracts the drawing itself for both
+configurations. `signoff/tutvane_tdc.toml` judges the drawn block alone: DRC, LVS, extraction, its offset
+at tt over 20 mismatch samples and its layout fault.
 
 ![TDC layout](doc/tdc_layout.png)
 
-At tt and its lock current the extracted tap is 169.5 ps against 104.3 ps on the schematic, because the
-tap's wiring is 2.8 fF against the 1 fF the schematic estimated (`benches/tdc_tap.sp`,
-doc/notes/tdc_layout_extraction.md). A retrimmed drawing (branch tdcretrim: four units in every control
-pair with the switches widened to match, four replica cells in the stop path, the flop's decision pair
-at W=1.26, trim devices at W=0.84; 135.3 µm by 16.9 µm) fixes this on its extraction. Its taps are
-78.7 to 151.0 ps, its configuration ends in SIGNOFF PASS, the trimmed offset is at most 12.88 ps over 20
-samples at every corner, and the model meets its rows at every corner and the closed loop at four. At ff_hot
-the closed loop's code then walks over three values and misses det_jitter (62.11 ps against 60) and
-model_agreement (22.9 % against 20), so the drawing waits until the closed loop's threshold is brought
-to zero (doc/notes/tdc_layout_extraction.md, review row T8).
+The first drawing's taps were 1.7 times slower than the schematic's, because the wiring on a tap was
+2.8 fF against the 1 fF estimated. The drawing now has four units in every control pair with the
+switches widened to match, four replica cells in the stop path, the flop's decision pair at W=1.26 and
+trim devices at W=0.84. Its extracted taps are 78.7 to 151.0 ps at the lock currents, and the
+calibration-path search ends at codes 8, 4, 4, 9 and 12 (tt, ss_hot, ss_cold, ff_cold, ff_hot) and at
+3 and 11 at the crossings ss_cold_lowrc and ff_hot_highrc (`make trim_search CORNER=C`, extracted,
+doc/notes/tdc_layout_extraction.md).
 
 ## How the loop works
 

@@ -315,19 +315,12 @@ The offset row is met at every corner. At ss_cold 18 and at ff_cold 19 of the 20
 finished when the table was read. The samples took 35 to 121 CPU-s each on a loaded machine (48 to 78 s
 on average a corner), so the 100 samples of the models configuration cost about 100 CPU-minutes.
 
-ff_hot misses det_jitter and model_agreement, which the schematic meets, so this drawing is not in
-main and stays on branch tdcretrim. In lock the code walks over three values (51, 52, 53) instead of
-two. The error that a code gives depends on the code before it, because the DAC settles within the
-cycle: code 52 gives 19 to 20 ps after code 51 and 10 to 11 ps after code 53. In the closed loop the
-centre flop turns between 14.8 and 17.0 ps of error, inside the range of code 52, so a decision taken
-on the first cycle after 53 still reads "fast" and the code steps on to 51. With the schematic TDC
-the flop turned between 2.5 and 11.2 ps at ff_hot and the code dithered on 52 and 53. The static bench
-(`make loop_zero CORNER=ff_hot`, build/runs/integ2/refbuf) puts the threshold of the same trim at
--3.85 ps (tt: -2.43 ps), so at tt and ff_hot the closed loop reads the threshold about 15 to 20 ps
-later than the static bench. The closed loop's threshold is positive at the other corners too (tt 12.2
-to 16.1 ps, ss_hot 8.1 to 12.5 ps, ss_cold 7.1 to 8.6 ps), and with the schematic TDC it was 11.8 to
-13.7 ps at tt and 7.9 to 8.2 ps at ss_hot (clean-clone CI run of main at 15dc374). Both designs carry
-this offset, and the retrim moved ff_hot's threshold into code 52's range.
-The fix is to bring the closed loop's threshold to zero (the calibration path's replica multiplexer,
-XMr2 in blocks/refbuf.spice, was sized on the static bench), which lowers the static error at every
-corner, and then to run the loop at five corners again.
+ff_hot missed det_jitter and model_agreement, which the schematic met. In lock the code walked over
+three values (51, 52, 53) instead of two, because the fine gear judged the first cycle after each step,
+which still carried part of the old code, and code 52 read fast after 53 and slow after 51. We first
+read this as the closed loop's threshold sitting 15 to 20 ps later than the static bench's, but most of
+that was the two benches' definitions of error (the reference path into mux_out is 14.4 ps slower than
+the ring's at ff_hot). doc/notes/loop_fine_settling.md gives the cause and the fix: a fine decision now
+reaches the DAC on the falling edge before the code register takes it, so the cycle it is judged on
+starts with the DAC settled. With it the ff_hot loop on this drawing dithers on codes 52 and 53,
+dj_pp_ps is 44.19 ps and agree_pct 13.1 %, and the drawing is in main.
