@@ -1,11 +1,13 @@
 // TDC decode and proportional-integral filter driving the DAC code.
 //
-// We capture the TDC word on the falling edge of clk_ref and update the integrator and the DAC
+// We capture the TDC word on the falling edge of clk_ref and update the integrator and the code
 // register on the next rising edge, so the code measured at stop k sets the DAC at rising edge k+1
 // and stop k+2 is the first to see it. Acquisition integrates the odd error 2*count - 9 with a
-// per-band gain, lock entry takes ENTRY_GAIN times that step once a frame, and the fine gear decides on the sign of the trimmed centre flop q[4] on every
-// second edge, so each decision judges the code in force. Every possible update is prepared from the
-// integrator during the cycle, and the captured count only selects one in the half cycle after it.
+// per-band gain, and lock entry takes ENTRY_GAIN times that step once a frame. The fine gear decides
+// on the sign of the trimmed centre flop q[4] on every second edge, and its step reaches the DAC port
+// on the falling edge before, so each decision judges a whole cycle of settled code. Every possible
+// update is prepared from the integrator during the cycle, and the captured count only selects one in
+// the half cycle after it.
 module tutvane_filter
   import tutvane_pkg::*;
 (
@@ -86,9 +88,12 @@ module tutvane_filter
   logic [10:0] run_sum;
   logic [10:0] run_mean;
   logic [6:0] run_code;
-  logic [10:0] integrator_d;
   logic [6:0] code_d;
   logic early;
+  logic updating;
+  logic [6:0] fine_held[2];
+  logic [7:0] gains_held;
+  logic held_valid;
   logic [6:0] dac_rise;
   logic [6:0] dac_fall;
 
@@ -305,25 +310,15 @@ module tutvane_filter
   // steps either way are equal. A fine step is a little under a code, so the fraction decides which
   // steps leave the code unchanged, and a fraction taken from the lock run's mean moved the model's
   // bandwidth at 60 ps by up to 17 % from one lock to the next.
+  // The code register's next value, for the DAC port
   always_comb begin
-    integrator_d = integrator;
     code_d = dac;
-    if (preload) begin
-      integrator_d = {preload_code, 4'b1000};
-      code_d = preload_code;
-    end else if (!hold) begin
-      if (lock_found) begin
-        integrator_d = {run_code, 4'b1000};
-        code_d = run_code;
-      end else if (hop_up || hop_down || shift_apply) begin
-        integrator_d = integrator_hop;
-        code_d = integrator_hop[10:FRACTION];
-      end else if (walk_end) begin
-        code_d = integrator[10:FRACTION];
-      end else if (acquire_update || deadbeat || walk || decide) begin
-        integrator_d = integrator_next;
-        code_d = dac_next;
-      end
+    if (preload) code_d = preload_code;
+    else if (!hold) begin
+      if (lock_found) code_d = run_code;
+      else if (hop_up || hop_down || shift_apply) code_d = integrator_hop[10:FRACTION];
+      else if (walk_end) code_d = integrator[10:FRACTION];
+      else if (acquire_update || deadbeat || walk || decide) code_d = dac_next;
     end
   end
 
@@ -331,9 +326,22 @@ module tutvane_filter
     if (!rst_n) begin
       integrator <= {DAC_PRESET, 4'b1000};
       dac <= DAC_PRESET;
-    end else begin
-      integrator <= integrator_d;
-      dac <= code_d;
+    end else if (preload) begin
+      integrator <= {preload_code, 4'b1000};
+      dac <= preload_code;
+    end else if (!hold) begin
+      if (lock_found) begin
+        integrator <= {run_code, 4'b1000};
+        dac <= run_code;
+      end else if (hop_up || hop_down || shift_apply) begin
+        integrator <= integrator_hop;
+        dac <= integrator_hop[10:FRACTION];
+      end else if (walk_end) begin
+        dac <= integrator[10:FRACTION];
+      end else if (acquire_update || deadbeat || walk || decide) begin
+        integrator <= integrator_next;
+        dac <= dac_next;
+      end
     end
   end
 
@@ -344,8 +352,28 @@ module tutvane_filter
   // a fifth of its settling at ff_hot, and the dither walked over three codes. The port is the XOR of
   // a rising-edge and a falling-edge register, only one of which moves on any edge, so it never
   // glitches, and every other change reaches it on the rising edge as before.
-  assign early = decide && !hold && !preload && !lock_found && !hop_up && !hop_down && !shift_apply
-                 && !walk_end;
+  // The two fine codes are registered on the rising edge before, so that only the centre flop's
+  // mux and the XOR lie in the half cycle. A rising edge that moved the integrator or a fine gain
+  // leaves them stale, and the next falling edge then leaves the port to the code register.
+  // lock_found leaves the fine gear's first decision two edges away, so it is not counted here
+  assign updating = preload || (!hold && (hop_up || hop_down || shift_apply || walk_end || acquire_update
+                                          || deadbeat || walk || decide));
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      fine_held[0] <= DAC_PRESET;
+      fine_held[1] <= DAC_PRESET;
+      gains_held <= '0;
+      held_valid <= 1'b0;
+    end else begin
+      fine_held[0] <= fine_dac[0];
+      fine_held[1] <= fine_dac[1];
+      gains_held <= {ki_fine, kp_fine};
+      held_valid <= !updating;
+    end
+  end
+
+  assign early = decide && !hold && held_valid && gains_held == {ki_fine, kp_fine};
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) dac_rise <= DAC_PRESET;
@@ -354,7 +382,7 @@ module tutvane_filter
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) dac_fall <= '0;
-    else if (early) dac_fall <= fine_dac[q[4]] ^ dac_rise;
+    else if (early) dac_fall <= fine_held[q[4]] ^ dac_rise;
   end
 
   assign dac_out = dac_rise ^ dac_fall;

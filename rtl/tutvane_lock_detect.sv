@@ -82,9 +82,8 @@ module tutvane_lock_detect
   // Fine-gear settling
   assign low_next = dac < code_low ? dac : code_low;
   assign high_next = dac > code_high ? dac : code_high;
-  // A fine step above half a code can dither over three codes, because the code changes a little
-  // into the cycle it is judged on. The gains make such steps only where a code is small, so the
-  // dither in time stays as it is with two codes and a larger code.
+  // A fine step above half a code can reach a third code while the reference moves, so such steps
+  // may settle on three. Every ki_fine that the band search sets is above half a code.
   assign narrow = high_next - low_next <= (wide_dither ? 7'd2 : 7'd1);
   assign settled = settling && fine_run == ($clog2(FINE_RUN))'(FINE_RUN - 1) && narrow
                    && (seen_high || centre) && (seen_low || !centre);

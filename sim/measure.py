@@ -24,6 +24,8 @@ OPTIONAL = [*TDC_BITS, RING, INJECTION, SELECT, REFERENCE, *STATE_BITS, LOSS]
 
 # Free-running cycles measured before injection starts, the last one before it left out
 FREE_CYCLES = 4
+# The cycle's code is read this long before the falling edge of clk_ref
+CODE_LEAD = 0.5e-9
 CODE_TOLERANCE = 2
 # The step response has settled once the error is back within the range that it keeps over the second
 # half of the cycles after the step, widened by this share of the step
@@ -96,17 +98,19 @@ def periods(edges):
 
 
 def sample_cycles(table, vdd):
-    """DAC code and lock bit of every reference cycle, sampled at the falling edge of clk_ref.
+    """Falling edges of clk_ref, and the DAC code and lock bit of every reference cycle, read
+    CODE_LEAD before each falling edge.
 
-    The DAC register and lock flag change on the rising edge, so the falling edge sees settled levels.
-    """
+    The code and lock flag change on the rising edge, and a fine decision moves the DAC port on the
+    falling edge, so the code of the cycle is read just before that edge."""
     half = vdd / 2
     falling = crossings(table["time"], table[CLOCK_REF], half, rising=False)
+    before = falling - CODE_LEAD
     codes = np.zeros(len(falling), dtype=int)
     for bit, name in enumerate(DAC_BITS):
-        level = np.interp(falling, table["time"], table[name])
+        level = np.interp(before, table["time"], table[name])
         codes += (level > half).astype(int) << bit
-    locked = np.interp(falling, table["time"], table[LOCKED]) > half
+    locked = np.interp(before, table["time"], table[LOCKED]) > half
     return falling, codes, locked
 
 

@@ -133,6 +133,15 @@ def test_codes_sampled_at_falling_edge_lsb_first():
     assert samples == pytest.approx(FIRST_REF_EDGE + REF_PERIOD * (np.arange(7) + 0.5), abs=1e-3 * PS)
 
 
+def test_code_read_before_an_early_move_at_the_falling_edge():
+    # the port moves from 5 to 7 at the second falling edge, a fine decision half a cycle early
+    table = build_run([5, 5, 5], [1, 1, 1])
+    move = FIRST_REF_EDGE + REF_PERIOD * 1.5
+    table["v(dac1)"] = np.where(table["time"] >= move - 0.1e-9, VDD, 0.0)
+    _, found, _ = measure.sample_cycles(table, VDD)
+    assert list(found) == [5, 5, 7]
+
+
 @pytest.mark.parametrize("supply", [1.0, 3.0])
 @pytest.mark.parametrize("share, expected", [(0.4, False), (0.6, True)])
 def test_logic_threshold_is_half_supply(supply, share, expected):

@@ -61,6 +61,15 @@ closed loop's threshold lies within a few ps of the output's zero.
    from the live centre flop half a cycle ahead of the code register. The next cycle that the fine
    gear judges then starts about 5 ns after the step. Kept, with the fine-gain floor below.
 
+The first form of attempt 4 took the fine codes straight from the prepared updates and excluded
+hops, holds and every other update in the falling edge's own condition. `make logic_timing` then
+gave −0.822 ns (0.008 ns before), because the prepared add and the control decode sat in the half
+cycle. The fine codes are now registered on the rising edge before, and a falling edge right after a
+rising edge that moved the integrator or a fine gain does not move early. The condition is only
+decide, no hold, and those two. Before a band hop the port can then take the fine step for half a
+cycle before the hop's code, which is harmless. `make logic_timing` gives −0.056 ns, on a full-cycle
+path through the hop's adder and the port's XOR.
+
 With attempt 4 the ff_hot loop dithers on 52 and 53, dj_pp_ps is 44.19 ps and agree_pct 13.1 %
 (run folder early2_loop_ff_hot). Code 52 now reads 16.1 to 18.0 ps and 53 reads −5.3 to −5.7 ps in
 the cycles that the fine gear judges. The cycles in between carry half a step.
