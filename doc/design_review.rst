@@ -491,7 +491,10 @@ Faults met while drawing the TDC and cutting the loop's run time
 ----------------------------------------------------------------
 
 These came from the extraction of the drawn TDC, its mismatch bench, and the closed-loop run's cycle
-count. Each has a note under doc/notes/.
+count. Each has a note under doc/notes/. Rows T11 to T14 came from a review of the change that T8
+led to (the DAC port on two edges and the floor on ki_fine), read with only the specification and
+the changed plan, with the logic's testbenches, the structural timing look and the model run at five
+corners; the closed loop on transistors was not part of that review.
 
 .. list-table::
    :header-rows: 1
@@ -523,9 +526,9 @@ count. Each has a note under doc/notes/.
      - The extracted taps are 1.7 times slower than the schematic's (169.5 against 104.3 ps at tt), and
        255 to 267 ps at the slow corners, because the tap wire is 2.8 fF against the 1 fF estimate.
      - high
-     - Open in main. Four units in every control pair with the switches widened with them (XN1 0.84,
-       XP2 1.68) give 78.7 to 151.0 ps on the retrimmed drawing, which waits for T8
-       (doc/notes/tdc_layout_extraction.md, attempts 1 and 2). Listed as tdc_step.
+     - Four units in every control pair with the switches widened with them (XN1 0.84, XP2 1.68) give
+       78.7 to 151.0 ps on the retrimmed drawing (doc/notes/tdc_layout_extraction.md, attempts 1 and
+       2).
      - ``benches/tdc_tap.sp`` and tdclin on the extraction at five corners.
    * - T4
      - Mismatch moves the centre threshold by 17 to 43 ps (sigma) against a trim range of about 55 ps
@@ -533,9 +536,9 @@ count. Each has a note under doc/notes/.
        starved edges, which have 55 mV of threshold sigma at W=0.42 in this kit
        (doc/notes/tdc_offset_mismatch.md).
      - misses a row
-     - Open in main. Switches at twice the width, the flop's decision pair at W=1.26 and trim devices
-       at W=0.84 meet the row at every corner on the retrimmed drawing's extraction (worst 12.88 ps),
-       which waits for T8. Listed as tdc_offset_trimmed, tdc_offset_trimmed_drawn and tdc_trim_spread.
+     - Switches at twice the width, the flop's decision pair at W=1.26 and trim devices at W=0.84 meet
+       the row at every corner on the retrimmed drawing's extraction (worst 12.88 ps). Mismatch still
+       takes some searches to code 0 at ss_cold, listed as tdc_trim_spread.
      - The tdc bench in both configurations.
    * - T5
      - Lock entry moved one acquisition step a frame, so the closed-loop run took 96 to 111 reference
@@ -559,15 +562,17 @@ count. Each has a note under doc/notes/.
        (doc/notes/logic_fine_fraction.md).
      - loop_bandwidth.
    * - T8
-     - In lock the error that a code gives depends on the code before it (code 52 gives 10 to 20 ps
-       at ff_hot), and the closed loop reads the centre flop's threshold 15 to 20 ps later than the
-       static bench. With the retrimmed TDC the threshold at ff_hot fell inside code 52's range, the
-       code walked over three values and det_jitter reached 62.11 ps (model_agreement 22.9 %).
+     - In lock the error that a code gives depended on the code before it (code 52 gave 11.3 ps after
+       53 and 19.8 ps after 51 at ff_hot), because the fine gear judged the first cycle after a step and
+       a one-LSB DAC step settles over about 2 ns. With the retrimmed TDC the centre threshold fell
+       inside code 52's range, the code walked over three values and det_jitter reached 62.11 ps
+       (model_agreement 22.9 %). The "threshold 15 to 20 ps later than the static bench" read earlier
+       was mostly the two benches' definitions of error.
      - misses a row
-     - Open: the retrimmed drawing stays out of main. Bring the closed loop's threshold to zero
-       (the calibration path's replica multiplexer was sized on the static bench) or shorten the code's
-       memory, then run the loop at five corners (doc/notes/tdc_layout_extraction.md).
-     - det_jitter and model_agreement at five corners.
+     - A fine decision reaches the DAC port on the falling edge before the code register takes it, so
+       the judged cycle starts about 5 ns after the step (row T11). ff_hot dithers on two codes, 44.19 ps
+       and 13.1 % (doc/notes/loop_fine_settling.md).
+     - det_jitter and model_agreement at five corners; the logic testbench's early-port check.
    * - T9
      - A retrimmed cell resets through the minimum XP1 and XN2, about 0.3 ns a cell at ss_cold, so
        the stop path needs 1.7 ns to clear. The benches' early stops met a path still resetting, and
@@ -584,3 +589,35 @@ count. Each has a note under doc/notes/.
        conversions a sample and 20 to 50 a sweep, about half the CPU (doc/notes/tdc_offset_bench.md).
        The 100 samples of the models configuration still cost about 100 CPU-minutes.
      - tests/test_tdc.py; CI's printed CPU time.
+   * - T11
+     - Reviewed change, the DAC port on two edges: the falling-edge register took the fine codes from
+       the prepared add, so the add and the control decode sat in a half cycle and
+       ``make logic_timing`` fell from +0.008 to −0.822 ns (ss_100C_1v60, no placement).
+     - misses a row
+     - The fine codes are registered on the rising edge before, and the falling edge moves only after a
+       rising edge that left the integrator and the fine gains alone. −0.056 ns remains, on a full-cycle
+       path through the hop's adder and the port's XOR, which the logic's flow must close.
+     - ``make logic_timing``; logic_setup_slack once the flow is built.
+   * - T12
+     - Reviewed change: at ff_cold and 75 MHz one LSB is 47.6 ps of eight-period error, and with the
+       early port the fine gear tracked a 40 ps modulation at −2.5 to −3.0 dB in band, so bw_mhz fell
+       to 1.68 MHz. With the floor of 10 on ki_fine it is 2.85 to 5.50 MHz over 26 lock paths, but the
+       in-band gain is only 0.2 to 0.5 dB above −3 dB.
+     - risk
+     - ki_fine has a floor of 10 (doc/notes/loop_fine_settling.md). A finer DAC step at the low bands
+       would take the margin back.
+     - loop_bandwidth at every corner and reference.
+   * - T13
+     - Reviewed change: with the reference stopped low right after an early move, the port and the
+       code register differ by one code until the reference returns (201 ns at 100 MHz in the
+       reviewer's testbench). The relock preloads from the code register.
+     - cosmetic
+     - None needed. The ring runs free while the reference is away.
+     - The logic testbench's loss-of-reference cases.
+   * - T14
+     - Reviewed change: every ki_fine that the band search sets is now above 8, so the lock detector
+       always accepts three adjacent codes as settled, about 83 ps of spread at ff_cold and 75 MHz.
+       The reviewer saw two codes in nine locks there.
+     - risk
+     - Open. The lock detector's width could follow the fine step in ps rather than ki_fine.
+     - The model's lock cases at 75 MHz.
