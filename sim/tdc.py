@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from typing import Optional
@@ -154,8 +155,28 @@ def lock_current(corner):
     return LOCK_CURRENTS_UA[corner]
 
 
+# The offset deck names the flops' inner nodes as the extraction does (xtdc.xflop4_b).
+FLAT_FLOP_NODE = re.compile(r"\bxtdc\.xflop(\d)_(\w+)")
+
+
+def flop_nodes_for(deck_text, netlist_text):
+    """The deck with its flop node names as the netlist has them: the extraction's xflop4_b, or
+    xflop4.b inside the schematic's tdc_tspc."""
+    netlist = netlist_text.lower()
+    wanted = sorted(set(FLAT_FLOP_NODE.findall(deck_text)))
+    missing = [f"xflop{flop}_{node}" for flop, node in wanted if not re.search(rf"\bxflop{flop}_{node}\b", netlist)]
+    if not missing:
+        return deck_text
+    body = re.search(r"^\.subckt\s+tdc_tspc\b(.*?)^\.ends", netlist, re.S | re.M)
+    if body and all(re.search(rf"^xflop{flop}\s.*\btdc_tspc\s*$", netlist, re.M) for flop, _ in wanted) \
+            and all(re.search(rf"\s{node}\s", body[1]) for _, node in wanted):
+        return FLAT_FLOP_NODE.sub(r"xtdc.xflop\1.\2", deck_text)
+    raise TdcError(f"the TDC netlist lacks flop nodes that the offset deck restores: {', '.join(missing)}")
+
+
 def simulate(deck, corner, folder, seed):
     prepared = run.prepare(deck, corner, folder, seed, [("it", f"{lock_current(corner)}u")])
+    prepared.write_text(flop_nodes_for(prepared.read_text(), (folder / "design.spice").read_text()))
     return run.simulate(prepared, folder)
 
 

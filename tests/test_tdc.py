@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -47,6 +48,28 @@ def test_offset_with_repeated_later_trial():
     assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
     assert figures["trim_code"] == 5
     assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
+
+
+# the deck names the flops' held nodes as the extraction does, and the schematic keeps them in tdc_tspc
+def test_flop_nodes_kept_for_the_extraction():
+    deck = (ROOT / "benches" / "tdc_offset.sp").read_text()
+    assert tdc.flop_nodes_for(deck, (CASES / "tdc_flops_extracted.spice").read_text()) == deck
+
+
+def test_flop_nodes_renamed_for_the_schematic():
+    deck = (ROOT / "benches" / "tdc_offset.sp").read_text()
+    renamed = tdc.flop_nodes_for(deck, (ROOT / "blocks" / "tdc.spice").read_text())
+    assert "v(xtdc.xflop4.b)={state_b4} v(xtdc.xflop4.qb)={state_qb4}" in renamed
+    assert "v(xtdc.xflop4.x)=x_level" in renamed
+    assert "xtdc.xflop8.qb" in renamed
+    assert not re.search(r"xflop\d_", renamed)
+    assert renamed.count("xtdc.xflop") == deck.count("xtdc.xflop") >= 19
+
+
+def test_flop_node_missing_fails():
+    deck = (ROOT / "benches" / "tdc_offset.sp").read_text()
+    with pytest.raises(tdc.TdcError, match="restores: xflop7_qb$"):
+        tdc.flop_nodes_for(deck, (CASES / "tdc_flops_partial.spice").read_text())
 
 
 def test_offset_from_the_command_line():
