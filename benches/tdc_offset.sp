@@ -9,7 +9,9 @@
 
 * The flops decide within a few ps, and the default tolerances moved the q4 threshold by up
 * to 7 ps against 1 ps steps. trtol=1 with reltol=1e-4 stays within 0.1 ps of them.
-.option method=trap trtol=1 reltol=1e-4 klu
+* noopiter: at the ff corners the operating point's first Newton attempt failed every time and
+* gmin stepping found it after about 100 wasted iterations.
+.option method=trap trtol=1 reltol=1e-4 klu noopiter
 
 .func bit(value, index) {vdd * (floor(value / pwr(2, index)) - 2 * floor(value / pwr(2, index + 1)))}
 .func low_when(value, index) {vdd - bit(value, index)}
