@@ -68,14 +68,14 @@ Cq7 q7 0 2f
 Cq8 q8 0 2f
 
 * Only the first conversion runs the clear. At 3.7 ns, what the clear has left away from the
-* operating point is on the tap bias lines, still settling from its kick, and on the floating
-* nodes b and qb of every flop. Every later conversion forces these to their values at 3.7 ns in
-* its operating point, with the sources 3.7 ns earlier (shift) and the clear beyond its end
-* (clear_at), and the rest of the circuit settles around them. Its readings, skews and delays
-* then match those of a conversion with its own clear within about 0.01 ps. The clear never moves
-* tap5, so one state serves every trim code. The first conversion forces the operating point's
-* own values, which changes nothing. The names are the extraction's, and sim/tdc.py renames them
-* for the schematic.
+* operating point lies almost all on the tap bias lines, still settling from its kick, and on the
+* floating nodes b and qb of every flop. Every later conversion forces these to their values at
+* 3.7 ns in its operating point, with the sources 3.7 ns earlier (shift) and the clear beyond its
+* end (clear_at), and the rest of the circuit settles around them. Its thresholds then match those
+* of conversions with their own clear within 0.14 ps, the time-step accuracy of these tolerances.
+* The clear never moves tap5, so one state serves every trim code. The first conversion forces
+* the operating point's own values, which changes nothing. The names are the extraction's, and
+* sim/tdc.py renames them for the schematic.
 .ic v(vtn)={state_vtn} v(vtp)={state_vtp}
 .ic v(xtdc.xflop0_b)={state_b0} v(xtdc.xflop0_qb)={state_qb0}
 .ic v(xtdc.xflop1_b)={state_b1} v(xtdc.xflop1_qb)={state_qb1}

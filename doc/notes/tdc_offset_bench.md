@@ -5,30 +5,47 @@
 benches/tdc_offset.sp holds the TDC alone with its taps biased by a diode pair at the corner's lock
 current, start and stop through 50 ohm and buf_4, and trim bits through inv_1 as in the core. One run
 is one mismatch sample, and every conversion in it is a short transient after alterparam and reset,
-which keep the run's mismatch. A stop alone first clears every flop, then the start comes at 2.5 ns
-and the stop a set skew later. The flops are read 5 ns after the stop, as the logic reads them.
+or after alter, which keep the run's mismatch. The first conversion starts from the operating point.
+A stop alone clears every flop, then the start comes at 4 ns and the stop a set skew later. The flops
+are read 5 ns after the stop, as the logic reads them.
+
+Every later conversion starts from the state the clear leaves 3.7 ns into the first one. By then
+what the clear has left away from the operating point lies almost all on the tap bias lines, still
+settling from its kick, and on the floating nodes b and qb of every flop. The deck keeps those 20
+voltages and forces them with .ic in each later operating point, with the start and stop 3.7 ns
+earlier and the clear beyond the end of the transient. The rest of the circuit settles around them,
+and the thresholds come out within 0.14 ps of those with a clear in every conversion (attempt 10
+below). The clear never moves tap5, so one state serves every trim code. Once the circuit holds that state, a conversion
+changes only the stop edge and the trim bits, and alter sets them without a new parse. A stop more
+than about 0.1 ns ahead of the start would come before the restored start of time, so such a conversion
+runs its own clear. The extraction names these nodes xtdc.xflop4_b and so on, and sim/tdc.py renames
+them to xtdc.xflop4.b for the schematic. A netlist with neither fails the run.
 
 The run makes three searches:
 
 | Search | Trim code | Conversions | Result |
 |---|---|---|---|
 | trim search (1) | 8, then MSB first | 4, one at zero skew a bit | trim_code |
-| q4 after trim (2) | the code found | 2 to 4 typically, 7 from a rail | threshold_trim_ps, to 2 ps |
-| q4 before trim (0) | 8 | 2 to 3 | threshold_raw_ps, to 4 ps |
+| q4 after trim (2) | the code found | 2 or 3 typically, more from a rail | threshold_trim_ps, to 2 ps |
+| q4 before trim (0) | 8 | 0 to 3 | threshold_raw_ps, to 6 ps |
 
 A threshold is the start-to-stop time at the ports (positive: the stop later) at which the flop
-turns to one, so zero error is a skew of zero. Every conversion also measures, at mid-rail, the
-delay from start to tap5 less the delay from stop to the flops' clock. The q4 threshold is that
-delay plus the flop's setup time, and the setup changes only a little with the trim load (about
-0.6 ps a code at tt on the extraction). So every reading bounds the setup from one side, the trim
-search alone places it within about one trim step, and the two q4 searches start from a bracket
-of a few ps around the estimate. The estimate only chooses where to look. A bracket side that no
-reading at the same code confirms is tried just beyond, then twice as far each time, and sim/tdc.py
-takes each threshold between the largest skew reading zero and the smallest reading one among the
-conversions at that code alone. When the trim search ends on code 0 or 15 the setup is bounded from
-one side only, and the search steps out from that side in 8, 16, 32 ps and so on.
+turns to one, so zero error is a skew of zero. The centre flop turns when its first stage x starts
+to fall a setup time after its clock. Every conversion measures the delay from start to x falling
+through 0.7 vdd less the delay from stop to the flops' clock at mid-rail. The q4 threshold is that
+delay plus the setup, and the setup is the same at every trim code within about 1 ps, because x
+already carries the slower tap5 edge of a higher code. Taken at tap5's mid-rail crossing instead,
+the setup grew by 1.6 to 3.6 ps a code at tt, ss_hot and ss_cold on the extraction. So every reading
+bounds the setup from one side, and the bounds with a 2 ps margin give a window for the threshold
+at any code. The fall of x moves by about 0.3 ps for each ps of skew, because the clock cuts off the
+pull-up of x, so the estimate is good near the threshold only, and the window follows the latest
+conversion at its code. The window only chooses where to look. One that is open on one side is
+stepped out from the other, twice as far each time, which starts at 8 ps when the trim search ended
+on code 0 or 15. A narrow window is closed by one conversion just inside it from the side that a
+reading confirms, and a wide one is halved. sim/tdc.py takes each threshold between the largest
+skew reading zero and the smallest reading one among the conversions at that code alone.
 
-The first conversion (code 8) comes before the two input buffers are known, so it lands about 8 ps
+The first conversion (code 8) comes before the two input buffers are known, so it lands 9 to 18 ps
 from zero skew. It counts as the first trim trial when its reading would hold at zero as well (a
 zero at a positive skew, a one at a negative one). Otherwise it is kept as a raw point and the trial
 is repeated at zero. sim/tdc.py checks the same rule, replays the trim search, and prints
@@ -141,9 +158,132 @@ conversion before, which the correction assumes. The deck now repeats any trial 
 on the wrong side by more than 0.5 ps, as it did only for the first, at most three times
 (tests/cases/tdc_offset_repeated_later_trial.log).
 
-The aim of about 15 CPU-s a sample is still missed. The four trim trials, a clearing stop in every
-transient and at least two readings for each threshold put the floor near eight conversions of
-3.5 CPU-s each on this machine.
+With the clearing stop in every transient, the four trim trials and two readings for each
+threshold, a sample needed at least eight conversions of about 3.5 CPU-s each on this machine, and
+the 100 samples of CI about 100 CPU-minutes.
+
+The attempts below ran on the drawn TDC's extraction (build/extracted/tdc.spice), with run folders
+under build/runs/tdccpu2. There a conversion of tt sample 2 takes 376 accepted timepoints and 110
+rejected ones (probe_tt_s2). Of the accepted ones 15 come before the clear, 191 in the clear (0.3
+to 2.5 ns), where the slow stop path holds the flops' clock high for 1.4 ns and every flop evaluates
+and precharges, 10 in the wait before the start, 139 from the start to 5.5 ns, when the line has
+finished, and 20 up to the read. The reset before each transient cost about 0.2 of the 1.4 to 1.6
+CPU-s of a conversion. The CPU figures are from a machine running three to six simulations at once,
+and they moved by up to a factor of 2.4 between runs of the same deck. Each comparison below
+therefore ran the two decks side by side.
+
+Attempt 7, alter in place of alterparam and reset. Setting the stop's PWL and the trim sources
+with alter gives the same readings, skews and delays to the last printed digit. With a clear in
+every conversion, though, each transient's analysis grew by about as much as the reset saved: 9.1
+against 9.3 CPU-s for six conversions (c1 and c0). Kept for the restored conversions of attempt 10,
+where it saves the reset: 7.6 and 8.0 against 9.1 and 9.0 CPU-s for one conversion with its clear
+and eight restored ones (altr1_1, altr1_2 against altr0_1, altr0_2).
+
+Attempt 8, looser tolerances for the clear alone. The transient was paused at 3.7 ns with
+`stop when`, and the options were tightened before `resume`. Pausing and resuming alone changed no
+reading, but the running analysis keeps the options it started with, so with trtol=7 and
+reltol=1e-3 up to the pause the conversion ran loose too, and its delay moved from 10.40 to
+-11.94 ps (loose0, loose1, loose2). Not kept.
+
+Attempt 9, other numerics. Gear integration at the same tolerances took 519 accepted timepoints
+against 384 with trap (gear0 against alter0_c). Device bypass saved 8 of 1802 iterations, moved the
+delay by 0.08 ps and no CPU beyond the machine's noise (bypass1 against alter1_b). Neither kept.
+
+Attempt 10, the clear's state restored. Attempts 3 and 6 showed that the clear leaves behind more
+than the flops' qb. At 3.7 ns into a conversion the nodes furthest from their operating point are
+the flops' b (0.3 V above it, charging slowly through XB2), their qb (up to 0.19 V above it and
+above vdd, from the clock's coupling) and the tap bias lines (0.8 and 1.3 mV above it, still
+settling from the clear's kick). The flops' other nodes are within 0.7 mV of it and the rest of the
+circuit within 30 µV. Forcing these 20 voltages with .ic in the operating point of a transient that starts
+3.7 ns later reproduced the conversion's skew and delay within 0.015 ps, where forcing the bias
+lines alone left them 0.06 and 0.08 ps off (restore_sel, restore_all, restore_2, one conversion
+of tt sample 2). The bench's thresholds by bisection to about 0.1 ps, each conversion with its own
+clear against restored ones, where the restored conversions at the trim code found start from the
+state at code 8 (bis_*, prototype decks of the same netlist):
+
+| Corner, sample | Code | With its own clear (ps) | Restored (ps) |
+|---|---|---|---|
+| tt 2 | 8 | 25.133 to 25.338 | 25.133 to 25.338 |
+| tt 2 | 3 | −2.319 to −2.200 | −2.319 to −2.200 |
+| ss_hot 2 | 2 | −1.202 to −1.094 | −1.203 to −1.094 |
+| ss_cold 2 | 8 | 77.494 to 77.602 | 77.454 to 77.530 |
+| ss_cold 2 | 1 | −3.791 to −3.683 | −3.655 to −3.586 |
+| ff_cold 3 | 8 | 1.452 to 1.541 | 1.451 to 1.541 |
+| ff_cold 3 | 5 | −5.817 to −5.719 | −5.817 to −5.719 |
+| ff_hot 1 | 8 | −21.605 to −21.477 | −21.474 to −21.368 |
+| ff_hot 1 | 10 | −5.524 to −5.452 | −5.471 to −5.374 |
+
+The largest difference, 0.14 ps, is the time-step accuracy of these tolerances: the same ff_hot
+bisection with its own clear and 100 ps in place of 200 ps as the largest step gave −21.529 to
+−21.475 ps (bisfull100_ff_hot_s1). Forcing all seven nodes of every flop, 65 voltages, gave the
+same restored thresholds at ff_hot and ss_cold (bis65_ff_hot_s1, bis65_ss_cold_s2). A restored
+conversion takes about 190 accepted timepoints against about 390. Kept, with the first conversion
+the only one that runs the clear.
+
+Attempt 11, brackets from the centre flop's first stage, and the raw threshold to 6 ps. With the
+old deck printing more crossings (dly_*, dlx_*, dll_*, dlh_* at tt, ss_hot, ss_cold, ff_cold and
+ff_hot, samples 1 to 3), the setup measured from tap5's mid-rail crossing grew by 1.6 to 3.6 ps a
+code at tt, ss_hot and ss_cold, which is why the raw search often started wrong and took 5 to 7
+conversions at ss_hot and ss_cold. From tap5 at 0.6 vdd the setups at two codes still disagreed by up to 4.2 ps (tt
+sample 2, ff_hot sample 1), and that deck needed 4 raw conversions at tt sample 2 (try2_tt_s2). From
+x falling through 0.7 vdd the bounds from every code overlapped, leaving 0.6 to 1.2 ps, in all nine
+samples at tt, ss_hot and ff_hot.
+Taking each window from the conversion that happened to be at the code, often the trial at zero
+skew far from the threshold, still needed 5 raw conversions at ss_cold sample 2 (p1new_ss_cold_s2),
+so the window now follows the latest conversion at its code, and 3 were enough. Kept.
+
+Attempt 12, an earlier read. Near its threshold the centre flop does not settle before the read: y
+rests near mid-rail with the clock high, and q4 creeps. At tt (sample 2, code 8) a conversion at
+most 0.2 ps above the threshold has q4 at 0.80 V 1.5 ns after the stop, 0.90 V at 2 ns and 1.00 V
+at 5 ns, and at ss_hot (sample 2, code 2) one 0.6 ps above it has 0.74 V at 2 ns and 0.90 V at 5 ns,
+where mid-rail is 0.855 V (meta_tt, meta_ss_hot, each conversion with its own clear). So a read 1.5
+or 2 ns after the stop turns such readings from one to zero, and every threshold would move by a
+few tenths of a ps. At ff_hot q4 reaches the rail within 1 ns, but y droops by 9 mV and qb rises by
+55 mV between 1.5 and 5 ns (meta_ff_hot). The read stays 5 ns after the stop. An earlier one would
+have saved about 20 of the 190 timepoints of a restored conversion.
+
+Attempt 13, operating points straight to gmin stepping (noopiter). At the ff corners the first
+Newton attempt at the operating point failed in every conversion of both decks, and gmin stepping
+found it after about 100 wasted iterations. With noopiter ff_cold sample 1 took 7114 iterations
+against 7821 and tt sample 1 6085 against 5980, with the same readings and skews
+(noop_ff_cold_s1, prof_ff_cold_s1, noop_tt_s1, prof_tt_s1). Kept.
+
+The committed deck (attempts 7, 10, 11 and 13) against the previous one (commit b66c9e8), side by
+side on the same seeds (`python3 sim/tdc.py offset --corner C --seed N`, run folders
+build/runs/tdccpu2/new_C_sN, and the previous deck through the same sim/run.py steps in
+old_C_sN). Each threshold is given in ps with the largest skew that read zero and the smallest that
+read one at its code, previous deck first:
+
+| Corner, sample | Raw before | Raw now | Trimmed before | Trimmed now | Codes | tap_ps before, now | Conversions | CPU-s before, now |
+|---|---|---|---|---|---|---|---|---|
+| tt 1 | −0.52 (−1.3, 0.2) | −0.32 (−0.9, 0.2) | −0.52 (−1.3, 0.2) | −0.32 (−0.9, 0.2) | 8, 8 | 133.42, 133.42 | 8, 8 | 14.0, 8.2 |
+| tt 2 | 24.73 (23.1, 26.3) | 25.68 (22.9, 28.5) | −1.76 (−2.4, −1.1) | −2.08 (−2.8, −1.4) | 3, 3 | 122.70, 122.68 | 11, 9 | 18.9, 8.9 |
+| tt 3 | 13.97 (12.4, 15.6) | 14.51 (11.9, 17.2) | −8.69 (−9.5, −7.9) | −7.95 (−8.9, −7.0) | 4, 4 | 125.44, 125.39 | 11, 9 | 20.8, 8.3 |
+| ss_hot 1 | 24.35 (22.8, 25.9) | 24.12 (21.5, 26.8) | −12.88 (−13.7, −12.1) | −12.78 (−13.5, −12.0) | 4, 4 | 179.94, 179.98 | 13, 10 | 18.8, 7.8 |
+| ss_hot 2 | 65.06 (63.2, 66.9) | 65.58 (62.8, 68.4) | −0.79 (−1.6, 0.0) | −0.78 (−1.6, 0.0) | 2, 2 | 175.35, 175.31 | 14, 11 | 21.4, 8.5 |
+| ss_hot 3 | 46.59 (44.9, 48.3) | 44.69 (41.8, 47.5) | −2.25 (−3.0, −1.5) | −2.96 (−3.9, −2.0) | 3, 3 | 176.59, 176.61 | 13, 9 | 19.6, 7.7 |
+| ss_cold 1 | 33.62 (32.1, 35.1) | 35.04 (32.2, 37.9) | −9.01 (−9.9, −8.1) | −9.74 (−10.7, −8.7) | 4, 4 | 187.15, 187.17 | 15, 11 | 29.2, 9.7 |
+| ss_cold 2 | 76.15 (74.4, 77.9) | 79.22 (76.2, 82.2) | −3.84 (−4.5, −3.1) | −3.53 (−4.1, −3.0) | 1, 1 | 183.75, 183.79 | 14, 10 | 25.1, 11.2 |
+| ss_cold 3 | 44.42 (43.0, 45.8) | 46.54 (43.7, 49.4) | −0.41 (−1.3, 0.4) | −0.29 (−1.0, 0.4) | 4, 4 | 188.54, 188.57 | 14, 10 | 25.3, 9.7 |
+| ff_cold 1 | −7.21 (−7.8, −6.6) | −7.05 (−7.8, −6.3) | −7.21 (−7.8, −6.6) | −7.05 (−7.8, −6.3) | 8, 8 | 97.78, 97.77 | 8, 8 | 15.1, 8.2 |
+| ff_cold 2 | 11.34 (9.6, 13.1) | 12.45 (9.6, 15.3) | −4.38 (−5.2, −3.6) | −4.40 (−5.3, −3.5) | 4, 4 | 93.87, 93.89 | 8, 8 | 15.0, 8.3 |
+| ff_cold 3 | 1.00 (−0.1, 2.1) | 2.65 (−0.1, 5.4) | −5.44 (−6.0, −4.9) | −5.98 (−6.7, −5.3) | 5, 5 | 93.81, 93.78 | 9, 9 | 17.2, 9.2 |
+| ff_hot 1 | −20.31 (−22.0, −18.7) | −22.78 (−25.7, −19.8) | −5.15 (−5.8, −4.5) | −5.78 (−6.5, −5.1) | 10, 10 | 104.64, 104.69 | 11, 11 | 16.5, 8.3 |
+| ff_hot 2 | −3.75 (−4.5, −3.0) | −3.64 (−4.2, −3.1) | −3.75 (−4.5, −3.0) | −3.64 (−4.2, −3.1) | 8, 8 | 106.59, 106.60 | 8, 8 | 14.8, 7.0 |
+| ff_hot 3 | −10.23 (−11.9, −8.6) | −10.55 (−13.3, −7.8) | −2.02 (−2.7, −1.4) | −2.73 (−3.7, −1.8) | 9, 9 | 106.34, 106.31 | 10, 9 | 15.3, 7.8 |
+
+Every trim code is the same, and every reading of either deck agrees with the other deck's
+brackets, which overlap by at least 0.7 ps. The trimmed thresholds differ by up to 0.74 ps and the
+raw ones by up to 3.1 ps, which are the two decks' own bracket widths (2 and 4 ps before, 2 and
+6 ps now). tap_ps agrees within 0.05 ps. A sample now takes 8 to 11 conversions and 7.0 to 11.2
+CPU-s against 8 to 15 and 14.0 to 29.2 CPU-s, 45 % of the CPU over the 15 samples, so CI's 100
+samples should need a little under half of their time. A sample with the fewest conversions (8)
+gains least, 0.47 to 0.59 of the CPU, because its first conversion still runs the clear and costs
+about twice a restored one. The schematic, with the flop nodes renamed by sim/tdc.py, gave trim code 12
+with both decks at tt sample 1, the trimmed thresholds −0.90 and −0.83 ps and the raw ones −29.76
+and −29.59 ps, in 11 conversions against 13 (schematic_new_tt_s1, schematic_old_tt_s1). A run that
+switched to a conversion with its own clear and back, forced for every skew below 5 ps, gave the
+same readings as the committed deck (fallback_tt_s2).
 
 ## Offset results and attempts
 
