@@ -285,6 +285,11 @@ and −29.59 ps, in 11 conversions against 13 (schematic_new_tt_s1, schematic_ol
 switched to a conversion with its own clear and back, forced for every skew below 5 ps, gave the
 same readings as the committed deck (fallback_tt_s2).
 
+None of these samples ended its trim search on a rail. ss_cold sample 7 ends on code 0, which no
+trial runs, and there the committed deck gave −8.17 ps (−8.80, −7.53) after trim and 89.48 ps
+(86.57, 92.40) before, against −8.16 ps (−8.72, −7.60) and 88.53 ps (86.54, 90.52), in 13
+conversions against 20 (rail_ss_cold_s7 and railold_ss_cold_s7, run one after the other).
+
 ## Offset results and attempts
 
 `signoff sim signoff/tutvane.toml tdc --corner c --samples 20` (schematic, 20 fixed seeds a corner).
