@@ -3,11 +3,11 @@
 ## Offset over mismatch
 
 benches/tdc_offset.sp holds the TDC alone with its taps biased by a diode pair at the corner's lock
-current, start and stop through 50 ohm and buf_4, and trim bits through inv_1 as in the core. One run
-is one mismatch sample, and every conversion in it is a short transient after alterparam and reset,
-or after alter, which keep the run's mismatch. The first conversion starts from the operating point.
-A stop alone clears every flop, then the start comes at 4 ns and the stop a set skew later. The flops
-are read 5 ns after the stop, as the logic reads them.
+current, start and stop through 50 ohm and buf_4, and trim bits through inv_1 as in the core. One
+run is one mismatch sample, and every conversion in it is a short transient after alterparam and
+reset, or after alter, which keep the run's mismatch. The first conversion starts from the operating
+point. A stop alone clears every flop, then the start comes at 4 ns and the stop a set skew later.
+The flops are read 5 ns after the stop, as the logic reads them.
 
 Every later conversion starts from the state the clear leaves 3.7 ns into the first one. By then
 what the clear has left away from the operating point lies almost all on the tap bias lines, still
@@ -15,19 +15,20 @@ settling from its kick, and on the floating nodes b and qb of every flop. The de
 voltages and forces them with .ic in each later operating point, with the start and stop 3.7 ns
 earlier and the clear beyond the end of the transient. The rest of the circuit settles around them,
 and the thresholds come out within 0.14 ps of those with a clear in every conversion (attempt 10
-below). The clear never moves tap5, so one state serves every trim code. Once the circuit holds that state, a conversion
-changes only the stop edge and the trim bits, and alter sets them without a new parse. A stop more
-than about 0.1 ns ahead of the start would come before the restored start of time, so such a conversion
-runs its own clear. The extraction names these nodes xtdc.xflop4_b and so on, and sim/tdc.py renames
-them to xtdc.xflop4.b for the schematic. A netlist with neither fails the run.
+below). The clear never moves tap5, so one state serves every trim code. Once the circuit holds that
+state, a conversion changes only the stop edge and the trim bits, and alter sets them without a new
+parse. A stop more than about 0.1 ns ahead of the start would come before the restored start of
+time, so such a conversion runs its own clear. The extraction names these nodes xtdc.xflop4_b and so
+on, and sim/tdc.py renames them to xtdc.xflop4.b for the schematic. A netlist with neither fails the
+run.
 
 The run makes three searches:
 
 | Search | Trim code | Conversions | Result |
 |---|---|---|---|
 | trim search (1) | 8, then MSB first | 4, one at zero skew a bit | trim_code |
-| q4 after trim (2) | the code found | 2 or 3 typically, more from a rail | threshold_trim_ps, to 2 ps |
-| q4 before trim (0) | 8 | 0 to 3 | threshold_raw_ps, to 6 ps |
+| q4 after trim (2) | the code found | 2 to 4, 6 from a rail | threshold_trim_ps, to 2 ps |
+| q4 before trim (0) | 8 | 1 to 4, with a first conversion that is no trial | threshold_raw_ps, to 6 ps |
 
 A threshold is the start-to-stop time at the ports (positive: the stop later) at which the flop
 turns to one, so zero error is a skew of zero. The centre flop turns when its first stage x starts
@@ -36,14 +37,14 @@ through 0.7 vdd less the delay from stop to the flops' clock at mid-rail. The q4
 delay plus the setup, and the setup is the same at every trim code within about 1 ps, because x
 already carries the slower tap5 edge of a higher code. Taken at tap5's mid-rail crossing instead,
 the setup grew by 1.6 to 3.6 ps a code at tt, ss_hot and ss_cold on the extraction. So every reading
-bounds the setup from one side, and the bounds with a 2 ps margin give a window for the threshold
-at any code. The fall of x moves by about 0.3 ps for each ps of skew, because the clock cuts off the
+bounds the setup from one side, and the bounds with a 2 ps margin give a window for the threshold at
+any code. The fall of x moves by about 0.3 ps for each ps of skew, because the clock cuts off the
 pull-up of x, so the estimate is good near the threshold only, and the window follows the latest
 conversion at its code. The window only chooses where to look. One that is open on one side is
 stepped out from the other, twice as far each time, which starts at 8 ps when the trim search ended
 on code 0 or 15. A narrow window is closed by one conversion just inside it from the side that a
-reading confirms, and a wide one is halved. sim/tdc.py takes each threshold between the largest
-skew reading zero and the smallest reading one among the conversions at that code alone.
+reading confirms, and a wide one is halved. sim/tdc.py takes each threshold between the largest skew
+reading zero and the smallest reading one among the conversions at that code alone.
 
 The first conversion (code 8) comes before the two input buffers are known, so it lands 9 to 18 ps
 from zero skew. It counts as the first trim trial when its reading would hold at zero as well (a
@@ -164,26 +165,26 @@ the 100 samples of CI about 100 CPU-minutes.
 
 The attempts below ran on the drawn TDC's extraction (build/extracted/tdc.spice), with run folders
 under build/runs/tdccpu2. There a conversion of tt sample 2 takes 376 accepted timepoints and 110
-rejected ones (probe_tt_s2). Of the accepted ones 15 come before the clear, 191 in the clear (0.3
-to 2.5 ns), where the slow stop path holds the flops' clock high for 1.4 ns and every flop evaluates
+rejected ones (probe_tt_s2). Of the accepted ones 15 come before the clear, 191 in the clear (0.3 to
+2.5 ns), where the slow stop path holds the flops' clock high for 1.4 ns and every flop evaluates
 and precharges, 10 in the wait before the start, 139 from the start to 5.5 ns, when the line has
 finished, and 20 up to the read. The reset before each transient cost about 0.2 of the 1.4 to 1.6
 CPU-s of a conversion. The CPU figures are from a machine running three to six simulations at once,
 and they moved by up to a factor of 2.4 between runs of the same deck. Each comparison below
 therefore ran the two decks side by side.
 
-Attempt 7, alter in place of alterparam and reset. Setting the stop's PWL and the trim sources
-with alter gives the same readings, skews and delays to the last printed digit. With a clear in
-every conversion, though, each transient's analysis grew by about as much as the reset saved: 9.1
-against 9.3 CPU-s for six conversions (c1 and c0). Kept for the restored conversions of attempt 10,
-where it saves the reset: 7.6 and 8.0 against 9.1 and 9.0 CPU-s for one conversion with its clear
-and eight restored ones (altr1_1, altr1_2 against altr0_1, altr0_2).
+Attempt 7, alter in place of alterparam and reset. Setting the stop's PWL and the trim sources with
+alter gives the same readings, skews and delays to the last printed digit. With a clear in every
+conversion, though, each transient's analysis grew by about as much as the reset saved: 9.1 against
+9.3 CPU-s for six conversions (c1 and c0). Kept for the restored conversions of attempt 10, where it
+saves the reset: 7.6 and 8.0 against 9.1 and 9.0 CPU-s for one conversion with its clear and eight
+restored ones (altr1_1, altr1_2 against altr0_1, altr0_2).
 
-Attempt 8, looser tolerances for the clear alone. The transient was paused at 3.7 ns with
-`stop when`, and the options were tightened before `resume`. Pausing and resuming alone changed no
-reading, but the running analysis keeps the options it started with, so with trtol=7 and
-reltol=1e-3 up to the pause the conversion ran loose too, and its delay moved from 10.40 to
--11.94 ps (loose0, loose1, loose2). Not kept.
+Attempt 8, looser tolerances for the clear alone. The transient was paused at 3.7 ns with `stop
+when`, and the options were tightened before `resume`. Pausing and resuming alone changed no
+reading, but the running analysis keeps the options it started with, so with trtol=7 and reltol=1e-3
+up to the pause the conversion ran loose too, and its delay moved from 10.40 to -11.94 ps (loose0,
+loose1, loose2). Not kept.
 
 Attempt 9, other numerics. Gear integration at the same tolerances took 519 accepted timepoints
 against 384 with trap (gear0 against alter0_c). Device bypass saved 8 of 1802 iterations, moved the
@@ -194,12 +195,12 @@ than the flops' qb. At 3.7 ns into a conversion the nodes furthest from their op
 the flops' b (0.3 V above it, charging slowly through XB2), their qb (up to 0.19 V above it and
 above vdd, from the clock's coupling) and the tap bias lines (0.8 and 1.3 mV above it, still
 settling from the clear's kick). The flops' other nodes are within 0.7 mV of it and the rest of the
-circuit within 30 µV. Forcing these 20 voltages with .ic in the operating point of a transient that starts
-3.7 ns later reproduced the conversion's skew and delay within 0.015 ps, where forcing the bias
-lines alone left them 0.06 and 0.08 ps off (restore_sel, restore_all, restore_2, one conversion
-of tt sample 2). The bench's thresholds by bisection to about 0.1 ps, each conversion with its own
-clear against restored ones, where the restored conversions at the trim code found start from the
-state at code 8 (bis_*, prototype decks of the same netlist):
+circuit within 30 µV. Forcing these 20 voltages with .ic in the operating point of a transient that
+starts 3.7 ns later reproduced the conversion's skew and delay within 0.015 ps, where forcing the
+bias lines alone left them 0.06 and 0.08 ps off (restore_sel, restore_all, restore_2, one conversion
+of tt sample 2). The table gives the bench's thresholds found by bisection to about 0.1 ps, with
+every conversion running its own clear or restored, where the restored conversions at the trim code
+found start from the state at code 8 (bis_*, prototype decks of the same netlist):
 
 | Corner, sample | Code | With its own clear (ps) | Restored (ps) |
 |---|---|---|---|
@@ -215,44 +216,44 @@ state at code 8 (bis_*, prototype decks of the same netlist):
 
 The largest difference, 0.14 ps, is the time-step accuracy of these tolerances: the same ff_hot
 bisection with its own clear and 100 ps in place of 200 ps as the largest step gave −21.529 to
-−21.475 ps (bisfull100_ff_hot_s1). Forcing all seven nodes of every flop, 65 voltages, gave the
-same restored thresholds at ff_hot and ss_cold (bis65_ff_hot_s1, bis65_ss_cold_s2). A restored
-conversion takes about 190 accepted timepoints against about 390. Kept, with the first conversion
-the only one that runs the clear.
+−21.475 ps (bisfull100_ff_hot_s1). Forcing all seven nodes of every flop, 65 voltages, gave the same
+restored thresholds at ff_hot and ss_cold (bis65_ff_hot_s1, bis65_ss_cold_s2). A restored conversion
+takes about 190 accepted timepoints against about 390. Kept, with the first conversion the only one
+that runs the clear.
 
-Attempt 11, brackets from the centre flop's first stage, and the raw threshold to 6 ps. With the
-old deck printing more crossings (dly_*, dlx_*, dll_*, dlh_* at tt, ss_hot, ss_cold, ff_cold and
-ff_hot, samples 1 to 3), the setup measured from tap5's mid-rail crossing grew by 1.6 to 3.6 ps a
-code at tt, ss_hot and ss_cold, which is why the raw search often started wrong and took 5 to 7
-conversions at ss_hot and ss_cold. From tap5 at 0.6 vdd the setups at two codes still disagreed by up to 4.2 ps (tt
-sample 2, ff_hot sample 1), and that deck needed 4 raw conversions at tt sample 2 (try2_tt_s2). From
-x falling through 0.7 vdd the bounds from every code overlapped, leaving 0.6 to 1.2 ps, in all nine
-samples at tt, ss_hot and ff_hot.
-Taking each window from the conversion that happened to be at the code, often the trial at zero
-skew far from the threshold, still needed 5 raw conversions at ss_cold sample 2 (p1new_ss_cold_s2),
-so the window now follows the latest conversion at its code, and 3 were enough. Kept.
+Attempt 11, brackets from the centre flop's first stage, and the raw threshold to 6 ps. With the old
+deck printing more crossings (dly_*, dlx_*, dll_*, dlh_* at tt, ss_hot, ss_cold, ff_cold and ff_hot,
+samples 1 to 3), the setup measured from tap5's mid-rail crossing grew by 1.6 to 3.6 ps a code at
+tt, ss_hot and ss_cold, which is why the raw search often started wrong and took 5 to 7 conversions
+at ss_hot and ss_cold. From tap5 at 0.6 vdd the setups at two codes still disagreed by up to 4.2 ps
+(tt sample 2, ff_hot sample 1), and that deck needed 4 raw conversions at tt sample 2 (try2_tt_s2).
+From x falling through 0.7 vdd the bounds from every code overlapped, leaving 0.6 to 1.2 ps, in all
+nine samples at tt, ss_hot and ff_hot. Taking each window from the conversion that happened to be at
+the code, often the trial at zero skew far from the threshold, still needed 5 raw conversions at
+ss_cold sample 2 (p1new_ss_cold_s2), so the window now follows the latest conversion at its code,
+and 3 were enough. Kept.
 
 Attempt 12, an earlier read. Near its threshold the centre flop does not settle before the read: y
 rests near mid-rail with the clock high, and q4 creeps. At tt (sample 2, code 8) a conversion at
-most 0.2 ps above the threshold has q4 at 0.80 V 1.5 ns after the stop, 0.90 V at 2 ns and 1.00 V
-at 5 ns, and at ss_hot (sample 2, code 2) one 0.6 ps above it has 0.74 V at 2 ns and 0.90 V at 5 ns,
+most 0.2 ps above the threshold has q4 at 0.80 V 1.5 ns after the stop, 0.90 V at 2 ns and 1.00 V at
+5 ns, and at ss_hot (sample 2, code 2) one 0.6 ps above it has 0.74 V at 2 ns and 0.90 V at 5 ns,
 where mid-rail is 0.855 V (meta_tt, meta_ss_hot, each conversion with its own clear). So a read 1.5
-or 2 ns after the stop turns such readings from one to zero, and every threshold would move by a
-few tenths of a ps. At ff_hot q4 reaches the rail within 1 ns, but y droops by 9 mV and qb rises by
-55 mV between 1.5 and 5 ns (meta_ff_hot). The read stays 5 ns after the stop. An earlier one would
-have saved about 20 of the 190 timepoints of a restored conversion.
+or 2 ns after the stop turns such readings from one to zero, and every threshold would move by a few
+tenths of a ps. At ff_hot q4 reaches the rail within 1 ns, but y droops by 9 mV and qb rises by 55
+mV between 1.5 and 5 ns (meta_ff_hot). The read stays 5 ns after the stop. An earlier one would have
+saved about 20 of the 190 timepoints of a restored conversion.
 
 Attempt 13, operating points straight to gmin stepping (noopiter). At the ff corners the first
 Newton attempt at the operating point failed in every conversion of both decks, and gmin stepping
 found it after about 100 wasted iterations. With noopiter ff_cold sample 1 took 7114 iterations
-against 7821 and tt sample 1 6085 against 5980, with the same readings and skews
-(noop_ff_cold_s1, prof_ff_cold_s1, noop_tt_s1, prof_tt_s1). Kept.
+against 7821 and tt sample 1 6085 against 5980, with the same readings and skews (noop_ff_cold_s1,
+prof_ff_cold_s1, noop_tt_s1, prof_tt_s1). Kept.
 
 The committed deck (attempts 7, 10, 11 and 13) against the previous one (commit b66c9e8), side by
 side on the same seeds (`python3 sim/tdc.py offset --corner C --seed N`, run folders
-build/runs/tdccpu2/new_C_sN, and the previous deck through the same sim/run.py steps in
-old_C_sN). Each threshold is given in ps with the largest skew that read zero and the smallest that
-read one at its code, previous deck first:
+build/runs/tdccpu2/new_C_sN, and the previous deck through the same sim/run.py steps in old_C_sN).
+Each threshold is given in ps with the largest skew that read zero and the smallest that read one at
+its code, previous deck first:
 
 | Corner, sample | Raw before | Raw now | Trimmed before | Trimmed now | Codes | tap_ps before, now | Conversions | CPU-s before, now |
 |---|---|---|---|---|---|---|---|---|
@@ -272,18 +273,18 @@ read one at its code, previous deck first:
 | ff_hot 2 | −3.75 (−4.5, −3.0) | −3.64 (−4.2, −3.1) | −3.75 (−4.5, −3.0) | −3.64 (−4.2, −3.1) | 8, 8 | 106.59, 106.60 | 8, 8 | 14.8, 7.0 |
 | ff_hot 3 | −10.23 (−11.9, −8.6) | −10.55 (−13.3, −7.8) | −2.02 (−2.7, −1.4) | −2.73 (−3.7, −1.8) | 9, 9 | 106.34, 106.31 | 10, 9 | 15.3, 7.8 |
 
-Every trim code is the same, and every reading of either deck agrees with the other deck's
-brackets, which overlap by at least 0.7 ps. The trimmed thresholds differ by up to 0.74 ps and the
-raw ones by up to 3.1 ps, which are the two decks' own bracket widths (2 and 4 ps before, 2 and
-6 ps now). tap_ps agrees within 0.05 ps. A sample now takes 8 to 11 conversions and 7.0 to 11.2
-CPU-s against 8 to 15 and 14.0 to 29.2 CPU-s, 45 % of the CPU over the 15 samples, so CI's 100
-samples should need a little under half of their time. A sample with the fewest conversions (8)
-gains least, 0.47 to 0.59 of the CPU, because its first conversion still runs the clear and costs
-about twice a restored one. The schematic, with the flop nodes renamed by sim/tdc.py, gave trim code 12
-with both decks at tt sample 1, the trimmed thresholds −0.90 and −0.83 ps and the raw ones −29.76
-and −29.59 ps, in 11 conversions against 13 (schematic_new_tt_s1, schematic_old_tt_s1). A run that
-switched to a conversion with its own clear and back, forced for every skew below 5 ps, gave the
-same readings as the committed deck (fallback_tt_s2).
+Every trim code is the same, and every reading of either deck agrees with the other deck's brackets,
+which overlap by at least 0.7 ps. The trimmed thresholds differ by up to 0.74 ps and the raw ones by
+up to 3.1 ps, which the two decks' bracket widths allow (2 and 4 ps before, 2 and 6 ps now). tap_ps
+agrees within 0.05 ps. A sample now takes 8 to 11 conversions and 7.0 to 11.2 CPU-s against 8 to 15
+and 14.0 to 29.2 CPU-s, 45 % of the CPU over the 15 samples, so CI's 100 samples should need a
+little under half of their time. A sample with the fewest conversions (8) gains least, 0.47 to 0.59
+of the CPU, because its first conversion still runs the clear and costs about twice a restored one.
+The schematic, with the flop nodes renamed by sim/tdc.py, gave trim code 12 with both decks at tt
+sample 1, the trimmed thresholds −0.90 and −0.83 ps and the raw ones −29.76 and −29.59 ps, in 11
+conversions against 13 (schematic_new_tt_s1, schematic_old_tt_s1). A run that switched to a
+conversion with its own clear and back, forced for every skew below 5 ps, gave the same readings as
+the committed deck (fallback_tt_s2).
 
 None of these samples ended its trim search on a rail. ss_cold sample 7 ends on code 0, which no
 trial runs, and there the committed deck gave −8.17 ps (−8.80, −7.53) after trim and 89.48 ps
