@@ -286,6 +286,11 @@ conversions against 13 (schematic_new_tt_s1, schematic_old_tt_s1). A run that sw
 conversion with its own clear and back, forced for every skew below 5 ps, gave the same readings as
 the committed deck (fallback_tt_s2).
 
+The sign-off command runs the deck as it stands: `signoff sim signoff/tutvane_tdc.toml tdc --corner tt
+--samples 2` on its own extraction gave the figures of tt samples 1 and 2 above (8 and 9
+conversions, 8.4 and 8.9 CPU-s, build/runs/tdccpu2/signoff_tt), and with `--schematic` the renamed
+nodes gave trim codes 12 and 8 (build/runs/tdccpu2/signoff_schematic_tt).
+
 None of these samples ended its trim search on a rail. ss_cold sample 7 ends on code 0, which no
 trial runs, and there the committed deck gave −8.17 ps (−8.80, −7.53) after trim and 89.48 ps
 (86.57, 92.40) before, against −8.16 ps (−8.72, −7.60) and 88.53 ps (86.54, 90.52), in 13
