@@ -95,8 +95,8 @@ set state_nodes = ( vtn vtp xtdc.xflop0_b xtdc.xflop1_b xtdc.xflop2_b xtdc.xflop
 set state_params = ( state_vtn state_vtp state_b0 state_b1 state_b2 state_b3 state_b4 state_b5 state_b6 state_b7 state_b8 state_qb0 state_qb1 state_qb2 state_qb3 state_qb4 state_qb5 state_qb6 state_qb7 state_qb8 )
 let half = 0.5 * vdd_level
 
-* Every conversion is one short transient, and the run keeps its mismatch across alterparam
-* and reset. The skew asked for is the skew at the TDC's ports, so each conversion corrects the
+* Every conversion is one short transient, and the run keeps its mismatch across alterparam,
+* reset and alter. The skew asked for is the skew at the TDC's ports, so each conversion corrects the
 * source by what the two buffers added in the one before. Values that must outlive a
 * transient live in vectors made before the first one.
 
@@ -118,7 +118,7 @@ destroy all
 * The centre flop turns when its first stage x starts to fall (x through 0.7 vdd) a setup time
 * after its clock, and that setup is the same at every trim code within about 1 ps, because x
 * already carries the slower tap5 edge of a higher code. At mid-rail on tap5 the setup grew by up
-* to 3.5 ps a code. Each conversion measures the delay from start to the fall of x less the
+* to 3.6 ps a code. Each conversion measures the delay from start to the fall of x less the
 * stop-to-clock delay (guide_ps), so every reading bounds the setup and the bounds give a window
 * for the threshold at any code. The fall of x moves by about 0.3 ps for each ps of skew,
 * because the clock cuts the pull-up of x, so the guide is good near the threshold only and the
