@@ -175,10 +175,10 @@ therefore ran the two decks side by side.
 
 Attempt 7, alter in place of alterparam and reset. Setting the stop's PWL and the trim sources with
 alter gives the same readings, skews and delays to the last printed digit. With a clear in every
-conversion, though, each transient's analysis grew by about as much as the reset saved: 9.1 against
-9.3 CPU-s for six conversions (c1 and c0). Kept for the restored conversions of attempt 10, where it
-saves the reset: 7.6 and 8.0 against 9.1 and 9.0 CPU-s for one conversion with its clear and eight
-restored ones (altr1_1, altr1_2 against altr0_1, altr0_2).
+conversion, though, each transient's analysis grew by about as much as the reset saved, and six
+conversions took 9.1 against 9.3 CPU-s (c1 and c0). Kept for the restored conversions of attempt 10,
+where it saves the reset. One conversion with its clear and eight restored ones took 7.6 and 8.0
+against 9.1 and 9.0 CPU-s (altr1_1, altr1_2 against altr0_1, altr0_2).
 
 Attempt 8, looser tolerances for the clear alone. The transient was paused at 3.7 ns with `stop
 when`, and the options were tightened before `resume`. Pausing and resuming alone changed no
@@ -214,12 +214,12 @@ found start from the state at code 8 (bis_*, prototype decks of the same netlist
 | ff_hot 1 | 8 | −21.605 to −21.477 | −21.474 to −21.368 |
 | ff_hot 1 | 10 | −5.524 to −5.452 | −5.471 to −5.374 |
 
-The largest difference, 0.14 ps, is the time-step accuracy of these tolerances: the same ff_hot
-bisection with its own clear and 100 ps in place of 200 ps as the largest step gave −21.529 to
-−21.475 ps (bisfull100_ff_hot_s1). Forcing all seven nodes of every flop, 65 voltages, gave the same
-restored thresholds at ff_hot and ss_cold (bis65_ff_hot_s1, bis65_ss_cold_s2). A restored conversion
-takes about 190 accepted timepoints against about 390. Kept, with the first conversion the only one
-that runs the clear.
+The largest difference, 0.14 ps, is the time-step accuracy of these tolerances, since the same
+ff_hot bisection with its own clear and 100 ps in place of 200 ps as the largest step gave −21.529
+to −21.475 ps (bisfull100_ff_hot_s1). Forcing all seven nodes of every flop, 65 voltages, gave the
+same restored thresholds at ff_hot and ss_cold (bis65_ff_hot_s1, bis65_ss_cold_s2). A restored
+conversion takes about 190 accepted timepoints against about 390. Kept, with the first conversion
+the only one that runs the clear.
 
 Attempt 11, brackets from the centre flop's first stage, and the raw threshold to 6 ps. With the old
 deck printing more crossings (dly_*, dlx_*, dll_*, dlh_* at tt, ss_hot, ss_cold, ff_cold and ff_hot,
@@ -233,8 +233,8 @@ the code, often the trial at zero skew far from the threshold, still needed 5 ra
 ss_cold sample 2 (p1new_ss_cold_s2), so the window now follows the latest conversion at its code,
 and 3 were enough. Kept.
 
-Attempt 12, an earlier read. Near its threshold the centre flop does not settle before the read: y
-rests near mid-rail with the clock high, and q4 creeps. At tt (sample 2, code 8) a conversion at
+Attempt 12, an earlier read. Near its threshold the centre flop does not settle before the read. Its
+y rests near mid-rail with the clock high, and q4 creeps. At tt (sample 2, code 8) a conversion at
 most 0.2 ps above the threshold has q4 at 0.80 V 1.5 ns after the stop, 0.90 V at 2 ns and 1.00 V at
 5 ns, and at ss_hot (sample 2, code 2) one 0.6 ps above it has 0.74 V at 2 ns and 0.90 V at 5 ns,
 where mid-rail is 0.855 V (meta_tt, meta_ss_hot, each conversion with its own clear). So a read 1.5
@@ -286,8 +286,8 @@ conversions against 13 (schematic_new_tt_s1, schematic_old_tt_s1). A run that sw
 conversion with its own clear and back, forced for every skew below 5 ps, gave the same readings as
 the committed deck (fallback_tt_s2).
 
-The sign-off command runs the deck as it stands: `signoff sim signoff/tutvane_tdc.toml tdc --corner tt
---samples 2` on its own extraction gave the figures of tt samples 1 and 2 above (8 and 9
+The sign-off command runs the deck as it stands. `signoff sim signoff/tutvane_tdc.toml tdc --corner
+tt --samples 2` on its own extraction gave the figures of tt samples 1 and 2 above (8 and 9
 conversions, 8.4 and 8.9 CPU-s, build/runs/tdccpu2/signoff_tt), and with `--schematic` the renamed
 nodes gave trim codes 12 and 8 (build/runs/tdccpu2/signoff_schematic_tt).
 
