@@ -45,7 +45,9 @@ XB3 b clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 
 * keeper
 * A late d can leave y half discharged with nothing driving it. The keeper
-* pulls y on down once y starts to fall, so the flop always resolves. Its gate
+* pulls y on down once y starts to fall. Very near the threshold y can still
+* hang near mid-rail for a few ns (q4 at 0.8 to 1.0 V 5 ns after the stop at tt
+* in the offset bench), so the logic can sample an undecided level. Its gate
 * is an inverter on y, which is low at every clock edge. On qb it kept the last
 * reading, and a flop that had read zero could read zero again with d high.
 XE3 yb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

@@ -586,8 +586,10 @@ corners; the closed loop on transistors was not part of that review.
        ss_hot; the linearity sweep's fixed range missed q0 on slow taps.
      - medium
      - Both benches bracket each threshold from the tap and clock crossings they measure: 8 to 18
-       conversions a sample and 20 to 50 a sweep, about half the CPU (doc/notes/tdc_offset_bench.md).
-       The 100 samples of the models configuration still cost about 100 CPU-minutes.
+       conversions a sample and 20 to 50 a sweep, about half the CPU. The offset bench then runs the
+       clear only in its first conversion and restores its state in the others, which takes a sample
+       to 45 % of that again, 7 to 11 CPU-s on an idle machine (doc/notes/tdc_offset_bench.md,
+       attempts 5 and 7). The 100 samples now run in the models configuration.
      - tests/test_tdc.py; CI's printed CPU time.
    * - T11
      - Reviewed change, the DAC port on two edges: the falling-edge register took the fine codes from
@@ -621,3 +623,13 @@ corners; the closed loop on transistors was not part of that review.
      - risk
      - Open. The lock detector's width could follow the fine step in ps rather than ki_fine.
      - The model's lock cases at 75 MHz.
+   * - T15
+     - Very near its threshold the centre flop's y node hangs near mid-rail for a few ns, so q4 can
+       still be 0.8 to 1.0 V when the logic samples it 5 ns after the stop (tt and ss_hot in the
+       offset bench). The capture flop, the count and the DAC port's falling-edge register then read
+       one undecided level, and the port's seven bits could split between the two fine codes for half
+       a cycle.
+     - risk
+     - Open. The logic's flow should drive the port's select from one buffer of q[4]; a second
+       decision stage in the TDC would give q4 time to settle.
+     - Not covered; the closed loop at five corners has shown no split code.
