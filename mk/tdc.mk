@@ -16,9 +16,7 @@ tdc_offset: tdc_extract
 
 .PHONY: tdc tdclin tdc_lock_current
 
-# 20 mismatch samples at one corner on the extraction, each one ngspice run with its own trim search.
-# The bench runs in the TDC's own configuration, because 20 samples at five corners cost more CPU than
-# the models configuration's run can take.
+# 20 mismatch samples at one corner on the extraction, each one ngspice run with its own trim search
 tdc: tdc_gds
 	signoff sim signoff/tutvane_tdc.toml tdc --corner $(CORNER) --samples 20 --out $(TDC_RUNS)/offset20_$(CORNER)
 
