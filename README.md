@@ -26,54 +26,54 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads ("transistors") or from
-the real-number model around the same logic ("model"), and names its run. Only the drawn TDC's own
-row is taken from its extraction ("extracted"). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`,
-which CI prints.
+Every figure below comes from the clean-clone CI run of commit 31c0c9b. "Transistors" means the schematic netlists of the line, DAC,
+refbuf, divider and clock gate with estimated wire loads, and the drawn TDC's extraction. "Model" is
+the real-number model around the same logic, fitted to the block benches at the corner. Rows that are
+not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-| Figure (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source, run |
+| Figure (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Band union low, MHz (at most 600) | 354.9 | 259.1 | 232.6 | 477.8 | 463.7 | transistors, `signoff sim signoff/tutvane.toml line --corner C` |
-| Band union high, MHz (at least 800) | 1177.8 | 899.5 | 917.6 | 1538.1 | 1376.3 | the same |
-| Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.7 | 43.8 | 55.2 | 50.6 | the same |
-| Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `make gate CORNER=C` |
-| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.08, 4.11 | 7.27, 4.10 | 5.38, 3.62 | 3.27, 2.89 | 4.57, 3.34 | model, `signoff sim signoff/tutvane.toml model --corner C` |
-| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.27, 3.56 | 6.92, 4.03 | 5.88, 4.08 | 5.26, 3.44 | 5.22, 3.71 | the same |
-| Peaking, dB (at most 1.5) | 0.75 | 0.51 | 0.74 | 0.70 | 0.22 | the same |
-| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.561, 0.441 | 0.547, 0.411 | 0.601, 0.431 | 0.534, 0.511 | 0.694, 0.491 | the same |
+| Band union low, MHz (at most 600) | 354.1 | 258.6 | 232.2 | 476.8 | 462.5 | transistors, `line` |
+| Band union high, MHz (at least 800) | 1170.3 | 893.5 | 911.1 | 1527.5 | 1367.1 | the same |
+| Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.2 | 44.1 | 55.2 | 50.5 | the same |
+| Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `gate` |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 5.93, 3.98 | 6.51, 3.99 | 5.88, 4.24 | 5.16, 5.39 | 4.47, 3.16 | model, `model` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.17, 3.49 | 6.15, 3.98 | 5.71, 4.06 | 5.26, 3.47 | 4.93, 3.69 | the same |
+| Peaking, dB (at most 1.5) | 0.47 | 0.43 | 0.54 | 0.87 | 0.54 | the same |
+| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.654, 0.501 | 0.547, 0.411 | 0.601, 0.431 | 0.601, 0.561 | 0.761, 0.551 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
-| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `signoff sim signoff/tutvane.toml loop --corner C`, the same in the clean-clone CI run |
-| Deterministic jitter, ps (at most 60, stretch 40) | 29.23 | 35.52 | 25.08 | 21.49 | 27.83 | the same |
-| Model against transistors after a 300 ps step, % (at most 20) | 9.1 | 9.7 | 9.3 | 8.5 | 9.3 | the same |
-| Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.24 | 3.32 | 3.32 | 6.63 | 6.16 | the same |
-| Lock declared at reference cycle | 61 | 56 | 59 | 58 | 67 | the same |
-| Trim searched on the core | 8 | 9 | 3 | 9 | 15 | the same |
-| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.1 | 23.0 | 114.0 | 5.1 | 19.0, one sample beyond 32 | transistors, `signoff sim signoff/tutvane.toml tdc --corner C --samples 20` on the schematic, while the bench was in that configuration (doc/notes/tdc_offset_bench.md) |
-| TDC step, ps (reported) | 108.0 | 155.8 | 165.6 | 82.1 | 84.4 | transistors, `signoff sim signoff/tutvane.toml tdclin --corner C` |
-| TDC DNL and INL, LSB (reported) | 0.27, 0.26 | 0.27, 0.26 | 0.42, 0.26 | 0.29, 0.29 | 0.25, 0.25 | the same |
-| Drawn TDC offset after trim at tt, largest of 20 samples, ps (at most 20) | 47.88 | | | | | extracted, `signoff run signoff/tutvane_tdc.toml` |
+| Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `loop` |
+| Deterministic jitter, ps (at most 60, stretch 40) | 24.66 | 30.46 | 26.80 | 20.32 | 44.19 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 5.6 | 8.2 | 8.6 | 7.7 | 13.1 | the same |
+| Power at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.32 | 3.39 | 3.38 | 6.71 | 6.26 | the same |
+| Lock declared at reference cycle | 67 | 56 | 58 | 64 | 73 | the same |
+| Trim searched on the core | 8 | 5 | 3 | 9 | 12 | the same |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 7.95 | 12.78 | 9.74 | 7.13 | 9.22 | extracted, `tdc` |
+| TDC offset before trim, largest of 20 samples, ps (reported) | 31.4 | 79.8 | 89.5 | 25.7 | 39.8 | the same |
+| Trim codes over the 20 samples | 3 to 10 | 1 to 9 | 0 to 6 | 4 to 12 | 5 to 14 | the same |
+| TDC step, ps (reported) | 112.39 | 156.58 | 166.38 | 87.65 | 91.24 | extracted, `tdclin` |
+| TDC DNL and INL, LSB (reported) | 0.65, 0.37 | 0.72, 0.42 | 0.76, 0.47 | 0.60, 0.38 | 0.54, 0.34 | the same |
 
-The closed loop meets its rows at every corner, and its deterministic jitter meets the 40 ps stretch
-limit too. The TDC misses its trimmed offset at three corners, because mismatch moves its threshold
-further than the trim reaches, and the trim on the core's calibration path ends on its top rail at
-ff_hot, where the logic's own search would declare cal_fail (the loop bench writes the trim through
-skip_cal). The band hop in lock runs the ring free and misses the jitter limit while it lasts. All are
-listed in `signoff/pending`.
+The closed loop meets its rows at every corner. Its deterministic jitter meets the 40 ps stretch limit
+at four corners, and at ff_hot the 44.19 ps comes from the first cycle after the 300 ps phase step,
+while the locked cycles before it spread by at most 24 ps. The TDC meets its trimmed offset in all 100
+samples. Mismatch takes some trim searches to code 0 at ss_cold, and the band hop in lock runs the ring
+free and misses the jitter limit while it lasts. All are listed in `signoff/pending`.
 
 The logic's own benches run once, on the model at tt: `make logic_bench` (model) prints fails = 0 and a
-longest loss-of-reference time of 3.67 divided periods (limit 4), and `make logic_reset` prints
-x_outputs = 0. The planted faults are caught in the clean-clone CI run: the clock-gate latch opening on
-the wrong phase gives a narrowest pulse of 6.3 % at ff_cold (schematic), the DAC's reference
-resistance at half its value stops lock at 75 MHz and moves loop_bandwidth to 0 MHz at tt (model,
-doc/notes/model_fault.md), the filter's sign reversed gives 18 failures in the logic bench (model),
-and the TDC's layout fault (the via from stop to the window flop's clock left out) is caught by LVS
-once the schematic's wire estimates leave it (doc/notes/tdc_layout_lvs_ideal.md).
+longest loss-of-reference time of 3.68 divided periods (limit 4), and `make logic_reset` prints
+x_outputs = 0. The planted faults are caught in the same run: the clock-gate latch opening on the wrong
+phase gives a narrowest pulse of 6.3 % at ff_cold (transistors), the DAC's reference resistance at half
+its value moves loop_bandwidth to 0 MHz at tt (model, doc/notes/model_fault.md), the filter's sign
+reversed gives 18 failures in the logic bench (model), and the TDC's layout fault (the via from stop to
+the window flop's clock left out) is caught by LVS.
 
-In that run the closed-loop bench took 1001 to 1236 s of ngspice CPU a corner for the loop and 240 to
-280 s for its block benches, with about ten simulations on eight cores. The loop deck holds 554
-MOSFETs. `.ci/run` on a clean clone took 44 minutes of wall time on 8 cores and 216 CPU-minutes, and
-both configurations ended in SIGNOFF OPEN with every failing row on the pending list. The wall time is
-over the 30 minutes aimed at, which is listed as ci_time.
+In that run the closed-loop bench took 662 to 837 s of ngspice CPU a corner for the loop and 137 to
+176 s for its block benches. The loop deck holds 655 MOSFETs. The TDC's 100 mismatch samples took 10
+to 15 CPU-s each on average a corner. `.ci/run` took 23 minutes of wall time on 8 cores and 130
+CPU-minutes. The models configuration ended in SIGNOFF OPEN with every failing row on the pending
+list, and the TDC's own configuration in SIGNOFF PASS (DRC clean, LVS matched with 214 devices and 19
+ports, 2286.1 µm²).
 
 ## Running it
 
@@ -142,7 +142,8 @@ replica cells, the clock buffer, the eight taps and the trim load beside the cen
 holds the flops, mirrored so that both rows share the vss rail. Every tap and every replica stage reaches
 its flop or load over the same drop. The block is 135.3 µm by 16.9 µm (2286.1 µm²). It has no error in
 the kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
-(233 devices). `make tdc_extract` writes its extraction (`build/extracted/tdc.spice`), which every
+(214 devices and 19 ports in the sign-off's LVS). `make tdc_extract` writes its extraction
+(`build/extracted/tdc.spice`), which every
 project bench that holds the TDC simulates, and the sign-off extracts the drawing itself for both
 configurations. `signoff/tutvane_tdc.toml` judges the drawn block alone: DRC, LVS, extraction, its offset
 at tt over 20 mismatch samples and its layout fault.
