@@ -143,9 +143,8 @@ holds the flops, mirrored so that both rows share the vss rail. Every tap and ev
 its flop or load over the same drop. The block is 135.3 µm by 16.9 µm (2286.1 µm²). It has no error in
 the kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
 (214 devices and 19 ports in the sign-off's LVS). `make tdc_extract` writes its extraction
-(`build/extracted/tdc.spice`), which every
-project bench that holds the TDC simulates, and the sign-off extracts the drawing itself for both
-configurations. `signoff/tutvane_tdc.toml` judges the drawn block alone: DRC, LVS, extraction, its offset
+(`build/extracted/tdc.spice`), which every project bench that holds the TDC simulates, and the
+sign-off extracts the drawing itself for both configurations. `signoff/tutvane_tdc.toml` judges the drawn block alone: DRC, LVS, extraction, its offset
 at tt over 20 mismatch samples and its layout fault.
 
 ![TDC layout](doc/tdc_layout.png)
