@@ -192,3 +192,13 @@ extraction, 20 samples at tt in 979 s, its fault) ended inside the spec group. C
   band 4 at tt, build/runs/cpu/exp/rt_2e-4) and read 0.09 to 0.19 % low, about one code of lock code
   and 0.5 % of slope. This would shorten the fault tail by about 110 s, but it leaves the accuracy of
   doc/notes/model_line_accuracy.md, so it has not been taken.
+
+## Attempt 8: the TDC benches and the fine gear's two-edge port
+
+The offset bench now runs its clear in the first conversion only and restores that state in the
+others (doc/notes/tdc_offset_bench.md), so the TDC's 100 mismatch samples run in the models
+configuration at 10 to 15 CPU-s each. With the DAC port on two edges (doc/notes/loop_fine_settling.md)
+the closed loop on the drawn TDC's extraction took 662 to 837 s of loop and 137 to 176 s of block
+benches a corner, against 1001 to 1236 s and 240 to 280 s before. The clean-clone CI run of commit
+31c0c9b took 23 minutes of wall time on 8 cores and 130 CPU-minutes, inside both targets, so ci_time
+has left the pending list. On two cores the same work would take about 65 minutes.
