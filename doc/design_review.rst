@@ -632,4 +632,4 @@ corners; the closed loop on transistors was not part of that review.
      - risk
      - Open. The logic's flow should drive the port's select from one buffer of q[4]; a second
        decision stage in the TDC would give q4 time to settle.
-     - Not covered; the closed loop at five corners has shown no split code.
+     - Not covered. No bench looks for a split code at the port.
