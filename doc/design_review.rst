@@ -597,8 +597,9 @@ corners; the closed loop on transistors was not part of that review.
        ``make logic_timing`` fell from +0.008 to −0.822 ns (ss_100C_1v60, no placement).
      - misses a row
      - The fine codes are registered on the rising edge before, and the falling edge moves only after a
-       rising edge that left the integrator and the fine gains alone. −0.056 ns remains, on a full-cycle
-       path through the hop's adder and the port's XOR, which the logic's flow must close.
+       rising edge that left the integrator and the fine gains alone, and the code register and the port
+       share one next-value decode. ``make logic_timing`` gives 0.001 ns, with no margin left for the
+       logic's flow and its 5 % derate.
      - ``make logic_timing``; logic_setup_slack once the flow is built.
    * - T12
      - Reviewed change: at ff_cold and 75 MHz one LSB is 47.6 ps of eight-period error, and with the

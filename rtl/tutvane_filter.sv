@@ -305,12 +305,12 @@ module tutvane_filter
   assign run_mean = (run_sum + 11'(dac)) << (FRACTION - $clog2(LOCK_RUN));
   assign run_code = 7'((run_mean + 11'd8) >> FRACTION);
 
-  // Integrator and DAC register
+  // Integrator and code register
   // The preload and the hand-over to the fine gear set the fraction to one half, so that the first
   // steps either way are equal. A fine step is a little under a code, so the fraction decides which
   // steps leave the code unchanged, and a fraction taken from the lock run's mean moved the model's
-  // bandwidth at 60 ps by up to 17 % from one lock to the next.
-  // The code register's next value, for the DAC port
+  // bandwidth at 60 ps by up to 17 % from one lock to the next. The code's next value also feeds the
+  // DAC port below.
   always_comb begin
     code_d = dac;
     if (preload) code_d = preload_code;
@@ -326,21 +326,13 @@ module tutvane_filter
     if (!rst_n) begin
       integrator <= {DAC_PRESET, 4'b1000};
       dac <= DAC_PRESET;
-    end else if (preload) begin
-      integrator <= {preload_code, 4'b1000};
-      dac <= preload_code;
-    end else if (!hold) begin
-      if (lock_found) begin
-        integrator <= {run_code, 4'b1000};
-        dac <= run_code;
-      end else if (hop_up || hop_down || shift_apply) begin
-        integrator <= integrator_hop;
-        dac <= integrator_hop[10:FRACTION];
-      end else if (walk_end) begin
-        dac <= integrator[10:FRACTION];
-      end else if (acquire_update || deadbeat || walk || decide) begin
-        integrator <= integrator_next;
-        dac <= dac_next;
+    end else begin
+      dac <= code_d;
+      if (preload) integrator <= {preload_code, 4'b1000};
+      else if (!hold) begin
+        if (lock_found) integrator <= {run_code, 4'b1000};
+        else if (hop_up || hop_down || shift_apply) integrator <= integrator_hop;
+        else if (!walk_end && (acquire_update || deadbeat || walk || decide)) integrator <= integrator_next;
       end
     end
   end

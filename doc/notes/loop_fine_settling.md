@@ -67,8 +67,10 @@ gave −0.822 ns (0.008 ns before), because the prepared add and the control dec
 cycle. The fine codes are now registered on the rising edge before, and a falling edge right after a
 rising edge that moved the integrator or a fine gain does not move early. The condition is only
 decide, no hold, and those two. Before a band hop the port can then take the fine step for half a
-cycle before the hop's code, which is harmless. `make logic_timing` gives −0.056 ns, on a full-cycle
-path through the hop's adder and the port's XOR.
+cycle before the hop's code, which is harmless. `make logic_timing` then gave −0.056 ns, on a
+full-cycle path through the hop's adder and the port's XOR. With the code register taking the same
+next value as the port's rising-edge register, instead of a second copy of its priority chain, it
+gives 0.001 ns.
 
 With attempt 4 the ff_hot loop dithers on 52 and 53, dj_pp_ps is 44.19 ps and agree_pct 13.1 %
 (run folder early2_loop_ff_hot). Code 52 now reads 16.1 to 18.0 ps and 53 reads −5.3 to −5.7 ps in
