@@ -32,18 +32,12 @@ def test_offset_known_answer():
     assert figures["trim_bracket_ps"] == pytest.approx(1.0, abs=0.01)
 
 
-# the first conversion reads one at +8.2 ps, so it is a raw point and the trial at code 8 is repeated
-def test_offset_with_repeated_first_trial():
-    figures = tdc.offset_figures(conversions("tdc_offset_repeated_trial.log"))
-    assert figures["threshold_raw_ps"] == pytest.approx(5.0, abs=0.01)
-    assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
-    assert figures["trim_code"] == 5
-    assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
-
-
-# the second trial reads one at +0.6 ps, so the deck repeats it at zero and the first reading stays a point
-def test_offset_with_repeated_later_trial():
-    figures = tdc.offset_figures(conversions("tdc_offset_repeated_later_trial.log"))
+# tdc_offset_repeated_trial.log: the first conversion reads one at +8.2 ps, so it is a raw point and the
+# trial at code 8 is repeated. tdc_offset_repeated_later_trial.log: the second trial reads one at +0.6 ps,
+# so the deck repeats it at zero and the first reading stays a point.
+@pytest.mark.parametrize("case", ["tdc_offset_repeated_trial.log", "tdc_offset_repeated_later_trial.log"])
+def test_offset_with_repeated_trial(case):
+    figures = tdc.offset_figures(conversions(case))
     assert figures["threshold_raw_ps"] == pytest.approx(5.0, abs=0.01)
     assert figures["threshold_trim_ps"] == pytest.approx(-6.0, abs=0.01)
     assert figures["trim_code"] == 5
