@@ -537,8 +537,9 @@ corners; the closed loop on transistors was not part of that review.
        (doc/notes/tdc_offset_mismatch.md).
      - misses a row
      - Switches at twice the width, the flop's decision pair at W=1.26 and trim devices at W=0.84 meet
-       the row at every corner on the retrimmed drawing's extraction (worst 12.88 ps). Mismatch still
-       takes some searches to code 0 at ss_cold, listed as tdc_trim_spread.
+       the row at every corner on the retrimmed drawing's extraction (12.78 ps at most in the CI run).
+       Mismatch still takes some searches to code 0 at ss_cold (0 to 6 over 20 samples), which leaves
+       no margin there, though every sample meets the row.
      - The tdc bench in both configurations.
    * - T5
      - Lock entry moved one acquisition step a frame, so the closed-loop run took 96 to 111 reference

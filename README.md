@@ -57,8 +57,9 @@ not met or not built yet are listed with their reasons in `signoff/pending`, whi
 The closed loop meets its rows at every corner. Its deterministic jitter meets the 40 ps stretch limit
 at four corners, and at ff_hot the 44.19 ps comes from the first cycle after the 300 ps phase step,
 while the locked cycles before it spread by at most 24 ps. The TDC meets its trimmed offset in all 100
-samples. Mismatch takes some trim searches to code 0 at ss_cold, and the band hop in lock runs the ring
-free and misses the jitter limit while it lasts. All are listed in `signoff/pending`.
+samples, though mismatch takes some trim searches to code 0 at ss_cold. The band hop in lock runs the
+ring free and misses the jitter limit while it lasts. The stretch jitter at ff_hot and the band hop are
+listed in `signoff/pending`.
 
 The logic's own benches run once, on the model at tt: `make logic_bench` (model) prints fails = 0 and a
 longest loss-of-reference time of 3.68 divided periods (limit 4), and `make logic_reset` prints

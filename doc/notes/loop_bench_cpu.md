@@ -202,3 +202,6 @@ the closed loop on the drawn TDC's extraction took 662 to 837 s of loop and 137 
 benches a corner, against 1001 to 1236 s and 240 to 280 s before. The clean-clone CI run of commit
 31c0c9b took 23 minutes of wall time on 8 cores and 130 CPU-minutes, inside both targets, so ci_time
 has left the pending list. On two cores the same work would take about 65 minutes.
+In that run every bench stayed well inside its time-out: the loop took at most 1006 s of its 60
+minutes, the model 174 s of 20, the line 102 s of 15, tdclin 73 s of 15 and a TDC sample 19 s of 10
+minutes.

@@ -83,10 +83,21 @@ code and the old logic judged a cycle with a sixteenth of the previous code in i
 made the bang-bang excursions a little larger. With attempt 4 the judged cycle holds no old code,
 and at ff_cold and 75 MHz, where one LSB is 47.6 ps of eight-period error against a 40 ps
 modulation, the fine gear tracked only 61 % of an LSB at 0.5 MHz. bw_mhz at 40 ps fell from 3.27 to
-1.68 MHz, and over nine lock paths (dac_preset 42 to 50) from 3.27 to 5.23 MHz to 1.63 to 3.22 MHz.
+1.68 MHz (`python3 sim/model.py --corner ff_cold`, model), and over nine lock paths (dac_preset 42 to 50) from 3.27 to 5.23 MHz to 1.63 to 3.22 MHz.
 The figures at 60 ps and at 100 MHz moved by less than 0.1 MHz.
 
 The fine step is ki_fine sixteenths of a code, set from the slope count so that it is about 21 ps
 everywhere. Where one LSB is much larger than that, a decision moves the code only every second or
 third time, and a modulation smaller than an LSB is tracked poorly. ki_fine therefore has a floor of
 10, which only acts where an LSB exceeds about 34 ps: ff_cold and ss_cold at 75 MHz (7 and 8 before).
+
+## Stretch jitter at ff_hot
+
+In the clean-clone CI run of 31c0c9b (transistors, extracted TDC) ff_hot gives dj_pp_ps = 44.19 ps,
+over the 40 ps stretch row. The figure comes from cycle 83, the cycle of the 300 ps phase step, which
+measure.py counts because the error has settled one cycle later. Its last period is 1287.4 ps, 37 ps
+longer than the others, because the ring starts cycle 84 23.7 ps early at code 52, which gives 0 to
+18 ps in the dither before the step. That is about a tenth of the step cycle's −304.6 ps, the share
+that the injection carries from one cycle into the next (`make inject` above). The locked cycles
+before the step spread by at most 24 ps. A stronger injection, which also resets the ring's other
+half, would take it out. No attempt has been made yet.
