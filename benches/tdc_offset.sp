@@ -1,6 +1,6 @@
 * tdc_offset: centre flop threshold of the TDC before and after its 4-bit trim search, one mismatch sample
 * defaults, before the header so that --param overrides them
-.param it=35u skew=0 trim=8 clear_at=0.3n shift=0
+.param core=1 code=64 it=35u skew=0 trim=8 clear_at=0.3n shift=0 edge=100p
 .param state_vtn=0 state_vtp=0
 .param state_b0=0 state_b1=0 state_b2=0 state_b3=0 state_b4=0 state_b5=0 state_b6=0 state_b7=0 state_b8=0
 .param state_qb0=0 state_qb1=0 state_qb2=0 state_qb3=0 state_qb4=0 state_qb5=0 state_qb6=0 state_qb7=0 state_qb8=0
@@ -17,30 +17,21 @@
 .func low_when(value, index) {vdd - bit(value, index)}
 
 Vlogic vdd 0 {vdd}
-Vtdc vddt 0 {vdd}
+Vanalog vdda 0 {vdd}
 
-* tap bias at the corner's lock current, as the DAC's replica makes it
-Itn vdd vtn {it}
-XDn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as XMtn of the DAC
-Itp vtp 0 {it}
-XDp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XMtp
-Cvtn vtn 0 2f
-Cvtp vtp 0 2f
+* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 4 ns and the stop the
+* skew later (negative: the stop first). Each conversion is its own transient from the state the
+* clear leaves, so a threshold search can't depend on the order of its trials. The clear is a
+* source of its own in series with the stop, so that a restored conversion (below) can move it
+* beyond its end.
+Vstart start_src 0 pwl(0 0 {4n-shift} 0 {4n-shift+edge} {vdd})
+Vclear stop_src stop_edge pulse(0 {vdd} {clear_at} {edge} {edge} 420p 1)
+Vstop stop_edge 0 pwl(0 0 {4n-shift+skew} 0 {4n-shift+skew+edge} {vdd})
 
-* A stop alone at 0.3 ns clears every flop to zero, then the start comes at 4 ns and the stop
-* skew later (negative: the stop first). The stop path resets slowly (about 1.7 ns after the clear at
-* ss_cold), so the start waits until the flops' clock has been low for a while even at the earliest stop. Each conversion is its own transient from
-* the state the clear leaves, so a threshold search can't depend on the order of its trials.
-* Back-to-back conversions, where each flop starts from its last reading, are the closed loop's.
-* The clear is a source of its own in series with the stop, so that a restored conversion (below)
-* can move it beyond its end.
-Vstart start_src 0 pwl(0 0 {4n-shift} 0 {4.08n-shift} {vdd})
-Vclear stop_src stop_edge pulse(0 {vdd} {clear_at} 80p 80p 420p 1)
-Vstop stop_edge 0 pwl(0 0 {4n-shift+skew} 0 {4.08n-shift+skew} {vdd})
-Rstart start_src start_a 50
-Rstop stop_src stop_a 50
-Xbstart start_a 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
-Xbstop stop_a 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
+* start, stop and tap bias: the core's calibration path (tdc_offset_core.spice), or the TDC alone
+* (tdc_offset_alone.spice), as sim/tdc.py chooses
+.include "front.spice"
+
 Cstart start 0 4f   $ wire from refbuf
 Cstop stop 0 4f
 
@@ -54,7 +45,7 @@ Xt1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
 Xt2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
 Xt3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 
-Xtdc start stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vddt 0 tdc
+Xtdc start stop trim0 trim1 trim2 trim3 vtn vtp q0 q1 q2 q3 q4 q5 q6 q7 q8 vdda 0 tdc
 
 * logic inputs
 Cq0 q0 0 2f
@@ -88,16 +79,25 @@ Cq8 q8 0 2f
 .ic v(xtdc.xflop8_b)={state_b8} v(xtdc.xflop8_qb)={state_qb8}
 
 .csparam vdd_level={vdd}
+.csparam edge_time={edge}
+.csparam core_path={core}
 
 .control
-set kept = ( start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 xtdc.tap5 xtdc.tap6 xtdc.clk xtdc.xflop4_x )
+* skews between the ref nodes on the core's path, else at the TDC's ports
+set skew_start = start
+set skew_stop = stop
+if core_path = 1
+  set skew_start = xrefa.ref
+  set skew_stop = xrefb.ref
+end
+set kept = ( $skew_start $skew_stop start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 xtdc.tap5 xtdc.tap6 xtdc.clk xtdc.xflop4_x )
 set state_nodes = ( vtn vtp xtdc.xflop0_b xtdc.xflop1_b xtdc.xflop2_b xtdc.xflop3_b xtdc.xflop4_b xtdc.xflop5_b xtdc.xflop6_b xtdc.xflop7_b xtdc.xflop8_b xtdc.xflop0_qb xtdc.xflop1_qb xtdc.xflop2_qb xtdc.xflop3_qb xtdc.xflop4_qb xtdc.xflop5_qb xtdc.xflop6_qb xtdc.xflop7_qb xtdc.xflop8_qb )
 set state_params = ( state_vtn state_vtp state_b0 state_b1 state_b2 state_b3 state_b4 state_b5 state_b6 state_b7 state_b8 state_qb0 state_qb1 state_qb2 state_qb3 state_qb4 state_qb5 state_qb6 state_qb7 state_qb8 )
 let half = 0.5 * vdd_level
 
 * Every conversion is one short transient, and the run keeps its mismatch across alterparam,
-* reset and alter. The skew asked for is the skew at the TDC's ports, so each conversion corrects the
-* source by what the two buffers added in the one before. Values that must outlive a
+* reset and alter. The skew asked for is the skew at those nodes, so each conversion corrects the
+* source by what the two input buffers added in the one before. Values that must outlive a
 * transient live in vectors made before the first one.
 
 * held nodes at the operating point, for the first conversion's .ic
@@ -127,8 +127,8 @@ destroy all
 let none = 1e6
 let x_level = 0.7 * vdd_level
 let guide_margin_ps = 2
-let target_trim_ps = 2
-let target_raw_ps = 6
+let target_trim_ps = 3
+let target_raw_ps = 10
 let first_step_ps = 8
 let most_steps = 12
 let buffers_ps = vector(2) * 0
@@ -245,7 +245,7 @@ while search < 3
     if restored & loaded
       let stop_wave = vector(6) * 0
       let stop_wave[2] = 4e-9 - shift + source
-      let stop_wave[4] = 4.08e-9 - shift + source
+      let stop_wave[4] = 4e-9 - shift + source + edge_time
       let stop_wave[5] = vdd_level
       alter @vstop[pwl] = stop_wave
       foreach bit 0 1 2 3
@@ -281,8 +281,8 @@ while search < 3
 
     * read as the logic does, half a reference period after the stop
     let stop_rise = 2 - restored
-    meas tran t_start when v(start)=half rise=1
-    meas tran t_stop when v(stop)=half rise=$&stop_rise
+    meas tran t_start when v($skew_start)=half rise=1
+    meas tran t_stop when v($skew_stop)=half rise=$&stop_rise
     meas tran t_clock when v(xtdc.clk)=half rise=last
     meas tran t_tap5 when v(xtdc.tap5)=half rise=1
     meas tran t_tap6 when v(xtdc.tap6)=half rise=1

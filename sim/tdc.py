@@ -13,10 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
 
 OFFSET_DECK = "benches/tdc_offset.sp"
+OFFSET_FRONTS = {True: "benches/tdc_offset_core.spice", False: "benches/tdc_offset_alone.spice"}
 LINEARITY_DECK = "benches/tdc_linearity.sp"
 
-# Tap current (uA) of the DAC's replica at the lock code for a 100 MHz reference (tt 83, ss_hot 25,
-# ss_cold 28, ff_cold 66, ff_hot 52 from sim/model.py), by make tdc_lock_current at each corner.
+# DAC code at lock for a 100 MHz reference (from sim/model.py at each corner), which the offset deck
+# sets on the core's path, and the tap current of the DAC's replica there (make tdc_lock_current),
+# which biases the TDC alone.
+LOCK_CODES = {"tt": 83, "ss_hot": 25, "ss_cold": 28, "ff_cold": 66, "ff_hot": 52}
 LOCK_CURRENTS_UA = {"tt": 40.5, "ss_hot": 21.8, "ss_cold": 24.0, "ff_cold": 50.2, "ff_hot": 41.3}
 
 FLOPS = 8
@@ -114,6 +117,8 @@ def trim_search(conversions):
 
 
 def offset_figures(conversions):
+    """Offsets before and after the trim search. A search that ends on code 0 or 15 is a failed
+    calibration (the logic's cal_fail), so such a sample has trim_rail 1 and no trimmed offset."""
     code = trim_search(conversions)
     raw = threshold(conversions, 4, MID_CODE)
     below, above = bracket(conversions, 4, code)
@@ -122,10 +127,12 @@ def offset_figures(conversions):
     if not taps:
         raise TdcError(f"no tap delay at trim {code}")
     tap = sum(taps) / len(taps)
-    # A search that ended on a rail leaves the threshold outside the fine bracket, and the
-    # bracket width then shows how coarse the figure is.
-    return {"offset_raw_ps": abs(raw), "offset_trim_ps": abs(trimmed), "trim_code": code, "tap_ps": tap,
-            "threshold_raw_ps": raw, "threshold_trim_ps": trimmed, "trim_bracket_ps": above - below}
+    rail = int(code in (0, 2 ** TRIM_BITS - 1))
+    figures = {"offset_raw_ps": abs(raw), "offset_trim_ps": abs(trimmed), "trim_code": code, "trim_rail": rail,
+               "tap_ps": tap, "threshold_raw_ps": raw, "threshold_trim_ps": trimmed, "trim_bracket_ps": above - below}
+    if rail:
+        del figures["offset_trim_ps"]
+    return figures
 
 
 def linearity_figures(conversions, widest_ps=None):
@@ -149,10 +156,13 @@ def linearity_figures(conversions, widest_ps=None):
     return figures
 
 
-def lock_current(corner):
-    if corner not in LOCK_CURRENTS_UA:
-        raise TdcError(f"no lock current for corner {corner}")
-    return LOCK_CURRENTS_UA[corner]
+def bias(corner, core=True):
+    """Parameters of a deck at the corner: the DAC's lock code on the core's path, else the tap current."""
+    if corner not in LOCK_CODES:
+        raise TdcError(f"no lock code for corner {corner}")
+    if core:
+        return [("core", 1), ("code", LOCK_CODES[corner])]
+    return [("core", 0), ("it", f"{LOCK_CURRENTS_UA[corner]}u")]
 
 
 # The offset deck names the flops' inner nodes as the extraction does (xtdc.xflop4_b).
@@ -174,8 +184,9 @@ def flop_nodes_for(deck_text, netlist_text):
     raise TdcError(f"the TDC netlist lacks flop nodes that the offset deck restores: {', '.join(missing)}")
 
 
-def simulate(deck, corner, folder, seed):
-    prepared = run.prepare(deck, corner, folder, seed, [("it", f"{lock_current(corner)}u")])
+def simulate(deck, corner, folder, seed, core):
+    prepared = run.prepare(deck, corner, folder, seed, bias(corner, core))
+    (folder / "front.spice").write_text((run.ROOT / OFFSET_FRONTS[core]).read_text())
     prepared.write_text(flop_nodes_for(prepared.read_text(), (folder / "design.spice").read_text()))
     return run.simulate(prepared, folder)
 
@@ -185,6 +196,8 @@ def main():
     parser.add_argument("bench", choices=["offset", "linearity"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, help="mismatch seed outside sign-off")
+    parser.add_argument("--alone", action="store_true",
+                        help="the offset of the TDC alone, its ports driven by buffers and its taps by a current")
     parser.add_argument("--log", help="measure an existing ngspice log instead of simulating")
     parser.add_argument("--out", help="run folder (default build/runs/tdc/BENCH_CORNER)")
     args = parser.parse_args()
@@ -196,7 +209,7 @@ def main():
         else:
             folder = Path(os.environ["SIGNOFF_DIR"]) / args.bench if "SIGNOFF_DIR" in os.environ else \
                 Path(args.out or run.ROOT / "build" / "runs" / "tdc" / f"{args.bench}_{args.corner}")
-            text, cpu = simulate(deck, args.corner, folder, args.seed)
+            text, cpu = simulate(deck, args.corner, folder, args.seed, args.bench == "offset" and not args.alone)
         conversions = parse(text)
         figures = offset_figures(conversions) if args.bench == "offset" \
             else linearity_figures(conversions, LINEARITY_BRACKET_PS)

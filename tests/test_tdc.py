@@ -28,8 +28,24 @@ def test_offset_known_answer():
     assert figures["offset_raw_ps"] == pytest.approx(13.0, abs=0.01)
     assert figures["offset_trim_ps"] == pytest.approx(6.0, abs=0.01)
     assert figures["trim_code"] == 5
+    assert figures["trim_rail"] == 0
     assert figures["tap_ps"] == pytest.approx(101.0, abs=0.01)
     assert figures["trim_bracket_ps"] == pytest.approx(1.0, abs=0.01)
+
+
+# A search on either rail is a failed calibration, and the sample has no trimmed offset
+@pytest.mark.parametrize("case, code, trimmed, raw", [
+    ("tdc_offset_rail_low.log", 0, 25.0, 80.0),
+    ("tdc_offset_rail_high.log", 15, -30.0, -90.0),
+])
+def test_offset_search_on_a_rail(case, code, trimmed, raw):
+    figures = tdc.offset_figures(conversions(case))
+    assert figures["trim_code"] == code
+    assert figures["trim_rail"] == 1
+    assert "offset_trim_ps" not in figures
+    assert figures["threshold_trim_ps"] == pytest.approx(trimmed, abs=0.01)
+    assert figures["threshold_raw_ps"] == pytest.approx(raw, abs=0.01)
+    assert figures["offset_raw_ps"] == pytest.approx(abs(raw), abs=0.01)
 
 
 # tdc_offset_repeated_trial.log: the first conversion reads one at +8.2 ps, so it is a raw point and the
@@ -72,6 +88,15 @@ def test_offset_from_the_command_line():
     assert done.returncode == 0, done.stderr
     assert "offset_trim_ps = 6.00" in done.stdout
     assert "trim_code = 5" in done.stdout
+    assert "trim_rail = 0" in done.stdout
+
+
+def test_rail_from_the_command_line():
+    done = subprocess.run([sys.executable, str(SCRIPT), "offset", "--log", str(CASES / "tdc_offset_rail_low.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "trim_rail = 1" in done.stdout
+    assert "offset_trim_ps" not in done.stdout
 
 
 # thresholds -350 -220 -90 -20 50 120 220 350 ps, and the same widths in reverse order
@@ -166,4 +191,9 @@ def test_bad_linearity_run_fails(case, message):
 
 def test_unknown_corner_fails():
     with pytest.raises(tdc.TdcError, match="nokit"):
-        tdc.lock_current("nokit")
+        tdc.bias("nokit")
+
+
+def test_core_path_takes_the_lock_code_and_the_tdc_alone_the_current():
+    assert tdc.bias("ss_cold") == [("core", 1), ("code", 28)]
+    assert tdc.bias("ss_cold", core=False) == [("core", 0), ("it", "24.0u")]
