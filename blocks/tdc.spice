@@ -34,9 +34,9 @@ XP3 tail_p vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * Positive-edge TSPC flop with a static output inverter
 .subckt tdc_tspc d clk q vdd vss
 * stage one, follows d while clk is low
-XA1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, light load on the tap
+XA1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ the input pair senses a slow starved edge, so its mismatch is the centre flop's largest
 XA2 x clk a vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
-XA3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XA3 x d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 3x minimum, as the nmos mismatch is twice the pmos one at minimum size
 
 * stage two, precharged while clk is low
 XB1 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
@@ -78,12 +78,14 @@ Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
 * trim load on the centre tap
 * PMOS gate capacitors with the gate on the tap and source and drain on the bit.
 * A high bit inverts the channel for the whole rising edge up to vdd - Vt, a low
-* bit leaves only overlap and depletion charge. The bits are weighted by length
-* at one width, which keeps the overlap part of the idle load to four devices.
-XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ LSB, 8 to 12 ps at the lock currents
-XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ MSB, range about 1.1 taps, wide enough for the threshold's spread over corners and mismatch
+* bit leaves only overlap and depletion charge. The bits are weighted by width at
+* one length, so each bit's overlap is weighted with its channel and the carry
+* from 7 to 8 adds one LSB. Weighted by length, the three lower bits' overlaps
+* outweighed the MSB and that carry took 4 to 10 ps off the cell.
+XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ LSB, 8 to 14 ps at the lock currents
+XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.36 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=2 mult=2 $ MSB, two fingers; range about 0.9 taps
 
 * stop delay
 * Four replica cells, each loaded as a tap is by a flop's input and its wire, stand in
@@ -96,17 +98,17 @@ Xrep1 stop rep1 rep_mid1 vtn vtp vdd vss tdc_cell
 Xrep2 rep1 rep2 rep_mid2 vtn vtp vdd vss tdc_cell
 Xrep3 rep2 rep3 rep_mid3 vtn vtp vdd vss tdc_cell
 Xrep4 rep3 rep rep_mid4 vtn vtp vdd vss tdc_cell
-XLp1 vdd rep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA1 of a flop
-XLn1 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XA3 of a flop
-XLp2 vdd rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLn2 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLp3 vdd rep3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLn3 vss rep3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLp1 vdd rep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as XA1 of a flop
+XLn1 vss rep1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ as XA3 of a flop
+XLp2 vdd rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XLn2 vss rep2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
+XLp3 vdd rep3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XLn3 vss rep3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1
 
 * clock buffer
 XK1 clk_b rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ only resets clk_b
-XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ switch, as wide as the centre cell's for 8 I_t
-XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8 mult=8 $ 8 I_t
+XK2 clk_b rep clk_tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ switch, as wide as the centre cell's
+XK5 clk_tail vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=5 mult=5 $ 5 I_t, the share of the stop delay that centres the trim at every corner
 XCclk vss clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ gate capacitor, about 1 fF
 XK3 clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=2 mult=2 $ nine flop clocks, about 35 fF
 XK4 clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 m=2 mult=2

@@ -263,9 +263,12 @@ CENTRE_UNITS = 16
 SWITCH_N = 0.84
 SWITCH_P = 1.68
 CENTRE_SWITCH_N = 1.68
-TRIM_WIDTH = 0.84
-TRIM_LENGTHS = (0.3, 0.6, 1.2, 2.4)
-CLOCK_UNITS = 8
+TRIM_LENGTH = 0.36
+TRIM_WIDTHS = (0.84, 1.68, 3.36, 6.72)
+TRIM_FINGER = 3.36
+FLOP_INPUT_N = 1.26
+FLOP_INPUT_P = 0.84
+CLOCK_UNITS = 5
 REPLICAS = 4
 CLOCK_SWITCH = 1.68
 CLOCK_CAP = (0.42, 0.25)
@@ -298,7 +301,7 @@ def tap_cell(name, centre):
 def flop_cell():
     cell = Cell("tdc_tspc", ROW_B, B_SLOTS, local=("a", "b", "c"))
 
-    x = cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "x"])
+    x = cell.device("n", EDGE, FLOP_INPUT_N, 0.15, ["vss", "d", "x"])
     x = cell.device("n", x, DECISION_WIDTH, 0.15, ["y", "x", "b", "clk", "vss"])
     x = cell.device("n", x, 0.63, 0.15, ["vss", "y", "c", "clk", "qb"])
     x = cell.device("n", x, 0.84, 0.15, ["b", "yb", "y"])
@@ -306,7 +309,7 @@ def flop_cell():
     # keeper inverter and output inverter share one nmos diffusion
     cell.device("n", x, 0.42, 0.15, ["yb", "y", "vss", "qb", "q"])
 
-    x = cell.fitted("p", EDGE, 0.42, 0.15, ["vdd", "d", "a"])
+    x = cell.fitted("p", EDGE, FLOP_INPUT_P, 0.15, ["vdd", "d", "a"])
     x = cell.fitted("p", x, 0.63, 0.15, ["a", "clk", "x"])
     x = cell.fitted("p", x, 0.63, 0.15, ["y", "clk", "vdd", "y", "qb"])
     x = cell.fitted("p", x, 0.42, 0.15, ["yb", "y", "vdd"])
@@ -317,16 +320,18 @@ def flop_cell():
 def trim_cell():
     cell = Cell("tdc_trim", ROW_A, {"tap": 0, "vtn": 1, "vtp": 3}, local=[f"trim{bit}" for bit in range(4)])
     x = EDGE
-    for bit, length in enumerate(TRIM_LENGTHS):
-        x = cell.device("p", x, TRIM_WIDTH, length, [f"trim{bit}", "tap", f"trim{bit}"])
+    for bit, width in enumerate(TRIM_WIDTHS):
+        fingers = max(1, round(width / TRIM_FINGER))
+        nets = [f"trim{bit}"] + ["tap", f"trim{bit}"] * fingers
+        x = cell.device("p", x, width / fingers, TRIM_LENGTH, nets)
     return cell.finish(BIAS_EDGES | {("tap", "left"), ("tap", "right")})
 
 
 def load_cell():
     """A flop's input pair with its drains on the rails, the load on each inner replica stage."""
     cell = Cell("tdc_stop_load", ROW_B, {"d": 0})
-    cell.device("n", EDGE, 0.42, 0.15, ["vss", "d", "vss"])
-    cell.fitted("p", EDGE, 0.42, 0.15, ["vdd", "d", "vdd"])
+    cell.device("n", EDGE, FLOP_INPUT_N, 0.15, ["vss", "d", "vss"])
+    cell.fitted("p", EDGE, FLOP_INPUT_P, 0.15, ["vdd", "d", "vdd"])
     return cell.finish({("d", "left")})
 
 
