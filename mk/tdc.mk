@@ -14,11 +14,16 @@ tdc_transfer: tdc_extract
 tdc_offset: tdc_extract
 	python3 sim/run.py benches/tdc_transfer.sp --corner $(CORNER) --param step=5p --out $(TDC_RUNS)/offset_$(CORNER)
 
-.PHONY: tdc tdclin tdc_lock_current
+.PHONY: tdc tdc_alone tdclin tdc_lock_current
 
-# 20 mismatch samples at one corner on the extraction, each one ngspice run with its own trim search
+# 20 mismatch samples at one corner on the extraction, each one ngspice run with its own trim search,
+# on the core's calibration path (the models configuration's bench) or the TDC alone (the drawn
+# block's own)
 tdc: tdc_gds
-	signoff sim signoff/tutvane_tdc.toml tdc --corner $(CORNER) --samples 20 --out $(TDC_RUNS)/offset20_$(CORNER)
+	signoff sim signoff/tutvane.toml tdc --corner $(CORNER) --samples 20 --out $(TDC_RUNS)/offset20_$(CORNER)
+
+tdc_alone: tdc_gds
+	signoff sim signoff/tutvane_tdc.toml tdc --corner $(CORNER) --samples 20 --out $(TDC_RUNS)/alone20_$(CORNER)
 
 tdclin: tdc_extract
 	$(PYTHON) sim/tdc.py linearity --corner $(CORNER) --out $(TDC_RUNS)/linearity_$(CORNER)

@@ -197,3 +197,17 @@ def test_unknown_corner_fails():
 def test_core_path_takes_the_lock_code_and_the_tdc_alone_the_current():
     assert tdc.bias("ss_cold") == [("core", 1), ("code", 28)]
     assert tdc.bias("ss_cold", core=False) == [("core", 0), ("it", "24.0u")]
+
+
+# The core's path drives start from one refbuf and stop from another and biases the taps from the
+# DAC; the TDC alone has buffers and a current. Both give the deck its start, stop, vtn and vtp.
+def test_offset_front_ends():
+    core = (ROOT / tdc.OFFSET_FRONTS[True]).read_text()
+    alone = (ROOT / tdc.OFFSET_FRONTS[False]).read_text()
+    assert re.search(r"^Xrefa \S+ .* start \S+ \S+ vdda 0 refbuf$", core, re.M)
+    assert re.search(r"^Xrefb \S+ .* \S+ stop \S+ vdda 0 refbuf$", core, re.M)
+    assert re.search(r"^Xdac .* vtn vtp vdda 0 dac$", core, re.M)
+    assert "refbuf" not in alone and "Xdac" not in alone
+    assert re.search(r"^Xbstart .* start sky130_fd_sc_hd__buf_4$", alone, re.M)
+    assert re.search(r"^Itn vdda vtn \{it\}$", alone, re.M)
+    assert '.include "front.spice"' in (ROOT / tdc.OFFSET_DECK).read_text()

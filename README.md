@@ -137,7 +137,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make window`, `make div8_window`, `make inject`, `make inject_late`, `make refstop` | select window, injection at offsets and late, a reference that stops |
 | `make trim_search`, `make loop_zero`, `make refbuf_crossings` | the trim search on the calibration path, the loop's zero, the crossings |
 | `make tdc_tap`, `make tdc_transfer`, `make tdc_window`, `make tdc_offset` | TDC tap, transfer, window and centre threshold |
-| `make tdc`, `make tdclin`, `make tdc_lock_current` | TDC offset over 20 mismatch samples with the trim search, its step, DNL and INL, and the tap current at the lock code |
+| `make tdc`, `make tdc_alone`, `make tdclin`, `make tdc_lock_current` | TDC offset over 20 mismatch samples with the trim search on the core's calibration path and for the TDC alone, its step, DNL and INL, and the tap current at the lock code |
 | `make tdc_gds`, `make tdc_extract`, `make tdc_png` | the TDC's layout, its extraction, and the layout picture |
 | `make gate`, `make gate_load`, `make gate_reset` | clock gate at 16 phases, the ring's load with the gate open and shut, reset |
 | `make cosim_smoke` | the logic in d_cosim against a scripted TDC code |

@@ -2,9 +2,14 @@
 
 ## Offset over mismatch
 
-benches/tdc_offset.sp holds the TDC alone with its taps biased by a diode pair at the corner's lock
-current, start and stop through 50 ohm and buf_4, and trim bits through inv_1 as in the core. One
-run is one mismatch sample, and every conversion in it is a short transient after alterparam and
+benches/tdc_offset.sp holds the TDC with one of two front ends, which sim/tdc.py copies in as
+front.spice. On the core's calibration path (tdc_offset_core.spice, the models configuration) two
+refbufs in calibration bring the start and the stop from two reference sources, and the DAC at the
+corner's lock code biases the taps (doc/notes/tdc_trim_rail.md). The TDC alone
+(tdc_offset_alone.spice, `--alone`, the drawn block's own configuration) has its taps biased by a
+diode pair at the corner's lock current and start and stop through 50 ohm and buf_4. Trim bits pass
+inv_1 as in the core, and the skew is taken between the two ref nodes on the core's path and at the
+TDC's ports alone. One run is one mismatch sample, and every conversion in it is a short transient after alterparam and
 reset, or after alter, which keep the run's mismatch. The first conversion starts from the operating
 point. A stop alone clears every flop, then the start comes at 4 ns and the stop a set skew later.
 The flops are read 5 ns after the stop, as the logic reads them.
@@ -27,8 +32,8 @@ The run makes three searches:
 | Search | Trim code | Conversions | Result |
 |---|---|---|---|
 | trim search (1) | 8, then MSB first | 4, one at zero skew a bit | trim_code |
-| q4 after trim (2) | the code found | 2 to 4, 6 from a rail | threshold_trim_ps, to 2 ps |
-| q4 before trim (0) | 8 | 1 to 4, with a first conversion that is no trial | threshold_raw_ps, to 6 ps |
+| q4 after trim (2) | the code found | 2 to 4, 6 from a rail | threshold_trim_ps, to 4 ps |
+| q4 before trim (0) | 8 | 1 to 4, with a first conversion that is no trial | threshold_raw_ps, to 16 ps |
 
 A threshold is the start-to-stop time at the ports (positive: the stop later) at which the flop
 turns to one, so zero error is a skew of zero. The centre flop turns when its first stage x starts

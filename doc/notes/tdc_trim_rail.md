@@ -45,3 +45,60 @@ The centre cell's delay is not monotonic in the code. The carry from 7 to 8 lowe
 ss_cold and by 10 ps at ff_hot (build/explore/me/p16_C), because the bits are weighted by length at
 one width and each device adds its own overlap, so the three lower bits together load the tap more
 than the MSB.
+
+## Fix
+
+The threshold at code 8 moved with the corner because the stop path's clock inverter carried a share
+of the stop delay that followed the taps less than the start line did. We centred it with the
+clock inverter's starve pair, widened the trim range, and widened the flop input pair.
+
+| Change | Before | After |
+|---|---|---|
+| Clock inverter's starve pair XK5 | 8 I_t | 5 I_t |
+| Trim bits | W 0.84, L 0.3, 0.6, 1.2, 2.4 | L 0.36, W 0.84, 1.68, 3.36, 2 x 3.36 |
+| Flop input pair XA3, XA1, and the replica loads | 0.42, 0.42 | 1.26, 0.84 |
+
+Attempt 1 searched the clock inverter's units at the old trim, nominal devices, on the core's path
+(`build/explore/me/var.py`, run folders build/explore/me/NAME). The raw threshold at code 8, ps:
+
+| Variant | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| committed (8 units) | +8.2 | +42.9 | +54.2 | −7.2 | −21.1 |
+| 6 units | −14.4 | +14.1 | +19.3 | −25.2 | −34.6 |
+| 5 units | −29.6 | −11.5 | −14.4 | −37.1 | −45.7 |
+| 4 units | −51.9 | −60.4 | −66.4 | −56.9 | −72.1 |
+| 4 units, trim lengths x1.5 | −13.5 | +13.0 | +20.4 | −31.4 | −41.1 |
+| 5 units, trim lengths x1.3 | −1.3 | +30.2 | +37.0 | −21.9 | −31.2 |
+| 5 units, trim lengths x1.5 | +13.8 | +57.6 | +67.9 | −7.8 | −20.9 |
+
+Fewer units make the clock inverter follow the taps more closely, but the threshold then sits low at
+every corner, and a longer trim raises the slow corners about three times as much as the fast ones.
+At 4 units and trim lengths x1.5, 10 samples at ss_cold gave a raw sigma of 33 ps and a trimmed
+offset of −18.7 ps, one step of 18 ps, so neither was kept. A wider XK2 (two fingers) lowered the
+threshold by another 20 to 30 ps, and half the centre cell's first-stage units raised it by 2 to 6 ps.
+
+The kept set (c1k5) puts the raw threshold at code 8 at −3.7, +4.7, +27.9, −12.4 and −25.4 ps and
+the search at codes 8, 6, 5, 9 and 10, with a trim step of 8.7, 13.8, 13.4, 7.5 and 8.3 ps. Twenty
+seeds a corner on the core's path (seeds 1 to 20 of sim/corner.py, build/explore/me/c1k5):
+
+| Corner | Trim codes | Searches on a rail | Raw sigma (ps) | Nearest rail (sigma) | Largest offset after trim (ps) |
+|---|---|---|---|---|---|
+| tt | 4 to 10 | 0 | 11.7 | 4.9 | 9.7 |
+| ss_hot | 4 to 10 | 0 | 17.2 | 5.6 | 12.9 |
+| ss_cold | 3 to 8 | 0 | 17.8 | 4.0 | 12.5 |
+| ff_cold | 4 to 11 | 0 | 10.7 | 4.0 | 7.4 |
+| ff_hot | 8 to 12 | 0 | 9.1 | 3.8 | 10.6 |
+
+The nearest rail is (7 x step − |mean threshold at code 8|) over the sigma, since the search ends on
+a rail when the threshold lies more than seven steps from code 8.
+
+## The trim's carry
+
+With the bits driven by ideal sources the steps of the trimmed cell are 9.6 to 11.4 ps at tt on the
+schematic (build/explore/me/p16id_tt). Through the core's inv_1 they are 8.6, 7.2, 10.4, 1.5, 11.4,
+10.0, 11.7, −12.4 and so on (p16sch_tt), the same for width and length weighting. The charge that a
+high bit's channel gives up as the tap rises lifts the bit line through the inverter's output
+resistance, so a wide bit loses part of its weight, and the code 7 to 8 carry is negative at every
+corner. Near that carry the search can keep a code one step from the best, and the largest offset
+after trim above stayed within 13 ps. A decoupling capacitor on each bit inside the TDC, about eight
+times its trim device's gate, would make the steps even, and is not built yet.
