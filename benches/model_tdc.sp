@@ -11,9 +11,11 @@
 * it, and the code above the last trial that read q4 high is the code at which the search turns.
 * The first calibration conversion is not read, because at ff_hot it read trim 8 low where the
 * same conversion later in the run read it high.
-* They run at cal_period, which only has to let the start latch clear, q settle and the next
-* trial reach the trim load before the next edge, to keep the run short.
-.param period=5n cal_period=3n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
+* They run at cal_period, which only has to let the start latch clear, q settle, the line reset and
+* the next trial reach the trim load before the next edge, to keep the run short. The centre tap
+* falls 2.1 ns after the start at ss_cold, so a 3 ns period left it high at the next edge and every
+* trial read one.
+.param period=5n cal_period=5n edge=100p ring_period=1.25n late=50p lead=300p trail=300p
 .param c0={vdd*(code-2*floor(code/2))}
 .param c1={vdd*(floor(code/2)-2*floor(code/4))}
 .param c2={vdd*(floor(code/4)-2*floor(code/8))}
