@@ -748,11 +748,11 @@ the lesser faults of that reading, and E15 is a margin that the noise budget sho
        ss_hot and ss_cold, and the DAC inside its share.
      - band_high at every corner once the loads are estimated.
    * - E5
-     - Trim codes at ss_cold span 0 to 6 over 20 samples, and a search that ends on code 0 or 15 is a
-       cal_fail that the TDC bench reported as a pass.
+     - Under mismatch the trim search ended on code 0 at ss_hot on the core's calibration path, with
+       the nominal code three above the low rail at the slow corners.
      - misses a row
-     - Open. Wider first-stage and clock switches, the nominal code near mid-range, a row on the rail.
-     - Not built yet: row tdc_trim_inside (on signoff/pending).
+     - Clock inverter at 5 I_t centres the code; trim weighted by width, 25 % wider.
+     - Row tdc_trim_inside (the tdc bench, on the core's calibration path).
    * - E6
      - The half-cycle path from the falling-edge capture to the rising-edge registers has 0.001 ns in
        the structural look, with no derate, an ideal 50 % clock and no clock tree.
@@ -781,8 +781,9 @@ the lesser faults of that reading, and E15 is a margin that the noise budget sho
      - The TDC benches bias the taps from a typed-in table of currents, so a change in the DAC never
        reaches the TDC rows.
      - degrades margin
-     - Open. The DAC block itself in the TDC benches at the corner's lock code.
-     - Not built yet.
+     - Open. The offset bench biases the taps from the DAC at the lock code, the linearity bench
+       still from the table.
+     - Not built yet for the linearity bench.
    * - E11
      - dj_pp_ps starts its window where the code first settles, so an early locked cycle with a 3-LSB
        excursion drops out, and the step's own cycle is counted.
