@@ -706,8 +706,9 @@ Cases from the reading of the drawn-TDC landing
 -----------------------------------------------
 
 Three reviewers read the landed design, each hunting one kind of fault, and one more read the changed
-plan. E1 to E12 are still open, and each waits for the part named in its last column. E13 and E14 are
-the lesser faults of that reading, and E15 is a margin that the noise budget showed afterwards.
+plan. E5 is closed. E1 to E4 and E6 to E12 are still open, and each waits for the part named in its
+last column. E13 and E14 are the lesser faults of that reading, and E15 is a margin that the noise
+budget showed afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -748,11 +749,11 @@ the lesser faults of that reading, and E15 is a margin that the noise budget sho
        ss_hot and ss_cold, and the DAC inside its share.
      - band_high at every corner once the loads are estimated.
    * - E5
-     - Under mismatch the trim search ended on code 0 at ss_hot on the core's calibration path, with
-       the nominal code three above the low rail at the slow corners.
+     - Under mismatch the trim search ended on code 0 at ss_hot, the nominal code three above the
+       low rail.
      - misses a row
-     - Clock inverter at 5 I_t centres the code; trim weighted by width, 25 % wider.
-     - Row tdc_trim_inside (the tdc bench, on the core's calibration path).
+     - Clock buffer at 5 I_t centres the code; trim weighted by width.
+     - Row tdc_trim_inside, on the core's calibration path.
    * - E6
      - The half-cycle path from the falling-edge capture to the rising-edge registers has 0.001 ns in
        the structural look, with no derate, an ideal 50 % clock and no clock tree.

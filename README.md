@@ -26,7 +26,7 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 902be16 (`.ci/run`, empty HOME, eight
+Every figure below comes from the clean-clone CI run of commit afce2f4 (`.ci/run`, empty HOME, eight
 cores). "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
 estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
 logic, fitted to the block benches at the corner. "Estimate" is the noise budget, which folds simulated
@@ -39,25 +39,25 @@ not built yet are listed with their reasons in `signoff/pending`, which CI print
 | Band union high, MHz (at least 800) | 1170.3 | 893.5 | 911.1 | 1527.5 | 1367.1 | the same |
 | Narrowest overlap of adjacent bands, % (at least 15) | 45.1 | 32.2 | 44.1 | 55.2 | 50.5 | the same |
 | Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `gate` |
-| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 5.57, 4.05 | 6.63, 4.06 | 5.89, 4.24 | 7.90, 5.35 | 4.36, 3.36 | model, `model` |
-| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.21, 3.53 | 6.20, 3.80 | 5.71, 4.06 | 5.18, 3.41 | 5.10, 3.70 | the same |
-| Peaking, dB (at most 1.5) | 0.58 | 0.69 | 0.53 | 0.59 | 0.41 | the same |
-| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.654, 0.491 | 0.547, 0.411 | 0.601, 0.431 | 0.601, 0.561 | 0.761, 0.551 | the same |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 5.93, 4.05 | 6.37, 3.99 | 5.35, 4.22 | 8.66, 5.35 | 4.48, 3.30 | model, `model` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.08, 3.49 | 5.87, 3.98 | 5.74, 4.07 | 4.96, 3.41 | 5.06, 3.70 | the same |
+| Peaking, dB (at most 1.5) | 0.58 | 0.65 | 0.67 | 0.50 | 0.57 | the same |
+| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.734, 0.541 | 0.641, 0.471 | 0.601, 0.431 | 0.601, 0.611 | 0.774, 0.551 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
 | Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `loop` |
-| Deterministic jitter, ps (at most 60, stretch 40) | 24.97 | 21.73 | 26.20 | 24.32 | 24.16 | the same |
-| Model against transistors after a 300 ps step, % (at most 20) | 3.6 | 5.9 | 8.4 | 7.8 | 7.2 | the same |
-| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.33 | 3.40 | 3.39 | 6.72 | 6.27 | the same |
-| Lock declared at reference cycle | 67 | 56 | 59 | 64 | 73 | the same |
-| Trim searched on the core | 8 | 5 | 3 | 9 | 12 | the same |
+| Deterministic jitter, ps (at most 60, stretch 40) | 26.37 | 32.53 | 27.47 | 25.35 | 38.26 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 7.9 | 5.7 | 8.2 | 8.1 | 11.4 | the same |
+| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.34 | 3.41 | 3.40 | 6.73 | 6.28 | the same |
+| Lock declared at reference cycle | 67 | 58 | 76 | 70 | 73 | the same |
+| Trim searched on the core | 9 | 9 | 6 | 9 | 12 | the same |
 | Random jitter, 100 kHz to 50 MHz, ps rms (at most 12 at tt) | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 | estimate, `budget` |
 | The same, the line's starve, switch and multiplexer devices together, ps rms | 0.70 | 0.92 | 0.82 | 0.69 | 0.73 | the same |
 | The same, the DAC and its bias, ps rms | 7.00 | 7.11 | 9.35 | 10.49 | 9.06 | the same |
-| TDC offset after trim, largest of 20 samples, ps (at most 20) | 7.95 | 12.78 | 9.74 | 7.13 | 9.22 | extracted, `tdc` |
-| TDC offset before trim, largest of 20 samples, ps (reported) | 31.4 | 79.8 | 89.5 | 25.7 | 39.8 | the same |
-| Trim codes over the 20 samples | 3 to 10 | 1 to 9 | 0 to 6 | 4 to 12 | 5 to 14 | the same |
-| TDC step, ps (reported) | 112.39 | 156.58 | 166.38 | 87.65 | 91.24 | extracted, `tdclin` |
-| TDC DNL and INL, LSB (reported) | 0.65, 0.37 | 0.72, 0.42 | 0.76, 0.47 | 0.60, 0.38 | 0.54, 0.34 | the same |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 10.31 | 12.89 | 12.46 | 8.19 | 9.47 | extracted TDC, refbuf and DAC schematics, `tdc` |
+| TDC offset before trim, largest of 20 samples, ps (reported) | 31.7 | 34.6 | 51.5 | 35.1 | 43.9 | the same |
+| Trim codes over the 20 samples (1 to 14) | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 | the same |
+| TDC step, ps (reported) | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 | extracted, `tdclin` |
+| TDC DNL and INL, LSB (reported) | 0.54, 0.36 | 0.54, 0.39 | 0.68, 0.40 | 0.58, 0.37 | 0.45, 0.36 | the same |
 
 The logic's own figures have no analog corner:
 
@@ -70,15 +70,17 @@ The logic's own figures have no analog corner:
 | Worst hold slack, ff_n40C_1v95 with a 5 % derate, ns (at least 0) | 0.120 | the same |
 | Routing, DRC and antenna violations (0) | 0 | the same |
 | Power of the logic in lock at 100 MHz, tt, mW (reported) | 5.05 | the same, activity of 1000 locked cycles of the logic's testbench |
-| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.38 | `loop` and `flow` |
+| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.39 | `loop` and `flow` |
 
 The closed loop meets its rows at every corner, and its deterministic jitter meets the 40 ps stretch
 limit at every corner too, because the multiplexer returns to the ring only after a late reference's
 edge has left it (doc/notes/refbuf_late_edge_carry.md). The random-jitter estimate meets its row at tt
-with 5 ps to spare, and the DAC's bias sets almost all of it (doc/notes/budget.md). The TDC meets its
-trimmed offset in all 100 samples, though mismatch takes some trim searches to code 0 at ss_cold.
+with 5 ps to spare, and the DAC's bias sets almost all of it (doc/notes/budget.md). On the core's
+calibration path every one of the 100 TDC samples ends its trim search inside codes 1 to 14, on codes 3
+to 12, and the largest offset after trim is 12.89 ps (ss_hot). The nearest rail lies 3.4 sigma of the
+raw threshold from the corner's mean, at ff_cold (doc/notes/tdc_trim_rail.md).
 
-The whole IP draws 10.38 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
+The whole IP draws 10.39 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
 behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in lock
 (doc/notes/logic_power.md, attempt 2). The routed netlist agrees with the RTL in the logic's testbench
 (`make logic_routed`, doc/notes/logic_gate_level.md).
@@ -88,8 +90,8 @@ setup at the slow corner by 0.429 ns, worst on the TDC word's read-back from its
 the port, after three recorded attempts and the clock-gated runs (doc/notes/logic_flow_timing.md,
 doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
 it lasts (three recorded attempts, doc/notes/model_band_hop.md).
-The rows that the locked limits gained last (the TDC's decision time, the trim range under mismatch and
-the model against a frequency step) are not built yet.
+The rows that the locked limits gained last (the TDC's decision time and the model against a
+frequency step) are not built yet.
 
 The planted faults are caught in the same run: the clock-gate latch opening on the wrong phase gives
 a narrowest pulse of 6.3 % at ff_cold (transistors), the DAC's reference resistance at half its value
@@ -99,11 +101,15 @@ flop's clock left out) is caught by LVS.
 
 In that run the models configuration ended in SIGNOFF OPEN with every failing row on the pending
 list, and the TDC's own configuration in SIGNOFF PASS (DRC clean, LVS matched with 214 devices and 19
-ports, 2286.1 µm²). The closed-loop deck holds 659 MOSFETs. The clean-clone CI run of 8d08600, which
-only changed how the sign-off shares the cores, gave the same figures and took 28.9 minutes of wall
-time on 8 cores and 204 CPU-minutes. The loops took 703 to 915 CPU-s a corner and 19 to 23 minutes of
-their 60-minute time-out, the budget 7 to 9 of 20 and the flow 1066 s of wall time and 2809 CPU-s
-(doc/notes/loop_bench_cpu.md).
+ports, 2207.3 µm²). The closed-loop deck holds 657 MOSFETs. That run took 62 minutes of wall time on
+8 cores and 440 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
+`ci_time` is on the pending list. The TDC bench on the core's calibration path costs 47 CPU-s a sample
+against 24 s for the TDC alone, about 40 CPU-minutes for its 100 samples, and the rest is this
+machine: the flow, which nothing here changed, took 5534 CPU-s against 2809 in the 28.9-minute run of
+8d08600, and the tt loop of the commit before the TDC's redraw took 1236 CPU-s of loop alone beside
+one other run, against 703 to 915 a corner in that CI run. The loops took 1374 to 1860 CPU-s a corner
+and 40 to 50 minutes of their 60-minute time-out, the budget 15 to 17 minutes of 20 and the flow
+1967 s of wall time (doc/notes/loop_bench_cpu.md).
 
 ## Running it
 
@@ -178,7 +184,7 @@ The TDC is the one drawn block. `make tdc_gds` runs `layout/tdc.py` on the klayo
 `build/gds/tdc.gds`, and `make tdc_png` redraws the picture below. The upper row holds the four stop
 replica cells, the clock buffer, the eight taps and the trim load beside the centre cell. The lower row
 holds the flops, mirrored so that both rows share the vss rail. Every tap and every replica stage reaches
-its flop or load over the same drop. The block is 135.3 µm by 16.9 µm (2286.1 µm²). It has no error in
+its flop or load over the same drop. The block is 130.6 µm by 16.9 µm (2207.3 µm²). It has no error in
 the kit's KLayout deck or in Magic's full rules, and Magic and netgen match it against `blocks/tdc.spice`
 (214 devices and 19 ports in the sign-off's LVS). `make tdc_extract` writes its extraction
 (`build/extracted/tdc.spice`), which every project bench that holds the TDC simulates, and the
@@ -188,12 +194,15 @@ at tt over 20 mismatch samples and its layout fault.
 ![TDC layout](doc/tdc_layout.png)
 
 The first drawing's taps were 1.7 times slower than the schematic's, because the wiring on a tap was
-2.8 fF against the 1 fF estimated. The drawing now has four units in every control pair with the
-switches widened to match, four replica cells in the stop path, the flop's decision pair at W=1.26 and
-trim devices at W=0.84. Its extracted taps are 78.7 to 151.0 ps at the lock currents, and the
-calibration-path search ends at codes 8, 4, 4, 9 and 12 (tt, ss_hot, ss_cold, ff_cold, ff_hot) and at
-3 and 11 at the crossings ss_cold_lowrc and ff_hot_highrc (`make trim_search CORNER=C`, extracted,
-doc/notes/tdc_layout_extraction.md).
+2.8 fF against the 1 fF estimated (doc/notes/tdc_layout_extraction.md). The drawing now has four units
+in every control pair with the switches widened to match, and four replica cells in the stop path. The
+stop path's clock buffer is starved at five tap currents, so that the stop delay follows the taps and
+the trim search lands near mid-range at every corner. The flop's input pair is W=1.26 (n) and 0.84 (p),
+with the replica loads to match, and the four trim devices are weighted by width at L=0.36 (0.84,
+1.68, 3.36 and 2 × 3.36 µm), a range of about 0.9 tap (doc/notes/tdc_trim_rail.md). In the CI run of
+afce2f4 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
+bench's search on the calibration path ends at codes 9, 9, 6, 9 and 12 (tt, ss_hot, ss_cold, ff_cold,
+ff_hot).
 
 ## How the loop works
 

@@ -92,12 +92,12 @@ then goes from the bias step straight to lock entry. The lock time below covers 
 gain_count also set (control = 0x88) so that the gains are those of a cold start, and it is counted
 from the start of lock entry. In lock the fine gear follows supply and temperature, and near a rail
 of the DAC the logic hops to the neighbouring band. A reference that stops parks clk_out low within
-3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of 902be16), and the loop
+3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of afce2f4), and the loop
 relocks when it returns. A calibration that cannot succeed sets cal_fail and keeps the output low.
 
 ## Performance
 
-The figures of record come from the clean-clone CI run of commit 902be16 and are the ones in README.md's
+The figures of record come from the clean-clone CI run of commit afce2f4 and are the ones in README.md's
 Results table. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
 and clock gate with estimated wire loads, together with the TDC extracted from its layout. "Model"
 means the real-number model around the same logic, fitted to the block benches at each corner.
@@ -122,7 +122,7 @@ bench, and its inputs carry their wire loads only. The sweep took 178 to 258 CPU
 | 6 | 841.6 to 1061.4 | 648.9 to 800.0 | 621.1 to 814.0 | 1071.8 to 1405.4 | 996.7 to 1251.6 |
 | 7 | 963.0 to 1177.1 | 752.7 to 898.3 | 731.3 to 918.4 | 1211.8 to 1536.6 | 1124.1 to 1373.9 |
 
-The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of 902be16),
+The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of afce2f4),
 which runs at ngspice's default tolerance (doc/notes/model_line_accuracy.md). Its lowest frequencies
 agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the sweep's.
 
@@ -130,7 +130,7 @@ agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the
 |---|---|---|---|---|---|---|
 | Lowest frequency, MHz | ≤ 600 | 354.1 | 258.6 | 232.2 | 476.8 | 462.5 |
 | Highest frequency, MHz | ≥ 800 | 1170.3 | 893.5 | 911.1 | 1527.5 | 1367.1 |
-| Narrowest overlap of adjacent bands, % of the narrower band | ≥ 15 | 45.2 | 32.2 | 44.1 | 55.2 | 50.5 |
+| Narrowest overlap of adjacent bands, % of the narrower band | ≥ 15 | 45.1 | 32.2 | 44.1 | 55.2 | 50.5 |
 
 ![Tuning curves](tuning_curves.png)
 
@@ -138,16 +138,16 @@ agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Lock time from a preset band with 300 ps phase error, 75 MHz reference, µs | ≤ 2 | 0.654 | 0.547 | 0.601 | 0.601 | 0.761 | model |
-| The same, 100 MHz reference, µs | ≤ 2 | 0.491 | 0.411 | 0.431 | 0.561 | 0.551 | model |
-| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.57, 4.05 | 6.63, 4.06 | 5.89, 4.24 | 7.90, 5.35 | 4.36, 3.36 | model |
-| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.21, 3.53 | 6.20, 3.80 | 5.71, 4.06 | 5.18, 3.41 | 5.10, 3.70 | model |
-| Peaking, dB | ≤ 1.5 | 0.58 | 0.69 | 0.53 | 0.59 | 0.41 | model |
-| Deterministic jitter, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 24.97 | 21.73 | 26.20 | 24.32 | 24.16 | transistors |
+| Lock time from a preset band with 300 ps phase error, 75 MHz reference, µs | ≤ 2 | 0.734 | 0.641 | 0.601 | 0.601 | 0.774 | model |
+| The same, 100 MHz reference, µs | ≤ 2 | 0.541 | 0.471 | 0.431 | 0.611 | 0.551 | model |
+| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.93, 4.05 | 6.37, 3.99 | 5.35, 4.22 | 8.66, 5.35 | 4.48, 3.30 | model |
+| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.08, 3.49 | 5.87, 3.98 | 5.74, 4.07 | 4.96, 3.41 | 5.06, 3.70 | model |
+| Peaking, dB | ≤ 1.5 | 0.58 | 0.65 | 0.67 | 0.50 | 0.57 | model |
+| Deterministic jitter, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 26.37 | 32.53 | 27.47 | 25.35 | 38.26 | transistors |
 | Random jitter, 100 kHz to 50 MHz, ps rms | ≤ 12 at tt | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 | estimate |
-| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.33 | 3.40 | 3.39 | 6.72 | 6.27 | transistors |
+| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.34 | 3.41 | 3.40 | 6.73 | 6.28 | transistors |
 | Power of the logic in lock at 100 MHz, mW | reported | 5.05 | | | | | routed logic |
-| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.38 | | | | | transistors and routed logic |
+| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.39 | | | | | transistors and routed logic |
 
 The lock time is counted from lock entry (`make model CORNER=C`). The jitter and power come from the
 closed loop with the logic in d_cosim (`make loop CORNER=C` at 100 MHz), where the jitter is the
@@ -160,20 +160,20 @@ gates, and 717 of those clocks stand still in lock. Of the logic's 5.05 mW, 1.52
 1.16 mW the flops and 2.37 mW the combinational cells (doc/notes/logic_power.md).
 
 The lock transient below is one closed-loop run at tt on transistors with the extracted TDC
-(`make lock_transient CORNER=tt`, run folder build/runs/lock_transient/tt, commit 3d29788, before the
-multiplexer's change that took out the carry after a late reference). It is `make loop CORNER=tt`
-with its log kept, and `make lock_png` draws it. The loop starts from a preset band and code with the
-ring 272 ps slow, locks, and eight locked cycles later the reference takes a 300 ps phase step.
+(`make loop CORNER=tt` on a clean clone of afce2f4, its printed log kept as
+build/runs/lock_transient/tt/loop.log, which `make lock_transient CORNER=tt` writes itself). `make
+lock_png` draws it. The loop starts from a preset band and code with the ring 272 ps slow, locks, and
+ten locked cycles later the reference takes a 300 ps phase step.
 
-In this run the logic wrote band 4, code 68 and trim 8, declared lock at reference cycle 67 and held
-it to the end (20 cycles), with the DAC code on 83 to 85. The step at cycle 77 reads −288 ps at the
-multiplexer and the next cycle is back inside the lock dither. The run printed dj_pp_ps = 24.66,
-power_mw = 5.316 and agree_pct = 5.6. It took 752 CPU-s (130 s of block benches, 590 s of loop and
-31 s of model). Before injection and on the held and restart edges of lock entry the ring's edge is
-not the eighth after an injected one, so the error there reads several nanoseconds, and those points
-are drawn at the edge of the scale. In lock the error sits at −2 to +29 ps with a mean of +15 ps, so
-in this run the trimmed centre flop's threshold, about which the fine gear dithers, lies some 15 ps
-from zero at the multiplexer.
+In this run the logic wrote band 4, code 68 and trim 9, declared lock at reference cycle 67 and held
+it to the end (20 cycles), with the DAC code on 83 to 85. The step at cycle 77 reads −290 ps at the
+multiplexer and the next cycle is back inside the lock dither. The run printed dj_pp_ps = 26.37,
+power_mw = 5.336 and agree_pct = 7.9, the CI run's figures at tt. It took 1465 CPU-s (233 s of block
+benches and 1232 s of loop). Before injection and on the held and restart edges of lock entry the
+ring's edge is not the eighth after an injected one, so the error there reads several nanoseconds,
+and those points are drawn at the edge of the scale. In lock the error sits at −5 to +29 ps with a
+mean of +12 ps, so in this run the trimmed centre flop's threshold, about which the fine gear
+dithers, lies some 12 ps from zero at the multiplexer.
 
 ![Lock transient](lock_transient.png)
 
@@ -203,20 +203,23 @@ starve gates unfiltered up to about 20 MHz. The plot shows the tt run's phase no
 
 ### TDC
 
-The TDC is measured on its extraction at the lock current of each corner (`make tdclin CORNER=C`
-and `make tdc CORNER=C`, CI run of 902be16). The offset is that of the centre flop over 20 mismatch
-samples, each with its own trim search.
+The TDC is measured on its extraction (CI run of afce2f4). The step and linearity come from
+`make tdclin CORNER=C`, with the taps at the corner's lock current. The offset is that of the centre
+flop over 20 mismatch samples (`make tdc CORNER=C`), each with its own trim search on the core's
+calibration path: start and stop through the reference buffer's paths, and the taps biased by the
+DAC at the corner's lock code, with the kit's mismatch on the reference buffer and the DAC as well.
+A search that ends on code 0 or 15 would be a failed calibration; none does.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Step, ps | reported | 112.39 | 156.58 | 166.38 | 87.65 | 91.24 |
-| Largest DNL, LSB | reported | 0.65 | 0.72 | 0.76 | 0.60 | 0.54 |
-| Largest INL, LSB | reported | 0.37 | 0.42 | 0.47 | 0.38 | 0.34 |
-| Offset after trim, largest of 20 samples, ps | ≤ 20 | 7.95 | 12.78 | 9.74 | 7.13 | 9.22 |
-| Offset before trim, largest of 20 samples, ps | reported | 31.4 | 79.8 | 89.5 | 25.7 | 39.8 |
-| Trim codes over the 20 samples | 1 to 14 | 3 to 10 | 1 to 9 | 0 to 6 | 4 to 12 | 5 to 14 |
+| Step, ps | reported | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 |
+| Largest DNL, LSB | reported | 0.54 | 0.54 | 0.68 | 0.58 | 0.45 |
+| Largest INL, LSB | reported | 0.36 | 0.39 | 0.40 | 0.37 | 0.36 |
+| Offset after trim, largest of 20 samples, ps | ≤ 20 | 10.31 | 12.89 | 12.46 | 8.19 | 9.47 |
+| Offset before trim, largest of 20 samples, ps | reported | 31.7 | 34.6 | 51.5 | 35.1 | 43.9 |
+| Trim codes over the 20 samples | 1 to 14 | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 |
 
-The drawn TDC measures 135.3 µm by 16.9 µm (2286.1 µm²), is clean in DRC and matches its schematic
+The drawn TDC measures 130.6 µm by 16.9 µm (2207.3 µm²), is clean in DRC and matches its schematic
 in LVS (214 devices, 19 ports).
 
 ![TDC layout](tdc_layout.png)
@@ -234,9 +237,7 @@ in LVS (214 devices, 19 ports).
   temperature ramps ended at 67.3 ps (tt) and 61.5 ps (ss_cold), after three recorded attempts
   (doc/notes/model_band_hop.md). A hop that the fine gear can follow needs finer band steps in the
   line.
-- Trim range under mismatch. At ss_cold some trim searches end on code 0 (codes 0 to 6 over 20
-  samples), where the logic declares cal_fail, although the offset after trim stays within 20 ps.
 
-Also not built yet are the TDC centre flop's decision time and MTBF, the trim-range row over
-mismatch, and the model's agreement on a reference frequency step. `signoff/pending` lists each with
+Also not built yet are the TDC centre flop's decision time and MTBF, and the model's agreement on a
+reference frequency step. `signoff/pending` lists each with
 its reason.

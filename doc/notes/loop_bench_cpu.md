@@ -290,3 +290,27 @@ wall time and 2809 CPU-s. The loops took 19 to 23 minutes (703 to 915 CPU-s a co
 to 9 minutes and the flow 18 minutes, each under half of its time-out. The sign-off's figures were
 those of the earlier runs, and `.ci/run` took 28.9 minutes and 204 CPU-minutes, inside both targets
 with a minute to spare.
+
+## The TDC bench on the core's calibration path
+
+The models configuration's tdc bench now runs each sample on the core's calibration path, two refbufs
+and the DAC beside the TDC (doc/notes/tdc_trim_rail.md). In the clean-clone CI run of afce2f4 it took
+4732 CPU-s for 100 samples, 47 s a sample, where the TDC alone took 24 s a sample in the same run's
+own configuration, so the bench adds about 40 CPU-minutes. `.ci/run` took 62 minutes (3726 s) and
+440 CPU-minutes, and the CI run of 91b7c26 before it 69 minutes and 493 CPU-minutes, so `ci_time` is
+back on the pending list.
+
+Most of the rise is not the bench. In the run of afce2f4 the flow, which nothing here changed, took
+5534 CPU-s and 1967 s of wall time against 2809 and 1066 in the run of 8d08600, and the budget 587 to
+711 CPU-s a corner against 230 to 300 in a8976a9. The tt loop at c8667c2, before the TDC's redraw,
+and at afce2f4, each run with `make loop CORNER=tt` beside the other and nothing else (clones in
+/tmp, not kept), took 1236.1 and 1232.1 CPU-s of loop and 221.2 and 232.8 s of block benches, with
+dj_pp_ps 24.97 and 26.37, the CI figures of each. So the redrawn TDC costs the loop nothing, and this
+machine gives the same work about 1.5 times the CPU of the run of 8d08600 even with one job a core.
+
+In the run of afce2f4 the loops took 1374 to 1860 CPU-s a corner and ended 40 to 50 minutes into the
+sign-off, against their 60-minute time-out, and the budget 15 to 17 of its 20 minutes, so on a slower
+machine a time-out is near. The flow started 24 minutes in, once the 100 TDC samples had taken their
+slots, and ended last. The next change is still less work: the loop bench's block benches repeat
+part of the model bench's (230 to 330 CPU-s a corner in this run), and the TDC's core-path samples
+hold both refbufs and the DAC for every conversion.
