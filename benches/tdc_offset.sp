@@ -127,8 +127,8 @@ destroy all
 let none = 1e6
 let x_level = 0.7 * vdd_level
 let guide_margin_ps = 2
-let target_trim_ps = 4
-let target_raw_ps = 16
+let target_trim_ps = 2
+let target_raw_ps = 6
 let first_step_ps = 8
 let most_steps = 12
 let buffers_ps = vector(2) * 0

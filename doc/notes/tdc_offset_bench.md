@@ -32,8 +32,8 @@ The run makes three searches:
 | Search | Trim code | Conversions | Result |
 |---|---|---|---|
 | trim search (1) | 8, then MSB first | 4, one at zero skew a bit | trim_code |
-| q4 after trim (2) | the code found | 2 to 4, 6 from a rail | threshold_trim_ps, to 4 ps |
-| q4 before trim (0) | 8 | 1 to 4, with a first conversion that is no trial | threshold_raw_ps, to 16 ps |
+| q4 after trim (2) | the code found | 2 to 4, 6 from a rail | threshold_trim_ps, to 2 ps |
+| q4 before trim (0) | 8 | 1 to 4, with a first conversion that is no trial | threshold_raw_ps, to 6 ps |
 
 A threshold is the start-to-stop time at the ports (positive: the stop later) at which the flop
 turns to one, so zero error is a skew of zero. The centre flop turns when its first stage x starts
