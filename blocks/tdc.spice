@@ -79,10 +79,10 @@ Xcell8 tap7 tap8 mid8 vtn vtp vdd vss tdc_cell
 * PMOS gate capacitors with the gate on the tap and source and drain on the bit.
 * A high bit inverts the channel for the whole rising edge up to vdd - Vt, a low
 * bit leaves only overlap and depletion charge. The bits are weighted by width at
-* one length, so each bit's overlap is weighted with its channel and the carry
-* from 7 to 8 adds one LSB. Weighted by length, the three lower bits' overlaps
-* outweighed the MSB and that carry took 4 to 10 ps off the cell.
-XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ LSB, 8 to 14 ps at the lock currents
+* one length, so each bit's overlap scales with its channel. Through the core's
+* inv_1 a wide bit's line still rises with the tap and loses part of its weight,
+* so the carry from 7 to 8 shortens the cell (doc/notes/tdc_trim_rail.md).
+XT0 trim0 tap5 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ LSB, about 7 to 14 ps at the lock codes
 XT1 trim1 tap5 trim1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.36 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 XT2 trim2 tap5 trim2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 XT3 trim3 tap5 trim3 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1 m=2 mult=2 $ MSB, two fingers; range about 0.9 taps
