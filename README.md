@@ -26,8 +26,8 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit afce2f4 (`.ci/run`, empty HOME, eight
-cores). "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
+Every figure below comes from the clean-clone CI run of commit be77075 (`.ci/run`, empty HOME, eight
+cores, shared/ beside the clone). "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
 estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
 logic, fitted to the block benches at the corner. "Estimate" is the noise budget, which folds simulated
 sensitivities with .noise, because ngspice's devices are silent in transient. Rows that are not met or
@@ -53,8 +53,8 @@ not built yet are listed with their reasons in `signoff/pending`, which CI print
 | Random jitter, 100 kHz to 50 MHz, ps rms (at most 12 at tt) | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 | estimate, `budget` |
 | The same, the line's starve, switch and multiplexer devices together, ps rms | 0.70 | 0.92 | 0.82 | 0.69 | 0.73 | the same |
 | The same, the DAC and its bias, ps rms | 7.00 | 7.11 | 9.35 | 10.49 | 9.06 | the same |
-| TDC offset after trim, largest of 20 samples, ps (at most 20) | 10.31 | 12.89 | 12.46 | 8.19 | 9.47 | extracted TDC, refbuf and DAC schematics, `tdc` |
-| TDC offset before trim, largest of 20 samples, ps (reported) | 31.7 | 34.6 | 51.5 | 35.1 | 43.9 | the same |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.35 | 13.38 | 11.93 | 7.37 | 9.78 | extracted TDC, refbuf and DAC schematics, `tdc` |
+| TDC offset before trim, largest of 20 samples, ps (reported) | 27.0 | 32.5 | 47.0 | 30.6 | 40.0 | the same |
 | Trim codes over the 20 samples (1 to 14) | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 | the same |
 | TDC step, ps (reported) | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 | extracted, `tdclin` |
 | TDC DNL and INL, LSB (reported) | 0.54, 0.36 | 0.54, 0.39 | 0.68, 0.40 | 0.58, 0.37 | 0.45, 0.36 | the same |
@@ -77,8 +77,8 @@ limit at every corner too, because the multiplexer returns to the ring only afte
 edge has left it (doc/notes/refbuf_late_edge_carry.md). The random-jitter estimate meets its row at tt
 with 5 ps to spare, and the DAC's bias sets almost all of it (doc/notes/budget.md). On the core's
 calibration path every one of the 100 TDC samples ends its trim search inside codes 1 to 14, on codes 3
-to 12, and the largest offset after trim is 12.89 ps (ss_hot). The nearest rail lies 3.4 sigma of the
-raw threshold from the corner's mean, at ff_cold (doc/notes/tdc_trim_rail.md).
+to 12, and the largest offset after trim is 13.38 ps (ss_hot). The nearest rail lies about 4.0 sigma of the
+raw threshold from the corner's mean, at ff_hot (doc/notes/tdc_trim_rail.md).
 
 The whole IP draws 10.39 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
 behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in lock
@@ -101,15 +101,15 @@ flop's clock left out) is caught by LVS.
 
 In that run the models configuration ended in SIGNOFF OPEN with every failing row on the pending
 list, and the TDC's own configuration in SIGNOFF PASS (DRC clean, LVS matched with 214 devices and 19
-ports, 2207.3 µm²). The closed-loop deck holds 657 MOSFETs. That run took 62 minutes of wall time on
-8 cores and 440 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
-`ci_time` is on the pending list. The TDC bench on the core's calibration path costs 47 CPU-s a sample
-against 24 s for the TDC alone, about 40 CPU-minutes for its 100 samples, and the rest is this
-machine: the flow, which nothing here changed, took 5534 CPU-s against 2809 in the 28.9-minute run of
-8d08600, and the tt loop of the commit before the TDC's redraw took 1236 CPU-s of loop alone beside
-one other run, against 703 to 915 a corner in that CI run. The loops took 1374 to 1860 CPU-s a corner
-and 40 to 50 minutes of their 60-minute time-out, the budget 15 to 17 minutes of 20 and the flow
-1967 s of wall time (doc/notes/loop_bench_cpu.md).
+ports, 2207.3 µm²). The closed-loop deck holds 657 MOSFETs. That run took 64 minutes of wall time on
+8 cores and 459 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
+`ci_time` is on the pending list. The TDC bench on the core's calibration path costs 57 CPU-s a sample
+against 19 s for the TDC alone, about 63 CPU-minutes for its 100 samples, and the rest is this
+machine: the flow, which nothing here changed, took 5464 CPU-s against 2809 in the 28.9-minute run of
+8d08600, and the tt loop of the commit before the TDC's redraw took 1236 CPU-s of loop beside one
+other run, against 703 to 915 a corner in that CI run. The loops took 1433 to 1922 CPU-s a corner and
+43 to 51 minutes of their 60-minute time-out, the budget 16 to 19 minutes of its 20 (19.1 at
+ff_cold), and the flow 2000 s of wall time (doc/notes/loop_bench_cpu.md).
 
 ## Running it
 
@@ -200,7 +200,7 @@ stop path's clock buffer is starved at five tap currents, so that the stop delay
 the trim search lands near mid-range at every corner. The flop's input pair is W=1.26 (n) and 0.84 (p),
 with the replica loads to match, and the four trim devices are weighted by width at L=0.36 (0.84,
 1.68, 3.36 and 2 × 3.36 µm), a range of about 0.9 tap (doc/notes/tdc_trim_rail.md). In the CI run of
-afce2f4 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
+be77075 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
 bench's search on the calibration path ends at codes 9, 9, 6, 9 and 12 (tt, ss_hot, ss_cold, ff_cold,
 ff_hot).
 

@@ -92,12 +92,12 @@ then goes from the bias step straight to lock entry. The lock time below covers 
 gain_count also set (control = 0x88) so that the gains are those of a cold start, and it is counted
 from the start of lock entry. In lock the fine gear follows supply and temperature, and near a rail
 of the DAC the logic hops to the neighbouring band. A reference that stops parks clk_out low within
-3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of afce2f4), and the loop
+3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of be77075), and the loop
 relocks when it returns. A calibration that cannot succeed sets cal_fail and keeps the output low.
 
 ## Performance
 
-The figures of record come from the clean-clone CI run of commit afce2f4 and are the ones in README.md's
+The figures of record come from the clean-clone CI run of commit be77075 and are the ones in README.md's
 Results table. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
 and clock gate with estimated wire loads, together with the TDC extracted from its layout. "Model"
 means the real-number model around the same logic, fitted to the block benches at each corner.
@@ -122,7 +122,7 @@ bench, and its inputs carry their wire loads only. The sweep took 178 to 258 CPU
 | 6 | 841.6 to 1061.4 | 648.9 to 800.0 | 621.1 to 814.0 | 1071.8 to 1405.4 | 996.7 to 1251.6 |
 | 7 | 963.0 to 1177.1 | 752.7 to 898.3 | 731.3 to 918.4 | 1211.8 to 1536.6 | 1124.1 to 1373.9 |
 
-The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of afce2f4),
+The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of be77075),
 which runs at ngspice's default tolerance (doc/notes/model_line_accuracy.md). Its lowest frequencies
 agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the sweep's.
 
@@ -203,7 +203,7 @@ starve gates unfiltered up to about 20 MHz. The plot shows the tt run's phase no
 
 ### TDC
 
-The TDC is measured on its extraction (CI run of afce2f4). The step and linearity come from
+The TDC is measured on its extraction (CI run of be77075). The step and linearity come from
 `make tdclin CORNER=C`, with the taps at the corner's lock current. The offset is that of the centre
 flop over 20 mismatch samples (`make tdc CORNER=C`), each with its own trim search on the core's
 calibration path: start and stop through the reference buffer's paths, and the taps biased by the
@@ -215,8 +215,8 @@ A search that ends on code 0 or 15 would be a failed calibration; none does.
 | Step, ps | reported | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 |
 | Largest DNL, LSB | reported | 0.54 | 0.54 | 0.68 | 0.58 | 0.45 |
 | Largest INL, LSB | reported | 0.36 | 0.39 | 0.40 | 0.37 | 0.36 |
-| Offset after trim, largest of 20 samples, ps | ≤ 20 | 10.31 | 12.89 | 12.46 | 8.19 | 9.47 |
-| Offset before trim, largest of 20 samples, ps | reported | 31.7 | 34.6 | 51.5 | 35.1 | 43.9 |
+| Offset after trim, largest of 20 samples, ps | ≤ 20 | 9.35 | 13.38 | 11.93 | 7.37 | 9.78 |
+| Offset before trim, largest of 20 samples, ps | reported | 27.0 | 32.5 | 47.0 | 30.6 | 40.0 |
 | Trim codes over the 20 samples | 1 to 14 | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 |
 
 The drawn TDC measures 130.6 µm by 16.9 µm (2207.3 µm²), is clean in DRC and matches its schematic

@@ -314,3 +314,11 @@ machine a time-out is near. The flow started 24 minutes in, once the 100 TDC sam
 slots, and ended last. The next change is still less work: the loop bench's block benches repeat
 part of the model bench's (230 to 330 CPU-s a corner in this run), and the TDC's core-path samples
 hold both refbufs and the DAC for every conversion.
+
+With the thresholds bracketed to 2 and 6 ps again, the clean-clone CI run of be77075 (shared/ beside
+the clone, as CI has it) took 64 minutes (3825 s) and 459 CPU-minutes. The tdc bench took 5729
+CPU-s, 57 s a sample against 19 s for the TDC alone, about 63 CPU-minutes more than 100 samples of the
+TDC alone. The loops took 1433 to 1922 CPU-s a corner and ended 43 to 51 minutes in, the budget 948
+to 1148 s of wall time (19.1 of its 20 minutes at ff_cold) and the flow 2000 s and 5464 CPU-s. Every
+figure outside the tdc bench was that of afce2f4.
+

@@ -94,23 +94,29 @@ a rail when the threshold lies more than seven steps from code 8.
 
 ## Result in CI
 
-The clean-clone CI run of afce2f4 (the models configuration's tdc bench, drawn TDC's extraction with
-the refbuf and DAC schematics, 20 samples a corner, build/signoff/tutvane/spec/tdc of that run):
+The clean-clone CI run of be77075 (the models configuration's tdc bench, drawn TDC's extraction with
+the refbuf and DAC schematics, 20 samples a corner, thresholds bracketed to 2 ps after trim and 6 ps
+before, build/signoff/tutvane/spec/tdc of that run):
 
 | Corner | Trim codes | Searches on a rail | Raw threshold mean, sigma (ps) | Nearest rail (sigma) | Largest offset before, after trim (ps) |
 |---|---|---|---|---|---|
-| tt | 4 to 10 | 0 | −2.7, 14.4 | 4.0 | 31.7, 10.31 |
-| ss_hot | 4 to 10 | 0 | +1.6, 18.8 | 5.1 | 34.6, 12.89 |
-| ss_cold | 3 to 8 | 0 | +23.8, 18.1 | 3.9 | 51.5, 12.46 |
-| ff_cold | 5 to 11 | 0 | −10.0, 12.6 | 3.4 | 35.1, 8.19 |
-| ff_hot | 8 to 12 | 0 | −26.1, 9.2 | 3.5 | 43.9, 9.47 |
+| tt | 4 to 10 | 0 | −3.2, 11.1 | 5.2 | 27.0, 9.35 |
+| ss_hot | 4 to 10 | 0 | −0.2, 16.3 | 5.9 | 32.5, 13.38 |
+| ss_cold | 3 to 8 | 0 | +21.8, 16.7 | 4.3 | 47.0, 11.93 |
+| ff_cold | 5 to 11 | 0 | −9.0, 9.4 | 4.6 | 30.6, 7.37 |
+| ff_hot | 8 to 12 | 0 | −22.1, 9.0 | 4.0 | 40.0, 9.78 |
 
 The nearest rail takes the nominal trim steps above. The TDC alone at tt (the drawn block's own
-configuration, same run) passed with 10.39 ps at most after trim. In the closed loop of the same run
+configuration, same run) passed with 9.33 ps at most after trim. In the closed loop of the same run
 every corner held lock for 20 cycles, with the trim searched on the core at 9, 9, 6, 9 and 12 and a
 deterministic jitter of 26.37, 32.53, 27.47, 25.35 and 38.26 ps (tt, ss_hot, ss_cold, ff_cold,
 ff_hot), against 24.97, 21.73, 26.20, 24.32 and 24.16 ps with the old TDC in the CI run of 902be16.
-The tdc bench took 4732 CPU-s for its 100 samples, 47 s a sample.
+The tdc bench took 5729 CPU-s for its 100 samples, 57 s a sample.
+
+The CI run of afce2f4 had the brackets at 4 and 16 ps, to save conversions, and gave the same trim
+codes with 12.89 ps at most after trim and raw sigmas of 9.2 to 18.8 ps. The coarser raw bracket
+added its own spread to the sigma, and the limit's figure is now measured as finely as before this
+work.
 
 ## The trim's carry
 
