@@ -169,7 +169,16 @@ while group < 3 & quiet + 8 * group + 8 <= count
   echo "group $&number after the step: eight_period_change_ps = $&sum_ps"
   let group = group + 1
 end
-wrdata periods.txt middle tran1.vbn_mean tran1.vbp_mean tran1.period vbn_mean vbp_mean period
+* period by period for sim/settle.py, in ns and ps since echo gives six digits
+let step_ns = tstep * 1e9
+echo "step_ns = $&step_ns"
+let k = 0
+while k < count
+  let at_ns = middle[k] * 1e9
+  let change_ps = change[k] * 1e12
+  echo "settle_period $&k middle_ns $&at_ns change_ps $&change_ps"
+  let k = k + 1
+end
 
 * bias ripple and frequency of the stepped run at its end
 setplot tran1

@@ -5,7 +5,7 @@ Tutvane closed loop: six blocks, interface cells and the logic in d_cosim, locki
 
 * run settings
 * cycles bounds the run by count if lock never comes. After lock the run holds hold_cycles, steps
-* the reference by step and goes on for after_cycles.
+* the reference by step and goes on for after_cycles. With step=0 it ends after hold_cycles.
 .param ref_mhz=100 cycles=144 hold_cycles=8 after_cycles=10 step=300p tmax=25p
 .param ref_period={1u/ref_mhz}
 .csparam ref_period={ref_period}
@@ -81,10 +81,17 @@ astatus [l_rdata6 l_rdata3 l_rdata2 l_rdata1 l_rdata0] [lor state3 state2 state1
 stop when v(locked) > 0.9
 run
 let now = time[length(time) - 1]
-if now < cycles * ref_period - ref_period
+let edge = ceil((now - 2e-9) / ref_period)
+let step_at = 2e-9 + (edge + hold_cycles + 0.75) * ref_period
+if now < cycles * ref_period - ref_period & step = 0
+  * a held run with no step
+  echo "hold_end_s = $&step_at"
+  delete all
+  stop when time > $&step_at
+  resume
+end
+if now < cycles * ref_period - ref_period & step <> 0
   * Step in the reference's low phase, three quarters into a cycle, so the source never jumps
-  let edge = ceil((now - 2e-9) / ref_period)
-  let step_at = 2e-9 + (edge + hold_cycles + 0.75) * ref_period
   let end_at = step_at + after_cycles * ref_period
   let delay = 2e-9 + step
   let high = ref_period / 2 - 100e-12

@@ -4,7 +4,7 @@ LINE_RUNS = build/runs/line
 DAC_RUNS = build/runs/line
 CROSSINGS = ff_hot_lowv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
 
-.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle dac_settle_cases line_crossings
+.PHONY: line_bands ring_speed line_slowest dac_bias dac_startup dac_settle dac_settle_cases dac_settle_carry line_crossings
 
 line_bands:
 	python3 sim/run.py benches/line_bands.sp --corner $(CORNER) --param table=1 --out $(LINE_RUNS)/line_bands_$(CORNER)
@@ -48,3 +48,18 @@ $(LINE_RUNS)/settle_cases/%.log:
 	mkdir -p $(dir $@)
 	python3 sim/run.py benches/dac_settle.sp --corner $(word 1,$(subst -, ,$*)) --param band=$(word 2,$(subst -, ,$*)) \
 		--param code=$(word 3,$(subst -, ,$*)) --param step=$(word 4,$(subst -, ,$*)) --out $(basename $@) > $@
+
+# One-LSB steps to and fro across the carries into bits 5 and 6 and the major carry, against an
+# ordinary step at 64/65, in band 5 at three corners. sim/settle.py prints the excess of each group
+# of eight periods after the step over the settled step.
+CARRY_CASES = $(foreach c,tt ss_cold ff_hot,$(foreach k,31-1 32--1 63-1 64--1 95-1 96--1 64-1 65--1,$(c)-5-$(k)))
+
+dac_settle_carry: $(foreach k,$(CARRY_CASES),$(LINE_RUNS)/settle_carry/$(k).excess)
+	@for k in $(CARRY_CASES); do printf '%s %s\n' $$k "$$(grep '^excess_ps' $(LINE_RUNS)/settle_carry/$$k.excess)"; done
+
+$(LINE_RUNS)/settle_carry/%.excess:
+	mkdir -p $(dir $@)
+	python3 sim/run.py benches/dac_settle.sp --corner $(word 1,$(subst -, ,$*)) --param band=$(word 2,$(subst -, ,$*)) \
+		--param code=$(word 3,$(subst -, ,$*)) --param step=$(subst _,-,$(word 4,$(subst -, ,$(subst --,-_,$*)))) \
+		--param span=80n --out $(basename $@) > $(basename $@).log
+	python3 sim/settle.py $(basename $@).log > $@

@@ -1,6 +1,22 @@
 # Closed loop on transistors with the logic in d_cosim
 
-.PHONY: loop
+.PHONY: loop loop_carry
 
 loop: setup cosim
 	$(PYTHON) sim/loop.py --corner $(CORNER) --ref-mhz $(or $(REF_MHZ),100)
+
+# Closed loop held 30 cycles on the DAC's major carry: ss_cold at 81.32 MHz locks band 5 on codes
+# 63 and 64, with the gains that the slope count sets there. It fails unless both codes are held in
+# lock and dj_pp_ps stays within the specification's 60 ps.
+CARRY_RUN = build/runs/loop/carry_ss_cold
+
+loop_carry: setup cosim
+	mkdir -p $(dir $(CARRY_RUN))
+	$(PYTHON) sim/loop.py --corner ss_cold --ref-mhz 81.32 --band 5 --preset 55 --trim 3 --ki-acq 10 \
+		--ki-fine 13 --scale 7 --hold 30 --no-step --out $(CARRY_RUN) > $(CARRY_RUN).log 2>&1; \
+		status=$$?; cat $(CARRY_RUN).log; test $$status -eq 0
+	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
+		/^dj_pp_ps = / { dj = $$3; found = 1 } \
+		END { if (!(63 in held) || !(64 in held)) { print "loop_carry: codes 63 and 64 are not both held in lock"; exit 1 } \
+		if (!found) { print "loop_carry: no dj_pp_ps"; exit 1 } \
+		if (dj > 60) { print "loop_carry: dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(CARRY_RUN).log

@@ -45,6 +45,7 @@ RING_SETTLE = 2e-9
 STAND_IN_NODES = {"refbuf": ("xcore.xrefbuf.ref", "xcore.xrefbuf.refb")}
 FET = re.compile(r"(^|__)[np]fet")
 STEP_AT = re.compile(r"^step_at_s = (\S+)", re.M)
+HOLD_END = re.compile(r"^hold_end_s = (\S+)", re.M)
 TRIM_CODE = re.compile(r"^trim_code = (\S+)\s*$", re.M)
 
 RING_DECK = """\
@@ -290,6 +291,11 @@ def main():
     parser.add_argument("--band", type=int, help="band, with --preset instead of the block measurement")
     parser.add_argument("--preset", type=int, help="DAC preset code, with --band")
     parser.add_argument("--trim", type=int, help="TDC trim (default: the block measurement's)")
+    parser.add_argument("--ki-acq", type=int, help="ki_acq to write, with --band")
+    parser.add_argument("--ki-fine", type=int, help="ki_fine to write, with --band")
+    parser.add_argument("--scale", type=int, help="the band's gain mantissa to write, with --band")
+    parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="locked cycles before the step")
+    parser.add_argument("--no-step", action="store_true", help="end after the held cycles, with no step")
     parser.add_argument("--stand-in", default="", help="comma-separated blocks taken from model/standins/")
     parser.add_argument("--cycles", type=int, default=MAX_CYCLES, help="reference cycles at most")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE for the deck")
@@ -303,6 +309,11 @@ def main():
         raise SystemExit(f"loop.py: the reference runs at 75 to 100 MHz, not {args.ref_mhz:g}")
     if (args.band is None) != (args.preset is None):
         raise SystemExit("loop.py: --band and --preset go together")
+    gains = {"ki_acq": args.ki_acq, "ki_fine": args.ki_fine, "scale": args.scale}
+    if args.band is None and any(value is not None for value in gains.values()):
+        raise SystemExit("loop.py: --ki-acq, --ki-fine and --scale go with --band")
+    if args.hold < 1:
+        raise SystemExit(f"loop.py: --hold {args.hold} holds no locked cycle")
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
     else:
@@ -311,8 +322,9 @@ def main():
         folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "loop" / name
     reference_period = 1e-6 / args.ref_mhz
     params = [tuple(item.split("=", 1)) for item in args.param]
-    params += [("ref_mhz", f"{args.ref_mhz:g}"), ("cycles", str(args.cycles)), ("step", f"{STEP * 1e12:g}p"),
-               ("hold_cycles", str(HOLD_CYCLES)), ("after_cycles", str(AFTER_CYCLES))]
+    step = 0.0 if args.no_step else STEP
+    params += [("ref_mhz", f"{args.ref_mhz:g}"), ("cycles", str(args.cycles)), ("step", f"{step * 1e12:g}p"),
+               ("hold_cycles", str(args.hold)), ("after_cycles", str(AFTER_CYCLES))]
     started = time.monotonic()
 
     # block measurements at the corner: band, preset and trim
@@ -361,13 +373,24 @@ def main():
         print(f"acquisition_gain = {gain:.3f}")
         writes += [(ADDRESS["ki_acq"], KI_ACQ), (ADDRESS["ki_fine"], ki_fine),
                    (ADDRESS["scale_01"] + band // 2, scale | scale << 4)]
+    else:
+        for name in ("ki_acq", "ki_fine"):
+            if gains[name] is not None:
+                print(f"{name} = {gains[name]}")
+                writes.append((ADDRESS[name], gains[name]))
+        if gains["scale"] is not None:
+            print(f"scale = {gains['scale']}")
+            writes.append((ADDRESS["scale_01"] + band // 2, gains["scale"] | gains["scale"] << 4))
 
     # closed loop
     deck, log, cpu_loop, vdd = run_deck(folder, args.corner, params, writes, reference_period, stand_ins)
     mosfets = count_mosfets(deck, folder / "design.spice")
     command = [sys.executable, str(ROOT / "sim" / "measure.py"), str(folder / "loop.dat"), "--vdd", str(vdd)]
     cpu_model = 0.0
-    if not STEP_AT.search(log):
+    if args.no_step:
+        if not HOLD_END.search(log):
+            print("loop.py: lock never came, so the run held no locked cycles", file=sys.stderr)
+    elif not STEP_AT.search(log):
         print("loop.py: lock never came, so the reference took no phase step", file=sys.stderr)
     elif blocks is None:
         command += ["--step-ps", f"{STEP * 1e12:g}"]
