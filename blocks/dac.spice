@@ -33,7 +33,7 @@ XMo4 vtn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMo5 vtp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * unit reference
-* nref carries the gates of 367 units (about 2.6 pF). We run the reference 60 times the unit
+* nref carries the gates of 503 units (about 3.5 pF). We run the reference 60 times the unit
 * current, so the bias settles well within the bias step after enable and nref recovers quickly
 * from any kick of the bit switches. The per-unit ratio stays 1:2.
 XMr1 nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=60 mult=60   $ 60 pgate units, about 30 uA
@@ -45,7 +45,9 @@ Cnref nref vss 2f   $ wire
 * far above the sink's saturation voltage at every corner, and no steering reference is needed.
 * A second switch on the inverted bit steers the unit's current into a spill diode while the bit
 * is low, so no sink ever leaves saturation. A sink whose tail falls to 0 V takes gate charge from
-* nref, and nref (2.6 pF, weakly held) then holds every unit off by about an LSB for tens of ns.
+* nref, and nref (3.5 pF, weakly held) then holds every unit off by about an LSB for tens of ns.
+* From bit 3 up the switch width follows the bit weight, so the gate charge that a carry throws
+* into vsum is about that of a one-LSB step.
 XMfl vsum nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=120 mult=120   $ floor, 120 units
 XMu0 tail0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ L = 2 um units, the same as the reference
 XMk0 vsum d0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ series switch, the bit alone decides the branch
@@ -68,24 +70,38 @@ XMj3 spill d3_b tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMi3p d3_b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMi3n d3_b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMu4 tail4 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16 mult=16
-XMk4 vsum d4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMj4 spill d4_b tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMk4 vsum d4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMj4 spill d4_b tail4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMi4p d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMi4n d4_b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMu5 tail5 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32 mult=32
-XMk5 vsum d5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMj5 spill d5_b tail5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMk5 vsum d5 tail5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XMj5 spill d5_b tail5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 XMi5p d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMi5n d5_b d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMu6 tail6 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=64 mult=64
-XMk6 vsum d6 tail6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMj6 spill d6_b tail6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMk6 vsum d6 tail6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+XMj6 spill d6_b tail6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 XMi6p d6_b d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMi6n d6_b d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* At half the width of the sum's diode, spill sits level with vsum near code 45 and within
-* 0.2 V of it from code 0 to 75, so a tail moves little as its bit changes side.
-XMdv spill spill vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
+
+* spill held at vsum
+* A bit's tail takes the level of the side it joins, and the charge it brings moves vsum, so spill
+* must sit at vsum's level at every code. A small amplifier drives it there through XMsp. With the
+* second floor the diode alone would sit below vsum, so XMsp always has current to add.
+XMdv spill spill vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1   $ half the sum's diode, keeps spill low in impedance
+XMfs spill nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=136 mult=136   $ second floor, over half of 247 units, so the diode alone would sit below vsum at code 127
+XMsp spill spill_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ adds 13 to 200 units
+XMat spill_tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 mult=4   $ 2 uA
+XMa1 spill_mirror spill spill_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ PMOS pair, vsum is down at 0.22 V at ss_cold
+XMa2 spill_gate vsum spill_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMa3 spill_mirror spill_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMa4 spill_gate spill_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Without this cap the loop through the spill node rings at ss_cold.
+XCsp spill_gate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ about 50 fF
+XMo6 spill_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ XMsp off while disabled
 Cspill spill vss 2f   $ wire
+Cspill_gate spill_gate vss 1f   $ wire
 
 * line bias
 * The sum goes into a small diode and is copied four times into the vbn diode and four times

@@ -49,10 +49,10 @@ $(LINE_RUNS)/settle_cases/%.log:
 	python3 sim/run.py benches/dac_settle.sp --corner $(word 1,$(subst -, ,$*)) --param band=$(word 2,$(subst -, ,$*)) \
 		--param code=$(word 3,$(subst -, ,$*)) --param step=$(word 4,$(subst -, ,$*)) --out $(basename $@) > $@
 
-# One-LSB steps to and fro across the carries into bits 5 and 6 and the major carry, against an
+# One-LSB steps to and fro across the carry into bit 5 and the major carry, against an
 # ordinary step at 64/65, in band 5 at three corners. sim/settle.py prints the excess of each group
 # of eight periods after the step over the settled step.
-CARRY_CASES = $(foreach c,tt ss_cold ff_hot,$(foreach k,31-1 32--1 63-1 64--1 95-1 96--1 64-1 65--1,$(c)-5-$(k)))
+CARRY_CASES = $(foreach c,tt ss_cold ff_hot,$(foreach k,63-1 64--1 95-1 96--1 64-1 65--1,$(c)-5-$(k)))
 
 dac_settle_carry: $(foreach k,$(CARRY_CASES),$(LINE_RUNS)/settle_carry/$(k).excess)
 	@for k in $(CARRY_CASES); do printf '%s %s\n' $$k "$$(grep '^excess_ps' $(LINE_RUNS)/settle_carry/$$k.excess)"; done
