@@ -9,20 +9,20 @@
 .param k0={vdd*(band-2*floor(band/2))}
 .param k1={vdd*(floor(band/2)-2*floor(band/4))}
 .param k2={vdd*floor(band/4)}
-.param a0={vdd*(code-2*floor(code/2))}
-.param a1={vdd*(floor(code/2)-2*floor(code/4))}
-.param a2={vdd*(floor(code/4)-2*floor(code/8))}
-.param a3={vdd*(floor(code/8)-2*floor(code/16))}
-.param a4={vdd*(floor(code/16)-2*floor(code/32))}
-.param a5={vdd*(floor(code/32)-2*floor(code/64))}
-.param a6={vdd*floor(code/64)}
-.param b0={vdd*(next-2*floor(next/2))}
-.param b1={vdd*(floor(next/2)-2*floor(next/4))}
-.param b2={vdd*(floor(next/4)-2*floor(next/8))}
-.param b3={vdd*(floor(next/8)-2*floor(next/16))}
-.param b4={vdd*(floor(next/16)-2*floor(next/32))}
-.param b5={vdd*(floor(next/32)-2*floor(next/64))}
-.param b6={vdd*floor(next/64)}
+.param a0={vdd*(1-(code-2*floor(code/2)))}
+.param a1={vdd*(1-(floor(code/2)-2*floor(code/4)))}
+.param a2={vdd*(1-(floor(code/4)-2*floor(code/8)))}
+.param a3={vdd*(1-(floor(code/8)-2*floor(code/16)))}
+.param a4={vdd*(1-(floor(code/16)-2*floor(code/32)))}
+.param a5={vdd*(1-(floor(code/32)-2*floor(code/64)))}
+.param a6={vdd*(1-floor(code/64))}
+.param b0={vdd*(1-(next-2*floor(next/2)))}
+.param b1={vdd*(1-(floor(next/2)-2*floor(next/4)))}
+.param b2={vdd*(1-(floor(next/4)-2*floor(next/8)))}
+.param b3={vdd*(1-(floor(next/8)-2*floor(next/16)))}
+.param b4={vdd*(1-(floor(next/16)-2*floor(next/32)))}
+.param b5={vdd*(1-(floor(next/32)-2*floor(next/64)))}
+.param b6={vdd*(1-floor(next/64))}
 .param tedge={tstep+100p}
 .csparam tstep={tstep}
 
@@ -32,6 +32,8 @@ Vbuf vddb 0 {vdd}
 Vlogic vdd 0 {vdd}
 
 * band, code and enable through standard cells
+* The code goes in active low through inv_1 cells, as the core takes it from the logic. The DAC's
+* response at a carry depends on when the bits' rising edges reach it against their falling ones.
 Vk0 k0 0 {k0}
 Vk1 k1 0 {k1}
 Vk2 k2 0 {k2}
@@ -46,13 +48,13 @@ Ven cen 0 {vdd}
 Xk0 k0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 Xk1 k1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 Xk2 k2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-Xb0 c0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
-Xb1 c1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
-Xb2 c2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
-Xb3 c3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
-Xb4 c4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
-Xb5 c5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
-Xb6 c6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+Xb0 c0 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_1
+Xb1 c1 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
+Xb2 c2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_1
+Xb3 c3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_1
+Xb4 c4 0 0 vdd vdd d4 sky130_fd_sc_hd__inv_1
+Xb5 c5 0 0 vdd vdd d5 sky130_fd_sc_hd__inv_1
+Xb6 c6 0 0 vdd vdd d6 sky130_fd_sc_hd__inv_1
 Xbe cen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * reference held low, injection and calibration off

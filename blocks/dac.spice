@@ -99,7 +99,7 @@ XMa3 spill_mirror spill_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1
 XMa4 spill_gate spill_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * Without this cap the loop through the spill node rings at ss_cold.
 XCsp spill_gate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ about 50 fF
-XMo6 spill_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ XMsp off while disabled
+XMo6 spill_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1   $ XMsp on while disabled, so spill starts high and no off sink leaves saturation
 Cspill spill vss 2f   $ wire
 Cspill_gate spill_gate vss 1f   $ wire
 

@@ -5,14 +5,14 @@
 loop: setup cosim
 	$(PYTHON) sim/loop.py --corner $(CORNER) --ref-mhz $(or $(REF_MHZ),100)
 
-# Closed loop held 30 cycles on the DAC's major carry: ss_cold at 81.32 MHz locks band 5 on codes
+# Closed loop held 30 cycles on the DAC's major carry: ss_cold at 80.5 MHz locks band 5 on codes
 # 63 and 64, with the gains that the slope count sets there. It fails unless both codes are held in
 # lock and dj_pp_ps stays within the specification's 60 ps.
 CARRY_RUN = build/runs/loop/carry_ss_cold
 
 loop_carry: setup cosim
 	mkdir -p $(dir $(CARRY_RUN))
-	$(PYTHON) sim/loop.py --corner ss_cold --ref-mhz 81.32 --band 5 --preset 55 --trim 3 --ki-acq 10 \
+	$(PYTHON) sim/loop.py --corner ss_cold --ref-mhz 80.5 --band 5 --preset 49 --trim 3 --ki-acq 10 \
 		--ki-fine 13 --scale 7 --hold 30 --no-step --out $(CARRY_RUN) > $(CARRY_RUN).log 2>&1; \
 		status=$$?; cat $(CARRY_RUN).log; test $$status -eq 0
 	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
