@@ -278,6 +278,12 @@ These were not found by reading the plan but by the closed-loop run at tt. Each 
      - Accepted: waiting for the settled ring doubles the bench, and the loop bench checks its start
        code on the core once (doc/notes/model_line_accuracy.md).
      - The loop bench's ring_error_ps.
+   * - L13
+     - Locked on the DAC's 63/64 carry at ss_cold, the spread reached 72.12 ps as tails joined vsum
+       from spill's other level.
+     - misses a row
+     - An amplifier holds spill at vsum, and switch widths follow bit weight.
+     - ``make loop_carry``, ``make dac_settle_carry``.
 
 Cases from the reading of the changed architecture
 --------------------------------------------------

@@ -140,6 +140,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make flow_power` | the power in lock of an existing flow run, `FLOW_RUN=` its folder |
 | `make line_bands`, `make ring_speed`, `make line_crossings` | the band table, one band and code, the line at the crossings |
 | `make dac_bias`, `make dac_startup`, `make dac_settle`, `make dac_settle_cases` | the DAC's bias, start-up and code-step settling |
+| `make dac_settle_carry` | one-LSB steps to and fro across the DAC's carries at 63/64 and 95/96 against 64/65 at tt, ss_cold and ff_hot, with the excess of each group of eight ring periods over the settled step (`sim/settle.py`, 300 to 450 CPU-s a case, outside CI) |
 | `make window`, `make div8_window`, `make inject`, `make inject_late`, `make refstop` | select window, injection at offsets and late, a reference that stops |
 | `make trim_search`, `make loop_zero`, `make refbuf_crossings` | the trim search on the calibration path, the loop's zero, the crossings |
 | `make tdc_tap`, `make tdc_transfer`, `make tdc_window`, `make tdc_offset` | TDC tap, transfer, window and centre threshold |
@@ -149,6 +150,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make cosim_smoke` | the logic in d_cosim against a scripted TDC code |
 | `make tuning` | every band at codes 0, 16, ... 112 and 127, as build/runs/tuning/CORNER/tuning.txt (180 to 260 CPU-s a corner, outside CI) |
 | `make tuning_png` | doc/tuning_curves.png from the five corners' tuning tables |
+| `make loop_carry` | the closed loop at ss_cold locked on the DAC's major carry (codes 63 and 64 at 80.5 MHz), held 30 cycles; fails above 60 ps (about 1800 CPU-s, outside CI) |
 | `make lock_transient` | the closed loop of `make loop`, its log kept as build/runs/lock_transient/CORNER/loop.log |
 | `make lock_png` | doc/lock_transient.png from that log |
 | `make budget`, `make phase_noise_png` | the random-jitter budget at the corner, an estimate from ISF kicks and .noise (doc/notes/budget.md), and the phase-noise plot of the tt run |
@@ -170,7 +172,7 @@ the standard cells (sky130_fd_sc_hd, transistor netlists) through which the logi
 |---|---|---|
 | refbuf | ref_in, ring, sel, inj_en, cal, mux_out, tdc_start, tdc_stop, clk_ref | reference buffer, qualified injection multiplexer, latched TDC start, calibration path |
 | line | in, out, vbn, vbp, band[2:0] | four pseudo-differential starved stages, inverting, eight MIM bands |
-| dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor, replica bias for the TDC |
+| dac | d[6:0], en, vbn, vbp, vtn, vtp | beta-multiplier bias with start-up, 7-bit current steering over a floor into a spill node held at the sum's level, replica bias for the TDC |
 | tdc | start, stop, trim[3:0], vtn, vtp, q[8:0] | eight tunable taps, eight TSPC flops, start-seen flop, trim load on the fifth cell, stop delay of four replica taps and a starved clock buffer; drawn (`layout/tdc.py`) |
 | div8 | clk, rst_n, ref_sync, sel, clk_div | TSPC divide-by-8 on the ring, select window, restart on a reference edge |
 | cgate | clk_in, en, bias_en, out | input stage of its own on the ring, synchroniser on the output clock, glitch-free gate cleared while the bias is off, buffer into 250 fF |
@@ -272,6 +274,11 @@ mantissa through the register port, and lets the sequencer bias the DAC, run loc
 lock. Eight cycles after lock the reference takes a 300 ps phase step, and the run goes on for ten more
 cycles. The model takes the same step with the corner's parameters, and the bench prints the largest
 gap between the two responses as agree_pct.
+
+`make loop_carry` runs the same deck at ss_cold with a reference of 80.5 MHz, where lock falls on the
+DAC's major carry (codes 63 and 64), from band 5 and the gains that the slope count sets there. It
+holds 30 cycles after lock with no phase step, and fails unless codes 63 and 64 are both held in lock
+and dj_pp_ps is at most 60 ps.
 
 The run prints one line per reference cycle with the TDC count, the DAC code, the state, the lock flag,
 the eight-period error at the multiplexer, and for locked cycles the spread of the eight output periods

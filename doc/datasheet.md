@@ -159,6 +159,13 @@ logic at the typical corner with the activity of 1000 locked cycles of the logic
 gates, and 717 of those clocks stand still in lock. Of the logic's 5.05 mW, 1.52 mW is the clock tree,
 1.16 mW the flops and 2.37 mW the combinational cells (doc/notes/logic_power.md).
 
+The band search keeps the band whose lock code is nearest 64, so a loop often locks on the DAC's
+major carry. `make loop_carry` holds the closed loop there at ss_cold (80.5 MHz reference, band 5,
+codes 62 to 64 in lock, transistors with the extracted TDC, run folder build/runs/loop/carry_ss_cold
+at commit 7991d8f). Its spread is 50.03 ps over 32 locked cycles. The cycles at codes 63 and 64
+spread 8.2 to 30.7 ps, and the widest, 41.3 to 49.4 ps, are those at code 62, where the fine gear's
+dither over three codes leaves 30 to 52 ps of eight-period error.
+
 The lock transient below is one closed-loop run at tt on transistors with the extracted TDC
 (`make loop CORNER=tt` on a clean clone of afce2f4, its printed log kept as
 build/runs/lock_transient/tt/loop.log, which `make lock_transient CORNER=tt` writes itself). `make

@@ -26,7 +26,7 @@ The two mirrors into vbp lose some current to channel-length modulation, and how
 
 The dac_settle deck runs the DAC into the ring closed through refbuf, with div8, cgate and the real TDC block on vtn and vtp. The code enters through standard-cell buffers and changes at 20 ns. Every case runs twice from the same start, the second time with the code held, and settling is read from the difference of the two. That removes the ring's own drift after start-up (the period shortens by about 0.07 ps every ns at ss_hot in band 7, with vbn and vbp already still) and the divider's pattern over eight periods. Each quantity is averaged over every ring period. The settling time is when the last period outside the band crosses into it, measured from the code change at the buffer inputs. The deck also gives the eight-period change of each of the first three groups of eight periods after the step, which is what the loop reads one reference cycle at a time.
 
-Run it with `make dac_settle CORNER=C BAND=B CODE=N STEP=S`, and `make dac_settle_cases` for the cases below.
+Run it with `make dac_settle CORNER=C BAND=B CODE=N STEP=S`, and `make dac_settle_cases` for the cases below. The deck now takes the code active low through inv_1 cells, as the core does (dac_carry.md), and the table below was made with buf_2 cells.
 
 ## Results
 
