@@ -106,21 +106,21 @@ means the real-number model around the same logic, fitted to the block benches a
 ### Bands
 
 Each cell gives the band's frequency at DAC codes 0 and 127 in MHz, from the tuning sweep
-(`make tuning CORNER=C`, run folders build/runs/tuning/C, schematic). The ring is closed through the
+(`make tuning CORNER=C` at commit 7991d8f, run folders build/runs/tuning/C, schematic). The ring is closed through the
 reference buffer with the divider and clock gate on it, and every band is measured at codes 0, 16,
 32, ... 112 and 127 in benches/model_line.sp at a relative tolerance of 1e-4. The TDC is not in this
-bench, and its inputs carry their wire loads only. The sweep took 178 to 258 CPU-s a corner.
+bench, and its inputs carry their wire loads only. The sweep took 525 to 790 CPU-s a corner, beside seven other simulations.
 
 | Band | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 354.3 to 506.0 | 258.5 to 357.5 | 232.0 to 344.2 | 477.3 to 719.4 | 462.6 to 654.4 |
-| 1 | 402.0 to 564.4 | 295.4 to 402.2 | 266.7 to 389.1 | 537.8 to 795.1 | 519.6 to 723.1 |
-| 2 | 457.6 to 638.2 | 338.2 to 458.3 | 306.5 to 445.8 | 607.9 to 890.7 | 584.0 to 806.2 |
-| 3 | 531.1 to 718.8 | 396.4 to 521.9 | 363.8 to 511.6 | 698.0 to 990.1 | 668.5 to 897.1 |
-| 4 | 632.9 to 842.7 | 474.4 to 616.8 | 443.6 to 615.5 | 827.9 to 1153.0 | 777.5 to 1026.4 |
-| 5 | 727.5 to 947.3 | 552.5 to 702.6 | 521.5 to 706.9 | 939.6 to 1277.4 | 877.9 to 1135.2 |
-| 6 | 841.6 to 1061.4 | 648.9 to 800.0 | 621.1 to 814.0 | 1071.8 to 1405.4 | 996.7 to 1251.6 |
-| 7 | 963.0 to 1177.1 | 752.7 to 898.3 | 731.3 to 918.4 | 1211.8 to 1536.6 | 1124.1 to 1373.9 |
+| 0 | 354.4 to 506.2 | 258.6 to 357.8 | 232.2 to 344.4 | 477.3 to 719.7 | 462.6 to 654.7 |
+| 1 | 402.0 to 564.6 | 295.3 to 402.4 | 266.7 to 389.3 | 537.7 to 795.5 | 519.7 to 723.5 |
+| 2 | 457.6 to 638.5 | 338.2 to 458.5 | 306.5 to 446.0 | 607.9 to 891.2 | 584.1 to 806.3 |
+| 3 | 531.0 to 719.0 | 396.5 to 522.2 | 363.8 to 511.9 | 698.2 to 990.5 | 668.4 to 897.5 |
+| 4 | 632.9 to 843.1 | 474.4 to 617.2 | 443.6 to 615.8 | 827.9 to 1153.4 | 777.6 to 1026.8 |
+| 5 | 727.5 to 947.5 | 552.5 to 702.8 | 521.5 to 707.2 | 939.8 to 1277.8 | 877.8 to 1135.3 |
+| 6 | 841.6 to 1061.9 | 648.9 to 800.4 | 621.1 to 814.3 | 1072.0 to 1406.0 | 997.0 to 1252.0 |
+| 7 | 963.1 to 1177.5 | 752.7 to 898.6 | 731.3 to 918.7 | 1212.0 to 1537.0 | 1124.1 to 1373.9 |
 
 The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of be77075),
 which runs at ngspice's default tolerance (doc/notes/model_line_accuracy.md). Its lowest frequencies
