@@ -322,3 +322,19 @@ TDC alone. The loops took 1433 to 1922 CPU-s a corner and ended 43 to 51 minutes
 to 1148 s of wall time (19.1 of its 20 minutes at ff_cold) and the flow 2000 s and 5464 CPU-s. Every
 figure outside the tdc bench was that of afce2f4.
 
+
+With the DAC's spill amplifier (doc/notes/dac_carry.md), the clean-clone CI run of 430836a failed on
+two time-outs. It ran while `make tuning` took one more core for its first 40 minutes. The ff_hot
+loop had not finished after its 60 minutes, and the ss_cold and ff_cold loops ended 3597 and 3558 s
+in, with 2086 and 2067 CPU-s (the tt and ss_hot loops 1815 and 1549). The budget at ff_cold had not
+finished after its 20 minutes. `.ci/run` took 71 minutes (4309 s) and 477 CPU-minutes, and the TDC's
+own configuration passed. The DAC adds eight MOSFETs (665 in the loop deck). In the two loop_carry
+runs at ss_cold, side by side, the DAC before and after took 1759 and 1801 CPU-s of loop, so the
+amplifier costs the loop about 2 %.
+
+A second clean-clone CI run of 430836a, with nothing else on the machine, failed the same way: the
+ss_cold, ff_cold and ff_hot loops had not finished after 60 minutes, while tt and ss_hot took 1939
+and 1649 CPU-s and ended 3409 and 3074 s in. `.ci/run` took 80 minutes (4829 s) and 483
+CPU-minutes. The DAC's spill amplifier therefore does not fit the loops' time-out on this machine,
+and this DAC cannot land until the loop bench costs less or the amplifier's nodes are made cheaper
+to simulate.
