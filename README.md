@@ -27,7 +27,10 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit be77075 (`.ci/run`, empty HOME, eight
-cores, shared/ beside the clone). "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
+cores, shared/ beside the clone), before the DAC's spill amplifier (doc/notes/dac_carry.md). Two
+clean-clone CI runs of 430836a, with that amplifier, failed: closed loops and the budget did not
+finish within their time-outs (three loops and the budget at tt in the run with nothing else on the
+machine, doc/notes/loop_bench_cpu.md), so the present DAC is not signed off. "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
 estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
 logic, fitted to the block benches at the corner. "Estimate" is the noise budget, which folds simulated
 sensitivities with .noise, because ngspice's devices are silent in transient. Rows that are not met or

@@ -98,7 +98,8 @@ relocks when it returns. A calibration that cannot succeed sets cal_fail and kee
 ## Performance
 
 The figures of record come from the clean-clone CI run of commit be77075 and are the ones in README.md's
-Results table. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
+Results table. That run had the DAC before its spill amplifier. The CI runs of 430836a, with the
+amplifier, failed on time-outs of the closed loops and the budget, and gave no figures of record. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
 and clock gate with estimated wire loads, together with the TDC extracted from its layout. "Model"
 means the real-number model around the same logic, fitted to the block benches at each corner.
 "Estimate" means the noise budget, which folds simulated sensitivities with .noise.
