@@ -366,21 +366,18 @@ def main():
         print(f"trim = {trim}")
         writes.append((ADDRESS["trim"], trim))
     if blocks is not None:
-        scale, ki_fine = blocks.parameters["scale"], blocks.parameters["ki_fine"]
-        gain = model.acquisition_gain(blocks.dac_step_ps, blocks.tdc_step_ps, KI_ACQ, scale)
-        print(f"acquisition_scale = {scale}")
-        print(f"ki_fine = {ki_fine}")
+        gains = {"ki_acq": KI_ACQ, "ki_fine": blocks.parameters["ki_fine"], "scale": blocks.parameters["scale"]}
+        gain = model.acquisition_gain(blocks.dac_step_ps, blocks.tdc_step_ps, KI_ACQ, gains["scale"])
+        print(f"acquisition_scale = {gains['scale']}")
         print(f"acquisition_gain = {gain:.3f}")
-        writes += [(ADDRESS["ki_acq"], KI_ACQ), (ADDRESS["ki_fine"], ki_fine),
-                   (ADDRESS["scale_01"] + band // 2, scale | scale << 4)]
-    else:
-        for name in ("ki_acq", "ki_fine"):
-            if gains[name] is not None:
-                print(f"{name} = {gains[name]}")
-                writes.append((ADDRESS[name], gains[name]))
-        if gains["scale"] is not None:
+    for name in ("ki_acq", "ki_fine"):
+        if gains[name] is not None:
+            print(f"{name} = {gains[name]}")
+            writes.append((ADDRESS[name], gains[name]))
+    if gains["scale"] is not None:
+        if blocks is None:
             print(f"scale = {gains['scale']}")
-            writes.append((ADDRESS["scale_01"] + band // 2, gains["scale"] | gains["scale"] << 4))
+        writes.append((ADDRESS["scale_01"] + band // 2, gains["scale"] | gains["scale"] << 4))
 
     # closed loop
     deck, log, cpu_loop, vdd = run_deck(folder, args.corner, params, writes, reference_period, stand_ins)
