@@ -17,13 +17,14 @@ pytest: setup
 
 # The TDC's own configuration runs beside the models one, on two cores, while the loops leave cores idle.
 # The models one starts its jobs in the order of the locked rows, so the flow comes last, after 131
-# short and long runs. Two jobs a core let it start beside the closed loops, where one a core kept it
-# waiting for them. More would slow each run so far on a two-core machine that the loops and the
-# budget would reach their time-outs (doc/notes/loop_bench_cpu.md).
+# short and long runs. Three jobs for two cores keep every run past half a core while the machine is
+# full, which the closed loops need (about 2000 CPU-s against their 60 minutes), and still let the
+# flow start beside them; two jobs a core gave the loops about half a core and took them to 56 minutes
+# (doc/notes/loop_bench_cpu.md).
 signoff: cosim
 	mkdir -p build
 	signoff run signoff/tutvane_tdc.toml -j 2 > build/signoff_tdc.log 2>&1 & analog=$$!; \
-	signoff run signoff/tutvane.toml -j $$(( 2 * $$(nproc) )); models=$$?; \
+	signoff run signoff/tutvane.toml -j $$(( 3 * $$(nproc) / 2 )); models=$$?; \
 	wait $$analog; drawn=$$?; cat build/signoff_tdc.log; \
 	test $$models -eq 0 && test $$drawn -eq 0
 

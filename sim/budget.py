@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -84,6 +85,11 @@ SOURCES = RING_SOURCES + ("dac", "ref", "gate")
 # from twice, or when the edges that read a shift spread by more than 5 % of the largest one
 LINEARITY_TOLERANCE = 0.1
 SPREAD_TOLERANCE = 0.05
+
+
+# ngspice runs at once: the two kick runs and the injected edge's chain
+PARALLEL_RUNS = 3
+CPU_PARTS = ("line", "cycle", "kicks_plus", "kicks_minus", "noise", "edge", "edge_kicks", "edge_noise")
 
 
 class BudgetError(SystemExit):
@@ -476,9 +482,8 @@ def write_phase_noise(path, frequencies, densities, total, corner, folder, perio
     path.write_text("\n".join(lines) + "\n")
 
 
-def measure_ring(corner, folder, band, code, cpu):
-    """The free cycle, the paired kick runs and the bias steps. Returns the cycle's shape, the ISF of
-    every node and the ring's bias gains."""
+def free_cycle(corner, folder, band, code, cpu):
+    """The free cycle without kicks: its supply, period, origin, node crossings, waves and netlist."""
     cycle_folder = folder / "cycle"
     _, cpu["cycle"] = run_bench(RING_DECK, corner, cycle_folder,
                                 [("band", band), ("code", code), ("tstop", "14n"), ("tmax", "6.25p")],
@@ -486,20 +491,29 @@ def measure_ring(corner, folder, band, code, cpu):
     vdd = supply(cycle_folder)
     waves = read_waves(cycle_folder / "ring.dat", RING_NODES)
     period, origin, crossings = cycle_shape(waves, vdd, START)
-    print(f"f_mhz = {1e-6 / period:.2f}")
+    return {"vdd": vdd, "period": period, "origin": origin, "crossings": crossings, "waves": waves,
+            "design": (cycle_folder / "design.spice").read_text()}
 
+
+def measure_ring(corner, folder, band, code, cycle, cpu, pool):
+    """The paired kick runs, side by side in pool, and the bias steps after them. Returns the cycle's
+    shape, the ISF of every node and the ring's bias gains."""
+    vdd, period, origin, crossings = cycle["vdd"], cycle["period"], cycle["origin"], cycle["crossings"]
     triples = [(node, crossings[node][index]) for node, index in LINEARITY]
     rows = schedule(kick_targets(), origin, period, START, GAP, triples)
     step_at = rows[-1][0] + 2 * period
     stop = step_at + (4 * STEP_PERIODS + 1) * period
-    runs = {}
+    jobs = {}
     for sign, name in ((1, "plus"), (-1, "minus")):
         params = [("band", band), ("code", code), ("tstop", f"{stop:.6e}"),
                   ("tmax", f"{period / STEPS_PER_PERIOD:.4e}"), ("step_at", f"{step_at:.6e}"),
                   ("step_length", f"{STEP_PERIODS * period:.6e}"), ("step_n", f"{sign * STEP_VOLTS:g}"),
                   ("step_p", f"{sign * STEP_VOLTS:g}")]
-        _, cpu[f"kicks_{name}"] = run_bench(RING_DECK, corner, folder / f"kicks_{name}", params,
-                                            {"kicks.spice": kick_sources(rows, sign)})
+        jobs[name] = pool.submit(run_bench, RING_DECK, corner, folder / f"kicks_{name}", params,
+                                 {"kicks.spice": kick_sources(rows, sign)})
+    runs = {}
+    for name, job in jobs.items():
+        _, cpu[f"kicks_{name}"] = job.result()
         runs[name] = read_waves(folder / f"kicks_{name}" / "ring.dat", RING_NODES)
 
     times, halves = fold.paired_edges(runs["plus"], runs["minus"], [f"v({node})" for node in RING_NODES],
@@ -539,8 +553,8 @@ def measure_ring(corner, folder, band, code, cpu):
         raise BudgetError(f"budget.py: twice the charge gave {worst:.3f} times the shift, so the kicks are not linear")
     if spread.max() > SPREAD_TOLERANCE * np.abs(shifts).max():
         raise BudgetError(f"budget.py: the paired edges spread by {spread.max() * 1e12:.3f} ps after a kick")
-    return {"vdd": vdd, "period": period, "origin": origin, "waves": waves, "isf": isf, "gains": gains,
-            "design": (cycle_folder / "design.spice").read_text()}
+    return {"vdd": vdd, "period": period, "origin": origin, "waves": cycle["waves"], "isf": isf, "gains": gains,
+            "design": cycle["design"]}
 
 
 def measure_noise(corner, folder, band, code, ring, cpu):
@@ -565,7 +579,8 @@ def measure_noise(corner, folder, band, code, ring, cpu):
 
 
 def measure_edge(corner, folder, band, code, ring, cpu):
-    """The injected edge: its shape, one kick a cycle against quiet cycles, and noise at the kicks' points."""
+    """The injected edge: its shape, one kick a cycle against quiet cycles, and noise at the kicks' points.
+    It runs beside the ring's kicks, so its figures are returned as lines for main to print in order."""
     vdd = ring["vdd"]
     columns = EDGE_STATE + EDGE_NODES
     _, cpu["edge"] = run_bench(EDGE_DECK, corner, folder / "edge",
@@ -584,8 +599,7 @@ def measure_edge(corner, folder, band, code, ring, cpu):
     output = fold.crossings(run["time"], run["v(clk_out)"], vdd / 2, True)
     shifts, spread = fold.driven_shifts(output, kicked, quiet, EDGE_WINDOW)
     h = shifts / CHARGE
-    print(f"edge_kicks = {len(targets)}")
-    print(f"edge_spread_ps = {spread * 1e12:.4f}")
+    lines = [f"edge_kicks = {len(targets)}", f"edge_spread_ps = {spread * 1e12:.4f}"]
     if spread > SPREAD_TOLERANCE * np.abs(shifts).max():
         raise BudgetError(f"budget.py: the quiet cycles' output edges spread by {spread * 1e12:.3f} ps")
     with open(folder / "edge_isf.txt", "w") as table:
@@ -605,7 +619,7 @@ def measure_edge(corner, folder, band, code, ring, cpu):
                                      {"held.spice": edge_held_sources(points[0]),
                                       "noise_control.spice": edge_noise_control(points, [node for node, _ in targets], vectors)})
     blocks = fold.read_noise_blocks(noise_folder / "edge_noise.txt", len(targets), [NOISE_LOW, NOISE_HIGH])
-    return {"targets": targets, "h": h, "blocks": blocks, "vectors": vectors}
+    return {"targets": targets, "h": h, "blocks": blocks, "vectors": vectors, "lines": lines}
 
 
 def main():
@@ -634,9 +648,17 @@ def main():
     print(f"band = {band}")
     print(f"code = {code}")
 
-    ring = measure_ring(args.corner, folder, band, code, cpu)
-    noise = measure_noise(args.corner, folder, band, code, ring, cpu)
-    edge = measure_edge(args.corner, folder, band, code, ring, cpu)
+    # The two kick runs and the injected edge's runs need only the free cycle, so they run side by
+    # side (three ngspice runs at most, each on one thread); the ring's noise follows the kicks.
+    cycle = free_cycle(args.corner, folder, band, code, cpu)
+    print(f"f_mhz = {1e-6 / cycle['period']:.2f}")
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        edge_job = pool.submit(measure_edge, args.corner, folder, band, code, cycle, cpu)
+        ring = measure_ring(args.corner, folder, band, code, cycle, cpu, pool)
+        noise = measure_noise(args.corner, folder, band, code, ring, cpu)
+        edge = edge_job.result()
+    for line in edge["lines"]:
+        print(line)
 
     # fold
     frequencies = fold.band()
@@ -658,7 +680,7 @@ def main():
     print(f"rj_ring_ps = {math.sqrt(sum(jitter[source] ** 2 for source in RING_SOURCES)) * 1e12:.3f}")
     print(f"rj_ps = {math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12:.3f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
-    print("note: ngspice CPU, " + ", ".join(f"{name} {value:.1f} s" for name, value in cpu.items()))
+    print("note: ngspice CPU, " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in CPU_PARTS if name in cpu))
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
 

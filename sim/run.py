@@ -12,7 +12,7 @@ import os
 import shutil
 import subprocess
 import sys
-import time
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -62,20 +62,41 @@ def prepare(deck, corner, folder, seed=None, params=(), stand_ins=()):
 
 
 def simulate(deck, folder, minutes=60):
-    """ngspice in batch mode; returns (log text, CPU seconds). Any error line or exit code fails."""
-    start = time.process_time(), os.times()
+    """ngspice in batch mode; returns (log text, CPU seconds). Any error line, exit code or time-out fails.
+
+    The CPU time is that of this ngspice process alone (from wait4), so runs started side by side from
+    threads of one bench each count their own."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=minutes * 60)
-    after = os.times()
-    cpu = (after.children_user - start[1].children_user) + (after.children_system - start[1].children_system)
-    log = done.stdout + done.stderr
+    expired = threading.Event()
+    with open(folder / "ngspice.stdout", "w+") as out, open(folder / "ngspice.stderr", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=out,
+                                   stderr=err, stdin=subprocess.DEVNULL)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / "ngspice.log").write_text(log)
+    (folder / "ngspice.stdout").unlink()
+    (folder / "ngspice.stderr").unlink()
+    if expired.is_set():
+        raise SystemExit(f"run.py: ngspice in {folder} had not finished after {minutes} minutes")
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line
            or "simulation(s) aborted" in line or "no such command" in line]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"run.py: ngspice failed in {folder} (exit {done.returncode}): {(bad or [''])[0]}")
+    if process.returncode != 0 or bad:
+        raise SystemExit(f"run.py: ngspice failed in {folder} (exit {process.returncode}): {(bad or [''])[0]}")
     return log, cpu
 
 
