@@ -21,6 +21,7 @@ def main():
     parser.add_argument("log")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--run", help="the run named in the title (default: make lock_transient and the log's folder)")
     args = parser.parse_args()
 
     log = loop_log.read_log(args.log)
@@ -64,9 +65,9 @@ def main():
     code_axis.text(step, low, f" 300 ps phase step (cycle {step})", ha="left", va="bottom", fontsize=8,
                    color="tab:purple")
 
-    folder = Path(args.log).parent
+    run = args.run or f"make lock_transient CORNER={args.corner}, run folder {Path(args.log).parent}"
     figure.suptitle(f"Closed loop at {args.corner}, transistors with the extracted TDC and the logic in d_cosim\n"
-                    f"make lock_transient CORNER={args.corner}, run folder {folder}", fontsize=10)
+                    f"{run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80, metadata={"Software": "doc/plots/lock.py"}, pil_kwargs={"optimize": True})
     print(f"wrote {args.out}")

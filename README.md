@@ -26,12 +26,9 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit be77075 (`.ci/run`, empty HOME, eight
-cores, shared/ beside the clone), before the DAC's spill amplifier (doc/notes/dac_carry.md). Two
-clean-clone CI runs of 430836a, with that amplifier, failed: closed loops and the budget did not
-finish within their time-outs (three loops and the budget at tt in the run with nothing else on the
-machine, doc/notes/loop_bench_cpu.md), so the present DAC is not signed off. "Transistors" means the schematic netlists of the line, DAC, refbuf, divider and clock gate with
-estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
+Every figure below comes from the clean-clone CI run of commit 2ea0962 (`.ci/run`, empty HOME, eight
+cores, shared/ beside the clone). "Transistors" means the schematic netlists of the line, DAC,
+refbuf, divider and clock gate with estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
 logic, fitted to the block benches at the corner. "Estimate" is the noise budget, which folds simulated
 sensitivities with .noise, because ngspice's devices are silent in transient. Rows that are not met or
 not built yet are listed with their reasons in `signoff/pending`, which CI prints.
@@ -39,26 +36,26 @@ not built yet are listed with their reasons in `signoff/pending`, which CI print
 | Figure (limit) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
 | Band union low, MHz (at most 600) | 354.1 | 258.6 | 232.2 | 476.8 | 462.5 | transistors, `line` |
-| Band union high, MHz (at least 800) | 1170.3 | 893.5 | 911.1 | 1527.5 | 1367.1 | the same |
-| Narrowest overlap of adjacent bands, % (at least 15) | 45.1 | 32.2 | 44.1 | 55.2 | 50.5 | the same |
+| Band union high, MHz (at least 800) | 1170.6 | 893.8 | 911.3 | 1528.0 | 1367.3 | the same |
+| Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.5 | 44.2 | 55.2 | 50.7 | the same |
 | Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `gate` |
-| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 5.93, 4.05 | 6.37, 3.99 | 5.35, 4.22 | 8.66, 5.35 | 4.48, 3.30 | model, `model` |
-| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.08, 3.49 | 5.87, 3.98 | 5.74, 4.07 | 4.96, 3.41 | 5.06, 3.70 | the same |
-| Peaking, dB (at most 1.5) | 0.58 | 0.65 | 0.67 | 0.50 | 0.57 | the same |
-| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.734, 0.541 | 0.641, 0.471 | 0.601, 0.431 | 0.601, 0.611 | 0.774, 0.551 | the same |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.17, 4.00 | 6.34, 3.84 | 4.85, 4.83 | 9.68, 4.96 | 5.37, 3.68 | model, `model` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.15, 3.47 | 5.91, 4.00 | 5.90, 4.07 | 6.02, 3.68 | 5.19, 3.71 | the same |
+| Peaking, dB (at most 1.5) | 0.27 | 0.64 | 0.80 | 1.24 | 0.69 | the same |
+| Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.814, 0.541 | 0.641, 0.471 | 0.601, 0.431 | 0.601, 0.611 | 0.721, 0.551 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
 | Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `loop` |
-| Deterministic jitter, ps (at most 60, stretch 40) | 26.37 | 32.53 | 27.47 | 25.35 | 38.26 | the same |
-| Model against transistors after a 300 ps step, % (at most 20) | 7.9 | 5.7 | 8.2 | 8.1 | 11.4 | the same |
-| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.34 | 3.41 | 3.40 | 6.73 | 6.28 | the same |
-| Lock declared at reference cycle | 67 | 58 | 76 | 70 | 73 | the same |
-| Trim searched on the core | 9 | 9 | 6 | 9 | 12 | the same |
-| Random jitter, 100 kHz to 50 MHz, ps rms (at most 12 at tt) | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 | estimate, `budget` |
-| The same, the line's starve, switch and multiplexer devices together, ps rms | 0.70 | 0.92 | 0.82 | 0.69 | 0.73 | the same |
-| The same, the DAC and its bias, ps rms | 7.00 | 7.11 | 9.35 | 10.49 | 9.06 | the same |
-| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.35 | 13.38 | 11.93 | 7.37 | 9.78 | extracted TDC, refbuf and DAC schematics, `tdc` |
-| TDC offset before trim, largest of 20 samples, ps (reported) | 27.0 | 32.5 | 47.0 | 30.6 | 40.0 | the same |
-| Trim codes over the 20 samples (1 to 14) | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 | the same |
+| Deterministic jitter, ps (at most 60, stretch 40) | 27.66 | 23.10 | 45.12 | 24.63 | 37.96 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 8.1 | 6.0 | 10.4 | 9.6 | 11.0 | the same |
+| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.40 | 3.46 | 3.45 | 6.83 | 6.36 | the same |
+| Lock declared at reference cycle | 66 | 58 | 74 | 70 | 92 | the same |
+| Trim searched on the core | 8 | 9 | 5 | 9 | 12 | the same |
+| Random jitter, 100 kHz to 50 MHz, ps rms (at most 12 at tt) | 6.86 | 6.92 | 9.17 | 10.37 | 8.84 | estimate, `budget` |
+| The same, the line's starve, switch and multiplexer devices together, ps rms | 0.70 | 0.91 | 0.81 | 0.69 | 0.74 | the same |
+| The same, the DAC and its bias, ps rms | 6.82 | 6.86 | 9.14 | 10.35 | 8.81 | the same |
+| TDC offset after trim, largest of 20 samples, ps (at most 20) | 9.00 | 11.91 | 13.87 | 8.41 | 8.20 | extracted TDC, refbuf and DAC schematics, `tdc` |
+| TDC offset before trim, largest of 20 samples, ps (reported) | 25.3 | 37.7 | 59.6 | 22.2 | 37.7 | the same |
+| Trim codes over the 20 samples (1 to 14) | 4 to 10 | 4 to 10 | 2 to 9 | 4 to 10 | 8 to 13 | the same |
 | TDC step, ps (reported) | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 | extracted, `tdclin` |
 | TDC DNL and INL, LSB (reported) | 0.54, 0.36 | 0.54, 0.39 | 0.68, 0.40 | 0.58, 0.37 | 0.45, 0.36 | the same |
 
@@ -73,17 +70,16 @@ The logic's own figures have no analog corner:
 | Worst hold slack, ff_n40C_1v95 with a 5 % derate, ns (at least 0) | 0.120 | the same |
 | Routing, DRC and antenna violations (0) | 0 | the same |
 | Power of the logic in lock at 100 MHz, tt, mW (reported) | 5.05 | the same, activity of 1000 locked cycles of the logic's testbench |
-| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.39 | `loop` and `flow` |
+| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.45 | `loop` and `flow` |
 
-The closed loop meets its rows at every corner, and its deterministic jitter meets the 40 ps stretch
-limit at every corner too, because the multiplexer returns to the ring only after a late reference's
-edge has left it (doc/notes/refbuf_late_edge_carry.md). The random-jitter estimate meets its row at tt
+The closed loop meets its rows at every corner. The 40 ps stretch limit of its deterministic jitter
+is not met at every corner: the ss_cold loop spread 45.12 ps in this run. The random-jitter estimate meets its row at tt
 with 5 ps to spare, and the DAC's bias sets almost all of it (doc/notes/budget.md). On the core's
-calibration path every one of the 100 TDC samples ends its trim search inside codes 1 to 14, on codes 3
-to 12, and the largest offset after trim is 13.38 ps (ss_hot). The nearest rail lies about 4.0 sigma of the
-raw threshold from the corner's mean, at ff_hot (doc/notes/tdc_trim_rail.md).
+calibration path every one of the 100 TDC samples ends its trim search inside codes 1 to 14, on codes 2
+to 13, and the largest offset after trim is 13.87 ps (ss_cold). The raw thresholds lie nearest a rail
+at ss_cold, with a mean of +25.9 ps and a sigma of 20.7 ps (doc/notes/tdc_trim_rail.md).
 
-The whole IP draws 10.39 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
+The whole IP draws 10.45 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
 behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in lock
 (doc/notes/logic_power.md, attempt 2). The routed netlist agrees with the RTL in the logic's testbench
 (`make logic_routed`, doc/notes/logic_gate_level.md).
@@ -104,15 +100,12 @@ flop's clock left out) is caught by LVS.
 
 In that run the models configuration ended in SIGNOFF OPEN with every failing row on the pending
 list, and the TDC's own configuration in SIGNOFF PASS (DRC clean, LVS matched with 214 devices and 19
-ports, 2207.3 µm²). The closed-loop deck holds 657 MOSFETs. That run took 64 minutes of wall time on
-8 cores and 459 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
-`ci_time` is on the pending list. The TDC bench on the core's calibration path costs 57 CPU-s a sample
-against 19 s for the TDC alone, about 63 CPU-minutes for its 100 samples, and the rest is this
-machine: the flow, which nothing here changed, took 5464 CPU-s against 2809 in the 28.9-minute run of
-8d08600, and the tt loop of the commit before the TDC's redraw took 1236 CPU-s of loop beside one
-other run, against 703 to 915 a corner in that CI run. The loops took 1433 to 1922 CPU-s a corner and
-43 to 51 minutes of their 60-minute time-out, the budget 16 to 19 minutes of its 20 (19.1 at
-ff_cold), and the flow 2000 s of wall time (doc/notes/loop_bench_cpu.md).
+ports, 2207.3 µm²). The closed-loop deck holds 665 MOSFETs. That run took 74 minutes of wall time on
+8 cores and 526 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
+`ci_time` is on the pending list. The loops took 1601 to 2123 CPU-s a corner and 45 to 54 minutes of
+their 60-minute time-out, the budget 849 to 947 s of its 20 minutes, the TDC bench on the core's
+calibration path 72 CPU-s a sample (7194 CPU-s for its 100 samples), and the flow 1831 s of wall time
+and 5299 CPU-s (doc/notes/loop_bench_cpu.md).
 
 ## Running it
 
@@ -205,8 +198,8 @@ stop path's clock buffer is starved at five tap currents, so that the stop delay
 the trim search lands near mid-range at every corner. The flop's input pair is W=1.26 (n) and 0.84 (p),
 with the replica loads to match, and the four trim devices are weighted by width at L=0.36 (0.84,
 1.68, 3.36 and 2 × 3.36 µm), a range of about 0.9 tap (doc/notes/tdc_trim_rail.md). In the CI run of
-be77075 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
-bench's search on the calibration path ends at codes 9, 9, 6, 9 and 12 (tt, ss_hot, ss_cold, ff_cold,
+2ea0962 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
+bench's search on the calibration path ends at codes 8, 9, 5, 9 and 12 (tt, ss_hot, ss_cold, ff_cold,
 ff_hot).
 
 ## How the loop works

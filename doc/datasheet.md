@@ -92,14 +92,13 @@ then goes from the bias step straight to lock entry. The lock time below covers 
 gain_count also set (control = 0x88) so that the gains are those of a cold start, and it is counted
 from the start of lock entry. In lock the fine gear follows supply and temperature, and near a rail
 of the DAC the logic hops to the neighbouring band. A reference that stops parks clk_out low within
-3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of be77075), and the loop
+3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of 2ea0962), and the loop
 relocks when it returns. A calibration that cannot succeed sets cal_fail and keeps the output low.
 
 ## Performance
 
-The figures of record come from the clean-clone CI run of commit be77075 and are the ones in README.md's
-Results table. That run had the DAC before its spill amplifier. The CI runs of 430836a, with the
-amplifier, failed on time-outs of the closed loops and the budget, and gave no figures of record. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
+The figures of record come from the clean-clone CI run of commit 2ea0962 and are the ones in README.md's
+Results table. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
 and clock gate with estimated wire loads, together with the TDC extracted from its layout. "Model"
 means the real-number model around the same logic, fitted to the block benches at each corner.
 "Estimate" means the noise budget, which folds simulated sensitivities with .noise.
@@ -123,15 +122,15 @@ bench, and its inputs carry their wire loads only. The sweep took 525 to 790 CPU
 | 6 | 841.6 to 1061.9 | 648.9 to 800.4 | 621.1 to 814.3 | 1072.0 to 1406.0 | 997.0 to 1252.0 |
 | 7 | 963.1 to 1177.5 | 752.7 to 898.6 | 731.3 to 918.7 | 1212.0 to 1537.0 | 1124.1 to 1373.9 |
 
-The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of be77075),
+The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of 2ea0962),
 which runs at ngspice's default tolerance (doc/notes/model_line_accuracy.md). Its lowest frequencies
 agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the sweep's.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Lowest frequency, MHz | ≤ 600 | 354.1 | 258.6 | 232.2 | 476.8 | 462.5 |
-| Highest frequency, MHz | ≥ 800 | 1170.3 | 893.5 | 911.1 | 1527.5 | 1367.1 |
-| Narrowest overlap of adjacent bands, % of the narrower band | ≥ 15 | 45.1 | 32.2 | 44.1 | 55.2 | 50.5 |
+| Highest frequency, MHz | ≥ 800 | 1170.6 | 893.8 | 911.3 | 1528.0 | 1367.3 |
+| Narrowest overlap of adjacent bands, % of the narrower band | ≥ 15 | 45.2 | 32.5 | 44.2 | 55.2 | 50.7 |
 
 ![Tuning curves](tuning_curves.png)
 
@@ -139,16 +138,16 @@ agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Lock time from a preset band with 300 ps phase error, 75 MHz reference, µs | ≤ 2 | 0.734 | 0.641 | 0.601 | 0.601 | 0.774 | model |
+| Lock time from a preset band with 300 ps phase error, 75 MHz reference, µs | ≤ 2 | 0.814 | 0.641 | 0.601 | 0.601 | 0.721 | model |
 | The same, 100 MHz reference, µs | ≤ 2 | 0.541 | 0.471 | 0.431 | 0.611 | 0.551 | model |
-| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.93, 4.05 | 6.37, 3.99 | 5.35, 4.22 | 8.66, 5.35 | 4.48, 3.30 | model |
-| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.08, 3.49 | 5.87, 3.98 | 5.74, 4.07 | 4.96, 3.41 | 5.06, 3.70 | model |
-| Peaking, dB | ≤ 1.5 | 0.58 | 0.65 | 0.67 | 0.50 | 0.57 | model |
-| Deterministic jitter, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 26.37 | 32.53 | 27.47 | 25.35 | 38.26 | transistors |
-| Random jitter, 100 kHz to 50 MHz, ps rms | ≤ 12 at tt | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 | estimate |
-| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.34 | 3.41 | 3.40 | 6.73 | 6.28 | transistors |
+| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 6.17, 4.00 | 6.34, 3.84 | 4.85, 4.83 | 9.68, 4.96 | 5.37, 3.68 | model |
+| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.15, 3.47 | 5.91, 4.00 | 5.90, 4.07 | 6.02, 3.68 | 5.19, 3.71 | model |
+| Peaking, dB | ≤ 1.5 | 0.27 | 0.64 | 0.80 | 1.24 | 0.69 | model |
+| Deterministic jitter, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 27.66 | 23.10 | 45.12 | 24.63 | 37.96 | transistors |
+| Random jitter, 100 kHz to 50 MHz, ps rms | ≤ 12 at tt | 6.86 | 6.92 | 9.17 | 10.37 | 8.84 | estimate |
+| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.40 | 3.46 | 3.45 | 6.83 | 6.36 | transistors |
 | Power of the logic in lock at 100 MHz, mW | reported | 5.05 | | | | | routed logic |
-| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.39 | | | | | transistors and routed logic |
+| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.45 | | | | | transistors and routed logic |
 
 The lock time is counted from lock entry (`make model CORNER=C`). The jitter and power come from the
 closed loop with the logic in d_cosim (`make loop CORNER=C` at 100 MHz), where the jitter is the
@@ -167,21 +166,21 @@ at commit 7991d8f). Its spread is 50.03 ps over 32 locked cycles. The cycles at 
 spread 8.2 to 30.7 ps, and the widest, 41.3 to 49.4 ps, are those at code 62, where the fine gear's
 dither over three codes leaves 30 to 52 ps of eight-period error.
 
-The lock transient below is one closed-loop run at tt on transistors with the extracted TDC
-(`make loop CORNER=tt` on a clean clone of afce2f4, its printed log kept as
-build/runs/lock_transient/tt/loop.log, which `make lock_transient CORNER=tt` writes itself). `make
-lock_png` draws it. The loop starts from a preset band and code with the ring 272 ps slow, locks, and
-ten locked cycles later the reference takes a 300 ps phase step.
+The lock transient below is the closed-loop run at tt of the clean-clone CI run of 2ea0962
+(transistors with the extracted TDC, `make loop CORNER=tt`; its printed log is
+build/signoff/tutvane/spec/loop/tt/command.log of that run, and `make lock_transient CORNER=tt` writes
+the same log itself). `make lock_png` draws it. The loop starts from a preset band and code with the
+ring 251 ps slow, locks, and ten locked cycles later the reference takes a 300 ps phase step.
 
-In this run the logic wrote band 4, code 68 and trim 9, declared lock at reference cycle 67 and held
-it to the end (20 cycles), with the DAC code on 83 to 85. The step at cycle 77 reads −290 ps at the
-multiplexer and the next cycle is back inside the lock dither. The run printed dj_pp_ps = 26.37,
-power_mw = 5.336 and agree_pct = 7.9, the CI run's figures at tt. It took 1465 CPU-s (233 s of block
-benches and 1232 s of loop). Before injection and on the held and restart edges of lock entry the
-ring's edge is not the eighth after an injected one, so the error there reads several nanoseconds,
-and those points are drawn at the edge of the scale. In lock the error sits at −5 to +29 ps with a
-mean of +12 ps, so in this run the trimmed centre flop's threshold, about which the fine gear
-dithers, lies some 12 ps from zero at the multiplexer.
+In this run the logic wrote band 4, code 68 and trim 8, declared lock at reference cycle 66 and held
+it to the end (20 cycles), with the DAC code on 82 to 84. The step at cycle 76 reads −280 ps at the
+multiplexer and the next cycle is back inside the lock dither. The run printed dj_pp_ps = 27.66,
+power_mw = 5.397 and agree_pct = 8.1. It took 1875 CPU-s (320 s of block benches and 1555 s of loop).
+Before injection and on the held and restart edges of lock entry the ring's edge is not the eighth
+after an injected one, so the error there reads several nanoseconds, and those points are drawn at
+the edge of the scale. In lock the error sits at +5.6 to +39.8 ps with a mean of +21 ps, so in this
+run the trimmed centre flop's threshold, about which the fine gear dithers, lies some 21 ps from zero
+at the multiplexer.
 
 ![Lock transient](lock_transient.png)
 
@@ -195,23 +194,23 @@ loop's own suppression below its 2 to 10 MHz bandwidth is left out, so the estim
 
 | Source, ps rms, 100 kHz to 50 MHz | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Line starve devices | 0.40 | 0.60 | 0.58 | 0.45 | 0.49 |
-| Line switching devices | 0.52 | 0.57 | 0.48 | 0.48 | 0.48 |
-| Multiplexer | 0.25 | 0.41 | 0.34 | 0.20 | 0.26 |
-| DAC and its bias | 7.00 | 7.11 | 9.35 | 10.49 | 9.06 |
-| Reference path | 0.09 | 0.14 | 0.10 | 0.07 | 0.09 |
+| Line starve devices | 0.40 | 0.59 | 0.56 | 0.45 | 0.49 |
+| Line switching devices | 0.53 | 0.57 | 0.47 | 0.48 | 0.48 |
+| Multiplexer | 0.24 | 0.41 | 0.34 | 0.19 | 0.26 |
+| DAC and its bias | 6.82 | 6.86 | 9.14 | 10.35 | 8.81 |
+| Reference path | 0.09 | 0.14 | 0.10 | 0.06 | 0.09 |
 | Clock gate and output buffer | 0.06 | 0.09 | 0.07 | 0.05 | 0.07 |
-| Total | 7.04 | 7.18 | 9.38 | 10.52 | 9.09 |
+| Total | 6.86 | 6.92 | 9.17 | 10.37 | 8.84 |
 
 The DAC's beta multiplier sets most of it, because its relative current noise reaches the ring's
-starve gates unfiltered up to about 20 MHz. The plot shows the tt run's phase noise by source
-(`make budget CORNER=tt`, then `make phase_noise_png`).
+starve gates unfiltered up to about 20 MHz. The plot shows the phase noise by source of the tt budget in
+the CI run of 2ea0962 (`make budget CORNER=tt`, then `make phase_noise_png`, draw the same).
 
 ![Phase noise by source](phase_noise.png)
 
 ### TDC
 
-The TDC is measured on its extraction (CI run of be77075). The step and linearity come from
+The TDC is measured on its extraction (CI run of 2ea0962). The step and linearity come from
 `make tdclin CORNER=C`, with the taps at the corner's lock current. The offset is that of the centre
 flop over 20 mismatch samples (`make tdc CORNER=C`), each with its own trim search on the core's
 calibration path: start and stop through the reference buffer's paths, and the taps biased by the
@@ -223,9 +222,9 @@ A search that ends on code 0 or 15 would be a failed calibration; none does.
 | Step, ps | reported | 130.41 | 183.13 | 194.03 | 102.01 | 106.98 |
 | Largest DNL, LSB | reported | 0.54 | 0.54 | 0.68 | 0.58 | 0.45 |
 | Largest INL, LSB | reported | 0.36 | 0.39 | 0.40 | 0.37 | 0.36 |
-| Offset after trim, largest of 20 samples, ps | ≤ 20 | 9.35 | 13.38 | 11.93 | 7.37 | 9.78 |
-| Offset before trim, largest of 20 samples, ps | reported | 27.0 | 32.5 | 47.0 | 30.6 | 40.0 |
-| Trim codes over the 20 samples | 1 to 14 | 4 to 10 | 4 to 10 | 3 to 8 | 5 to 11 | 8 to 12 |
+| Offset after trim, largest of 20 samples, ps | ≤ 20 | 9.00 | 11.91 | 13.87 | 8.41 | 8.20 |
+| Offset before trim, largest of 20 samples, ps | reported | 25.3 | 37.7 | 59.6 | 22.2 | 37.7 |
+| Trim codes over the 20 samples | 1 to 14 | 4 to 10 | 4 to 10 | 2 to 9 | 4 to 10 | 8 to 13 |
 
 The drawn TDC measures 130.6 µm by 16.9 µm (2207.3 µm²), is clean in DRC and matches its schematic
 in LVS (214 devices, 19 ports).

@@ -61,3 +61,13 @@ The carry now depends on when the bits' rising edges reach the DAC against their
 | now (7991d8f) | 62 to 64 | 50.03 | 49.4 ps, cycles at code 62 | 1801 |
 
 Both runs held 32 locked cycles (run folder build/runs/loop/carry_ss_cold of each commit's worktree). Before the fix the widest cycles (64.0 to 71.6 ps) were those printed at code 64 just before the code returned to 63. Now the cycles at codes 63 and 64 spread 8.2 to 30.7 ps, and the widest are those at code 62, where the fine gear's dither over three codes leaves 30 to 52 ps of eight-period error. The first run of the target, at 81.32 MHz with dac_preset 55, locked on codes 68 to 70 (39.94 ps), which is how its reference came to be 80.5 MHz.
+
+## In CI
+
+The clean-clone CI run of 2ea0962, the first with this DAC to pass, held every row that the run of
+be77075 held, at every corner. The closed loop at 100 MHz spread 27.66, 23.10, 45.12, 24.63 and
+37.96 ps (tt, ss_hot, ss_cold, ff_cold, ff_hot) against 26.37, 32.53, 27.47, 25.35 and 38.26 ps
+before. At ss_cold the search on the core now trims to 5 instead of 6, and the fine gear (ki_fine 10)
+dithers over codes 27 to 29, none a carry, with cycles of 34 to 35 ps of spread at code 27. The
+model's bandwidth at 75 MHz and 40 ps rose to 9.68 MHz at ff_cold (8.66 before) and its peaking to
+1.24 dB (0.50), both inside their rows.

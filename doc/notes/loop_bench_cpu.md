@@ -338,3 +338,32 @@ and 1649 CPU-s and ended 3409 and 3074 s in. `.ci/run` took 80 minutes (4829 s) 
 CPU-minutes. The DAC's spill amplifier therefore does not fit the loops' time-out on this machine,
 and this DAC cannot land until the loop bench costs less or the amplifier's nodes are made cheaper
 to simulate.
+
+## The budget side by side, and three jobs for two cores
+
+A third clean-clone CI run, of 3ae55eb, ended with the loops 2743 to 3366 s into their 60 minutes
+(1483 to 1995 CPU-s a corner) but failed on the budget at tt, which had not finished after its 20
+minutes. The five budgets ran beside the five loops and the flow, about 800 CPU-s each at two thirds
+of a core, and ended 1158 to 1200 s in where they ended at all. `.ci/run` took 70 minutes (4188 s)
+and 499 CPU-minutes.
+
+Cause: with two jobs a core the sign-off keeps about 16 simulations on eight cores, so each run gets
+half a core while the machine is full, and the budget, the loops and the flow all met there. The
+budget's runs are a chain, though only the free cycle is needed by its two kick runs and by the
+injected edge's three runs.
+
+Fix: budget.py runs the two kick runs and the edge's chain at once, three ngspice runs at most, each
+on one thread, and the ring's noise after the kicks. Its longest path is then about 55 % of its CPU
+(`make budget CORNER=ss_hot`, alone on the machine: 448 CPU-s in 244 s, with rj_ps = 6.924 as in the
+CI run). sim/run.py's simulate() took each run's CPU from os.times() of all children, which also
+counts a run of another thread that ended meanwhile; it now reads the run's own rusage from wait4,
+with a test of two equal runs side by side. The models sign-off takes three jobs for two cores (12 on
+eight) instead of two a core.
+
+The clean-clone CI run of 2ea0962 passed: `.ci/run` took 74 minutes (4466 s) and 526 CPU-minutes.
+The loops took 1601 to 2123 CPU-s a corner and ended 2694 to 3231 s after their start, against 3600,
+the budgets 849 to 947 s of their 1200, and the flow 1831 s of wall time and 5299 CPU-s. The tdc
+bench took 7194 CPU-s for its 100 samples, 72 s a sample. Three of the loops started four to five
+minutes after the other two, when the first of the model and line runs had freed their slots. While
+the budgets ran (three processes each) the loops had about 0.4 of a core, and the loop at ff_hot,
+the slowest, kept about six minutes of its time-out. The loops stay the runs nearest a time-out.

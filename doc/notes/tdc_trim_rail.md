@@ -113,6 +113,12 @@ deterministic jitter of 26.37, 32.53, 27.47, 25.35 and 38.26 ps (tt, ss_hot, ss_
 ff_hot), against 24.97, 21.73, 26.20, 24.32 and 24.16 ps with the old TDC in the CI run of 902be16.
 The tdc bench took 5729 CPU-s for its 100 samples, 57 s a sample.
 
+With the DAC's spill amplifier (doc/notes/dac_carry.md) the clean-clone CI run of 2ea0962 gave
+trim codes 4 to 10, 4 to 10, 2 to 9, 4 to 10 and 8 to 13 (tt, ss_hot, ss_cold, ff_cold, ff_hot), no
+search on a rail, and 9.00, 11.91, 13.87, 8.41 and 8.20 ps at most after trim. The raw thresholds'
+mean and sigma were −0.4 and 12.5, +3.1 and 19.5, +25.9 and 20.7, −7.1 and 9.2, and −20.1 and 9.6
+ps, so ss_cold, where the mean moved up by 4 ps, is now the corner nearest a rail.
+
 The CI run of afce2f4 had the brackets at 4 and 16 ps, to save conversions, and gave the same trim
 codes with 12.89 ps at most after trim and raw sigmas of 9.2 to 18.8 ps. The coarser raw bracket
 added its own spread to the sigma, and the limit's figure is now measured as finely as before this
