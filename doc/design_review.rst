@@ -284,6 +284,12 @@ These were not found by reading the plan but by the closed-loop run at tt. Each 
      - misses a row
      - An amplifier holds spill at vsum, and switch widths follow bit weight.
      - ``make loop_carry``, ``make dac_settle_carry``.
+   * - L14
+     - Documents claimed the 40 ps stretch everywhere and a spread over every locked cycle;
+       measure.py keeps at most 20 trailing cycles within 2 LSB of their median.
+     - misleads a user
+     - Documents state the window and the dither.
+     - CI run of 2ea0962.
 
 Cases from the reading of the changed architecture
 --------------------------------------------------

@@ -73,11 +73,15 @@ The logic's own figures have no analog corner:
 | Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.45 | `loop` and `flow` |
 
 The closed loop meets its rows at every corner. The 40 ps stretch limit of its deterministic jitter
-is not met at every corner: the ss_cold loop spread 45.12 ps in this run. The random-jitter estimate meets its row at tt
-with 5 ps to spare, and the DAC's bias sets almost all of it (doc/notes/budget.md). On the core's
-calibration path every one of the 100 TDC samples ends its trim search inside codes 1 to 14, on codes 2
-to 13, and the largest offset after trim is 13.87 ps (ss_cold). The raw thresholds lie nearest a rail
-at ss_cold, with a mean of +25.9 ps and a sigma of 20.7 ps (doc/notes/tdc_trim_rail.md).
+is not met at every corner, because lock is declared while the fine gear may still dither over three
+codes: the ss_cold loop of this run spread 45.12 ps on codes 27 to 29, and an earlier run at ss_hot
+46.26 ps where the dither reached a third code (doc/notes/loop_bench_corners.md, attempt 8). The
+random-jitter estimate meets its row at tt with 5 ps to spare, and the DAC's bias sets almost all of
+it (doc/notes/budget.md). A trim search that ends on code 0 or 15 sets cal_fail, and such a part
+gives no clock. On the core's calibration path every one of the 100 TDC samples ends its trim search
+inside codes 1 to 14, on codes 2 to 13, and the largest offset after trim is 13.87 ps (ss_cold). The
+raw thresholds lie nearest a rail at ss_cold, with a mean of +25.9 ps and a sigma of 20.7 ps
+(doc/notes/tdc_trim_rail.md).
 
 The whole IP draws 10.45 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
 behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in lock
@@ -278,8 +282,11 @@ and dj_pp_ps is at most 60 ps.
 
 The run prints one line per reference cycle with the TDC count, the DAC code, the state, the lock flag,
 the eight-period error at the multiplexer, and for locked cycles the spread of the eight output periods
-and the injected period. dj_pp_ps is the spread of every output period over every locked cycle, with the
-step's cycle and its transient left out.
+and the injected period. dj_pp_ps is the spread of every output period over a window of locked cycles. The
+window counts back from the end of the run only while lock is asserted and the code stays within 2
+LSB of the median code of the trailing locked cycles, and it leaves out the step's cycles, from the
+one before the step to the one before the error has settled. The run holds at most 20 locked cycles,
+so a longer lock, in which the fine gear may walk over three codes, can spread more.
 
 ## Documents
 

@@ -151,8 +151,10 @@ agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the
 
 The lock time is counted from lock entry (`make model CORNER=C`). The jitter and power come from the
 closed loop with the logic in d_cosim (`make loop CORNER=C` at 100 MHz), where the jitter is the
-spread of every output period over the locked cycles, leaving out the cycles of a 300 ps reference
-phase step. That run has no device noise, so this is deterministic jitter only. The random jitter is
+spread of every output period over the locked cycles at the end of the run (at most 20) whose code
+stays within 2 LSB of their median, leaving out the cycles of a 300 ps reference phase step. A longer
+lock can spread more while the fine gear dithers over three codes, so the table's figures are not the
+part's bound. That run has no device noise, so this is deterministic jitter only. The random jitter is
 the noise budget's estimate (`make budget CORNER=C`), and the logic's power comes from the routed
 logic at the typical corner with the activity of 1000 locked cycles of the logic's own testbench
 (`make flow`). Synthesis gates the clock of 738 of the logic's flops with 53 of the kit's clock
