@@ -20,3 +20,24 @@ loop_carry: setup cosim
 		END { if (!(63 in held) || !(64 in held)) { print "loop_carry: codes 63 and 64 are not both held in lock"; exit 1 } \
 		if (!found) { print "loop_carry: no dj_pp_ps"; exit 1 } \
 		if (dj > 60) { print "loop_carry: dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(CARRY_RUN).log
+
+# Closed loop at a 75 MHz reference held 30 cycles after lock, at ss_cold (band 5) and ff_cold (band 0),
+# where one DAC code is a large share of the 60 ps budget. Band, preset, trim and gains come from the
+# block benches as in make loop. Each prints the codes held in lock and fails when dj_pp_ps is over
+# 60 ps. `make -j2 loop_75` runs both at once.
+LOOP_75_RUNS = build/runs/loop/75mhz
+LOOP_75_CORNERS = ss_cold ff_cold
+
+.PHONY: loop_75 $(addprefix loop_75_,$(LOOP_75_CORNERS))
+
+loop_75: $(addprefix loop_75_,$(LOOP_75_CORNERS))
+
+$(addprefix loop_75_,$(LOOP_75_CORNERS)): loop_75_%: setup cosim tdc_extract
+	mkdir -p $(LOOP_75_RUNS)
+	$(PYTHON) sim/loop.py --corner $* --ref-mhz 75 --hold 30 --no-step --out $(LOOP_75_RUNS)/$* \
+		> $(LOOP_75_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_75_RUNS)/$*.log; test $$status -eq 0
+	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
+		/^dj_pp_ps = / { dj = $$3; found = 1 } \
+		END { codes = ""; for (code in held) codes = codes " " code; print "codes_in_lock =" codes; \
+		if (!found) { print "loop_75: no dj_pp_ps"; exit 1 } \
+		if (dj > 60) { print "loop_75: dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(LOOP_75_RUNS)/$*.log

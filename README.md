@@ -151,6 +151,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make tuning` | every band at codes 0, 16, ... 112 and 127, as build/runs/tuning/CORNER/tuning.txt (180 to 260 CPU-s a corner, outside CI) |
 | `make tuning_png` | doc/tuning_curves.png from the five corners' tuning tables |
 | `make loop_carry` | the closed loop at ss_cold locked on the DAC's major carry (codes 63 and 64 at 80.5 MHz), held 30 cycles; fails above 60 ps (about 1800 CPU-s, outside CI) |
+| `make -j2 loop_75` | the closed loop at a 75 MHz reference at ss_cold and ff_cold, from the block benches, held 30 cycles after lock; prints the codes held in lock and fails above 60 ps (outside CI) |
 | `make lock_transient` | the closed loop of `make loop`, its log kept as build/runs/lock_transient/CORNER/loop.log |
 | `make lock_png` | doc/lock_transient.png from that log |
 | `make budget`, `make phase_noise_png` | the random-jitter budget at the corner, an estimate from ISF kicks and .noise (doc/notes/budget.md), and the phase-noise plot of the tt run |
