@@ -23,18 +23,22 @@ loop_carry: setup cosim
 
 # Closed loop at a 75 MHz reference held 30 cycles after lock, at ss_cold (band 5) and ff_cold (band 0),
 # where one DAC code is a large share of the 60 ps budget. Band, preset, trim and gains come from the
-# block benches as in make loop. Each prints the codes held in lock and fails when dj_pp_ps is over
-# 60 ps. `make -j2 loop_75` runs both at once.
+# block benches as in make loop, except in ss_cold_trim5, which writes trim 5 with band 5, preset 27
+# and the gains of the slope count, a zero that falls mid-code. Each prints the codes held in lock and
+# fails when dj_pp_ps is over 60 ps. `make -j3 loop_75` runs all three at once.
 LOOP_75_RUNS = build/runs/loop/75mhz
-LOOP_75_CORNERS = ss_cold ff_cold
+LOOP_75_CASES = ss_cold ff_cold ss_cold_trim5
+LOOP_75_ARGS_ss_cold = --corner ss_cold
+LOOP_75_ARGS_ff_cold = --corner ff_cold
+LOOP_75_ARGS_ss_cold_trim5 = --corner ss_cold --band 5 --preset 27 --trim 5 --ki-acq 10 --ki-fine 10 --scale 4
 
-.PHONY: loop_75 $(addprefix loop_75_,$(LOOP_75_CORNERS))
+.PHONY: loop_75 $(addprefix loop_75_,$(LOOP_75_CASES))
 
-loop_75: $(addprefix loop_75_,$(LOOP_75_CORNERS))
+loop_75: $(addprefix loop_75_,$(LOOP_75_CASES))
 
-$(addprefix loop_75_,$(LOOP_75_CORNERS)): loop_75_%: setup cosim tdc_extract
+$(addprefix loop_75_,$(LOOP_75_CASES)): loop_75_%: setup cosim tdc_extract
 	mkdir -p $(LOOP_75_RUNS)
-	$(PYTHON) sim/loop.py --corner $* --ref-mhz 75 --hold 30 --no-step --out $(LOOP_75_RUNS)/$* \
+	$(PYTHON) sim/loop.py $(LOOP_75_ARGS_$*) --ref-mhz 75 --hold 30 --no-step --out $(LOOP_75_RUNS)/$* \
 		> $(LOOP_75_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_75_RUNS)/$*.log; test $$status -eq 0
 	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
 		/^dj_pp_ps = / { dj = $$3; found = 1 } \

@@ -88,11 +88,13 @@ behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in
 (doc/notes/logic_power.md, attempt 2). The routed netlist agrees with the RTL in the logic's testbench
 (`make logic_routed`, doc/notes/logic_gate_level.md).
 
-Two things are not met, each listed in `signoff/pending` with its attempts. The routed logic misses
+Three things are not met, each listed in `signoff/pending` with its attempts. The routed logic misses
 setup at the slow corner by 0.429 ns, worst on the TDC word's read-back from its falling-edge flops to
 the port, after three recorded attempts and the clock-gated runs (doc/notes/logic_flow_timing.md,
 doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
-it lasts (three recorded attempts, doc/notes/model_band_hop.md).
+it lasts (three recorded attempts, doc/notes/model_band_hop.md). At ss_cold and 75 MHz a loop whose
+zero falls mid-code dithers over three codes and spreads 66.74 ps (`make loop_75`, outside CI, no
+fix tried yet, doc/notes/loop_75mhz_dither.md).
 The rows that the locked limits gained last (the TDC's decision time and the model against a
 frequency step) are not built yet.
 
@@ -151,7 +153,7 @@ Other targets, each with `CORNER=` where it simulates:
 | `make tuning` | every band at codes 0, 16, ... 112 and 127, as build/runs/tuning/CORNER/tuning.txt (180 to 260 CPU-s a corner, outside CI) |
 | `make tuning_png` | doc/tuning_curves.png from the five corners' tuning tables |
 | `make loop_carry` | the closed loop at ss_cold locked on the DAC's major carry (codes 63 and 64 at 80.5 MHz), held 30 cycles; fails above 60 ps (about 1800 CPU-s, outside CI) |
-| `make -j2 loop_75` | the closed loop at a 75 MHz reference at ss_cold and ff_cold, from the block benches, held 30 cycles after lock; prints the codes held in lock and fails above 60 ps (outside CI) |
+| `make -j3 loop_75` | the closed loop at a 75 MHz reference at ss_cold and ff_cold from the block benches, and at ss_cold with trim 5, held 30 cycles after lock; prints the codes held in lock and fails above 60 ps (outside CI; ss_cold with trim 5 fails, doc/notes/loop_75mhz_dither.md) |
 | `make lock_transient` | the closed loop of `make loop`, its log kept as build/runs/lock_transient/CORNER/loop.log |
 | `make lock_png` | doc/lock_transient.png from that log |
 | `make budget`, `make phase_noise_png` | the random-jitter budget at the corner, an estimate from ISF kicks and .noise (doc/notes/budget.md), and the phase-noise plot of the tt run |
