@@ -2,6 +2,15 @@
 
 .PHONY: loop loop_carry
 
+# Reads a loop log: the codes held in lock (printed), and a failure when dj_pp_ps is missing or over
+# 60 ps or, with -v need="A B", when a code of the list was never held in lock.
+LOCK_CHECK = awk -v need="$(1)" '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
+	/^dj_pp_ps = / { dj = $$3; found = 1 } \
+	END { codes = ""; for (code in held) codes = codes " " code; print "codes_in_lock =" codes; \
+	n = split(need, wanted, " "); for (k = 1; k <= n; k++) if (!(wanted[k] in held)) { print "code " wanted[k] " is not held in lock"; exit 1 } \
+	if (!found) { print "no dj_pp_ps"; exit 1 } \
+	if (dj > 60) { print "dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(2)
+
 loop: setup cosim
 	$(PYTHON) sim/loop.py --corner $(CORNER) --ref-mhz $(or $(REF_MHZ),100)
 
@@ -15,11 +24,7 @@ loop_carry: setup cosim
 	$(PYTHON) sim/loop.py --corner ss_cold --ref-mhz 80.5 --band 5 --preset 49 --trim 3 --ki-acq 10 \
 		--ki-fine 13 --scale 7 --hold 30 --no-step --out $(CARRY_RUN) > $(CARRY_RUN).log 2>&1; \
 		status=$$?; cat $(CARRY_RUN).log; test $$status -eq 0
-	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
-		/^dj_pp_ps = / { dj = $$3; found = 1 } \
-		END { if (!(63 in held) || !(64 in held)) { print "loop_carry: codes 63 and 64 are not both held in lock"; exit 1 } \
-		if (!found) { print "loop_carry: no dj_pp_ps"; exit 1 } \
-		if (dj > 60) { print "loop_carry: dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(CARRY_RUN).log
+	$(call LOCK_CHECK,63 64,$(CARRY_RUN).log)
 
 # Closed loop at a 75 MHz reference held 30 cycles after lock, at ss_cold (band 5) and ff_cold (band 0),
 # where one DAC code is a large share of the 60 ps budget. Band, preset, trim and gains come from the
@@ -40,8 +45,4 @@ $(addprefix loop_75_,$(LOOP_75_CASES)): loop_75_%: setup cosim tdc_extract
 	mkdir -p $(LOOP_75_RUNS)
 	$(PYTHON) sim/loop.py $(LOOP_75_ARGS_$*) --ref-mhz 75 --hold 30 --no-step --out $(LOOP_75_RUNS)/$* \
 		> $(LOOP_75_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_75_RUNS)/$*.log; test $$status -eq 0
-	awk '/^cycle .* locked 1/ { for (i = 1; i < NF; i++) if ($$i == "code") held[$$(i + 1)] = 1 } \
-		/^dj_pp_ps = / { dj = $$3; found = 1 } \
-		END { codes = ""; for (code in held) codes = codes " " code; print "codes_in_lock =" codes; \
-		if (!found) { print "loop_75: no dj_pp_ps"; exit 1 } \
-		if (dj > 60) { print "loop_75: dj_pp_ps " dj " ps is over 60 ps"; exit 1 } }' $(LOOP_75_RUNS)/$*.log
+	$(call LOCK_CHECK,,$(LOOP_75_RUNS)/$*.log)

@@ -12,6 +12,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def simulate(deck, folder, minutes=60):
     threads of one bench each count their own."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
     expired = threading.Event()
-    with open(folder / "ngspice.stdout", "w+") as out, open(folder / "ngspice.stderr", "w+") as err:
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=out,
                                    stderr=err, stdin=subprocess.DEVNULL)
 
@@ -88,8 +89,6 @@ def simulate(deck, folder, minutes=60):
         log = out.read() + err.read()
     cpu = usage.ru_utime + usage.ru_stime
     (folder / "ngspice.log").write_text(log)
-    (folder / "ngspice.stdout").unlink()
-    (folder / "ngspice.stderr").unlink()
     if expired.is_set():
         raise SystemExit(f"run.py: ngspice in {folder} had not finished after {minutes} minutes")
     bad = [line for line in log.splitlines()
