@@ -631,8 +631,7 @@ corners; the closed loop on transistors was not part of that review.
        to 1.68 MHz. With the floor of 10 on ki_fine it is 2.85 to 5.50 MHz over 26 lock paths, but the
        in-band gain is only 0.2 to 0.5 dB above −3 dB.
      - risk
-     - ki_fine has a floor of 10 (doc/notes/loop_fine_settling.md). A finer DAC step at the low bands
-       would take the margin back.
+     - Superseded by row T14. A finer DAC step at the low bands would take the margin back.
      - loop_bandwidth at every corner and reference.
    * - T13
      - Reviewed change: with the reference stopped low right after an early move, the port and the
@@ -645,9 +644,11 @@ corners; the closed loop on transistors was not part of that review.
      - Reviewed change: every ki_fine that the band search sets is now above 8, so the lock detector
        always accepts three adjacent codes as settled, about 83 ps of spread at ff_cold and 75 MHz.
        The reviewer saw two codes in nine locks there.
-     - risk
-     - Open. The lock detector's width could follow the fine step in ps rather than ki_fine.
-     - The model's lock cases at 75 MHz.
+     - misses a row
+     - ki_fine from 9 to 12 is held at 8, half a code, so the dither stays on two codes wherever a code
+       exceeds about 27 ps. A drift across a code still spreads 70.05 ps at ss_cold and 75 MHz over
+       60 held cycles (doc/notes/loop_75mhz_dither.md).
+     - ``make loop_75`` and ``make loop_refs`` (outside CI); loop_bandwidth; det_jitter_75mhz.
    * - T15
      - Very near its threshold the centre flop's y node hangs near mid-rail for a few ns, so q4 can
        still be 0.8 to 1.0 V when the logic samples it 5 ns after the stop (tt and ss_hot in the

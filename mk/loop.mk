@@ -29,13 +29,15 @@ loop_carry: setup cosim
 # Closed loop at a 75 MHz reference held 30 cycles after lock, at ss_cold (band 5) and ff_cold (band 0),
 # where one DAC code is a large share of the 60 ps budget. Band, preset, trim and gains come from the
 # block benches as in make loop, except in ss_cold_trim5, which writes trim 5 with band 5, preset 27
-# and the gains of the slope count, a zero that falls mid-code. Each prints the codes held in lock and
-# fails when dj_pp_ps is over 60 ps. `make -j3 loop_75` runs all three at once.
+# and the gains of the slope count, a zero that falls on code 35, and holds 60 cycles, over which the
+# ring's period drifts across that code. Each prints the codes held in lock and fails when dj_pp_ps
+# is over 60 ps. `make -j3 loop_75` runs all three at once.
 LOOP_75_RUNS = build/runs/loop/75mhz
 LOOP_75_CASES = ss_cold ff_cold ss_cold_trim5
 LOOP_75_ARGS_ss_cold = --corner ss_cold
 LOOP_75_ARGS_ff_cold = --corner ff_cold
-LOOP_75_ARGS_ss_cold_trim5 = --corner ss_cold --band 5 --preset 27 --trim 5 --ki-acq 10 --ki-fine 10 --scale 4
+LOOP_75_ARGS_ss_cold_trim5 = --corner ss_cold --band 5 --preset 27 --trim 5 --ki-acq 10 --ki-fine 8 --scale 4
+LOOP_75_HOLD_ss_cold_trim5 = 60
 
 .PHONY: loop_75 $(addprefix loop_75_,$(LOOP_75_CASES))
 
@@ -43,6 +45,27 @@ loop_75: $(addprefix loop_75_,$(LOOP_75_CASES))
 
 $(addprefix loop_75_,$(LOOP_75_CASES)): loop_75_%: setup cosim tdc_extract
 	mkdir -p $(LOOP_75_RUNS)
-	$(PYTHON) sim/loop.py $(LOOP_75_ARGS_$*) --ref-mhz 75 --hold 30 --no-step --out $(LOOP_75_RUNS)/$* \
+	$(PYTHON) sim/loop.py $(LOOP_75_ARGS_$*) --ref-mhz 75 --hold $(or $(LOOP_75_HOLD_$*),30) --no-step --out $(LOOP_75_RUNS)/$* \
 		> $(LOOP_75_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_75_RUNS)/$*.log; test $$status -eq 0
 	$(call LOCK_CHECK,,$(LOOP_75_RUNS)/$*.log)
+
+# Closed loop at references between 75 and 100 MHz, held 30 cycles after lock as in loop_75: ss_cold
+# at 85 MHz and ff_cold at 82.5 MHz, where a code is about 42 and 45 ps of eight-period error, tt at
+# 87.5 MHz (about 39 ps), and ff_hot at 75 MHz (about 28 ps, where the slope count sits near the
+# smallest ki_fine kept above half a code). `make -j4 loop_refs` runs all four at once.
+LOOP_REFS_RUNS = build/runs/loop/refs
+LOOP_REFS_CASES = ss_cold_85 ff_cold_82.5 tt_87.5 ff_hot_75
+LOOP_REFS_ARGS_ss_cold_85 = --corner ss_cold --ref-mhz 85
+LOOP_REFS_ARGS_ff_cold_82.5 = --corner ff_cold --ref-mhz 82.5
+LOOP_REFS_ARGS_tt_87.5 = --corner tt --ref-mhz 87.5
+LOOP_REFS_ARGS_ff_hot_75 = --corner ff_hot --ref-mhz 75
+
+.PHONY: loop_refs $(addprefix loop_refs_,$(LOOP_REFS_CASES))
+
+loop_refs: $(addprefix loop_refs_,$(LOOP_REFS_CASES))
+
+$(addprefix loop_refs_,$(LOOP_REFS_CASES)): loop_refs_%: setup cosim tdc_extract
+	mkdir -p $(LOOP_REFS_RUNS)
+	$(PYTHON) sim/loop.py $(LOOP_REFS_ARGS_$*) --hold 30 --no-step --out $(LOOP_REFS_RUNS)/$* \
+		> $(LOOP_REFS_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_REFS_RUNS)/$*.log; test $$status -eq 0
+	$(call LOCK_CHECK,,$(LOOP_REFS_RUNS)/$*.log)

@@ -523,8 +523,13 @@ module tutvane_band_search
             end
           end
 
-          // A count that does not rise with the code leaves the value it would set as it was
+          // A count that does not rise with the code leaves the value it would set as it was.
+          // The fine gain is held to half a code from 9 to 12 while the mantissa is divided, from its
+          // register, so that the comparison stays off the divider's last step. A rounded quotient
+          // is at least 1, since the divisor is below 256.
           PHASE_DIVIDE: begin
+            if (division == DIVIDE_SCALE && fine_gain > KI_FINE_HALF && fine_gain < KI_FINE_WIDE_MIN)
+              fine_gain <= KI_FINE_HALF;
             if (divided) begin
               division <= division + 3'd1;
               case (division)
@@ -545,8 +550,7 @@ module tutvane_band_search
                 end
                 DIVIDE_PRESET: if (!flat) kept_code <= interpolated;
                 DIVIDE_FINE: begin
-                  fine_gain <= quotient_clamped < 8'(KI_FINE_FLOOR) ? KI_FINE_FLOOR : quotient_clamped > 8'd15 ? 4'd15
-                               : quotient_clamped[3:0];
+                  fine_gain <= quotient_clamped > 8'd15 ? 4'd15 : quotient_clamped[3:0];
                   if (flat) fine_gain <= KI_FINE_PRESET;
                 end
                 default: begin

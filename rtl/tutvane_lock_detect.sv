@@ -96,7 +96,7 @@ module tutvane_lock_detect
   assign low_next = dac < code_low ? dac : code_low;
   assign high_next = dac > code_high ? dac : code_high;
   // A fine step above half a code can reach a third code while the reference moves, so such steps
-  // may settle on three. Every ki_fine that the band search sets is above half a code.
+  // may settle on three. The band search sets such a step only where a code is below about 27 ps.
   assign narrow = high_next - low_next <= (wide_dither ? 7'd2 : 7'd1);
   assign settled = settling && fine_run == ($clog2(FINE_RUN))'(FINE_RUN - 1) && narrow
                    && (seen_high || centre) && (seen_low || !centre);

@@ -80,9 +80,11 @@ package tutvane_pkg;
   localparam logic [6:0] SLOPE_HALF_SPAN = 7'd32;
   localparam logic [6:0] SLOPE_LOW_LIMIT = 7'd63;
   localparam logic [9:0] FINE_NUMERATOR = 10'd212;
-  // Where an LSB is above about 34 ps (ff_cold and ss_cold at 75 MHz), a step of about 21 ps moved
-  // the code only every second or third decision, and a modulation under an LSB was barely tracked.
-  localparam logic [3:0] KI_FINE_FLOOR = 4'd10;
+  // 212/Δc is a fine step of about 21 ps of eight-period error. A step above half a code can walk
+  // over three codes, about two codes of error, so it is kept only from 13 up, where a code is below
+  // about 27 ps. From 9 to 12 the search writes 8, half a code, and the dither stays on two codes.
+  localparam logic [3:0] KI_FINE_HALF = 4'd8;
+  localparam logic [3:0] KI_FINE_WIDE_MIN = 4'd13;
   localparam logic [7:0] SLOPE_DEFAULT = 8'd26;
   localparam logic [79:0] SCALE_NUMERATORS = {10'd145, 10'd127, 10'd112, 10'd98, 10'd86, 10'd75,
                                                10'd66, 10'd58};

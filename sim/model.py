@@ -56,7 +56,8 @@ SLOPE_WINDOW = 128
 SLOPE_HALF_SPAN = 32
 SLOPE_LOW_LIMIT = 63
 FINE_NUMERATOR = 212
-KI_FINE_FLOOR = 10
+KI_FINE_HALF = 8
+KI_FINE_WIDE_MIN = 13
 SCALE_NUMERATORS = [58, 66, 75, 86, 98, 112, 127, 145]
 
 BAND_LINE = re.compile(r"^band (\d+) code (\d+): f_mhz = (\S+)", re.M)
@@ -208,8 +209,13 @@ def slope_gains(curve, ref_mhz, band, code):
             - search_counts(curve, ref_mhz, start, SLOPE_WINDOW))
     if rise <= 0:
         raise ModelError(f"model.py: band {band} does not rise between codes {start} and {start + 64}")
-    return {"ki_fine": max(KI_FINE_FLOOR, clamp_gain(FINE_NUMERATOR / rise)), "scale": clamp_gain(SCALE_NUMERATORS[band] / rise),
+    return {"ki_fine": fine_gain(clamp_gain(FINE_NUMERATOR / rise)), "scale": clamp_gain(SCALE_NUMERATORS[band] / rise),
             "slope_counts": rise}
+
+
+def fine_gain(gain):
+    """ki_fine as the band search writes it: a gain from 9 to 12 is held to half a code."""
+    return gain if gain >= KI_FINE_WIDE_MIN or gain <= KI_FINE_HALF else KI_FINE_HALF
 
 
 def clamp_gain(value):

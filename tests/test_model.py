@@ -180,12 +180,15 @@ def test_slope_gains_known_answer():
     gains = model.slope_gains(700 + 1.25 * codes, 100.0, 5, 64.0)
     assert gains["slope_counts"] == pytest.approx(12.8)
     assert (gains["ki_fine"], gains["scale"]) == (15, 9)
-    # 1.4 times as steep: 212 / 17.92 = 11.8, above the floor
+    # 1.28 times as steep: 212 / 16.38 = 12.9 rounds to 13, the smallest gain kept above half a code
+    gains = model.slope_gains(700 + 1.6 * codes, 100.0, 5, 64.0)
+    assert (gains["ki_fine"], gains["scale"]) == (13, 7)
+    # 1.4 times as steep: 212 / 17.92 = 11.8 rounds to 12, which is held to half a code, 8
     gains = model.slope_gains(700 + 1.75 * codes, 100.0, 5, 64.0)
-    assert (gains["ki_fine"], gains["scale"]) == (12, 6)
-    # twice as steep: 212 / 25.6 = 8.3 is raised to the floor of 10, and 112 / 25.6 = 4.4
-    gains = model.slope_gains(700 + 2.5 * codes, 100.0, 5, 64.0)
-    assert (gains["ki_fine"], gains["scale"]) == (10, 4)
+    assert (gains["ki_fine"], gains["scale"]) == (8, 6)
+    # 2.6 times as steep: 212 / 33.28 = 6.4 stays 6, and 112 / 33.28 = 3.4
+    gains = model.slope_gains(700 + 3.25 * codes, 100.0, 5, 64.0)
+    assert (gains["ki_fine"], gains["scale"]) == (6, 3)
     # three times steeper above code 63: a lock code near the top counts from 63 to 127, one near
     # the bottom from 0 to 64
     bent = 700 + np.where(codes < 63, codes, 63 + 3 * (codes - 63))

@@ -293,7 +293,9 @@ module tutvane_logic_tb;
     fine_expected = (int'(FINE_NUMERATOR) + counted / 2) / counted;
     scale_expected = (int'(SCALE_NUMERATORS[10*band+:10]) + counted / 2) / counted;
     if (fine_expected > 15) fine_expected = 15;
-    if (fine_expected < int'(KI_FINE_FLOOR)) fine_expected = int'(KI_FINE_FLOOR);
+    if (fine_expected < int'(KI_FINE_WIDE_MIN) && fine_expected > int'(KI_FINE_HALF))
+      fine_expected = int'(KI_FINE_HALF);
+    if (fine_expected < 1) fine_expected = 1;
     if (scale_expected > 15) scale_expected = 15;
     step_ps = error_of(int'(band), int'(dut.dac_preset)) - error_of(int'(band), int'(dut.dac_preset) + 1);
     if (step_ps < 0.0) step_ps = -step_ps;

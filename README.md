@@ -153,7 +153,8 @@ Other targets, each with `CORNER=` where it simulates:
 | `make tuning` | every band at codes 0, 16, ... 112 and 127, as build/runs/tuning/CORNER/tuning.txt (180 to 260 CPU-s a corner, outside CI) |
 | `make tuning_png` | doc/tuning_curves.png from the five corners' tuning tables |
 | `make loop_carry` | the closed loop at ss_cold locked on the DAC's major carry (codes 63 and 64 at 80.5 MHz), held 30 cycles; fails above 60 ps (about 1800 CPU-s, outside CI) |
-| `make -j3 loop_75` | the closed loop at a 75 MHz reference at ss_cold and ff_cold from the block benches, and at ss_cold with trim 5, held 30 cycles after lock; prints the codes held in lock and fails above 60 ps (outside CI; ss_cold with trim 5 fails, doc/notes/loop_75mhz_dither.md) |
+| `make -j3 loop_75` | the closed loop at a 75 MHz reference at ss_cold and ff_cold from the block benches, held 30 cycles after lock, and at ss_cold with trim 5, held 60; prints the codes held in lock and fails above 60 ps (outside CI, 1900 to 2400 CPU-s a case; ss_cold with trim 5 fails, doc/notes/loop_75mhz_dither.md) |
+| `make -j4 loop_refs` | the same at ss_cold and 85 MHz, ff_cold and 82.5 MHz, tt and 87.5 MHz and ff_hot and 75 MHz, held 30 cycles (outside CI, 1800 to 2200 CPU-s a case) |
 | `make lock_transient` | the closed loop of `make loop`, its log kept as build/runs/lock_transient/CORNER/loop.log |
 | `make lock_png` | doc/lock_transient.png from that log |
 | `make budget`, `make phase_noise_png` | the random-jitter budget at the corner, an estimate from ISF kicks and .noise (doc/notes/budget.md), and the phase-noise plot of the tt run |
@@ -281,15 +282,16 @@ gap between the two responses as agree_pct.
 `make loop_carry` runs the same deck at ss_cold with a reference of 80.5 MHz, where lock falls on the
 DAC's major carry (codes 63 and 64), from band 5 and the gains that the slope count sets there. It
 holds 30 cycles after lock with no phase step, and fails unless codes 63 and 64 are both held in lock
-and dj_pp_ps is at most 60 ps.
+and dj_pp_ps is at most 60 ps. `make loop_75` and `make loop_refs` run it at references below 100 MHz
+with no phase step, from the block benches' band, preset, trim and gains.
 
 The run prints one line per reference cycle with the TDC count, the DAC code, the state, the lock flag,
 the eight-period error at the multiplexer, and for locked cycles the spread of the eight output periods
 and the injected period. dj_pp_ps is the spread of every output period over a window of locked cycles. The
 window counts back from the end of the run only while lock is asserted and the code stays within 2
 LSB of the median code of the trailing locked cycles, and it leaves out the step's cycles, from the
-one before the step to the one before the error has settled. The run holds at most 20 locked cycles,
-so a longer lock, in which the fine gear may walk over three codes, can spread more.
+one before the step to the one before the error has settled. `make loop` holds at most 20 locked
+cycles, so a longer lock, in which the fine gear may walk over three codes, can spread more.
 
 ## Documents
 

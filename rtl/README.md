@@ -50,7 +50,7 @@ The injection is off, so the ring runs free, and the count is the number of clk_
 4. The code at which each band would count 64 is interpolated on the line through its two counts, x = 16 + 96·(64 − c16)/(c112 − c16), rounded. The other band's x is kept for the fallback.
 5. The hop step is the code distance between the two bands at the same frequency near the top rail. On the chords through the counts, the lower band at code 123 matches the upper band at y = 16 + (96·(c16L − c16U) + 107·(c112L − c16L))/(c112U − c16U), and 123 − y is written to hop_codes.
 6. The kept band is counted over 128 cycles at x − 32 and x + 32 (the span is moved to stay within 0..127). The code where these two counts reach 128 on their chord is written to dac_preset, which takes out most of the concave map's error in x.
-7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc, rounded and clamped to 10..15, and the kept band's mantissa 58·1.14^band/Δc, rounded and clamped to 1..15. The floor of 10 acts only where an LSB is above about 34 ps of eight-period error (ff_cold and ss_cold at 75 MHz), where a step of about 21 ps moved the code only every second or third decision and the model's bandwidth at 40 ps fell to 1.68 MHz (doc/notes/loop_fine_settling.md). The presets are the values at tt, a Δc of about 12. doc/notes/logic_loop_gain.md gives the reasons.
+7. The difference of the two counts, Δc, is about 8192 times the band's relative slope a code, which is the DAC step divided by the reference period. The search writes ki_fine = 212/Δc, rounded and clamped to 1..15, a fine step of about 21 ps of eight-period error, except that a value from 9 to 12 becomes 8, half a code. A step above half a code can walk over three codes, about two codes of error, which stays inside the 60 ps jitter limit only where a code is below about 27 ps (ki_fine 13 and up). Where a code is larger, a step of half a code or less keeps the dither on two codes (doc/notes/loop_75mhz_dither.md). The kept band's mantissa is 58·1.14^band/Δc, rounded and clamped to 1..15. The presets are the values at tt, a Δc of about 12. doc/notes/logic_loop_gain.md gives the reasons.
 
 Every count waits 8 cycles after the band or code changes and then takes its window, so the seven 64-cycle counts take 504 cycles, the two slope counts 272 and the six divisions about 130, some 910 cycles in all. The search writes each trial into the band and dac_preset registers as it goes, and the kept values at the end. The four candidate counts stay readable at address 15.
 
@@ -140,7 +140,7 @@ Here scale is the band's 4-bit mantissa from addresses 10 to 13, with 8 as unity
 
 The step sizes sit in three register stages, and each stage loads only when its inputs may have moved: the scaled gains and the hop offsets when their next value differs from the held one, the integral and proportional sizes on the edge after the scaled gains loaded, and the sizes built from those on the edge after that. The register values are the same as with a load on every edge, and in lock none of the stages loads. While the fine gear runs, the other gears' prepared updates are computed from zero instead of the integrator, because nothing reads them then, and the lock run's sum holds between runs, when nothing reads it either. These changes let synthesis gate the clock of the registers that hold still in lock (Timing).
 
-The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. The band search sets the kept band's scale so that this is about 0.2 at every corner: δ is the slope it counts times the reference period, and the reference period over the tap is about 180/1.14^band in the model at every corner. In the model the cold start gave 0.175 to 0.257 at both references and every corner (doc/notes/logic_loop_gain.md). The fine gear's bandwidth follows ki_fine · δ / T_ref, which the search holds by setting ki_fine from the same slope. The floor of 10 on ki_fine holds the fine step at least at 10/16 of a code where a code is large.
+The loop gain in acquisition is (ki_acq · scale / 128) · δ / (tap / 2) a cycle for a DAC step δ of eight-period error and a TDC tap of tap. The band search sets the kept band's scale so that this is about 0.2 at every corner: δ is the slope it counts times the reference period, and the reference period over the tap is about 180/1.14^band in the model at every corner. In the model the cold start gave 0.175 to 0.257 at both references and every corner (doc/notes/logic_loop_gain.md). The fine gear's bandwidth follows ki_fine · δ / T_ref, which the search holds by setting ki_fine from the same slope. Holding ki_fine from 9 to 12 at 8 slows the fine step by up to a third where a code is 27 to 40 ps.
 
 ## Timing
 

@@ -32,4 +32,60 @@ build/runs/loop/75mhz/ss_cold_trim5). It declared lock at cycle 67 and held 32 l
 34 to 36, with dj_pp_ps = 66.74 ps (1410 CPU-s), so the target fails there. In lock the code ran 36,
 35, 35, 36, 36 and so on, and later 35 for six cycles and once 34, 34.
 
-The row is missed at ss_cold and 75 MHz whenever the zero falls mid-code. No fix is tried yet.
+## Attempt 1: a fine step of half a code where a code is large (kept)
+
+A bang-bang step s of a code turns back at the code it reaches, so a two-step excursion from code
+c − 1 reaches c + 1 only if 2s > 1: with s of half a code or less the fine gear can cross a code only
+through two decisions on it. Above half a code the walk over three codes spreads 1.6 to 2 codes of
+eight-period error: 27.66 ps on 14.7 ps codes at tt, 45.12 ps on 25.9 ps at ss_cold and 37.96 ps on
+23.5 ps at ff_hot, all at 100 MHz in the clean-clone CI run of 2ea0962, and 50.03 ps on about 25 ps
+codes in `make loop_carry`. Since ki_fine · code is about 340 ps, three codes stay inside 60 ps only
+from ki_fine 13 up. The band search now writes 212/Δc without the floor and holds 9 to 12 at 8, and
+sim/model.py's slope_gains does the same. The lock detector keeps its rule, three codes only with
+ki_fine above 8.
+
+The model (the block parameters of the CI run of 2ea0962 at each corner, five lock paths from the
+lock code −4 to +4) gives bw_mhz of 2.44 MHz or more at 40 and 60 ps and 75 and 100 MHz, worst
+ff_hot at 75 MHz and 60 ps, peaking of 1.29 dB or less, and lock_us of 0.41 to 0.77 µs, with no
+failed check in the cold, preset, loss-of-reference, relock and ramp cases.
+
+The closed loop (transistors with the extracted TDC, the logic in d_cosim, 30 cycles held after lock
+unless given, no step except in make loop; run folders build/runs/k8, build/runs/k8b and
+build/runs/loop on this machine, the sources of this change):
+
+| Corner, reference | Case | ki_fine | Locked cycles | Codes in lock | dj_pp_ps | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_cold, 75 MHz | block benches (band 5, trim 4) | 8 | 32 | 34, 35 | 52.82 | 2110 |
+| ss_cold, 75 MHz | the same, held 60 cycles | 8 | 62 | 34, 35 | 52.82 | 2643 |
+| ff_cold, 75 MHz | block benches (band 0, trim 9) | 7 | 32 | 45, 46 | 41.31 | 1922 |
+| ss_cold, 75 MHz | trim 5, band 5, preset 27 | 8 | 32 | 35, 36, and 34 in the last cycle | 40.97 | 1719 |
+| ss_cold, 75 MHz | the same, held 60 cycles | 8 | 62 | 34 to 36 | 70.05 | 2332 |
+| ff_hot, 75 MHz | block benches | 8 | 32 | 71, 72 | 31.62 | 2041 |
+| ff_hot, 75 MHz | block benches, ki_fine 12 written | 12 | 32 | 71, 72 | 31.69 | 1953 |
+| ff_cold, 82.5 MHz | block benches | 7 | 32 | 41, 42 | 37.49 | 2183 |
+| ss_cold, 85 MHz | block benches | 8 | 32 | 22, 23 | 38.34 | 1991 |
+| tt, 87.5 MHz | block benches | 8 | 32 | 24, 25 | 34.46 | 1800 |
+| ss_cold, 100 MHz | make loop, 300 ps step | 8 | 20 | 28, 29 (27 after the step) | 40.51 | 1786 |
+| ff_cold, 100 MHz | make loop, 300 ps step | 8 | 20 | 66, 67 | 20.04 | 1751 |
+| ff_hot, 100 MHz | make loop, 300 ps step | 8 | 20 | 52, 53 | 25.55 | 1819 |
+| ss_cold, 80.5 MHz | make loop_carry | 13 | 32 | 62 to 64 | 50.03 | 1791 |
+
+At 100 MHz the step responses agree with the model within 12.0, 5.5 and 6.1 % (ss_cold, ff_cold,
+ff_hot), and lock comes at the same reference cycles as in the CI run of 2ea0962. loop_carry writes
+ki_fine 13 and gives the same figure as before the change.
+
+The trim-5 case no longer walks over three codes while the loop holds still, but held 60 cycles it
+spreads 70.05 ps. Its code 35 reads +13.4 ps at lock and drifts to about 0 ps by cycle 115, and the
+ss_cold case with trim 4 drifts the same way (code 35 from +9.5 to −2.0 ps, code 34 from +53.5 to
++38.0 ps over 60 cycles), so the ring still speeds up by 15 to 20 ps of eight-period error a
+microsecond after lock. While the drift carries the zero across code 35, the centre flop's reading
+of code 35 depends on the code before it: after 36 it read fast at +3.7 to +4.3 ps and after 34
+slow at +2.7 to +4.0 ps. The fine gear then left 35 for 36 at cycles 92 and 104 and for 34 at 98
+and 110, and the window holds both. Row missed: 70.05 ps against 60.
+
+## Attempt 2: a smaller step where a code is above about 40 ps (not kept)
+
+With ki_fine at most 5 where 212/Δc is 8 or less, a crossing of the middle code takes three or more
+decisions, so the direction it was reached from matters less. The model (same parameters and lock
+paths) gives bw_mhz = 1.76 MHz at ss_cold, 75 MHz and 40 ps, below the 2 MHz of loop_bandwidth, and
+2.34 MHz at 60 ps: the fine gear's slew falls with its step. Not kept, no transistor run.

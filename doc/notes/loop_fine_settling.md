@@ -90,6 +90,9 @@ The fine step is ki_fine sixteenths of a code, set from the slope count so that 
 everywhere. Where one LSB is much larger than that, a decision moves the code only every second or
 third time, and a modulation smaller than an LSB is tracked poorly. ki_fine therefore has a floor of
 10, which only acts where an LSB exceeds about 34 ps: ff_cold and ss_cold at 75 MHz (7 and 8 before).
+That floor let the fine gear walk over three codes where a code is a large share of 60 ps, and it
+was replaced by holding ki_fine from 9 to 12 at 8 (doc/notes/loop_75mhz_dither.md). In the present
+model a step of half a code gives 2.44 MHz or more at every corner, 75 and 100 MHz, 40 and 60 ps.
 
 ## Stretch jitter at ff_hot
 
