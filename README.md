@@ -92,9 +92,10 @@ Three things are not met, each listed in `signoff/pending` with its attempts. Th
 setup at the slow corner by 0.429 ns, worst on the TDC word's read-back from its falling-edge flops to
 the port, after three recorded attempts and the clock-gated runs (doc/notes/logic_flow_timing.md,
 doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
-it lasts (three recorded attempts, doc/notes/model_band_hop.md). At ss_cold and 75 MHz a loop whose
-zero falls mid-code dithers over three codes and spreads 66.74 ps (`make loop_75`, outside CI, no
-fix tried yet, doc/notes/loop_75mhz_dither.md).
+it lasts (three recorded attempts, doc/notes/model_band_hop.md). At ss_cold and 75 MHz, where a code
+is about 42 ps of eight-period error, a loop whose zero drifts across a code visits three codes and
+spreads 70.05 ps over 60 held cycles (`make loop_75`, outside CI, two recorded attempts,
+doc/notes/loop_75mhz_dither.md).
 The rows that the locked limits gained last (the TDC's decision time and the model against a
 frequency step) are not built yet.
 

@@ -247,10 +247,11 @@ in LVS (214 devices, 19 ports).
   (doc/notes/model_band_hop.md). A hop that the fine gear can follow needs finer band steps in the
   line.
 
-- Deterministic jitter at 75 MHz. At ss_cold a loop whose zero falls mid-code dithers over codes 34
-  to 36 and spreads 66.74 ps over 32 locked cycles (`make loop_75`, case ss_cold_trim5, transistors
-  with the extracted TDC), where the table above gives 100 MHz only. No fix is tried yet
-  (doc/notes/loop_75mhz_dither.md).
+- Deterministic jitter at 75 MHz. At ss_cold, where one code is about 42 ps of eight-period error, a
+  loop whose zero drifts across a code after lock visits codes 34 to 36 and spreads 70.05 ps over 62
+  locked cycles (`make loop_75`, case ss_cold_trim5, transistors with the extracted TDC). Two
+  attempts are recorded in doc/notes/loop_75mhz_dither.md; a finer DAC step where a code is large is
+  the next change.
 
 Also not built yet are the TDC centre flop's decision time and MTBF, and the model's agreement on a
 reference frequency step. `signoff/pending` lists each with
