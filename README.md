@@ -26,7 +26,7 @@ ref_in ─►┌────────────┐ mux_out ┌────�
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2ea0962 (`.ci/run`, empty HOME, eight
+Every figure below comes from the clean-clone CI run of commit 035c875 (`.ci/run`, empty HOME, eight
 cores, shared/ beside the clone). "Transistors" means the schematic netlists of the line, DAC,
 refbuf, divider and clock gate with estimated wire loads, and the drawn TDC's extraction. "Model" is the real-number model around the same
 logic, fitted to the block benches at the corner. "Estimate" is the noise budget, which folds simulated
@@ -39,15 +39,15 @@ not built yet are listed with their reasons in `signoff/pending`, which CI print
 | Band union high, MHz (at least 800) | 1170.6 | 893.8 | 911.3 | 1528.0 | 1367.3 | the same |
 | Narrowest overlap of adjacent bands, % (at least 15) | 45.2 | 32.5 | 44.2 | 55.2 | 50.7 | the same |
 | Narrowest output pulse, enable at 16 phases, % (at least 45) | 47.8 | 48.9 | 46.1 | 47.3 | 48.1 | transistors, `gate` |
-| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.17, 4.00 | 6.34, 3.84 | 4.85, 4.83 | 9.68, 4.96 | 5.37, 3.68 | model, `model` |
-| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.15, 3.47 | 5.91, 4.00 | 5.90, 4.07 | 6.02, 3.68 | 5.19, 3.71 | the same |
-| Peaking, dB (at most 1.5) | 0.27 | 0.64 | 0.80 | 1.24 | 0.69 | the same |
+| Loop bandwidth at 75 MHz, 40 and 60 ps, MHz (2 to 10) | 6.17, 4.00 | 4.95, 2.96 | 3.25, 3.57 | 3.74, 3.06 | 3.65, 2.46 | model, `model` |
+| Loop bandwidth at 100 MHz, 40 and 60 ps, MHz (2 to 10) | 5.15, 3.47 | 5.91, 4.00 | 4.43, 2.93 | 4.52, 2.96 | 4.22, 2.74 | the same |
+| Peaking, dB (at most 1.5) | 0.27 | 0.56 | 0.85 | 1.23 | 0.82 | the same |
 | Lock from a preset band with 300 ps, 75 and 100 MHz, us (at most 2) | 0.814, 0.541 | 0.641, 0.471 | 0.601, 0.431 | 0.601, 0.611 | 0.721, 0.551 | the same |
 | Failed model assertions (0) | 0 | 0 | 0 | 0 | 0 | the same |
 | Cycles held in lock at the end of the closed-loop run (at least 16) | 20 | 20 | 20 | 20 | 20 | transistors, `loop` |
-| Deterministic jitter, ps (at most 60, stretch 40) | 27.66 | 23.10 | 45.12 | 24.63 | 37.96 | the same |
-| Model against transistors after a 300 ps step, % (at most 20) | 8.1 | 6.0 | 10.4 | 9.6 | 11.0 | the same |
-| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.40 | 3.46 | 3.45 | 6.83 | 6.36 | the same |
+| Deterministic jitter, ps (at most 60, stretch 40) | 27.66 | 23.10 | 40.51 | 20.04 | 25.55 | the same |
+| Model against transistors after a 300 ps step, % (at most 20) | 8.1 | 6.0 | 12.0 | 5.5 | 6.1 | the same |
+| Power of the analog blocks at 800 MHz into 250 fF, mW (at most 11 at tt) | 5.40 | 3.46 | 3.45 | 6.84 | 6.37 | the same |
 | Lock declared at reference cycle | 66 | 58 | 74 | 70 | 92 | the same |
 | Trim searched on the core | 8 | 9 | 5 | 9 | 12 | the same |
 | Random jitter, 100 kHz to 50 MHz, ps rms (at most 12 at tt) | 6.86 | 6.92 | 9.17 | 10.37 | 8.84 | estimate, `budget` |
@@ -66,16 +66,22 @@ The logic's own figures have no analog corner:
 | Failed checks of the logic bench (0) | 0 | model at tt, `logic` |
 | Unknown outputs after reset (0) | 0 | Icarus, `logic` |
 | Divided periods from the last reference edge to the parked output (1 to 4) | 3.67 | model at tt, `logic` |
-| Worst setup slack, ss_100C_1v60 with a 5 % derate, ns (at least 0) | −0.429 | routed logic, `flow` |
-| Worst hold slack, ff_n40C_1v95 with a 5 % derate, ns (at least 0) | 0.120 | the same |
+| Worst setup slack, ss_100C_1v60 with a 5 % derate, ns (at least 0) | −1.285 | routed logic, `flow` |
+| Worst hold slack, ff_n40C_1v95 with a 5 % derate, ns (at least 0) | 0.102 | the same |
 | Routing, DRC and antenna violations (0) | 0 | the same |
-| Power of the logic in lock at 100 MHz, tt, mW (reported) | 5.05 | the same, activity of 1000 locked cycles of the logic's testbench |
-| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.45 | `loop` and `flow` |
+| Power of the logic in lock at 100 MHz, tt, mW (reported) | 4.88 | the same, activity of 1000 locked cycles of the logic's testbench |
+| Power of the whole IP in lock, tt, mW (goal, at most 11) | 10.28 | `loop` and `flow` |
 
-The closed loop meets its rows at every corner. The 40 ps stretch limit of its deterministic jitter
-is not met at every corner, because lock is declared while the fine gear may still dither over three
-codes: the ss_cold loop of this run spread 45.12 ps on codes 27 to 29, and an earlier run at ss_hot
-46.26 ps where the dither reached a third code (doc/notes/loop_bench_corners.md, attempt 8). The
+The closed loop of CI runs at 100 MHz and meets its rows at every corner there. The 40 ps stretch limit
+of its deterministic jitter is missed at ss_cold, where this run spread 40.51 ps on codes 28 and 29,
+and 27 in the cycles after the phase step; an earlier run at ss_hot spread 46.26 ps where the dither
+reached a third code (doc/notes/loop_bench_corners.md, attempt 8). Below 100 MHz one code is up to
+48 ps of eight-period error (ff_cold at 75 MHz), so the band search holds ki_fine from 9 to 12 at 8,
+half a code, and wherever a code is above about 27 ps the fine gear dithers on two codes. Held 30
+cycles after lock, outside CI, the loop spreads 31.62 to 52.82 ps at ss_cold, ff_cold and ff_hot at
+75 MHz, ff_cold at 82.5 MHz, ss_cold at 85 MHz and tt at 87.5 MHz, each on two codes (`make loop_75`,
+`make loop_refs`, the sources of commit 6d9731f). At ss_cold and 75 MHz the row is still missed when
+the zero drifts across a code (below). The
 random-jitter estimate meets its row at tt with 5 ps to spare, and the DAC's bias sets almost all of
 it (doc/notes/budget.md). A trim search that ends on code 0 or 15 sets cal_fail, and such a part
 gives no clock. On the core's calibration path every one of the 100 TDC samples ends its trim search
@@ -83,15 +89,15 @@ inside codes 1 to 14, on codes 2 to 13, and the largest offset after trim is 13.
 raw thresholds lie nearest a rail at ss_cold, with a mean of +25.9 ps and a sigma of 20.7 ps
 (doc/notes/tdc_trim_rail.md).
 
-The whole IP draws 10.45 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
+The whole IP draws 10.28 mW in lock and meets its 11 mW goal. Synthesis puts 738 of the logic's flops
 behind 53 of the kit's clock gates, and the clocks of 717 of them stand still in lock
 (doc/notes/logic_power.md, attempt 2). The routed netlist agrees with the RTL in the logic's testbench
 (`make logic_routed`, doc/notes/logic_gate_level.md).
 
 Three things are not met, each listed in `signoff/pending` with its attempts. The routed logic misses
-setup at the slow corner by 0.429 ns, worst on the TDC word's read-back from its falling-edge flops to
-the port, after three recorded attempts and the clock-gated runs (doc/notes/logic_flow_timing.md,
-doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
+setup at the slow corner by 1.285 ns, worst on full-cycle paths into the filter from the sequencer,
+whose gated clock arrives 1.37 ns after the filter's, after three recorded attempts and the
+clock-gated runs (doc/notes/logic_flow_timing.md, doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
 it lasts (three recorded attempts, doc/notes/model_band_hop.md). At ss_cold and 75 MHz, where a code
 is about 42 ps of eight-period error, a loop whose zero drifts across a code visits three codes and
 spreads 70.05 ps over 60 held cycles (`make loop_75`, outside CI, two recorded attempts,
@@ -107,12 +113,12 @@ flop's clock left out) is caught by LVS.
 
 In that run the models configuration ended in SIGNOFF OPEN with every failing row on the pending
 list, and the TDC's own configuration in SIGNOFF PASS (DRC clean, LVS matched with 214 devices and 19
-ports, 2207.3 µm²). The closed-loop deck holds 665 MOSFETs. That run took 74 minutes of wall time on
-8 cores and 526 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
-`ci_time` is on the pending list. The loops took 1601 to 2123 CPU-s a corner and 45 to 54 minutes of
-their 60-minute time-out, the budget 849 to 947 s of its 20 minutes, the TDC bench on the core's
-calibration path 72 CPU-s a sample (7194 CPU-s for its 100 samples), and the flow 1831 s of wall time
-and 5299 CPU-s (doc/notes/loop_bench_cpu.md).
+ports, 2207.3 µm²). The closed-loop deck holds 665 MOSFETs. That run took 68 minutes of wall time on
+8 cores and 468 CPU-minutes, against the 30 minutes and 240 CPU-minutes it should stay under, and
+`ci_time` is on the pending list. The loops took 1367 to 1822 CPU-s a corner and 36 to 46 minutes of
+their 60-minute time-out, the budget 687 to 800 s of its 20 minutes, the TDC bench on the core's
+calibration path 61 CPU-s a sample (6063 CPU-s for its 100 samples), and the flow 1725 s of wall time
+and 5504 CPU-s (doc/notes/loop_bench_cpu.md).
 
 ## Running it
 
@@ -207,7 +213,7 @@ stop path's clock buffer is starved at five tap currents, so that the stop delay
 the trim search lands near mid-range at every corner. The flop's input pair is W=1.26 (n) and 0.84 (p),
 with the replica loads to match, and the four trim devices are weighted by width at L=0.36 (0.84,
 1.68, 3.36 and 2 × 3.36 µm), a range of about 0.9 tap (doc/notes/tdc_trim_rail.md). In the CI run of
-2ea0962 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
+035c875 its extracted step is 102.0 to 194.0 ps at the lock currents (`tdclin`), and the closed-loop
 bench's search on the calibration path ends at codes 8, 9, 5, 9 and 12 (tt, ss_hot, ss_cold, ff_cold,
 ff_hot).
 

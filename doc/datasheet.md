@@ -92,12 +92,12 @@ then goes from the bias step straight to lock entry. The lock time below covers 
 gain_count also set (control = 0x88) so that the gains are those of a cold start, and it is counted
 from the start of lock entry. In lock the fine gear follows supply and temperature, and near a rail
 of the DAC the logic hops to the neighbouring band. A reference that stops parks clk_out low within
-3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of 2ea0962), and the loop
+3.67 divided periods (limit 4, `make logic_bench`, model at tt, CI run of 035c875), and the loop
 relocks when it returns. A calibration that cannot succeed sets cal_fail and keeps the output low.
 
 ## Performance
 
-The figures of record come from the clean-clone CI run of commit 2ea0962 and are the ones in README.md's
+The figures of record come from the clean-clone CI run of commit 035c875 and are the ones in README.md's
 Results table. "Transistors" means the schematic netlists of the line, DAC, reference buffer, divider
 and clock gate with estimated wire loads, together with the TDC extracted from its layout. "Model"
 means the real-number model around the same logic, fitted to the block benches at each corner.
@@ -122,7 +122,7 @@ bench, and its inputs carry their wire loads only. The sweep took 525 to 790 CPU
 | 6 | 841.6 to 1061.9 | 648.9 to 800.4 | 621.1 to 814.3 | 1072.0 to 1406.0 | 997.0 to 1252.0 |
 | 7 | 963.1 to 1177.5 | 752.7 to 898.6 | 731.3 to 918.7 | 1212.0 to 1537.0 | 1124.1 to 1373.9 |
 
-The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of 2ea0962),
+The range rows are judged on the line bench (benches/line_bands.sp, transistors, CI run of 035c875),
 which runs at ngspice's default tolerance (doc/notes/model_line_accuracy.md). Its lowest frequencies
 agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the sweep's.
 
@@ -140,14 +140,15 @@ agree with the sweep within 0.5 MHz, and its highest read 0.5 to 0.8 % below the
 |---|---|---|---|---|---|---|---|
 | Lock time from a preset band with 300 ps phase error, 75 MHz reference, µs | ≤ 2 | 0.814 | 0.641 | 0.601 | 0.601 | 0.721 | model |
 | The same, 100 MHz reference, µs | ≤ 2 | 0.541 | 0.471 | 0.431 | 0.611 | 0.551 | model |
-| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 6.17, 4.00 | 6.34, 3.84 | 4.85, 4.83 | 9.68, 4.96 | 5.37, 3.68 | model |
-| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.15, 3.47 | 5.91, 4.00 | 5.90, 4.07 | 6.02, 3.68 | 5.19, 3.71 | model |
-| Peaking, dB | ≤ 1.5 | 0.27 | 0.64 | 0.80 | 1.24 | 0.69 | model |
-| Deterministic jitter, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 27.66 | 23.10 | 45.12 | 24.63 | 37.96 | transistors |
+| Loop bandwidth at 75 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 6.17, 4.00 | 4.95, 2.96 | 3.25, 3.57 | 3.74, 3.06 | 3.65, 2.46 | model |
+| Loop bandwidth at 100 MHz, 40 and 60 ps modulation, MHz | 2 to 10 | 5.15, 3.47 | 5.91, 4.00 | 4.43, 2.93 | 4.52, 2.96 | 4.22, 2.74 | model |
+| Peaking, dB | ≤ 1.5 | 0.27 | 0.56 | 0.85 | 1.23 | 0.82 | model |
+| Deterministic jitter at 100 MHz, spread of the output periods in lock, ps peak to peak | ≤ 60 (stretch ≤ 40) | 27.66 | 23.10 | 40.51 | 20.04 | 25.55 | transistors |
+| The same at 75 MHz, 30 cycles held after lock (`make loop_75`, `make loop_refs`, outside CI) | ≤ 60 | not run | not run | 52.82 | 41.31 | 31.62 | transistors |
 | Random jitter, 100 kHz to 50 MHz, ps rms | ≤ 12 at tt | 6.86 | 6.92 | 9.17 | 10.37 | 8.84 | estimate |
-| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.40 | 3.46 | 3.45 | 6.83 | 6.36 | transistors |
-| Power of the logic in lock at 100 MHz, mW | reported | 5.05 | | | | | routed logic |
-| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.45 | | | | | transistors and routed logic |
+| Power of the analog blocks at 800 MHz into 250 fF, mW | ≤ 11 at tt | 5.40 | 3.46 | 3.45 | 6.84 | 6.37 | transistors |
+| Power of the logic in lock at 100 MHz, mW | reported | 4.88 | | | | | routed logic |
+| Power of the whole IP in lock, mW | ≤ 11 at tt (goal) | 10.28 | | | | | transistors and routed logic |
 
 The lock time is counted from lock entry (`make model CORNER=C`). The jitter and power come from the
 closed loop with the logic in d_cosim (`make loop CORNER=C` at 100 MHz), where the jitter is the
@@ -158,17 +159,26 @@ part's bound. That run has no device noise, so this is deterministic jitter only
 the noise budget's estimate (`make budget CORNER=C`), and the logic's power comes from the routed
 logic at the typical corner with the activity of 1000 locked cycles of the logic's own testbench
 (`make flow`). Synthesis gates the clock of 738 of the logic's flops with 53 of the kit's clock
-gates, and 717 of those clocks stand still in lock. Of the logic's 5.05 mW, 1.52 mW is the clock tree,
-1.16 mW the flops and 2.37 mW the combinational cells (doc/notes/logic_power.md).
+gates, and 717 of those clocks stand still in lock. Of the logic's 4.88 mW, 1.41 mW is the clock tree,
+1.15 mW the flops and 2.32 mW the combinational cells (doc/notes/logic_power.md).
+
+Below 100 MHz one DAC code is a larger share of the 60 ps: up to 48 ps of eight-period error at
+ff_cold and 75 MHz. The band search holds ki_fine from 9 to 12 at 8, half a code, so wherever a code is
+above about 27 ps the fine gear dithers on two codes. Held 30 cycles after lock with no phase step
+(transistors with the extracted TDC, the sources of commit 6d9731f, outside CI), the loop spreads
+52.82 ps at ss_cold and 41.31 ps at ff_cold at 75 MHz (`make loop_75`), 31.62 ps at ff_hot and 75 MHz,
+37.49 ps at ff_cold and 82.5 MHz, 38.34 ps at ss_cold and 85 MHz and 34.46 ps at tt and 87.5 MHz
+(`make loop_refs`), each on two codes. tt and ss_hot at 75 MHz were not run. A loop whose zero drifts
+across a code after lock still visits three codes: see Limits not met.
 
 The band search keeps the band whose lock code is nearest 64, so a loop often locks on the DAC's
 major carry. `make loop_carry` holds the closed loop there at ss_cold (80.5 MHz reference, band 5,
 codes 62 to 64 in lock, transistors with the extracted TDC, run folder build/runs/loop/carry_ss_cold
-at commit 7991d8f). Its spread is 50.03 ps over 32 locked cycles. The cycles at codes 63 and 64
+at commit 7991d8f, and the same figure with the sources of 6d9731f). Its spread is 50.03 ps over 32 locked cycles. The cycles at codes 63 and 64
 spread 8.2 to 30.7 ps, and the widest, 41.3 to 49.4 ps, are those at code 62, where the fine gear's
 dither over three codes leaves 30 to 52 ps of eight-period error.
 
-The lock transient below is the closed-loop run at tt of the clean-clone CI run of 2ea0962
+The lock transient below is the closed-loop run at tt of the clean-clone CI run of 035c875
 (transistors with the extracted TDC, `make loop CORNER=tt`; its printed log is
 build/signoff/tutvane/spec/loop/tt/command.log of that run, and `make lock_transient CORNER=tt` writes
 the same log itself). `make lock_png` draws it. The loop starts from a preset band and code with the
@@ -177,7 +187,7 @@ ring 251 ps slow, locks, and ten locked cycles later the reference takes a 300 p
 In this run the logic wrote band 4, code 68 and trim 8, declared lock at reference cycle 66 and held
 it to the end (20 cycles), with the DAC code on 82 to 84. The step at cycle 76 reads −280 ps at the
 multiplexer and the next cycle is back inside the lock dither. The run printed dj_pp_ps = 27.66,
-power_mw = 5.397 and agree_pct = 8.1. It took 1875 CPU-s (320 s of block benches and 1555 s of loop).
+power_mw = 5.397 and agree_pct = 8.1. It took 1624 CPU-s (278 s of block benches and 1346 s of loop).
 Before injection and on the held and restart edges of lock entry the ring's edge is not the eighth
 after an injected one, so the error there reads several nanoseconds, and those points are drawn at
 the edge of the scale. In lock the error sits at +5.6 to +39.8 ps with a mean of +21 ps, so in this
@@ -212,7 +222,7 @@ the CI run of 2ea0962 (`make budget CORNER=tt`, then `make phase_noise_png`, dra
 
 ### TDC
 
-The TDC is measured on its extraction (CI run of 2ea0962). The step and linearity come from
+The TDC is measured on its extraction (CI run of 035c875). The step and linearity come from
 `make tdclin CORNER=C`, with the taps at the corner's lock current. The offset is that of the centre
 flop over 20 mismatch samples (`make tdc CORNER=C`), each with its own trim search on the core's
 calibration path: start and stop through the reference buffer's paths, and the taps biased by the
@@ -235,10 +245,9 @@ in LVS (214 devices, 19 ports).
 
 ## Limits not met
 
-- Setup slack of the routed logic. The flow leaves −0.429 ns at the slow corner with the 5 % derate
-  and a 45 to 55 % reference duty, worst on the TDC word's read-back from its falling-edge flops to
-  the port. Two full-cycle paths into the filter's DAC register and the band search miss by less,
-  since the gated flops see a later clock. Hold, routing, DRC and antennas are met. Three attempts
+- Setup slack of the routed logic. The flow leaves −1.285 ns at the slow corner with the 5 % derate
+  and a 45 to 55 % reference duty, worst on full-cycle paths from the sequencer into the filter's
+  integrator and DAC register, where the sequencer's gated clock arrives 1.37 ns after the filter's. Hold, routing, DRC and antennas are met. Three attempts
   are recorded in doc/notes/logic_flow_timing.md and the clock-gated runs in doc/notes/logic_power.md.
 - Band hop. While a hop runs, the output comes from the free ring and misses the 60 ps jitter limit.
   In the model the free periods were off by up to 108 ps (ff_cold, band 3 to 4), the first injected

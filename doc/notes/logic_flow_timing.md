@@ -117,3 +117,16 @@ count (8 against 3) and in status bit 6, which now reads lor from its clk_div fl
 not the same. Hold was 0.085 ns, with no routing, DRC or antenna violation. The row stays open after
 its three attempts. A rising-edge copy of the TDC word for the read port would take these paths off the
 half cycle, at the cost of half a cycle of read latency on address 9 and status bit 7.
+
+## The clean-clone CI run of 035c875
+
+After the band search's fine-gain rule changed (ki_fine from 9 to 12 held at 8, applied from the
+register while the mantissa is divided), the flow gave −1.285 ns at the slow corner (hold 0.102 ns, no
+routing, DRC or antenna violation). The worst paths are now full-cycle paths into the filter's
+integrator and dac_rise (−1.07 to −1.29 ns), from the sequencer's hop_holdoff through the filter's
+priority chain: 9.0 ns of cells and wires, with the launching flop's gated clock 2.77 ns after the
+root against 1.40 ns at the capturing flop (OpenSTA on the run's 6_final.odb and 6_final.spef with
+propagated clocks). In the CI run of 2ea0962 the same paths into dac_rise missed by 0.197 ns. The
+change itself adds one 4-bit comparison to a register of the band search, so the loss is the clock
+tree and placement of a different netlist. A clock tree that balances the sequencer's gated flops
+against the filter's would take most of it back.

@@ -81,7 +81,10 @@ ss_cold case with trim 4 drifts the same way (code 35 from +9.5 to −2.0 ps, co
 microsecond after lock. While the drift carries the zero across code 35, the centre flop's reading
 of code 35 depends on the code before it: after 36 it read fast at +3.7 to +4.3 ps and after 34
 slow at +2.7 to +4.0 ps. The fine gear then left 35 for 36 at cycles 92 and 104 and for 34 at 98
-and 110, and the window holds both. Row missed: 70.05 ps against 60.
+and 110, and the window holds both. Row missed: 70.05 ps against 60. `make loop_75` now holds the
+trim-5 case 60 cycles, so that it shows the miss, and `make loop_refs` runs the four block-bench cases
+between 75 and 100 MHz of the table. The clean-clone CI run of 035c875 gave the same figures at 100 MHz
+as the runs above, with every model row met.
 
 ## Attempt 2: a smaller step where a code is above about 40 ps (not kept)
 
