@@ -86,6 +86,13 @@ trim-5 case 60 cycles, so that it shows the miss, and `make loop_refs` runs the 
 between 75 and 100 MHz of the table. The clean-clone CI run of 035c875 gave the same figures at 100 MHz
 as the runs above, with every model row met.
 
+Two things remain to be found. The DAC's one-LSB step does not explain the reading's memory: `make
+dac_settle CORNER=ss_cold BAND=5 CODE=36 STEP=-1 SPAN=150n` (schematic DAC and line, extracted TDC)
+gives 35.23, 39.69 and 40.10 ps of eight-period change in the first three groups of eight periods
+against 39.85 ps settled, and vbn and vbp within 2 % in 14 ns, so the judged cycle, 5 ns after the
+step and 13.3 ns long, carries well under 1 ps of the code before. The drift after lock was not traced
+to a block: a free-running core at a fixed code over 4 µs was started and stopped unfinished.
+
 ## Attempt 2: a smaller step where a code is above about 40 ps (not kept)
 
 With ki_fine at most 5 where 212/Δc is 8 or less, a crossing of the middle code takes three or more
