@@ -89,8 +89,9 @@ as the runs above, with every model row met.
 Two things remain to be found. The DAC's one-LSB step does not explain the reading's memory: `make
 dac_settle CORNER=ss_cold BAND=5 CODE=36 STEP=-1 SPAN=150n` (schematic DAC and line, extracted TDC)
 gives 35.23, 39.69 and 40.10 ps of eight-period change in the first three groups of eight periods
-against 39.85 ps settled, and vbn and vbp within 2 % in 14 ns, so the judged cycle, 5 ns after the
-step and 13.3 ns long, carries well under 1 ps of the code before. The drift after lock was not traced
+against 39.85 ps settled, and vbn and vbp within 2 % in 14 ns. The judged cycle starts half a
+reference period after the step, so it overlaps the second group, which is 0.16 ps short, more than
+the first, against a memory of at least 1 ps in the loop. The drift after lock was not traced
 to a block: a free-running core at a fixed code over 4 µs was started and stopped unfinished.
 
 ## Attempt 2: a smaller step where a code is above about 40 ps (not kept)
