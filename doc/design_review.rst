@@ -647,7 +647,7 @@ corners; the closed loop on transistors was not part of that review.
      - misses a row
      - ki_fine from 9 to 12 is held at 8, half a code, so the dither stays on two codes wherever a code
        exceeds about 27 ps. A drift across a code still spreads 70.05 ps at ss_cold and 75 MHz over
-       60 held cycles (doc/notes/loop_75mhz_dither.md).
+       60 held cycles, after three attempts (doc/notes/loop_75mhz_dither.md).
      - ``make loop_75`` and ``make loop_refs`` (outside CI); loop_bandwidth; det_jitter_75mhz.
    * - T15
      - Very near its threshold the centre flop's y node hangs near mid-rail for a few ns, so q4 can

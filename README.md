@@ -100,7 +100,7 @@ whose gated clock arrives 1.37 ns after the filter's, after three recorded attem
 clock-gated runs (doc/notes/logic_flow_timing.md, doc/notes/logic_power.md). The band hop in lock runs the ring free and misses the jitter limit while
 it lasts (three recorded attempts, doc/notes/model_band_hop.md). At ss_cold and 75 MHz, where a code
 is about 42 ps of eight-period error, a loop whose zero drifts across a code visits three codes and
-spreads 70.05 ps over 60 held cycles (`make loop_75`, outside CI, two recorded attempts,
+spreads 70.05 ps over 60 held cycles (`make loop_75`, outside CI, three recorded attempts,
 doc/notes/loop_75mhz_dither.md).
 The rows that the locked limits gained last (the TDC's decision time and the model against a
 frequency step) are not built yet.

@@ -258,9 +258,9 @@ in LVS (214 devices, 19 ports).
 
 - Deterministic jitter at 75 MHz. At ss_cold, where one code is about 42 ps of eight-period error, a
   loop whose zero drifts across a code after lock visits codes 34 to 36 and spreads 70.05 ps over 62
-  locked cycles (`make loop_75`, case ss_cold_trim5, transistors with the extracted TDC). Two
-  attempts are recorded in doc/notes/loop_75mhz_dither.md; a finer DAC step where a code is large is
-  the next change.
+  locked cycles (`make loop_75`, case ss_cold_trim5, transistors with the extracted TDC). Three
+  attempts are recorded in doc/notes/loop_75mhz_dither.md; a DAC step of at most about 30 ps where a
+  code is large now is the next change.
 
 Also not built yet are the TDC centre flop's decision time and MTBF, and the model's agreement on a
 reference frequency step. `signoff/pending` lists each with

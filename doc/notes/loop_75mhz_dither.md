@@ -100,3 +100,21 @@ With ki_fine at most 5 where 212/Δc is 8 or less, a crossing of the middle code
 decisions, so the direction it was reached from matters less. The model (same parameters and lock
 paths) gives bw_mhz = 1.76 MHz at ss_cold, 75 MHz and 40 ps, below the 2 MHz of loop_bandwidth, and
 2.34 MHz at 60 ps: the fine gear's slew falls with its step. Not kept, no transistor run.
+
+## Attempt 3: no decision right after a step (not kept)
+
+Since the centre flop's reading of a code depends on the code before it, the fine gear skipped the
+decision after every decision that moved the code, so each code is judged only after it has been in
+force for three cycles. In the model (same parameters, five lock paths) every corner then has a
+bw_mhz below the 2 MHz of loop_bandwidth at 60 ps at 75 or 100 MHz, 1.53 MHz at worst (ff_hot,
+75 MHz), and on the sign-off's own lock path 1.55 MHz there and 1.69 MHz at tt and 100 MHz. Peaking
+reached 1.75 dB at ff_cold and 75 MHz on one lock path, above 1.5 dB: a decision after every step lost is a third of the
+fine gear's slew where it steps every second decision. Not kept, no transistor run.
+
+## Where the row stands
+
+After three recorded attempts the row stays unmet at ss_cold and 75 MHz, with its best figure
+70.05 ps over 62 locked cycles (attempt 1, kept). With a code of 42 to 48 ps and a centre flop that
+gives only a sign, a zero that crosses a code shows both neighbours, 1.6 to 2 codes of error, and a
+slower fine gear loses the bandwidth row. A DAC step of at most about 30 ps where a code is large
+now, with finer bits at the low codes of the low bands, would let three codes stay inside 60 ps.
