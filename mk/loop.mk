@@ -43,16 +43,18 @@ LOOP_75_HOLD_ss_cold_trim5 = 60
 
 loop_75: $(addprefix loop_75_,$(LOOP_75_CASES))
 
+# One held loop case: $(1) the run folder's parent, $(2) the case, $(3) sim/loop.py's arguments
+HELD_LOOP = mkdir -p $(1); $(PYTHON) sim/loop.py $(3) --no-step --out $(1)/$(2) > $(1)/$(2).log 2>&1; \
+	status=$$?; cat $(1)/$(2).log; test $$status -eq 0
+
 $(addprefix loop_75_,$(LOOP_75_CASES)): loop_75_%: setup cosim tdc_extract
-	mkdir -p $(LOOP_75_RUNS)
-	$(PYTHON) sim/loop.py $(LOOP_75_ARGS_$*) --ref-mhz 75 --hold $(or $(LOOP_75_HOLD_$*),30) --no-step --out $(LOOP_75_RUNS)/$* \
-		> $(LOOP_75_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_75_RUNS)/$*.log; test $$status -eq 0
+	$(call HELD_LOOP,$(LOOP_75_RUNS),$*,$(LOOP_75_ARGS_$*) --ref-mhz 75 --hold $(or $(LOOP_75_HOLD_$*),30))
 	$(call LOCK_CHECK,,$(LOOP_75_RUNS)/$*.log)
 
 # Closed loop at references between 75 and 100 MHz, held 30 cycles after lock as in loop_75: ss_cold
 # at 85 MHz and ff_cold at 82.5 MHz, where a code is about 42 and 45 ps of eight-period error, tt at
-# 87.5 MHz (about 39 ps), and ff_hot at 75 MHz (about 28 ps, where the slope count sits near the
-# smallest ki_fine kept above half a code). `make -j4 loop_refs` runs all four at once.
+# 87.5 MHz (about 39 ps), and ff_hot at 75 MHz (about 28 ps, where the slope count gives 12, next to
+# the smallest ki_fine kept above half a code, and is held at 8). `make -j4 loop_refs` runs all four at once.
 LOOP_REFS_RUNS = build/runs/loop/refs
 LOOP_REFS_CASES = ss_cold_85 ff_cold_82.5 tt_87.5 ff_hot_75
 LOOP_REFS_ARGS_ss_cold_85 = --corner ss_cold --ref-mhz 85
@@ -65,7 +67,5 @@ LOOP_REFS_ARGS_ff_hot_75 = --corner ff_hot --ref-mhz 75
 loop_refs: $(addprefix loop_refs_,$(LOOP_REFS_CASES))
 
 $(addprefix loop_refs_,$(LOOP_REFS_CASES)): loop_refs_%: setup cosim tdc_extract
-	mkdir -p $(LOOP_REFS_RUNS)
-	$(PYTHON) sim/loop.py $(LOOP_REFS_ARGS_$*) --hold 30 --no-step --out $(LOOP_REFS_RUNS)/$* \
-		> $(LOOP_REFS_RUNS)/$*.log 2>&1; status=$$?; cat $(LOOP_REFS_RUNS)/$*.log; test $$status -eq 0
+	$(call HELD_LOOP,$(LOOP_REFS_RUNS),$*,$(LOOP_REFS_ARGS_$*) --hold 30)
 	$(call LOCK_CHECK,,$(LOOP_REFS_RUNS)/$*.log)
